@@ -1,0 +1,26 @@
+* -----------------------------------------------------------------------------
+* tx_drv.sp   single-ended SST pad driver with pre-driver
+* -----------------------------------------------------------------------------
+.subckt tx_drv din pad vdd vss
+
+* pre-driver, fan-out about five
+Nmn1 a1 din vss vss nmos_slvt l=20n nfin=3   $ light load on the ser41 output
+Nmp1 a1 din vdd vdd pmos_slvt l=20n nfin=4   $ light load on the ser41 output
+Nmn2 a2 a1  vss vss nmos_slvt l=20n nfin=14  $ fan-out five
+Nmp2 a2 a1  vdd vdd pmos_slvt l=20n nfin=18  $ fan-out five
+Nmn3 g  a2  vss vss nmos_slvt l=20n nfin=72  $ fan-out five into the output pair
+Nmp3 g  a2  vdd vdd pmos_slvt l=20n nfin=80  $ fan-out five into the output pair
+
+* output switches and series resistors
+Nmp4 pu g   vdd vdd pmos_slvt l=20n nfin=460 $ about 20 ohm on, rest in Rup
+Nmn4 pd g   vss vss nmos_slvt l=20n nfin=260 $ about 20 ohm on, rest in Rdn
+Rup  pu pad {30*rscale}
+Rdn  pd pad {30*rscale}
+
+Cw_a1 a1 vss {0.15f*wire_scale}
+Cw_a2 a2 vss {0.15f*wire_scale}
+Cw_g  g  vss {0.15f*wire_scale}
+Cw_pu pu vss {0.15f*wire_scale}
+Cw_pd pd vss {0.15f*wire_scale}
+Cw_pad pad vss {0.15f*wire_scale}
+.ends tx_drv

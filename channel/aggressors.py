@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# aggressors.py   neighbour data and supply current PWL sources
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import numbers
+import sys
+
+NEIGHBOUR_SEEDS = (0x35, 0x4B)
+SUPPLY_SEED     = 0x11
+OTHER_BITS      = 15
+
+
+# ---- Checks ------------------------------------------------------------------
+def _positive(name, number):
+    if isinstance(number, bool) or not isinstance(number, numbers.Real):
+        raise TypeError(f"{name} must be a number, not {number!r}")
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{name} must be positive, not {number!r}")
+    return float(number)
+
+
+def _not_negative(name, number):
+    if isinstance(number, bool) or not isinstance(number, numbers.Real):
+        raise TypeError(f"{name} must be a number, not {number!r}")
+    if not math.isfinite(number) or number < 0:
+        raise ValueError(f"{name} must be zero or more, not {number!r}")
+    return float(number)
+
+
+def _count(name, number):
+    if isinstance(number, bool) or not isinstance(number, numbers.Integral):
+        raise TypeError(f"{name} must be an integer, not {number!r}")
+    if number < 1:
+        raise ValueError(f"{name} must be 1 or more, not {number!r}")
+    return int(number)
+
+
+def _seed(seed):
+    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral):
+        raise TypeError(f"seed must be an integer, not {seed!r}")
+    if not 1 <= seed <= 127:
+        raise ValueError(f"seed must be a non-zero 7-bit state, not {seed!r}")
+    return int(seed)
+
+
+def _edge(name, edge_ps, gbps):
+    edge = _positive(name, edge_ps) * 1e-12
+    if edge >= 1e-9 / gbps:
+        raise ValueError(f"{name} of {edge_ps} ps does not fit in one UI")
+    return edge
+
+
+# ---- Patterns ----------------------------------------------------------------
+def prbs7(bits, seed):
+    """PRBS7 (x^7 + x^6 + 1) from a non-zero 7-bit state."""
+    bits = _count("bits", bits)
+    state = _seed(seed)
+    out = []
+    for _ in range(bits):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        out.append(new)
+    return out
+
+
+def lane_seeds(seed, count):
+    """Distinct non-zero states for count lanes, from one seed."""
+    seed = _seed(seed)
+    return [(seed - 1 + 9 * k) % 127 + 1 for k in range(count)]
+
+
+# ---- Neighbour drivers -------------------------------------------------------
+def neighbour_pwl(gbps=16, bits=127, seed=NEIGHBOUR_SEEDS[0], vdd=0.7,
+                  edge_ps=15.0, delay_ps=0.0):
+    """Open-circuit drive of one neighbour, (time s, volt) points.
+
+    Edges start on the victim's UI boundaries. The bench adds the 50 ohm.
+    """
+    gbps = _positive("gbps", gbps)
+    vdd = _positive("vdd", vdd)
+    delay = _not_negative("delay_ps", delay_ps) * 1e-12
+    edge = _edge("edge_ps", edge_ps, gbps)
+    data = prbs7(bits, seed)
+    ui = 1e-9 / gbps
+
+    points = [(0.0, vdd * data[0])]
+    for k in range(1, len(data)):
+        if data[k] != data[k - 1]:
+            start = delay + k * ui
+            points.append((start, vdd * data[k - 1]))
+            points.append((start + edge, vdd * data[k]))
+    end = delay + len(data) * ui
+    if points[-1][0] < end:
+        points.append((end, vdd * data[-1]))
+    return points
+
+
+# ---- Supply current ----------------------------------------------------------
+def _pulse_train(counts, ui, delay, dc, charge, width):
+    """DC plus one triangle of charge*count at each UI boundary."""
+    points = [(0.0, dc)]
+    for k, count in enumerate(counts):
+        if count == 0:
+            continue
+        start = delay + k * ui
+        peak = 2 * charge * count / width
+        if start > points[-1][0]:
+            points.append((start, dc))
+        points.append((start + width / 2, dc + peak))
+        points.append((start + width, dc))
+    end = delay + len(counts) * ui
+    if points[-1][0] < end:
+        points.append((end, dc))
+    return points
+
+
+def tx_supply_pwl(gbps=16, bits=127, seed=SUPPLY_SEED, others=OTHER_BITS,
+                  dc_ma=0.4, charge_fc=25.0, width_ps=15.0, delay_ps=0.0):
+    """TX die current of the other bits, (time s, amp) points.
+
+    Every other bit has its own PRBS7 and draws charge_fc on each of its
+    transitions, with all transitions on the victim's UI boundaries.
+    """
+    gbps = _positive("gbps", gbps)
+    bits = _count("bits", bits)
+    others = _count("others", others)
+    dc = _not_negative("dc_ma", dc_ma) * 1e-3 * others
+    charge = _not_negative("charge_fc", charge_fc) * 1e-15
+    width = _edge("width_ps", width_ps, gbps)
+    delay = _not_negative("delay_ps", delay_ps) * 1e-12
+
+    lanes = [prbs7(bits + 1, lane) for lane in lane_seeds(seed, others)]
+    counts = [sum(data[k + 1] != data[k] for data in lanes) for k in range(bits)]
+    return _pulse_train(counts, 1e-9 / gbps, delay, dc, charge, width)
+
+
+def rx_supply_pwl(gbps=16, bits=127, others=OTHER_BITS, dc_ma=1.5,
+                  charge_pc=0.3, phases=4, width_ps=20.0, delay_ps=0.0):
+    """RX die current of the other bits, (time s, amp) points.
+
+    charge_pc is drawn per bit in every clock period of phases UI, split
+    evenly over the phases, so a pulse lands on every UI boundary.
+    """
+    gbps = _positive("gbps", gbps)
+    bits = _count("bits", bits)
+    others = _count("others", others)
+    phases = _count("phases", phases)
+    dc = _not_negative("dc_ma", dc_ma) * 1e-3 * others
+    charge = _not_negative("charge_pc", charge_pc) * 1e-12 / phases
+    width = _edge("width_ps", width_ps, gbps)
+    delay = _not_negative("delay_ps", delay_ps) * 1e-12
+
+    counts = [others] * bits
+    return _pulse_train(counts, 1e-9 / gbps, delay, dc, charge, width)
+
+
+# ---- Netlist line ------------------------------------------------------------
+def pwl_source(name, plus, minus, points, per_line=6):
+    """ngspice PWL source line, V or I by the first letter of name.
+
+    An I source pushes its current from plus through itself to minus, so a
+    load between vdd_die and vss_die is written with plus = vdd_die.
+    """
+    if not isinstance(name, str) or not name or name[0].upper() not in "VI":
+        raise ValueError(f"source name must start with V or I, not {name!r}")
+    if len(points) < 2:
+        raise ValueError("a PWL source needs two points or more")
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("PWL times must rise strictly")
+
+    pairs = [f"{t:.6e} {v:.6e}" for t, v in points]
+    rows = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    text = f"{name} {plus} {minus} pwl(" + rows[0]
+    for row in rows[1:]:
+        text += "\n+ " + row
+    return text + ")"
+
+
+# ---- Command line ------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print aggressor PWL sources")
+    parser.add_argument("die", choices=("tx", "rx", "neighbours"))
+    parser.add_argument("--gbps", type=float, default=16.0)
+    parser.add_argument("--bits", type=int, default=127)
+    parser.add_argument("--vdd", type=float, default=0.7)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.die == "neighbours":
+            for line, seed in zip("ab", NEIGHBOUR_SEEDS):
+                points = neighbour_pwl(args.gbps, args.bits, seed, args.vdd)
+                print(pwl_source(f"Vnb_{line}", f"nb_{line}", "0", points))
+        elif args.die == "tx":
+            points = tx_supply_pwl(args.gbps, args.bits)
+            print(pwl_source("Iothers", "vdd_die", "vss_die", points))
+        else:
+            points = rx_supply_pwl(args.gbps, args.bits)
+            print(pwl_source("Iothers", "vdd_die", "vss_die", points))
+    except (TypeError, ValueError) as err:
+        parser.error(str(err))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
