@@ -3,7 +3,7 @@ rx_ckbuf bench
 * rx_ckbuf.sp   forwarded clock receiver duty cycle through the package
 * -----------------------------------------------------------------------------
 
-.option rshunt=1e9 itl1=400
+.option rshunt=1e8 itl1=400
 .param half={0.5/(gbps/2)*1n} tree={4f+0.15f*wire_scale} rt={50*rscale}
 .param swing_lo=0.48 swing_hi=0.76 src_mid={0.15*(52.5+50)/50}
 .param mid_lo={src_mid*rt/(52.5+rt)} mid_hi={src_mid*rt/(52.5+rt)}

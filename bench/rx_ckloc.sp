@@ -6,7 +6,7 @@ rx_ckloc bench
 * =============================================================================
 * Bit loads
 * =============================================================================
-* The bit's 50 um M4 route is driven from its centre, 25 um each way. The far end of the
+* The 50 um M4 route of the bit is driven from its centre, 25 um each way. The far end of the
 * heavier side is the measured node.
 
 * Clock pin loads of rx_slicer, rx_dfemux, rx_retime and rx_demux, taken as the charge

@@ -578,8 +578,8 @@ let df31c3 = tck8_s - tckb_s
 set df31c3 = "$&df31c3"
 destroy all
 
-compose steps values $d01c0 $d02c0 $d03c0 $d04c0 $d05c0 $d06c0 $d07c0 $d08c0 $d09c0 $d10c0 $d11c0 $d12c0 $d13c0 $d14c0 $d15c0 $d16c0 $d17c0 $d18c0 $d19c0 $d20c0 $d21c0 $d22c0 $d23c0 $d24c0 $d25c0 $d26c0 $d27c0 $d28c0 $d29c0 $d30c0 $d31c0
-compose lower values $d00c0 $d01c0 $d02c0 $d03c0 $d04c0 $d05c0 $d06c0 $d07c0 $d08c0 $d09c0 $d10c0 $d11c0 $d12c0 $d13c0 $d14c0 $d15c0 $d16c0 $d17c0 $d18c0 $d19c0 $d20c0 $d21c0 $d22c0 $d23c0 $d24c0 $d25c0 $d26c0 $d27c0 $d28c0 $d29c0 $d30c0
+compose steps values $df01c0 $df02c0 $df03c0 $df04c0 $df05c0 $df06c0 $df07c0 $df08c0 $df09c0 $df10c0 $df11c0 $df12c0 $df13c0 $df14c0 $df15c0 $df16c0 $df17c0 $df18c0 $df19c0 $df20c0 $df21c0 $df22c0 $df23c0 $df24c0 $df25c0 $df26c0 $df27c0 $df28c0 $df29c0 $df30c0 $df31c0
+compose lower values $df00c0 $df01c0 $df02c0 $df03c0 $df04c0 $df05c0 $df06c0 $df07c0 $df08c0 $df09c0 $df10c0 $df11c0 $df12c0 $df13c0 $df14c0 $df15c0 $df16c0 $df17c0 $df18c0 $df19c0 $df20c0 $df21c0 $df22c0 $df23c0 $df24c0 $df25c0 $df26c0 $df27c0 $df28c0 $df29c0 $df30c0
 let steps = steps - lower
 let smin = 1e12*vecmin(steps)
 let smax = 1e12*vecmax(steps)
@@ -605,11 +605,78 @@ echo delay_code0_ps = $&dmin
 echo delay_fine16_ps = $&dmid
 echo delay_max_ps = $&dmax
 echo monotonic = $&mono
-let k = 0
-while k < 31
-  echo step $&k to next: $&steps[k]
-  let k = k + 1
-end
+let x = 1e12*$df00c0
+echo code f00c0: delay $&x ps
+let x = 1e12*$df01c0
+echo code f01c0: delay $&x ps
+let x = 1e12*$df02c0
+echo code f02c0: delay $&x ps
+let x = 1e12*$df03c0
+echo code f03c0: delay $&x ps
+let x = 1e12*$df04c0
+echo code f04c0: delay $&x ps
+let x = 1e12*$df05c0
+echo code f05c0: delay $&x ps
+let x = 1e12*$df06c0
+echo code f06c0: delay $&x ps
+let x = 1e12*$df07c0
+echo code f07c0: delay $&x ps
+let x = 1e12*$df08c0
+echo code f08c0: delay $&x ps
+let x = 1e12*$df09c0
+echo code f09c0: delay $&x ps
+let x = 1e12*$df10c0
+echo code f10c0: delay $&x ps
+let x = 1e12*$df11c0
+echo code f11c0: delay $&x ps
+let x = 1e12*$df12c0
+echo code f12c0: delay $&x ps
+let x = 1e12*$df13c0
+echo code f13c0: delay $&x ps
+let x = 1e12*$df14c0
+echo code f14c0: delay $&x ps
+let x = 1e12*$df15c0
+echo code f15c0: delay $&x ps
+let x = 1e12*$df16c0
+echo code f16c0: delay $&x ps
+let x = 1e12*$df17c0
+echo code f17c0: delay $&x ps
+let x = 1e12*$df18c0
+echo code f18c0: delay $&x ps
+let x = 1e12*$df19c0
+echo code f19c0: delay $&x ps
+let x = 1e12*$df20c0
+echo code f20c0: delay $&x ps
+let x = 1e12*$df21c0
+echo code f21c0: delay $&x ps
+let x = 1e12*$df22c0
+echo code f22c0: delay $&x ps
+let x = 1e12*$df23c0
+echo code f23c0: delay $&x ps
+let x = 1e12*$df24c0
+echo code f24c0: delay $&x ps
+let x = 1e12*$df25c0
+echo code f25c0: delay $&x ps
+let x = 1e12*$df26c0
+echo code f26c0: delay $&x ps
+let x = 1e12*$df27c0
+echo code f27c0: delay $&x ps
+let x = 1e12*$df28c0
+echo code f28c0: delay $&x ps
+let x = 1e12*$df29c0
+echo code f29c0: delay $&x ps
+let x = 1e12*$df30c0
+echo code f30c0: delay $&x ps
+let x = 1e12*$df31c0
+echo code f31c0: delay $&x ps
+let x = 1e12*$df00c1
+echo code f00c1: delay $&x ps
+let x = 1e12*$df00c2
+echo code f00c2: delay $&x ps
+let x = 1e12*$df00c3
+echo code f00c3: delay $&x ps
+let x = 1e12*$df31c3
+echo code f31c3: delay $&x ps
 .endc
 
 .end

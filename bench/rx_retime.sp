@@ -238,7 +238,7 @@ Xld_rm rmw vdd 0 bench_dmload
 * Input slack
 * -----------------------------------------------------------------------------
 
-* The first latch of each stream closes three UI after the stream's sampling
+* The first latch of each stream closes three UI after the sampling
 * edge. Setup slack is that edge less the latest input change, and hold slack
 * the next input change less that edge, taken at two changes of every input.
 .meas tran dd_d0_0 trig v(lp0) val='vdd/2' rise=1 td='t0+16*ui-ui/2' targ v(d0w) val='vdd/2' cross=1 td='t0+16*ui'

@@ -15,10 +15,17 @@ Iprobe 0 pad dc 0 ac 1
 * -----------------------------------------------------------------------------
 * analysis
 * -----------------------------------------------------------------------------
-.ac dec 20 1meg 100g
-
-.meas ac term_ohm       find vm(pad) at=1meg
-.meas ac zin_real       find vr(pad) at=8g
-.meas ac zin_imag       find vi(pad) at=8g
-.meas ac return_loss_db param='-10*log10(((zin_real-50)^2 + zin_imag^2)/((zin_real+50)^2 + zin_imag^2))'
+* Batch .meas does not take the magnitude and parts of a complex node voltage,
+* so the impedance is read in a control block.
+.control
+ac dec 20 1meg 100g
+let zin_mag  = mag(v(pad))
+let zin_real = real(v(pad))
+let zin_imag = imag(v(pad))
+meas ac term_ohm find zin_mag at=1meg
+meas ac real_8g  find zin_real at=8g
+meas ac imag_8g  find zin_imag at=8g
+let return_loss_db = -10*log10(((real_8g - 50)^2 + imag_8g^2)/((real_8g + 50)^2 + imag_8g^2))
+print return_loss_db
+.endc
 .end

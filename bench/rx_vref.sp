@@ -4,7 +4,10 @@ rx_vref bench
 * -----------------------------------------------------------------------------
 
 .param ui={1n/gbps} tclock={2*ui}
-.option method=gear klu
+* The sparse solver, a 1 Tohm shunt on every node and more dc iterations keep the
+* operating points free of singular matrices. KLU is faster but hits them. The
+* shunt adds picoamps, well below the tap error.
+.option method=gear rshunt=1e12 itl1=400
 
 * -----------------------------------------------------------------------------
 * supplies
@@ -144,8 +147,8 @@ Cqb_vmon_p0   qb_vmon_p0   0 1f
 * sampling windows
 * -----------------------------------------------------------------------------
 * Lines are read over the 4 ps before each sampling edge, ahead of the own kick.
-Vwin     win     0 pulse(0 1 {tclock-4p} 0.1p 0.1p 4p {ui})
-Vwin_p0  win_p0  0 pulse(0 1 {tclock-4p} 0.1p 0.1p 4p {4*ui})
+Vwin     win     0 pulse(0 1 {tclock-5p} 1p 1p 3p {ui} 32)
+Vwin_p0  win_p0  0 pulse(0 1 {tclock-5p} 1p 1p 3p {4*ui} 8)
 Bhigh_v11  high_v11  0 V = v(win) > 0.5 ? v(v11) : 0
 Blow_v11   low_v11   0 V = v(win) > 0.5 ? v(v11) : 1
 Bhigh_v10  high_v10  0 V = v(win) > 0.5 ? v(v10) : 0
@@ -536,13 +539,16 @@ let vref_disturb_mv = worst*1e3
 print vref_disturb_mv
 
 * settling after one tap
-* The clocks are held low and nothing switches after the code edge but the RC of
-* the lines, so this run steps at up to 100 ps to cover 130 ns.
+* Clocks, windows and data are held still, so only the code edge and the line RC
+* move and this run steps at up to 10 ps. At 20 ps the solver stalls at ff.
 alter @Vck_p0[pulse] = [ 0 0 0 15p 15p 100p 250p 1 ]
 alter @Vck_p90[pulse] = [ 0 0 0 15p 15p 100p 250p 1 ]
 alter @Vck_p180[pulse] = [ 0 0 0 15p 15p 100p 250p 1 ]
 alter @Vck_p270[pulse] = [ 0 0 0 15p 15p 100p 250p 1 ]
-tran 100p 130n
+alter @Vwin[pulse] = [ 0 0 0 1p 1p 3p 250p 1 ]
+alter @Vwin_p0[pulse] = [ 0 0 0 1p 1p 3p 250p 1 ]
+alter @Vdata[pwl] = [ 0 0 1n 0 ]
+tran 10p 60n
 meas tran settled_v11 when v(miss_v11)=1m fall=last
 meas tran settled_vmon when v(miss_vmon)=1m fall=last
 let last = settled_v11 + (settled_vmon - settled_v11)*(settled_vmon gt settled_v11)

@@ -8,7 +8,7 @@ Nmp_calb  cal_b cal vdd vdd pmos_rvt l=20n nfin=2   $ static level, only drives 
 Nmn_calb  cal_b cal vss vss nmos_rvt l=20n nfin=1   $ static level
 
 * data path
-Nmn_pad   pad cal_b bus vss nmos_slvt l=20n nfin=96 $ about 150 ohm at 370 mV ss, bus pole near 45 GHz at tt
+Nmn_pad   pad cal_b bus vss nmos_lvt l=20n nfin=128 $ about 120 ohm at 370 mV tt, lvt for low leak into an idle pad
 
 * calibration path
 Nmn_cal   vcal cal bus vss nmos_lvt l=20n nfin=2    $ slow path, lvt keeps bus-to-vmon leakage low in operation

@@ -5,20 +5,23 @@
 .subckt rx_ckbuf ckpad ckb vdd vss
 
 * ------------------------------------------------------------ input coupling
-Cin       ckpad    x        {40f*cscale}
-Rfb       x        y1       {40k*rscale}
+* The coupling corner sits near 1 GHz, eight times below the clock, so the
+* self-bias point settles within a nanosecond of the clock starting.
+Cin       ckpad    x        {10f*cscale}
+Rfb       x        y1       {16k*rscale}
 
 * ------------------------------------------------------------ gain stages
-* Every stage keeps the same 1:1 fin ratio, so all trip points equal the self-bias
-* point of the first stage and the duty cycle holds over corners.
+* The gain stages keep one fin ratio, so their trip points equal the self-bias
+* point of the first stage and the duty cycle holds over corners. The output stage
+* takes the 3:2 ratio of the delay line it drives.
 N1p       y1       x        vdd      vdd  pmos_rvt l=20n nfin=2  $ self-biased gain stage
 N1n       y1       x        vss      vss  nmos_rvt l=20n nfin=2  $ self-biased gain stage
 N2p       y2       y1       vdd      vdd  pmos_rvt l=20n nfin=2  $ gain stage
 N2n       y2       y1       vss      vss  nmos_rvt l=20n nfin=2  $ gain stage
 N3p       y3       y2       vdd      vdd  pmos_rvt l=20n nfin=2  $ squaring stage
 N3n       y3       y2       vss      vss  nmos_rvt l=20n nfin=2  $ squaring stage
-N4p       ckb      y3       vdd      vdd  pmos_rvt l=20n nfin=4  $ drives delay line input
-N4n       ckb      y3       vss      vss  nmos_rvt l=20n nfin=4  $ drives delay line input
+N4p       ckb      y3       vdd      vdd  pmos_rvt l=20n nfin=6  $ delay line input, its 3:2 ratio
+N4n       ckb      y3       vss      vss  nmos_rvt l=20n nfin=4  $ delay line input, its 3:2 ratio
 
 * ------------------------------------------------------------ wire loads
 Cw_x      x        vss {0.15f*wire_scale}

@@ -4,7 +4,7 @@
 
 .subckt rx_demux r lc2 lc2b e o vdd vss
 
-* lc2 and lc2b serve as each other's complement, so the cell has no clock
+* lc2 and lc2b serve as complements of each other, so the cell has no clock
 * inverters. Both outputs leave through latches open while lc2 is high.
 
 * -----------------------------------------------------------------------------

@@ -146,7 +146,6 @@ Nd4_15nb    t4_15    t3n7     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
 * ------------------------------------------------------------ load gate ramps
 * Every load gate is driven through an RC of about 1 ns, so a code step moves the
 * delay by only a few ps per clock cycle.
-* The coarse lines ramp twice as slowly because each moves 26 or 13 loads at once.
 Rrt1       t4_1     gt1      {200k*rscale}
 Crt1       gt1      vss      {5f*cscale}
 Rrt2       t4_2     gt2      {200k*rscale}
@@ -179,9 +178,9 @@ Rrt15      t4_15    gt15     {200k*rscale}
 Crt15      gt15     vss      {5f*cscale}
 Rrf4       f4       gf4      {200k*rscale}
 Crf4       gf4      vss      {5f*cscale}
-Rrc0       c0       gc0      {400k*rscale}
+Rrc0       c0       gc0      {200k*rscale}
 Crc0       gc0      vss      {5f*cscale}
-Rrc1       c1       gc1      {400k*rscale}
+Rrc1       c1       gc1      {200k*rscale}
 Crc1       gc1      vss      {5f*cscale}
 
 * ------------------------------------------------------------ delay chain

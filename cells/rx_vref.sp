@@ -27,137 +27,137 @@ Nmn_c0  c0_b c0 vss vss nmos_rvt l=20n nfin=1  $ static code, speed irrelevant
 * Every pass device is slvt with its gate at vdd, so the top tap (383 mV at ff) still
 * sees about 0.3 V of overdrive at ss and 100 C.
 * level 1, c0
-N1_0_lo tap0      c0_b stage1_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_0_hi tap1      c0   stage1_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_1_lo tap2      c0_b stage1_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_1_hi tap3      c0   stage1_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_2_lo tap4      c0_b stage1_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_2_hi tap5      c0   stage1_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_3_lo tap6      c0_b stage1_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_3_hi tap7      c0   stage1_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_4_lo tap8      c0_b stage1_4   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_4_hi tap9      c0   stage1_4   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_5_lo tap10     c0_b stage1_5   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_5_hi tap11     c0   stage1_5   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_6_lo tap12     c0_b stage1_6   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_6_hi tap13     c0   stage1_6   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_7_lo tap14     c0_b stage1_7   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_7_hi tap15     c0   stage1_7   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_8_lo tap16     c0_b stage1_8   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_8_hi tap17     c0   stage1_8   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_9_lo tap18     c0_b stage1_9   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_9_hi tap19     c0   stage1_9   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_10_lo tap20     c0_b stage1_10  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_10_hi tap21     c0   stage1_10  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_11_lo tap22     c0_b stage1_11  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_11_hi tap23     c0   stage1_11  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_12_lo tap24     c0_b stage1_12  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_12_hi tap25     c0   stage1_12  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_13_lo tap26     c0_b stage1_13  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_13_hi tap27     c0   stage1_13  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_14_lo tap28     c0_b stage1_14  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_14_hi tap29     c0   stage1_14  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_15_lo tap30     c0_b stage1_15  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_15_hi tap31     c0   stage1_15  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_16_lo tap32     c0_b stage1_16  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_16_hi tap33     c0   stage1_16  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_17_lo tap34     c0_b stage1_17  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_17_hi tap35     c0   stage1_17  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_18_lo tap36     c0_b stage1_18  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_18_hi tap37     c0   stage1_18  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_19_lo tap38     c0_b stage1_19  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_19_hi tap39     c0   stage1_19  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_20_lo tap40     c0_b stage1_20  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_20_hi tap41     c0   stage1_20  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_21_lo tap42     c0_b stage1_21  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_21_hi tap43     c0   stage1_21  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_22_lo tap44     c0_b stage1_22  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_22_hi tap45     c0   stage1_22  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_23_lo tap46     c0_b stage1_23  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_23_hi tap47     c0   stage1_23  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_24_lo tap48     c0_b stage1_24  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_24_hi tap49     c0   stage1_24  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_25_lo tap50     c0_b stage1_25  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_25_hi tap51     c0   stage1_25  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_26_lo tap52     c0_b stage1_26  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_26_hi tap53     c0   stage1_26  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_27_lo tap54     c0_b stage1_27  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_27_hi tap55     c0   stage1_27  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_28_lo tap56     c0_b stage1_28  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_28_hi tap57     c0   stage1_28  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_29_lo tap58     c0_b stage1_29  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_29_hi tap59     c0   stage1_29  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_30_lo tap60     c0_b stage1_30  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_30_hi tap61     c0   stage1_30  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_31_lo tap62     c0_b stage1_31  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N1_31_hi tap63     c0   stage1_31  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
+N1_0_lo tap0      c0_b stage1_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_0_hi tap1      c0   stage1_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_1_lo tap2      c0_b stage1_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_1_hi tap3      c0   stage1_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_2_lo tap4      c0_b stage1_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_2_hi tap5      c0   stage1_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_3_lo tap6      c0_b stage1_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_3_hi tap7      c0   stage1_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_4_lo tap8      c0_b stage1_4   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_4_hi tap9      c0   stage1_4   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_5_lo tap10     c0_b stage1_5   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_5_hi tap11     c0   stage1_5   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_6_lo tap12     c0_b stage1_6   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_6_hi tap13     c0   stage1_6   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_7_lo tap14     c0_b stage1_7   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_7_hi tap15     c0   stage1_7   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_8_lo tap16     c0_b stage1_8   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_8_hi tap17     c0   stage1_8   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_9_lo tap18     c0_b stage1_9   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_9_hi tap19     c0   stage1_9   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_10_lo tap20     c0_b stage1_10  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_10_hi tap21     c0   stage1_10  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_11_lo tap22     c0_b stage1_11  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_11_hi tap23     c0   stage1_11  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_12_lo tap24     c0_b stage1_12  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_12_hi tap25     c0   stage1_12  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_13_lo tap26     c0_b stage1_13  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_13_hi tap27     c0   stage1_13  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_14_lo tap28     c0_b stage1_14  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_14_hi tap29     c0   stage1_14  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_15_lo tap30     c0_b stage1_15  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_15_hi tap31     c0   stage1_15  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_16_lo tap32     c0_b stage1_16  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_16_hi tap33     c0   stage1_16  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_17_lo tap34     c0_b stage1_17  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_17_hi tap35     c0   stage1_17  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_18_lo tap36     c0_b stage1_18  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_18_hi tap37     c0   stage1_18  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_19_lo tap38     c0_b stage1_19  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_19_hi tap39     c0   stage1_19  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_20_lo tap40     c0_b stage1_20  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_20_hi tap41     c0   stage1_20  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_21_lo tap42     c0_b stage1_21  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_21_hi tap43     c0   stage1_21  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_22_lo tap44     c0_b stage1_22  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_22_hi tap45     c0   stage1_22  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_23_lo tap46     c0_b stage1_23  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_23_hi tap47     c0   stage1_23  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_24_lo tap48     c0_b stage1_24  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_24_hi tap49     c0   stage1_24  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_25_lo tap50     c0_b stage1_25  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_25_hi tap51     c0   stage1_25  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_26_lo tap52     c0_b stage1_26  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_26_hi tap53     c0   stage1_26  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_27_lo tap54     c0_b stage1_27  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_27_hi tap55     c0   stage1_27  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_28_lo tap56     c0_b stage1_28  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_28_hi tap57     c0   stage1_28  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_29_lo tap58     c0_b stage1_29  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_29_hi tap59     c0   stage1_29  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_30_lo tap60     c0_b stage1_30  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_30_hi tap61     c0   stage1_30  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_31_lo tap62     c0_b stage1_31  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N1_31_hi tap63     c0   stage1_31  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
 * level 2, c1
-N2_0_lo stage1_0  c1_b stage2_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_0_hi stage1_1  c1   stage2_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_1_lo stage1_2  c1_b stage2_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_1_hi stage1_3  c1   stage2_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_2_lo stage1_4  c1_b stage2_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_2_hi stage1_5  c1   stage2_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_3_lo stage1_6  c1_b stage2_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_3_hi stage1_7  c1   stage2_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_4_lo stage1_8  c1_b stage2_4   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_4_hi stage1_9  c1   stage2_4   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_5_lo stage1_10 c1_b stage2_5   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_5_hi stage1_11 c1   stage2_5   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_6_lo stage1_12 c1_b stage2_6   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_6_hi stage1_13 c1   stage2_6   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_7_lo stage1_14 c1_b stage2_7   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_7_hi stage1_15 c1   stage2_7   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_8_lo stage1_16 c1_b stage2_8   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_8_hi stage1_17 c1   stage2_8   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_9_lo stage1_18 c1_b stage2_9   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_9_hi stage1_19 c1   stage2_9   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_10_lo stage1_20 c1_b stage2_10  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_10_hi stage1_21 c1   stage2_10  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_11_lo stage1_22 c1_b stage2_11  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_11_hi stage1_23 c1   stage2_11  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_12_lo stage1_24 c1_b stage2_12  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_12_hi stage1_25 c1   stage2_12  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_13_lo stage1_26 c1_b stage2_13  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_13_hi stage1_27 c1   stage2_13  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_14_lo stage1_28 c1_b stage2_14  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_14_hi stage1_29 c1   stage2_14  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_15_lo stage1_30 c1_b stage2_15  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N2_15_hi stage1_31 c1   stage2_15  vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
+N2_0_lo stage1_0  c1_b stage2_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_0_hi stage1_1  c1   stage2_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_1_lo stage1_2  c1_b stage2_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_1_hi stage1_3  c1   stage2_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_2_lo stage1_4  c1_b stage2_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_2_hi stage1_5  c1   stage2_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_3_lo stage1_6  c1_b stage2_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_3_hi stage1_7  c1   stage2_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_4_lo stage1_8  c1_b stage2_4   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_4_hi stage1_9  c1   stage2_4   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_5_lo stage1_10 c1_b stage2_5   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_5_hi stage1_11 c1   stage2_5   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_6_lo stage1_12 c1_b stage2_6   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_6_hi stage1_13 c1   stage2_6   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_7_lo stage1_14 c1_b stage2_7   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_7_hi stage1_15 c1   stage2_7   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_8_lo stage1_16 c1_b stage2_8   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_8_hi stage1_17 c1   stage2_8   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_9_lo stage1_18 c1_b stage2_9   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_9_hi stage1_19 c1   stage2_9   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_10_lo stage1_20 c1_b stage2_10  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_10_hi stage1_21 c1   stage2_10  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_11_lo stage1_22 c1_b stage2_11  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_11_hi stage1_23 c1   stage2_11  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_12_lo stage1_24 c1_b stage2_12  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_12_hi stage1_25 c1   stage2_12  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_13_lo stage1_26 c1_b stage2_13  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_13_hi stage1_27 c1   stage2_13  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_14_lo stage1_28 c1_b stage2_14  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_14_hi stage1_29 c1   stage2_14  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_15_lo stage1_30 c1_b stage2_15  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N2_15_hi stage1_31 c1   stage2_15  vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
 * level 3, c2
-N3_0_lo stage2_0  c2_b stage3_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_0_hi stage2_1  c2   stage3_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_1_lo stage2_2  c2_b stage3_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_1_hi stage2_3  c2   stage3_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_2_lo stage2_4  c2_b stage3_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_2_hi stage2_5  c2   stage3_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_3_lo stage2_6  c2_b stage3_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_3_hi stage2_7  c2   stage3_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_4_lo stage2_8  c2_b stage3_4   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_4_hi stage2_9  c2   stage3_4   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_5_lo stage2_10 c2_b stage3_5   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_5_hi stage2_11 c2   stage3_5   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_6_lo stage2_12 c2_b stage3_6   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_6_hi stage2_13 c2   stage3_6   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_7_lo stage2_14 c2_b stage3_7   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N3_7_hi stage2_15 c2   stage3_7   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
+N3_0_lo stage2_0  c2_b stage3_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_0_hi stage2_1  c2   stage3_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_1_lo stage2_2  c2_b stage3_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_1_hi stage2_3  c2   stage3_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_2_lo stage2_4  c2_b stage3_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_2_hi stage2_5  c2   stage3_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_3_lo stage2_6  c2_b stage3_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_3_hi stage2_7  c2   stage3_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_4_lo stage2_8  c2_b stage3_4   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_4_hi stage2_9  c2   stage3_4   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_5_lo stage2_10 c2_b stage3_5   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_5_hi stage2_11 c2   stage3_5   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_6_lo stage2_12 c2_b stage3_6   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_6_hi stage2_13 c2   stage3_6   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_7_lo stage2_14 c2_b stage3_7   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N3_7_hi stage2_15 c2   stage3_7   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
 * level 4, c3
-N4_0_lo stage3_0  c3_b stage4_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_0_hi stage3_1  c3   stage4_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_1_lo stage3_2  c3_b stage4_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_1_hi stage3_3  c3   stage4_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_2_lo stage3_4  c3_b stage4_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_2_hi stage3_5  c3   stage4_2   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_3_lo stage3_6  c3_b stage4_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N4_3_hi stage3_7  c3   stage4_3   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
+N4_0_lo stage3_0  c3_b stage4_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_0_hi stage3_1  c3   stage4_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_1_lo stage3_2  c3_b stage4_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_1_hi stage3_3  c3   stage4_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_2_lo stage3_4  c3_b stage4_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_2_hi stage3_5  c3   stage4_2   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_3_lo stage3_6  c3_b stage4_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N4_3_hi stage3_7  c3   stage4_3   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
 * level 5, c4
-N5_0_lo stage4_0  c4_b stage5_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N5_0_hi stage4_1  c4   stage5_0   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N5_1_lo stage4_2  c4_b stage5_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N5_1_hi stage4_3  c4   stage5_1   vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
+N5_0_lo stage4_0  c4_b stage5_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N5_0_hi stage4_1  c4   stage5_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N5_1_lo stage4_2  c4_b stage5_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N5_1_hi stage4_3  c4   stage5_1   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
 * level 6, c5
-N6_0_lo stage5_0  c5_b out        vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
-N6_0_hi stage5_1  c5   out        vss nmos_slvt l=20n nfin=2  $ six in series set the settling time
+N6_0_lo stage5_0  c5_b out        vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
+N6_0_hi stage5_1  c5   out        vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
 
 * wire loads
 Cw_c5_b  c5_b vss {0.15f*wire_scale}

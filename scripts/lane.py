@@ -34,7 +34,7 @@ TX_RESET_UI = CK4_START_UI + 11
 FIRST_WORD_UI = TX_RESET_UI
 RX_RESET_UI = 24
 UPD_UI = 10
-SETTLE_BITS = 24
+SETTLE_BITS = 32
 CHECK_WORDS = 16
 LATENCY_MARGIN_UI = 20
 TIMING_BITS = 48
@@ -208,7 +208,8 @@ class Stimulus:
             edge = [(0, 0), (at * ui - 7.5e-12, 0), (at * ui + 7.5e-12, vdd)]
             out.append(f"V{net} {net}s 0 {pwl(edge)}")
             out.append(f"R{net} {net}s {net} {DATA_SOURCE_OHM:g}")
-        out.append(f"Vupd upd 0 {pwl([(0, 0), (UPD_UI * ui, 0), (UPD_UI * ui + 20e-12, vdd), ((UPD_UI + 2) * ui, vdd), ((UPD_UI + 2) * ui + 20e-12, 0)])}")
+        strobe = [(0, 0), (RAMP_PS * 1e-12, vdd), (UPD_UI * ui, vdd), (UPD_UI * ui + 20e-12, 0)]
+        out.append(f"Vupd upd 0 {pwl(strobe)}")
         out.append("")
 
         out.append("* parallel data from the word logic, one stream per serialiser input")
@@ -288,6 +289,18 @@ SAVED = (["v(xlane.xbit.lp0)", "v(xlane.xbit.lp90)", "v(xlane.xbit.lp180)",
          + [f"i(v.xlane.vam_{g})" for g in ("txbit", "txsh", "rxbit", "rxsh")])
 
 
+def delay_ramp_levels(codes):
+    """Settled levels (0 or 1) of the load-gate ramps of rx_dly for a code:
+    gt1..gt15 follow the thermometer of fine bits 0 to 3, gf4 fine bit 4, and
+    gc0, gc1 the coarse bits."""
+    low = codes["fine"] & 15
+    levels = {f"gt{k}": int(low >= k) for k in range(1, 16)}
+    levels["gf4"] = (codes["fine"] >> 4) & 1
+    levels["gc0"] = codes["coarse"] & 1
+    levels["gc1"] = (codes["coarse"] >> 1) & 1
+    return levels
+
+
 def write_lane_deck(setup, path, stimulus, title):
     top_ports = ROOT / "lane/lane_top.sp"
     ports = None
@@ -313,7 +326,11 @@ def write_lane_deck(setup, path, stimulus, title):
     taps = stimulus.codes["taps"]
     for key, net in (("11", "v11"), ("10", "v10"), ("01", "v01"), ("00", "v00"), ("mon", "vmon")):
         lines.append(f".ic v(xlane.xbit.{net})={tap_volts(taps[key], setup.vdd):.6g}")
-    lines.append(".option method=gear klu")
+    lines.append("* The delay code reaches the switched loads through RC ramps of about 1 ns;")
+    lines.append("* they start at their settled levels so the sampling phase does not drift.")
+    for node, level in delay_ramp_levels(stimulus.codes).items():
+        lines.append(f".ic v(xlane.xdly.{node})={level * setup.vdd:.6g}")
+    lines.append(".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6")
     lines.append(f".tran 1p {stop:.6g} 0 2p uic")
     lines.append(".save time " + " ".join(SAVED))
     lines.append(".end")
@@ -489,15 +506,13 @@ def transistors(paths, top):
 
 
 def dly_table_from(figures):
-    """Delay of each (coarse, fine) code over code (0, 0), in seconds."""
-    table = {}
-    base = figures["delay_c0_f0_ps"]
-    for coarse in range(4):
-        low = figures[f"delay_c{coarse}_f0_ps"]
-        high = figures[f"delay_c{coarse}_f31_ps"]
-        for fine in range(32):
-            table[(coarse, fine)] = (low + (high - low) * fine / 31 - base) * 1e-12
-    return table
+    """Delay of each (coarse, fine) code over code (0, 0), in seconds, from
+    the coarse steps at fine 0 and the mean fine step."""
+    coarse = np.cumsum([0.0] + [figures[f"coarse{c}_ps"] for c in (1, 2, 3)])
+    step = figures["step_mean_ps"]
+    if step <= 0 or np.any(np.diff(coarse) <= 0):
+        raise LaneError("the delay line is not monotonic")
+    return {(c, f): (coarse[c] + f * step) * 1e-12 for c in range(4) for f in range(32)}
 
 
 def run(setup):
@@ -505,8 +520,8 @@ def run(setup):
 
     # block decks at this corner
     slicer = setup.deck("rx_slicer_trim.sp", expect=("offset_mv", "trim_step_mv"))
-    names = [f"delay_c{c}_f{f}_ps" for c in range(4) for f in (0, 31)]
-    dly = setup.deck("rx_dly.sp", expect=names)
+    dly = setup.deck("rx_dly_table.sp", expect=("coarse1_ps", "coarse2_ps", "coarse3_ps",
+                                          "step_mean_ps"))
     trims = {name: trim_code(slicer["offset_mv"], slicer["trim_step_mv"]) for name in SLICERS}
 
     def launch(n):

@@ -85,13 +85,25 @@ def test_delay_code_nearest_either_order():
     assert lane.delay_code([79.9e-12, 100e-12], table)[0] == (1, 31)
 
 
+def test_delay_ramp_levels():
+    levels = lane.delay_ramp_levels({"fine": 0b10101, "coarse": 2})
+    assert [levels[f"gt{k}"] for k in range(1, 16)] == [1] * 5 + [0] * 10
+    assert (levels["gf4"], levels["gc0"], levels["gc1"]) == (1, 0, 1)
+    levels = lane.delay_ramp_levels({"fine": 15, "coarse": 1})
+    assert sum(levels[f"gt{k}"] for k in range(1, 16)) == 15
+    assert (levels["gf4"], levels["gc0"], levels["gc1"]) == (0, 1, 0)
+
+
 def test_dly_table_from_figures():
-    figures = {f"delay_c{c}_f{f}_ps": 100 + 33 * c + 1.5 * f for c in range(4) for f in (0, 31)}
+    figures = {"coarse1_ps": 33.0, "coarse2_ps": 34.0, "coarse3_ps": 35.0, "step_mean_ps": 1.5}
     table = lane.dly_table_from(figures)
     assert table[(0, 0)] == 0.0
-    assert table[(2, 10)] == pytest.approx((66 + 15) * 1e-12)
+    assert table[(2, 10)] == pytest.approx((67 + 15) * 1e-12)
+    assert table[(3, 31)] == pytest.approx((102 + 46.5) * 1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.dly_table_from(dict(figures, coarse2_ps=-1.0))
     with pytest.raises(KeyError):
-        lane.dly_table_from({"delay_c0_f0_ps": 1.0})
+        lane.dly_table_from({"step_mean_ps": 1.0})
 
 
 def test_timing_pattern_shape():

@@ -1,0 +1,137 @@
+Bedeye design review
+====================
+
+The plan was reviewed twice before design work, by reviewers who read only the specification, the plan and
+the locked limits and who worked concrete cases through it. The table below holds every fault that they
+showed, its severity, the fix taken in the design and the bench or run that covers it. Severity A blocks a
+row of the specification, and B costs margin that the budgets count on. Figures come from the schematic
+(ideal R and C, estimated wire loads) and name the deck and corner that made them.
+
+1 First review
+--------------
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - DR-1
+     - A
+     - At ff a 5-bit line of 1.5 ps steps spans about 30 ps, less than the error-free run, and the fixed clock
+       delay moves 0.4 to 1.4 UI between corners, so the eye centre can lie out of reach.
+     - rx_dly has the 5-bit fine line and a 2-bit coarse section of 42 to 47 ps a step, so its range is over
+       100 ps at every corner.
+     - DR1_FIGURES
+   * - DR-2
+     - A
+     - ck8b reached rx_div4p undelayed, so at the top code the p0 to p90 spacing went negative; rx_demux
+       needed a c2b that rx_ckloc did not carry.
+     - ck8 and ck8b leave the same stage of rx_dly; rx_cktree and rx_ckloc carry c2b.
+     - DR2_FIGURES
+   * - DR-3
+     - A
+     - At ss a code jump (31 to 12) or a binary carry (15 to 16 with skewed bits) shortened a ck8
+       half-cycle under the divider's limit.
+     - Thermometer-decoded fine loads; codes taken only on upd.
+     - DR3_FIGURES
+   * - DR-4
+     - A
+     - The re-sweep moves the phase after adaptation, so tap rounding breaks the 5 mV row at the final phase.
+     - Adapt again at the final phase, two rounds at most.
+     - Pending: model at ss with the preset h1 15 mV low, with the training logic and the model.
+   * - DR-5
+     - A
+     - The 111 level at ff lay above the string and the monitor tap wrapped.
+     - The string spans 10/140 to 73/140 of vdd; the monitor tap saturates and a level near a clamped end
+       is not used.
+     - rx_vref bench: tap error against (10+k)/140 of vdd. Logic cases and the thresholds row at ff are
+       pending with the logic and the model.
+   * - DR-6
+     - A
+     - Conditioned histograms split into lobes, so the largest count difference lands 2 to 3 taps off.
+     - Each level is the median of its histogram, counts last exactly 127 words.
+     - Pending: logic bench cases with a two-lobe and a lumpy channel, with the logic.
+   * - DR-7
+     - A
+     - A linear 400 um M6 spine gave 60 to 150 ps of skew across the sixteen bits.
+     - rx_cktree is a matched binary tree, 375 um of M6 to every leaf in 25 um RC sections; the lane's bit
+       sits at the farthest leaf.
+     - rx_cktree bench: skew 0.017, 0.036 and 0.008 ps at tt, ss and ff (limit 2 ps), t0 to t90 62.49 ps.
+   * - DR-8
+     - B
+     - The forwarded clock arrives as a near-sine of 0.12 to 0.19 V p-p, and a fixed trip point gives 6 to
+       12 % duty error.
+     - rx_ckbuf is AC-coupled and self-biased, so its trip point follows the mean of the clock.
+     - DR8_FIGURES
+   * - DR-9
+     - B
+     - StrongARM kickback steps a 15 fF threshold line by 5 to 10 mV.
+     - 0.5 pF on each threshold line and 1 pF on vmon.
+     - DR9_FIGURES
+   * - DR-10
+     - A
+     - With trim elements at 0.85 the trim range is +-79 mV, and one of 340 slicers can end out of range.
+     - Trim by device ratio, untrimmed sigma at most 23 mV, re-trim at the working tap.
+     - Not met yet: rx_slicer bench gives a trim range of -85/+42 mV at tt, -97/+26 mV at ss and
+       -72/+39 mV at ff (capacitive trim, uneven step). The mismatch bench is pending.
+   * - DR-11
+     - B
+     - The logic is about 20,000 cells, not 12,000.
+     - Planned at 20,000 cells.
+     - Pending: Yosys cell count and flow wall time, with the logic.
+   * - DR-12
+     - B
+     - A trim search of 64 transients a step costs hours, and faults that rerun the lane at three corners
+       cost 10 CPU minutes each.
+     - One decision a search step; faults aimed at short benches.
+     - DR12_FIGURES
+
+2 Second review
+---------------
+
+The cases of the second review, found by reading the plan, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - R2-1
+     - A
+     - rx_dfemux had no clock, so the four muxes formed an unclocked ring. A decision changed three UI
+       after it was made, when the previous phase decided its next bit, while the retimer and the next
+       muxes still used it.
+     - rx_dfemux has a phase clock ck and a latch, transparent for the 2 UI while ck is high; the hand-off
+       figure includes the latch. The retimer takes each decision 3 UI after its sampling edge.
+     - rx_dfemux bench: ring_errors 0 over 36 bits at tt, ss and ff; hand-off 29.6, 40.2 and 23.3 ps (50 %),
+       40.9, 55.2 and 33.0 ps settled. Lane at tt: 0 errors in 128 bits.
+   * - R2-2
+     - A
+     - At ff the fine sweep can lie wholly inside the eye, so no edge is seen and the stored half-width
+       in codes is wrong.
+     - The coarse step is now 42 to 47 ps, so the range at ff exceeds 115 ps; the sweep through
+       neighbouring coarse codes belongs to the logic.
+     - Pending (sweep-through-coarse) with the logic and the model.
+   * - R2-3
+     - A
+     - A trim set by device ratio is worth an input voltage that changes with level, so a monitor trimmed at
+       one level biases the thresholds.
+     - The monitor is to be trimmed again near each level, and the model to take the trimmed offset against
+       level.
+     - The effect is shown: rx_slicer bench trim step 2.96, 2.01 and 1.26 mV/LSB at 50, 200 and 370 mV at tt.
+       Pending (monitor-retrim) with the logic and the model.
+   * - R2-4
+     - A
+     - Device mismatch in the clock phases is missing from the timing margin.
+     - A fixed-seed mismatch bench of the dividers, tree and rx_ckloc is to feed the model's margin.
+     - Pending (phase-mismatch) with the mismatch bench and the model.
