@@ -3,11 +3,11 @@ rx_ckbuf bench
 * rx_ckbuf.sp   forwarded clock receiver duty cycle through the package
 * -----------------------------------------------------------------------------
 
-.option rshunt=1e8 itl1=400
+.option rshunt=1e8
 .param half={0.5/(gbps/2)*1n} tree={4f+0.15f*wire_scale} rt={50*rscale}
 .param swing_lo=0.48 swing_hi=0.76 src_mid={0.15*(52.5+50)/50}
 .param mid_lo={src_mid*rt/(52.5+rt)} mid_hi={src_mid*rt/(52.5+rt)}
-.param t0=2.2n
+.param t0=3.2n
 
 * ------------------------------------------------------------ supplies
 Vdd       vdd      0        {vdd}
@@ -60,13 +60,20 @@ Cp90_hi   p90_hi   vss      {tree}
 Cp180_hi  p180_hi  vss      {tree}
 Cp270_hi  p270_hi  vss      {tree}
 
-.tran 0.5p 3.2n
+.tran 0.5p 4.2n uic
+
+* ------------------------------------------------------------ start state
+* The operating point of two self-biased receivers feeding long delay lines failed
+* to converge at ss and ff, so the run starts from zero with these nodes preset.
+.ic v(xdly_lo.gf4)={vdd} v(xdly_lo.gc0)={vdd} v(xdly_hi.gf4)={vdd} v(xdly_hi.gc0)={vdd}
+.ic v(xbuf_lo.x)={vdd/2} v(xbuf_lo.y1)={vdd/2} v(xbuf_hi.x)={vdd/2} v(xbuf_hi.y1)={vdd/2}
+.ic v(pad_lo)={mid_lo} v(pad_hi)={mid_hi}
 
 * ------------------------------------------------------------ pad swing
-.meas tran padmax_lo max v(pad_lo) from=t0 to=3.2n
-.meas tran padmin_lo min v(pad_lo) from=t0 to=3.2n
-.meas tran padmax_hi max v(pad_hi) from=t0 to=3.2n
-.meas tran padmin_hi min v(pad_hi) from=t0 to=3.2n
+.meas tran padmax_lo max v(pad_lo) from=t0 to=4.2n
+.meas tran padmin_lo min v(pad_lo) from=t0 to=4.2n
+.meas tran padmax_hi max v(pad_hi) from=t0 to=4.2n
+.meas tran padmin_hi min v(pad_hi) from=t0 to=4.2n
 .meas tran pad_pp_lo_mv param='1e3*(padmax_lo-padmin_lo)'
 .meas tran pad_pp_hi_mv param='1e3*(padmax_hi-padmin_hi)'
 .meas tran pad_mid_lo_mv param='1e3*mid_lo'
@@ -99,10 +106,10 @@ Cp270_hi  p270_hi  vss      {tree}
 .meas tran tckb_hi when v(ckb_hi)={vdd/2} rise=1 td=t0
 .meas tran delay_lo_ps param='1e12*(tckb_lo-tpad_lo+(tckb_lo<tpad_lo)*2*half)'
 .meas tran delay_hi_ps param='1e12*(tckb_hi-tpad_hi+(tckb_hi<tpad_hi)*2*half)'
-.meas tran ibuf_lo avg i(Vbuf_lo) from=t0 to=3.2n
-.meas tran ibuf_hi avg i(Vbuf_hi) from=t0 to=3.2n
-.meas tran idly_hi avg i(Vdly_hi) from=t0 to=3.2n
-.meas tran idiv_hi avg i(Vdiv_hi) from=t0 to=3.2n
+.meas tran ibuf_lo avg i(Vbuf_lo) from=t0 to=4.2n
+.meas tran ibuf_hi avg i(Vbuf_hi) from=t0 to=4.2n
+.meas tran idly_hi avg i(Vdly_hi) from=t0 to=4.2n
+.meas tran idiv_hi avg i(Vdiv_hi) from=t0 to=4.2n
 .meas tran i_ckbuf_lo_ua param='-1e6*ibuf_lo'
 .meas tran i_ckbuf_hi_ua param='-1e6*ibuf_hi'
 .meas tran i_dly_ua param='-1e6*idly_hi'

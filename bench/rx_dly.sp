@@ -592,7 +592,7 @@ let range = 1e12*($df31c3 - $df00c0)
 let dmin = 1e12*$df00c0
 let dmid = 1e12*$df16c0
 let dmax = 1e12*$df31c3
-let mono = (smin > 0)*(co1 > 0)*(co2 > 0)*(co3 > 0)
+let mono = (smin gt 0)*(co1 gt 0)*(co2 gt 0)*(co3 gt 0)
 echo step_min_ps = $&smin
 echo step_max_ps = $&smax
 echo step_mean_ps = $&smean

@@ -9,9 +9,9 @@ rx_slicer trim bench
 .param tclk   = {4n/gbps}
 .param tedge  = 12p
 .param tfirst = {tclk/2}
-.param ncycle = 48
+.param ncycle = 64
 .param tstop  = {ncycle*tclk}
-.param fine   = 12m
+.param fine   = 24m
 .param cm     = 0.2
 
 Vdd    vdd    0  {vdd}

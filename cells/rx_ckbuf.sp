@@ -5,10 +5,11 @@
 .subckt rx_ckbuf ckpad ckb vdd vss
 
 * ------------------------------------------------------------ input coupling
-* The coupling corner sits near 1 GHz, eight times below the clock, so the
-* self-bias point settles within a nanosecond of the clock starting.
+* 10 fF against 40 kohm puts the coupling corner near 0.4 GHz, so the self-bias
+* point settles within a nanosecond of the clock starting. A smaller feedback
+* resistor would load the first stage and costs its gain at ss.
 Cin       ckpad    x        {10f*cscale}
-Rfb       x        y1       {16k*rscale}
+Rfb       x        y1       {40k*rscale}
 
 * ------------------------------------------------------------ gain stages
 * The gain stages keep one fin ratio, so their trip points equal the self-bias

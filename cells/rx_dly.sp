@@ -51,9 +51,8 @@ Nc1fn       c1       c1_n     vss      vss  nmos_rvt l=20n nfin=1  $ feedback an
 Nc1h        c1_x     upd      c1       vdd  pmos_rvt l=20n nfin=1  $ hold gate
 
 * ------------------------------------------------------------ fine thermometer
-* fine0 to fine3 are decoded to the 15-line thermometer t4. The last level (fine4
-* or t4 for units 1 to 15, fine4 and t4 for units 17 to 31) is made by the switch
-* pairs of the loads.
+* fine0 to fine3 are decoded to the 15-line thermometer t4 for units 1 to 15, and
+* fine4 switches the block of units 16 to 31. Every unit is the same cap and switch.
 Nd2apa      t2_1     f1_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
 Nd2apb      t2_1     f0_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
 Nd2ana      t2_1     f1_n     d2a_m    vss  nmos_rvt l=20n nfin=1  $ decode gate
@@ -269,97 +268,67 @@ Ns40n       d40      d39      vss      vss  nmos_rvt l=20n nfin=2  $ chain stage
 * Each cap hangs from its stage and is grounded through an NMOS, so both edges see
 * the same load. Fine units alternate between stages of opposite polarity.
 Cf1        d1       sf1      {0.32f*cscale}
-Nwf1a       sf1      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf1b       sf1      gt1      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf1        sf1      gt1      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf2        d2       sf2      {0.32f*cscale}
-Nwf2a       sf2      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf2b       sf2      gt2      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf2        sf2      gt2      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf3        d3       sf3      {0.32f*cscale}
-Nwf3a       sf3      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf3b       sf3      gt3      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf3        sf3      gt3      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf4        d4       sf4      {0.32f*cscale}
-Nwf4a       sf4      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf4b       sf4      gt4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf4        sf4      gt4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf5        d5       sf5      {0.32f*cscale}
-Nwf5a       sf5      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf5b       sf5      gt5      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf5        sf5      gt5      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf6        d6       sf6      {0.32f*cscale}
-Nwf6a       sf6      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf6b       sf6      gt6      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf6        sf6      gt6      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf7        d7       sf7      {0.32f*cscale}
-Nwf7a       sf7      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf7b       sf7      gt7      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf7        sf7      gt7      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf8        d8       sf8      {0.32f*cscale}
-Nwf8a       sf8      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf8b       sf8      gt8      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf8        sf8      gt8      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf9        d9       sf9      {0.32f*cscale}
-Nwf9a       sf9      gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf9b       sf9      gt9      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf9        sf9      gt9      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf10       d10      sf10     {0.32f*cscale}
-Nwf10a      sf10     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf10b      sf10     gt10     vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf10       sf10     gt10     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf11       d11      sf11     {0.32f*cscale}
-Nwf11a      sf11     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf11b      sf11     gt11     vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf11       sf11     gt11     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf12       d12      sf12     {0.32f*cscale}
-Nwf12a      sf12     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf12b      sf12     gt12     vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf12       sf12     gt12     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf13       d13      sf13     {0.32f*cscale}
-Nwf13a      sf13     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf13b      sf13     gt13     vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf13       sf13     gt13     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf14       d14      sf14     {0.32f*cscale}
-Nwf14a      sf14     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf14b      sf14     gt14     vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf14       sf14     gt14     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf15       d15      sf15     {0.32f*cscale}
-Nwf15a      sf15     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
-Nwf15b      sf15     gt15     vss      vss  nmos_rvt l=20n nfin=1  $ unit on for t4
+Nwf15       sf15     gt15     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
 Cf16       d16      sf16     {0.32f*cscale}
-Nwf16       sf16     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ unit on for fine4
+Nwf16       sf16     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf17       d17      sf17     {0.32f*cscale}
-Nwf17a      sf17     gf4      mf17     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf17b      mf17     gt1      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf17       sf17     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf18       d18      sf18     {0.32f*cscale}
-Nwf18a      sf18     gf4      mf18     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf18b      mf18     gt2      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf18       sf18     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf19       d19      sf19     {0.32f*cscale}
-Nwf19a      sf19     gf4      mf19     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf19b      mf19     gt3      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf19       sf19     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf20       d20      sf20     {0.32f*cscale}
-Nwf20a      sf20     gf4      mf20     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf20b      mf20     gt4      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf20       sf20     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf21       d21      sf21     {0.32f*cscale}
-Nwf21a      sf21     gf4      mf21     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf21b      mf21     gt5      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf21       sf21     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf22       d22      sf22     {0.32f*cscale}
-Nwf22a      sf22     gf4      mf22     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf22b      mf22     gt6      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf22       sf22     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf23       d23      sf23     {0.32f*cscale}
-Nwf23a      sf23     gf4      mf23     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf23b      mf23     gt7      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf23       sf23     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf24       d24      sf24     {0.32f*cscale}
-Nwf24a      sf24     gf4      mf24     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf24b      mf24     gt8      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf24       sf24     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf25       d25      sf25     {0.32f*cscale}
-Nwf25a      sf25     gf4      mf25     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf25b      mf25     gt9      vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf25       sf25     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf26       d26      sf26     {0.32f*cscale}
-Nwf26a      sf26     gf4      mf26     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf26b      mf26     gt10     vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf26       sf26     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf27       d27      sf27     {0.32f*cscale}
-Nwf27a      sf27     gf4      mf27     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf27b      mf27     gt11     vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf27       sf27     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf28       d28      sf28     {0.32f*cscale}
-Nwf28a      sf28     gf4      mf28     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf28b      mf28     gt12     vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf28       sf28     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf29       d29      sf29     {0.32f*cscale}
-Nwf29a      sf29     gf4      mf29     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf29b      mf29     gt13     vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf29       sf29     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf30       d30      sf30     {0.32f*cscale}
-Nwf30a      sf30     gf4      mf30     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf30b      mf30     gt14     vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf30       sf30     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf31       d31      sf31     {0.32f*cscale}
-Nwf31a      sf31     gf4      mf31     vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
-Nwf31b      mf31     gt15     vss      vss  nmos_rvt l=20n nfin=2  $ series pair, matches one unit switch
+Nwf31       sf31     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cc0_3      d3       sc0_3    {0.58f*cscale}
 Nwc0_3      sc0_3    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
 Cc0_6      d6       sc0_6    {0.58f*cscale}
@@ -595,35 +564,20 @@ Cw_sf13       sf13     vss {0.15f*wire_scale}
 Cw_sf14       sf14     vss {0.15f*wire_scale}
 Cw_sf15       sf15     vss {0.15f*wire_scale}
 Cw_sf16       sf16     vss {0.15f*wire_scale}
-Cw_mf17       mf17     vss {0.15f*wire_scale}
 Cw_sf17       sf17     vss {0.15f*wire_scale}
-Cw_mf18       mf18     vss {0.15f*wire_scale}
 Cw_sf18       sf18     vss {0.15f*wire_scale}
-Cw_mf19       mf19     vss {0.15f*wire_scale}
 Cw_sf19       sf19     vss {0.15f*wire_scale}
-Cw_mf20       mf20     vss {0.15f*wire_scale}
 Cw_sf20       sf20     vss {0.15f*wire_scale}
-Cw_mf21       mf21     vss {0.15f*wire_scale}
 Cw_sf21       sf21     vss {0.15f*wire_scale}
-Cw_mf22       mf22     vss {0.15f*wire_scale}
 Cw_sf22       sf22     vss {0.15f*wire_scale}
-Cw_mf23       mf23     vss {0.15f*wire_scale}
 Cw_sf23       sf23     vss {0.15f*wire_scale}
-Cw_mf24       mf24     vss {0.15f*wire_scale}
 Cw_sf24       sf24     vss {0.15f*wire_scale}
-Cw_mf25       mf25     vss {0.15f*wire_scale}
 Cw_sf25       sf25     vss {0.15f*wire_scale}
-Cw_mf26       mf26     vss {0.15f*wire_scale}
 Cw_sf26       sf26     vss {0.15f*wire_scale}
-Cw_mf27       mf27     vss {0.15f*wire_scale}
 Cw_sf27       sf27     vss {0.15f*wire_scale}
-Cw_mf28       mf28     vss {0.15f*wire_scale}
 Cw_sf28       sf28     vss {0.15f*wire_scale}
-Cw_mf29       mf29     vss {0.15f*wire_scale}
 Cw_sf29       sf29     vss {0.15f*wire_scale}
-Cw_mf30       mf30     vss {0.15f*wire_scale}
 Cw_sf30       sf30     vss {0.15f*wire_scale}
-Cw_mf31       mf31     vss {0.15f*wire_scale}
 Cw_sf31       sf31     vss {0.15f*wire_scale}
 Cw_sc0_3      sc0_3    vss {0.15f*wire_scale}
 Cw_sc0_6      sc0_6    vss {0.15f*wire_scale}

@@ -393,7 +393,8 @@ def derive_codes(setup, waves, bits, n_pulse, run, launch, dly_table):
     bus = m.trace(waves, "v(xlane.xbit.bus)")
 
     v_low = window_median(t, bus, launch(n_pulse - 6), launch(n_pulse))
-    search = (t >= launch(n_pulse)) & (t <= launch(n_pulse + 24))
+    # the run of ones starts 16 UI after the pulse, so the search stops short of it
+    search = (t >= launch(n_pulse)) & (t <= launch(n_pulse + 14))
     t_peak = float(t[search][np.argmax(bus[search])])
     latency = t_peak - launch(n_pulse)
     v_high = window_median(t, bus, launch(run[1] - 4) + latency, launch(run[1] - 1) + latency)

@@ -20,6 +20,9 @@ import lane  # noqa: E402
 import measure as m  # noqa: E402
 
 
+WINDOWS = 32
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the lane eye")
     parser.add_argument("rundir", help="lane run folder (holds lane/lane.raw and lane.json)")
@@ -37,11 +40,11 @@ def main(argv=None):
 
     t = m.trace(waves, "time")
     start = record["codes"]["t_star"] + (lane.SETTLE_BITS - lane.TIMING_PULSE) * ui
-    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    fig, ax = plt.subplots(figsize=(4.6, 3.1), dpi=90)
     for k in lane.PHASES:
         bus = m.trace(waves, lane.bus_of_phase(k))
         edges = m.crossings(t, m.trace(waves, f"v(xlane.xbit.lp{k})"), vdd / 2, after=start)
-        for edge in edges[:-1]:
+        for edge in edges[:-1][:WINDOWS]:
             window = (t >= edge - ui) & (t <= edge + ui)
             ax.plot((t[window] - edge) / ui, bus[window] * 1e3, color="tab:blue", lw=0.4,
                     alpha=0.35)
