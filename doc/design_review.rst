@@ -27,19 +27,22 @@ The findings of the first review are listed in the following table.
        delay moves 0.4 to 1.4 UI between corners, so the eye centre can lie out of reach.
      - rx_dly has the 5-bit fine line and a 2-bit coarse section of 42 to 47 ps a step, so its range is over
        100 ps at every corner.
-     - DR1_FIGURES
+     - rx_dly bench at tt: fine steps 1.30 to 1.64 ps, monotonic, range 183 ps. rx_dly_table bench: range
+       177, 320 and 100 ps at tt, ss and ff. The full-code sweep was not run at ss and ff.
    * - DR-2
      - A
      - ck8b reached rx_div4p undelayed, so at the top code the p0 to p90 spacing went negative; rx_demux
        needed a c2b that rx_ckloc did not carry.
      - ck8 and ck8b leave the same stage of rx_dly; rx_cktree and rx_ckloc carry c2b.
-     - DR2_FIGURES
+     - rx_dly_div4p bench: p0 to p90 from 59.7 to 62.3 ps at ss and 62.3 to 62.9 ps at ff over the codes
+       run (limit 62.5 +-3 ps).
    * - DR-3
      - A
      - At ss a code jump (31 to 12) or a binary carry (15 to 16 with skewed bits) shortened a ck8
        half-cycle under the divider's limit.
      - Thermometer-decoded fine loads; codes taken only on upd.
-     - DR3_FIGURES
+     - rx_dly_div2g bench at ss: p0 and c2 stay clean (shortest pulses 101 and 222 ps, no c2 edge missed in
+       38 periods), but ck8 shows a 27.9 ps pulse against 40 ps. Still open; ff not run.
    * - DR-4
      - A
      - The re-sweep moves the phase after adaptation, so tap rounding breaks the 5 mV row at the final phase.
@@ -68,12 +71,14 @@ The findings of the first review are listed in the following table.
      - The forwarded clock arrives as a near-sine of 0.12 to 0.19 V p-p, and a fixed trip point gives 6 to
        12 % duty error.
      - rx_ckbuf is AC-coupled and self-biased, so its trip point follows the mean of the clock.
-     - DR8_FIGURES
+     - rx_ckbuf bench behind the package: duty of ckb 50.2 % at tt and 51.1 % at ss, p0 to p90 62.97 ps at
+       tt and 64.3 ps at ss (limit +-1.5 ps, missed by 0.3 to 0.8 ps at ss); ff not run.
    * - DR-9
      - B
      - StrongARM kickback steps a 15 fF threshold line by 5 to 10 mV.
      - 0.5 pF on each threshold line and 1 pF on vmon.
-     - DR9_FIGURES
+     - rx_vref bench with the real slicers: threshold disturbance 0.59, 0.46 and 0.89 mV at tt, ss and ff
+       (limit 1 mV); one-tap settling to 1 mV takes 24, 38 and 16 ns, which the monitor counts must wait.
    * - DR-10
      - A
      - With trim elements at 0.85 the trim range is +-79 mV, and one of 340 slicers can end out of range.
@@ -90,7 +95,9 @@ The findings of the first review are listed in the following table.
      - A trim search of 64 transients a step costs hours, and faults that rerun the lane at three corners
        cost 10 CPU minutes each.
      - One decision a search step; faults aimed at short benches.
-     - DR12_FIGURES
+     - Lane bench CPU from the spec run: timing run 294 to 341 s and PRBS run 6.0 to 7.2 s a bit, 21 to
+       24 CPU minutes a corner, against 5 at ss (not met, doc/failures.md). The spec check took 36 minutes
+       with the seven lane runs in parallel on 8 cores; the fault reruns the tt lane alone.
 
 2 Second review
 ---------------

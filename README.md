@@ -23,7 +23,22 @@ the kit's devices, and the lane below is simulated whole, as transistors, in ngs
 
 ## 1 Results
 
-RESULTS_TABLE
+The lane figures below come from the lane bench (scripts/lane.py) in one `signoff run --only spec` of
+this tree, from the schematic: kit devices, ideal R and C, estimated wire loads. Each corner's run sent a
+PRBS7 stream and compared 128 bits with those sent; a run this short proves no low error rate.
+
+| Figure | Limit | tt | ss | ff | tt, 20 Gb/s (stretch) |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 |
+| eye height at the slicer input, against the selected threshold (mV) | ≥ 40 | 133.9 | 137.9 | 161.2 | 131.3 |
+| energy, shared parts over sixteen bits (pJ/bit) | ≤ 0.9 at tt | 0.241 | 0.217 | 0.264 | 0.207 |
+| pulse cursors c0 / h1 / h2 at the slicer bus (mV) | | 201 / 69 / 24 | 179 / 43 / 16 | 241 / 63 / 22 | 192 / 53 / 21 |
+| CPU seconds a simulated bit, PRBS run | | 7.0 | 6.5 | 7.2 | 6.0 |
+
+With every wire load doubled (stretch rows) the same runs gave 1, 3 and 2 bit errors and eye heights of
+−15.9, −35.9 and −1.7 mV at tt, ss and ff, so the doubled-wire margins are not met; energy at tt was
+0.261 pJ/bit. The rows of the link model, the mismatch bench and the logic are not built yet and stand in
+signoff/pending, as does the model's agreement with the transistors.
 
 ## 2 Use
 
@@ -61,7 +76,9 @@ The lane bench (scripts/lane.py) runs at the corner that it is given, in this or
    threshold that the DFE selects.
 
 The codes are derived in this way, from block and channel runs at the same corner, until the training logic
-running on the link model supplies them.
+running on the link model supplies them. Both lane runs start without an operating point, which does not
+converge for the whole lane, from a 200 ps ramp of the board supplies. The threshold lines and the load-gate
+ramps of rx_dly start at their settled levels, since both have nanosecond time constants.
 
 ## 4 Files
 

@@ -51,10 +51,35 @@ two phases and the retimer have used it (second review, case 1).
 ## 3 Lane
 
 The lane deck holds one data bit at the farthest tree leaf and the clock lane, both traces with two driven
-neighbours, and fifteen other bits switching on each die supply. It holds LANE_DEVICES transistors. The
+neighbours, and fifteen other bits switching on each die supply. It holds 2665 transistors. The
 figures below come from the lane bench at each corner.
 
-LANE_TABLE
+Each run below sent PRBS7 and compared 128 bits with those sent, from one `signoff run --only spec` of the
+lane bench. A run this short proves no low error rate. Taps are string taps (tap k is (10+k)/140 of vdd),
+and the delay code is coarse, fine.
+
+| Figure | tt | ss | ff | tt 20 Gb/s | tt 2x wires | ss 2x wires | ff 2x wires |
+|---|---|---|---|---|---|---|---|
+| bit errors (128 compared) | 0 | 0 | 0 | 0 | 1 | 3 | 2 |
+| first sent bit compared | 20 | 21 | 20 | 21 | 23 | 18 | 23 |
+| eye height (mV) | 133.9 | 137.9 | 161.2 | 131.3 | −15.9 | −35.9 | −1.7 |
+| energy (pJ/bit) | 0.241 | 0.217 | 0.264 | 0.207 | 0.261 | 0.235 | 0.288 |
+| c0 / h1 / h2 at the bus (mV) | 201 / 69 / 24 | 179 / 43 / 16 | 241 / 63 / 22 | 192 / 53 / 21 | 201 / 69 / 24 | 179 / 46 / 18 | 243 / 58 / 22 |
+| taps v11 / v10 / v01 / v00 | 33/29/20/15 | 26/23/17/14 | 35/31/23/19 | 31/27/21/17 | 33/29/20/15 | 27/23/17/13 | 34/30/23/19 |
+| delay code | 1, 16 | 1, 15 | 1, 23 | 0, 14 | 0, 2 | 1, 16 | 1, 11 |
+| trim code | 32 | 34 | 31 | 32 | 30 | 31 | 29 |
+| CPU s, timing run | 341 | 294 | 340 | 263 | 319 | 268 | 325 |
+| CPU s a bit, PRBS run of 195 UI | 7.0 | 6.5 | 7.2 | 6.0 | 6.5 | 6.1 | 6.9 |
+
+The lane bench misses its CPU budget of 5 minutes at ss: at ss the PRBS run took about 21 CPU minutes and
+the timing run 5 (doc/failures.md, section 4). The eye at tt is shown below, folded about the sampling edge
+at the slicer clock pin, with the four thresholds dashed; the steps just after the edge are the kickback of
+the seventeen slicers on the bus. The margin scan is the two-tap eye of the timing run's pulse response
+against the sampling time.
+
+![Eye at tt](plots/eye_tt.png)
+![Eye at ss](plots/eye_ss.png)
+![Margin scan at tt](plots/margin_tt.png)
 
 ## 4 Transmitter
 
@@ -105,13 +130,26 @@ The receiver figures below come from the rx_* block decks.
 | leaf to leaf skew (ps) | rx_cktree | 0.017 | 0.036 | 0.008 |
 | t0 to t90 spacing (ps) | rx_cktree | 62.49 | 62.49 | 62.49 |
 | leaf to lp delay (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
-| coarse steps (ps) | rx_dly_table | DLY_TT | DLY_SS | DLY_FF |
-RX_CLOCK_ROWS
+| coarse steps (ps) | rx_dly_table | 41.9 / 43.3 / 47.2 | 73.3 / 92.2 / 72.9 | 23.9 / 24.5 / 26.5 |
+| mean fine step (ps) | rx_dly_table | 1.46 | 2.63 | 0.82 |
+| range, coarse and fine (ps) | rx_dly_table | 177 | 320 | 100 |
+| fine step min / max (ps), monotonic | rx_dly | 1.30 / 1.64, yes | not run | not run |
+| p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.80 / 62.21 | 62.87 / 62.16 | 62.75 / 62.26 |
+| ck8 to p0 delay (ps), duty of p0 (%) | rx_div4p | 29.4, 49.6 | 38.6, 49.9 | 23.7, 49.6 |
+| p0 to c2 delay (ps), duty of c2 (%), c2 to c2b skew (ps) | rx_div2g | 25.0, 50.5, 2.5 | 32.7, 50.8, 4.0 | 20.2, 50.3, 1.7 |
+| p0 to p90 over the codes run (ps) | rx_dly_div4p | not run | 59.7 to 62.3 | 62.3 to 62.9 |
+| duty of ckb / p0, 0.12 V p-p clock after the package (%) | rx_ckbuf | 50.2 / 50.3 | 51.1 / 50.6 | not run |
+| p0 to p90 behind rx_ckbuf (ps) | rx_ckbuf | 62.97 | 64.3 | not run |
+| shortest pulse on ck8 / p0 / c2 after code jumps (ps) | rx_dly_div2g | not run | 27.9 / 101 / 222 | not run |
 
 ## 7 Energy
 
 The lane bench splits each die supply into the bit's own parts and the parts shared by the group of sixteen,
-and divides the shared power by sixteen. ENERGY_TEXT
+and divides the shared power by sixteen. At tt the transmit bit drew 2.64 mW (0.165 pJ/bit), the receive bit
+0.86 mW (0.054 pJ/bit), and the shared transmit and receive parts 2.85 and 2.71 mW (0.022 pJ/bit after
+division), 0.241 pJ/bit in all against 0.9. The rx_cktree cell holds the path to one leaf and its sibling
+loads, not all sixteen branches; the full tree draws 6.36 mA at tt against the cell's 3.69 mA (rx_cktree
+bench), which would add 0.007 pJ/bit.
 
 ## 8 Open items
 

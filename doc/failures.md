@@ -54,6 +54,12 @@ otherwise.
    4 GHz half period. After the drivers were enlarged the leaves reach full swing, but c2 arrives 24 ps after
    the four phases (rx_cktree bench, ss, wire_scale 2).
 
+10. **Code change on ck8 at ss (not fixed).** With a fine jump from 31 to 12, a 15 to 16 step with 30 ps of
+    skew between code bits and a coarse change, ck8 carries a 27.9 ps pulse at ss against the 40 ps limit,
+    although p0 and c2 stay clean (rx_dly_div2g bench, ss).
+11. **Quadrature behind rx_ckbuf at ss (not fixed).** p0 to p90 is 64.3 ps at ss behind the buffer driven
+    through the package, 0.3 to 0.8 ps outside 62.5 +-1.5 ps (rx_ckbuf bench, ss).
+
 ## 4 Lane
 
 1. **Operating point of the whole lane.** The operating point of the 2691-transistor lane did not converge
@@ -67,20 +73,29 @@ otherwise.
    was 46 mV, because the sampling phase moved by about 60 ps between 2.0 and 3.6 ns. rx_dly drives each load
    switch through an RC of about 1 ns, so that a code change moves the delay gently, and from 0 V the selected
    code (65 ps) took effect over several nanoseconds. The timing run had also placed the clock during that
-   drift. The lane now holds upd high from power-up and starts the ramp nodes at their settled levels. The
-   forwarded-clock buffer had a 1.6 ns input coupling constant (40 fF into 40 kohm), which moved its trip
-   point over the same time; it is now 10 fF into 16 kohm, a corner near 1 GHz.
-4. **CPU time of the lane (not met).** A lane deck of 2695 transistors runs at about 10 CPU seconds a
-   simulated bit at tt, so the PRBS run of 195 UI takes about half an hour and the whole lane bench
-   (two block decks, the timing run and the PRBS run) about 45 minutes, against 5 CPU minutes at ss.
-   Static transistors (the five 64-way tap trees, the delay-code latches and decoders) cost as much as
-   switching ones, because the kit's OSDI devices are evaluated at every iteration, and each Newton
-   iteration of the lane takes about 35 ms. KLU, a 2 ps maximum step and reltol 3e-3 were taken; the runs
-   at other corners are given in the datasheet.
-5. **Apostrophes in deck comments.** ngspice read an apostrophe in a comment line of a deck as the start of
+   drift. The lane now holds upd high from power-up and starts the ramp nodes at their settled levels.
+4. **Forwarded-clock buffer settling.** rx_ckbuf coupled the clock through 40 fF into a 40 kohm self-bias
+   resistor, a 1.6 ns constant, so its trip point settled over about 5 ns after the clock started. A first
+   change to 10 fF and 16 kohm stopped the clock at ss, because the smaller resistor loaded the first stage
+   and its swing fell to 40 mV; the lane at ss found no clock edges. The cell now has 10 fF and the original
+   40 kohm, which settles within 1 ns at every corner with the same duty (rx_ckbuf bench: 50.2 % at tt,
+   51.1 % at ss).
+5. **CPU time of the lane (not met).** The lane deck holds 2665 transistors and runs at 6 to 7 CPU seconds a
+   simulated bit, so the PRBS run of 195 UI takes about 21 CPU minutes at ss and the timing run 5 more,
+   against 5 CPU minutes at ss. Static transistors (the five 64-way tap trees, the delay-code latches and
+   decoders) cost as much as switching ones, because the kit's OSDI devices are evaluated at every
+   iteration; a Newton iteration of the lane takes about 35 ms. KLU, a 2 ps maximum step and reltol 3e-3 were
+   taken. The spec check runs the seven lane configurations in parallel in 36 minutes on 8 cores.
+6. **Start of the pulse search at ff.** The search for the isolated pulse reached the run of ones at ff, where
+   the latency is shorter, and the level window then fell past the end of the run. The search now stops
+   14 UI after the pulse.
+7. **Trim ramp at ff with doubled wires.** The slicer at code 32 tripped at +12.75 mV, outside the +-12 mV
+   ramp of the trim deck, because the doubled wire load on the trim switch nodes changes the trim weights.
+   The ramp now spans +-24 mV.
+8. **Apostrophes in deck comments.** ngspice read an apostrophe in a comment line of a deck as the start of
    a quoted expression and stopped. Comments in decks and cells now avoid them.
-6. **Fault choice.** Crossing the two select inputs of rx_dfemux would misplace the threshold by
-   2(h1 - h2), about 33 mV at tt, while the eye at the slicer stays open without the DFE at tt (c0 of
-   206 mV against about 100 mV of summed ISI in the timing run), so that fault would not be seen as bit
-   errors. This was worked out from the pulse cursors and not simulated. The planted fault crosses the
+9. **Fault choice.** Crossing the two select inputs of rx_dfemux would misplace the threshold by
+   2(h1 - h2), about 45 mV at tt, while the eye at the slicer is 134 mV wide and stays open without the
+   DFE at tt (c0 of 201 mV against about 142 mV of summed ISI in the timing run), so that fault would not
+   be seen as bit errors. This was worked out from the pulse cursors and not simulated. The planted fault crosses the
    output pair of rx_dfemux instead.
