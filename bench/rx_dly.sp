@@ -32,16 +32,6 @@ Xd        ckb fine0 fine1 fine2 fine3 fine4 coarse0 coarse1 upd ck8 ck8b vdd vss
 Cck8      ck8      vss      3f
 Cck8b     ck8b     vss      3f
 
-* ------------------------------------------------------------ start guess
-* The chain nodes are preset to the levels of a low input. Without them the first
-* Newton pass of some codes failed and gmin stepping reported a singular matrix.
-.nodeset v(xd.d1)={vdd} v(xd.d2)=0 v(xd.d3)={vdd} v(xd.d4)=0 v(xd.d5)={vdd} v(xd.d6)=0 v(xd.d7)={vdd} v(xd.d8)=0
-.nodeset v(xd.d9)={vdd} v(xd.d10)=0 v(xd.d11)={vdd} v(xd.d12)=0 v(xd.d13)={vdd} v(xd.d14)=0 v(xd.d15)={vdd} v(xd.d16)=0
-.nodeset v(xd.d17)={vdd} v(xd.d18)=0 v(xd.d19)={vdd} v(xd.d20)=0 v(xd.d21)={vdd} v(xd.d22)=0 v(xd.d23)={vdd} v(xd.d24)=0
-.nodeset v(xd.d25)={vdd} v(xd.d26)=0 v(xd.d27)={vdd} v(xd.d28)=0 v(xd.d29)={vdd} v(xd.d30)=0 v(xd.d31)={vdd} v(xd.d32)=0
-.nodeset v(xd.d33)={vdd} v(xd.d34)=0 v(xd.d35)={vdd} v(xd.d36)=0 v(xd.d37)={vdd} v(xd.d38)=0 v(xd.d39)={vdd} v(xd.d40)=0
-.nodeset v(xd.ea)={vdd} v(xd.eb)=0 v(ck8)=0 v(ck8b)={vdd}
-
 * ------------------------------------------------------------ code sweep
 * Codes are static parameters, so every code is a fresh run from its operating
 * point with upd high. One deck with all the lines in parallel ran too slowly.

@@ -142,18 +142,6 @@ Nd4_15pb    t4_15    t3n7     d4_15_m  vdd  pmos_rvt l=20n nfin=1  $ decode gate
 Nd4_15na    t4_15    f3_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
 Nd4_15nb    t4_15    t3n7     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
 
-* ------------------------------------------------------------ coarse thermometer
-* A coarse step moves one line of 13 loads. Switches that are half on while their
-* gates ramp distort the clock, so they must never all ramp together.
-Ndcapa      tc1      c0_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
-Ndcapb      tc1      c1_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
-Ndcana      tc1      c0_n     dca_m    vss  nmos_rvt l=20n nfin=1  $ decode gate
-Ndcanb      dca_m    c1_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
-Ndcbpa      dcb_m    c0_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
-Ndcbpb      tc3      c1_n     dcb_m    vdd  pmos_rvt l=20n nfin=1  $ decode gate
-Ndcbna      tc3      c0_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
-Ndcbnb      tc3      c1_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
-
 * ------------------------------------------------------------ load gate ramps
 * Every load gate is driven through an RC of about 1 ns, so a code step moves the
 * delay by only a few ps per clock cycle.
@@ -189,12 +177,10 @@ Rrt15      t4_15    gt15     {200k*rscale}
 Crt15      gt15     vss      {5f*cscale}
 Rrf4       f4       gf4      {200k*rscale}
 Crf4       gf4      vss      {5f*cscale}
-Rrc1       tc1      gc1      {200k*rscale}
+Rrc0       c0       gc0      {200k*rscale}
+Crc0       gc0      vss      {5f*cscale}
+Rrc1       c1       gc1      {200k*rscale}
 Crc1       gc1      vss      {5f*cscale}
-Rrc2       c1       gc2      {200k*rscale}
-Crc2       gc2      vss      {5f*cscale}
-Rrc3       tc3      gc3      {200k*rscale}
-Crc3       gc3      vss      {5f*cscale}
 
 * ------------------------------------------------------------ delay chain
 Ns1p        d1       ckb      vdd      vdd  pmos_rvt l=20n nfin=3  $ chain stage
@@ -343,84 +329,84 @@ Cf30       d30      sf30     {0.32f*cscale}
 Nwf30       sf30     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
 Cf31       d31      sf31     {0.32f*cscale}
 Nwf31       sf31     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cc1_3      d3       sc1_3    {0.58f*cscale}
-Nwc1_3      sc1_3    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_6      d6       sc1_6    {0.58f*cscale}
-Nwc1_6      sc1_6    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_9      d9       sc1_9    {0.58f*cscale}
-Nwc1_9      sc1_9    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_12     d12      sc1_12   {0.58f*cscale}
-Nwc1_12     sc1_12   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_15     d15      sc1_15   {0.58f*cscale}
-Nwc1_15     sc1_15   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_18     d18      sc1_18   {0.58f*cscale}
-Nwc1_18     sc1_18   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_21     d21      sc1_21   {0.58f*cscale}
-Nwc1_21     sc1_21   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_24     d24      sc1_24   {0.58f*cscale}
-Nwc1_24     sc1_24   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_27     d27      sc1_27   {0.58f*cscale}
-Nwc1_27     sc1_27   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_30     d30      sc1_30   {0.58f*cscale}
-Nwc1_30     sc1_30   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_33     d33      sc1_33   {0.58f*cscale}
-Nwc1_33     sc1_33   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_36     d36      sc1_36   {0.58f*cscale}
-Nwc1_36     sc1_36   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_39     d39      sc1_39   {0.58f*cscale}
-Nwc1_39     sc1_39   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_1      d1       sc2_1    {0.58f*cscale}
-Nwc2_1      sc2_1    gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_4      d4       sc2_4    {0.58f*cscale}
-Nwc2_4      sc2_4    gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_7      d7       sc2_7    {0.58f*cscale}
-Nwc2_7      sc2_7    gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_10     d10      sc2_10   {0.58f*cscale}
-Nwc2_10     sc2_10   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_13     d13      sc2_13   {0.58f*cscale}
-Nwc2_13     sc2_13   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_16     d16      sc2_16   {0.58f*cscale}
-Nwc2_16     sc2_16   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_19     d19      sc2_19   {0.58f*cscale}
-Nwc2_19     sc2_19   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_22     d22      sc2_22   {0.58f*cscale}
-Nwc2_22     sc2_22   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_25     d25      sc2_25   {0.58f*cscale}
-Nwc2_25     sc2_25   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_28     d28      sc2_28   {0.58f*cscale}
-Nwc2_28     sc2_28   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_31     d31      sc2_31   {0.58f*cscale}
-Nwc2_31     sc2_31   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_34     d34      sc2_34   {0.58f*cscale}
-Nwc2_34     sc2_34   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc2_37     d37      sc2_37   {0.58f*cscale}
-Nwc2_37     sc2_37   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_2      d2       sc3_2    {0.58f*cscale}
-Nwc3_2      sc3_2    gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_5      d5       sc3_5    {0.58f*cscale}
-Nwc3_5      sc3_5    gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_8      d8       sc3_8    {0.58f*cscale}
-Nwc3_8      sc3_8    gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_11     d11      sc3_11   {0.58f*cscale}
-Nwc3_11     sc3_11   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_14     d14      sc3_14   {0.58f*cscale}
-Nwc3_14     sc3_14   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_17     d17      sc3_17   {0.58f*cscale}
-Nwc3_17     sc3_17   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_20     d20      sc3_20   {0.58f*cscale}
-Nwc3_20     sc3_20   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_23     d23      sc3_23   {0.58f*cscale}
-Nwc3_23     sc3_23   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_26     d26      sc3_26   {0.58f*cscale}
-Nwc3_26     sc3_26   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_29     d29      sc3_29   {0.58f*cscale}
-Nwc3_29     sc3_29   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_32     d32      sc3_32   {0.58f*cscale}
-Nwc3_32     sc3_32   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_35     d35      sc3_35   {0.58f*cscale}
-Nwc3_35     sc3_35   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc3_38     d38      sc3_38   {0.58f*cscale}
-Nwc3_38     sc3_38   gc3      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_3      d3       sc0_3    {0.58f*cscale}
+Nwc0_3      sc0_3    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_6      d6       sc0_6    {0.58f*cscale}
+Nwc0_6      sc0_6    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_9      d9       sc0_9    {0.58f*cscale}
+Nwc0_9      sc0_9    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_12     d12      sc0_12   {0.58f*cscale}
+Nwc0_12     sc0_12   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_15     d15      sc0_15   {0.58f*cscale}
+Nwc0_15     sc0_15   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_18     d18      sc0_18   {0.58f*cscale}
+Nwc0_18     sc0_18   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_21     d21      sc0_21   {0.58f*cscale}
+Nwc0_21     sc0_21   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_24     d24      sc0_24   {0.58f*cscale}
+Nwc0_24     sc0_24   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_27     d27      sc0_27   {0.58f*cscale}
+Nwc0_27     sc0_27   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_30     d30      sc0_30   {0.58f*cscale}
+Nwc0_30     sc0_30   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_33     d33      sc0_33   {0.58f*cscale}
+Nwc0_33     sc0_33   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_36     d36      sc0_36   {0.58f*cscale}
+Nwc0_36     sc0_36   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc0_39     d39      sc0_39   {0.58f*cscale}
+Nwc0_39     sc0_39   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_1      d1       sc1_1    {0.58f*cscale}
+Nwc1_1      sc1_1    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_2      d2       sc1_2    {0.58f*cscale}
+Nwc1_2      sc1_2    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_4      d4       sc1_4    {0.58f*cscale}
+Nwc1_4      sc1_4    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_5      d5       sc1_5    {0.58f*cscale}
+Nwc1_5      sc1_5    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_7      d7       sc1_7    {0.58f*cscale}
+Nwc1_7      sc1_7    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_8      d8       sc1_8    {0.58f*cscale}
+Nwc1_8      sc1_8    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_10     d10      sc1_10   {0.58f*cscale}
+Nwc1_10     sc1_10   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_11     d11      sc1_11   {0.58f*cscale}
+Nwc1_11     sc1_11   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_13     d13      sc1_13   {0.58f*cscale}
+Nwc1_13     sc1_13   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_14     d14      sc1_14   {0.58f*cscale}
+Nwc1_14     sc1_14   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_16     d16      sc1_16   {0.58f*cscale}
+Nwc1_16     sc1_16   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_17     d17      sc1_17   {0.58f*cscale}
+Nwc1_17     sc1_17   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_19     d19      sc1_19   {0.58f*cscale}
+Nwc1_19     sc1_19   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_20     d20      sc1_20   {0.58f*cscale}
+Nwc1_20     sc1_20   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_22     d22      sc1_22   {0.58f*cscale}
+Nwc1_22     sc1_22   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_23     d23      sc1_23   {0.58f*cscale}
+Nwc1_23     sc1_23   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_25     d25      sc1_25   {0.58f*cscale}
+Nwc1_25     sc1_25   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_26     d26      sc1_26   {0.58f*cscale}
+Nwc1_26     sc1_26   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_28     d28      sc1_28   {0.58f*cscale}
+Nwc1_28     sc1_28   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_29     d29      sc1_29   {0.58f*cscale}
+Nwc1_29     sc1_29   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_31     d31      sc1_31   {0.58f*cscale}
+Nwc1_31     sc1_31   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_32     d32      sc1_32   {0.58f*cscale}
+Nwc1_32     sc1_32   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_34     d34      sc1_34   {0.58f*cscale}
+Nwc1_34     sc1_34   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_35     d35      sc1_35   {0.58f*cscale}
+Nwc1_35     sc1_35   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_37     d37      sc1_37   {0.58f*cscale}
+Nwc1_37     sc1_37   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc1_38     d38      sc1_38   {0.58f*cscale}
+Nwc1_38     sc1_38   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
 
 * ------------------------------------------------------------ output splitter
 * The pass gate stands in for one inverter delay, and the cross-coupled pair pulls
@@ -504,10 +490,6 @@ Cw_d4_14_m    d4_14_m  vss {0.15f*wire_scale}
 Cw_t4_14      t4_14    vss {0.15f*wire_scale}
 Cw_d4_15_m    d4_15_m  vss {0.15f*wire_scale}
 Cw_t4_15      t4_15    vss {0.15f*wire_scale}
-Cw_dca_m      dca_m    vss {0.15f*wire_scale}
-Cw_dcb_m      dcb_m    vss {0.15f*wire_scale}
-Cw_tc1        tc1      vss {0.15f*wire_scale}
-Cw_tc3        tc3      vss {0.15f*wire_scale}
 Cw_gt1        gt1      vss {0.15f*wire_scale}
 Cw_gt2        gt2      vss {0.15f*wire_scale}
 Cw_gt3        gt3      vss {0.15f*wire_scale}
@@ -524,9 +506,8 @@ Cw_gt13       gt13     vss {0.15f*wire_scale}
 Cw_gt14       gt14     vss {0.15f*wire_scale}
 Cw_gt15       gt15     vss {0.15f*wire_scale}
 Cw_gf4        gf4      vss {0.15f*wire_scale}
+Cw_gc0        gc0      vss {0.15f*wire_scale}
 Cw_gc1        gc1      vss {0.15f*wire_scale}
-Cw_gc2        gc2      vss {0.15f*wire_scale}
-Cw_gc3        gc3      vss {0.15f*wire_scale}
 Cw_d1         d1       vss {0.15f*wire_scale}
 Cw_d2         d2       vss {0.15f*wire_scale}
 Cw_d3         d3       vss {0.15f*wire_scale}
@@ -598,45 +579,45 @@ Cw_sf28       sf28     vss {0.15f*wire_scale}
 Cw_sf29       sf29     vss {0.15f*wire_scale}
 Cw_sf30       sf30     vss {0.15f*wire_scale}
 Cw_sf31       sf31     vss {0.15f*wire_scale}
-Cw_sc1_3      sc1_3    vss {0.15f*wire_scale}
-Cw_sc1_6      sc1_6    vss {0.15f*wire_scale}
-Cw_sc1_9      sc1_9    vss {0.15f*wire_scale}
-Cw_sc1_12     sc1_12   vss {0.15f*wire_scale}
-Cw_sc1_15     sc1_15   vss {0.15f*wire_scale}
-Cw_sc1_18     sc1_18   vss {0.15f*wire_scale}
-Cw_sc1_21     sc1_21   vss {0.15f*wire_scale}
-Cw_sc1_24     sc1_24   vss {0.15f*wire_scale}
-Cw_sc1_27     sc1_27   vss {0.15f*wire_scale}
-Cw_sc1_30     sc1_30   vss {0.15f*wire_scale}
-Cw_sc1_33     sc1_33   vss {0.15f*wire_scale}
-Cw_sc1_36     sc1_36   vss {0.15f*wire_scale}
-Cw_sc1_39     sc1_39   vss {0.15f*wire_scale}
-Cw_sc2_1      sc2_1    vss {0.15f*wire_scale}
-Cw_sc2_4      sc2_4    vss {0.15f*wire_scale}
-Cw_sc2_7      sc2_7    vss {0.15f*wire_scale}
-Cw_sc2_10     sc2_10   vss {0.15f*wire_scale}
-Cw_sc2_13     sc2_13   vss {0.15f*wire_scale}
-Cw_sc2_16     sc2_16   vss {0.15f*wire_scale}
-Cw_sc2_19     sc2_19   vss {0.15f*wire_scale}
-Cw_sc2_22     sc2_22   vss {0.15f*wire_scale}
-Cw_sc2_25     sc2_25   vss {0.15f*wire_scale}
-Cw_sc2_28     sc2_28   vss {0.15f*wire_scale}
-Cw_sc2_31     sc2_31   vss {0.15f*wire_scale}
-Cw_sc2_34     sc2_34   vss {0.15f*wire_scale}
-Cw_sc2_37     sc2_37   vss {0.15f*wire_scale}
-Cw_sc3_2      sc3_2    vss {0.15f*wire_scale}
-Cw_sc3_5      sc3_5    vss {0.15f*wire_scale}
-Cw_sc3_8      sc3_8    vss {0.15f*wire_scale}
-Cw_sc3_11     sc3_11   vss {0.15f*wire_scale}
-Cw_sc3_14     sc3_14   vss {0.15f*wire_scale}
-Cw_sc3_17     sc3_17   vss {0.15f*wire_scale}
-Cw_sc3_20     sc3_20   vss {0.15f*wire_scale}
-Cw_sc3_23     sc3_23   vss {0.15f*wire_scale}
-Cw_sc3_26     sc3_26   vss {0.15f*wire_scale}
-Cw_sc3_29     sc3_29   vss {0.15f*wire_scale}
-Cw_sc3_32     sc3_32   vss {0.15f*wire_scale}
-Cw_sc3_35     sc3_35   vss {0.15f*wire_scale}
-Cw_sc3_38     sc3_38   vss {0.15f*wire_scale}
+Cw_sc0_3      sc0_3    vss {0.15f*wire_scale}
+Cw_sc0_6      sc0_6    vss {0.15f*wire_scale}
+Cw_sc0_9      sc0_9    vss {0.15f*wire_scale}
+Cw_sc0_12     sc0_12   vss {0.15f*wire_scale}
+Cw_sc0_15     sc0_15   vss {0.15f*wire_scale}
+Cw_sc0_18     sc0_18   vss {0.15f*wire_scale}
+Cw_sc0_21     sc0_21   vss {0.15f*wire_scale}
+Cw_sc0_24     sc0_24   vss {0.15f*wire_scale}
+Cw_sc0_27     sc0_27   vss {0.15f*wire_scale}
+Cw_sc0_30     sc0_30   vss {0.15f*wire_scale}
+Cw_sc0_33     sc0_33   vss {0.15f*wire_scale}
+Cw_sc0_36     sc0_36   vss {0.15f*wire_scale}
+Cw_sc0_39     sc0_39   vss {0.15f*wire_scale}
+Cw_sc1_1      sc1_1    vss {0.15f*wire_scale}
+Cw_sc1_2      sc1_2    vss {0.15f*wire_scale}
+Cw_sc1_4      sc1_4    vss {0.15f*wire_scale}
+Cw_sc1_5      sc1_5    vss {0.15f*wire_scale}
+Cw_sc1_7      sc1_7    vss {0.15f*wire_scale}
+Cw_sc1_8      sc1_8    vss {0.15f*wire_scale}
+Cw_sc1_10     sc1_10   vss {0.15f*wire_scale}
+Cw_sc1_11     sc1_11   vss {0.15f*wire_scale}
+Cw_sc1_13     sc1_13   vss {0.15f*wire_scale}
+Cw_sc1_14     sc1_14   vss {0.15f*wire_scale}
+Cw_sc1_16     sc1_16   vss {0.15f*wire_scale}
+Cw_sc1_17     sc1_17   vss {0.15f*wire_scale}
+Cw_sc1_19     sc1_19   vss {0.15f*wire_scale}
+Cw_sc1_20     sc1_20   vss {0.15f*wire_scale}
+Cw_sc1_22     sc1_22   vss {0.15f*wire_scale}
+Cw_sc1_23     sc1_23   vss {0.15f*wire_scale}
+Cw_sc1_25     sc1_25   vss {0.15f*wire_scale}
+Cw_sc1_26     sc1_26   vss {0.15f*wire_scale}
+Cw_sc1_28     sc1_28   vss {0.15f*wire_scale}
+Cw_sc1_29     sc1_29   vss {0.15f*wire_scale}
+Cw_sc1_31     sc1_31   vss {0.15f*wire_scale}
+Cw_sc1_32     sc1_32   vss {0.15f*wire_scale}
+Cw_sc1_34     sc1_34   vss {0.15f*wire_scale}
+Cw_sc1_35     sc1_35   vss {0.15f*wire_scale}
+Cw_sc1_37     sc1_37   vss {0.15f*wire_scale}
+Cw_sc1_38     sc1_38   vss {0.15f*wire_scale}
 Cw_ea         ea       vss {0.15f*wire_scale}
 Cw_eb         eb       vss {0.15f*wire_scale}
 Cw_ck8        ck8      vss {0.15f*wire_scale}
