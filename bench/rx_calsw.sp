@@ -4,8 +4,9 @@ rx_calsw bench
 * -----------------------------------------------------------------------------
 
 * The sparse solver, a 10 Gohm shunt on every node and more dc iterations keep the
-* operating points free of singular matrices. KLU is faster but hits them.
-.option method=gear rshunt=1e10 itl1=400
+* operating points free of singular matrices. KLU is faster but hits them. Gear
+* stalls at the start of the ff transient, so trap is used.
+.option method=trap rshunt=1e10 itl1=400
 
 * -----------------------------------------------------------------------------
 * bus load

@@ -126,6 +126,14 @@ The receiver figures below come from the rx_* block decks.
 | dm1 to d hand-off, 50 % / settled (ps) | rx_dfemux | 29.6 / 40.9 | 40.2 / 55.2 | 23.3 / 33.0 |
 | ring errors, 36 bits | rx_dfemux | 0 | 0 | 0 |
 | retimer r delay after lp180 (ps) | rx_retime | 31.1–33.3 | 41.7–45.9 | 24.4–25.6 |
+| tap error, codes 0, 1, 31, 32, 62, 63 (mV) | rx_vref | 0.011 | 0.126 | 0.004 |
+| threshold disturbance at sampling, real slicers (mV) | rx_vref | 0.59 | 0.46 | 0.89 |
+| one-tap settling to 1 mV, worst (ns) | rx_vref | 24.0 | 37.8 | 15.9 |
+| string current (µA) | rx_vref | 250 | 279 | 228 |
+| pad switch on-resistance at 50 / 200 / 370 mV (Ω) | rx_calsw | 43 / 54 / 119 | 59 / 79 / 211 | 34 / 40 / 70 |
+| pad to far slicer bandwidth, pad at 0.3 / 0.37 V (GHz) | rx_calsw | 63.7 / 51.9 | 53.0 / 38.1 | 70.4 / 63.3 |
+| calibration level error, idle pad at 0 V (mV) | rx_calsw | −0.32 | −3.68 | −0.13 |
+| termination (Ω), return loss at 8 GHz with the pad (dB) | rx_term | 50, 16.5 | 42.5, 15.1 | 57.5, 16.3 |
 | root to farthest leaf delay (ps) | rx_cktree | 109.3 | 128.8 | 98.4 |
 | leaf to leaf skew (ps) | rx_cktree | 0.017 | 0.036 | 0.008 |
 | t0 to t90 spacing (ps) | rx_cktree | 62.49 | 62.49 | 62.49 |

@@ -60,6 +60,16 @@ otherwise.
 11. **Quadrature behind rx_ckbuf at ss (not fixed).** p0 to p90 is 64.3 ps at ss behind the buffer driven
     through the package, 0.3 to 0.8 ps outside 62.5 +-1.5 ps (rx_ckbuf bench, ss).
 
+12. **Leakage of the pad switch into the calibration level (not fixed).** An slvt pad switch of 96 fins
+    leaked enough into an idle pad to pull the calibration level down 2.2 mV at tt. An lvt switch of 128 fins
+    cuts that to 0.3 mV at tt, but it is still 3.7 mV at ss, where it would read as slicer offset if the pad
+    sits at 0 V during calibration (rx_calsw bench).
+13. **Bandwidth of the pad switch at ss (not fixed).** With the pad at 0.37 V the pad to far slicer bandwidth
+    is 38.1 GHz at ss, just under the 40 GHz aim; at 0.3 V it is 53.0 GHz (rx_calsw bench).
+14. **Singular matrices in the block decks.** Operating points of decks with slicers, latches or tap trees
+    reported singular matrices at internal device nodes under KLU. The block decks use the sparse solver
+    with a large shunt resistance and more iterations, and the lane starts without an operating point.
+
 ## 4 Lane
 
 1. **Operating point of the whole lane.** The operating point of the 2691-transistor lane did not converge
