@@ -25,7 +25,7 @@ the kit's devices, and the lane below is simulated whole, as transistors, in ngs
 
 The lane figures below come from the lane bench (scripts/lane.py) in one `signoff run --only spec` of
 this tree, from the schematic: kit devices, ideal R and C, estimated wire loads. Each corner's run sent a
-PRBS7 stream and compared 128 bits with those sent; a run this short proves no low error rate.
+PRBS7 stream and compared 128 bits with those sent. A run this short proves no low error rate.
 
 | Figure | Limit | tt | ss | ff | tt, 20 Gb/s (stretch) |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ PRBS7 stream and compared 128 bits with those sent; a run this short proves no l
 | CPU seconds a simulated bit, PRBS run | | 7.0 | 6.5 | 7.2 | 6.0 |
 
 With every wire load doubled (stretch rows) the same runs gave 1, 3 and 2 bit errors and eye heights of
-−15.9, −35.9 and −1.7 mV at tt, ss and ff, so the doubled-wire margins are not met; energy at tt was
+−15.9, −35.9 and −1.7 mV at tt, ss and ff, so the doubled-wire margins are not met. Energy at tt was
 0.261 pJ/bit. The rows of the link model, the mismatch bench and the logic are not built yet and stand in
 signoff/pending, as does the model's agreement with the transistors.
 
@@ -52,7 +52,7 @@ make test
 ```
 
 `signoff` is a tool that the project needs and does not contain. It judges the figures that the benches
-print against the locked limits of the specification. Only a last line of SIGNOFF PASS is signed off;
+print against the locked limits of the specification. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 Other targets: `make bench B=rx_dly CORNER=ss` runs one block deck at one corner, `make benches` runs every
