@@ -97,7 +97,8 @@ The findings of the first review are listed in the following table.
      - One decision a search step; faults aimed at short benches.
      - Lane bench CPU from the spec run: timing run 294 to 341 s and PRBS run 6.0 to 7.2 s a bit, 21 to
        24 CPU minutes a corner, against 5 at ss (not met, doc/failures.md). The spec check took 36 minutes
-       with the seven lane runs in parallel on 8 cores; the fault reruns the tt lane alone.
+       with the seven lane runs in parallel on 8 cores. The fault reruns the tt lane alone (52 bit errors of
+       128 under the fault).
 
 2 Second review
 ---------------

@@ -108,4 +108,4 @@ otherwise.
    2(h1 - h2), about 45 mV at tt, while the eye at the slicer is 134 mV wide and stays open without the
    DFE at tt (c0 of 201 mV against about 142 mV of summed ISI in the timing run), so that fault would not
    be seen as bit errors. This was worked out from the pulse cursors and not simulated. The planted fault crosses the
-   output pair of rx_dfemux instead.
+   output pair of rx_dfemux instead, and the lane at tt then counted 52 bit errors of 128.
