@@ -41,17 +41,21 @@ bench:
 	$(PYTHON) scripts/spicerun.py bench/$(B).sp $(CORNER)
 
 benches:
-	@for deck in $(BENCHES); do for corner in $(CORNERS); do \
+	@failed=""; for deck in $(BENCHES); do for corner in $(CORNERS); do \
 	  echo "== $$deck $$corner"; \
-	  $(PYTHON) scripts/spicerun.py bench/$$deck.sp $$corner || echo "FAILED $$deck $$corner"; \
-	done; done
+	  $(PYTHON) scripts/spicerun.py bench/$$deck.sp $$corner || failed="$$failed $$deck/$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "FAILED:$$failed"; exit 1; fi
 
 # ---- crossed corners, run by hand and recorded in doc/failures.md
+CROSSINGS := "ss temp=0" "ff vdd=0.665 temp=100" "ss rscale=1.15 cscale=0.85" "ff rscale=0.85 cscale=1.15"
+
 crossed:
-	@for deck in $(BENCHES); do for cross in "ss temp=0" "ff vdd=0.665" "tt rscale=0.85 cscale=1.15"; do \
+	@failed=""; for deck in $(BENCHES); do for cross in $(CROSSINGS); do \
 	  echo "== $$deck $$cross"; \
-	  $(PYTHON) scripts/spicerun.py bench/$$deck.sp $$cross || echo "FAILED $$deck $$cross"; \
-	done; done
+	  $(PYTHON) scripts/spicerun.py bench/$$deck.sp $$cross || failed="$$failed $$deck/$$(echo $$cross | tr ' =' '_-')"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "FAILED:$$failed"; exit 1; fi
 
 plots:
 	$(PYTHON) channel/plot_channel.py

@@ -157,10 +157,10 @@ Xnrt  dhw vdd 0 bench_rtload
 * Hand-off
 * -----------------------------------------------------------------------------
 
-.meas tran ho_a trig v(dm1) val='vdd/2' cross=1 td='th+1*4*ui' targ v(dh) val='vdd/2' cross=1 td='th+1*4*ui+40p'
-.meas tran ho_b trig v(dm1) val='vdd/2' cross=1 td='th+2*4*ui' targ v(dh) val='vdd/2' cross=1 td='th+2*4*ui+40p'
-.meas tran ho_c trig v(dm1) val='vdd/2' cross=1 td='th+3*4*ui' targ v(dh) val='vdd/2' cross=1 td='th+3*4*ui+40p'
-.meas tran ho_d trig v(dm1) val='vdd/2' cross=1 td='th+4*4*ui' targ v(dh) val='vdd/2' cross=1 td='th+4*4*ui+40p'
+.meas tran ho_a trig v(dm1) val='vdd/2' cross=1 td='th+1*4*ui' targ v(dh) val='vdd/2' fall=1 td='th+1*4*ui+40p'
+.meas tran ho_b trig v(dm1) val='vdd/2' cross=1 td='th+2*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+2*4*ui+40p'
+.meas tran ho_c trig v(dm1) val='vdd/2' cross=1 td='th+3*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+3*4*ui+40p'
+.meas tran ho_d trig v(dm1) val='vdd/2' cross=1 td='th+4*4*ui' targ v(dh) val='vdd/2' fall=1 td='th+4*4*ui+40p'
 .meas tran handoff_ps param='1e12*max(max(ho_a,ho_b),max(ho_c,ho_d))'
 
 * settled within 10 % of the rail

@@ -176,7 +176,7 @@ def main(argv=None):
     overrides = dict(item.split("=", 1) for item in args.overrides)
     tag = args.corner + "".join(f"-{k}{v}" for k, v in overrides.items())
     deck = Path(args.deck)
-    rundir = Path(args.rundir or ROOT / "build/run" / deck.stem / tag).resolve()
+    rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / deck.stem / tag).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
 
     if os.environ.get("SIGNOFF_HEADER"):
