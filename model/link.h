@@ -1,0 +1,150 @@
+// -----------------------------------------------------------------------------
+// link.h   bit-by-bit analog link engine
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "figures.h"
+
+namespace link {
+
+constexpr int BITS    = 16;
+constexpr int SLICERS = 17;
+constexpr int PHASES  = 4;
+constexpr int TAPS    = 64;
+constexpr int LINES   = 5;
+constexpr int MONITOR = 16;
+constexpr int FINES   = 32;
+
+// ---- figures of one corner
+struct Params {
+    std::string corner;
+    double gbps = 0, ui = 0, vdd = 0, wire_scale = 0;
+    double pulse_dt = 0, pulse_t0 = 0;
+    std::vector<double> victim, xtalk_a, xtalk_b;
+    double bus_zero = 0, clock_delay = 0;
+    std::array<double, PHASES> phase_error{};
+    double phase_sigma = 0;
+    std::vector<double> coarse;
+    std::array<double, FINES> fine{};
+    std::array<std::array<double, SLICERS>, BITS> offset{};
+    std::array<double, 3> trim_levels{}, trim_step{};
+    double trim_lo = 0, trim_hi = 0;
+    double clk_q = 0, handoff = 0;
+    std::array<double, TAPS> tap{};
+    double noise = 0, rj = 0, supply_pp = 0;
+    std::array<double, BITS> skew{};
+    double vref_tau_ns = 0, vmon_tau_ns = 0;
+
+    static Params from(const Figures& f);
+    double delay(int coarse_code, int fine_code) const;
+    double trim_shift(int code, double level) const;
+};
+
+// ---- one response sampled on the UI grid at a fixed offset
+struct Kernel {
+    int first = 0;
+    std::vector<double> value, slope;
+    int peak() const;
+};
+
+Kernel sample_pulse(const std::vector<double>& pulse, double t0, double dt, double tau, double ui);
+
+// ---- Gaussian numbers from a fixed seed
+class Noise {
+public:
+    explicit Noise(uint64_t seed);
+    double gauss();
+    uint64_t next();
+
+private:
+    uint64_t state_[4];
+};
+
+// ---- PRBS7, x^7 + x^6 + 1, first bit is the register's top bit
+std::vector<uint8_t> prbs7(size_t count, unsigned seed = 0x7F);
+
+// ---- streaming link for sixteen bits
+struct Controls {
+    std::array<int, SLICERS> trim{};
+    std::array<int, LINES> tap{};
+    bool cal = false, force = false;
+    int sel = 0;
+};
+
+class Link {
+public:
+    Link(const Params& p, uint64_t seed);
+
+    void push_tx(int bit, uint8_t byte);
+    void set_delay(int coarse_code, int fine_code);
+    void step_lines(double dt_ns);
+    void settle_lines();
+    // One 2 GHz RX cycle: eight decisions a bit (bit i = UI i) and two monitor decisions.
+    void receive(uint64_t rx_cycle, std::array<uint8_t, BITS>& rx_d, std::array<uint8_t, BITS>& rx_m);
+    uint64_t lag_cycles() const { return lag_; }
+    uint64_t tx_count() const { return tx_count_; }
+    double delay_ps() const { return delay_; }
+    double line_mv(int bit, int line) const { return line_[bit][line]; }
+
+    std::array<Controls, BITS> controls{};
+    bool noisy = true;
+
+private:
+    static constexpr int RING = 4096;
+    uint8_t tx_bit(int bit, int64_t n) const;
+    double bus(int bit, int phase, int64_t u);
+    void build_kernels();
+
+    Params p_;
+    Noise noise_;
+    std::array<std::array<uint8_t, RING>, BITS> ring_{};
+    std::array<int64_t, BITS> written_{};
+    uint64_t tx_count_ = 0;
+    uint64_t lag_ = 0;
+    double delay_ = 0;
+    std::array<std::array<Kernel, PHASES>, BITS> victim_, xtalk_a_, xtalk_b_;
+    std::array<std::array<double, LINES>, BITS> line_{};
+    std::array<uint8_t, BITS> dm1_{}, dm2_{};
+};
+
+// ---- offline evaluation of recorded streams
+struct Sample {
+    double bus;
+    int phase;
+    uint8_t bit, prev1, prev2;
+};
+
+struct Streams {
+    std::array<std::vector<uint8_t>, BITS> bits;
+};
+
+struct EvalOptions {
+    bool noisy = false;
+    bool outside_zero = false;
+    uint64_t seed = 1;
+    int64_t first = -1, last = -1;
+};
+
+std::vector<Sample> evaluate(const Params& p, const Streams& s, int bit, int coarse_code, int fine_code,
+                             const EvalOptions& options);
+
+double trip_mv(const Params& p, int bit, int slicer, int trim, double level);
+
+struct SearchResult {
+    int lo = -1, hi = -1;
+    double centre_mv = 0;
+    bool found = false;
+};
+
+// candidate 0..3 = s11 s10 s01 s00
+SearchResult search_threshold(const Params& p, const std::vector<Sample>& samples, int bit, int candidate,
+                              const std::array<int, SLICERS>& trims);
+
+double eye_height_mv(const Params& p, const std::vector<Sample>& samples, const std::array<int, LINES>& taps);
+
+} // namespace link

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# synth_figures.py   figures files built from the datasheet cursors
+# -----------------------------------------------------------------------------
+"""Write a figures file whose pulse has given cursors at the sampling grid.
+
+The pulse passes through the cursors with a Catmull-Rom spline, and each
+neighbour's crosstalk is the victim's derivative scaled to a stated peak.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+UI = 62.5
+DT = 1.0
+T0 = 44.0
+PEAK = 232.0
+
+# ---- datasheet cursors c0 h1 h2 (mV) and assumed pre-cursor and tail
+CORNERS = {
+    "tt": {"pre": 7.0, "c": [201.0, 69.0, 24.0, 6.0, 3.0, 1.5, 0.5], "fine": 1.46,
+           "trim_step": [3.1, 3.0, 2.9], "span": [-96.0, 93.0], "clk_q": 32.0, "handoff": 45.0,
+           "clock": 300.0},
+    "ss": {"pre": 6.0, "c": [179.0, 43.0, 16.0, 4.0, 2.0, 1.0, 0.5], "fine": 2.63,
+           "trim_step": [3.3, 3.2, 3.0], "span": [-102.0, 99.0], "clk_q": 43.0, "handoff": 58.0,
+           "clock": 340.0},
+    "ff": {"pre": 9.0, "c": [241.0, 63.0, 22.0, 6.0, 3.0, 1.5, 0.5], "fine": 0.82,
+           "trim_step": [2.9, 3.0, 2.8], "span": [-96.0, 93.0], "clk_q": 25.0, "handoff": 35.0,
+           "clock": 270.0},
+}
+
+
+def spline(knots_t, knots_v, t):
+    """Catmull-Rom through the knots, zero outside them."""
+    out = np.zeros_like(t)
+    kt = np.asarray(knots_t)
+    kv = np.asarray(knots_v)
+    for i in range(1, len(kt) - 2):
+        mask = (t >= kt[i]) & (t < kt[i + 1])
+        s = (t[mask] - kt[i]) / (kt[i + 1] - kt[i])
+        p0, p1, p2, p3 = kv[i - 1], kv[i], kv[i + 1], kv[i + 2]
+        out[mask] = 0.5 * ((2 * p1) + (-p0 + p2) * s + (2 * p0 - 5 * p1 + 4 * p2 - p3) * s ** 2
+                           + (-p0 + 3 * p1 - 3 * p2 + p3) * s ** 3)
+    return out
+
+
+def pulse(pre, cursors, pre2=0.0, extra=None):
+    values = [0.0, 0.0, pre2, pre] + list(cursors) + [0.0, 0.0, 0.0]
+    offset = 4
+    if extra:
+        for index, mv in extra.items():
+            values[offset + index] = mv
+    knots_t = [PEAK + (i - offset) * UI for i in range(len(values))]
+    t = np.arange(T0, knots_t[-1] + DT, DT)
+    return spline(knots_t, values, t)
+
+
+def write(path, corner, vdd=700.0, pre=None, cursors=None, extra=None, offsets_seed=11, comment=""):
+    c = CORNERS[corner]
+    victim = pulse(c["pre"] if pre is None else pre, c["c"] if cursors is None else cursors, extra=extra)
+    slope = np.gradient(victim, DT)
+    xtalk_a = -slope / np.abs(slope).max() * 4.0
+    xtalk_b = -slope / np.abs(slope).max() * 3.5
+    fine = np.array([i * c["fine"] * (1 + 0.04 * np.sin(i / 5.0)) for i in range(32)])
+    coarse = np.arange(11) * 12 * c["fine"]
+    taps = [(10 + k) / 140 * vdd for k in range(64)]
+    rng = np.random.default_rng(offsets_seed)
+    shared = 13.0 + rng.normal(0, 0.5, 17)
+    with open(path, "w") as f:
+        if comment:
+            f.write(f"# {comment}\n")
+        f.write(f"corner            {corner}\n")
+        f.write("gbps              16\n")
+        f.write(f"vdd_mv            {vdd:g}\n")
+        f.write("wire_scale        1\n")
+        f.write(f"pulse_dt_ps       {DT:g}\n")
+        f.write(f"pulse_t0_ps       {T0:g}\n")
+        for name, v in (("pulse_victim_mv", victim), ("pulse_xtalk_a_mv", xtalk_a), ("pulse_xtalk_b_mv", xtalk_b)):
+            f.write(f"{name:17s} " + " ".join(f"{x:.3f}" for x in v) + "\n")
+        f.write("bus_zero_mv       2\n")
+        f.write(f"clock_delay_ps    {c['clock']:g}\n")
+        f.write("phase_error_ps    0 0.8 -0.5 1.1\n")
+        f.write("phase_sigma_ps    0.7\n")
+        f.write("dly_coarse_ps     " + " ".join(f"{x:.2f}" for x in coarse) + "\n")
+        f.write("dly_fine_ps       " + " ".join(f"{x:.2f}" for x in fine) + "\n")
+        f.write("slicer_offset_mv  " + " ".join(f"{x:.2f}" for x in shared) + "\n")
+        # per-bit mismatch on top of the shared operating offset, sigma 20 mV
+        for b in range(16):
+            row = shared + np.clip(rng.normal(0, 20.0, 17), -75, 75)
+            f.write(f"slicer_offset_mv.{b} " + " ".join(f"{x:.2f}" for x in row) + "\n")
+        f.write("trim_levels_mv    50 200 370\n")
+        f.write("trim_step_mv      " + " ".join(f"{x:g}" for x in c["trim_step"]) + "\n")
+        f.write("trim_span_mv      " + " ".join(f"{x:g}" for x in c["span"]) + "\n")
+        f.write(f"clk_q_ps          {c['clk_q']:g}\n")
+        f.write(f"handoff_ps        {c['handoff']:g}\n")
+        f.write("tap_mv            " + " ".join(f"{x:.3f}" for x in taps) + "\n")
+        f.write("noise_mv_rms      1.0\n")
+        f.write("rj_ps_rms         0.3\n")
+        f.write("supply_mv_pp      8\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+    write(args.out, args.corner,
+          comment=f"made by model/synth_figures.py {args.corner} from the datasheet cursors, not from a simulation")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,318 @@
+// -----------------------------------------------------------------------------
+// test_engine.cpp   known answers for the link engine and figures reader
+// -----------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "figures.h"
+#include "link.h"
+
+using namespace link;
+
+static int failures = 0;
+static int checks = 0;
+
+static void check(bool ok, const std::string& what)
+{
+    ++checks;
+    if (!ok) {
+        ++failures;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+static void near(double got, double want, double tol, const std::string& what)
+{
+    check(std::fabs(got - want) <= tol, what + ": got " + std::to_string(got) + ", want " + std::to_string(want));
+}
+
+static bool throws(const std::function<void()>& f)
+{
+    try {
+        f();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+// -----------------------------------------------------------------------------
+// a two-tap channel with cursors exactly on the sampling grid
+// -----------------------------------------------------------------------------
+
+// The victim is a triangle-free staircase: constant over each UI, so any phase inside the UI
+// sees c0 = 200, h1 = 60, h2 = 20 mV, and the crosstalk is zero unless asked for.
+static std::string channel_text(double c0 = 200, double h1 = 60, double h2 = 20, double xtalk = 0)
+{
+    std::ostringstream f;
+    f << "corner tt\ngbps 16\nvdd_mv 700\nwire_scale 1\npulse_dt_ps 0.5\npulse_t0_ps 0\n";
+    // samples 0.5 ps apart over 4 UI: UI 0 = c0, UI 1 = h1, UI 2 = h2, UI 3 = 0
+    f << "pulse_victim_mv";
+    for (int i = 0; i <= 500; ++i) {
+        double t = i * 0.5;
+        double v = t < 62.5 ? c0 : t < 125 ? h1 : t < 187.5 ? h2 : 0;
+        f << " " << v;
+    }
+    f << "\npulse_xtalk_a_mv";
+    for (int i = 0; i <= 500; ++i)
+        f << " " << (i * 0.5 < 62.5 ? xtalk : 0.0);
+    f << "\npulse_xtalk_b_mv 0 0\n";
+    f << "bus_zero_mv 0\nclock_delay_ps 30\nphase_error_ps 0 0 0 0\n";
+    f << "dly_coarse_ps 0 20 40\ndly_fine_ps";
+    for (int i = 0; i < 32; ++i)
+        f << " " << i * 1.0;
+    f << "\nslicer_offset_mv";
+    for (int i = 0; i < 17; ++i)
+        f << " 0";
+    f << "\ntrim_levels_mv 50 200 370\ntrim_step_mv 4 3 2\ntrim_span_mv -96 93\n";
+    f << "clk_q_ps 30\nhandoff_ps 40\ntap_mv";
+    for (int k = 0; k < 64; ++k)
+        f << " " << 50 + 5 * k;
+    f << "\nnoise_mv_rms 0\nrj_ps_rms 0\n";
+    return f.str();
+}
+
+static Params channel(const std::string& extra = "", double c0 = 200, double h1 = 60, double h2 = 20,
+                      double xtalk = 0)
+{
+    Figures f;
+    f.parse(channel_text(c0, h1, h2, xtalk) + extra, "test");
+    return Params::from(f);
+}
+
+// -----------------------------------------------------------------------------
+// tests
+// -----------------------------------------------------------------------------
+
+static void test_figures()
+{
+    Figures f;
+    f.parse(channel_text(), "test");
+    check(!throws([&] { Params::from(f); }), "complete figures load");
+
+    Figures missing;
+    std::string text = channel_text();
+    auto at = text.find("clk_q_ps");
+    missing.parse(text.substr(0, at) + text.substr(text.find('\n', at) + 1), "test");
+    check(throws([&] { Params::from(missing); }), "missing clk_q_ps fails");
+
+    Figures garbled;
+    garbled.parse(channel_text() + "noise_mv_rms 1.0x\n", "test");
+    check(throws([&] { Params::from(garbled); }), "garbled noise_mv_rms fails");
+
+    Figures short_list;
+    short_list.parse(channel_text() + "phase_error_ps 0 1 2\n", "test");
+    check(throws([&] { Params::from(short_list); }), "three phase errors fail");
+
+    Figures empty;
+    check(throws([&] { empty.parse("gbps\n", "test"); }), "figure without a value fails");
+    check(throws([&] { Figures g; g.load("/nonexistent/figures.fig"); }), "unreadable file fails");
+
+    Figures nan;
+    nan.parse(channel_text() + "rj_ps_rms nan\n", "test");
+    check(throws([&] { Params::from(nan); }), "nan fails");
+
+    Figures per_bit;
+    per_bit.parse(channel_text() + "slicer_offset_mv.3 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17\n", "test");
+    Params p = Params::from(per_bit);
+    near(p.offset[3][16], 17, 0, "per-bit offset override");
+    near(p.offset[4][16], 0, 0, "other bits keep the shared offsets");
+}
+
+static void test_trim_law()
+{
+    Params p = channel();
+    near(p.trim_shift(32, 200), 0, 1e-12, "code 32 is no correction");
+    near(p.trim_shift(0, 200), -96, 1e-9, "code 0 at 200 mV");
+    near(p.trim_shift(63, 200), 93, 1e-9, "code 63 at 200 mV");
+    near(p.trim_shift(63, 370), 93 * 2.0 / 3.0, 1e-9, "code 63 scales with the step at 370 mV");
+    near(p.trim_shift(63, 50), 93 * 4.0 / 3.0, 1e-9, "code 63 scales with the step at 50 mV");
+    check(p.trim_shift(40, 200) > p.trim_shift(39, 200), "trip point rises with the code");
+}
+
+static void test_prbs_and_noise()
+{
+    auto bits = prbs7(300);
+    bool ok = true;
+    for (int n = 7; n < 300; ++n)
+        ok = ok && bits[size_t(n)] == (bits[size_t(n - 6)] ^ bits[size_t(n - 7)]);
+    check(ok, "PRBS7 recurrence");
+    int ones = 0;
+    for (int n = 0; n < 127; ++n)
+        ones += bits[size_t(n)];
+    check(ones == 64, "PRBS7 weight 64 of 127");
+    check(bits[0] == 1 && bits[7] == 0, "PRBS7 first bits as the lane's generator");
+
+    Noise g(5);
+    double sum = 0, sq = 0;
+    const int n = 200000;
+    for (int i = 0; i < n; ++i) {
+        double x = g.gauss();
+        sum += x;
+        sq += x * x;
+    }
+    near(sum / n, 0, 0.01, "Gaussian mean");
+    near(std::sqrt(sq / n), 1, 0.01, "Gaussian sigma");
+}
+
+static Streams prbs_streams(size_t count)
+{
+    Streams s;
+    for (int b = 0; b < BITS; ++b) {
+        auto all = prbs7(count + 8 * size_t(b));
+        s.bits[size_t(b)].assign(all.begin() + 8 * b, all.end());
+    }
+    return s;
+}
+
+static void test_bus_and_eye()
+{
+    Params p = channel();
+    Streams s;
+    s.bits[0] = {0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0};
+    EvalOptions o;
+    o.outside_zero = true;
+    auto samples = evaluate(p, s, 0, 0, 0, o);
+    double at_one = 0, after_one = 0, two_after = 0;
+    for (const auto& x : samples) {
+        if (x.bit)
+            at_one = x.bus;
+        else if (x.prev1 && !x.prev2)
+            after_one = x.bus;
+        else if (x.prev2 && !x.prev1)
+            two_after = x.bus;
+    }
+    near(at_one, 200, 1e-9, "isolated one gives c0");
+    near(after_one, 60, 1e-9, "next UI gives h1");
+    near(two_after, 20, 1e-9, "second UI gives h2");
+
+    // ideal thresholds 100, 120, 160, 180 mV are taps 10, 14, 22, 26
+    Streams prbs = prbs_streams(2000);
+    auto eye_samples = evaluate(p, prbs, 0, 0, 0, o);
+    near(eye_height_mv(p, eye_samples, {26, 22, 14, 10, 0}), 200, 1e-9, "two-tap eye at ideal thresholds");
+    // v10 and v01 swapped closes the eye by 2 (h1 - h2) = 80 mV
+    near(eye_height_mv(p, eye_samples, {26, 14, 22, 10, 0}), 120, 1e-9, "swapped thresholds cost 80 mV");
+
+    Streams ones;
+    ones.bits[0].assign(100, 1);
+    check(throws([&] { eye_height_mv(p, evaluate(p, ones, 0, 0, 0, o), {26, 22, 14, 10, 0}); }),
+          "eye without zeros fails");
+
+    // a neighbour's crosstalk adds at the victim's bus
+    Params px = channel("", 200, 60, 20, 10);
+    Streams pair;
+    pair.bits[0].assign(12, 0);
+    pair.bits[1].assign(12, 0);
+    pair.bits[0][5] = 1;
+    auto xs = evaluate(px, pair, 1, 0, 0, o);
+    double seen = 0;
+    for (const auto& x : xs)
+        seen = std::max(seen, x.bus);
+    near(seen, 10, 1e-9, "neighbour a couples its pulse");
+}
+
+static void test_search()
+{
+    Params p = channel();
+    EvalOptions o;
+    auto samples = evaluate(p, prbs_streams(4096), 0, 0, 0, o);
+    std::array<int, SLICERS> trims;
+    trims.fill(32);
+
+    // s11: zeros at 80 mV, ones at 280 mV, so taps 80 to 275 mV are clean
+    auto r11 = search_threshold(p, samples, 0, 0, trims);
+    check(r11.found && r11.lo == 6 && r11.hi == 45, "s11 range taps 6 to 45");
+    near(r11.centre_mv, 177.5, 1e-9, "s11 centre");
+    // s00: zeros at 0 mV, ones at 200 mV
+    auto r00 = search_threshold(p, samples, 0, 3, trims);
+    near(r00.centre_mv, 122.5, 1e-9, "s00 centre");
+    // s10 against s01 tells h1 from h2
+    near(search_threshold(p, samples, 0, 1, trims).centre_mv, 157.5, 1e-9, "s10 centre");
+    near(search_threshold(p, samples, 0, 2, trims).centre_mv, 132.5, 1e-9, "s01 centre");
+
+    // +10 mV offset on one phase's s00 moves the shared clean range down by 10 mV
+    Params q = channel("slicer_offset_mv.0 0 0 0 0 0 0 0 10 0 0 0 0 0 0 0 0 0\n");
+    near(search_threshold(q, samples, 0, 3, trims).centre_mv, 117.5, 1e-9, "offset on s00p90 lowers the centre");
+    // s11 with -10 mV on p0 and +20 mV on p90: the first bounds the bottom, the second the top
+    Params q2 = channel("slicer_offset_mv.0 -10 0 0 0 20 0 0 0 0 0 0 0 0 0 0 0 0\n");
+    auto r = search_threshold(q2, samples, 0, 0, trims);
+    check(r.lo == 8 && r.hi == 41, "offsets on two phases bound both ends");
+    near(r.centre_mv, 172.5, 1e-9, "centre between the two bounds");
+    Params q3 = channel("slicer_offset_mv.0 20 0 0 0 -10 0 0 0 0 0 0 0 0 0 0 0 0\n");
+    auto r3 = search_threshold(q3, samples, 0, 0, trims);
+    check(r3.lo == 8 && r3.hi == 41, "same bounds with the phases swapped");
+}
+
+static void test_stream()
+{
+    Params p = channel();
+    Link link(p, 3);
+    link.noisy = false;
+    for (auto& c : link.controls) {
+        c.trim.fill(32);
+        c.tap = {26, 22, 14, 10, 30};
+    }
+    link.settle_lines();
+    auto bits = prbs7(4096);
+    std::vector<uint8_t> got;
+    std::array<uint8_t, BITS> rx_d, rx_m;
+    for (uint64_t c = 0; c < 400; ++c) {
+        for (int b = 0; b < BITS; ++b) {
+            uint8_t byte = 0;
+            for (int i = 0; i < 8; ++i)
+                byte |= uint8_t(bits[c * 8 + size_t(i)] << i);
+            link.push_tx(b, byte);
+        }
+        if (c < link.lag_cycles())
+            continue;
+        link.receive(c - link.lag_cycles(), rx_d, rx_m);
+        for (int i = 0; i < 8; ++i)
+            got.push_back((rx_d[0] >> i) & 1);
+    }
+    // clock delay 30 ps lies inside UI 0 of the staircase, so decision u is bit u
+    int errors = 0;
+    for (size_t u = 16; u < got.size(); ++u)
+        errors += got[u] != bits[u];
+    check(errors == 0, "streamed decisions match the sent PRBS7, errors " + std::to_string(errors));
+
+    // calibration: bus on vmon, +5 mV offset reads 0 at code 32 and 1 at code 0
+    Params q = channel("slicer_offset_mv.2 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5\n");
+    Link cal(q, 3);
+    cal.noisy = false;
+    for (auto& c : cal.controls) {
+        c.trim.fill(32);
+        c.tap = {20, 20, 20, 20, 20};
+        c.cal = true;
+        c.force = true;
+        c.sel = 3;
+    }
+    cal.settle_lines();
+    for (int b = 0; b < BITS; ++b)
+        cal.push_tx(b, 0xFF);
+    cal.receive(0, rx_d, rx_m);
+    check(rx_d[2] == 0 && rx_m[2] == 0, "positive offset reads zero at code 32");
+    cal.controls[2].trim.fill(0);
+    cal.receive(0, rx_d, rx_m);
+    check(rx_d[2] == 0xFF && rx_m[2] == 3, "code 0 lowers the trip point below vmon");
+
+    // a monitor tap jump settles with the stated time constant
+    cal.controls[2].tap[4] = 36;
+    for (int i = 0; i < 48; ++i)
+        cal.step_lines(0.5);
+    near(cal.line_mv(2, 4), 230 - 80 * std::exp(-1.0), 0.01, "vmon settles with 24 ns");
+}
+
+int main()
+{
+    test_figures();
+    test_trim_law();
+    test_prbs_and_noise();
+    test_bus_and_eye();
+    test_search();
+    test_stream();
+    std::printf("checks = %d\nfailures = %d\n", checks, failures);
+    return failures ? 1 : 0;
+}
