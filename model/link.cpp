@@ -8,7 +8,7 @@
 #include <limits>
 #include <stdexcept>
 
-namespace link {
+namespace bedeye {
 
 // -----------------------------------------------------------------------------
 // figures
@@ -545,4 +545,4 @@ double eye_height_mv(const Params& p, const std::vector<Sample>& samples, const 
     return min_one - max_zero;
 }
 
-} // namespace link
+} // namespace bedeye

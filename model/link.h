@@ -10,7 +10,7 @@
 
 #include "figures.h"
 
-namespace link {
+namespace bedeye {
 
 constexpr int BITS    = 16;
 constexpr int SLICERS = 17;
@@ -90,6 +90,7 @@ public:
     uint64_t tx_count() const { return tx_count_; }
     double delay_ps() const { return delay_; }
     double line_mv(int bit, int line) const { return line_[bit][line]; }
+    int peak(int bit, int phase) const { return victim_[bit][phase].peak(); }
 
     std::array<Controls, BITS> controls{};
     bool noisy = true;
@@ -147,4 +148,4 @@ SearchResult search_threshold(const Params& p, const std::vector<Sample>& sample
 
 double eye_height_mv(const Params& p, const std::vector<Sample>& samples, const std::array<int, LINES>& taps);
 
-} // namespace link
+} // namespace bedeye

@@ -10,7 +10,7 @@
 #include "figures.h"
 #include "link.h"
 
-using namespace link;
+using namespace bedeye;
 
 static int failures = 0;
 static int checks = 0;

@@ -1,0 +1,554 @@
+// -----------------------------------------------------------------------------
+// main.cpp   link model driver: training, eye and benchmark
+// -----------------------------------------------------------------------------
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <limits>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "figures.h"
+#include "link.h"
+#include "logic.h"
+#if __has_include("stat_eye.h")
+#include "stat_eye.h"
+#define BEDEYE_STAT_EYE 1
+#endif
+
+using namespace bedeye;
+
+namespace {
+
+constexpr double CYCLE_NS     = 0.5;
+constexpr int    RESET_CYCLES = 64;
+constexpr int    SEARCH_BITS  = 1 << 15;
+constexpr double BER_TARGET   = 1e-12;
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+double cpu_seconds()
+{
+    rusage u{};
+    getrusage(RUSAGE_SELF, &u);
+    return double(u.ru_utime.tv_sec) + double(u.ru_utime.tv_usec) * 1e-6 + double(u.ru_stime.tv_sec) +
+           double(u.ru_stime.tv_usec) * 1e-6;
+}
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+// -----------------------------------------------------------------------------
+// options
+// -----------------------------------------------------------------------------
+
+struct Options {
+    std::string mode;
+    std::vector<std::string> figures;
+    uint64_t seed = 1;
+    double max_us = 300;
+    double bench_us = 20;
+    int codes_bit = 0;
+    std::string codes_out, codes_in, bits_in, trace_out;
+    bool search = true;
+    bool no_data = false;
+    bool noise = true;
+    int64_t first = -1, last = -1;
+    std::vector<std::pair<uint32_t, uint32_t>> writes;
+};
+
+uint32_t parse_uint(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    unsigned long long v = std::strtoull(text.c_str(), &end, 0);
+    if (text.empty() || *end != '\0' || v > 0xFFFFFFFFull)
+        throw UsageError(what + " is not an unsigned number: '" + text + "'");
+    return uint32_t(v);
+}
+
+double parse_double(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    double v = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(v))
+        throw UsageError(what + " is not a number: '" + text + "'");
+    return v;
+}
+
+Options parse(int argc, char** argv)
+{
+    if (argc < 2)
+        throw UsageError("usage: bedeye_model train|eye|bench --figures FILE [options]");
+    Options o;
+    o.mode = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string a = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc)
+                throw UsageError(a + " needs a value");
+            return argv[++i];
+        };
+        if (a == "--figures")
+            o.figures.push_back(value());
+        else if (a == "--seed")
+            o.seed = parse_uint(value(), a);
+        else if (a == "--max-us")
+            o.max_us = parse_double(value(), a);
+        else if (a == "--us")
+            o.bench_us = parse_double(value(), a);
+        else if (a == "--codes-bit")
+            o.codes_bit = int(parse_uint(value(), a));
+        else if (a == "--codes-out")
+            o.codes_out = value();
+        else if (a == "--codes")
+            o.codes_in = value();
+        else if (a == "--bits")
+            o.bits_in = value();
+        else if (a == "--trace")
+            o.trace_out = value();
+        else if (a == "--first")
+            o.first = parse_uint(value(), a);
+        else if (a == "--last")
+            o.last = parse_uint(value(), a);
+        else if (a == "--no-search")
+            o.search = false;
+        else if (a == "--no-data")
+            o.no_data = true;
+        else if (a == "--no-noise")
+            o.noise = false;
+        else if (a == "--noise")
+            o.noise = true;
+        else if (a == "--apb-write") {
+            std::string w = value();
+            auto eq = w.find('=');
+            if (eq == std::string::npos)
+                throw UsageError("--apb-write takes ADDRESS=VALUE");
+            o.writes.emplace_back(parse_uint(w.substr(0, eq), a), parse_uint(w.substr(eq + 1), a));
+        } else
+            throw UsageError("unknown option " + a);
+    }
+    if (o.figures.empty())
+        throw UsageError("no --figures file given");
+    if (o.codes_bit < 0 || o.codes_bit >= BITS)
+        throw UsageError("--codes-bit must be 0 to 15");
+    return o;
+}
+
+Params load(const Options& o, Figures& f)
+{
+    for (const auto& path : o.figures)
+        f.load(path);
+    return Params::from(f);
+}
+
+// -----------------------------------------------------------------------------
+// closed loop of link and logic
+// -----------------------------------------------------------------------------
+
+struct Run {
+    Link link;
+    Logic logic;
+    const Options& options;
+    uint64_t cycle = 0;
+    int delay_jumps = 0, decode_errors = 0;
+    int coarse = -1, fine = -1;
+    std::array<uint8_t, BITS> rx_d{}, rx_m{};
+    Streams* record = nullptr;
+
+    Run(const Params& p, const Options& o) : link(p, o.seed), options(o)
+    {
+        link.noisy = o.noise;
+    }
+
+    void apply_delay()
+    {
+        if (!logic.update())
+            return;
+        int c = logic.coarse(), f = logic.fine();
+        if (!logic.decode_ok())
+            ++decode_errors;
+        if (coarse >= 0 && (std::abs(c - coarse) > 1 || std::abs(f - fine) > 1))
+            ++delay_jumps;
+        coarse = c;
+        fine = f;
+        link.set_delay(c, f);
+    }
+
+    void step()
+    {
+        for (int b = 0; b < BITS; ++b) {
+            uint8_t byte = options.no_data ? 0 : logic.tx_byte(b);
+            link.push_tx(b, byte);
+            if (record)
+                for (int j = 0; j < 8; ++j)
+                    record->bits[b].push_back((byte >> j) & 1);
+        }
+        if (cycle >= link.lag_cycles()) {
+            logic.read_controls(link.controls);
+            apply_delay();
+            link.receive(cycle - link.lag_cycles(), rx_d, rx_m);
+        } else {
+            rx_d.fill(0);
+            rx_m.fill(0);
+        }
+        logic.set_rx(rx_d, rx_m);
+        logic.cycle();
+        link.step_lines(CYCLE_NS);
+        ++cycle;
+    }
+
+    void reset()
+    {
+        logic.set_reset(true);
+        for (int i = 0; i < RESET_CYCLES; ++i)
+            step();
+        logic.set_reset(false);
+    }
+};
+
+// ---- training trace of one bit
+class Trace {
+public:
+    Trace(const std::string& path, int bit) : bit_(bit)
+    {
+        if (path.empty())
+            return;
+        out_.open(path);
+        if (!out_)
+            throw std::runtime_error("cannot write trace " + path);
+        out_ << "time_us,step,coarse,fine,tap_c11,tap_c10,tap_c01,tap_c00,tap_cm,"
+                "v11_mv,v10_mv,v01_mv,v00_mv,vmon_mv,cal,force";
+        for (int k = 0; k < SLICERS; ++k)
+            out_ << ",trim" << k;
+        out_ << "\n";
+    }
+
+    void sample(const Run& run, double time_us, bool last = false)
+    {
+        if (!out_.is_open())
+            return;
+        const Controls& c = run.link.controls[bit_];
+        std::vector<int> key = {run.logic.step(), run.coarse, run.fine, c.cal, c.force};
+        key.insert(key.end(), c.tap.begin(), c.tap.end());
+        key.insert(key.end(), c.trim.begin(), c.trim.end());
+        if (key == last_ && !last)
+            return;
+        last_ = key;
+        out_ << time_us << "," << run.logic.step() << "," << run.coarse << "," << run.fine;
+        for (int t : c.tap)
+            out_ << "," << t;
+        for (int l = 0; l < LINES; ++l)
+            out_ << "," << run.link.line_mv(bit_, l);
+        out_ << "," << c.cal << "," << c.force;
+        for (int t : c.trim)
+            out_ << "," << t;
+        out_ << "\n";
+    }
+
+private:
+    std::ofstream out_;
+    int bit_;
+    std::vector<int> last_;
+};
+
+void write_codes(const std::string& path, int bit, int coarse, int fine, const Controls& c)
+{
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write codes " + path);
+    out << "# trained codes of one bit: delay, 17 trims, 5 taps (c11 c10 c01 c00 cm)\n";
+    out << "bit     " << bit << "\n";
+    out << "coarse  " << coarse << "\n";
+    out << "fine    " << fine << "\n";
+    out << "trim   ";
+    for (int t : c.trim)
+        out << " " << t;
+    out << "\ntap    ";
+    for (int t : c.tap)
+        out << " " << t;
+    out << "\n";
+    if (!out)
+        throw std::runtime_error("cannot write codes " + path);
+}
+
+#ifdef BEDEYE_STAT_EYE
+// Worst timing margin over the sixteen bits from the statistical eye, with each bit's thresholds
+// taken as the slicer sees them: tap less the zero level and the mean residual offset of its phases.
+double timing_margin_ui(const Params& p, const Figures& f, int coarse, int fine,
+                        const std::array<Controls, BITS>& codes)
+{
+    stat_eye::Channel ch;
+    ch.ui_ps = p.ui;
+    ch.dt_ps = p.pulse_dt;
+    ch.t0_ps = p.pulse_t0;
+    ch.victim_mv = p.victim;
+    ch.aggressor_mv = {p.xtalk_a, p.xtalk_b};
+
+    stat_eye::Assumptions a;
+    a.noise_mv_rms = p.noise;
+    a.rj_ps_rms = p.rj;
+    a.dj_ui_pp = f.number_or("dj_ui_pp", 0.05);
+    a.supply_mv_pp = p.supply_pp;
+    a.ber = BER_TARGET;
+
+    double skew_spread = *std::max_element(p.skew.begin(), p.skew.end()) -
+                         *std::min_element(p.skew.begin(), p.skew.end());
+    std::vector<double> phases(p.phase_error.begin(), p.phase_error.end());
+    double worst = std::numeric_limits<double>::infinity();
+    for (int b = 0; b < BITS; ++b) {
+        double tau = p.clock_delay + p.delay(coarse, fine) + p.skew[b];
+        Kernel k = sample_pulse(p.victim, p.pulse_t0, p.pulse_dt, tau, p.ui);
+        double sample_ps = tau + k.peak() * p.ui;
+        stat_eye::Thresholds th;
+        for (int cand = 0; cand < 4; ++cand) {
+            int d1 = cand < 2, d2 = cand % 2 == 0;
+            double level = p.tap[codes[b].tap[cand]];
+            double residual = 0;
+            for (int ph = 0; ph < PHASES; ++ph) {
+                int s = ph * 4 + cand;
+                residual += p.offset[b][s] + p.trim_shift(codes[b].trim[s], level);
+            }
+            th.v[d1][d2] = level - p.bus_zero + residual / PHASES;
+        }
+        auto r = stat_eye::margin(ch, th, a, sample_ps, phases, p.phase_sigma + skew_spread);
+        worst = std::min(worst, r.open ? r.margin_ui : -1.0);
+    }
+    return worst;
+}
+#endif
+
+// -----------------------------------------------------------------------------
+// modes
+// -----------------------------------------------------------------------------
+
+int train(const Options& o)
+{
+    Figures f;
+    Params p = load(o, f);
+    Run run(p, o);
+    Trace trace(o.trace_out, o.codes_bit);
+
+    run.reset();
+    uint64_t start = run.cycle;
+    for (const auto& w : o.writes)
+        run.logic.apb(true, w.first, w.second);
+
+    uint64_t limit = start + uint64_t(o.max_us * 1000 / CYCLE_NS);
+    bool done = false;
+    while (run.cycle < limit) {
+        run.step();
+        trace.sample(run, double(run.cycle - start) * CYCLE_NS / 1000);
+        if (run.logic.apb_idle() && run.logic.done()) {
+            done = true;
+            break;
+        }
+    }
+    double training_us = double(run.cycle - start) * CYCLE_NS / 1000;
+    trace.sample(run, training_us, true);
+
+    print("training_done", done);
+    if (done)
+        print("training_us", training_us);
+    print("status_flags", run.logic.flags());
+    print("final_step", run.logic.step());
+    print("delay_coarse", run.coarse);
+    print("delay_fine", run.fine);
+    print("delay_jumps", run.delay_jumps);
+    print("delay_decode_errors", run.decode_errors);
+
+    // ---- traffic after training, logic still in the loop
+    std::array<Controls, BITS> codes = run.link.controls;
+    int record_cycles = SEARCH_BITS / 8 + 64;
+    Streams sent;
+    std::array<std::vector<uint8_t>, BITS> decided;
+    uint64_t first_tx = run.link.tx_count();
+    uint64_t first_rx = (run.cycle - run.link.lag_cycles()) * 8;
+    run.record = &sent;
+    for (int i = 0; i < record_cycles; ++i) {
+        run.step();
+        for (int b = 0; b < BITS; ++b)
+            for (int j = 0; j < 8; ++j)
+                decided[b].push_back((run.rx_d[b] >> j) & 1);
+    }
+    run.record = nullptr;
+
+    // ---- decisions against the bits sent, ideal alignment from the sampling grid
+    long errors = 0, checked = 0;
+    for (int b = 0; b < BITS; ++b)
+        for (size_t i = 64; i < decided[b].size(); ++i) {
+            int64_t u = int64_t(first_rx + i);
+            int64_t n = u - run.link.peak(b, int(u & 3));
+            int64_t index = n - int64_t(first_tx);
+            if (index < 0 || index >= int64_t(sent.bits[b].size()))
+                continue;
+            errors += decided[b][i] != sent.bits[b][size_t(index)];
+            ++checked;
+        }
+    print("post_training_errors", double(errors));
+    print("post_training_bits", double(checked));
+
+    // ---- exhaustive threshold search at the trained delay
+    if (o.search && !o.no_data) {
+        double search_start = cpu_seconds();
+        double worst = -1;
+        int worst_bit = -1, closed = 0;
+        for (int b = 0; b < BITS; ++b) {
+            EvalOptions eo;
+            eo.noisy = o.noise;
+            eo.seed = o.seed * 977 + uint64_t(b);
+            auto samples = evaluate(p, sent, b, run.coarse, run.fine, eo);
+            for (int cand = 0; cand < 4; ++cand) {
+                auto r = search_threshold(p, samples, b, cand, codes[b].trim);
+                if (!r.found) {
+                    ++closed;
+                    continue;
+                }
+                double error = std::fabs(p.tap[codes[b].tap[cand]] - r.centre_mv);
+                if (error > worst) {
+                    worst = error;
+                    worst_bit = b;
+                }
+            }
+        }
+        print("search_closed", closed);
+        if (closed == 0 && worst >= 0) {
+            print("threshold_error_mv", worst);
+            print("threshold_error_bit", worst_bit);
+        }
+        print("cpu_search_s", cpu_seconds() - search_start);
+#ifdef BEDEYE_STAT_EYE
+        double margin_start = cpu_seconds();
+        if (closed == 0)
+            print("timing_margin_ui", timing_margin_ui(p, f, run.coarse, run.fine, codes));
+        print("ber_target", BER_TARGET);
+        print("dj_ui_pp", f.number_or("dj_ui_pp", 0.05));
+        print("cpu_margin_s", cpu_seconds() - margin_start);
+#endif
+    }
+
+    int taps_spread = 0;
+    for (int b = 0; b < BITS; ++b) {
+        auto t = codes[b].tap;
+        taps_spread = std::max(taps_spread, *std::max_element(t.begin(), t.begin() + 4) -
+                                                *std::min_element(t.begin(), t.begin() + 4));
+    }
+    print("threshold_taps_spread", taps_spread);
+    print("handoff_ps", p.handoff);
+    print("bits_switching", BITS);
+    print("rj_ps_rms", p.rj);
+    print("noise_mv_rms", p.noise);
+    if (!o.codes_out.empty())
+        write_codes(o.codes_out, o.codes_bit, run.coarse, run.fine, codes[o.codes_bit]);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+int eye(const Options& o)
+{
+    Figures f;
+    Params p = load(o, f);
+    if (o.codes_in.empty() || o.bits_in.empty())
+        throw UsageError("eye needs --codes and --bits");
+    Figures codes, bits;
+    codes.load(o.codes_in);
+    bits.load(o.bits_in);
+
+    int bit = int(codes.number("bit"));
+    if (bit < 0 || bit >= BITS)
+        throw FiguresError("codes: bit must be 0 to 15");
+    int coarse = int(codes.number("coarse")), fine = int(codes.number("fine"));
+    auto trims = codes.list("trim", SLICERS);
+    auto taps = codes.list("tap", LINES);
+    std::array<int, LINES> tap{};
+    for (int l = 0; l < LINES; ++l) {
+        if (taps[l] < 0 || taps[l] > 63 || taps[l] != std::floor(taps[l]))
+            throw FiguresError("codes: taps must be whole numbers 0 to 63");
+        tap[l] = int(taps[l]);
+    }
+    for (double t : trims)
+        if (t < 0 || t > 63 || t != std::floor(t))
+            throw FiguresError("codes: trims must be whole numbers 0 to 63");
+
+    // The victim sits inside the group so that both neighbours can be given.
+    int inner = std::clamp(bit, 1, BITS - 2);
+    Streams s;
+    auto to_bits = [&](const std::string& name) {
+        std::vector<uint8_t> out;
+        for (double v : bits.list_at_least(name, 1)) {
+            if (v != 0 && v != 1)
+                throw FiguresError("bits: " + name + " holds a value other than 0 or 1");
+            out.push_back(uint8_t(v));
+        }
+        return out;
+    };
+    s.bits[inner] = to_bits("victim");
+    if (bits.has("neighbour_a"))
+        s.bits[inner - 1] = to_bits("neighbour_a");
+    if (bits.has("neighbour_b"))
+        s.bits[inner + 1] = to_bits("neighbour_b");
+
+    EvalOptions eo;
+    eo.noisy = false;
+    eo.outside_zero = true;
+    eo.first = o.first;
+    eo.last = o.last;
+    auto samples = evaluate(p, s, inner, coarse, fine, eo);
+    print("eye_height_mv", eye_height_mv(p, samples, tap));
+    print("eye_samples", double(samples.size()));
+    return 0;
+}
+
+int bench(const Options& o)
+{
+    Figures f;
+    Params p = load(o, f);
+    Run run(p, o);
+    run.reset();
+    double t0 = cpu_seconds();
+    uint64_t cycles = uint64_t(o.bench_us * 1000 / CYCLE_NS);
+    for (uint64_t i = 0; i < cycles; ++i)
+        run.step();
+    double cpu = cpu_seconds() - t0;
+    double bits = double(cycles) * 8 * BITS;
+    print("simulated_us", o.bench_us);
+    print("bits_simulated", bits);
+    print("cpu_s", cpu);
+    print("mbit_per_s", bits / cpu / 1e6);
+    return 0;
+}
+
+} // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        Options o = parse(argc, argv);
+        if (o.mode == "train")
+            return train(o);
+        if (o.mode == "eye")
+            return eye(o);
+        if (o.mode == "bench")
+            return bench(o);
+        throw UsageError("unknown mode " + o.mode + " (train, eye or bench)");
+    } catch (const UsageError& e) {
+        std::fprintf(stderr, "bedeye_model: %s\n", e.what());
+        return 2;
+    } catch (const FiguresError& e) {
+        std::fprintf(stderr, "bedeye_model: %s\n", e.what());
+        return 3;
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "bedeye_model: failed: %s\n", e.what());
+        return 4;
+    }
+}
