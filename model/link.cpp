@@ -503,28 +503,45 @@ SearchResult search_threshold(const Params& p, const std::vector<Sample>& sample
             max_zero[s.phase] = std::max(max_zero[s.phase], s.bus);
     }
 
+    // Virtual taps continue the string's step past both ends, because the zero level after 00 and
+    // 01 lies below tap 0 and a range cut off at the string end would move its centre.
+    const int below = 40, above = 40;
+    double step = (p.tap[TAPS - 1] - p.tap[0]) / (TAPS - 1);
+    auto level = [&](int t) {
+        if (t < 0)
+            return p.tap[0] + t * step;
+        if (t >= TAPS)
+            return p.tap[TAPS - 1] + (t - TAPS + 1) * step;
+        return p.tap[size_t(t)];
+    };
+
     SearchResult r;
-    int run_start = -1;
-    for (int t = 0; t <= TAPS; ++t) {
-        bool clean = t < TAPS;
+    int run_start = 0;
+    bool in_run = false;
+    for (int t = -below; t <= TAPS + above; ++t) {
+        bool clean = t < TAPS + above;
         for (int k = 0; k < PHASES && clean; ++k) {
             int slicer = k * 4 + candidate;
-            double trip = trip_mv(p, bit, slicer, trims[slicer], p.tap[t]);
+            double trip = trip_mv(p, bit, slicer, trims[slicer], level(t));
             clean = max_zero[k] <= trip && trip < min_one[k];
         }
-        if (clean && run_start < 0)
+        if (clean && !in_run) {
             run_start = t;
-        if (!clean && run_start >= 0) {
+            in_run = true;
+        }
+        if (!clean && in_run) {
             if (!r.found || t - 1 - run_start > r.hi - r.lo) {
                 r.lo = run_start;
                 r.hi = t - 1;
                 r.found = true;
             }
-            run_start = -1;
+            in_run = false;
         }
     }
-    if (r.found)
-        r.centre_mv = 0.5 * (p.tap[r.lo] + p.tap[r.hi]);
+    if (r.found) {
+        r.centre_mv = 0.5 * (level(r.lo) + level(r.hi));
+        r.past_string = r.lo < 0 || r.hi >= TAPS;
+    }
     return r;
 }
 

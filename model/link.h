@@ -140,9 +140,10 @@ struct SearchResult {
     int lo = -1, hi = -1;
     double centre_mv = 0;
     bool found = false;
+    bool past_string = false;
 };
 
-// candidate 0..3 = s11 s10 s01 s00
+// candidate 0..3 = s11 s10 s01 s00; lo and hi are tap codes, below 0 or above 63 past the string
 SearchResult search_threshold(const Params& p, const std::vector<Sample>& samples, int bit, int candidate,
                               const std::array<int, SLICERS>& trims);
 

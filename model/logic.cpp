@@ -182,5 +182,4 @@ bool Logic::decode_ok() const
 // -----------------------------------------------------------------------------
 
 bool Logic::done() const { return BEDEYE_DONE(top_); }
-int Logic::step() const { return BEDEYE_STEP(top_); }
-uint32_t Logic::flags() const { return BEDEYE_FLAGS(top_); }
+bool Logic::failed() const { return BEDEYE_FAIL(top_); }

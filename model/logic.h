@@ -43,8 +43,7 @@ public:
 
     // status
     bool done() const;
-    int step() const;
-    uint32_t flags() const;
+    bool failed() const;
 
 private:
     std::unique_ptr<Vbedeye_logic> top_;

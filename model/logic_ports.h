@@ -1,9 +1,26 @@
 // -----------------------------------------------------------------------------
-// logic_ports.h   logic status ports the model reads
+// logic_ports.h   logic ports and registers the model reads
 // -----------------------------------------------------------------------------
 #pragma once
 
-#define BEDEYE_FORCE_PORT force_sel
-#define BEDEYE_DONE(top)  ((top)->done)
-#define BEDEYE_STEP(top)  0
-#define BEDEYE_FLAGS(top) 0u
+#define BEDEYE_FORCE_PORT force_en
+#define BEDEYE_DONE(top)  ((top)->train_done)
+#define BEDEYE_FAIL(top)  ((top)->train_fail)
+
+// ---- APB registers
+constexpr uint32_t REG_CTRL        = 0x004;
+constexpr uint32_t REG_STATUS      = 0x008;
+constexpr uint32_t REG_BIT_FLAGS   = 0x00c;
+constexpr uint32_t REG_ADAPT_FLAGS = 0x010;
+constexpr uint32_t REG_PRESET      = 0x014;
+
+// ---- status word fields (lsb, width)
+struct Field {
+    const char* name;
+    int lsb, width;
+};
+constexpr Field STATUS_FIELDS[] = {
+    {"busy", 0, 1},          {"done", 1, 1},          {"train_fail", 2, 1},
+    {"step", 3, 3},          {"step_done", 6, 6},     {"step_fail", 12, 6},
+    {"step_timeout", 18, 6}, {"monitor_trim_fail", 24, 1},
+};

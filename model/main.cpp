@@ -18,6 +18,7 @@
 #include "figures.h"
 #include "link.h"
 #include "logic.h"
+#include "logic_ports.h"
 #if __has_include("stat_eye.h")
 #include "stat_eye.h"
 #define BEDEYE_STAT_EYE 1
@@ -64,8 +65,10 @@ struct Options {
     bool search = true;
     bool no_data = false;
     bool noise = true;
+    bool verbose = false;
     int64_t first = -1, last = -1;
     std::vector<std::pair<uint32_t, uint32_t>> writes;
+    std::vector<uint32_t> reads;
 };
 
 uint32_t parse_uint(const std::string& text, const std::string& what)
@@ -129,13 +132,17 @@ Options parse(int argc, char** argv)
             o.noise = false;
         else if (a == "--noise")
             o.noise = true;
+        else if (a == "--verbose")
+            o.verbose = true;
         else if (a == "--apb-write") {
             std::string w = value();
             auto eq = w.find('=');
             if (eq == std::string::npos)
                 throw UsageError("--apb-write takes ADDRESS=VALUE");
             o.writes.emplace_back(parse_uint(w.substr(0, eq), a), parse_uint(w.substr(eq + 1), a));
-        } else
+        } else if (a == "--apb-read")
+            o.reads.push_back(parse_uint(value(), a));
+        else
             throw UsageError("unknown option " + a);
     }
     if (o.figures.empty())
@@ -165,6 +172,8 @@ struct Run {
     int coarse = -1, fine = -1;
     std::array<uint8_t, BITS> rx_d{}, rx_m{};
     Streams* record = nullptr;
+    int step_code = -1;
+    ApbOp* status_op = nullptr;
 
     Run(const Params& p, const Options& o) : link(p, o.seed), options(o)
     {
@@ -208,12 +217,46 @@ struct Run {
         ++cycle;
     }
 
+    // Poll the status register for the trace; a read takes a few word cycles.
+    void poll_status()
+    {
+        if (status_op && !status_op->finished)
+            return;
+        if (status_op)
+            step_code = int(field(status_op->read, "step"));
+        if (cycle % 200 == 0)
+            status_op = logic.apb(false, REG_STATUS);
+    }
+
+    uint32_t read_register(uint32_t address)
+    {
+        ApbOp* op = logic.apb(false, address);
+        for (int i = 0; i < 1000 && !op->finished; ++i)
+            step();
+        if (!op->finished || op->error)
+            throw std::runtime_error("APB read of register " + std::to_string(address) + " failed");
+        return op->read;
+    }
+
+    static uint32_t field(uint32_t word, const std::string& name)
+    {
+        for (const Field& f : STATUS_FIELDS)
+            if (name == f.name)
+                return (word >> f.lsb) & ((1u << f.width) - 1);
+        throw std::logic_error("no status field " + name);
+    }
+
     void reset()
     {
         logic.set_reset(true);
         for (int i = 0; i < RESET_CYCLES; ++i)
             step();
         logic.set_reset(false);
+
+        // The delay line starts from the code the logic holds in reset.
+        coarse = logic.coarse();
+        fine = logic.fine();
+        link.set_delay(coarse, fine);
     }
 };
 
@@ -239,13 +282,13 @@ public:
         if (!out_.is_open())
             return;
         const Controls& c = run.link.controls[bit_];
-        std::vector<int> key = {run.logic.step(), run.coarse, run.fine, c.cal, c.force};
+        std::vector<int> key = {run.step_code, run.coarse, run.fine, c.cal, c.force};
         key.insert(key.end(), c.tap.begin(), c.tap.end());
         key.insert(key.end(), c.trim.begin(), c.trim.end());
         if (key == last_ && !last)
             return;
         last_ = key;
-        out_ << time_us << "," << run.logic.step() << "," << run.coarse << "," << run.fine;
+        out_ << time_us << "," << run.step_code << "," << run.coarse << "," << run.fine;
         for (int t : c.tap)
             out_ << "," << t;
         for (int l = 0; l < LINES; ++l)
@@ -341,15 +384,17 @@ int train(const Options& o)
 
     run.reset();
     uint64_t start = run.cycle;
+    std::vector<ApbOp*> written;
     for (const auto& w : o.writes)
-        run.logic.apb(true, w.first, w.second);
+        written.push_back(run.logic.apb(true, w.first, w.second));
 
     uint64_t limit = start + uint64_t(o.max_us * 1000 / CYCLE_NS);
     bool done = false;
     while (run.cycle < limit) {
         run.step();
+        run.poll_status();
         trace.sample(run, double(run.cycle - start) * CYCLE_NS / 1000);
-        if (run.logic.apb_idle() && run.logic.done()) {
+        if (run.logic.done() && run.cycle > start + 200) {
             done = true;
             break;
         }
@@ -360,8 +405,28 @@ int train(const Options& o)
     print("training_done", done);
     if (done)
         print("training_us", training_us);
-    print("status_flags", run.logic.flags());
-    print("final_step", run.logic.step());
+    for (ApbOp* w : written)
+        if (!w->finished || w->error)
+            throw std::runtime_error("APB write to register " + std::to_string(w->address) + " failed");
+
+    // ---- status registers, decoded
+    uint32_t status = run.read_register(REG_STATUS);
+    uint32_t bit_flags = run.read_register(REG_BIT_FLAGS);
+    uint32_t adapt_flags = run.read_register(REG_ADAPT_FLAGS);
+    std::printf("status_word = %u\n", status);
+    for (const Field& fld : STATUS_FIELDS)
+        print("status_" + std::string(fld.name), Run::field(status, fld.name));
+    print("train_fail", run.logic.failed());
+    print("offset_flags_word", bit_flags & 0xFFFF);
+    print("offset_flag_bits", __builtin_popcount(bit_flags & 0xFFFF));
+    print("level_flags_word", bit_flags >> 16);
+    print("level_flag_bits", __builtin_popcount(bit_flags >> 16));
+    print("unconverged_bits", __builtin_popcount(adapt_flags & 0xFFFF));
+    for (uint32_t address : o.reads) {
+        char name[32];
+        std::snprintf(name, sizeof name, "register_0x%03x", address);
+        std::printf("%s = %u\n", name, run.read_register(address));
+    }
     print("delay_coarse", run.coarse);
     print("delay_fine", run.fine);
     print("delay_jumps", run.delay_jumps);
@@ -402,7 +467,7 @@ int train(const Options& o)
     if (o.search && !o.no_data) {
         double search_start = cpu_seconds();
         double worst = -1;
-        int worst_bit = -1, closed = 0;
+        int worst_bit = -1, closed = 0, past_string = 0;
         for (int b = 0; b < BITS; ++b) {
             EvalOptions eo;
             eo.noisy = o.noise;
@@ -414,7 +479,12 @@ int train(const Options& o)
                     ++closed;
                     continue;
                 }
+                past_string += r.past_string;
                 double error = std::fabs(p.tap[codes[b].tap[cand]] - r.centre_mv);
+                if (o.verbose)
+                    std::fprintf(stderr, "bit %2d s%d%d  tap %2d = %6.1f mV  clean taps %2d..%2d  centre %6.1f mV\n", b,
+                                 cand < 2, cand % 2 == 0, codes[b].tap[cand], p.tap[codes[b].tap[cand]], r.lo, r.hi,
+                                 r.centre_mv);
                 if (error > worst) {
                     worst = error;
                     worst_bit = b;
@@ -422,6 +492,7 @@ int train(const Options& o)
             }
         }
         print("search_closed", closed);
+        print("search_past_string", past_string);
         if (closed == 0 && worst >= 0) {
             print("threshold_error_mv", worst);
             print("threshold_error_bit", worst_bit);

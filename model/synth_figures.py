@@ -57,7 +57,8 @@ def pulse(pre, cursors, pre2=0.0, extra=None):
     return spline(knots_t, values, t)
 
 
-def write(path, corner, vdd=700.0, pre=None, cursors=None, extra=None, offsets_seed=11, comment=""):
+def write(path, corner, vdd=700.0, pre=None, cursors=None, extra=None, offsets_seed=11, comment="",
+          bus_zero=2.0):
     c = CORNERS[corner]
     victim = pulse(c["pre"] if pre is None else pre, c["c"] if cursors is None else cursors, extra=extra)
     slope = np.gradient(victim, DT)
@@ -79,7 +80,7 @@ def write(path, corner, vdd=700.0, pre=None, cursors=None, extra=None, offsets_s
         f.write(f"pulse_t0_ps       {T0:g}\n")
         for name, v in (("pulse_victim_mv", victim), ("pulse_xtalk_a_mv", xtalk_a), ("pulse_xtalk_b_mv", xtalk_b)):
             f.write(f"{name:17s} " + " ".join(f"{x:.3f}" for x in v) + "\n")
-        f.write("bus_zero_mv       2\n")
+        f.write(f"bus_zero_mv       {bus_zero:g}\n")
         f.write(f"clock_delay_ps    {c['clock']:g}\n")
         f.write("phase_error_ps    0 0.8 -0.5 1.1\n")
         f.write("phase_sigma_ps    0.7\n")
@@ -101,13 +102,26 @@ def write(path, corner, vdd=700.0, pre=None, cursors=None, extra=None, offsets_s
         f.write("supply_mv_pp      8\n")
 
 
+# ---- figures files of the logic cases: name, corner and changes to the datasheet corner
+CASE_FIGURES = [
+    ("datasheet_tt", "tt", {}),
+    ("datasheet_ss", "ss", {}),
+    ("datasheet_ff", "ff", {}),
+    ("twolobe_ss", "ss", {"pre": 8.0}),
+    ("lumpy_tt", "tt", {"cursors": [201.0, 69.0, 24.0, 4.0, 4.0, 3.0, 2.0]}),
+    ("clamphigh_ff", "ff", {"cursors": [262.0, 68.0, 22.0, 3.0, 1.5, 0.5, 0.0], "pre": 6.0, "bus_zero": 3.0}),
+    ("clamplow_tt", "tt", {"cursors": [200.0, 48.0, 14.0, 3.0, 1.5, 0.5, 0.0], "pre": 3.0, "bus_zero": 1.0}),
+]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", choices=sorted(CORNERS))
-    parser.add_argument("out")
+    parser.add_argument("folder", help="where the figures files go")
     args = parser.parse_args(argv)
-    write(args.out, args.corner,
-          comment=f"made by model/synth_figures.py {args.corner} from the datasheet cursors, not from a simulation")
+    for name, corner, changes in CASE_FIGURES:
+        write(f"{args.folder}/{name}.fig", corner,
+              comment=f"{name}: made by model/synth_figures.py from the datasheet's {corner} cursors"
+                      f" {changes or ''}, not from a simulation", **changes)
     return 0
 
 

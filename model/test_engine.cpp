@@ -226,16 +226,18 @@ static void test_search()
     auto r11 = search_threshold(p, samples, 0, 0, trims);
     check(r11.found && r11.lo == 6 && r11.hi == 45, "s11 range taps 6 to 45");
     near(r11.centre_mv, 177.5, 1e-9, "s11 centre");
-    // s00: zeros at 0 mV, ones at 200 mV
+    // s00: zeros at 0 mV, ones at 200 mV, so the clean range runs past the string's bottom to 0 mV
     auto r00 = search_threshold(p, samples, 0, 3, trims);
-    near(r00.centre_mv, 122.5, 1e-9, "s00 centre");
+    check(r00.lo == -10 && r00.hi == 29 && r00.past_string, "s00 range from 0 mV, past tap 0: " + std::to_string(r00.lo) + " " + std::to_string(r00.hi));
+    near(r00.centre_mv, 97.5, 1e-9, "s00 centre");
+    check(!r11.past_string, "s11 range inside the string");
     // s10 against s01 tells h1 from h2
     near(search_threshold(p, samples, 0, 1, trims).centre_mv, 157.5, 1e-9, "s10 centre");
-    near(search_threshold(p, samples, 0, 2, trims).centre_mv, 132.5, 1e-9, "s01 centre");
+    near(search_threshold(p, samples, 0, 2, trims).centre_mv, 117.5, 1e-9, "s01 centre");
 
     // +10 mV offset on one phase's s00 moves the shared clean range down by 10 mV
     Params q = channel("slicer_offset_mv.0 0 0 0 0 0 0 0 10 0 0 0 0 0 0 0 0 0\n");
-    near(search_threshold(q, samples, 0, 3, trims).centre_mv, 117.5, 1e-9, "offset on s00p90 lowers the centre");
+    near(search_threshold(q, samples, 0, 3, trims).centre_mv, 92.5, 1e-9, "offset on s00p90 lowers the centre");
     // s11 with -10 mV on p0 and +20 mV on p90: the first bounds the bottom, the second the top
     Params q2 = channel("slicer_offset_mv.0 -10 0 0 0 20 0 0 0 0 0 0 0 0 0 0 0 0\n");
     auto r = search_threshold(q2, samples, 0, 0, trims);

@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# logic_bench.py   training logic closed around the link model
+# -----------------------------------------------------------------------------
+"""Run every case in tests/cases/logic through the model and check its expectations.
+
+A case file holds `name value` lines: `figures` (files in the case folder, the
+first that exists is used), `set` (a figure override), `apb_write ADDRESS VALUE`,
+`option` (model options), `max_us`, `calibration_failure yes` and
+`expect NAME OP NUMBER`.
+"""
+
+import argparse
+import operator
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic"
+OPERATORS = {"==": operator.eq, "!=": operator.ne, "<=": operator.le, ">=": operator.ge,
+             "<": operator.lt, ">": operator.gt}
+
+
+class CaseError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# case files and model output
+# -----------------------------------------------------------------------------
+
+def read_case(path):
+    case = {"name": path.stem, "figures": None, "set": [], "apb": [], "options": [], "max_us": 300.0,
+            "calibration_failure": False, "expect": [], "note": ""}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            if raw.startswith("#") and not case["note"]:
+                case["note"] = raw.lstrip("# ").strip()
+            continue
+        key, values = line[0], line[1:]
+        where = f"{path.name}:{number}"
+        if not values:
+            raise CaseError(f"{where}: {key} has no value")
+        if key == "figures":
+            found = [CASES / name for name in values if (CASES / name).is_file()]
+            if not found:
+                raise CaseError(f"{where}: none of {' '.join(values)} exists")
+            case["figures"] = found[0]
+        elif key == "set":
+            case["set"].append(" ".join(values))
+        elif key == "apb_write":
+            if len(values) != 2:
+                raise CaseError(f"{where}: apb_write takes an address and a value")
+            case["apb"].append((int(values[0], 0), int(values[1], 0)))
+        elif key == "option":
+            case["options"].extend(values)
+        elif key == "max_us":
+            case["max_us"] = float(values[0])
+        elif key == "calibration_failure":
+            case["calibration_failure"] = values[0] == "yes"
+        elif key == "expect":
+            if len(values) != 3 or values[1] not in OPERATORS:
+                raise CaseError(f"{where}: expect takes NAME OP NUMBER")
+            case["expect"].append((values[0], values[1], float(values[2])))
+        else:
+            raise CaseError(f"{where}: unknown key {key}")
+    if case["figures"] is None:
+        raise CaseError(f"{path.name}: no figures file")
+    if not case["expect"]:
+        raise CaseError(f"{path.name}: no expectations")
+    return case
+
+
+def parse_output(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, value = line.split(" = ", 1)
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            continue
+    return figures
+
+
+def judge(case, figures, returncode):
+    misses = []
+    if returncode != 0:
+        misses.append(f"model exited with {returncode}")
+    for name, op, want in case["expect"]:
+        if name not in figures:
+            misses.append(f"{name} not printed")
+        elif not OPERATORS[op](figures[name], want):
+            misses.append(f"{name} = {figures[name]:g}, expected {op} {want:g}")
+    return misses
+
+
+# -----------------------------------------------------------------------------
+# running
+# -----------------------------------------------------------------------------
+
+def run_case(model, case, work):
+    folder = work / case["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(model), "train", "--figures", str(case["figures"]), "--seed", "1",
+               "--max-us", f"{case['max_us']:g}", "--trace", str(folder / "trace.csv")]
+    if case["set"]:
+        overlay = folder / "overrides.fig"
+        overlay.write_text("".join(line + "\n" for line in case["set"]))
+        command += ["--figures", str(overlay)]
+    for address, value in case["apb"]:
+        command += ["--apb-write", f"{address:#x}={value:#x}"]
+    command += case["options"]
+    start = time.process_time()
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "stdout").write_text(result.stdout)
+    (folder / "stderr").write_text(result.stderr)
+    figures = parse_output(result.stdout)
+    return case, judge(case, figures, result.returncode), figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", required=True, type=Path)
+    parser.add_argument("--work", required=True, type=Path)
+    parser.add_argument("--cases", type=Path, default=CASES)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="*", help="case names to run")
+    args = parser.parse_args(argv)
+
+    if not args.model.is_file() or not os.access(args.model, os.X_OK):
+        print(f"logic bench: no model binary at {args.model}", file=sys.stderr)
+        return 1
+    try:
+        paths = sorted(args.cases.glob("*.case"))
+        if args.only:
+            paths = [p for p in paths if p.stem in args.only]
+        cases = [read_case(p) for p in paths]
+    except (CaseError, OSError, ValueError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    if not cases:
+        print(f"logic bench: no cases in {args.cases}", file=sys.stderr)
+        return 1
+
+    args.work.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        results = list(pool.map(lambda c: run_case(args.model, c, args.work), cases))
+
+    failures = 0
+    flagged = 0
+    for case, misses, figures in results:
+        cpu = figures.get("cpu_s", float("nan"))
+        if misses:
+            failures += 1
+            print(f"MISS {case['name']:24s} {cpu:6.1f} CPU s  " + "; ".join(misses))
+        else:
+            print(f"pass {case['name']:24s} {cpu:6.1f} CPU s")
+            flagged += case["calibration_failure"]
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"calibration_failures_flagged = {flagged}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

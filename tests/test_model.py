@@ -1,0 +1,209 @@
+# -----------------------------------------------------------------------------
+# test_model.py   link model command line, eye mode, logic bench and plot
+# -----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import logic_bench as lb      # noqa: E402
+import plot_training as pt    # noqa: E402
+
+MODEL = Path(os.environ.get("BEDEYE_MODEL", ROOT / "build" / "model" / "bedeye_model"))
+
+
+def model(*args):
+    assert MODEL.is_file(), f"no model binary at {MODEL}; run make -C model"
+    return subprocess.run([str(MODEL), *map(str, args)], capture_output=True, text=True)
+
+
+def figures(path, c0=200.0, h1=60.0, h2=20.0, extra=""):
+    """A channel whose pulse is c0, h1, h2 over whole UIs, so every phase sees the same cursors."""
+    victim = [c0 if t < 62.5 else h1 if t < 125 else h2 if t < 187.5 else 0.0
+              for t in (i * 0.5 for i in range(501))]
+    lines = [
+        "corner tt", "gbps 16", "vdd_mv 700", "wire_scale 1", "pulse_dt_ps 0.5", "pulse_t0_ps 0",
+        "pulse_victim_mv " + " ".join(f"{v:g}" for v in victim),
+        "pulse_xtalk_a_mv 0 0", "pulse_xtalk_b_mv 0 0", "bus_zero_mv 0", "clock_delay_ps 30",
+        "phase_error_ps 0 0 0 0", "dly_coarse_ps 0 20 40",
+        "dly_fine_ps " + " ".join(str(i) for i in range(32)),
+        "slicer_offset_mv " + " ".join(["0"] * 17),
+        "trim_levels_mv 50 200 370", "trim_step_mv 3 3 3", "trim_span_mv -96 93",
+        "clk_q_ps 30", "handoff_ps 40", "tap_mv " + " ".join(str(50 + 5 * k) for k in range(64)),
+        "noise_mv_rms 0", "rj_ps_rms 0",
+    ]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def codes(path, taps, bit=3):
+    path.write_text(f"bit {bit}\ncoarse 0\nfine 0\ntrim {' '.join(['32'] * 17)}\ntap {' '.join(map(str, taps))}\n")
+    return path
+
+
+def prbs_bits(path, count=400, extra=""):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import measure
+    bits = measure.prbs7(count)
+    path.write_text("victim " + " ".join(str(int(b)) for b in bits) + "\n" + extra)
+    return path
+
+
+def figure(result, name):
+    for line in result.stdout.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split(" = ")[1])
+    raise AssertionError(f"{name} not printed:\n{result.stdout}\n{result.stderr}")
+
+
+# -----------------------------------------------------------------------------
+# eye mode
+# -----------------------------------------------------------------------------
+
+def test_eye_at_ideal_thresholds(tmp_path):
+    # thresholds 100, 120, 160, 180 mV are taps 10, 14, 22, 26; the eye is c0
+    r = model("eye", "--figures", figures(tmp_path / "f.fig"), "--codes", codes(tmp_path / "c", [26, 22, 14, 10, 20]),
+              "--bits", prbs_bits(tmp_path / "b"))
+    assert r.returncode == 0, r.stderr
+    assert figure(r, "eye_height_mv") == pytest.approx(200.0, abs=1e-6)
+
+
+def test_eye_swapped_thresholds_and_cursor(tmp_path):
+    # v10 and v01 crossed closes the eye by 2 (h1 - h2)
+    r = model("eye", "--figures", figures(tmp_path / "f.fig"), "--codes", codes(tmp_path / "c", [26, 14, 22, 10, 20]),
+              "--bits", prbs_bits(tmp_path / "b"))
+    assert figure(r, "eye_height_mv") == pytest.approx(120.0, abs=1e-6)
+    # half the cursor halves the eye
+    r = model("eye", "--figures", figures(tmp_path / "g.fig", c0=100.0), "--codes",
+              codes(tmp_path / "c", [26, 22, 14, 10, 20]), "--bits", prbs_bits(tmp_path / "b"))
+    assert figure(r, "eye_height_mv") == pytest.approx(100.0, abs=1e-6)
+
+
+def test_eye_neighbour_closes_by_its_coupling(tmp_path):
+    extra = "pulse_xtalk_a_mv " + " ".join(["8"] * 125 + ["0"] * 376) + "\n"
+    bits = prbs_bits(tmp_path / "b", extra="neighbour_a " + " ".join(["0", "1"] * 200) + "\n")
+    r = model("eye", "--figures", figures(tmp_path / "f.fig", extra=extra), "--codes",
+              codes(tmp_path / "c", [26, 22, 14, 10, 20]), "--bits", bits)
+    assert figure(r, "eye_height_mv") == pytest.approx(192.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bits_text", ["victim 0 1 2 1 0\n", "victim 1 1 1 1 1 1 1 1 1 1\n", "neighbour_a 0 1\n"])
+def test_eye_bad_bits_fail(tmp_path, bits_text):
+    (tmp_path / "b").write_text(bits_text)
+    r = model("eye", "--figures", figures(tmp_path / "f.fig"), "--codes", codes(tmp_path / "c", [26, 22, 14, 10, 20]),
+              "--bits", tmp_path / "b")
+    assert r.returncode != 0
+    assert "eye_height_mv" not in r.stdout
+
+
+def test_eye_bad_codes_fail(tmp_path):
+    r = model("eye", "--figures", figures(tmp_path / "f.fig"), "--codes", codes(tmp_path / "c", [26, 22, 14, 64, 20]),
+              "--bits", prbs_bits(tmp_path / "b"))
+    assert r.returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# figures files
+# -----------------------------------------------------------------------------
+
+def test_missing_figures_file_fails(tmp_path):
+    r = model("train", "--figures", tmp_path / "none.fig")
+    assert r.returncode != 0
+    assert "cannot be read" in r.stderr
+    assert "training_us" not in r.stdout
+
+
+def test_missing_figure_fails(tmp_path):
+    path = figures(tmp_path / "f.fig")
+    path.write_text("\n".join(l for l in path.read_text().splitlines() if not l.startswith("handoff_ps")) + "\n")
+    r = model("train", "--figures", path)
+    assert r.returncode != 0
+    assert "handoff_ps is missing" in r.stderr
+
+
+def test_garbled_figure_fails(tmp_path):
+    r = model("train", "--figures", figures(tmp_path / "f.fig", extra="noise_mv_rms one\n"))
+    assert r.returncode != 0
+    assert "not a number" in r.stderr
+
+
+def test_short_list_fails(tmp_path):
+    r = model("train", "--figures", figures(tmp_path / "f.fig", extra="dly_fine_ps 0 1 2\n"))
+    assert r.returncode != 0
+    assert "dly_fine_ps" in r.stderr
+
+
+def test_unknown_mode_and_option_fail(tmp_path):
+    assert model("fly", "--figures", figures(tmp_path / "f.fig")).returncode != 0
+    assert model("train", "--figures", figures(tmp_path / "f.fig"), "--fast").returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# logic bench
+# -----------------------------------------------------------------------------
+
+def write_case(folder, text, name="c"):
+    (folder / "base.fig").write_text("corner tt\n")
+    path = folder / f"{name}.case"
+    path.write_text(text)
+    return path
+
+
+def test_case_reading(tmp_path, monkeypatch):
+    monkeypatch.setattr(lb, "CASES", tmp_path)
+    case = lb.read_case(write_case(tmp_path, "figures nothere.fig base.fig\nset noise_mv_rms 2\n"
+                                             "apb_write 0x14 0x2010e\ncalibration_failure yes\n"
+                                             "expect a <= 5\n"))
+    assert case["figures"] == tmp_path / "base.fig"
+    assert case["apb"] == [(0x14, 0x2010E)]
+    assert case["calibration_failure"]
+    for text in ("expect a <= 5\n", "figures base.fig\n", "figures base.fig\nexpect a =< 5\n",
+                 "figures base.fig\nexpect a <= 5\nwhatever 1\n"):
+        with pytest.raises(lb.CaseError):
+            lb.read_case(write_case(tmp_path, text))
+
+
+def test_judge_both_orders_and_missing():
+    case = {"expect": [("x", "<=", 5.0), ("y", ">=", 1.0)]}
+    assert lb.judge(case, {"x": 4.9, "y": 1.0}, 0) == []
+    assert len(lb.judge(case, {"x": 5.1, "y": 1.0}, 0)) == 1
+    assert len(lb.judge(case, {"x": 1.0, "y": 0.0}, 0)) == 1
+    assert len(lb.judge(case, {"y": 2.0}, 0)) == 1
+    assert len(lb.judge(case, {"x": 1.0, "y": 2.0}, 3)) == 1
+
+
+def test_output_parsing():
+    out = lb.parse_output("a = 1.5\nnoise\nb = nan\nc = x\nbit 0 s11 = 3\n")
+    assert out["a"] == 1.5 and "c" not in out
+
+
+def test_bench_without_model_fails(tmp_path):
+    assert lb.main(["--model", str(tmp_path / "none"), "--work", str(tmp_path / "w")]) == 1
+
+
+def test_bench_without_cases_fails(tmp_path):
+    assert lb.main(["--model", sys.executable, "--work", str(tmp_path / "w"), "--cases", str(tmp_path)]) == 1
+
+
+# -----------------------------------------------------------------------------
+# training plot
+# -----------------------------------------------------------------------------
+
+def test_plot_writes_png(tmp_path):
+    trace = tmp_path / "t.csv"
+    trace.write_text(",".join(pt.COLUMNS) + "\n0,1,0,16,180,160,120,100,150\n1,2,1,17,181,161,121,101,200\n")
+    out = tmp_path / "t.png"
+    assert pt.main([str(trace), str(out)]) == 0
+    assert out.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("text", ["time_us,step\n0,1\n1,2\n", ",".join(pt.COLUMNS) + "\n0,1,0,16,a,1,1,1,1\n1,1,1,1,1,1,1,1,1\n"])
+def test_plot_bad_trace_fails(tmp_path, text):
+    trace = tmp_path / "t.csv"
+    trace.write_text(text)
+    assert pt.main([str(trace), str(tmp_path / "t.png")]) == 1
+    assert pt.main([str(tmp_path / "none.csv"), str(tmp_path / "t.png")]) == 1
