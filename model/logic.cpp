@@ -63,7 +63,7 @@ Logic::Logic() : top_(new Vbedeye_logic)
 {
     top_->rx_clk2g = 0;
     top_->tx_clk2g = 0;
-    top_->rst_n = 0;
+    top_->rst_n = 1;
     top_->psel = 0;
     top_->penable = 0;
     top_->pwrite = 0;

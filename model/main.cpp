@@ -187,8 +187,12 @@ struct Run {
         int c = logic.coarse(), f = logic.fine();
         if (!logic.decode_ok())
             ++decode_errors;
-        if (coarse >= 0 && (std::abs(c - coarse) > 1 || std::abs(f - fine) > 1))
+        if (coarse >= 0 && (std::abs(c - coarse) > 1 || std::abs(f - fine) > 1)) {
             ++delay_jumps;
+            if (options.verbose)
+                std::fprintf(stderr, "delay jump at cycle %llu: %d,%d to %d,%d\n", (unsigned long long)cycle, coarse,
+                             fine, c, f);
+        }
         coarse = c;
         fine = f;
         link.set_delay(c, f);
@@ -246,8 +250,13 @@ struct Run {
         throw std::logic_error("no status field " + name);
     }
 
+    // Clocks run with reset released first: Verilator starts every flop at zero, so the reset
+    // synchronisers must rise before asserting reset gives the asynchronous resets an edge.
     void reset()
     {
+        logic.set_reset(false);
+        for (int i = 0; i < RESET_CYCLES; ++i)
+            step();
         logic.set_reset(true);
         for (int i = 0; i < RESET_CYCLES; ++i)
             step();
@@ -416,6 +425,11 @@ int train(const Options& o)
     std::printf("status_word = %u\n", status);
     for (const Field& fld : STATUS_FIELDS)
         print("status_" + std::string(fld.name), Run::field(status, fld.name));
+    static const char* steps[] = {"offset", "sweep", "adapt", "resweep", "readapt", "retrim"};
+    for (int s = 0; s < 6; ++s) {
+        print(std::string("fail_") + steps[s], (Run::field(status, "step_fail") >> s) & 1);
+        print(std::string("timeout_") + steps[s], (Run::field(status, "step_timeout") >> s) & 1);
+    }
     print("train_fail", run.logic.failed());
     print("offset_flags_word", bit_flags & 0xFFFF);
     print("offset_flag_bits", __builtin_popcount(bit_flags & 0xFFFF));
