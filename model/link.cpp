@@ -206,11 +206,10 @@ inline uint64_t rotl(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
 
 } // namespace
 
-Noise::Noise(uint64_t seed)
+Noise::Noise(uint64_t seed) : table_(gauss_table().z.data())
 {
     for (auto& s : state_)
         s = splitmix(seed);
-    gauss_table();
 }
 
 uint64_t Noise::next()
@@ -228,7 +227,7 @@ uint64_t Noise::next()
 
 double Noise::gauss()
 {
-    return gauss_table().z[next() >> (64 - GAUSS_BITS)];
+    return table_[next() >> (64 - GAUSS_BITS)];
 }
 
 std::vector<uint8_t> prbs7(size_t count, unsigned seed)

@@ -63,6 +63,7 @@ public:
 
 private:
     uint64_t state_[4];
+    const double* table_;
 };
 
 // ---- PRBS7, x^7 + x^6 + 1, first bit is the register's top bit

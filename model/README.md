@@ -1,0 +1,86 @@
+# Bedeye link model
+
+The link model runs the Verilated training logic for sixteen bits against a bit-by-bit model of the
+channel, the clock path and the receiver. Every 2 GHz cycle the logic's tx_d bits enter each bit's
+transmit history, and the model returns eight decisions and two monitor decisions a bit on rx_d and
+rx_m, as the transistor demuxes would. All of its figures come from a figures file, one figure a line.
+
+## 1 Receiver model
+
+The bus voltage of bit b at the sampling instant of a UI is the zero level plus the victim pulse response
+summed over the bit's own history, plus the crosstalk pulses of bits b − 1 (neighbour a) and b + 1
+(neighbour b), plus the supply term. Bits 0 and 15 have one neighbour. Phase k samples at the clock delay,
+plus the delay of the current code, plus its own phase error and the bit's leaf skew. Random jitter enters
+as a Gaussian time shift through the slope of the responses, and input-referred noise as a Gaussian added
+to each slicer decision. Noise, jitter and every other draw come from a fixed seed.
+
+Each phase has four candidate slicers and the monitor sits on p0. A slicer decides one when the bus
+exceeds its trip point, which is the threshold line plus its operating offset plus the trim shift. The
+trim shift follows the span at 200 mV (code 0 and code 63), scaled by the trim step at the threshold's own
+level against the step at 200 mV. The selected candidate is s(dm1, dm2), or s(sel1, sel0) under force.
+With cal set, the bus is tied to the vmon line.
+
+The five lines of each bit (v11, v10, v01, v00 and vmon) follow their taps with first-order settling. The
+delay line takes the logic's binary code whenever dly_upd is high, and the model counts any update that
+moves coarse or fine by more than one unit, and any thermometer line that disagrees with the binary code.
+
+## 2 Figures
+
+The model reads the figures of the working interface between the block benches and the model. Files
+given later override earlier ones figure by figure, and a missing or non-numeric figure stops the model
+with exit code 3. The figures below are the model's own and have stated defaults.
+
+| Figure | Default | Meaning |
+|---|---|---|
+| slicer_offset_mv.N | slicer_offset_mv | the 17 offsets of bit N, for mismatch cases |
+| leaf_skew_ps | 16 × 0 | clock skew of each bit's leaf |
+| vref_tau_ns | 12 | settling time constant of a threshold line (0.5 pF) |
+| vmon_tau_ns | 24 | settling time constant of vmon (1 pF), the slow corner's one-tap settling |
+| supply_mv_pp | 0 | bus noise from the ones driven across the group, peak to peak |
+| phase_sigma_ps | 0 | worst phase error from mismatch, taken off one side of the timing margin |
+| dj_ui_pp | 0.05 | deterministic jitter of the statistical eye beyond ISI and crosstalk |
+
+## 3 Use
+
+The model is built by `make -C model` (Verilator 5 from the PATH) and run as follows.
+
+| Command | Prints |
+|---|---|
+| `bedeye_model train --figures F [--codes-out C --codes-bit B] [--trace T]` | training, search and margin figures |
+| `bedeye_model eye --figures F --codes C --bits S [--first N --last N]` | eye_height_mv |
+| `bedeye_model bench --figures F --us T` | mbit_per_s |
+
+The train mode resets the logic, runs it until train_done, and then runs 2^15 more UIs with the logic in
+the loop. Those bits are compared with the decisions taken (post_training_errors), and the same bits feed
+the exhaustive search. Options `--apb-write ADDRESS=VALUE` and `--apb-read ADDRESS` reach the register
+block after reset, `--no-data` holds every transmitter at zero, and `--verbose` lists each threshold
+against its search.
+
+The main figures of the train mode are listed below.
+
+| Name | Meaning |
+|---|---|
+| training_us | reset release to train_done, printed only when the logic finished |
+| threshold_error_mv | worst distance over bits and candidates between the trained tap and the centre of the search |
+| timing_margin_ui | worst statistical-eye margin over the sixteen bits at the trained codes |
+| post_training_errors | decisions that differ from the bits sent, over 2^15 UI a bit |
+| search_closed | candidates with no error-free range, for which no threshold error is printed |
+| delay_jumps | delay updates that moved a code by more than one unit |
+
+The exhaustive search of a candidate takes every UI whose previous two bits select it, on all four phases
+with their own trimmed slicers, and finds the longest run of taps with no error. Every tap sees the same
+2^15 bits and noise, so the run follows from the highest zero and the lowest one of each phase. The search
+continues past tap 0 and tap 63 in the string's own steps, because the zero level after 00 and 01 lies
+below the string and a run cut off there would move its centre.
+
+The eye mode takes a codes file (bit, coarse, fine, trim, tap) and a bits file (victim and, if given,
+neighbour_a and neighbour_b) without noise or jitter, and returns the lowest one minus the highest zero of
+the bus less the threshold that the sent bits select, as the lane bench measures it.
+
+## 4 Tests
+
+`make -C model test` runs the engine's known answers, the statistical eye's tests and tests/test_model.py.
+`make -C model logic-bench` runs every case in tests/cases/logic and prints failures, cases and
+calibration_failures_flagged. A case file names its figures file (the first that exists of those listed),
+figure overrides, register writes, model options and its expectations. `make -C model benchmark` prints
+the simulated throughput with the logic in the loop, and `model/plot_training.py` draws a training trace.
