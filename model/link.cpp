@@ -44,7 +44,7 @@ Params Params::from(const Figures& f)
     p.xtalk_b = f.list_at_least("pulse_xtalk_b_mv", 1);
     p.bus_zero = f.number("bus_zero_mv");
 
-    p.clock_delay = f.number("clock_delay_ps");
+    p.clock_delay = f.number("clock_delay_ps") + f.number_or("clock_delay_extra_ps", 0.0);
     copy_to(p.phase_error, f.list("phase_error_ps", PHASES));
     p.phase_sigma = f.number_or("phase_sigma_ps", 0.0);
 

@@ -13,6 +13,12 @@ constexpr uint32_t REG_STATUS      = 0x008;
 constexpr uint32_t REG_BIT_FLAGS   = 0x00c;
 constexpr uint32_t REG_ADAPT_FLAGS = 0x010;
 constexpr uint32_t REG_PRESET      = 0x014;
+constexpr uint32_t REG_DELAY_CFG   = 0x01c;
+
+// ---- delay configuration fields: coarse_max [3:0], coarse_step [13:8] in fine codes
+constexpr uint32_t DELAY_COARSE_MAX_MASK  = 0xFu;
+constexpr uint32_t DELAY_COARSE_STEP_LSB  = 8;
+constexpr uint32_t DELAY_COARSE_STEP_MASK = 0x3Fu << DELAY_COARSE_STEP_LSB;
 
 // ---- status word fields (lsb, width)
 struct Field {

@@ -34,6 +34,7 @@ with exit code 3. The figures below are the model's own and have stated defaults
 |---|---|---|
 | slicer_offset_mv.N | slicer_offset_mv | the 17 offsets of bit N, for mismatch cases |
 | leaf_skew_ps | 16 × 0 | clock skew of each bit's leaf |
+| clock_delay_extra_ps | 0 | added to clock_delay_ps, to move the eye across the delay range |
 | vref_tau_ns | 12 | settling time constant of a threshold line (0.5 pF) |
 | vmon_tau_ns | 24 | settling time constant of vmon (1 pF), the slow corner's one-tap settling |
 | supply_mv_pp | 0 | bus noise from the ones driven across the group, peak to peak |
@@ -66,12 +67,18 @@ The main figures of the train mode are listed below.
 | post_training_errors | decisions that differ from the bits sent, over 2^15 UI a bit |
 | search_closed | candidates with no error-free range, for which no threshold error is printed |
 | delay_jumps | delay updates that moved a code by more than one unit |
+| centring_error_ui | trained delay against the centre of the error-free delays around it |
+| eye_edges_visible | 1 when that run of error-free delays ends inside the delay table at both sides |
 
 The exhaustive search of a candidate takes every UI whose previous two bits select it, on all four phases
 with their own trimmed slicers, and finds the longest run of taps with no error. Every tap sees the same
 2^15 bits and noise, so the run follows from the highest zero and the lowest one of each phase. The search
 continues past tap 0 and tap 63 in the string's own steps, because the zero level after 00 and 01 lies
 below the string and a run cut off there would move its centre.
+
+The eye in time is found by trying every delay code, without noise, with the trained thresholds and trims
+on 2048 of the recorded bits of every bit. The delays are sorted, and the run of error-free delays that
+holds the trained delay (or the nearest run) gives the centre.
 
 The eye mode takes a codes file (bit, coarse, fine, trim, tap) and a bits file (victim and, if given,
 neighbour_a and neighbour_b) without noise or jitter, and returns the lowest one minus the highest zero of
