@@ -150,6 +150,19 @@ Kernel sample_pulse(const std::vector<double>& pulse, double t0, double dt, doub
         k.value.push_back(interpolate(pulse, t0, dt, t));
         k.slope.push_back((interpolate(pulse, t0, dt, t + dt) - interpolate(pulse, t0, dt, t - dt)) / (2 * dt));
     }
+
+    // Entries under a microvolt at both ends are dropped; they cost time on every sample.
+    auto negligible = [&](size_t j) { return std::fabs(k.value[j]) < 1e-3 && std::fabs(k.slope[j]) < 1e-4; };
+    size_t head = 0, tail = k.value.size();
+    while (head < tail && negligible(head))
+        ++head;
+    while (tail > head && negligible(tail - 1))
+        --tail;
+    if (head == tail)
+        head = tail = 0;
+    k.value = std::vector<double>(k.value.begin() + long(head), k.value.begin() + long(tail));
+    k.slope = std::vector<double>(k.slope.begin() + long(head), k.slope.begin() + long(tail));
+    k.first += int(head);
     return k;
 }
 
@@ -459,8 +472,20 @@ std::vector<Sample> evaluate(const Params& p, const Streams& s, int bit, int coa
         int64_t u = n + peak[k];
         double v = p.bus_zero, slope = 0;
         auto add = [&](const Kernel& kk, const std::vector<uint8_t>& st) {
-            for (size_t j = 0; j < kk.value.size(); ++j)
-                if (stream_bit(st, u - kk.first - int64_t(j), o.outside_zero)) {
+            int64_t newest = u - kk.first;
+            size_t count = kk.value.size();
+            if (!o.outside_zero && st.size() == victim.size()) {
+                // the sampled range keeps every index inside the stream
+                const uint8_t* bits = st.data() + newest;
+                for (size_t j = 0; j < count; ++j)
+                    if (*(bits - j)) {
+                        v += kk.value[j];
+                        slope += kk.slope[j];
+                    }
+                return;
+            }
+            for (size_t j = 0; j < count; ++j)
+                if (stream_bit(st, newest - int64_t(j), o.outside_zero)) {
                     v += kk.value[j];
                     slope += kk.slope[j];
                 }

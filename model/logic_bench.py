@@ -109,7 +109,7 @@ def run_case(model, case, work):
     folder = work / case["name"]
     folder.mkdir(parents=True, exist_ok=True)
     command = [str(model), "train", "--figures", str(case["figures"]), "--seed", "1",
-               "--max-us", f"{case['max_us']:g}", "--trace", str(folder / "trace.csv")]
+               "--max-us", f"{case['max_us']:g}", "--trace", str(folder / "trace.csv"), "--no-margin"]
     if case["set"]:
         overlay = folder / "overrides.fig"
         overlay.write_text("".join(line + "\n" for line in case["set"]))

@@ -67,6 +67,7 @@ struct Options {
     bool noise = true;
     bool verbose = false;
     bool delay_config = true;
+    bool margin = true;
     int64_t first = -1, last = -1;
     std::vector<std::pair<uint32_t, uint32_t>> writes;
     std::vector<uint32_t> reads;
@@ -135,6 +136,8 @@ Options parse(int argc, char** argv)
             o.noise = true;
         else if (a == "--verbose")
             o.verbose = true;
+        else if (a == "--no-margin")
+            o.margin = false;
         else if (a == "--no-delay-config")
             o.delay_config = false;
         else if (a == "--apb-write") {
@@ -347,7 +350,7 @@ struct Centring {
 // traffic, without noise; the longest run of error-free delays, in delay order, is the eye in time.
 Centring eye_centre(const Params& p, const Streams& sent, const std::array<Controls, BITS>& codes, double trained)
 {
-    const size_t length = 2048 + 256;
+    const size_t length = 1024 + 256;
     Streams part;
     for (int b = 0; b < BITS; ++b)
         part.bits[b].assign(sent.bits[b].begin(), sent.bits[b].begin() + std::min(length, sent.bits[b].size()));
@@ -602,7 +605,7 @@ int train(const Options& o)
         print("cpu_search_s", cpu_seconds() - search_start);
 #ifdef BEDEYE_STAT_EYE
         double margin_start = cpu_seconds();
-        if (closed == 0)
+        if (closed == 0 && o.margin)
             print("timing_margin_ui", timing_margin_ui(p, f, run.coarse, run.fine, codes));
         print("ber_target", BER_TARGET);
         print("dj_ui_pp", f.number_or("dj_ui_pp", 0.05));

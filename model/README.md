@@ -77,7 +77,7 @@ continues past tap 0 and tap 63 in the string's own steps, because the zero leve
 below the string and a run cut off there would move its centre.
 
 The eye in time is found by trying every delay code, without noise, with the trained thresholds and trims
-on 2048 of the recorded bits of every bit. The delays are sorted, and the run of error-free delays that
+on 1024 of the recorded bits of every bit. The delays are sorted, and the run of error-free delays that
 holds the trained delay (or the nearest run) gives the centre.
 
 The eye mode takes a codes file (bit, coarse, fine, trim, tap) and a bits file (victim and, if given,
