@@ -322,6 +322,7 @@ void Link::build_kernels()
             victim_[b][k] = sample_pulse(p_.victim, p_.pulse_t0, p_.pulse_dt, tau, p_.ui);
             xtalk_a_[b][k] = sample_pulse(p_.xtalk_a, p_.pulse_t0, p_.pulse_dt, tau, p_.ui);
             xtalk_b_[b][k] = sample_pulse(p_.xtalk_b, p_.pulse_t0, p_.pulse_dt, tau, p_.ui);
+            peak_[b][k] = victim_[b][k].peak();
         }
 }
 
@@ -382,7 +383,7 @@ void Link::receive(uint64_t rx_cycle, std::array<uint8_t, BITS>& rx_d, std::arra
         // supply bus noise from the ones being driven across the group
         double supply = 0;
         if (p_.supply_pp > 0) {
-            int64_t n = u - victim_[0][k].peak();
+            int64_t n = u - peak_[0][k];
             int ones = 0;
             for (int b = 0; b < BITS; ++b)
                 ones += tx_bit(b, n);

@@ -88,10 +88,11 @@ public:
     // One 2 GHz RX cycle: eight decisions a bit (bit i = UI i) and two monitor decisions.
     void receive(uint64_t rx_cycle, std::array<uint8_t, BITS>& rx_d, std::array<uint8_t, BITS>& rx_m);
     uint64_t lag_cycles() const { return lag_; }
+    const Params& params() const { return p_; }
     uint64_t tx_count() const { return tx_count_; }
     double delay_ps() const { return delay_; }
     double line_mv(int bit, int line) const { return line_[bit][line]; }
-    int peak(int bit, int phase) const { return victim_[bit][phase].peak(); }
+    int peak(int bit, int phase) const { return peak_[bit][phase]; }
 
     std::array<Controls, BITS> controls{};
     bool noisy = true;
@@ -110,6 +111,7 @@ private:
     uint64_t lag_ = 0;
     double delay_ = 0;
     std::array<std::array<Kernel, PHASES>, BITS> victim_, xtalk_a_, xtalk_b_;
+    std::array<std::array<int, PHASES>, BITS> peak_{};
     std::array<std::array<double, LINES>, BITS> line_{};
     std::array<uint8_t, BITS> dm1_{}, dm2_{};
 };

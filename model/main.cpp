@@ -174,7 +174,7 @@ struct Run {
     Logic logic;
     const Options& options;
     uint64_t cycle = 0;
-    int delay_jumps = 0, decode_errors = 0;
+    int delay_jumps = 0, decode_errors = 0, beyond_table = 0;
     int coarse = -1, fine = -1;
     std::array<uint8_t, BITS> rx_d{}, rx_m{};
     Streams* record = nullptr;
@@ -193,6 +193,8 @@ struct Run {
         int c = logic.coarse(), f = logic.fine();
         if (!logic.decode_ok())
             ++decode_errors;
+        if (c >= int(link.params().coarse.size()))
+            ++beyond_table;
         if (coarse >= 0 && (std::abs(c - coarse) > 1 || std::abs(f - fine) > 1)) {
             ++delay_jumps;
             if (options.verbose)
@@ -536,6 +538,7 @@ int train(const Options& o)
     print("delay_fine", run.fine);
     print("delay_jumps", run.delay_jumps);
     print("delay_decode_errors", run.decode_errors);
+    print("delay_beyond_table", run.beyond_table);
 
     // ---- traffic after training, logic still in the loop
     std::array<Controls, BITS> codes = run.link.controls;

@@ -54,8 +54,10 @@ The model is built by `make -C model` (Verilator 5 from the PATH) and run as fol
 The train mode resets the logic, runs it until train_done, and then runs 2^15 more UIs with the logic in
 the loop. Those bits are compared with the decisions taken (post_training_errors), and the same bits feed
 the exhaustive search. Options `--apb-write ADDRESS=VALUE` and `--apb-read ADDRESS` reach the register
-block after reset, `--no-data` holds every transmitter at zero, and `--verbose` lists each threshold
-against its search.
+block after reset, `--no-data` holds every transmitter at zero, `--no-margin` skips the statistical eye,
+and `--verbose` lists each threshold against its search. Unless `--no-delay-config` is given, the train
+mode first writes the coarse range (the delay table's last code) and the coarse step in fine codes into
+the delay configuration register, as firmware would from the delay line's characterisation.
 
 The main figures of the train mode are listed below.
 
@@ -67,6 +69,7 @@ The main figures of the train mode are listed below.
 | post_training_errors | decisions that differ from the bits sent, over 2^15 UI a bit |
 | search_closed | candidates with no error-free range, for which no threshold error is printed |
 | delay_jumps | delay updates that moved a code by more than one unit |
+| delay_beyond_table | delay updates to a coarse code past the delay table, which holds its last entry |
 | centring_error_ui | trained delay against the centre of the error-free delays around it |
 | eye_edges_visible | 1 when that run of error-free delays ends inside the delay table at both sides |
 
