@@ -13,7 +13,9 @@ CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra
 ENGINE    := link.cpp figures.cpp
 STAT_EYE  := $(wildcard stat_eye.cpp)
 SOURCES   := main.cpp logic.cpp $(ENGINE) $(STAT_EYE)
-RTL_FILES  = $(wildcard $(RTL)/bedeye_pkg.sv) $(filter-out $(RTL)/bedeye_pkg.sv,$(wildcard $(RTL)/*.sv))
+RTL_LIST   = $(wildcard $(RTL)/files.f)
+RTL_FILES  = $(if $(RTL_LIST),$(addprefix $(RTL)/,$(shell cat $(RTL_LIST))),\
+               $(wildcard $(RTL)/bedeye_pkg.sv) $(filter-out $(RTL)/bedeye_pkg.sv,$(wildcard $(RTL)/*.sv)))
 MODEL     := $(BUILD)/bedeye_model
 
 .PHONY: all test logic-bench benchmark clean

@@ -97,7 +97,7 @@ def judge(case, figures, returncode):
         if name not in figures:
             misses.append(f"{name} not printed")
         elif not OPERATORS[op](figures[name], want):
-            misses.append(f"{name} = {figures[name]:g}, expected {op} {want:g}")
+            misses.append(f"{name} is {figures[name]:g}, wants {op} {want:g}")
     return misses
 
 
@@ -156,6 +156,7 @@ def main(argv=None):
     failures = 0
     flagged = 0
     for case, misses, figures in results:
+        # Case lines carry no "name = number", so that only the three figures below are read.
         cpu = figures.get("cpu_s", float("nan"))
         if misses:
             failures += 1
