@@ -207,3 +207,42 @@ def test_plot_bad_trace_fails(tmp_path, text):
     trace.write_text(text)
     assert pt.main([str(trace), str(tmp_path / "t.png")]) == 1
     assert pt.main([str(tmp_path / "none.csv"), str(tmp_path / "t.png")]) == 1
+
+
+# -----------------------------------------------------------------------------
+# wrapper of the Verilated logic
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def stub_model(tmp_path_factory):
+    build = tmp_path_factory.mktemp("stub")
+    proc = subprocess.run(["make", "-s", "-C", str(ROOT / "model"), f"BUILD={build}",
+                           f"RTL={ROOT / 'tests' / 'cases' / 'model' / 'stub'}"],
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    return build / "bedeye_model"
+
+
+def test_wrapper_reads_the_chosen_bits_codes(stub_model, tmp_path):
+    out = tmp_path / "codes"
+    r = subprocess.run([str(stub_model), "train", "--figures", ROOT / "tests/cases/logic/datasheet_tt.fig",
+                        "--codes-bit", "5", "--codes-out", out, "--no-search", "--no-delay-config"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    codes = {line.split()[0]: [int(v) for v in line.split()[1:]]
+             for line in out.read_text().splitlines() if line and not line.startswith("#")}
+    assert codes["bit"] == [5]
+    assert codes["coarse"] == [2] and codes["fine"] == [9]
+    assert codes["trim"] == [(5 * 17 + k) % 64 for k in range(17)]
+    assert codes["tap"] == [(5 * 5 + l + 7) % 64 for l in range(5)]
+    assert figure(r, "delay_decode_errors") == 0
+    # done after 1024 cycles of the 2 GHz clock, counted from reset release
+    assert figure(r, "training_us") == pytest.approx(0.5125, abs=0.002)
+
+
+def test_wrapper_reads_another_bit(stub_model, tmp_path):
+    out = tmp_path / "codes"
+    subprocess.run([str(stub_model), "train", "--figures", ROOT / "tests/cases/logic/datasheet_tt.fig",
+                    "--codes-bit", "12", "--codes-out", out, "--no-search", "--no-delay-config"],
+                   capture_output=True, text=True, check=True)
+    assert f"tap     {' '.join(str((12 * 5 + l + 7) % 64) for l in range(5))}" in out.read_text()
