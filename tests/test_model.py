@@ -217,7 +217,7 @@ def test_plot_bad_trace_fails(tmp_path, text):
 def stub_model(tmp_path_factory):
     build = tmp_path_factory.mktemp("stub")
     proc = subprocess.run(["make", "-s", "-C", str(ROOT / "model"), f"BUILD={build}",
-                           f"RTL={ROOT / 'tests' / 'cases' / 'model' / 'stub'}"],
+                           f"RTL={ROOT / 'tests' / 'cases' / 'logic' / 'stub'}"],
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     return build / "bedeye_model"
