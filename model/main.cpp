@@ -453,7 +453,7 @@ double timing_margin_ui(const Params& p, const Figures& f, int coarse, int fine,
             th.v[d1][d2] = level - p.bus_zero + residual / PHASES;
         }
         auto r = stat_eye::margin(ch, th, a, sample_ps, phases, p.phase_sigma + skew_spread);
-        worst = std::min(worst, r.open ? r.margin_ui : -1.0);
+        worst = std::min(worst, r.margin_ui);
     }
     return worst;
 }
