@@ -47,7 +47,7 @@ def read_case(path):
         if not values:
             raise CaseError(f"{where}: {key} has no value")
         if key == "figures":
-            found = [CASES / name for name in values if (CASES / name).is_file()]
+            found = [path.parent / name for name in values if (path.parent / name).is_file()]
             if not found:
                 raise CaseError(f"{where}: none of {' '.join(values)} exists")
             case["figures"] = found[0]

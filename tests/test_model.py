@@ -153,8 +153,7 @@ def write_case(folder, text, name="c"):
     return path
 
 
-def test_case_reading(tmp_path, monkeypatch):
-    monkeypatch.setattr(lb, "CASES", tmp_path)
+def test_case_reading(tmp_path):
     case = lb.read_case(write_case(tmp_path, "figures nothere.fig base.fig\nset noise_mv_rms 2\n"
                                              "apb_write 0x14 0x2010e\ncalibration_failure yes\n"
                                              "expect a <= 5\n"))
