@@ -166,6 +166,40 @@ Kernel sample_pulse(const std::vector<double>& pulse, double t0, double dt, doub
     return k;
 }
 
+Lookup Lookup::from(const Kernel& k)
+{
+    if (k.value.size() > 64)
+        throw FiguresError("pulse response longer than 64 UI");
+    Lookup l;
+    l.first = k.first;
+    l.chunks = int((k.value.size() + 7) / 8);
+    l.value.assign(size_t(l.chunks) * 256, 0.0);
+    l.slope.assign(size_t(l.chunks) * 256, 0.0);
+    for (int c = 0; c < l.chunks; ++c) {
+        double* value = &l.value[size_t(c * 256)];
+        double* slope = &l.slope[size_t(c * 256)];
+        for (int byte = 1; byte < 256; ++byte) {
+            int bit = __builtin_ctz(unsigned(byte));
+            size_t j = size_t(8 * c + 7 - bit);
+            int rest = byte & (byte - 1);
+            value[byte] = value[rest] + (j < k.value.size() ? k.value[j] : 0.0);
+            slope[byte] = slope[rest] + (j < k.value.size() ? k.slope[j] : 0.0);
+        }
+    }
+    return l;
+}
+
+double Lookup::sum(uint64_t window, double& slope_sum) const
+{
+    double v = 0;
+    for (int c = 0; c < chunks; ++c) {
+        size_t index = size_t(c * 256) + size_t((window >> (56 - 8 * c)) & 0xFF);
+        v += value[index];
+        slope_sum += slope[index];
+    }
+    return v;
+}
+
 int Kernel::peak() const
 {
     if (value.empty())
@@ -289,8 +323,12 @@ Link::Link(const Params& p, uint64_t seed) : p_(p), noise_(seed)
 
 void Link::push_tx(int bit, uint8_t byte)
 {
-    for (int i = 0; i < 8; ++i)
-        ring_[bit][size_t(written_[bit] + i) & (RING - 1)] = (byte >> i) & 1;
+    for (int i = 0; i < 8; ++i) {
+        size_t n = size_t(written_[bit] + i) & (RING - 1);
+        ring_[bit][n] = (byte >> i) & 1;
+        uint64_t mask = uint64_t(1) << (n & 63);
+        packed_[bit][n >> 6] = (byte >> i & 1) ? (packed_[bit][n >> 6] | mask) : (packed_[bit][n >> 6] & ~mask);
+    }
     written_[bit] += 8;
     if (bit == BITS - 1)
         tx_count_ = uint64_t(written_[bit]);
@@ -323,6 +361,9 @@ void Link::build_kernels()
             xtalk_a_[b][k] = sample_pulse(p_.xtalk_a, p_.pulse_t0, p_.pulse_dt, tau, p_.ui);
             xtalk_b_[b][k] = sample_pulse(p_.xtalk_b, p_.pulse_t0, p_.pulse_dt, tau, p_.ui);
             peak_[b][k] = victim_[b][k].peak();
+            lut_victim_[b][k] = Lookup::from(victim_[b][k]);
+            lut_a_[b][k] = Lookup::from(xtalk_a_[b][k]);
+            lut_b_[b][k] = Lookup::from(xtalk_b_[b][k]);
         }
 }
 
@@ -344,31 +385,33 @@ void Link::step_lines(double dt_ns)
         }
 }
 
-static double convolve(const Kernel& k, const std::array<uint8_t, 4096>& ring, int64_t newest, double& slope)
+// History bits newest - 63 to newest, the newest at bit 63; indices below zero read the ring's
+// unwritten end, which holds zeros until the ring wraps.
+uint64_t Link::window(int bit, int64_t newest) const
 {
-    double v = 0, s = 0;
-    int64_t n = newest;
-    for (size_t j = 0; j < k.value.size(); ++j, --n)
-        if (n >= 0 && ring[size_t(n) & 4095]) {
-            v += k.value[j];
-            s += k.slope[j];
-        }
-    slope += s;
-    return v;
+    if (newest >= written_[bit] || newest - 63 < written_[bit] - RING)
+        throw std::logic_error("link history does not hold the bit a sample needs");
+    size_t low = size_t(newest - 63) & (RING - 1);
+    size_t word = low >> 6, shift = low & 63;
+    uint64_t x = packed_[bit][word] >> shift;
+    if (shift)
+        x |= packed_[bit][(word + 1) & (RING / 64 - 1)] << (64 - shift);
+    return x;
 }
 
 double Link::bus(int bit, int phase, int64_t u)
 {
-    const Kernel& kv = victim_[bit][phase];
-    int64_t newest = u - kv.first;
-    if (newest >= written_[bit])
-        throw std::logic_error("link history does not hold the bit a sample needs");
     double slope = 0;
-    double v = p_.bus_zero + convolve(kv, ring_[bit], newest, slope);
-    if (bit > 0)
-        v += convolve(xtalk_a_[bit][phase], ring_[bit - 1], u - xtalk_a_[bit][phase].first, slope);
-    if (bit < BITS - 1)
-        v += convolve(xtalk_b_[bit][phase], ring_[bit + 1], u - xtalk_b_[bit][phase].first, slope);
+    const Lookup& lv = lut_victim_[bit][phase];
+    double v = p_.bus_zero + lv.sum(window(bit, u - lv.first), slope);
+    if (bit > 0) {
+        const Lookup& la = lut_a_[bit][phase];
+        v += la.sum(window(bit - 1, u - la.first), slope);
+    }
+    if (bit < BITS - 1) {
+        const Lookup& lb = lut_b_[bit][phase];
+        v += lb.sum(window(bit + 1, u - lb.first), slope);
+    }
     if (noisy && p_.rj > 0)
         v += slope * p_.rj * noise_.gauss();
     return v;

@@ -52,6 +52,16 @@ struct Kernel {
     int peak() const;
 };
 
+// Sums of a kernel over every byte of a 64-bit history window, newest bit at the top, so a
+// sample costs one lookup for eight UIs of the response.
+struct Lookup {
+    int first = 0;
+    int chunks = 0;
+    std::vector<double> value, slope;
+    static Lookup from(const Kernel& k);
+    double sum(uint64_t window, double& slope_sum) const;
+};
+
 Kernel sample_pulse(const std::vector<double>& pulse, double t0, double dt, double tau, double ui);
 
 // ---- Gaussian numbers from a fixed seed
@@ -106,12 +116,15 @@ private:
     Params p_;
     Noise noise_;
     std::array<std::array<uint8_t, RING>, BITS> ring_{};
+    std::array<std::array<uint64_t, RING / 64>, BITS> packed_{};
+    uint64_t window(int bit, int64_t newest) const;
     std::array<int64_t, BITS> written_{};
     uint64_t tx_count_ = 0;
     uint64_t lag_ = 0;
     double delay_ = 0;
     std::array<std::array<Kernel, PHASES>, BITS> victim_, xtalk_a_, xtalk_b_;
     std::array<std::array<int, PHASES>, BITS> peak_{};
+    std::array<std::array<Lookup, PHASES>, BITS> lut_victim_, lut_a_, lut_b_;
     std::array<std::array<double, LINES>, BITS> line_{};
     std::array<uint8_t, BITS> dm1_{}, dm2_{};
 };
