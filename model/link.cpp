@@ -613,6 +613,72 @@ SearchResult search_threshold(const Params& p, const std::vector<Sample>& sample
     return r;
 }
 
+// Every delay code is tried with the trained thresholds and trims on a stretch of the recorded
+// traffic, without noise; the longest run of error-free delays, in delay order, is the eye in time.
+Centring eye_in_time(const Params& p, const Streams& sent, const std::array<Controls, BITS>& codes, double trained,
+                     size_t bits)
+{
+    const size_t length = bits + 256;
+    Streams part;
+    for (int b = 0; b < BITS; ++b)
+        part.bits[b].assign(sent.bits[b].begin(), sent.bits[b].begin() + std::min(length, sent.bits[b].size()));
+
+    struct Point {
+        double delay;
+        bool clean;
+    };
+    std::vector<Point> points;
+    for (int c = 0; c < int(p.coarse.size()); ++c)
+        for (int f = 0; f < FINES; ++f) {
+            bool clean = true;
+            for (int b = 0; b < BITS && clean; ++b) {
+                EvalOptions eo;
+                for (const Sample& s : evaluate(p, part, b, c, f, eo)) {
+                    int cand = 3 - (s.prev1 << 1 | s.prev2);
+                    int slicer = s.phase * 4 + cand;
+                    double trip = trip_mv(p, b, slicer, codes[b].trim[slicer], p.tap[codes[b].tap[cand]]);
+                    if ((s.bus > trip) != bool(s.bit)) {
+                        clean = false;
+                        break;
+                    }
+                }
+            }
+            points.push_back({p.delay(c, f), clean});
+        }
+    std::stable_sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.delay < b.delay; });
+
+    // runs of clean delays; the eye repeats every UI, so the run that holds the trained delay is
+    // taken, or the nearest one when the trained delay has errors
+    struct Run {
+        size_t first, last;
+    };
+    std::vector<Run> runs;
+    for (size_t i = 0; i < points.size(); ++i) {
+        if (!points[i].clean)
+            continue;
+        if (!runs.empty() && runs.back().last + 1 == i)
+            runs.back().last = i;
+        else
+            runs.push_back({i, i});
+    }
+    Centring r;
+    double best = std::numeric_limits<double>::infinity();
+    for (const Run& run : runs) {
+        double low = points[run.first].delay, high = points[run.last].delay;
+        double distance = trained < low ? low - trained : trained > high ? trained - high : 0.0;
+        if (distance < best) {
+            best = distance;
+            r.found = true;
+            r.low_ps = low;
+            r.high_ps = high;
+            r.centre_ps = 0.5 * (low + high);
+            r.inside = distance == 0.0;
+            r.edges_visible = run.first > 0 && run.last + 1 < points.size();
+        }
+    }
+    return r;
+}
+
 double eye_height_mv(const Params& p, const std::vector<Sample>& samples, const std::array<int, LINES>& taps)
 {
     const double inf = std::numeric_limits<double>::infinity();

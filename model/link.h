@@ -163,6 +163,15 @@ struct SearchResult {
 SearchResult search_threshold(const Params& p, const std::vector<Sample>& samples, int bit, int candidate,
                               const std::array<int, SLICERS>& trims);
 
+// ---- sampling point against the eye in time, every delay code tried without noise
+struct Centring {
+    double centre_ps = 0, low_ps = 0, high_ps = 0;
+    bool found = false, inside = false, edges_visible = false;
+};
+
+Centring eye_in_time(const Params& p, const Streams& sent, const std::array<Controls, BITS>& codes, double trained,
+                     size_t bits);
+
 double eye_height_mv(const Params& p, const std::vector<Sample>& samples, const std::array<int, LINES>& taps);
 
 } // namespace bedeye

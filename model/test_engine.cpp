@@ -307,6 +307,60 @@ static void test_stream()
     near(cal.line_mv(2, 4), 230 - 80 * std::exp(-1.0), 0.01, "vmon settles with 24 ns");
 }
 
+// A triangle of 200 mV over 80 ps, peaking 62.5 ps after launch: with every threshold at 100 mV
+// a UI is decided right within 20 ps of a peak, so the clean delays are 43 to 82 ps and 0 to 19 ps.
+static void test_eye_in_time()
+{
+    std::ostringstream f;
+    f << "corner tt\ngbps 16\nvdd_mv 700\nwire_scale 1\npulse_dt_ps 0.5\npulse_t0_ps 0\npulse_victim_mv";
+    for (int i = 0; i <= 300; ++i) {
+        double t = i * 0.5;
+        f << " " << std::max(0.0, 200.0 * (1 - std::fabs(t - 62.5) / 40.0));
+    }
+    f << "\npulse_xtalk_a_mv 0 0\npulse_xtalk_b_mv 0 0\nbus_zero_mv 0\nclock_delay_ps 0\nphase_error_ps 0 0 0 0\n";
+    f << "dly_coarse_ps 0 30 60\ndly_fine_ps";
+    for (int i = 0; i < 32; ++i)
+        f << " " << i;
+    f << "\nslicer_offset_mv";
+    for (int i = 0; i < 17; ++i)
+        f << " 0";
+    f << "\ntrim_levels_mv 50 200 370\ntrim_step_mv 3 3 3\ntrim_span_mv -96 93\nclk_q_ps 30\nhandoff_ps 40\ntap_mv";
+    for (int k = 0; k < 64; ++k)
+        f << " " << 50 + 5 * k;
+    f << "\nnoise_mv_rms 0\nrj_ps_rms 0\n";
+    Figures figures;
+    figures.parse(f.str(), "test");
+    Params p = Params::from(figures);
+
+    std::array<Controls, BITS> codes;
+    for (auto& c : codes) {
+        c.trim.fill(32);
+        c.tap = {10, 10, 10, 10, 10};
+    }
+    Streams s = prbs_streams(1600);
+
+    auto at_62 = eye_in_time(p, s, codes, 62.0, 1024);
+    check(at_62.found && at_62.inside && at_62.edges_visible, "trained delay 62 ps lies inside a whole eye");
+    near(at_62.low_ps, 43, 1e-9, "eye opens at 43 ps");
+    near(at_62.high_ps, 82, 1e-9, "eye closes at 82 ps");
+    near(at_62.centre_ps, 62.5, 1e-9, "eye centre");
+
+    auto at_10 = eye_in_time(p, s, codes, 10.0, 1024);
+    check(at_10.inside && !at_10.edges_visible && at_10.high_ps == 19, "eye cut by the table's start");
+
+    auto at_30 = eye_in_time(p, s, codes, 30.0, 1024);
+    check(!at_30.inside && at_30.high_ps == 19, "delay with errors takes the nearer eye below");
+    auto at_33 = eye_in_time(p, s, codes, 33.0, 1024);
+    check(!at_33.inside && at_33.low_ps == 43, "delay with errors takes the nearer eye above");
+
+    // thresholds 20 mV high shrink the eye from the top of the ones: 200 (1 - d / 40) > 120
+    for (auto& c : codes)
+        c.tap = {14, 14, 14, 14, 14};
+    auto high = eye_in_time(p, s, codes, 62.0, 1024);
+    near(high.low_ps, 47, 1e-9, "higher threshold opens later");
+    near(high.high_ps, 78, 1e-9, "higher threshold closes earlier");
+}
+
 int main()
 {
     test_figures();
@@ -315,6 +369,7 @@ int main()
     test_bus_and_eye();
     test_search();
     test_stream();
+    test_eye_in_time();
     std::printf("checks = %d\nfailures = %d\n", checks, failures);
     return failures ? 1 : 0;
 }
