@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <stdexcept>
 
@@ -611,6 +612,36 @@ SearchResult search_threshold(const Params& p, const std::vector<Sample>& sample
         r.past_string = r.lo < 0 || r.hi >= TAPS;
     }
     return r;
+}
+
+ThresholdErrors threshold_errors(const Params& p, const Streams& sent, const std::array<Controls, BITS>& codes,
+                                 int coarse_code, int fine_code, bool noisy, uint64_t seed, bool verbose)
+{
+    ThresholdErrors t;
+    for (int b = 0; b < BITS; ++b) {
+        EvalOptions eo;
+        eo.noisy = noisy;
+        eo.seed = seed * 977 + uint64_t(b);
+        auto samples = evaluate(p, sent, b, coarse_code, fine_code, eo);
+        for (int cand = 0; cand < 4; ++cand) {
+            auto r = search_threshold(p, samples, b, cand, codes[b].trim);
+            if (!r.found) {
+                ++t.closed;
+                continue;
+            }
+            t.past_string += r.past_string;
+            double level = p.tap[size_t(std::clamp(codes[b].tap[cand], 0, TAPS - 1))];
+            double error = std::fabs(level - r.centre_mv);
+            if (verbose)
+                std::fprintf(stderr, "bit %2d s%d%d  tap %2d = %6.1f mV  clean taps %2d..%2d  centre %6.1f mV\n", b,
+                             cand < 2, cand % 2 == 0, codes[b].tap[cand], level, r.lo, r.hi, r.centre_mv);
+            if (error > t.worst_mv) {
+                t.worst_mv = error;
+                t.worst_bit = b;
+            }
+        }
+    }
+    return t;
 }
 
 // Every delay code is tried with the trained thresholds and trims on a stretch of the recorded

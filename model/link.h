@@ -163,6 +163,15 @@ struct SearchResult {
 SearchResult search_threshold(const Params& p, const std::vector<Sample>& samples, int bit, int candidate,
                               const std::array<int, SLICERS>& trims);
 
+// ---- adapted thresholds against the search, worst over bits and candidates
+struct ThresholdErrors {
+    double worst_mv = -1;
+    int worst_bit = -1, closed = 0, past_string = 0;
+};
+
+ThresholdErrors threshold_errors(const Params& p, const Streams& sent, const std::array<Controls, BITS>& codes,
+                                 int coarse_code, int fine_code, bool noisy, uint64_t seed, bool verbose = false);
+
 // ---- sampling point against the eye in time, every delay code tried without noise
 struct Centring {
     double centre_ps = 0, low_ps = 0, high_ps = 0;

@@ -503,31 +503,11 @@ int train(const Options& o)
     // ---- exhaustive threshold search at the trained delay
     if (o.search && !o.no_data) {
         double search_start = cpu_seconds();
-        double worst = -1;
-        int worst_bit = -1, closed = 0, past_string = 0;
-        for (int b = 0; b < BITS; ++b) {
-            EvalOptions eo;
-            eo.noisy = o.noise;
-            eo.seed = o.seed * 977 + uint64_t(b);
-            auto samples = evaluate(p, sent, b, run.coarse, run.fine, eo);
-            for (int cand = 0; cand < 4; ++cand) {
-                auto r = search_threshold(p, samples, b, cand, codes[b].trim);
-                if (!r.found) {
-                    ++closed;
-                    continue;
-                }
-                past_string += r.past_string;
-                double error = std::fabs(p.tap[codes[b].tap[cand]] - r.centre_mv);
-                if (o.verbose)
-                    std::fprintf(stderr, "bit %2d s%d%d  tap %2d = %6.1f mV  clean taps %2d..%2d  centre %6.1f mV\n", b,
-                                 cand < 2, cand % 2 == 0, codes[b].tap[cand], p.tap[codes[b].tap[cand]], r.lo, r.hi,
-                                 r.centre_mv);
-                if (error > worst) {
-                    worst = error;
-                    worst_bit = b;
-                }
-            }
-        }
+        ThresholdErrors t = threshold_errors(p, sent, codes, run.coarse, run.fine, o.noise, o.seed, o.verbose);
+        int closed = t.closed;
+        double worst = t.worst_mv;
+        int worst_bit = t.worst_bit;
+        int past_string = t.past_string;
         print("search_closed", closed);
         print("search_past_string", past_string);
         if (closed == 0 && worst >= 0) {

@@ -248,6 +248,33 @@ static void test_search()
     check(r3.lo == 8 && r3.hi == 41, "same bounds with the phases swapped");
 }
 
+static void test_threshold_errors()
+{
+    Params p = channel();
+    Streams s = prbs_streams(4096);
+    std::array<Controls, BITS> codes;
+    for (auto& c : codes) {
+        c.trim.fill(32);
+        c.tap = {26, 22, 17, 9, 20};     // centres 177.5, 157.5, 117.5 and 97.5 mV; s01 17.5 mV high
+    }
+    codes[2].tap[0] = 28;                // s11 of bit 2 12.5 mV high
+    auto t = threshold_errors(p, s, codes, 0, 0, false, 1);
+    near(t.worst_mv, 17.5, 1e-9, "worst is the s01 candidate, 17.5 mV");
+    check(t.closed == 0, "no closed candidate");
+
+    for (auto& c : codes)
+        c.tap[2] = 14;
+    t = threshold_errors(p, s, codes, 0, 0, false, 1);
+    near(t.worst_mv, 12.5, 1e-9, "worst bit 2 at 12.5 mV");
+    check(t.worst_bit == 2, "worst bit is 2");
+    codes[2].tap[0] = 26;
+    codes[9].tap[1] = 25;
+    t = threshold_errors(p, s, codes, 0, 0, false, 1);
+    near(t.worst_mv, 17.5, 1e-9, "worst bit 9 at 17.5 mV");
+    check(t.worst_bit == 9, "worst bit is 9");
+    check(t.past_string == 2 * BITS, "s01 and s00 of every bit run past tap 0");
+}
+
 static void test_stream()
 {
     Params p = channel();
@@ -370,6 +397,7 @@ int main()
     test_search();
     test_stream();
     test_eye_in_time();
+    test_threshold_errors();
     std::printf("checks = %d\nfailures = %d\n", checks, failures);
     return failures ? 1 : 0;
 }
