@@ -68,6 +68,7 @@ struct Options {
     bool verbose = false;
     bool delay_config = true;
     bool margin = true;
+    bool after_done = false;
     int64_t first = -1, last = -1;
     std::vector<std::pair<uint32_t, uint32_t>> writes;
     std::vector<uint32_t> reads;
@@ -136,6 +137,8 @@ Options parse(int argc, char** argv)
             o.noise = true;
         else if (a == "--verbose")
             o.verbose = true;
+        else if (a == "--after-done")
+            o.after_done = true;
         else if (a == "--no-margin")
             o.margin = false;
         else if (a == "--no-delay-config")
@@ -416,22 +419,42 @@ int train(const Options& o)
         print("coarse_max_set", coarse_max);
         print("coarse_step_set", coarse_step);
     }
-    for (const auto& w : o.writes)
-        written.push_back(run.logic.apb(true, w.first, w.second));
+    if (!o.after_done)
+        for (const auto& w : o.writes)
+            written.push_back(run.logic.apb(true, w.first, w.second));
 
     uint64_t limit = start + uint64_t(o.max_us * 1000 / CYCLE_NS);
-    bool done = false;
-    while (run.cycle < limit) {
-        run.step();
-        run.poll_status();
-        trace.sample(run, double(run.cycle - start) * CYCLE_NS / 1000);
-        if (run.logic.done() && run.cycle > start + 200) {
-            done = true;
-            break;
+    auto run_until_done = [&](uint64_t from) {
+        while (run.cycle < limit) {
+            run.step();
+            run.poll_status();
+            trace.sample(run, double(run.cycle - start) * CYCLE_NS / 1000);
+            if (run.logic.done() && run.cycle > from + 200)
+                return true;
+        }
+        return false;
+    };
+    bool done = run_until_done(start);
+    double training_us = double(run.cycle - start) * CYCLE_NS / 1000;
+
+    // ---- registers written after a first training, which must then start again
+    if (o.after_done && done) {
+        print("first_training_us", training_us);
+        for (const auto& w : o.writes)
+            written.push_back(run.logic.apb(true, w.first, w.second));
+        uint64_t restart = run.cycle;
+        bool dropped = false;
+        for (int i = 0; i < 4000 && !dropped; ++i) {
+            run.step();
+            dropped = !run.logic.done();
+        }
+        print("restarted", dropped);
+        if (dropped) {
+            done = run_until_done(restart);
+            training_us = double(run.cycle - restart) * CYCLE_NS / 1000;
         }
     }
-    double training_us = double(run.cycle - start) * CYCLE_NS / 1000;
-    trace.sample(run, training_us, true);
+    trace.sample(run, double(run.cycle - start) * CYCLE_NS / 1000, true);
 
     print("training_done", done);
     if (done)

@@ -55,7 +55,8 @@ The train mode resets the logic, runs it until train_done, and then runs 2^15 mo
 the loop. Those bits are compared with the decisions taken (post_training_errors), and the same bits feed
 the exhaustive search. Options `--apb-write ADDRESS=VALUE` and `--apb-read ADDRESS` reach the register
 block after reset, `--no-data` holds every transmitter at zero, `--no-margin` skips the statistical eye,
-and `--verbose` lists each threshold against its search. Unless `--no-delay-config` is given, the train
+and `--verbose` lists each threshold against its search. With `--after-done` the register writes wait
+for a first training to finish, and training_us times the second training from the writes. Unless `--no-delay-config` is given, the train
 mode first writes the coarse range (the delay table's last code) and the coarse step in fine codes into
 the delay configuration register, as firmware would from the delay line's characterisation.
 
