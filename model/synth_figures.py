@@ -110,7 +110,7 @@ CASE_FIGURES = [
     ("twolobe_ss", "ss", {"pre": 8.0}),
     ("lumpy_tt", "tt", {"cursors": [201.0, 69.0, 24.0, 4.0, 4.0, 3.0, 2.0]}),
     ("clamphigh_ff", "ff", {"cursors": [262.0, 68.0, 22.0, 3.0, 1.5, 0.5, 0.0], "pre": 6.0, "bus_zero": 3.0}),
-    ("clamplow_tt", "tt", {"cursors": [200.0, 48.0, 14.0, 3.0, 1.5, 0.5, 0.0], "pre": 3.0, "bus_zero": 1.0}),
+    ("clamplow_tt", "tt", {"cursors": [200.0, 50.0, 14.0, 3.0, 1.5, 0.5, 0.0], "pre": 3.0, "bus_zero": 1.0}),
 ]
 
 
