@@ -442,14 +442,17 @@ void Link::receive(uint64_t rx_cycle, std::array<uint8_t, BITS>& rx_d, std::arra
             }
             double v = c.cal ? line_[b][4] : bus(b, k, u) + supply;
 
-            int chosen = c.force ? c.sel : (dm1_[b] << 1 | dm2_[b]);
+            // Bit i of decided_ is the decision i + 1 UIs back. A hand-off slower than a UI leaves
+            // the previous phase's mux on its last output, the decision of five UIs back.
+            int dm1 = p_.handoff > p_.ui ? (decided_[b] >> 4 & 1) : (decided_[b] & 1);
+            int dm2 = decided_[b] >> 1 & 1;
+            int chosen = c.force ? c.sel : (dm1 << 1 | dm2);
             int candidate = 3 - chosen;
             int slicer = k * 4 + candidate;
             double ref = line_[b][candidate];
             double g = noisy ? p_.noise * noise_.gauss() : 0.0;
             uint8_t d = v + g > trip_mv(p_, b, slicer, c.trim[slicer], ref);
-            dm2_[b] = dm1_[b];
-            dm1_[b] = d;
+            decided_[b] = uint8_t(decided_[b] << 1 | d);
             rx_d[b] |= uint8_t(d << j);
 
             if (k == 0) {

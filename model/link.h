@@ -126,7 +126,7 @@ private:
     std::array<std::array<int, PHASES>, BITS> peak_{};
     std::array<std::array<Lookup, PHASES>, BITS> lut_victim_, lut_a_, lut_b_;
     std::array<std::array<double, LINES>, BITS> line_{};
-    std::array<uint8_t, BITS> dm1_{}, dm2_{};
+    std::array<uint8_t, BITS> decided_{};
 };
 
 // ---- offline evaluation of recorded streams

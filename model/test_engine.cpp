@@ -307,6 +307,39 @@ static void test_stream()
         errors += got[u] != bits[u];
     check(errors == 0, "streamed decisions match the sent PRBS7, errors " + std::to_string(errors));
 
+    // With h1 = 120 mV, more than half of c0, a stale dm1 makes errors; a settled one makes none.
+    for (double handoff : {40.0, 70.0}) {
+        Params q = channel("handoff_ps " + std::to_string(handoff) + "\n", 200, 120, 20);
+        Link dfe(q, 3);
+        dfe.noisy = false;
+        for (auto& c : dfe.controls) {
+            c.trim.fill(32);
+            c.tap = {38, 34, 14, 10, 30};
+        }
+        dfe.settle_lines();
+        std::vector<uint8_t> seen;
+        for (uint64_t c = 0; c < 400; ++c) {
+            for (int b = 0; b < BITS; ++b) {
+                uint8_t byte = 0;
+                for (int i = 0; i < 8; ++i)
+                    byte |= uint8_t(bits[c * 8 + size_t(i)] << i);
+                dfe.push_tx(b, byte);
+            }
+            if (c < dfe.lag_cycles())
+                continue;
+            dfe.receive(c - dfe.lag_cycles(), rx_d, rx_m);
+            for (int i = 0; i < 8; ++i)
+                seen.push_back((rx_d[0] >> i) & 1);
+        }
+        int wrong = 0;
+        for (size_t u = 16; u < seen.size(); ++u)
+            wrong += seen[u] != bits[u];
+        if (handoff < 62.5)
+            check(wrong == 0, "settled hand-off with a large h1 makes no errors, " + std::to_string(wrong));
+        else
+            check(wrong > 100, "late hand-off makes errors, " + std::to_string(wrong));
+    }
+
     // calibration: bus on vmon, +5 mV offset reads 0 at code 32 and 1 at code 0
     Params q = channel("slicer_offset_mv.2 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5\n");
     Link cal(q, 3);

@@ -17,7 +17,9 @@ to each slicer decision. Noise, jitter and every other draw come from a fixed se
 Each phase has four candidate slicers and the monitor sits on p0. A slicer decides one when the bus
 exceeds its trip point, which is the threshold line plus its operating offset plus the trim shift. The
 trim shift follows the span at 200 mV (code 0 and code 63), scaled by the trim step at the threshold's own
-level against the step at 200 mV. The selected candidate is s(dm1, dm2), or s(sel1, sel0) under force.
+level against the step at 200 mV. The selected candidate is s(dm1, dm2), or s(sel1, sel0) under force. When handoff_ps exceeds a UI,
+the previous phase's mux has not settled and dm1 is taken as its last output, the decision five UIs
+back.
 With cal set, the bus is tied to the vmon line.
 
 The five lines of each bit (v11, v10, v01, v00 and vmon) follow their taps with first-order settling. The
