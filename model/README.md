@@ -17,10 +17,10 @@ to each slicer decision. Noise, jitter and every other draw come from a fixed se
 Each phase has four candidate slicers and the monitor sits on p0. A slicer decides one when the bus
 exceeds its trip point, which is the threshold line plus its operating offset plus the trim shift. The
 trim shift follows the span at 200 mV (code 0 and code 63), scaled by the trim step at the threshold's own
-level against the step at 200 mV. The selected candidate is s(dm1, dm2), or s(sel1, sel0) under force. When handoff_ps exceeds a UI,
-the previous phase's mux has not settled and dm1 is taken as its last output, the decision five UIs
-back.
-With cal set, the bus is tied to the vmon line.
+level against the step at 200 mV. The selected candidate is s(dm1, dm2), or s(sel1, sel0) under force.
+When handoff_ps exceeds a UI, the previous phase's mux has not settled, and dm1 is taken as its last
+output, the decision five UIs back. With cal set, the bus is tied to the vmon line. The supply term is
+half of supply_mv_pp times the excess of ones over zeros driven across the sixteen bits in that UI.
 
 The five lines of each bit (v11, v10, v01, v00 and vmon) follow their taps with first-order settling. The
 delay line takes the logic's binary code whenever dly_upd is high, and the model counts any update that
@@ -55,12 +55,14 @@ The model is built by `make -C model` (Verilator 5 from the PATH) and run as fol
 
 The train mode resets the logic, runs it until train_done, and then runs 2^15 more UIs with the logic in
 the loop. Those bits are compared with the decisions taken (post_training_errors), and the same bits feed
-the exhaustive search. Options `--apb-write ADDRESS=VALUE` and `--apb-read ADDRESS` reach the register
-block after reset, `--no-data` holds every transmitter at zero, `--no-margin` skips the statistical eye,
-and `--verbose` lists each threshold against its search. With `--after-done` the register writes wait
-for a first training to finish, and training_us times the second training from the writes. Unless `--no-delay-config` is given, the train
-mode first writes the coarse range (the delay table's last code) and the coarse step in fine codes into
-the delay configuration register, as firmware would from the delay line's characterisation.
+the exhaustive search. Unless `--no-delay-config` is given, it first writes the coarse range (the delay
+table's last code) and the coarse step in fine codes into the delay configuration register, as firmware
+would from the delay line's characterisation.
+
+Options `--apb-write ADDRESS=VALUE` and `--apb-read ADDRESS` reach the register block after reset. With
+`--after-done` the writes wait for a first training to finish, and training_us times the second training
+from the writes. `--no-data` holds every transmitter at zero, `--no-margin` skips the statistical eye, and
+`--verbose` lists each threshold against its search.
 
 The main figures of the train mode are listed below.
 
