@@ -8,10 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
-#include <iostream>
 #include <limits>
-#include <map>
-#include <sstream>
 #include <string>
 #include <vector>
 
