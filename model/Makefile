@@ -27,7 +27,7 @@ $(MODEL): $(SOURCES) link.h figures.h logic.h logic_ports.h $(RTL_FILES)
 	@test -n "$(RTL_FILES)" || { echo "no logic sources in $(RTL)"; exit 1; }
 	@mkdir -p $(BUILD)/obj
 	$(VERILATOR) --cc --build -j 2 -O2 -Wno-fatal -Wno-lint -Wno-style \
-	  --top-module bedeye_logic -GNBITS=16 --Mdir $(BUILD)/obj \
+	  --top-module bedeye_logic -GNBITS=16 --Mdir $(BUILD)/obj -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" \
 	  -CFLAGS "$(CXXFLAGS) -I$(CURDIR)" --exe $(addprefix $(CURDIR)/,$(SOURCES)) $(RTL_FILES) \
 	  -o $(MODEL)
 
