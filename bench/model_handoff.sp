@@ -1,0 +1,80 @@
+model hand-off bench
+* -----------------------------------------------------------------------------
+* model_handoff.sp   DFE mux hand-off into the next phases and the retimer
+* -----------------------------------------------------------------------------
+
+.param ui    = {1n/gbps}
+.param per   = {4*ui}
+.param tck   = 15p
+.param tsl   = 30p
+.param tedge = 10p
+.param th    = 250p
+.param rck   = {100*rscale}
+.param tstop = {th + 5*per}
+
+.subckt bench_inv a y vdd vss nfin=1
+Nbp      y  a  vdd vdd pmos_rvt l=20n nfin={nfin}
+Nbn      y  a  vss vss nmos_rvt l=20n nfin={nfin}
+.ends bench_inv
+
+* =============================================================================
+* supplies and phase clocks
+* =============================================================================
+* The run starts from zero, because the latch loops have no operating point
+* that the solver finds.
+Vdd      vdd     0  pwl(0 0 50p {vdd})
+Vdut     vdut    0  pwl(0 0 50p {vdd})
+
+* lp0 clocks the mux under test and is high from th to th + 2 UI in each cycle
+Vlp0     lp0s    0  pulse(0 {vdd} {th-tck/2}      {tck} {tck} {2*ui-tck} {per})
+Rlp0     lp0s    lp0    {rck}
+Vlp90    lp90s   0  pulse(0 {vdd} {th+ui-tck/2}   {tck} {tck} {2*ui-tck} {per})
+Rlp90    lp90s   lp90   {rck}
+Vlp180   lp180s  0  pulse(0 {vdd} {th+2*ui-tck/2} {tck} {tck} {2*ui-tck} {per})
+Rlp180   lp180s  lp180  {rck}
+Vlp270   lp270s  0  pulse(0 {vdd} {th+3*ui-tck/2} {tck} {tck} {2*ui-tck} {per})
+Rlp270   lp270s  lp270  {rck}
+
+* =============================================================================
+* candidates and previous decisions
+* =============================================================================
+* Candidates s11 = 0, s10 = 1, s01 = 1 and s00 = 0, through inverters as strong
+* as a slicer output. dm1 toggles tsl into each of cycles 1 to 4 from a forced
+* mux held open, the same output stage as the phase before. dm2 rises before
+* cycle 3, so the four hand-offs are s00 to s10, s10 to s00, s01 to s11 and s11
+* to s01.
+Xh11     vdd   h11 vdd 0 bench_inv nfin=2
+Xh10     0     h10 vdd 0 bench_inv nfin=2
+Xh01     0     h01 vdd 0 bench_inv nfin=2
+Xh00     vdd   h00 vdd 0 bench_inv nfin=2
+
+Vpsel    psel  0  pwl(0 0 {th+per+tsl-tedge} 0 {th+per+tsl} {vdd} {th+2*per+tsl-tedge} {vdd}
++                 {th+2*per+tsl} 0 {th+3*per+tsl-tedge} 0 {th+3*per+tsl} {vdd}
++                 {th+4*per+tsl-tedge} {vdd} {th+4*per+tsl} 0)
+Xprev    vdd vdd 0 0 0 0 vdd psel 0 dm1p dm1pb vdd vdd 0 rx_dfemux
+Rrtp     dm1p  dm1  {462*wire_scale}
+Crtpa    dm1p  0    {0.9f*wire_scale}
+Crtpb    dm1   0    {0.9f*wire_scale}
+Vdm2     dm2i  0  pwl(0 0 {th+3*per-2*ui-tedge} 0 {th+3*per-2*ui} {vdd})
+Xdm2     dm2i  dm2  vdd 0 bench_inv nfin=3
+
+* =============================================================================
+* mux under test and its loads
+* =============================================================================
+Xdut     h11 h10 h01 h00 dm1 dm2 0 0 0 dh dhb lp0 vdut 0 rx_dfemux
+
+* 10 um route to the next two muxes and the retimer
+Rrth     dh    dhw  {462*wire_scale}
+Crtha    dh    0    {0.9f*wire_scale}
+Crthb    dhw   0    {0.9f*wire_scale}
+Xnx1     0 vdd vdd 0 dhw 0 0 0 0 nx1 nx1b lp90  vdd 0 rx_dfemux
+Xnx2     0 vdd vdd 0 0 dhw 0 0 0 nx2 nx2b lp180 vdd 0 rx_dfemux
+Xrt      dhw 0 0 0 0 lp0 lp90 lp180 lp270 r0 r1 r2 r3 rm vdd 0 rx_retime
+
+* =============================================================================
+* analysis
+* =============================================================================
+.option method=gear
+.tran 0.5p {tstop} uic
+.save time v(dm1) v(dh) v(lp0)
+.end

@@ -1,0 +1,660 @@
+# -----------------------------------------------------------------------------
+# model.py   model bench: block figures, figures file, link model
+# -----------------------------------------------------------------------------
+"""The model bench.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and the cells from
+$SIGNOFF_NETLIST, and the work folder is $SIGNOFF_DIR. Outside it, give a
+corner and overrides as for spicerun.py.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as m            # noqa: E402
+import spicerun as sr          # noqa: E402
+
+ROOT = sr.ROOT
+PHASES = ("0", "90", "180", "270")
+CANDIDATES = ("11", "10", "01", "00")
+SLICERS = [f"s{c}p{k}" for k in PHASES for c in CANDIDATES] + ["mon"]
+TAP_LINES = ("c11", "c10", "c01", "c00", "cm")
+ROWS = ("handoff_ps", "threshold_error_mv", "training_us", "timing_margin_ui", "ber_target",
+        "bits_switching", "rj_ps_rms", "dj_ui_pp", "noise_mv_rms")
+
+# model_pulse.sp timing, in ck4 cycles after the first ck4_0 edge
+PULSE_TCK0_PS = 100.0
+PULSE_ZERO_CYCLES = (2, 4)
+PULSE_LAUNCH_CYCLES = {"xtalk_a": 4, "xtalk_b": 8, "victim": 12}
+PULSE_RECORD_UI = 16
+PULSE_DT_PS = 1.0
+
+# model_clock.sp timing
+CLOCK_RESET_PS = 1500.0
+CLOCK_SETTLED_CYCLES = 3
+
+# model_handoff.sp timing and the decision each hand-off must leave
+HANDOFF_TH_PS = 250.0
+HANDOFF_EXPECT = {1: 1, 2: 0, 3: 0, 4: 1}
+HANDOFF_BAND = 0.1
+
+# Stated, not simulated: ngspice devices are silent in transient. The random
+# jitter is the RX clock path and TX lanes together (plan, timing budget); the
+# noise is a StrongARM input-referred figure for pairs of this size.
+RJ_PS_RMS = 0.3
+NOISE_MV_RMS = 1.0
+
+STRING_TAPS = 64
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# corner and decks
+# -----------------------------------------------------------------------------
+
+class Setup:
+    def __init__(self, corner, overrides, rundir):
+        self.rundir = Path(rundir).resolve()
+        self.rundir.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+            if not self.header.is_file() or not self.netlist.is_file():
+                raise BenchError(f"missing header {self.header} or netlist {self.netlist}")
+            self.corner = os.environ.get("SIGNOFF_CORNER") or corner_name(self.header)
+        else:
+            self.header = self.rundir / "header.spice"
+            self.netlist = self.rundir / "cells.spice"
+            sr.write_header(self.header, corner, overrides)
+            sr.write_netlist(self.netlist)
+            self.corner = corner
+        if not self.header.is_file() or not self.netlist.is_file():
+            raise BenchError(f"missing header {self.header} or netlist {self.netlist}")
+        params = sr.read_params(self.header)
+        for key in ("vdd", "gbps", "wire_scale"):
+            if key not in params:
+                raise BenchError(f"the header sets no {key}")
+        self.vdd = params["vdd"]
+        self.gbps = params["gbps"]
+        self.wire_scale = params["wire_scale"]
+        self.ui_ps = 1e3 / self.gbps
+        self.support = sr.support_files()
+        self.cpu = {}
+
+    def raw(self, name):
+        """Runs bench/name.sp with a raw file; returns the waveforms."""
+        folder = self.rundir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "run.sp"
+        raw = folder / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist, self.support, deck)
+        _, cpu = sr.ngspice_raw(deck, raw, folder)
+        self.cpu[name] = cpu
+        return m.read_raw(raw)
+
+    def measures(self, name):
+        """Runs bench/name.sp and returns its .meas results, every one checked."""
+        folder = self.rundir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = ROOT / "bench" / f"{name}.sp"
+        target = folder / "run.sp"
+        sr.compose(deck, self.header, self.netlist, self.support, target)
+        log, cpu = sr.ngspice(target, folder)
+        self.cpu[name] = cpu
+        return checked_measures(deck.read_text(), log)
+
+
+def corner_name(header):
+    """Corner word from the first comment of a header, else the model card."""
+    text = Path(header).read_text()
+    first = text.splitlines()[0] if text else ""
+    match = re.match(r"^\*\s*(\w+)", first)
+    if match:
+        return match.group(1).lower()
+    match = re.search(r"7nm_(\w+)\.pm", text)
+    if match:
+        return match.group(1).lower()
+    raise BenchError(f"{header}: no corner name")
+
+
+# -----------------------------------------------------------------------------
+# .meas results
+# -----------------------------------------------------------------------------
+
+MEAS = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def checked_measures(deck_text, log):
+    """Every .meas of a deck with its value; one that failed or is missing
+    raises, because ngspice keeps a failed measure's old value in later ones."""
+    names = [n.lower() for n in MEAS.findall(deck_text)]
+    if not names:
+        raise BenchError("the deck has no .meas lines")
+    found = {}
+    for name, value in RESULT.findall(log):
+        found[name.lower()] = value
+    values, bad = {}, []
+    for name in names:
+        text = found.get(name)
+        if text is None or not sr.NUMBER.match(text):
+            bad.append(name)
+        else:
+            values[name] = float(text)
+    if bad:
+        raise BenchError(f"measures failed or missing: {', '.join(bad)}")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# waveform measurements
+# -----------------------------------------------------------------------------
+
+def nearest_edge(edges, at, within):
+    """The edge nearest a nominal time, which must lie within the window."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise BenchError("no edges")
+    k = int(np.argmin(np.abs(edges - at)))
+    if abs(edges[k] - at) > within:
+        raise BenchError(f"no edge within {within:g} of {at:g}")
+    return float(edges[k])
+
+
+def periodic_baseline(time, value, start, period, cycles):
+    """Mean waveform over whole periods from start, as a function of time
+    that repeats with the period."""
+    if cycles < 1 or period <= 0:
+        raise BenchError("a baseline needs a positive period and one cycle")
+    if start < time[0] or start + cycles * period > time[-1]:
+        raise BenchError("baseline window outside the waveform")
+    grid = np.linspace(0, period, 256, endpoint=False)
+    shape = np.mean([m.sample(time, value, start + c * period + grid) for c in range(cycles)],
+                    axis=0)
+
+    def base(at):
+        phase = np.mod(np.asarray(at, dtype=float) - start, period)
+        return np.interp(phase, grid, shape, period=period)
+    return base
+
+
+def pulse_samples(time, value, launch, dt, count, base):
+    """count samples dt apart from the launch, less the baseline."""
+    at = launch + np.arange(count) * dt
+    return m.sample(time, value, at) - base(at)
+
+
+def rising_edges(time, value, level, after):
+    edges = m.crossings(time, value, level, rising=True, after=after)
+    if edges.size == 0:
+        raise BenchError("no rising edge after the start")
+    return edges
+
+
+def mean_delay(first, second, period):
+    """Mean delay from edges of first to the next edge of second, within one
+    period."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    delays = []
+    for t in first:
+        later = second[second >= t]
+        if later.size and later[0] - t < period:
+            delays.append(later[0] - t)
+    if not delays:
+        raise BenchError("no edge pairs for a delay")
+    return float(np.mean(delays))
+
+
+def circular_mean(values, period):
+    """Mean of times modulo a period, in [0, period)."""
+    angles = 2 * np.pi * np.asarray(values, dtype=float) / period
+    if angles.size == 0:
+        raise BenchError("no values to average")
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float((mean % (2 * np.pi)) / (2 * np.pi) * period)
+
+
+def clock_delay(launch_edges, leaf_edges, flight, period):
+    """Delay from a launch edge to the leaf edge, taken modulo the period into
+    [flight, flight + period), because the forwarded clock repeats every
+    period and only its phase against the launch places the sampling point."""
+    if flight < 0:
+        raise BenchError("flight time is negative")
+    launch = np.asarray(launch_edges, dtype=float)
+    phases = []
+    for t in np.asarray(leaf_edges, dtype=float):
+        before = launch[launch <= t]
+        if before.size:
+            phases.append(t - before[-1])
+    if not phases:
+        raise BenchError("no launch edge before a leaf edge")
+    phase = circular_mean(phases, period)
+    return flight + (phase - flight) % period
+
+
+def phase_errors(edges, ui):
+    """Error of each phase against ideal quadrature, phase 0 as reference.
+
+    edges maps phase k (0 to 3) to its rising edge times; phase k should rise k
+    UI after phase 0, modulo four UI.
+    """
+    period = 4 * ui
+    if set(edges) != {0, 1, 2, 3}:
+        raise BenchError("phase errors need phases 0 to 3")
+    reference = np.asarray(edges[0], dtype=float)
+    errors = []
+    for k in range(4):
+        offsets = []
+        for t in np.asarray(edges[k], dtype=float):
+            offsets.append(t - reference[np.argmin(np.abs(reference - t))] - k * ui)
+        if not offsets:
+            raise BenchError(f"phase {k} has no edges")
+        wrapped = (circular_mean(offsets, period) + period / 2) % period - period / 2
+        errors.append(wrapped)
+    return errors
+
+
+def handoff(time, dm1, dh, vdd, cycles, th, ui, band=HANDOFF_BAND):
+    """Worst time from dm1 crossing half supply to d settling within band of
+    the level it holds at the end of the open half cycle.
+
+    cycles maps each cycle n (clock high from th + 4 n UI for 2 UI) to the
+    decision d must hold; a wrong decision raises.
+    """
+    worst = None
+    for cycle, expect in cycles.items():
+        start = th + 4 * cycle * ui
+        end = start + 2 * ui
+        cross = m.crossings(time, dm1, vdd / 2, rising=True, after=start)
+        cross = np.concatenate([cross, m.crossings(time, dm1, vdd / 2, rising=False, after=start)])
+        cross = cross[cross < end]
+        if cross.size == 0:
+            raise BenchError(f"dm1 does not move in cycle {cycle}")
+        t_dm1 = float(cross.min())
+        final = float(m.sample(time, dh, end))
+        if abs(final - expect * vdd) > 0.2 * vdd:
+            raise BenchError(f"d holds {final:.3f} V in cycle {cycle}, {expect} expected")
+        mask = (time > t_dm1) & (time < end)
+        t, v = time[mask], dh[mask]
+        outside = np.nonzero(np.abs(v - final) > band * vdd)[0]
+        if outside.size == 0:
+            settle = 0.0
+        else:
+            k = outside[-1]
+            if k + 1 >= t.size:
+                raise BenchError(f"d has not settled by the end of cycle {cycle}")
+            edge = final + np.sign(v[k] - final) * band * vdd
+            settle = t[k] + (edge - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]) - t_dm1
+        worst = settle if worst is None else max(worst, settle)
+    return worst
+
+
+# -----------------------------------------------------------------------------
+# bench figures
+# -----------------------------------------------------------------------------
+
+def slicer_nodes(rx_bit_path):
+    """Input net of each slicer instance in rx_bit, by slicer name."""
+    text = re.sub(r"\n\+", " ", Path(rx_bit_path).read_text())
+    nodes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[-1] == "rx_slicer" and fields[0].lower().startswith("xs"):
+            nodes[fields[0][1:].lower()] = fields[1]
+        elif fields and fields[-1] == "rx_slicer" and fields[0].lower() == "xmon":
+            nodes["mon"] = fields[1]
+    missing = [s for s in SLICERS if s not in nodes]
+    if missing:
+        raise BenchError(f"rx_bit has no slicer {', '.join(missing)}")
+    return nodes
+
+
+def pulse_figures(waves, vdd, ui_ps, nodes):
+    """Pulse responses, zero level and leaf delays from model_pulse.sp."""
+    ps = 1e-12
+    ui, period = ui_ps * ps, 4 * ui_ps * ps
+    t = m.trace(waves, "time")
+    ck = rising_edges(t, m.trace(waves, "v(ck4_0)"), vdd / 2, 0.0)
+    out = {}
+
+    bus_name = f"v(xbit.{nodes['s11p0']})"
+    bus = m.trace(waves, bus_name)
+    tck0 = nearest_edge(ck, PULSE_TCK0_PS * ps, ui)
+    zero = tck0 + PULSE_ZERO_CYCLES[0] * period
+    cycles = PULSE_ZERO_CYCLES[1] - PULSE_ZERO_CYCLES[0]
+    base = periodic_baseline(t, bus, zero, period, cycles)
+    mask = (t >= zero) & (t <= zero + cycles * period)
+    out["bus_zero_mv"] = float(np.mean(bus[mask])) * 1e3
+
+    count = int(round(PULSE_RECORD_UI * ui_ps / PULSE_DT_PS))
+    tx = {"victim": "v(txv)", "xtalk_a": "v(txa)", "xtalk_b": "v(txb)"}
+    for name, cycle in PULSE_LAUNCH_CYCLES.items():
+        launch = nearest_edge(ck, tck0 + cycle * period, ui / 2)
+        if tx[name] in waves:
+            # the pulse must leave the pad within two UI of its launch edge
+            pad = m.trace(waves, tx[name])
+            rise = m.crossings(t, pad, 0.5 * pad.max(), rising=True, after=launch - ui)
+            if rise.size == 0 or rise[0] > launch + 2 * ui:
+                raise BenchError(f"the {name} pulse does not leave its pad after its launch edge")
+        samples = pulse_samples(t, bus, launch, PULSE_DT_PS * ps, count, base)
+        out[f"pulse_{name}_mv"] = samples * 1e3
+
+    peak = {}
+    for k in PHASES:
+        node = m.trace(waves, f"v(xbit.{nodes['s11p' + k]})")
+        launch = nearest_edge(ck, tck0 + PULSE_LAUNCH_CYCLES["victim"] * period, ui / 2)
+        base_k = periodic_baseline(t, node, zero, period, cycles)
+        peak[k] = float(np.max(pulse_samples(t, node, launch, PULSE_DT_PS * ps, count, base_k)))
+    out["pulse_phase_spread_mv"] = (max(peak.values()) - min(peak.values())) * 1e3
+
+    leaf = {}
+    for k in PHASES:
+        start = tck0 + PULSE_ZERO_CYCLES[0] * period
+        src = rising_edges(t, m.trace(waves, f"v(t{k})"), vdd / 2, start)
+        dst = rising_edges(t, m.trace(waves, f"v(xbit.lp{k})"), vdd / 2, start)
+        leaf[k] = mean_delay(src, dst, period)
+    out["leaf_delay_ps"] = [leaf[k] / ps for k in PHASES]
+    return out
+
+
+def clock_figures(waves, vdd, ui_ps, leaf_delay_ps):
+    """Clock delay at code (0, 0) and quadrature from model_clock.sp; the
+    leaf to lp delays come from the pulse bench, which carries the bit."""
+    ps = 1e-12
+    ui, period = ui_ps * ps, 4 * ui_ps * ps
+    t = m.trace(waves, "time")
+    ck = rising_edges(t, m.trace(waves, "v(ck4_0)"), vdd / 2, 0.0)
+    settled = CLOCK_RESET_PS * ps + CLOCK_SETTLED_CYCLES * period
+
+    rxc = m.trace(waves, "v(rxc)")
+    late = t >= settled
+    mid = (rxc[late].min() + rxc[late].max()) / 2
+    first = np.concatenate([m.crossings(t, rxc, mid, rising=True),
+                            m.crossings(t, rxc, mid, rising=False)])
+    if first.size == 0:
+        raise BenchError("the clock lane never reaches the receive pad")
+    flight = float(first.min()) - float(ck[0])
+
+    edges = {}
+    for n, k in enumerate(PHASES):
+        leaf = rising_edges(t, m.trace(waves, f"v(t{k})"), vdd / 2, settled)
+        edges[n] = leaf + leaf_delay_ps[n] * ps
+    delay = clock_delay(ck, edges[0], flight, period)
+    errors = phase_errors(edges, ui)
+    return {"clock_delay_ps": delay / ps, "phase_error_ps": [e / ps for e in errors],
+            "clock_flight_ps": flight / ps}
+
+
+def handoff_figure(waves, vdd, ui_ps):
+    ps = 1e-12
+    t = m.trace(waves, "time")
+    return handoff(t, m.trace(waves, "v(dm1)"), m.trace(waves, "v(dh)"), vdd,
+                   HANDOFF_EXPECT, HANDOFF_TH_PS * ps, ui_ps * ps) / ps
+
+
+def tap_figures(waves, vdd):
+    """String tap voltages in mV, from the operating point of model_taps.sp."""
+    taps = []
+    for k in range(STRING_TAPS):
+        v = m.trace(waves, f"v(xvref.tap{k})")
+        taps.append(float(v[-1]) * 1e3)
+    if np.any(np.diff(taps) <= 0):
+        raise BenchError("string taps are not monotonic")
+    return taps
+
+
+def delay_figures(meas):
+    """Coarse delays at fine 0 and fine delays, in ps, over code (0, 0)."""
+    coarse = [0.0]
+    k = 1
+    while f"coarse{k}_ps" in meas:
+        coarse.append(coarse[-1] + meas[f"coarse{k}_ps"])
+        k += 1
+    if len(coarse) < 2:
+        raise BenchError("the delay table gives no coarse step")
+    step = meas["step_mean_ps"]
+    if step <= 0 or np.any(np.diff(coarse) <= 0):
+        raise BenchError("the delay line is not monotonic")
+    return coarse, [f * step for f in range(32)]
+
+
+def slicer_figures(meas):
+    """Slicer figures from the single-slicer deck (rx_slicer.sp)."""
+    offset = meas["offset_mv"]
+    steps = [meas["trim_step_cm50_mv"], meas["trim_step_mv"], meas["trim_step_cm370_mv"]]
+    if min(steps) <= 0:
+        raise BenchError("a trim step is not positive")
+    return {"slicer_offset_mv": [offset] * len(SLICERS),
+            "trim_levels_mv": [50, 200, 370],
+            "trim_step_mv": steps,
+            "trim_span_mv": [meas["trim_range_lo_mv"], meas["trim_range_hi_mv"]],
+            "clk_q_ps": meas["tcq_5mv_ps"]}
+
+
+def measure(setup):
+    """Runs every block deck at the corner; returns the figures."""
+    nodes = slicer_nodes(ROOT / "lane" / "rx_bit.sp")
+    figures = {"corner": setup.corner, "gbps": setup.gbps, "vdd_mv": setup.vdd * 1e3,
+               "wire_scale": setup.wire_scale, "pulse_dt_ps": PULSE_DT_PS, "pulse_t0_ps": 0.0}
+
+    pulse = pulse_figures(setup.raw("model_pulse"), setup.vdd, setup.ui_ps, nodes)
+    figures.update(pulse)
+    figures.update(clock_figures(setup.raw("model_clock"), setup.vdd, setup.ui_ps,
+                                 pulse["leaf_delay_ps"]))
+    figures["handoff_ps"] = handoff_figure(setup.raw("model_handoff"), setup.vdd, setup.ui_ps)
+    figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
+    coarse, fine = delay_figures(setup.measures("rx_dly_table"))
+    figures["dly_coarse_ps"] = coarse
+    figures["dly_fine_ps"] = fine
+    figures.update(slicer_figures(setup.measures("rx_slicer")))
+    figures["noise_mv_rms"] = NOISE_MV_RMS
+    figures["rj_ps_rms"] = RJ_PS_RMS
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# figures file
+# -----------------------------------------------------------------------------
+
+REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse_t0_ps",
+            "pulse_victim_mv", "pulse_xtalk_a_mv", "pulse_xtalk_b_mv", "bus_zero_mv",
+            "clock_delay_ps", "phase_error_ps", "dly_coarse_ps", "dly_fine_ps",
+            "slicer_offset_mv", "trim_levels_mv", "trim_step_mv", "trim_span_mv", "clk_q_ps",
+            "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms")
+
+
+def figures_text(figures, comment):
+    """Figures file text, one figure a line; every required figure must be
+    there and every value finite."""
+    missing = [name for name in REQUIRED if name not in figures]
+    if missing:
+        raise BenchError(f"figures missing: {', '.join(missing)}")
+    lines = [f"# {line}" for line in comment]
+    for name, value in figures.items():
+        if name == "corner":
+            if not re.match(r"^[a-z]\w*$", str(value)):
+                raise BenchError(f"corner {value!r} is not a word")
+            lines.append(f"{name:<22}{value}")
+            continue
+        values = np.atleast_1d(np.asarray(value, dtype=float))
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise BenchError(f"figure {name} is empty or not finite")
+        lines.append(f"{name:<22}" + " ".join(f"{v:.6g}" for v in values))
+    return "\n".join(lines) + "\n"
+
+
+def read_figures(path):
+    """Figures file back into a dict of word or number lists."""
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, *values = line.split()
+        if not values:
+            raise BenchError(f"{path}:{number}: {name} has no value")
+        if name == "corner":
+            figures[name] = values[0]
+            continue
+        try:
+            figures[name] = [float(v) for v in values]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {name} is not numeric") from None
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# link model
+# -----------------------------------------------------------------------------
+
+def model_binary():
+    """The link model, built from model/ when it is not there yet."""
+    given = os.environ.get("BEDEYE_MODEL")
+    path = Path(given or ROOT / "build/model/bedeye_model")
+    if not given and not path.is_file() and (ROOT / "model/Makefile").is_file():
+        proc = subprocess.run(["make", "-s", "-C", str(ROOT / "model")],
+                              capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise BenchError(f"building the model failed:\n{proc.stdout}{proc.stderr}")
+    if not path.is_file():
+        raise BenchError(f"no link model at {path}; it is built by make -C model")
+    return path
+
+
+def run_model(args):
+    proc = subprocess.run([str(model_binary())] + [str(a) for a in args],
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise BenchError(f"the model exited {proc.returncode}:\n{proc.stdout}{proc.stderr}")
+    try:
+        return sr.parse_figures(proc.stdout)
+    except sr.SimError as err:
+        raise BenchError(str(err)) from None
+
+
+def read_codes(path):
+    """Codes file of one bit: coarse, fine, 17 trims and 5 taps."""
+    figures = read_figures(path)
+    for name, count in (("coarse", 1), ("fine", 1), ("trim", len(SLICERS)),
+                        ("tap", len(TAP_LINES))):
+        if len(figures.get(name, [])) != count:
+            raise BenchError(f"{path}: {name} needs {count} values")
+    values = [v for name in ("coarse", "fine", "trim", "tap") for v in figures[name]]
+    if any(v != int(v) or not 0 <= v <= 63 for v in values):
+        raise BenchError(f"{path}: codes must be whole numbers 0 to 63")
+    return {"coarse": int(figures["coarse"][0]), "fine": int(figures["fine"][0]),
+            "trims": dict(zip(SLICERS, (int(v) for v in figures["trim"]))),
+            "taps": dict(zip(("11", "10", "01", "00", "mon"), (int(v) for v in figures["tap"])))}
+
+
+def write_codes(path, codes, bit=0):
+    trims = " ".join(str(codes["trims"][s]) for s in SLICERS)
+    taps = " ".join(str(codes["taps"][k]) for k in ("11", "10", "01", "00", "mon"))
+    Path(path).write_text(f"bit    {bit}\ncoarse {codes['coarse']}\nfine   {codes['fine']}\n"
+                          f"trim   {trims}\ntap    {taps}\n")
+
+
+def train(figures_path, rundir, bit=0):
+    """Trains the sixteen bits on the model; returns the rows and the codes of
+    one bit, in the form that scripts/lane.py uses."""
+    codes_path = Path(rundir) / "codes.txt"
+    rows = run_model(["train", "--figures", figures_path, "--codes-bit", bit,
+                      "--codes-out", codes_path])
+    return rows, read_codes(codes_path)
+
+
+def model_eye(figures_path, rundir, codes, victim, neighbour_a=None, neighbour_b=None,
+              first=None, last=None, bit=0):
+    """Inner eye of the model in mV at the given codes and bits."""
+    rundir = Path(rundir)
+    codes_path = rundir / "eye_codes.txt"
+    bits_path = rundir / "eye_bits.txt"
+    write_codes(codes_path, codes, bit)
+    lines = ["victim " + " ".join(str(int(b)) for b in victim)]
+    for name, bits in (("neighbour_a", neighbour_a), ("neighbour_b", neighbour_b)):
+        if bits is not None:
+            lines.append(f"{name} " + " ".join(str(int(b)) for b in bits))
+    bits_path.write_text("\n".join(lines) + "\n")
+    args = ["eye", "--figures", figures_path, "--codes", codes_path, "--bits", bits_path]
+    if first is not None:
+        args += ["--first", first]
+    if last is not None:
+        args += ["--last", last]
+    rows = run_model(args)
+    if "eye_height_mv" not in rows:
+        raise BenchError("the model printed no eye_height_mv")
+    return rows["eye_height_mv"]
+
+
+# -----------------------------------------------------------------------------
+# command
+# -----------------------------------------------------------------------------
+
+def command_line(argv):
+    return "python3 scripts/model.py " + " ".join(argv)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.add_argument("corner", nargs="?", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("overrides", nargs="*", help="name=value")
+    parser.add_argument("--rundir")
+    parser.add_argument("--figures", help="write the figures file here as well")
+    parser.add_argument("--figures-only", action="store_true",
+                        help="stop after writing the figures file")
+    args = parser.parse_args(argv)
+    overrides = dict(item.split("=", 1) for item in args.overrides)
+    tag = args.corner + "".join(f"-{k}{v}" for k, v in overrides.items())
+    rundir = args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run/model" / tag
+
+    try:
+        setup = Setup(args.corner, overrides, rundir)
+        figures = measure(setup)
+        comment = [f"Generated by scripts/model.py at {setup.corner} from the schematic.",
+                   command_line(argv)]
+        text = figures_text(figures, comment)
+        path = setup.rundir / "corner.fig"
+        path.write_text(text)
+        if args.figures:
+            Path(args.figures).write_text(text)
+        for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "handoff_ps",
+                     "clk_q_ps", "pulse_phase_spread_mv"):
+            print(f"{name} = {figures[name]:.6g}")
+        print(f"pulse_peak_mv = {np.max(figures['pulse_victim_mv']):.6g}")
+        for k, error in zip(PHASES, figures["phase_error_ps"]):
+            print(f"phase_error_{k}_ps = {error:.6g}")
+        for name, cpu in setup.cpu.items():
+            print(f"cpu_s_{name} = {cpu:.6g}")
+        if args.figures_only:
+            return 0
+        rows, _ = train(path, setup.rundir)
+    except (BenchError, sr.SimError, m.MeasureError, subprocess.TimeoutExpired) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+    missing = [name for name in ROWS if name not in rows]
+    for name in ROWS:
+        if name in rows:
+            print(f"{name} = {rows[name]:.6g}")
+    if missing:
+        print(f"error: the model printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,382 @@
+# -----------------------------------------------------------------------------
+# test_model_bench.py   model bench measurements and figures file
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+PS = 1e-12
+UI = 62.5 * PS
+VDD = 0.7
+
+
+def square(time, first, period, high, vdd=VDD, edge=5 * PS):
+    """Clock rising at first + n period, high for `high`, with linear edges."""
+    phase = np.mod(time - first + period / 2, period) - period / 2
+    up = np.clip(phase / edge + 0.5, 0, 1)
+    down = np.clip((phase - high) / edge + 0.5, 0, 1)
+    value = np.where(phase < 0, up, up - down) * vdd
+    return np.where(time < first - edge, 0.0, value)
+
+
+def rising(time, value, after=0.0):
+    return measure.crossings(time, value, VDD / 2, rising=True, after=after)
+
+
+# =============================================================================
+# .meas results
+# =============================================================================
+DECK = """bench
+.meas tran t_rise when v(a)=0.5 rise=1
+.meas tran step_mv param='t_rise*2'
+.end
+"""
+
+
+def test_measures_all_present():
+    values = model.checked_measures(DECK, "t_rise = 1.5e-10\nstep_mv = 3e-10\n")
+    assert values == {"t_rise": 1.5e-10, "step_mv": 3e-10}
+
+
+def test_measure_failed_raises():
+    with pytest.raises(model.BenchError, match="step_mv"):
+        model.checked_measures(DECK, "t_rise = 1.5e-10\nstep_mv = failed\n")
+
+
+def test_measure_missing_raises():
+    with pytest.raises(model.BenchError, match="t_rise"):
+        model.checked_measures(DECK, "step_mv = 3e-10\n")
+
+
+def test_deck_without_measures_raises():
+    with pytest.raises(model.BenchError):
+        model.checked_measures("bench\n.end\n", "x = 1\n")
+
+
+# =============================================================================
+# pulse response
+# =============================================================================
+def test_pulse_baseline_removes_periodic_kick():
+    time = np.arange(0, 3000, 0.25) * PS
+    period = 4 * UI
+    kick = 0.02 * np.sin(2 * np.pi * time / period) ** 9
+    launch = 1500 * PS
+    # triangle of 200 mV peaking 250 ps after the launch, 60 ps each side
+    pulse = 0.2 * np.clip(1 - np.abs(time - launch - 250 * PS) / (60 * PS), 0, None)
+    bus = 0.005 + kick + pulse
+    base = model.periodic_baseline(time, bus, 200 * PS, period, 2)
+    samples = model.pulse_samples(time, bus, launch, 1 * PS, 500, base)
+    assert np.argmax(samples) == 250
+    assert samples.max() == pytest.approx(0.2, abs=1e-3)
+    assert np.abs(samples[:150]).max() < 1e-3
+    assert samples.min() > -1e-3
+
+
+def test_baseline_window_outside_waveform_raises():
+    time = np.arange(0, 1000) * PS
+    with pytest.raises(model.BenchError):
+        model.periodic_baseline(time, np.zeros_like(time), 900 * PS, 250 * PS, 2)
+
+
+def test_nearest_edge_outside_window_raises():
+    edges = np.array([100, 350, 600]) * PS
+    assert model.nearest_edge(edges, 340 * PS, 30 * PS) == pytest.approx(350 * PS)
+    with pytest.raises(model.BenchError):
+        model.nearest_edge(edges, 475 * PS, 30 * PS)
+    with pytest.raises(model.BenchError):
+        model.nearest_edge([], 0.0, 1.0)
+
+
+def synthetic_pulse_bench():
+    """Waveforms shaped like model_pulse.sp with known responses."""
+    time = np.arange(0, 4400, 0.5) * PS
+    period = 4 * UI
+    tck0 = model.PULSE_TCK0_PS * PS
+    waves = {"time": time, "v(ck4_0)": square(time, tck0, period, period / 2)}
+    kick = 0.01 * np.cos(2 * np.pi * (time - tck0) / period)
+    bus = 0.003 + kick
+    shapes = {"victim": (0.2, 260), "xtalk_a": (0.01, 200), "xtalk_b": (-0.006, 210)}
+    for name, (peak, delay) in shapes.items():
+        launch = tck0 + model.PULSE_LAUNCH_CYCLES[name] * period
+        bus = bus + peak * np.clip(1 - np.abs(time - launch - delay * PS) / (50 * PS), 0, None)
+    for k, phase in enumerate(model.PHASES):
+        waves[f"v(t{phase})"] = square(time, tck0 + (k + 0.5) * UI, period, period / 2)
+        waves[f"v(xbit.lp{phase})"] = square(time, tck0 + (k + 0.5) * UI + (20 + k) * PS,
+                                             period, period / 2)
+    nodes = {s: "bus_1" for s in model.SLICERS}
+    waves["v(xbit.bus_1)"] = bus
+    return waves, nodes
+
+
+def test_pulse_figures_known_responses():
+    waves, nodes = synthetic_pulse_bench()
+    out = model.pulse_figures(waves, VDD, 62.5, nodes)
+    victim, a, b = out["pulse_victim_mv"], out["pulse_xtalk_a_mv"], out["pulse_xtalk_b_mv"]
+    assert victim.size == 1000
+    assert np.argmax(victim) == 260 and victim.max() == pytest.approx(200, abs=0.5)
+    assert np.argmax(a) == 200 and a.max() == pytest.approx(10, abs=0.2)
+    assert np.argmin(b) == 210 and b.min() == pytest.approx(-6, abs=0.2)
+    assert out["bus_zero_mv"] == pytest.approx(3, abs=0.2)
+    assert out["leaf_delay_ps"] == pytest.approx([20, 21, 22, 23], abs=0.1)
+
+
+def test_pulse_figures_missing_node_raises():
+    waves, nodes = synthetic_pulse_bench()
+    del waves["v(xbit.lp90)"]
+    with pytest.raises(measure.MeasureError):
+        model.pulse_figures(waves, VDD, 62.5, nodes)
+
+
+def test_slicer_nodes_of_rx_bit():
+    nodes = model.slicer_nodes(ROOT / "lane" / "rx_bit.sp")
+    assert set(nodes) == set(model.SLICERS)
+
+
+def test_slicer_nodes_missing_slicer_raises(tmp_path):
+    path = tmp_path / "rx_bit.sp"
+    path.write_text(".subckt rx_bit pad\nXs11p0 bus_1 v11 lp0 a b c d e f q qb vdd vss rx_slicer\n.ends\n")
+    with pytest.raises(model.BenchError, match="s10p0"):
+        model.slicer_nodes(path)
+
+
+# =============================================================================
+# clock path
+# =============================================================================
+def test_mean_delay_takes_next_edge():
+    first = np.array([0, 250, 500]) * PS
+    second = np.array([30, 280, 530]) * PS
+    assert model.mean_delay(first, second, 250 * PS) == pytest.approx(30 * PS)
+    assert model.mean_delay(second, first, 250 * PS) == pytest.approx(220 * PS)
+    with pytest.raises(model.BenchError):
+        model.mean_delay(first, [], 250 * PS)
+
+
+def test_circular_mean_across_wrap():
+    assert model.circular_mean([249, 1], 250) % 250 == pytest.approx(0, abs=1e-9) or \
+        model.circular_mean([249, 1], 250) == pytest.approx(250, abs=1e-9)
+    assert model.circular_mean([10, 14], 250) == pytest.approx(12)
+
+
+def test_clock_delay_window_starts_at_flight():
+    launch = np.arange(0, 10) * 250.0
+    leaf = launch + 100.0
+    assert model.clock_delay(launch, leaf, 180.0, 250.0) == pytest.approx(350.0)
+    assert model.clock_delay(launch, leaf, 50.0, 250.0) == pytest.approx(100.0)
+    assert model.clock_delay(launch, leaf + 40, 180.0, 250.0) == pytest.approx(390.0)
+    with pytest.raises(model.BenchError):
+        model.clock_delay(launch, leaf, -1.0, 250.0)
+
+
+def test_phase_errors_signs_and_phases():
+    base = np.arange(5) * 250.0
+    edges = {0: base, 1: base + 62.5 + 3.0, 2: base + 125.0, 3: base + 187.5 - 2.0}
+    assert model.phase_errors(edges, 62.5) == pytest.approx([0, 3, 0, -2], abs=1e-9)
+    edges = {0: base + 5.0, 1: base + 62.5, 2: base + 125.0 + 1.0, 3: base + 187.5}
+    assert model.phase_errors(edges, 62.5) == pytest.approx([0, -5, -4, -5], abs=1e-9)
+    with pytest.raises(model.BenchError):
+        model.phase_errors({0: base, 1: base}, 62.5)
+
+
+def test_clock_figures_known_delay():
+    time = np.arange(0, 3400, 0.5) * PS
+    period = 4 * UI
+    tck0 = 100 * PS
+    waves = {"time": time, "v(ck4_0)": square(time, tck0, period, period / 2)}
+    arrive = tck0 + 190 * PS
+    waves["v(rxc)"] = np.where(time > arrive, 0.15 + 0.07 * np.sin(2 * np.pi * (time - arrive) / (2 * UI)), 0.0)
+    leaf_first = tck0 + 93 * PS
+    offsets = [0.0, 1.5, 0.0, -1.0]
+    for k, phase in enumerate(model.PHASES):
+        waves[f"v(t{phase})"] = square(time, leaf_first + k * UI + offsets[k] * PS, period, period / 2)
+    out = model.clock_figures(waves, VDD, 62.5, [20.0, 20.0, 21.0, 20.0])
+    # lp0 is 113 ps after a launch edge mod 250 ps, placed above the 190 ps flight
+    assert out["clock_flight_ps"] == pytest.approx(190, abs=1)
+    assert out["clock_delay_ps"] == pytest.approx(363, abs=0.2)
+    assert out["phase_error_ps"] == pytest.approx([0, 1.5, 1.0, -1.0], abs=0.2)
+
+
+# =============================================================================
+# hand-off
+# =============================================================================
+def handoff_waves(settle_rise=20, settle_fall=30, wrong=False):
+    """dm1 toggles 30 ps into each open half cycle; d ramps from 10 ps after dm1
+    over the given time to the expected decision."""
+    time = np.arange(0, 1600, 0.25) * PS
+    th = model.HANDOFF_TH_PS * PS
+    dm1 = np.zeros_like(time)
+    dh = np.zeros_like(time)
+    level = 0.0
+    for cycle, expect in model.HANDOFF_EXPECT.items():
+        start = th + 4 * cycle * UI
+        t_dm1 = start + 30 * PS
+        dm1 = np.where(time >= t_dm1, VDD * (cycle % 2), dm1)
+        target = (1 - expect if wrong else expect) * VDD
+        span = (settle_rise if target > level else settle_fall) * PS
+        ramp = np.clip((time - t_dm1 - 10 * PS) / span, 0, 1)
+        dh = np.where(time >= t_dm1, level + (target - level) * ramp, dh)
+        level = target
+    return time, dm1, dh, th
+
+
+def test_handoff_worst_settling():
+    time, dm1, dh, th = handoff_waves(20, 30)
+    # settled within 10 % at 0.9 of the ramp: 10 + 27 ps for the slower fall
+    assert model.handoff(time, dm1, dh, VDD, model.HANDOFF_EXPECT, th, UI) == \
+        pytest.approx(37 * PS, abs=0.3 * PS)
+    time, dm1, dh, th = handoff_waves(30, 20)
+    assert model.handoff(time, dm1, dh, VDD, model.HANDOFF_EXPECT, th, UI) == \
+        pytest.approx(37 * PS, abs=0.3 * PS)
+
+
+def test_handoff_wrong_decision_raises():
+    time, dm1, dh, th = handoff_waves(wrong=True)
+    with pytest.raises(model.BenchError, match="holds"):
+        model.handoff(time, dm1, dh, VDD, model.HANDOFF_EXPECT, th, UI)
+
+
+def test_handoff_quiet_dm1_raises():
+    time, dm1, dh, th = handoff_waves()
+    with pytest.raises(model.BenchError, match="does not move"):
+        model.handoff(time, np.zeros_like(dm1), dh, VDD, model.HANDOFF_EXPECT, th, UI)
+
+
+# =============================================================================
+# string taps, delay table, slicer
+# =============================================================================
+def test_taps_in_millivolts_and_monotonic():
+    waves = {f"v(xvref.tap{k})": np.array([(10 + k) / 140 * VDD]) for k in range(64)}
+    taps = model.tap_figures(waves, VDD)
+    assert taps[0] == pytest.approx(50) and taps[63] == pytest.approx(365)
+    waves["v(xvref.tap5)"] = np.array([0.0])
+    with pytest.raises(model.BenchError):
+        model.tap_figures(waves, VDD)
+    del waves["v(xvref.tap5)"]
+    with pytest.raises(measure.MeasureError):
+        model.tap_figures(waves, VDD)
+
+
+def test_delay_table_cumulative():
+    coarse, fine = model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": 42.0,
+                                        "coarse3_ps": 45.0, "step_mean_ps": 1.5})
+    assert coarse == pytest.approx([0, 40, 82, 127])
+    assert len(fine) == 32 and fine[0] == 0 and fine[31] == pytest.approx(46.5)
+    with pytest.raises(model.BenchError):
+        model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": -2.0, "step_mean_ps": 1.5})
+    with pytest.raises(model.BenchError):
+        model.delay_figures({"step_mean_ps": 1.5})
+
+
+def test_slicer_figures_order():
+    meas = {"offset_mv": -1.5, "trim_step_mv": 3.0, "trim_step_cm50_mv": 2.5,
+            "trim_step_cm370_mv": 3.5, "trim_range_lo_mv": -90.0, "trim_range_hi_mv": 95.0,
+            "tcq_5mv_ps": 41.0}
+    out = model.slicer_figures(meas)
+    assert out["trim_step_mv"] == [2.5, 3.0, 3.5]
+    assert out["trim_span_mv"] == [-90.0, 95.0]
+    assert out["slicer_offset_mv"] == [-1.5] * 17
+    meas["trim_step_cm50_mv"] = -1.0
+    with pytest.raises(model.BenchError):
+        model.slicer_figures(meas)
+
+
+# =============================================================================
+# figures and codes files
+# =============================================================================
+def full_figures():
+    figures = {name: 1.0 for name in model.REQUIRED}
+    figures["corner"] = "tt"
+    figures["pulse_victim_mv"] = np.array([0.0, 150.0, 40.0])
+    figures["phase_error_ps"] = [0.0, 1.0, -1.0, 0.5]
+    return figures
+
+
+def test_figures_round_trip(tmp_path):
+    path = tmp_path / "corner.fig"
+    path.write_text(model.figures_text(full_figures(), ["made here", "by a test"]))
+    back = model.read_figures(path)
+    assert back["corner"] == "tt"
+    assert back["pulse_victim_mv"] == [0.0, 150.0, 40.0]
+    assert back["phase_error_ps"] == [0.0, 1.0, -1.0, 0.5]
+    assert path.read_text().startswith("# made here\n")
+
+
+def test_figures_missing_or_not_finite_raise():
+    figures = full_figures()
+    del figures["handoff_ps"]
+    with pytest.raises(model.BenchError, match="handoff_ps"):
+        model.figures_text(figures, [])
+    figures = full_figures()
+    figures["clk_q_ps"] = float("nan")
+    with pytest.raises(model.BenchError, match="clk_q_ps"):
+        model.figures_text(figures, [])
+    figures = full_figures()
+    figures["corner"] = "1.5"
+    with pytest.raises(model.BenchError):
+        model.figures_text(figures, [])
+
+
+def test_garbled_figures_file_raises(tmp_path):
+    path = tmp_path / "bad.fig"
+    path.write_text("gbps 16\nvdd_mv seven\n")
+    with pytest.raises(model.BenchError, match="vdd_mv"):
+        model.read_figures(path)
+    path.write_text("gbps\n")
+    with pytest.raises(model.BenchError, match="gbps"):
+        model.read_figures(path)
+
+
+def test_codes_round_trip_and_garbled(tmp_path):
+    codes = {"coarse": 2, "fine": 17,
+             "trims": {s: 20 + k for k, s in enumerate(model.SLICERS)},
+             "taps": {"11": 40, "10": 30, "01": 20, "00": 10, "mon": 25}}
+    path = tmp_path / "codes.txt"
+    model.write_codes(path, codes, 3)
+    assert model.read_codes(path) == codes
+    path.write_text("coarse 2\nfine 17\ntrim 1 2 3\ntap 1 2 3 4 5\n")
+    with pytest.raises(model.BenchError, match="trim"):
+        model.read_codes(path)
+    path.write_text("coarse 2\nfine 64\ntrim " + "32 " * 17 + "\ntap 1 2 3 4 5\n")
+    with pytest.raises(model.BenchError):
+        model.read_codes(path)
+
+
+# =============================================================================
+# setup and model
+# =============================================================================
+def test_missing_header_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none_cells.spice"))
+    with pytest.raises(model.BenchError):
+        model.Setup("tt", {}, tmp_path / "run")
+
+
+def test_wrong_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(Exception, match="nokit"):
+        model.Setup("nokit", {}, tmp_path / "run")
+
+
+def test_corner_from_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* ss\n.include /x/7nm_SS.pm\n")
+    assert model.corner_name(path) == "ss"
+    path.write_text(".include /x/7nm_FF.pm\n")
+    assert model.corner_name(path) == "ff"
+    path.write_text(".temp 25\n")
+    with pytest.raises(model.BenchError):
+        model.corner_name(path)
+
+
+def test_missing_model_binary_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("BEDEYE_MODEL", str(tmp_path / "no_model"))
+    with pytest.raises(model.BenchError, match="no link model"):
+        model.model_binary()
