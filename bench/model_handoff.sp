@@ -40,9 +40,9 @@ Rlp270   lp270s  lp270  {rck}
 * =============================================================================
 * Candidates s11 = 0, s10 = 1, s01 = 1 and s00 = 0, through inverters as strong
 * as a slicer output. dm1 toggles tsl into each of cycles 1 to 4 from a forced
-* mux held open, the same output stage as the phase before. dm2 rises before
-* cycle 3, so the four hand-offs are s00 to s10, s10 to s00, s01 to s11 and s11
-* to s01.
+* mux held open, the same output stage as the phase before. dm2 falls before
+* cycle 3, so the four hand-offs are s01 to s11, s11 to s01, s00 to s10 and s10
+* to s00.
 Xh11     vdd   h11 vdd 0 bench_inv nfin=2
 Xh10     0     h10 vdd 0 bench_inv nfin=2
 Xh01     0     h01 vdd 0 bench_inv nfin=2

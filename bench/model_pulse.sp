@@ -14,11 +14,12 @@ model pulse response bench
 
 * ck4_0 rises at tck0 + n per. q1 of a mux is latched while ck4_180 is high and
 * leaves on the next ck4_0 edge, so a q1 held high for one ck4 cycle sends one UI.
-* Neighbour a goes in cycle 4, neighbour b in cycle 8 and the victim in cycle 12;
-* cycles 2 and 3 hold the zero level that is taken off every response.
-.param ta     = {tck0 + 4*per}
-.param tb     = {tck0 + 8*per}
-.param tv     = {tck0 + 12*per}
+* Neighbour a goes in cycle 3, neighbour b in cycle 6 and the victim in cycle 9.
+* Cycle 2 holds the zero level that is taken off every response, and the
+* neighbours go first because the victim's tail is still 2 mV after 16 UI.
+.param ta     = {tck0 + 3*per}
+.param tb     = {tck0 + 6*per}
+.param tv     = {tck0 + 9*per}
 .param tstop  = {tv + 17*ui}
 
 * =============================================================================

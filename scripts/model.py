@@ -31,9 +31,9 @@ ROWS = ("handoff_ps", "threshold_error_mv", "training_us", "timing_margin_ui", "
 
 # model_pulse.sp timing, in ck4 cycles after the first ck4_0 edge
 PULSE_TCK0_PS = 100.0
-PULSE_ZERO_CYCLES = (2, 4)
-PULSE_LAUNCH_CYCLES = {"xtalk_a": 4, "xtalk_b": 8, "victim": 12}
-PULSE_RECORD_UI = 16
+PULSE_ZERO_CYCLES = (2, 3)
+PULSE_LAUNCH_CYCLES = {"xtalk_a": 3, "xtalk_b": 6, "victim": 9}
+PULSE_RECORD_UI = {"xtalk_a": 12, "xtalk_b": 12, "victim": 16}
 PULSE_DT_PS = 1.0
 
 # model_clock.sp timing
@@ -42,7 +42,7 @@ CLOCK_SETTLED_CYCLES = 3
 
 # model_handoff.sp timing and the decision each hand-off must leave
 HANDOFF_TH_PS = 250.0
-HANDOFF_EXPECT = {1: 1, 2: 0, 3: 0, 4: 1}
+HANDOFF_EXPECT = {1: 0, 2: 1, 3: 1, 4: 0}
 HANDOFF_BAND = 0.1
 
 # Stated, not simulated: ngspice devices are silent in transient. The random
@@ -104,8 +104,9 @@ class Setup:
         self.cpu[name] = cpu
         return m.read_raw(raw)
 
-    def measures(self, name):
-        """Runs bench/name.sp and returns its .meas results, every one checked."""
+    def figures(self, name, expect=()):
+        """Runs bench/name.sp and returns the figures it prints, with every
+        .meas of the deck checked to have run."""
         folder = self.rundir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = ROOT / "bench" / f"{name}.sp"
@@ -113,7 +114,14 @@ class Setup:
         sr.compose(deck, self.header, self.netlist, self.support, target)
         log, cpu = sr.ngspice(target, folder)
         self.cpu[name] = cpu
-        return checked_measures(deck.read_text(), log)
+        values = sr.parse_figures(log)
+        text = deck.read_text()
+        if MEAS.search(text):
+            values.update(checked_measures(text, log))
+        missing = [key for key in expect if key not in values]
+        if missing:
+            raise BenchError(f"{name}: no value for {', '.join(missing)}")
+        return values
 
 
 def corner_name(header):
@@ -339,9 +347,9 @@ def pulse_figures(waves, vdd, ui_ps, nodes):
     mask = (t >= zero) & (t <= zero + cycles * period)
     out["bus_zero_mv"] = float(np.mean(bus[mask])) * 1e3
 
-    count = int(round(PULSE_RECORD_UI * ui_ps / PULSE_DT_PS))
     tx = {"victim": "v(txv)", "xtalk_a": "v(txa)", "xtalk_b": "v(txb)"}
     for name, cycle in PULSE_LAUNCH_CYCLES.items():
+        count = int(round(PULSE_RECORD_UI[name] * ui_ps / PULSE_DT_PS))
         launch = nearest_edge(ck, tck0 + cycle * period, ui / 2)
         if tx[name] in waves:
             # the pulse must leave the pad within two UI of its launch edge
@@ -353,6 +361,7 @@ def pulse_figures(waves, vdd, ui_ps, nodes):
         out[f"pulse_{name}_mv"] = samples * 1e3
 
     peak = {}
+    count = int(round(PULSE_RECORD_UI["victim"] * ui_ps / PULSE_DT_PS))
     for k in PHASES:
         node = m.trace(waves, f"v(xbit.{nodes['s11p' + k]})")
         launch = nearest_edge(ck, tck0 + PULSE_LAUNCH_CYCLES["victim"] * period, ui / 2)
@@ -416,19 +425,37 @@ def tap_figures(waves, vdd):
     return taps
 
 
-def delay_figures(meas):
-    """Coarse delays at fine 0 and fine delays, in ps, over code (0, 0)."""
-    coarse = [0.0]
-    k = 1
-    while f"coarse{k}_ps" in meas:
-        coarse.append(coarse[-1] + meas[f"coarse{k}_ps"])
-        k += 1
+def delay_figures(table):
+    """Coarse delays at fine 0 and fine delays, in ps, over code (0, 0).
+
+    The table gives either every code's delay over code (0, 0) (dly_c1_ps and
+    on, dly_f1_ps to dly_f31_ps) or the steps of a two-bit coarse section and
+    the mean fine step (coarse1_ps to coarse3_ps, step_mean_ps).
+    """
+    if "dly_c1_ps" in table:
+        coarse = [0.0]
+        while f"dly_c{len(coarse)}_ps" in table:
+            coarse.append(table[f"dly_c{len(coarse)}_ps"])
+        missing = [k for k in range(1, 32) if f"dly_f{k}_ps" not in table]
+        if missing:
+            raise BenchError(f"the delay table has no fine code {missing[0]}")
+        fine = [0.0] + [table[f"dly_f{k}_ps"] for k in range(1, 32)]
+    else:
+        coarse = [0.0]
+        while f"coarse{len(coarse)}_ps" in table:
+            coarse.append(coarse[-1] + table[f"coarse{len(coarse)}_ps"])
+        if "step_mean_ps" not in table:
+            raise BenchError("the delay table gives no fine step")
+        fine = [f * table["step_mean_ps"] for f in range(32)]
     if len(coarse) < 2:
         raise BenchError("the delay table gives no coarse step")
-    step = meas["step_mean_ps"]
-    if step <= 0 or np.any(np.diff(coarse) <= 0):
+    if np.any(np.diff(coarse) <= 0) or np.any(np.diff(fine) <= 0):
         raise BenchError("the delay line is not monotonic")
-    return coarse, [f * step for f in range(32)]
+    return coarse, fine
+
+
+SLICER_FIGURES = ("offset_mv", "trim_step_mv", "trim_step_cm50_mv", "trim_step_cm370_mv",
+                  "trim_range_lo_mv", "trim_range_hi_mv", "tcq_5mv_ps")
 
 
 def slicer_figures(meas):
@@ -456,10 +483,10 @@ def measure(setup):
                                  pulse["leaf_delay_ps"]))
     figures["handoff_ps"] = handoff_figure(setup.raw("model_handoff"), setup.vdd, setup.ui_ps)
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
-    coarse, fine = delay_figures(setup.measures("rx_dly_table"))
+    coarse, fine = delay_figures(setup.figures("rx_dly_table"))
     figures["dly_coarse_ps"] = coarse
     figures["dly_fine_ps"] = fine
-    figures.update(slicer_figures(setup.measures("rx_slicer")))
+    figures.update(slicer_figures(setup.figures("rx_slicer", SLICER_FIGURES)))
     figures["noise_mv_rms"] = NOISE_MV_RMS
     figures["rj_ps_rms"] = RJ_PS_RMS
     return figures

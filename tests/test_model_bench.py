@@ -121,7 +121,7 @@ def test_pulse_figures_known_responses():
     waves, nodes = synthetic_pulse_bench()
     out = model.pulse_figures(waves, VDD, 62.5, nodes)
     victim, a, b = out["pulse_victim_mv"], out["pulse_xtalk_a_mv"], out["pulse_xtalk_b_mv"]
-    assert victim.size == 1000
+    assert victim.size == 1000 and a.size == 750 and b.size == 750
     assert np.argmax(victim) == 260 and victim.max() == pytest.approx(200, abs=0.5)
     assert np.argmax(a) == 200 and a.max() == pytest.approx(10, abs=0.2)
     assert np.argmin(b) == 210 and b.min() == pytest.approx(-6, abs=0.2)
@@ -273,6 +273,21 @@ def test_delay_table_cumulative():
         model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": -2.0, "step_mean_ps": 1.5})
     with pytest.raises(model.BenchError):
         model.delay_figures({"step_mean_ps": 1.5})
+
+
+def test_delay_table_per_code():
+    table = {f"dly_c{k}_ps": 25.0 * k for k in range(1, 11)}
+    table.update({f"dly_f{k}_ps": 1.5 * k for k in range(1, 32)})
+    coarse, fine = model.delay_figures(table)
+    assert len(coarse) == 11 and coarse[10] == pytest.approx(250)
+    assert fine[1] == pytest.approx(1.5) and fine[31] == pytest.approx(46.5)
+    del table["dly_f7_ps"]
+    with pytest.raises(model.BenchError, match="fine code 7"):
+        model.delay_figures(table)
+    table["dly_f7_ps"] = 12.0
+    table["dly_c4_ps"] = 10.0
+    with pytest.raises(model.BenchError, match="monotonic"):
+        model.delay_figures(table)
 
 
 def test_slicer_figures_order():
