@@ -290,6 +290,25 @@ def test_delay_table_per_code():
         model.delay_figures(table)
 
 
+def test_slicer_figures_from_bus_deck():
+    table = {f"offset_{name}_mv": float(k) - 8 for k, name in enumerate(model.SLICERS)}
+    table.update({"trim_step_50_mv": 2.8, "trim_step_200_mv": 3.0, "trim_step_370_mv": 3.3,
+                  "trim_span_lo_mv": -95.0, "trim_span_hi_mv": 94.0, "clk_q_ps": 38.0,
+                  "offset_mv": 99.0, "trim_step_mv": 9.0, "trim_step_cm50_mv": 9.0,
+                  "trim_step_cm370_mv": 9.0, "trim_range_lo_mv": -1.0, "trim_range_hi_mv": 1.0,
+                  "tcq_5mv_ps": 99.0})
+    out = model.slicer_figures(table)
+    assert out["slicer_offset_mv"][0] == -8 and out["slicer_offset_mv"][16] == 8
+    assert out["slicer_offset_mv"][model.SLICERS.index("s00p90")] == -1
+    assert out["trim_step_mv"] == [2.8, 3.0, 3.3]
+    assert out["trim_span_mv"] == [-95.0, 94.0] and out["clk_q_ps"] == 38.0
+    del table["offset_mon_mv"]
+    assert model.slicer_figures(table)["slicer_offset_mv"] == [99.0] * 17
+    del table["offset_mv"]
+    with pytest.raises(model.BenchError):
+        model.slicer_figures(table)
+
+
 def test_slicer_figures_order():
     meas = {"offset_mv": -1.5, "trim_step_mv": 3.0, "trim_step_cm50_mv": 2.5,
             "trim_step_cm370_mv": 3.5, "trim_range_lo_mv": -90.0, "trim_range_hi_mv": 95.0,
@@ -300,6 +319,10 @@ def test_slicer_figures_order():
     assert out["slicer_offset_mv"] == [-1.5] * 17
     meas["trim_step_cm50_mv"] = -1.0
     with pytest.raises(model.BenchError):
+        model.slicer_figures(meas)
+    meas["trim_step_cm50_mv"] = 2.5
+    meas["trim_range_lo_mv"], meas["trim_range_hi_mv"] = 95.0, -90.0
+    with pytest.raises(model.BenchError, match="span"):
         model.slicer_figures(meas)
 
 
@@ -389,6 +412,11 @@ def test_corner_from_header(tmp_path):
     path.write_text(".temp 25\n")
     with pytest.raises(model.BenchError):
         model.corner_name(path)
+
+
+def test_command_line_drops_work_folder():
+    line = model.command_line(["ss", "--rundir", "/tmp/x", "--figures", "a.fig", "--rundir=/y"])
+    assert line == "python3 scripts/model.py ss --figures a.fig"
 
 
 def test_missing_model_binary_fails(tmp_path, monkeypatch):
