@@ -7,6 +7,7 @@ model clock path bench
 .param per    = {4*ui}
 .param edge   = 12p
 .param tck0   = 100p
+* scripts/model.py takes the leaf edges from three cycles after trst
 .param trst   = 1.5n
 .param tstop  = {trst + 7*per}
 .param rck    = 100

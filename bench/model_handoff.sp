@@ -8,6 +8,7 @@ model hand-off bench
 .param tck   = 15p
 .param tsl   = 30p
 .param tedge = 10p
+* scripts/model.py finds the four hand-offs from th
 .param th    = 250p
 .param rck   = {100*rscale}
 .param tstop = {th + 5*per}

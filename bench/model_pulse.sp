@@ -17,6 +17,7 @@ model pulse response bench
 * Neighbour a goes in cycle 3, neighbour b in cycle 6 and the victim in cycle 9.
 * Cycle 2 holds the zero level that is taken off every response, and the
 * neighbours go first because the victim's tail is still 2 mV after 16 UI.
+* scripts/model.py looks for the edges by these cycle numbers, so change both.
 .param ta     = {tck0 + 3*per}
 .param tb     = {tck0 + 6*per}
 .param tv     = {tck0 + 9*per}

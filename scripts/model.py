@@ -29,7 +29,8 @@ TAP_LINES = ("c11", "c10", "c01", "c00", "cm")
 ROWS = ("handoff_ps", "threshold_error_mv", "training_us", "timing_margin_ui", "ber_target",
         "bits_switching", "rj_ps_rms", "dj_ui_pp", "noise_mv_rms")
 
-# model_pulse.sp timing, in ck4 cycles after the first ck4_0 edge
+# model_pulse.sp timing, in ck4 cycles after the first ck4_0 edge; the deck's
+# parameters must match
 PULSE_TCK0_PS = 100.0
 PULSE_ZERO_CYCLES = (2, 3)
 PULSE_LAUNCH_CYCLES = {"xtalk_a": 3, "xtalk_b": 6, "victim": 9}
