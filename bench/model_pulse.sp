@@ -125,7 +125,7 @@ Xbit     rxv t0 t90 t180 t270 tc2 tc2b vss vss vss vss
 .ic v(xbit.vmon)={vtap20}
 .option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6
 .tran 1p {tstop} 0 2p uic
-.save time v(ck4_0) v(txv) v(txa) v(txb) v(rxv) v(xbit.bus) v(xbit.bus_1) v(xbit.bus_2) v(xbit.bus_3)
-+ v(xbit.bus_end) v(t0) v(t90) v(t180) v(t270) v(xbit.lp0) v(xbit.lp90) v(xbit.lp180)
-+ v(xbit.lp270)
+* scripts/model.py adds the slicer input nets of rx_bit to the saved vectors
+.save time v(ck4_0) v(txv) v(txa) v(txb) v(rxv) v(xbit.bus) v(t0) v(t90) v(t180) v(t270)
++ v(xbit.lp0) v(xbit.lp90) v(xbit.lp180) v(xbit.lp270)
 .end

@@ -92,15 +92,19 @@ class Setup:
         self.support = sr.support_files()
         self.cpu = {}
 
-    def raw(self, name):
-        """Runs bench/name.sp with a raw file; returns the waveforms."""
+    def raw(self, name, save=()):
+        """Runs bench/name.sp with a raw file, saving the given vectors as
+        well as the deck's own; returns the waveforms."""
         folder = self.rundir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "run.sp"
         raw = folder / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist, self.support, deck)
+        text = sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist, self.support)
+        if save:
+            text = with_saves(text, save)
+        deck.write_text(text)
         _, cpu = sr.ngspice_raw(deck, raw, folder)
         self.cpu[name] = cpu
         return m.read_raw(raw)
@@ -123,6 +127,14 @@ class Setup:
         if missing:
             raise BenchError(f"{name}: no value for {', '.join(missing)}")
         return values
+
+
+def with_saves(text, vectors):
+    """Deck text with one more .save line before its .end."""
+    lines = text.rstrip("\n").splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise BenchError("the deck does not close with .end")
+    return "\n".join(lines[:-1] + [".save " + " ".join(vectors), ".end"]) + "\n"
 
 
 def corner_name(header):
@@ -500,7 +512,9 @@ def measure(setup):
     figures = {"corner": setup.corner, "gbps": setup.gbps, "vdd_mv": setup.vdd * 1e3,
                "wire_scale": setup.wire_scale, "pulse_dt_ps": PULSE_DT_PS, "pulse_t0_ps": 0.0}
 
-    pulse = pulse_figures(setup.raw("model_pulse"), setup.vdd, setup.ui_ps, nodes)
+    # the slicer inputs are rx_bit's own nets, which follow its bus
+    bus = sorted({f"v(xbit.{net})" for net in nodes.values()})
+    pulse = pulse_figures(setup.raw("model_pulse", bus), setup.vdd, setup.ui_ps, nodes)
     figures.update(pulse)
     figures.update(clock_figures(setup.raw("model_clock"), setup.vdd, setup.ui_ps,
                                  pulse["leaf_delay_ps"]))

@@ -414,6 +414,13 @@ def test_corner_from_header(tmp_path):
         model.corner_name(path)
 
 
+def test_extra_save_goes_before_end():
+    text = model.with_saves("title\nR1 a 0 1\n.save v(a)\n.end\n", ["v(b)", "v(c)"])
+    assert text.splitlines()[-2:] == [".save v(b) v(c)", ".end"]
+    with pytest.raises(model.BenchError):
+        model.with_saves("title\nR1 a 0 1\n", ["v(b)"])
+
+
 def test_command_line_drops_work_folder():
     line = model.command_line(["ss", "--rundir", "/tmp/x", "--figures", "a.fig", "--rundir=/y"])
     assert line == "python3 scripts/model.py ss --figures a.fig"
