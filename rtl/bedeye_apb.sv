@@ -1,0 +1,214 @@
+// -----------------------------------------------------------------------------
+// bedeye_apb.sv   APB register block
+// -----------------------------------------------------------------------------
+module bedeye_apb #(
+  parameter int NBITS = 16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // APB slave
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [11:0] paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  // control
+  output logic        start,
+  output logic        error_clear,
+  output logic        dfe_bypass,
+  output logic        enable_offset,
+  output logic        enable_sweep,
+  output logic        enable_adapt,
+  output logic        enable_resweep,
+  output logic        enable_retrim,
+  output logic        enable_monitor_trim,
+  output logic        auto_start,
+  output logic        tx_enable,
+
+  // configuration
+  output logic [5:0]  preset_vmid,
+  output logic [6:0]  preset_h1,
+  output logic [6:0]  preset_h2,
+  output logic [31:0] pedestals,
+  output logic [3:0]  coarse_max,
+  output logic [5:0]  coarse_step,
+  output logic [5:0]  half_width,
+  output logic [47:0] timeouts,
+  output logic [7:0]  cal_wait,
+  output logic [7:0]  settle_base,
+  output logic [7:0]  settle_slope,
+  output logic [7:0]  dly_wait,
+  output logic [15:0] code_words,
+  output logic [7:0]  move_wait,
+  output logic [7:0]  start_wait,
+  output logic [5:0]  cal_tap,
+  output logic [3:0]  bit_select,
+
+  // status
+  input  logic [31:0] status,
+  input  logic [31:0] bit_flags,
+  input  logic [31:0] adapt_flags,
+  input  logic [31:0] delay_state,
+  input  logic [31:0] delay_edges,
+
+  // readback of the selected bit
+  input  logic [101:0] sel_trim,
+  input  logic [29:0]  sel_tap,
+  input  logic [11:0]  sel_vmid,
+  input  logic [11:0]  sel_h1,
+  input  logic [11:0]  sel_h2,
+  input  logic [31:0]  sel_levels,
+  input  logic [22:0]  sel_state,
+  input  logic [15:0]  sel_errors
+);
+
+  // ===========================================================================
+  // Address map
+  // ===========================================================================
+  localparam logic [11:0] ADDR_ID          = 12'h000;
+  localparam logic [11:0] ADDR_CTRL        = 12'h004;
+  localparam logic [11:0] ADDR_STATUS      = 12'h008;
+  localparam logic [11:0] ADDR_BIT_FLAGS   = 12'h00c;
+  localparam logic [11:0] ADDR_ADAPT_FLAGS = 12'h010;
+  localparam logic [11:0] ADDR_PRESET      = 12'h014;
+  localparam logic [11:0] ADDR_PEDESTAL    = 12'h018;
+  localparam logic [11:0] ADDR_DELAY_CFG   = 12'h01c;
+  localparam logic [11:0] ADDR_TIMEOUT0    = 12'h020;
+  localparam logic [11:0] ADDR_TIMEOUT1    = 12'h024;
+  localparam logic [11:0] ADDR_WAITS       = 12'h028;
+  localparam logic [11:0] ADDR_SWEEP_CFG   = 12'h02c;
+  localparam logic [11:0] ADDR_CAL_CFG     = 12'h030;
+  localparam logic [11:0] ADDR_DELAY       = 12'h034;
+  localparam logic [11:0] ADDR_EDGES       = 12'h038;
+  localparam logic [11:0] ADDR_BIT_SELECT  = 12'h040;
+  localparam logic [11:0] ADDR_TRIM0       = 12'h044;
+  localparam logic [11:0] ADDR_TRIM1       = 12'h048;
+  localparam logic [11:0] ADDR_TRIM2       = 12'h04c;
+  localparam logic [11:0] ADDR_TRIM3       = 12'h050;
+  localparam logic [11:0] ADDR_TAPS        = 12'h054;
+  localparam logic [11:0] ADDR_VMID_H1     = 12'h058;
+  localparam logic [11:0] ADDR_H2          = 12'h05c;
+  localparam logic [11:0] ADDR_LEVELS      = 12'h060;
+  localparam logic [11:0] ADDR_BIT_STATE   = 12'h064;
+  localparam logic [11:0] ADDR_ERRORS      = 12'h068;
+
+  // ===========================================================================
+  // Writes
+  // ===========================================================================
+  logic        write;
+  logic [10:0] ctrl;
+  logic [31:0] preset;
+  logic [31:0] delay_cfg;
+  logic [31:0] waits;
+  logic [31:0] sweep_cfg;
+
+  assign write = psel && penable && pwrite;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ctrl       <= 11'h3fc;
+      preset     <= {9'd0, 7'd4, 1'b0, 7'd11, 2'd0, 6'd20};
+      pedestals  <= {8'hec, 8'd20, 8'd20, 8'd20};
+      delay_cfg  <= {10'd0, 6'd10, 2'd0, 6'd20, 4'd0, 4'd3};
+      timeouts   <= {8'd2, 8'd30, 8'd17, 8'd30, 8'd20, 8'd2};
+      waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
+      sweep_cfg  <= {8'd64, 8'd2, 16'd256};
+      cal_tap    <= 6'd30;
+      bit_select <= '0;
+    end else begin
+      ctrl[0]  <= 1'b0;
+      ctrl[10] <= 1'b0;
+      if (write)
+        case (paddr)
+          ADDR_CTRL:       ctrl                <= pwdata[10:0];
+          ADDR_PRESET:     preset              <= pwdata;
+          ADDR_PEDESTAL:   pedestals           <= pwdata;
+          ADDR_DELAY_CFG:  delay_cfg           <= pwdata;
+          ADDR_TIMEOUT0:   timeouts[31:0]      <= pwdata;
+          ADDR_TIMEOUT1:   timeouts[47:32]     <= pwdata[15:0];
+          ADDR_WAITS:      waits               <= pwdata;
+          ADDR_SWEEP_CFG:  sweep_cfg           <= pwdata;
+          ADDR_CAL_CFG:    cal_tap             <= pwdata[5:0];
+          ADDR_BIT_SELECT: bit_select          <= pwdata[3:0];
+          default: ;
+        endcase
+    end
+
+  assign start               = ctrl[0];
+  assign dfe_bypass          = ctrl[1];
+  assign enable_offset       = ctrl[2];
+  assign enable_sweep        = ctrl[3];
+  assign enable_adapt        = ctrl[4];
+  assign enable_resweep      = ctrl[5];
+  assign enable_retrim       = ctrl[6];
+  assign enable_monitor_trim = ctrl[7];
+  assign auto_start          = ctrl[8];
+  assign tx_enable           = ctrl[9];
+  assign error_clear         = ctrl[10];
+
+  assign preset_vmid  = preset[5:0];
+  assign preset_h1    = preset[14:8];
+  assign preset_h2    = preset[22:16];
+  assign coarse_max   = delay_cfg[3:0];
+  assign coarse_step  = delay_cfg[13:8];
+  assign half_width   = delay_cfg[21:16];
+  assign cal_wait     = waits[7:0];
+  assign settle_base  = waits[15:8];
+  assign settle_slope = waits[23:16];
+  assign dly_wait     = waits[31:24];
+  assign code_words   = sweep_cfg[15:0];
+  assign move_wait    = sweep_cfg[23:16];
+  assign start_wait   = sweep_cfg[31:24];
+
+  // ===========================================================================
+  // Reads
+  // ===========================================================================
+  logic known;
+  logic writable;
+
+  always_comb begin
+    known    = 1'b1;
+    writable = 1'b0;
+    prdata   = '0;
+    case (paddr)
+      ADDR_ID:          prdata = 32'hbede_0000 | 32'(NBITS);
+      ADDR_CTRL:        begin prdata = {21'd0, 1'b0, ctrl[9:1], 1'b0}; writable = 1'b1; end
+      ADDR_STATUS:      prdata = status;
+      ADDR_BIT_FLAGS:   prdata = bit_flags;
+      ADDR_ADAPT_FLAGS: prdata = adapt_flags;
+      ADDR_PRESET:      begin prdata = preset;                     writable = 1'b1; end
+      ADDR_PEDESTAL:    begin prdata = pedestals;                  writable = 1'b1; end
+      ADDR_DELAY_CFG:   begin prdata = delay_cfg;                  writable = 1'b1; end
+      ADDR_TIMEOUT0:    begin prdata = timeouts[31:0];             writable = 1'b1; end
+      ADDR_TIMEOUT1:    begin prdata = {16'd0, timeouts[47:32]};   writable = 1'b1; end
+      ADDR_WAITS:       begin prdata = waits;                      writable = 1'b1; end
+      ADDR_SWEEP_CFG:   begin prdata = sweep_cfg;                  writable = 1'b1; end
+      ADDR_CAL_CFG:     begin prdata = {26'd0, cal_tap};           writable = 1'b1; end
+      ADDR_DELAY:       prdata = delay_state;
+      ADDR_EDGES:       prdata = delay_edges;
+      ADDR_BIT_SELECT:  begin prdata = {28'd0, bit_select};        writable = 1'b1; end
+      ADDR_TRIM0:       prdata = {2'd0, sel_trim[29:0]};
+      ADDR_TRIM1:       prdata = {2'd0, sel_trim[59:30]};
+      ADDR_TRIM2:       prdata = {2'd0, sel_trim[89:60]};
+      ADDR_TRIM3:       prdata = {20'd0, sel_trim[101:90]};
+      ADDR_TAPS:        prdata = {2'd0, sel_tap};
+      ADDR_VMID_H1:     prdata = {4'd0, sel_h1, 4'd0, sel_vmid};
+      ADDR_H2:          prdata = {20'd0, sel_h2};
+      ADDR_LEVELS:      prdata = sel_levels;
+      ADDR_BIT_STATE:   prdata = {9'd0, sel_state};
+      ADDR_ERRORS:      prdata = {16'd0, sel_errors};
+      default:          known = 1'b0;
+    endcase
+    if (!psel) prdata = '0;
+  end
+
+  // Unmapped addresses and writes to read-only registers answer with an error
+  assign pready  = 1'b1;
+  assign pslverr = psel && penable && (!known || (pwrite && !writable));
+
+endmodule

@@ -1,0 +1,318 @@
+// -----------------------------------------------------------------------------
+// bedeye_logic.sv   Bedeye training logic, sixteen bits
+// -----------------------------------------------------------------------------
+module bedeye_logic
+  import bedeye_pkg::*;
+#(
+  parameter int NBITS = 16
+) (
+  // clocks and reset
+  input  logic                  rx_clk2g,
+  input  logic                  tx_clk2g,
+  input  logic                  rst_n,
+  output logic                  rx_wclk,
+
+  // data
+  input  logic [NBITS*8-1:0]    rx_d,
+  input  logic [NBITS*2-1:0]    rx_m,
+  output logic [NBITS*8-1:0]    tx_d,
+
+  // receiver controls
+  output logic [NBITS*17*6-1:0] trim,
+  output logic [NBITS*5*6-1:0]  tap,
+  output logic [NBITS-1:0]      cal,
+  output logic [NBITS-1:0]      force_en,
+  output logic [NBITS*2-1:0]    sel,
+
+  // shared delay
+  output logic [3:0]            dly_coarse,
+  output logic [4:0]            dly_fine,
+  output logic [14:0]           dly_coarse_th,
+  output logic [30:0]           dly_fine_th,
+  output logic                  dly_upd,
+
+  // APB on rx_wclk
+  input  logic                  psel,
+  input  logic                  penable,
+  input  logic                  pwrite,
+  input  logic [11:0]           paddr,
+  input  logic [31:0]           pwdata,
+  output logic [31:0]           prdata,
+  output logic                  pready,
+  output logic                  pslverr,
+
+  // training status
+  output logic                  irq,
+  output logic                  train_done,
+  output logic                  train_fail
+);
+
+  localparam logic [3:0] COARSE_RESET = 4'd0;
+  localparam logic [4:0] FINE_RESET   = 5'd16;
+
+  // ===========================================================================
+  // Clocks and resets
+  // ===========================================================================
+  // The word clocks stop while the 2 GHz reset is asserted, so each word
+  // domain is released from its 2 GHz reset and sees two word clock edges in
+  // reset even where the reset never had a falling edge.
+  logic       rx_rst2g_n;
+  logic       rx_rstw_n;
+  logic [1:0] rx_phase;
+  logic       tx_rst2g_n;
+  logic       tx_rstw_n;
+  logic [1:0] tx_phase;
+  logic       tx_wclk;
+
+  bedeye_reset_sync u_rx_rst2g (.clk(rx_clk2g), .rst_n(rst_n), .rst_sync_n(rx_rst2g_n));
+  bedeye_clkdiv4    u_rx_div   (.clk2g(rx_clk2g), .rst_n(rx_rst2g_n), .phase(rx_phase), .wclk(rx_wclk));
+  bedeye_reset_sync u_rx_rstw  (.clk(rx_wclk), .rst_n(rx_rst2g_n), .rst_sync_n(rx_rstw_n));
+
+  bedeye_reset_sync u_tx_rst2g (.clk(tx_clk2g), .rst_n(rst_n), .rst_sync_n(tx_rst2g_n));
+  bedeye_clkdiv4    u_tx_div   (.clk2g(tx_clk2g), .rst_n(tx_rst2g_n), .phase(tx_phase), .wclk(tx_wclk));
+  bedeye_reset_sync u_tx_rstw  (.clk(tx_wclk), .rst_n(tx_rst2g_n), .rst_sync_n(tx_rstw_n));
+
+  // ===========================================================================
+  // Register block
+  // ===========================================================================
+  logic        start;
+  logic        error_clear;
+  logic        dfe_bypass;
+  logic        enable_offset;
+  logic        enable_sweep;
+  logic        enable_adapt;
+  logic        enable_resweep;
+  logic        enable_retrim;
+  logic        enable_monitor_trim;
+  logic        auto_start;
+  logic        tx_enable;
+  logic [5:0]  preset_vmid;
+  logic [6:0]  preset_h1;
+  logic [6:0]  preset_h2;
+  logic [31:0] pedestals;
+  logic [3:0]  coarse_max;
+  logic [5:0]  coarse_step;
+  logic [5:0]  half_width;
+  logic [47:0] timeouts;
+  logic [7:0]  cal_wait;
+  logic [7:0]  settle_base;
+  logic [7:0]  settle_slope;
+  logic [7:0]  dly_wait;
+  logic [15:0] code_words;
+  logic [7:0]  move_wait;
+  logic [7:0]  start_wait;
+  logic [5:0]  cal_tap;
+  logic [3:0]  bit_select;
+  logic [31:0] status;
+  logic [31:0] bit_flags;
+  logic [31:0] adapt_flags;
+  logic [31:0] delay_state;
+  logic [31:0] delay_edges;
+
+  logic [101:0] sel_trim;
+  logic [29:0]  sel_tap;
+  logic [11:0]  sel_vmid;
+  logic [11:0]  sel_h1;
+  logic [11:0]  sel_h2;
+  logic [31:0]  sel_levels;
+  logic [22:0]  sel_state;
+  logic [15:0]  sel_errors;
+
+  bedeye_apb #(.NBITS(NBITS)) u_apb (
+    .clk(rx_wclk), .rst_n(rx_rstw_n),
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .start, .error_clear, .dfe_bypass, .enable_offset, .enable_sweep, .enable_adapt,
+    .enable_resweep, .enable_retrim, .enable_monitor_trim, .auto_start, .tx_enable,
+    .preset_vmid, .preset_h1, .preset_h2, .pedestals, .coarse_max, .coarse_step, .half_width,
+    .timeouts, .cal_wait, .settle_base, .settle_slope, .dly_wait, .code_words, .move_wait,
+    .start_wait, .cal_tap, .bit_select,
+    .status, .bit_flags, .adapt_flags, .delay_state, .delay_edges,
+    .sel_trim, .sel_tap, .sel_vmid, .sel_h1, .sel_h2, .sel_levels, .sel_state, .sel_errors
+  );
+
+  // ===========================================================================
+  // Receive path
+  // ===========================================================================
+  logic [NBITS*32-1:0] rx_word;
+  logic [NBITS*8-1:0]  rx_mon;
+  logic [NBITS*6-1:0]  word_errors;
+  logic [NBITS*16-1:0] error_count;
+  logic                word_error;
+
+  bedeye_rx_gearbox #(.NBITS(NBITS)) u_rx_gearbox (
+    .clk2g(rx_clk2g), .rst_n(rx_rst2g_n), .phase(rx_phase),
+    .rx_d, .rx_m, .word(rx_word), .mon(rx_mon)
+  );
+
+  for (genvar b = 0; b < NBITS; b++) begin : g_checker
+    bedeye_prbs7_chk u_chk (
+      .clk(rx_wclk), .rst_n(rx_rstw_n), .word(rx_word[b*32 +: 32]), .clear(error_clear),
+      .word_errors(word_errors[b*6 +: 6]), .error_count(error_count[b*16 +: 16])
+    );
+  end
+
+  always_comb begin
+    word_error = 1'b0;
+    for (int b = 0; b < NBITS; b++)
+      if (word_errors[b*6 +: 6] != 0) word_error = 1'b1;
+  end
+
+  // ===========================================================================
+  // Sequencer and delay sweep
+  // ===========================================================================
+  logic        preset_load;
+  logic        tap_mode;
+  logic [1:0]  vmon_mode;
+  logic [1:0]  cand;
+  logic [1:0]  pattern;
+  logic        sar_begin;
+  logic        sar_decide;
+  logic [2:0]  sar_bit;
+  logic        sar_data;
+  logic        sar_mon;
+  logic        med_begin;
+  logic        med_decide;
+  logic [2:0]  med_bit;
+  logic        count_clear;
+  logic        count_en;
+  logic        level_store;
+  logic        update;
+  logic        cal_shared;
+  logic        force_shared;
+  logic [1:0]  sel_shared;
+  logic        busy;
+  logic        done;
+  logic [2:0]  step;
+  logic [5:0]  step_done;
+  logic [5:0]  step_fail;
+  logic [5:0]  step_timeout;
+  logic        monitor_trim_fail;
+  logic [2:0]  passes;
+  logic [1:0]  rounds;
+
+  logic        sweep_full;
+  logic        sweep_fine;
+  logic        sweep_abort;
+  logic        sweep_busy;
+  logic        sweep_done;
+  logic        sweep_empty;
+  logic        sweep_moved;
+  logic        upd_request;
+  logic [11:0] left_edge;
+  logic [11:0] right_edge;
+  logic [11:0] center;
+
+  logic [NBITS-1:0] settling;
+  logic [NBITS-1:0] sar_flag;
+  logic [NBITS-1:0] level_flag;
+  logic [NBITS-1:0] converged;
+
+  bedeye_sequencer u_sequencer (
+    .clk(rx_wclk), .rst_n(rx_rstw_n),
+    .start, .auto_start, .enable_offset, .enable_sweep, .enable_adapt, .enable_resweep,
+    .enable_retrim, .enable_monitor_trim, .timeouts, .cal_wait, .start_wait,
+    .any_settling(|settling), .any_sar_flag(|sar_flag), .any_level_flag(|level_flag),
+    .all_converged(&converged),
+    .sweep_done, .sweep_empty, .sweep_moved, .sweep_full, .sweep_fine, .sweep_abort,
+    .preset_load, .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
+    .sar_data, .sar_mon, .med_begin, .med_decide, .med_bit, .count_clear, .count_en,
+    .level_store, .update,
+    .cal(cal_shared), .force_en(force_shared), .sel(sel_shared),
+    .busy, .done, .step, .step_done, .step_fail, .step_timeout, .monitor_trim_fail,
+    .passes, .rounds
+  );
+
+  bedeye_sweep #(.COARSE_RESET(COARSE_RESET), .FINE_RESET(FINE_RESET)) u_sweep (
+    .clk(rx_wclk), .rst_n(rx_rstw_n),
+    .start_full(sweep_full), .start_fine(sweep_fine), .abort(sweep_abort),
+    .coarse_max, .coarse_step, .half_width, .code_words, .move_wait, .dly_wait, .word_error,
+    .coarse(dly_coarse), .fine(dly_fine), .upd_request, .busy(sweep_busy), .done(sweep_done),
+    .empty(sweep_empty), .moved(sweep_moved), .left_edge, .right_edge, .center
+  );
+
+  bedeye_dly_decode #(.COARSE_RESET(COARSE_RESET), .FINE_RESET(FINE_RESET)) u_dly_decode (
+    .clk(rx_wclk), .rst_n(rx_rstw_n), .coarse(dly_coarse), .fine(dly_fine),
+    .upd_request, .coarse_th(dly_coarse_th), .fine_th(dly_fine_th), .upd(dly_upd)
+  );
+
+  // ===========================================================================
+  // Bits
+  // ===========================================================================
+  logic [NBITS*17-1:0] trim_fail;
+  logic [NBITS*32-1:0] levels;
+  logic [NBITS*4-1:0]  level_ok;
+  logic [NBITS*12-1:0] vmid;
+  logic [NBITS*12-1:0] h1;
+  logic [NBITS*12-1:0] h2;
+
+  for (genvar b = 0; b < NBITS; b++) begin : g_lane
+    bedeye_lane u_lane (
+      .clk(rx_wclk), .rst_n(rx_rstw_n),
+      .word(rx_word[b*32 +: 32]), .mon(rx_mon[b*8 +: 8]),
+      .dfe_bypass, .cal_tap, .preset_vmid, .preset_h1, .preset_h2, .pedestals,
+      .settle_base, .settle_slope,
+      .preset_load, .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
+      .sar_data, .sar_mon, .med_begin, .med_decide, .med_bit, .count_clear, .count_en,
+      .level_store, .update,
+      .settling(settling[b]), .sar_flag(sar_flag[b]), .level_flag(level_flag[b]),
+      .converged(converged[b]), .trim_fail(trim_fail[b*17 +: 17]), .levels(levels[b*32 +: 32]),
+      .level_ok(level_ok[b*4 +: 4]), .vmid(vmid[b*12 +: 12]), .h1(h1[b*12 +: 12]),
+      .h2(h2[b*12 +: 12]), .trim(trim[b*102 +: 102]), .tap(tap[b*30 +: 30])
+    );
+
+    assign cal[b]          = cal_shared;
+    assign force_en[b]     = force_shared;
+    assign sel[b*2 +: 2]   = sel_shared;
+  end
+
+  // ===========================================================================
+  // Status and readback
+  // ===========================================================================
+  logic [NBITS-1:0] offset_flags;
+
+  always_comb
+    for (int b = 0; b < NBITS; b++) offset_flags[b] = |trim_fail[b*17 +: 17];
+
+  assign train_done = done;
+  assign train_fail = |step_fail || monitor_trim_fail;
+  assign irq        = done;
+
+  assign status      = {sweep_moved, sweep_empty, rounds, passes, monitor_trim_fail, step_timeout,
+                        step_fail, step_done, step, train_fail, done, busy};
+  assign bit_flags   = {16'(level_flag), 16'(offset_flags)};
+  assign adapt_flags = {16'd0, 16'(~converged)};
+  assign delay_state = {4'd0, center, sweep_busy, 2'd0, dly_fine, 4'd0, dly_coarse};
+  assign delay_edges = {4'd0, right_edge, 4'd0, left_edge};
+
+  assign sel_trim   = trim[bit_select*102 +: 102];
+  assign sel_tap    = tap[bit_select*30 +: 30];
+  assign sel_vmid   = vmid[bit_select*12 +: 12];
+  assign sel_h1     = h1[bit_select*12 +: 12];
+  assign sel_h2     = h2[bit_select*12 +: 12];
+  assign sel_levels = levels[bit_select*32 +: 32];
+  assign sel_state  = {trim_fail[bit_select*17 +: 17], level_flag[bit_select], converged[bit_select],
+                       level_ok[bit_select*4 +: 4]};
+  assign sel_errors = error_count[bit_select*16 +: 16];
+
+  // ===========================================================================
+  // Transmit path
+  // ===========================================================================
+  logic [1:0]          tx_enable_sync;
+  logic [NBITS*32-1:0] tx_word;
+
+  always_ff @(posedge tx_wclk or negedge tx_rstw_n)
+    if (!tx_rstw_n) tx_enable_sync <= 2'b00;
+    else            tx_enable_sync <= {tx_enable_sync[0], tx_enable};
+
+  // Each bit starts from its own seed so that neighbours are not aligned
+  for (genvar b = 0; b < NBITS; b++) begin : g_generator
+    bedeye_prbs7_gen #(.SEED(7'(b + 1))) u_gen (
+      .clk(tx_wclk), .rst_n(tx_rstw_n), .enable(tx_enable_sync[1]), .word(tx_word[b*32 +: 32])
+    );
+  end
+
+  bedeye_tx_gearbox #(.NBITS(NBITS)) u_tx_gearbox (
+    .clk2g(tx_clk2g), .rst_n(tx_rst2g_n), .phase(tx_phase), .word(tx_word), .tx_d
+  );
+
+endmodule

@@ -1,0 +1,43 @@
+// -----------------------------------------------------------------------------
+// bedeye_pkg.sv   Shared constants of the training logic
+// -----------------------------------------------------------------------------
+package bedeye_pkg;
+
+  // ---- threshold string
+  localparam int TRIM_MID     = 32;
+  localparam int SLICERS      = 17;
+  localparam int MONITOR      = 16;
+
+  // ---- tap modes
+  localparam logic TAP_RUN    = 1'b0;
+  localparam logic TAP_CAL    = 1'b1;
+
+  // ---- monitor reference sources
+  localparam logic [1:0] VMON_MID    = 2'd0;
+  localparam logic [1:0] VMON_WINDOW = 2'd1;
+  localparam logic [1:0] VMON_CENTER = 2'd2;
+  localparam logic [1:0] VMON_CAND   = 2'd3;
+
+  // ---- adaptation patterns, oldest decision first
+  localparam logic [2:0] PATTERN_111 = 3'b111;
+  localparam logic [2:0] PATTERN_101 = 3'b101;
+  localparam logic [2:0] PATTERN_011 = 3'b011;
+  localparam logic [2:0] PATTERN_010 = 3'b010;
+
+  // ---- training steps
+  localparam logic [2:0] STEP_NONE    = 3'd0;
+  localparam logic [2:0] STEP_OFFSET  = 3'd1;
+  localparam logic [2:0] STEP_SWEEP   = 3'd2;
+  localparam logic [2:0] STEP_ADAPT   = 3'd3;
+  localparam logic [2:0] STEP_RESWEEP = 3'd4;
+  localparam logic [2:0] STEP_READAPT = 3'd5;
+  localparam logic [2:0] STEP_RETRIM  = 3'd6;
+  localparam logic [2:0] STEP_DONE    = 3'd7;
+
+  // ---- monitor counts
+  localparam int COUNT_WORDS  = 127;
+  localparam int MIN_MATCHED  = 32;
+  localparam int ADAPT_PASSES = 4;
+  localparam int SWEEP_ROUNDS = 2;
+
+endpackage

@@ -1,0 +1,417 @@
+// -----------------------------------------------------------------------------
+// bedeye_sweep.sv   Shared sampling delay sweep and centring
+// -----------------------------------------------------------------------------
+module bedeye_sweep #(
+  parameter logic [3:0] COARSE_RESET = 4'd0,
+  parameter logic [4:0] FINE_RESET   = 5'd16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        start_full,
+  input  logic        start_fine,
+  input  logic        abort,
+
+  input  logic [3:0]  coarse_max,
+  input  logic [5:0]  coarse_step,
+  input  logic [5:0]  half_width,
+  input  logic [15:0] code_words,
+  input  logic [7:0]  move_wait,
+  input  logic [7:0]  dly_wait,
+  input  logic        word_error,
+
+  output logic [3:0]  coarse,
+  output logic [4:0]  fine,
+  output logic        upd_request,
+  output logic        busy,
+  output logic        done,
+  output logic        empty,
+  output logic        moved,
+  output logic [11:0] left_edge,
+  output logic [11:0] right_edge,
+  output logic [11:0] center
+);
+
+  typedef enum logic [3:0] {
+    IDLE, MOVE, STROBE, GAP, SETTLE, MEASURE, EVALUATE, EDGES, EXTEND, CENTRE, PICK, AIM, FINISH
+  } state_t;
+
+  typedef enum logic [2:0] {
+    COARSE_SCAN, FINE_SCAN, LEFT_WALK, RIGHT_WALK, FINAL
+  } task_t;
+
+  state_t      state;
+  task_t       job;
+  logic [3:0]  target_coarse;
+  logic [4:0]  target_fine;
+  logic [7:0]  wait_count;
+  logic [15:0] words_left;
+  logic [15:0] error_words;
+  logic        errored;
+
+  logic [3:0]  scan_coarse;
+  logic [3:0]  base_coarse;
+  logic [15:0] best_errors;
+  logic [3:0]  best_coarse;
+  logic [3:0]  walk_coarse;
+  logic [4:0]  walk_fine;
+  logic [5:0]  run_start;
+  logic [5:0]  run_length;
+  logic [5:0]  best_start;
+  logic [5:0]  best_length;
+  logic        need_left;
+  logic        need_right;
+  logic        left_known;
+  logic        right_known;
+  logic [11:0] start_position;
+  logic [3:0]  pick_coarse;
+  logic [3:0]  pick_best;
+  logic [11:0] pick_distance;
+
+  // ---- position in fine codes
+  function automatic logic [11:0] position(input logic [3:0] c, input logic [4:0] f, input logic [5:0] s);
+    return 12'(c) * 12'(s) + 12'(f);
+  endfunction
+
+  logic [4:0]  left_start_fine;
+  logic [4:0]  right_start_fine;
+  logic [5:0]  run_end;
+  logic [11:0] here;
+  logic signed [12:0] pick_fine;
+  logic [11:0] pick_offset;
+
+  always_comb begin
+    left_start_fine  = (coarse_step > 6'd32) ? 5'd31 : 5'(coarse_step - 6'd1);
+    right_start_fine = (coarse_step >= 6'd32) ? 5'd0 : 5'(6'd32 - coarse_step);
+    run_end          = best_start + best_length - 6'd1;
+    here             = position(walk_coarse, walk_fine, coarse_step);
+    pick_fine        = signed'({1'b0, center}) - signed'({1'b0, position(pick_coarse, 5'd0, coarse_step)});
+    pick_offset      = (pick_fine >= 13'sd16) ? 12'(pick_fine - 13'sd16) : 12'(13'sd16 - pick_fine);
+  end
+
+  // ===========================================================================
+  // Sweep state machine
+  // ===========================================================================
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= IDLE;
+      job            <= COARSE_SCAN;
+      coarse         <= COARSE_RESET;
+      fine           <= FINE_RESET;
+      upd_request    <= 1'b0;
+      busy           <= 1'b0;
+      done           <= 1'b0;
+      empty          <= 1'b0;
+      moved          <= 1'b0;
+      left_edge      <= '0;
+      right_edge     <= '0;
+      center         <= '0;
+      target_coarse  <= COARSE_RESET;
+      target_fine    <= FINE_RESET;
+      wait_count     <= '0;
+      words_left     <= '0;
+      error_words    <= '0;
+      errored        <= 1'b0;
+      scan_coarse    <= '0;
+      base_coarse    <= '0;
+      best_errors    <= '0;
+      best_coarse    <= '0;
+      walk_coarse    <= '0;
+      walk_fine      <= '0;
+      run_start      <= '0;
+      run_length     <= '0;
+      best_start     <= '0;
+      best_length    <= '0;
+      need_left      <= 1'b0;
+      need_right     <= 1'b0;
+      left_known     <= 1'b0;
+      right_known    <= 1'b0;
+      start_position <= '0;
+      pick_coarse    <= '0;
+      pick_best      <= '0;
+      pick_distance  <= '0;
+    end else begin
+      done        <= 1'b0;
+      upd_request <= 1'b0;
+
+      if (abort) begin
+        state <= IDLE;
+        busy  <= 1'b0;
+      end else if (start_full || start_fine) begin
+        busy           <= 1'b1;
+        empty          <= 1'b0;
+        moved          <= 1'b0;
+        start_position <= position(coarse, fine, coarse_step);
+        run_length     <= '0;
+        best_length    <= '0;
+        best_start     <= '0;
+        need_left      <= 1'b0;
+        need_right     <= 1'b0;
+        left_known     <= 1'b0;
+        right_known    <= 1'b0;
+        best_errors    <= 16'hffff;
+        if (start_full) begin
+          job           <= COARSE_SCAN;
+          scan_coarse   <= '0;
+          target_coarse <= '0;
+          target_fine   <= 5'd16;
+        end else begin
+          job           <= FINE_SCAN;
+          base_coarse   <= coarse;
+          walk_coarse   <= coarse;
+          walk_fine     <= '0;
+          target_coarse <= coarse;
+          target_fine   <= '0;
+        end
+        state <= MOVE;
+      end else begin
+        case (state)
+          IDLE: ;
+
+          // ---- one unit a move, fine first
+          MOVE:
+            if (fine != target_fine) begin
+              fine  <= (fine < target_fine) ? fine + 5'd1 : fine - 5'd1;
+              state <= STROBE;
+            end else if (coarse != target_coarse) begin
+              coarse <= (coarse < target_coarse) ? coarse + 4'd1 : coarse - 4'd1;
+              state  <= STROBE;
+            end else if (job == FINAL) begin
+              state <= FINISH;
+            end else begin
+              wait_count <= dly_wait;
+              state      <= SETTLE;
+            end
+
+          STROBE: begin
+            upd_request <= 1'b1;
+            wait_count  <= move_wait;
+            state       <= GAP;
+          end
+
+          GAP:
+            if (wait_count == 0) state <= MOVE;
+            else wait_count <= wait_count - 8'd1;
+
+          SETTLE:
+            if (wait_count == 0) begin
+              words_left  <= code_words;
+              error_words <= '0;
+              errored     <= 1'b0;
+              state       <= MEASURE;
+            end else begin
+              wait_count <= wait_count - 8'd1;
+            end
+
+          // ---- error count at one code; the fine walks stop at the first error
+          MEASURE: begin
+            if (word_error) begin
+              errored <= 1'b1;
+              if (error_words != 16'hffff) error_words <= error_words + 16'd1;
+            end
+            if (words_left <= 16'd1 || (word_error && job != COARSE_SCAN))
+              state <= EVALUATE;
+            else
+              words_left <= words_left - 16'd1;
+          end
+
+          EVALUATE:
+            case (job)
+              COARSE_SCAN: begin
+                if (error_words < best_errors) begin
+                  best_errors <= error_words;
+                  best_coarse <= scan_coarse;
+                end
+                if (scan_coarse < coarse_max) begin
+                  scan_coarse   <= scan_coarse + 4'd1;
+                  target_coarse <= scan_coarse + 4'd1;
+                  target_fine   <= 5'd16;
+                end else begin
+                  job           <= FINE_SCAN;
+                  base_coarse   <= (error_words < best_errors) ? scan_coarse : best_coarse;
+                  walk_coarse   <= (error_words < best_errors) ? scan_coarse : best_coarse;
+                  walk_fine     <= '0;
+                  target_coarse <= (error_words < best_errors) ? scan_coarse : best_coarse;
+                  target_fine   <= '0;
+                end
+                state <= MOVE;
+              end
+
+              FINE_SCAN: begin
+                if (!errored) begin
+                  run_length <= run_length + 6'd1;
+                  if (run_length == 0) run_start <= 6'(walk_fine);
+                  if (run_length + 6'd1 > best_length) begin
+                    best_length <= run_length + 6'd1;
+                    best_start  <= (run_length == 0) ? 6'(walk_fine) : run_start;
+                  end
+                end else begin
+                  run_length <= '0;
+                end
+                if (walk_fine != 5'd31) begin
+                  walk_fine   <= walk_fine + 5'd1;
+                  target_fine <= walk_fine + 5'd1;
+                  state       <= MOVE;
+                end else begin
+                  state <= EDGES;
+                end
+              end
+
+              LEFT_WALK: begin
+                if (errored) begin
+                  left_known <= 1'b1;
+                  left_edge  <= here + 12'd1;
+                  need_left  <= 1'b0;
+                  state      <= EXTEND;
+                end else if (walk_fine != 0) begin
+                  walk_fine   <= walk_fine - 5'd1;
+                  target_fine <= walk_fine - 5'd1;
+                  state       <= MOVE;
+                end else if (walk_coarse != 0) begin
+                  walk_coarse   <= walk_coarse - 4'd1;
+                  walk_fine     <= left_start_fine;
+                  target_coarse <= walk_coarse - 4'd1;
+                  target_fine   <= left_start_fine;
+                  state         <= MOVE;
+                end else begin
+                  left_edge <= '0;
+                  need_left <= 1'b0;
+                  state     <= EXTEND;
+                end
+              end
+
+              RIGHT_WALK: begin
+                if (errored) begin
+                  right_known <= 1'b1;
+                  right_edge  <= here - 12'd1;
+                  need_right  <= 1'b0;
+                  state       <= EXTEND;
+                end else if (walk_fine != 5'd31) begin
+                  walk_fine   <= walk_fine + 5'd1;
+                  target_fine <= walk_fine + 5'd1;
+                  state       <= MOVE;
+                end else if (walk_coarse != coarse_max) begin
+                  walk_coarse   <= walk_coarse + 4'd1;
+                  walk_fine     <= right_start_fine;
+                  target_coarse <= walk_coarse + 4'd1;
+                  target_fine   <= right_start_fine;
+                  state         <= MOVE;
+                end else begin
+                  right_edge <= here;
+                  need_right <= 1'b0;
+                  state      <= EXTEND;
+                end
+              end
+
+              default: state <= FINISH;
+            endcase
+
+          // ---- edges of the longest error-free run at the base coarse code
+          EDGES:
+            if (best_length == 0) begin
+              empty         <= 1'b1;
+              job           <= FINAL;
+              target_coarse <= base_coarse;
+              target_fine   <= 5'd16;
+              state         <= MOVE;
+            end else begin
+              left_edge  <= position(base_coarse, 5'(best_start), coarse_step);
+              right_edge <= position(base_coarse, 5'(run_end), coarse_step);
+              left_known  <= best_start != 0;
+              right_known <= run_end != 6'd31;
+              need_left   <= (best_start == 0) && (base_coarse != 0);
+              need_right  <= (run_end == 6'd31) && (base_coarse != coarse_max);
+              state       <= EXTEND;
+            end
+
+          // ---- continue into neighbouring coarse codes until an edge is seen
+          EXTEND:
+            if (need_left) begin
+              job           <= LEFT_WALK;
+              walk_coarse   <= base_coarse - 4'd1;
+              walk_fine     <= left_start_fine;
+              target_coarse <= base_coarse - 4'd1;
+              target_fine   <= left_start_fine;
+              state         <= MOVE;
+            end else if (need_right) begin
+              job           <= RIGHT_WALK;
+              walk_coarse   <= base_coarse + 4'd1;
+              walk_fine     <= right_start_fine;
+              target_coarse <= base_coarse + 4'd1;
+              target_fine   <= right_start_fine;
+              state         <= MOVE;
+            end else begin
+              state <= CENTRE;
+            end
+
+          // ---- centre from both edges, or one edge and the half-width
+          CENTRE: begin
+            if (left_known == right_known)
+              center <= (left_edge + right_edge) >> 1;
+            else if (left_known)
+              center <= left_edge + 12'(half_width);
+            else
+              center <= (right_edge > 12'(half_width)) ? right_edge - 12'(half_width) : '0;
+            pick_coarse   <= '0;
+            pick_best     <= '0;
+            pick_distance <= 12'hfff;
+            state         <= PICK;
+          end
+
+          // ---- coarse code that puts the centre nearest mid fine range
+          PICK: begin
+            if (pick_offset < pick_distance) begin
+              pick_distance <= pick_offset;
+              pick_best     <= pick_coarse;
+            end
+            if (pick_coarse != coarse_max) begin
+              pick_coarse <= pick_coarse + 4'd1;
+            end else begin
+              pick_coarse <= (pick_offset < pick_distance) ? pick_coarse : pick_best;
+              state       <= AIM;
+            end
+          end
+
+          AIM: begin
+            job           <= FINAL;
+            target_coarse <= pick_coarse;
+            target_fine   <= (pick_fine < 0) ? 5'd0 : (pick_fine > 13'sd31) ? 5'd31 : 5'(pick_fine);
+            state         <= MOVE;
+          end
+
+          FINISH: begin
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            moved <= position(coarse, fine, coarse_step) != start_position;
+            state <= IDLE;
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+  // ===========================================================================
+  // One unit a move
+  // ===========================================================================
+`ifndef SYNTHESIS
+  logic [3:0] coarse_before;
+  logic [4:0] fine_before;
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      coarse_before <= COARSE_RESET;
+      fine_before   <= FINE_RESET;
+    end else begin
+      coarse_before <= coarse;
+      fine_before   <= fine;
+      if ((coarse != coarse_before) && (fine != fine_before))
+        $error("bedeye_sweep: coarse and fine moved in one update");
+      if (({1'b0, coarse} > {1'b0, coarse_before} + 5'd1) || ({1'b0, coarse_before} > {1'b0, coarse} + 5'd1))
+        $error("bedeye_sweep: coarse code jumped from %0d to %0d", coarse_before, coarse);
+      if (({1'b0, fine} > {1'b0, fine_before} + 6'd1) || ({1'b0, fine_before} > {1'b0, fine} + 6'd1))
+        $error("bedeye_sweep: fine code jumped from %0d to %0d", fine_before, fine);
+    end
+`endif
+
+endmodule
