@@ -35,7 +35,7 @@ lint-yosys: | $(BUILD)
 
 # ---- reset bench: every output known after reset
 reset: | $(BUILD)
-	iverilog -g2012 -o $(BUILD)/reset.vvp -s bedeye_reset_tb $(SOURCES) tb/bedeye_reset_tb.sv 2> $(BUILD)/reset_build.log \
+	iverilog -g2012 $(RESET_DEFINES) -o $(BUILD)/reset.vvp -s bedeye_reset_tb $(SOURCES) tb/bedeye_reset_tb.sv 2> $(BUILD)/reset_build.log \
 	  || { cat $(BUILD)/reset_build.log; exit 1; }
 	vvp -n $(BUILD)/reset.vvp > $(BUILD)/reset.log || { cat $(BUILD)/reset.log; exit 1; }
 	@grep -E '^(unknown_outputs|outputs_checked) = [0-9]+$$' $(BUILD)/reset.log > $(BUILD)/reset.figures

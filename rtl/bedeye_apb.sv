@@ -44,6 +44,7 @@ module bedeye_apb #(
   output logic [7:0]  settle_slope,
   output logic [7:0]  dly_wait,
   output logic [15:0] code_words,
+  output logic [15:0] scan_words,
   output logic [7:0]  move_wait,
   output logic [7:0]  start_wait,
   output logic [5:0]  cal_tap,
@@ -59,11 +60,9 @@ module bedeye_apb #(
   // readback of the selected bit
   input  logic [101:0] sel_trim,
   input  logic [29:0]  sel_tap,
-  input  logic [11:0]  sel_vmid,
-  input  logic [11:0]  sel_h1,
-  input  logic [11:0]  sel_h2,
-  input  logic [31:0]  sel_levels,
-  input  logic [22:0]  sel_state,
+  input  logic [29:0]  sel_state,
+  input  logic [49:0]  sel_levels,
+  input  logic [19:0]  sel_flags,
   input  logic [15:0]  sel_errors
 );
 
@@ -85,6 +84,7 @@ module bedeye_apb #(
   localparam logic [11:0] ADDR_CAL_CFG     = 12'h030;
   localparam logic [11:0] ADDR_DELAY       = 12'h034;
   localparam logic [11:0] ADDR_EDGES       = 12'h038;
+  localparam logic [11:0] ADDR_SCAN_CFG    = 12'h03c;
   localparam logic [11:0] ADDR_BIT_SELECT  = 12'h040;
   localparam logic [11:0] ADDR_TRIM0       = 12'h044;
   localparam logic [11:0] ADDR_TRIM1       = 12'h048;
@@ -93,9 +93,11 @@ module bedeye_apb #(
   localparam logic [11:0] ADDR_TAPS        = 12'h054;
   localparam logic [11:0] ADDR_VMID_H1     = 12'h058;
   localparam logic [11:0] ADDR_H2          = 12'h05c;
-  localparam logic [11:0] ADDR_LEVELS      = 12'h060;
-  localparam logic [11:0] ADDR_BIT_STATE   = 12'h064;
-  localparam logic [11:0] ADDR_ERRORS      = 12'h068;
+  localparam logic [11:0] ADDR_LEVELS_A    = 12'h060;
+  localparam logic [11:0] ADDR_LEVELS_B    = 12'h064;
+  localparam logic [11:0] ADDR_BIT_STATE   = 12'h068;
+  localparam logic [11:0] ADDR_ERRORS      = 12'h06c;
+  localparam logic [11:0] ADDR_LEVELS_C    = 12'h070;
 
   // ===========================================================================
   // Writes
@@ -106,18 +108,20 @@ module bedeye_apb #(
   logic [31:0] delay_cfg;
   logic [31:0] waits;
   logic [31:0] sweep_cfg;
+  logic [15:0] scan_cfg;
 
   assign write = psel && penable && pwrite;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ctrl       <= 11'h3fc;
-      preset     <= {9'd0, 7'd4, 1'b0, 7'd11, 2'd0, 6'd20};
+      preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd20};
       pedestals  <= {8'hec, 8'd20, 8'd20, 8'd20};
       delay_cfg  <= {10'd0, 6'd10, 2'd0, 6'd20, 4'd0, 4'd3};
       timeouts   <= {8'd2, 8'd30, 8'd17, 8'd30, 8'd20, 8'd2};
       waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
       sweep_cfg  <= {8'd64, 8'd2, 16'd256};
+      scan_cfg   <= 16'd32;
       cal_tap    <= 6'd30;
       bit_select <= '0;
     end else begin
@@ -133,6 +137,7 @@ module bedeye_apb #(
           ADDR_TIMEOUT1:   timeouts[47:32]     <= pwdata[15:0];
           ADDR_WAITS:      waits               <= pwdata;
           ADDR_SWEEP_CFG:  sweep_cfg           <= pwdata;
+          ADDR_SCAN_CFG:   scan_cfg            <= pwdata[15:0];
           ADDR_CAL_CFG:    cal_tap             <= pwdata[5:0];
           ADDR_BIT_SELECT: bit_select          <= pwdata[3:0];
           default: ;
@@ -162,6 +167,7 @@ module bedeye_apb #(
   assign settle_slope = waits[23:16];
   assign dly_wait     = waits[31:24];
   assign code_words   = sweep_cfg[15:0];
+  assign scan_words   = scan_cfg;
   assign move_wait    = sweep_cfg[23:16];
   assign start_wait   = sweep_cfg[31:24];
 
@@ -177,7 +183,7 @@ module bedeye_apb #(
     prdata   = '0;
     case (paddr)
       ADDR_ID:          prdata = 32'hbede_0000 | 32'(NBITS);
-      ADDR_CTRL:        begin prdata = {21'd0, 1'b0, ctrl[9:1], 1'b0}; writable = 1'b1; end
+      ADDR_CTRL:        begin prdata = {22'd0, ctrl[9:1], 1'b0}; writable = 1'b1; end
       ADDR_STATUS:      prdata = status;
       ADDR_BIT_FLAGS:   prdata = bit_flags;
       ADDR_ADAPT_FLAGS: prdata = adapt_flags;
@@ -191,16 +197,19 @@ module bedeye_apb #(
       ADDR_CAL_CFG:     begin prdata = {26'd0, cal_tap};           writable = 1'b1; end
       ADDR_DELAY:       prdata = delay_state;
       ADDR_EDGES:       prdata = delay_edges;
+      ADDR_SCAN_CFG:    begin prdata = {16'd0, scan_cfg};          writable = 1'b1; end
       ADDR_BIT_SELECT:  begin prdata = {28'd0, bit_select};        writable = 1'b1; end
       ADDR_TRIM0:       prdata = {2'd0, sel_trim[29:0]};
       ADDR_TRIM1:       prdata = {2'd0, sel_trim[59:30]};
       ADDR_TRIM2:       prdata = {2'd0, sel_trim[89:60]};
       ADDR_TRIM3:       prdata = {20'd0, sel_trim[101:90]};
       ADDR_TAPS:        prdata = {2'd0, sel_tap};
-      ADDR_VMID_H1:     prdata = {4'd0, sel_h1, 4'd0, sel_vmid};
-      ADDR_H2:          prdata = {20'd0, sel_h2};
-      ADDR_LEVELS:      prdata = sel_levels;
-      ADDR_BIT_STATE:   prdata = {9'd0, sel_state};
+      ADDR_VMID_H1:     prdata = {6'd0, sel_state[19:10], 6'd0, sel_state[9:0]};
+      ADDR_H2:          prdata = {22'd0, sel_state[29:20]};
+      ADDR_LEVELS_A:    prdata = {7'd0, sel_levels[17:9], 7'd0, sel_levels[8:0]};
+      ADDR_LEVELS_B:    prdata = {7'd0, sel_levels[35:27], 7'd0, sel_levels[26:18]};
+      ADDR_LEVELS_C:    prdata = {23'd0, sel_levels[44:36]};
+      ADDR_BIT_STATE:   prdata = {7'd0, sel_flags, sel_levels[49:45]};
       ADDR_ERRORS:      prdata = {16'd0, sel_errors};
       default:          known = 1'b0;
     endcase

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// bedeye_lane.sv   Trims, thresholds and monitor levels of one bit
+// bedeye_lane.sv   Trims, taps and monitor counts of one bit
 // -----------------------------------------------------------------------------
 module bedeye_lane
   import bedeye_pkg::*;
@@ -12,21 +12,16 @@ module bedeye_lane
   input  logic [7:0]         mon,
 
   // configuration
-  input  logic               dfe_bypass,
   input  logic [5:0]         cal_tap,
-  input  logic [5:0]         preset_vmid,
-  input  logic [6:0]         preset_h1,
-  input  logic [6:0]         preset_h2,
-  input  logic [31:0]        pedestals,
-  input  logic [7:0]         settle_base,
-  input  logic [7:0]         settle_slope,
+  input  logic [7:0]         pedestal,
 
   // commands
   input  logic               preset_load,
   input  logic               tap_mode,
   input  logic [1:0]         vmon_mode,
   input  logic [1:0]         cand,
-  input  logic [1:0]         pattern,
+  input  logic [2:0]         pattern,
+  input  logic [2:0]         pattern_bits,
   input  logic               sar_begin,
   input  logic               sar_decide,
   input  logic [2:0]         sar_bit,
@@ -35,132 +30,84 @@ module bedeye_lane
   input  logic               med_begin,
   input  logic               med_decide,
   input  logic [2:0]         med_bit,
+  input  logic               tie_begin,
+  input  logic               tie_phase,
   input  logic               count_clear,
   input  logic               count_en,
-  input  logic               level_store,
-  input  logic               update,
+
+  // results of the shared adaptation unit
+  input  logic               level_write,
+  input  logic [8:0]         level_value,
+  input  logic               level_valid,
+  input  logic               state_write,
+  input  logic [29:0]        state_value,
+  input  logic [29:0]        tap_value,
+  input  logic               converged_value,
+  input  logic               fault_value,
 
   // status
-  output logic               settling,
+  output logic [5:0]         vmon_jump,
   output logic               sar_flag,
   output logic               level_flag,
   output logic               converged,
+  output logic               adapt_fault,
   output logic [16:0]        trim_fail,
-  output logic [31:0]        levels,
-  output logic [3:0]         level_ok,
-  output logic signed [11:0] vmid,
-  output logic signed [11:0] h1,
-  output logic signed [11:0] h2,
+  output logic [MEDIAN_W-1:0] median,
+  output logic [LEVELS_W-1:0] levels,
+  output logic [29:0]        state,
 
   // analog controls
   output logic [SLICERS*6-1:0] trim,
   output logic [29:0]        tap
 );
 
+  function automatic logic [5:0] saturate_tap(input logic signed [8:0] value);
+    if (value < 0)            return 6'd0;
+    else if (value > 9'sd63)  return 6'd63;
+    else                      return value[5:0];
+  endfunction
+
   // ===========================================================================
-  // Thresholds
+  // Taps
   // ===========================================================================
-  // vmid, h1 and h2 are kept in quarter taps and rounded only on the way out.
+  // Thresholds c11 c10 c01 c00 and the vmid tap are written by the shared
+  // unit; vmon follows the sequencer's choice of source.
+  logic [5:0]        stored_tap [5];
+  logic [1:0]        pattern_cand;
+  logic signed [8:0] center;
+  logic [4:0]        med_code;
+  logic [5:0]        vmon;
+  logic [5:0]        vmon_next;
 
-  function automatic logic [5:0] saturate_tap(input logic signed [11:0] value);
-    if (value < 0)                     return 6'd0;
-    else if (value > 12'sd63)          return 6'd63;
-    else                               return value[5:0];
-  endfunction
+  // Candidate c is v(d1,d2) with c = {~d1, ~d2}, so c = 0 is v11 and c = 3 is v00
+  assign pattern_cand = {~pattern_bits[1], ~pattern_bits[2]};
+  assign center       = 9'(stored_tap[{1'b0, pattern_cand}]) + 9'(signed'(pedestal));
 
-  function automatic logic [5:0] round_tap(input logic signed [11:0] quarter);
-    logic signed [11:0] rounded;
-    rounded = (quarter + 12'sd2) >>> 2;
-    return saturate_tap(rounded);
-  endfunction
-
-  function automatic logic [2:0] pattern_bits(input logic [1:0] index);
-    case (index)
-      2'd0:    return PATTERN_111;
-      2'd1:    return PATTERN_101;
-      2'd2:    return PATTERN_011;
-      default: return PATTERN_010;
-    endcase
-  endfunction
-
-  logic signed [11:0] threshold [4];
-  logic        [5:0]  threshold_tap [4];
-
-  // Candidate c is v(d1,d2) with c = {~d1, ~d2}, so c = 0 is v11 and c = 3 is v00.
   always_comb
-    for (int c = 0; c < 4; c++) begin
-      if (dfe_bypass)
-        threshold[c] = vmid;
-      else
-        threshold[c] = vmid + (c[1] ? -h1 : h1) + (c[0] ? -h2 : h2);
-      threshold_tap[c] = round_tap(threshold[c]);
-    end
+    case (vmon_mode)
+      VMON_WINDOW: vmon_next = saturate_tap(center + 9'(med_code) - 9'sd16);
+      VMON_CENTER: vmon_next = saturate_tap(center);
+      VMON_CAND:   vmon_next = stored_tap[{1'b0, cand}];
+      default:     vmon_next = stored_tap[4];
+    endcase
 
-  // ===========================================================================
-  // Monitor window
-  // ===========================================================================
-  logic [2:0]         pattern_now;
-  logic [1:0]         pattern_cand;
-  logic signed [11:0] pedestal;
-  logic signed [11:0] center;
-  logic [4:0]         med_code;
-  logic signed [11:0] window_tap;
-
-  assign pattern_now  = pattern_bits(pattern);
-  assign pattern_cand = {~pattern_now[1], ~pattern_now[2]};
-  assign pedestal     = 12'(signed'(pedestals[pattern*8 +: 8]));
-  assign center       = 12'(threshold_tap[pattern_cand]) + pedestal;
-  assign window_tap   = center + 12'(med_code) - 12'sd16;
-
-  // ===========================================================================
-  // Tap outputs and settling
-  // ===========================================================================
-  logic [5:0]  tap_next [5];
-  logic [5:0]  jump;
-  logic [5:0]  step;
-  logic [2:0]  jump_length;
-  logic [11:0] settle_count;
-
-  always_comb begin
-    for (int c = 0; c < 4; c++)
-      tap_next[c] = (tap_mode == TAP_CAL) ? cal_tap : threshold_tap[c];
-
-    if (tap_mode == TAP_CAL)
-      tap_next[4] = cal_tap;
-    else
-      case (vmon_mode)
-        VMON_WINDOW: tap_next[4] = saturate_tap(window_tap);
-        VMON_CENTER: tap_next[4] = saturate_tap(center);
-        VMON_CAND:   tap_next[4] = threshold_tap[cand];
-        default:     tap_next[4] = round_tap(vmid);
-      endcase
-
-    jump = '0;
-    for (int t = 0; t < 5; t++) begin
-      step = (tap_next[t] > tap[t*6 +: 6]) ? tap_next[t] - tap[t*6 +: 6] : tap[t*6 +: 6] - tap_next[t];
-      if (step > jump) jump = step;
-    end
-
-    jump_length = '0;
-    for (int i = 0; i < 6; i++)
-      if (jump[i]) jump_length = 3'(i + 1);
-  end
-
-  // A tap move settles with a time constant of tens of nanoseconds on the
-  // reference lines, so the wait grows with the log of the jump.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      tap          <= {5{6'd30}};
-      settle_count <= '0;
+      for (int t = 0; t < 5; t++) stored_tap[t] <= 6'd30;
+      vmon      <= 6'd30;
+      vmon_jump <= '0;
     end else begin
-      for (int t = 0; t < 5; t++) tap[t*6 +: 6] <= tap_next[t];
-      if (jump != 0)
-        settle_count <= 12'(settle_base) + 12'(settle_slope) * 12'(jump_length);
-      else if (settle_count != 0)
-        settle_count <= settle_count - 12'd1;
+      if (state_write)
+        for (int t = 0; t < 5; t++) stored_tap[t] <= tap_value[t*6 +: 6];
+      vmon      <= vmon_next;
+      vmon_jump <= (vmon_next > vmon) ? vmon_next - vmon : vmon - vmon_next;
     end
 
-  assign settling = (settle_count != 0) || (jump != 0);
+  always_comb begin
+    for (int t = 0; t < 4; t++)
+      tap[t*6 +: 6] = (tap_mode == TAP_CAL) ? cal_tap : stored_tap[t];
+    tap[24 +: 6] = (tap_mode == TAP_CAL) ? cal_tap : vmon;
+  end
 
   // ===========================================================================
   // Trim search
@@ -171,6 +118,13 @@ module bedeye_lane
   logic [5:0]         trim_next [SLICERS];
   logic [SLICERS-1:0] in_group;
   logic [SLICERS-1:0] decision;
+  logic [5:0]         bit_mask;
+  logic [5:0]         next_mask;
+
+  // The tested bit is kept when the slicer still decides one, so the trip
+  // point, which rises with the code, ends just above the reference.
+  assign bit_mask  = 6'd1 << sar_bit;
+  assign next_mask = bit_mask >> 1;
 
   always_comb
     for (int k = 0; k < SLICERS; k++) begin
@@ -181,9 +135,7 @@ module bedeye_lane
         in_group[k] = sar_data && (2'(k % 4) == cand);
         decision[k] = word[28 + k / 4];
       end
-      trim_next[k] = trim_code[k];
-      if (!decision[k]) trim_next[k][sar_bit] = 1'b0;
-      if (sar_bit != 3'd0) trim_next[k][sar_bit - 3'd1] = 1'b1;
+      trim_next[k] = (trim_code[k] & ~(bit_mask & {6{~decision[k]}})) | next_mask;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -216,22 +168,22 @@ module bedeye_lane
   // ===========================================================================
   // Monitor sample j sits at UI 4j; its pattern is the decisions at UI 4j-2,
   // 4j-1 and 4j, the first two taken from the previous word when j = 0.
+  // PRBS7 matches each three-bit pattern 128 times in 127 words, so the
+  // counters saturate well above that.
   logic [1:0]  previous;
   logic [33:0] history;
-  logic [10:0] matched;
-  logic [10:0] ones;
-  logic [3:0]  matched_word;
-  logic [3:0]  ones_word;
+  logic [8:0]  matched;
+  logic [8:0]  ones;
+  logic [7:0]  match;
+  logic [9:0]  matched_sum;
+  logic [8:0]  ones_sum;
 
   always_comb begin
-    history      = {word, previous};
-    matched_word = '0;
-    ones_word    = '0;
+    history = {word, previous};
     for (int j = 0; j < 8; j++)
-      if ({history[4*j], history[4*j + 1], history[4*j + 2]} == pattern_now) begin
-        matched_word = matched_word + 4'd1;
-        ones_word    = ones_word + 4'(mon[j]);
-      end
+      match[j] = {history[4*j], history[4*j + 1], history[4*j + 2]} == pattern_bits;
+    matched_sum = 10'(matched) + 10'($countones(match));
+    ones_sum    = ones + 9'($countones(match & mon));
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -244,9 +196,9 @@ module bedeye_lane
       if (count_clear) begin
         matched <= '0;
         ones    <= '0;
-      end else if (count_en) begin
-        matched <= matched + 11'(matched_word);
-        ones    <= ones + 11'(ones_word);
+      end else if (count_en && !matched_sum[9]) begin
+        matched <= matched_sum[8:0];
+        ones    <= ones_sum;
       end
     end
 
@@ -255,18 +207,32 @@ module bedeye_lane
   // ===========================================================================
   // Successive approximation for the highest code whose count of ones is at
   // least half the matched samples; the count falls as the reference rises.
-  logic [4:0]  med_result;
-  logic [4:0]  med_result_next;
-  logic        pass;
-  logic        pass_seen;
-  logic        fail_seen;
-  logic [10:0] ones_pass;
-  logic [10:0] matched_pass;
-  logic [10:0] ones_fail;
-  logic [10:0] matched_fail;
+  // A count of exactly half puts the reference in a gap between two lobes (a
+  // pre-cursor splits a histogram into equal halves), so a second search over
+  // the four codes below finds the bottom of the gap.
+  logic [4:0]        med_result;
+  logic [4:0]        med_result_next;
+  logic              pass;
+  logic              above_half;
+  logic              pass_seen;
+  logic              fail_seen;
+  logic [8:0]        ones_pass;
+  logic [8:0]        matched_pass;
+  logic [8:0]        ones_fail;
+  logic [8:0]        matched_fail;
+  logic [1:0]        tie_result;
+  logic [1:0]        tie_next;
+  logic signed [6:0] tie_base;
 
-  assign pass            = {1'b0, ones, 1'b0} >= {2'b0, matched};
+  function automatic logic [4:0] window_code(input logic signed [6:0] code);
+    return (code < 0) ? 5'd0 : code[4:0];
+  endfunction
+
+  assign pass            = {ones, 1'b0} >= {1'b0, matched};
+  assign above_half      = {ones, 1'b0} > {1'b0, matched};
   assign med_result_next = pass ? med_code : med_result;
+  assign tie_base        = signed'({2'b00, med_result}) - 7'sd4;
+  assign tie_next        = above_half ? (tie_result | 2'(1 << med_bit)) : tie_result;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -278,11 +244,20 @@ module bedeye_lane
       matched_pass <= '0;
       ones_fail    <= '0;
       matched_fail <= '0;
+      tie_result   <= '0;
     end else if (med_begin) begin
       med_code   <= 5'd16;
       med_result <= '0;
       pass_seen  <= 1'b0;
       fail_seen  <= 1'b0;
+      tie_result <= '0;
+    end else if (tie_begin) begin
+      tie_result <= '0;
+      med_code   <= window_code(tie_base + 7'sd2);
+    end else if (med_decide && tie_phase) begin
+      tie_result <= tie_next;
+      if (med_bit != 3'd0)
+        med_code <= window_code(tie_base + 7'(tie_next | 2'(1 << (med_bit - 3'd1))));
     end else if (med_decide) begin
       if (pass) begin
         pass_seen    <= 1'b1;
@@ -300,102 +275,42 @@ module bedeye_lane
         med_code <= med_result_next;
     end
 
-  // ===========================================================================
-  // Level
-  // ===========================================================================
-  // The crossing lies between codes k and k+1, interpolated to half a tap.
-  logic signed [11:0] tap_low;
-  logic [12:0]        above;
-  logic [12:0]        below;
-  logic [14:0]        span;
-  logic [1:0]         half_steps;
-  logic [7:0]         level_half;
-  logic               clamped_low;
-  logic               clamped_high;
-  logic               level_valid;
-
-  always_comb begin
-    tap_low = center + 12'(med_result) - 12'sd16;
-    above   = {1'b0, ones_pass, 1'b0} - {2'b0, matched_pass};
-    below   = {2'b0, matched_fail} - {1'b0, ones_fail, 1'b0};
-    span    = 15'(above) + 15'(below);
-    if ({above, 2'b00} < span)                 half_steps = 2'd0;
-    else if ({above, 2'b00} < 15'd3 * span)    half_steps = 2'd1;
-    else                                       half_steps = 2'd2;
-    level_half = 8'({saturate_tap(tap_low), 1'b0}) + 8'(half_steps);
-
-    clamped_low  = (center - 12'sd16) < 0;
-    clamped_high = (center + 12'sd15) > 12'sd63;
-    level_valid  = pass_seen && fail_seen
-                && (matched_pass >= 11'(MIN_MATCHED)) && (matched_fail >= 11'(MIN_MATCHED))
-                && !(clamped_low && level_half <= 8'd2)
-                && !(clamped_high && level_half >= 8'd124);
-  end
+  assign median = {center, pass_seen, fail_seen, tie_result, med_result,
+                   ones_pass, matched_pass, ones_fail, matched_fail};
 
   // ===========================================================================
-  // Adaptation update
+  // Levels and adapted state
   // ===========================================================================
-  // With levels in half taps, h1 = (L111 - L101)/2 and h2 = (L111 - L011)/2 are
-  // differences in quarter taps, and vmid = (L101 + L010)/2 is their sum.
-  logic signed [11:0] level_q [4];
-  logic signed [11:0] h1_new;
-  logic signed [11:0] h2_new;
-  logic signed [11:0] vmid_new;
-  logic               h1_usable;
-  logic               h2_usable;
-  logic               vmid_usable;
-  logic               h1_settled;
-  logic               h2_settled;
-  logic               vmid_settled;
-
-  function automatic logic under_one_tap(input logic signed [11:0] old_value, input logic signed [11:0] new_value);
-    logic signed [11:0] change;
-    change = new_value - old_value;
-    return (change < 12'sd4) && (change > -12'sd4);
-  endfunction
-
-  always_comb begin
-    for (int p = 0; p < 4; p++) level_q[p] = 12'(levels[p*8 +: 8]);
-    h1_new       = level_q[0] - level_q[1];
-    h2_new       = level_q[0] - level_q[2];
-    vmid_new     = level_q[1] + level_q[3];
-    h1_usable    = level_ok[0] && level_ok[1];
-    h2_usable    = level_ok[0] && level_ok[2];
-    vmid_usable  = level_ok[1] && level_ok[3];
-    h1_settled   = !h1_usable || under_one_tap(h1, h1_new);
-    h2_settled   = !h2_usable || under_one_tap(h2, h2_new);
-    vmid_settled = !vmid_usable || under_one_tap(vmid, vmid_new);
-  end
+  logic [PATTERN_COUNT*9-1:0] level_store;
+  logic [PATTERN_COUNT-1:0]   level_ok;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      vmid       <= 12'sd80;
-      h1         <= 12'sd44;
-      h2         <= 12'sd16;
-      levels     <= '0;
-      level_ok   <= '0;
-      level_flag <= 1'b0;
-      converged  <= 1'b0;
-    end else if (preset_load) begin
-      vmid       <= 12'({preset_vmid, 2'b00});
-      h1         <= 12'(signed'({preset_h1, 2'b00}));
-      h2         <= 12'(signed'({preset_h2, 2'b00}));
-      levels     <= '0;
-      level_ok   <= '0;
-      level_flag <= 1'b0;
-      converged  <= 1'b0;
+      level_store <= '0;
+      level_ok    <= '0;
+      level_flag  <= 1'b0;
+      converged   <= 1'b0;
+      adapt_fault <= 1'b0;
+      state       <= '0;
     end else begin
-      if (level_store) begin
-        levels[pattern*8 +: 8] <= level_half;
-        level_ok[pattern]      <= level_valid;
+      if (preset_load) begin
+        level_store <= '0;
+        level_ok    <= '0;
+        level_flag  <= 1'b0;
+        converged   <= 1'b0;
+        adapt_fault <= 1'b0;
+      end else if (level_write) begin
+        level_store[pattern*9 +: 9] <= level_value;
+        level_ok[pattern]           <= level_valid;
         if (!level_valid) level_flag <= 1'b1;
       end
-      if (update) begin
-        if (h1_usable)   h1   <= h1_new;
-        if (h2_usable)   h2   <= h2_new;
-        if (vmid_usable) vmid <= vmid_new;
-        converged <= dfe_bypass ? vmid_settled : (h1_settled && h2_settled);
+      if (state_write) begin
+        state       <= state_value;
+        converged   <= converged_value;
+        adapt_fault <= fault_value;
       end
     end
+
+  assign levels = {level_ok, level_store};
 
 endmodule

@@ -99,6 +99,7 @@ module bedeye_logic
   logic [7:0]  settle_slope;
   logic [7:0]  dly_wait;
   logic [15:0] code_words;
+  logic [15:0] scan_words;
   logic [7:0]  move_wait;
   logic [7:0]  start_wait;
   logic [5:0]  cal_tap;
@@ -109,14 +110,12 @@ module bedeye_logic
   logic [31:0] delay_state;
   logic [31:0] delay_edges;
 
-  logic [101:0] sel_trim;
-  logic [29:0]  sel_tap;
-  logic [11:0]  sel_vmid;
-  logic [11:0]  sel_h1;
-  logic [11:0]  sel_h2;
-  logic [31:0]  sel_levels;
-  logic [22:0]  sel_state;
-  logic [15:0]  sel_errors;
+  logic [101:0]         sel_trim;
+  logic [29:0]          sel_tap;
+  logic [29:0]          sel_state;
+  logic [LEVELS_W-1:0]  sel_levels;
+  logic [19:0]          sel_flags;
+  logic [15:0]          sel_errors;
 
   bedeye_apb #(.NBITS(NBITS)) u_apb (
     .clk(rx_wclk), .rst_n(rx_rstw_n),
@@ -124,10 +123,10 @@ module bedeye_logic
     .start, .error_clear, .dfe_bypass, .enable_offset, .enable_sweep, .enable_adapt,
     .enable_resweep, .enable_retrim, .enable_monitor_trim, .auto_start, .tx_enable,
     .preset_vmid, .preset_h1, .preset_h2, .pedestals, .coarse_max, .coarse_step, .half_width,
-    .timeouts, .cal_wait, .settle_base, .settle_slope, .dly_wait, .code_words, .move_wait,
+    .timeouts, .cal_wait, .settle_base, .settle_slope, .dly_wait, .code_words, .scan_words, .move_wait,
     .start_wait, .cal_tap, .bit_select,
     .status, .bit_flags, .adapt_flags, .delay_state, .delay_edges,
-    .sel_trim, .sel_tap, .sel_vmid, .sel_h1, .sel_h2, .sel_levels, .sel_state, .sel_errors
+    .sel_trim, .sel_tap, .sel_state, .sel_levels, .sel_flags, .sel_errors
   );
 
   // ===========================================================================
@@ -135,8 +134,8 @@ module bedeye_logic
   // ===========================================================================
   logic [NBITS*32-1:0] rx_word;
   logic [NBITS*8-1:0]  rx_mon;
-  logic [NBITS*6-1:0]  word_errors;
-  logic [NBITS*16-1:0] error_count;
+  logic [NBITS-1:0]    bit_error;
+  logic [NBITS*16-1:0] error_words;
   logic                word_error;
 
   bedeye_rx_gearbox #(.NBITS(NBITS)) u_rx_gearbox (
@@ -147,15 +146,11 @@ module bedeye_logic
   for (genvar b = 0; b < NBITS; b++) begin : g_checker
     bedeye_prbs7_chk u_chk (
       .clk(rx_wclk), .rst_n(rx_rstw_n), .word(rx_word[b*32 +: 32]), .clear(error_clear),
-      .word_errors(word_errors[b*6 +: 6]), .error_count(error_count[b*16 +: 16])
+      .word_error(bit_error[b]), .error_words(error_words[b*16 +: 16])
     );
   end
 
-  always_comb begin
-    word_error = 1'b0;
-    for (int b = 0; b < NBITS; b++)
-      if (word_errors[b*6 +: 6] != 0) word_error = 1'b1;
-  end
+  assign word_error = |bit_error;
 
   // ===========================================================================
   // Sequencer and delay sweep
@@ -164,7 +159,7 @@ module bedeye_logic
   logic        tap_mode;
   logic [1:0]  vmon_mode;
   logic [1:0]  cand;
-  logic [1:0]  pattern;
+  logic [2:0]  pattern;
   logic        sar_begin;
   logic        sar_decide;
   logic [2:0]  sar_bit;
@@ -173,10 +168,14 @@ module bedeye_logic
   logic        med_begin;
   logic        med_decide;
   logic [2:0]  med_bit;
+  logic        tie_begin;
+  logic        tie_phase;
   logic        count_clear;
   logic        count_en;
-  logic        level_store;
-  logic        update;
+  logic        start_preset;
+  logic        start_level;
+  logic        start_update;
+  logic        adapt_busy;
   logic        cal_shared;
   logic        force_shared;
   logic [1:0]  sel_shared;
@@ -202,21 +201,26 @@ module bedeye_logic
   logic [11:0] right_edge;
   logic [11:0] center;
 
-  logic [NBITS-1:0] settling;
+  logic [NBITS*6-1:0] vmon_jump;
+  logic [5:0]         vmon_jump_any;
   logic [NBITS-1:0] sar_flag;
+  logic [NBITS-1:0] adapt_fault;
+  logic             any_low_unusable;
   logic [NBITS-1:0] level_flag;
   logic [NBITS-1:0] converged;
 
   bedeye_sequencer u_sequencer (
     .clk(rx_wclk), .rst_n(rx_rstw_n),
     .start, .auto_start, .enable_offset, .enable_sweep, .enable_adapt, .enable_resweep,
-    .enable_retrim, .enable_monitor_trim, .timeouts, .cal_wait, .start_wait,
-    .any_settling(|settling), .any_sar_flag(|sar_flag), .any_level_flag(|level_flag),
+    .enable_retrim, .enable_monitor_trim, .timeouts, .cal_wait, .start_wait, .settle_base, .settle_slope,
+    .vmon_jump(vmon_jump_any), .adapt_busy, .any_sar_flag(|sar_flag),
+    .any_low_unusable, .any_adapt_fault(|adapt_fault),
     .all_converged(&converged),
     .sweep_done, .sweep_empty, .sweep_moved, .sweep_full, .sweep_fine, .sweep_abort,
-    .preset_load, .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
-    .sar_data, .sar_mon, .med_begin, .med_decide, .med_bit, .count_clear, .count_en,
-    .level_store, .update,
+    .preset_load, .start_preset, .start_level, .start_update,
+    .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
+    .sar_data, .sar_mon, .med_begin, .med_decide, .med_bit, .tie_begin, .tie_phase,
+    .count_clear, .count_en,
     .cal(cal_shared), .force_en(force_shared), .sel(sel_shared),
     .busy, .done, .step, .step_done, .step_fail, .step_timeout, .monitor_trim_fail,
     .passes, .rounds
@@ -225,7 +229,7 @@ module bedeye_logic
   bedeye_sweep #(.COARSE_RESET(COARSE_RESET), .FINE_RESET(FINE_RESET)) u_sweep (
     .clk(rx_wclk), .rst_n(rx_rstw_n),
     .start_full(sweep_full), .start_fine(sweep_fine), .abort(sweep_abort),
-    .coarse_max, .coarse_step, .half_width, .code_words, .move_wait, .dly_wait, .word_error,
+    .coarse_max, .coarse_step, .half_width, .code_words, .scan_words, .move_wait, .dly_wait, .word_error,
     .coarse(dly_coarse), .fine(dly_fine), .upd_request, .busy(sweep_busy), .done(sweep_done),
     .empty(sweep_empty), .moved(sweep_moved), .left_edge, .right_edge, .center
   );
@@ -238,36 +242,71 @@ module bedeye_logic
   // ===========================================================================
   // Bits
   // ===========================================================================
-  logic [NBITS*17-1:0] trim_fail;
-  logic [NBITS*32-1:0] levels;
-  logic [NBITS*4-1:0]  level_ok;
-  logic [NBITS*12-1:0] vmid;
-  logic [NBITS*12-1:0] h1;
-  logic [NBITS*12-1:0] h2;
+  logic [NBITS*17-1:0]       trim_fail;
+  logic [NBITS*MEDIAN_W-1:0] median;
+  logic [NBITS*LEVELS_W-1:0] levels;
+  logic [NBITS*30-1:0]       adapted;
+  logic [2:0]                pattern_bits;
+  logic [7:0]                pedestal;
+  logic [1:0]                pedestal_index;
+  logic [NBITS-1:0]          level_write;
+  logic [8:0]                level_value;
+  logic                      level_valid;
+  logic [NBITS-1:0]          state_write;
+  logic [29:0]               state_value;
+  logic [29:0]               tap_value;
+  logic                      converged_value;
+  logic                      fault_value;
+  logic [3:0]                index;
+
+  // 110 sits below v11 as 010 sits below v10, so both take the fourth pedestal
+  assign pattern_bits   = PATTERNS[pattern*3 +: 3];
+  assign pedestal_index = (pattern > 3'd3) ? 2'd3 : pattern[1:0];
+  assign pedestal       = pedestals[pedestal_index*8 +: 8];
 
   for (genvar b = 0; b < NBITS; b++) begin : g_lane
     bedeye_lane u_lane (
       .clk(rx_wclk), .rst_n(rx_rstw_n),
       .word(rx_word[b*32 +: 32]), .mon(rx_mon[b*8 +: 8]),
-      .dfe_bypass, .cal_tap, .preset_vmid, .preset_h1, .preset_h2, .pedestals,
-      .settle_base, .settle_slope,
-      .preset_load, .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
-      .sar_data, .sar_mon, .med_begin, .med_decide, .med_bit, .count_clear, .count_en,
-      .level_store, .update,
-      .settling(settling[b]), .sar_flag(sar_flag[b]), .level_flag(level_flag[b]),
-      .converged(converged[b]), .trim_fail(trim_fail[b*17 +: 17]), .levels(levels[b*32 +: 32]),
-      .level_ok(level_ok[b*4 +: 4]), .vmid(vmid[b*12 +: 12]), .h1(h1[b*12 +: 12]),
-      .h2(h2[b*12 +: 12]), .trim(trim[b*102 +: 102]), .tap(tap[b*30 +: 30])
+      .cal_tap, .pedestal,
+      .preset_load, .tap_mode, .vmon_mode, .cand, .pattern, .pattern_bits,
+      .sar_begin, .sar_decide, .sar_bit, .sar_data, .sar_mon,
+      .med_begin, .med_decide, .med_bit, .tie_begin, .tie_phase, .count_clear, .count_en,
+      .level_write(level_write[b]), .level_value, .level_valid,
+      .state_write(state_write[b]), .state_value, .tap_value, .converged_value, .fault_value,
+      .vmon_jump(vmon_jump[b*6 +: 6]), .sar_flag(sar_flag[b]), .level_flag(level_flag[b]),
+      .converged(converged[b]), .adapt_fault(adapt_fault[b]), .trim_fail(trim_fail[b*17 +: 17]),
+      .median(median[b*MEDIAN_W +: MEDIAN_W]), .levels(levels[b*LEVELS_W +: LEVELS_W]),
+      .state(adapted[b*30 +: 30]), .trim(trim[b*102 +: 102]), .tap(tap[b*30 +: 30])
     );
 
-    assign cal[b]          = cal_shared;
-    assign force_en[b]     = force_shared;
-    assign sel[b*2 +: 2]   = sel_shared;
+    assign cal[b]        = cal_shared;
+    assign force_en[b]   = force_shared;
+    assign sel[b*2 +: 2] = sel_shared;
   end
+
+  always_comb begin
+    vmon_jump_any    = '0;
+    any_low_unusable = 1'b0;
+    for (int b = 0; b < NBITS; b++) begin
+      vmon_jump_any = vmon_jump_any | vmon_jump[b*6 +: 6];
+      if (!levels[b*LEVELS_W + PATTERN_COUNT*9 + 3]) any_low_unusable = 1'b1;
+    end
+  end
+
+  bedeye_adapt_unit #(.NBITS(NBITS)) u_adapt (
+    .clk(rx_wclk), .rst_n(rx_rstw_n),
+    .start_preset, .start_level, .start_update, .busy(adapt_busy),
+    .dfe_bypass, .preset_vmid, .preset_h1, .preset_h2,
+    .median, .levels, .state(adapted), .bit_select,
+    .level_write, .level_value, .level_valid, .state_write, .state_value, .tap_value,
+    .converged_value, .fault_value, .index
+  );
 
   // ===========================================================================
   // Status and readback
   // ===========================================================================
+  // Readback follows the shared unit's bit while training runs.
   logic [NBITS-1:0] offset_flags;
 
   always_comb
@@ -280,19 +319,16 @@ module bedeye_logic
   assign status      = {sweep_moved, sweep_empty, rounds, passes, monitor_trim_fail, step_timeout,
                         step_fail, step_done, step, train_fail, done, busy};
   assign bit_flags   = {16'(level_flag), 16'(offset_flags)};
-  assign adapt_flags = {16'd0, 16'(~converged)};
+  assign adapt_flags = {16'(adapt_fault), 16'(~converged)};
   assign delay_state = {4'd0, center, sweep_busy, 2'd0, dly_fine, 4'd0, dly_coarse};
   assign delay_edges = {4'd0, right_edge, 4'd0, left_edge};
 
-  assign sel_trim   = trim[bit_select*102 +: 102];
-  assign sel_tap    = tap[bit_select*30 +: 30];
-  assign sel_vmid   = vmid[bit_select*12 +: 12];
-  assign sel_h1     = h1[bit_select*12 +: 12];
-  assign sel_h2     = h2[bit_select*12 +: 12];
-  assign sel_levels = levels[bit_select*32 +: 32];
-  assign sel_state  = {trim_fail[bit_select*17 +: 17], level_flag[bit_select], converged[bit_select],
-                       level_ok[bit_select*4 +: 4]};
-  assign sel_errors = error_count[bit_select*16 +: 16];
+  assign sel_trim   = trim[index*102 +: 102];
+  assign sel_tap    = tap[index*30 +: 30];
+  assign sel_state  = adapted[index*30 +: 30];
+  assign sel_levels = levels[index*LEVELS_W +: LEVELS_W];
+  assign sel_flags  = {trim_fail[index*17 +: 17], adapt_fault[index], level_flag[index], converged[index]};
+  assign sel_errors = error_words[index*16 +: 16];
 
   // ===========================================================================
   // Transmit path

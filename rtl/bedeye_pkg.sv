@@ -18,11 +18,14 @@ package bedeye_pkg;
   localparam logic [1:0] VMON_CENTER = 2'd2;
   localparam logic [1:0] VMON_CAND   = 2'd3;
 
-  // ---- adaptation patterns, oldest decision first
-  localparam logic [2:0] PATTERN_111 = 3'b111;
-  localparam logic [2:0] PATTERN_101 = 3'b101;
-  localparam logic [2:0] PATTERN_011 = 3'b011;
-  localparam logic [2:0] PATTERN_010 = 3'b010;
+  // ---- adaptation patterns {d2, d1, d0}, oldest decision first; 110 is
+  //      counted only when a 010 level is unusable
+  localparam int          PATTERN_COUNT = 5;
+  localparam logic [14:0] PATTERNS      = {3'b110, 3'b010, 3'b011, 3'b101, 3'b111};
+
+  // ---- lane state seen by the shared adaptation unit
+  localparam int MEDIAN_W = 9 + 2 + 2 + 5 + 4 * 9;
+  localparam int LEVELS_W = PATTERN_COUNT * 10;
 
   // ---- training steps
   localparam logic [2:0] STEP_NONE    = 3'd0;

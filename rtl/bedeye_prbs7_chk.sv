@@ -6,8 +6,8 @@ module bedeye_prbs7_chk (
   input  logic        rst_n,
   input  logic [31:0] word,
   input  logic        clear,
-  output logic [5:0]  word_errors,
-  output logic [15:0] error_count
+  output logic        word_error,
+  output logic [15:0] error_words
 );
 
   logic [6:0]  history;
@@ -18,25 +18,22 @@ module bedeye_prbs7_chk (
   // so it is counted as an error to catch a dead input.
   always_comb begin
     received = {word, history};
-    word_errors = '0;
-    for (int i = 0; i < 32; i++) begin
+    for (int i = 0; i < 32; i++)
       error[i] = (received[i+7] ^ received[i+1] ^ received[i]) | (received[i+1 +: 7] == 7'd0);
-      word_errors = word_errors + 6'(error[i]);
-    end
   end
+
+  assign word_error = |error;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history     <= '0;
-      error_count <= '0;
+      error_words <= '0;
     end else begin
       history <= word[31:25];
       if (clear)
-        error_count <= '0;
-      else if (error_count > 16'hffff - 16'(word_errors))
-        error_count <= 16'hffff;
-      else
-        error_count <= error_count + 16'(word_errors);
+        error_words <= '0;
+      else if (word_error && error_words != 16'hffff)
+        error_words <= error_words + 16'd1;
     end
 
 endmodule

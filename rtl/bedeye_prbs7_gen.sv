@@ -24,13 +24,11 @@ module bedeye_prbs7_gen #(
 
   assign next_bits = extend(state);
 
+  // The word is read by the 2 GHz gearbox two cycles after each state change
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      state <= SEED;
-      word  <= '0;
-    end else begin
-      state <= next_bits[31:25];
-      word  <= enable ? next_bits : 32'd0;
-    end
+    if (!rst_n) state <= SEED;
+    else        state <= next_bits[31:25];
+
+  assign word = enable ? next_bits : 32'd0;
 
 endmodule

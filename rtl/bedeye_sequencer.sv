@@ -19,11 +19,15 @@ module bedeye_sequencer
   input  logic [47:0] timeouts,
   input  logic [7:0]  cal_wait,
   input  logic [7:0]  start_wait,
+  input  logic [7:0]  settle_base,
+  input  logic [7:0]  settle_slope,
 
   // lane status, reduced over every bit
-  input  logic        any_settling,
+  input  logic [5:0]  vmon_jump,
+  input  logic        adapt_busy,
   input  logic        any_sar_flag,
-  input  logic        any_level_flag,
+  input  logic        any_low_unusable,
+  input  logic        any_adapt_fault,
   input  logic        all_converged,
 
   // sweep
@@ -34,12 +38,15 @@ module bedeye_sequencer
   output logic        sweep_fine,
   output logic        sweep_abort,
 
-  // lane commands
+  // lane and shared unit commands
   output logic        preset_load,
+  output logic        start_preset,
+  output logic        start_level,
+  output logic        start_update,
   output logic        tap_mode,
   output logic [1:0]  vmon_mode,
   output logic [1:0]  cand,
-  output logic [1:0]  pattern,
+  output logic [2:0]  pattern,
   output logic        sar_begin,
   output logic        sar_decide,
   output logic [2:0]  sar_bit,
@@ -48,10 +55,10 @@ module bedeye_sequencer
   output logic        med_begin,
   output logic        med_decide,
   output logic [2:0]  med_bit,
+  output logic        tie_begin,
+  output logic        tie_phase,
   output logic        count_clear,
   output logic        count_en,
-  output logic        level_store,
-  output logic        update,
 
   // analog controls shared by every bit
   output logic        cal,
@@ -75,13 +82,17 @@ module bedeye_sequencer
     TRIM_ENTER, TRIM_BEGIN, TRIM_DECIDE, TRIM_GROUP_END, TRIM_EXIT,
     SWEEP_START, SWEEP_RUN,
     ADAPT_PATTERN, MONITOR_BEGIN, MONITOR_DECIDE, MONITOR_END,
-    MEDIAN_BEGIN, COUNT_CLEAR, COUNT, MEDIAN_DECIDE, STORE, UPDATE, CHECK,
+    MEDIAN_BEGIN, COUNT_CLEAR, COUNT, MEDIAN_DECIDE, TIE_BEGIN, STORE, NEXT_PATTERN, UPDATE, CHECK,
     STEP_END, FINISHED
   } state_t;
 
   state_t      state;
   state_t      wait_return;
-  logic [7:0]  wait_count;
+  logic [11:0] wait_count;
+  logic [11:0] short_wait;
+  logic [11:0] long_wait;
+  logic [11:0] jump_wait;
+  logic [2:0]  jump_length;
   logic [6:0]  count_left;
   logic [2:0]  bit_index;
   logic [1:0]  group;
@@ -112,12 +123,31 @@ module bedeye_sequencer
   end
 
   // ===========================================================================
+  // Reference settling
+  // ===========================================================================
+  // A tap move settles with a time constant of tens of nanoseconds, so the
+  // wait grows with the log of the largest vmon jump over every bit. Threshold
+  // and mode changes take the wait of a full-scale jump. Every wait lasts at
+  // least two words, so that a jump made on entry is seen.
+  always_comb begin
+    jump_length = '0;
+    for (int i = 0; i < 6; i++)
+      if (vmon_jump[i]) jump_length = 3'(i + 1);
+    jump_wait  = 12'(settle_base) + 12'(settle_slope) * 12'(jump_length);
+    long_wait  = 12'(settle_base) + 12'(settle_slope) * 12'd6;
+    short_wait = (cal_wait < 8'd2) ? 12'd2 : 12'(cal_wait);
+  end
+
+  // ===========================================================================
   // Command decode
   // ===========================================================================
   assign sweep_full  = (state == SWEEP_START) && (step == STEP_SWEEP);
   assign sweep_fine  = (state == SWEEP_START) && (step == STEP_RESWEEP);
   assign sweep_abort = timed_out;
-  assign preset_load = (state == BEGIN);
+  assign preset_load  = (state == BEGIN);
+  assign start_preset = (state == BEGIN);
+  assign start_level  = (state == STORE);
+  assign start_update = (state == UPDATE);
   assign sar_begin   = (state == TRIM_BEGIN) || (state == MONITOR_BEGIN);
   assign sar_decide  = (state == TRIM_DECIDE) || (state == MONITOR_DECIDE);
   assign sar_bit     = bit_index;
@@ -127,10 +157,9 @@ module bedeye_sequencer
   assign med_begin   = (state == MEDIAN_BEGIN);
   assign med_decide  = (state == MEDIAN_DECIDE);
   assign med_bit     = bit_index;
+  assign tie_begin   = (state == TIE_BEGIN);
   assign count_clear = (state == COUNT_CLEAR);
   assign count_en    = (state == COUNT);
-  assign level_store = (state == STORE);
-  assign update      = (state == UPDATE);
   assign cand        = group;
 
   // ===========================================================================
@@ -194,6 +223,7 @@ module bedeye_sequencer
       monitor_trim_fail <= 1'b0;
       passes            <= '0;
       rounds            <= '0;
+      tie_phase         <= 1'b0;
     end else begin
       step_timer <= in_step ? step_timer + 18'd1 : '0;
 
@@ -225,15 +255,17 @@ module bedeye_sequencer
             monitor_trim_fail <= 1'b0;
             passes            <= '0;
             rounds            <= '0;
-            wait_count        <= start_wait;
+            wait_count        <= (start_wait < 8'd2) ? 12'd2 : 12'(start_wait);
             wait_return       <= NEXT;
             state             <= WAIT;
           end
 
           WAIT:
-            if (wait_count != 0)
-              wait_count <= wait_count - 8'd1;
-            else if (!any_settling)
+            if (vmon_jump != 0 && jump_wait > wait_count)
+              wait_count <= jump_wait;
+            else if (wait_count != 0)
+              wait_count <= wait_count - 12'd1;
+            else if (!adapt_busy)
               state <= wait_return;
 
           // ---- next step
@@ -268,14 +300,14 @@ module bedeye_sequencer
             sel         <= ~group;
             tap_mode    <= (step == STEP_OFFSET) ? TAP_CAL : TAP_RUN;
             vmon_mode   <= VMON_CAND;
-            wait_count  <= cal_wait;
+            wait_count  <= long_wait;
             wait_return <= TRIM_BEGIN;
             state       <= WAIT;
           end
 
           TRIM_BEGIN: begin
             bit_index   <= 3'd5;
-            wait_count  <= cal_wait;
+            wait_count  <= short_wait;
             wait_return <= TRIM_DECIDE;
             state       <= WAIT;
           end
@@ -283,7 +315,7 @@ module bedeye_sequencer
           TRIM_DECIDE:
             if (bit_index != 0) begin
               bit_index   <= bit_index - 3'd1;
-              wait_count  <= cal_wait;
+              wait_count  <= short_wait;
               wait_return <= TRIM_DECIDE;
               state       <= WAIT;
             end else begin
@@ -295,7 +327,7 @@ module bedeye_sequencer
             if (group != 2'd3) begin
               group       <= group + 2'd1;
               sel         <= ~(group + 2'd1);
-              wait_count  <= cal_wait;
+              wait_count  <= short_wait;
               wait_return <= TRIM_BEGIN;
               state       <= WAIT;
             end else begin
@@ -309,7 +341,7 @@ module bedeye_sequencer
             sel         <= 2'b11;
             tap_mode    <= TAP_RUN;
             vmon_mode   <= VMON_MID;
-            wait_count  <= cal_wait;
+            wait_count  <= long_wait;
             wait_return <= STEP_END;
             state       <= WAIT;
           end
@@ -322,7 +354,7 @@ module bedeye_sequencer
           SWEEP_RUN:
             if (sweep_done) begin
               if (sweep_empty) step_fail[step - 3'd1] <= 1'b1;
-              wait_count  <= cal_wait;
+              wait_count  <= short_wait;
               wait_return <= STEP_END;
               state       <= WAIT;
             end
@@ -334,7 +366,7 @@ module bedeye_sequencer
             if (enable_monitor_trim) begin
               cal         <= 1'b1;
               vmon_mode   <= VMON_CENTER;
-              wait_count  <= cal_wait;
+              wait_count  <= short_wait;
               wait_return <= MONITOR_BEGIN;
               state       <= WAIT;
             end else begin
@@ -344,7 +376,7 @@ module bedeye_sequencer
           // ---- monitor trimmed near the level it is about to measure
           MONITOR_BEGIN: begin
             bit_index   <= 3'd5;
-            wait_count  <= cal_wait;
+            wait_count  <= short_wait;
             wait_return <= MONITOR_DECIDE;
             state       <= WAIT;
           end
@@ -352,7 +384,7 @@ module bedeye_sequencer
           MONITOR_DECIDE:
             if (bit_index != 0) begin
               bit_index   <= bit_index - 3'd1;
-              wait_count  <= cal_wait;
+              wait_count  <= short_wait;
               wait_return <= MONITOR_DECIDE;
               state       <= WAIT;
             end else begin
@@ -362,16 +394,17 @@ module bedeye_sequencer
           MONITOR_END: begin
             if (any_sar_flag) monitor_trim_fail <= 1'b1;
             cal         <= 1'b0;
-            wait_count  <= cal_wait;
+            wait_count  <= short_wait;
             wait_return <= MEDIAN_BEGIN;
             state       <= WAIT;
           end
 
           // ---- median search, one count of exactly 127 words a code
           MEDIAN_BEGIN: begin
+            tie_phase   <= 1'b0;
             vmon_mode   <= VMON_WINDOW;
             bit_index   <= 3'd4;
-            wait_count  <= (cal_wait < 8'd2) ? 8'd2 : cal_wait;
+            wait_count  <= short_wait;
             wait_return <= COUNT_CLEAR;
             state       <= WAIT;
           end
@@ -388,31 +421,51 @@ module bedeye_sequencer
           MEDIAN_DECIDE:
             if (bit_index != 0) begin
               bit_index   <= bit_index - 3'd1;
-              wait_count  <= (cal_wait < 8'd2) ? 8'd2 : cal_wait;
+              wait_count  <= short_wait;
               wait_return <= COUNT_CLEAR;
               state       <= WAIT;
+            end else if (!tie_phase) begin
+              state <= TIE_BEGIN;
             end else begin
               state <= STORE;
             end
 
-          STORE:
-            if (pattern != 2'd3) begin
-              pattern <= pattern + 2'd1;
+          // ---- bottom of a gap between lobes, two more counts
+          TIE_BEGIN: begin
+            tie_phase   <= 1'b1;
+            bit_index   <= 3'd1;
+            wait_count  <= short_wait;
+            wait_return <= COUNT_CLEAR;
+            state       <= WAIT;
+          end
+
+          // ---- level of this pattern, then the corrections after the fourth
+          STORE: begin
+            wait_count  <= 12'd2;
+            wait_return <= NEXT_PATTERN;
+            state       <= WAIT;
+          end
+
+          NEXT_PATTERN:
+            if (pattern < 3'd3 || (pattern == 3'd3 && any_low_unusable)) begin
+              pattern <= pattern + 3'd1;
               state   <= ADAPT_PATTERN;
             end else begin
               state <= UPDATE;
             end
 
           UPDATE: begin
-            passes <= passes + 3'd1;
-            state  <= CHECK;
+            passes      <= passes + 3'd1;
+            wait_count  <= long_wait;
+            wait_return <= CHECK;
+            state       <= WAIT;
           end
 
           CHECK:
             if (all_converged || passes >= 3'(ADAPT_PASSES)) begin
-              if (!all_converged || any_level_flag) step_fail[step - 3'd1] <= 1'b1;
+              if (!all_converged || any_adapt_fault) step_fail[step - 3'd1] <= 1'b1;
               vmon_mode   <= VMON_MID;
-              wait_count  <= cal_wait;
+              wait_count  <= short_wait;
               wait_return <= STEP_END;
               state       <= WAIT;
             end else begin

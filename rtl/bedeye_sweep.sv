@@ -16,6 +16,7 @@ module bedeye_sweep #(
   input  logic [5:0]  coarse_step,
   input  logic [5:0]  half_width,
   input  logic [15:0] code_words,
+  input  logic [15:0] scan_words,
   input  logic [7:0]  move_wait,
   input  logic [7:0]  dly_wait,
   input  logic        word_error,
@@ -33,15 +34,15 @@ module bedeye_sweep #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, MOVE, STROBE, GAP, SETTLE, MEASURE, EVALUATE, EDGES, EXTEND, CENTRE, PICK, AIM, FINISH
+    IDLE, MOVE, STROBE, GAP, SETTLE, MEASURE, EVALUATE, EDGES, EXTEND, REFINE, CENTRE, PICK, AIM, FINISH
   } state_t;
 
   typedef enum logic [2:0] {
-    COARSE_SCAN, FINE_SCAN, LEFT_WALK, RIGHT_WALK, FINAL
-  } task_t;
+    COARSE_SCAN, FINE_SCAN, LEFT_WALK, RIGHT_WALK, LEFT_REFINE, RIGHT_REFINE, FINAL
+  } job_t;
 
   state_t      state;
-  task_t       job;
+  job_t        job;
   logic [3:0]  target_coarse;
   logic [4:0]  target_fine;
   logic [7:0]  wait_count;
@@ -51,8 +52,8 @@ module bedeye_sweep #(
 
   logic [3:0]  scan_coarse;
   logic [3:0]  base_coarse;
-  logic [15:0] best_errors;
-  logic [3:0]  best_coarse;
+  logic [15:0] least_errors;
+  logic [3:0]  least_coarse;
   logic [3:0]  walk_coarse;
   logic [4:0]  walk_fine;
   logic [5:0]  run_start;
@@ -63,35 +64,51 @@ module bedeye_sweep #(
   logic        need_right;
   logic        left_known;
   logic        right_known;
+  logic [3:0]  left_coarse;
+  logic [4:0]  left_fine;
+  logic [3:0]  right_coarse;
+  logic [4:0]  right_fine;
   logic [11:0] start_position;
   logic [3:0]  pick_coarse;
   logic [3:0]  pick_best;
   logic [11:0] pick_distance;
 
-  // ---- position in fine codes
-  function automatic logic [11:0] position(input logic [3:0] c, input logic [4:0] f, input logic [5:0] s);
-    return 12'(c) * 12'(s) + 12'(f);
-  endfunction
-
-  logic [4:0]  left_start_fine;
-  logic [4:0]  right_start_fine;
-  logic [5:0]  run_end;
-  logic [11:0] here;
+  logic [4:0]         left_start_fine;
+  logic [4:0]         right_start_fine;
+  logic [5:0]         run_end;
+  logic [5:0]         run_next;
+  logic [3:0]         offset_coarse;
+  logic [11:0]        offset;
+  logic [11:0]        here;
   logic signed [12:0] pick_fine;
-  logic [11:0] pick_offset;
+  logic [11:0]        pick_offset;
 
+  // A walk into the next coarse code starts one fine code beyond what the
+  // base code covered, assuming the coarse step in fine codes is right.
   always_comb begin
-    left_start_fine  = (coarse_step > 6'd32) ? 5'd31 : 5'(coarse_step - 6'd1);
-    right_start_fine = (coarse_step >= 6'd32) ? 5'd0 : 5'(6'd32 - coarse_step);
+    left_start_fine  = (coarse_step > 6'd31) ? 5'd30 : 5'(coarse_step - 6'd1);
+    right_start_fine = (coarse_step > 6'd31) ? 5'd1  : 5'(6'd32 - coarse_step);
     run_end          = best_start + best_length - 6'd1;
-    here             = position(walk_coarse, walk_fine, coarse_step);
-    pick_fine        = signed'({1'b0, center}) - signed'({1'b0, position(pick_coarse, 5'd0, coarse_step)});
+    run_next         = run_length + 6'd1;
+
+    // one multiplier serves every position, in fine codes
+    case (state)
+      PICK, AIM: offset_coarse = pick_coarse;
+      EVALUATE:  offset_coarse = walk_coarse;
+      EDGES:     offset_coarse = base_coarse;
+      default:   offset_coarse = coarse;
+    endcase
+    offset    = 12'(offset_coarse) * 12'(coarse_step);
+    here      = offset + 12'(walk_fine);
+    pick_fine = signed'({1'b0, center}) - signed'({1'b0, offset});
     pick_offset      = (pick_fine >= 13'sd16) ? 12'(pick_fine - 13'sd16) : 12'(13'sd16 - pick_fine);
   end
 
   // ===========================================================================
   // Sweep state machine
   // ===========================================================================
+  // Codes are scanned with short counts that stop at the first error, then
+  // each visible edge is walked inward with full counts until a code is clean.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= IDLE;
@@ -114,8 +131,8 @@ module bedeye_sweep #(
       errored        <= 1'b0;
       scan_coarse    <= '0;
       base_coarse    <= '0;
-      best_errors    <= '0;
-      best_coarse    <= '0;
+      least_errors   <= '0;
+      least_coarse   <= '0;
       walk_coarse    <= '0;
       walk_fine      <= '0;
       run_start      <= '0;
@@ -126,6 +143,10 @@ module bedeye_sweep #(
       need_right     <= 1'b0;
       left_known     <= 1'b0;
       right_known    <= 1'b0;
+      left_coarse    <= '0;
+      left_fine      <= '0;
+      right_coarse   <= '0;
+      right_fine     <= '0;
       start_position <= '0;
       pick_coarse    <= '0;
       pick_best      <= '0;
@@ -141,7 +162,7 @@ module bedeye_sweep #(
         busy           <= 1'b1;
         empty          <= 1'b0;
         moved          <= 1'b0;
-        start_position <= position(coarse, fine, coarse_step);
+        start_position <= offset + 12'(fine);
         run_length     <= '0;
         best_length    <= '0;
         best_start     <= '0;
@@ -149,26 +170,26 @@ module bedeye_sweep #(
         need_right     <= 1'b0;
         left_known     <= 1'b0;
         right_known    <= 1'b0;
-        best_errors    <= 16'hffff;
+        least_errors   <= 16'hffff;
+        least_coarse   <= '0;
+        walk_fine      <= '0;
+        target_fine    <= (start_full) ? 5'd16 : 5'd0;
         if (start_full) begin
           job           <= COARSE_SCAN;
           scan_coarse   <= '0;
           target_coarse <= '0;
-          target_fine   <= 5'd16;
         end else begin
           job           <= FINE_SCAN;
           base_coarse   <= coarse;
           walk_coarse   <= coarse;
-          walk_fine     <= '0;
           target_coarse <= coarse;
-          target_fine   <= '0;
         end
         state <= MOVE;
       end else begin
         case (state)
           IDLE: ;
 
-          // ---- one unit a move, fine first
+          // ---- one unit a move, fine first, each followed by its strobe
           MOVE:
             if (fine != target_fine) begin
               fine  <= (fine < target_fine) ? fine + 5'd1 : fine - 5'd1;
@@ -195,7 +216,7 @@ module bedeye_sweep #(
 
           SETTLE:
             if (wait_count == 0) begin
-              words_left  <= code_words;
+              words_left  <= (job == LEFT_REFINE || job == RIGHT_REFINE) ? code_words : scan_words;
               error_words <= '0;
               errored     <= 1'b0;
               state       <= MEASURE;
@@ -203,7 +224,7 @@ module bedeye_sweep #(
               wait_count <= wait_count - 8'd1;
             end
 
-          // ---- error count at one code; the fine walks stop at the first error
+          // ---- errors at one code; only the coarse scan counts to the end
           MEASURE: begin
             if (word_error) begin
               errored <= 1'b1;
@@ -217,32 +238,37 @@ module bedeye_sweep #(
 
           EVALUATE:
             case (job)
+              // centre of the longest run of clean coarse codes, else the fewest errors
               COARSE_SCAN: begin
-                if (error_words < best_errors) begin
-                  best_errors <= error_words;
-                  best_coarse <= scan_coarse;
+                if (error_words < least_errors) begin
+                  least_errors <= error_words;
+                  least_coarse <= scan_coarse;
+                end
+                if (error_words == 0) begin
+                  run_length <= run_next;
+                  if (run_length == 0) run_start <= 6'(scan_coarse);
+                  if (run_next > best_length) begin
+                    best_length <= run_next;
+                    best_start  <= (run_length == 0) ? 6'(scan_coarse) : run_start;
+                  end
+                end else begin
+                  run_length <= '0;
                 end
                 if (scan_coarse < coarse_max) begin
                   scan_coarse   <= scan_coarse + 4'd1;
                   target_coarse <= scan_coarse + 4'd1;
-                  target_fine   <= 5'd16;
+                  state         <= MOVE;
                 end else begin
-                  job           <= FINE_SCAN;
-                  base_coarse   <= (error_words < best_errors) ? scan_coarse : best_coarse;
-                  walk_coarse   <= (error_words < best_errors) ? scan_coarse : best_coarse;
-                  walk_fine     <= '0;
-                  target_coarse <= (error_words < best_errors) ? scan_coarse : best_coarse;
-                  target_fine   <= '0;
+                  state <= EDGES;
                 end
-                state <= MOVE;
               end
 
               FINE_SCAN: begin
                 if (!errored) begin
-                  run_length <= run_length + 6'd1;
+                  run_length <= run_next;
                   if (run_length == 0) run_start <= 6'(walk_fine);
-                  if (run_length + 6'd1 > best_length) begin
-                    best_length <= run_length + 6'd1;
+                  if (run_next > best_length) begin
+                    best_length <= run_next;
                     best_start  <= (run_length == 0) ? 6'(walk_fine) : run_start;
                   end
                 end else begin
@@ -257,12 +283,14 @@ module bedeye_sweep #(
                 end
               end
 
-              LEFT_WALK: begin
+              LEFT_WALK:
                 if (errored) begin
-                  left_known <= 1'b1;
-                  left_edge  <= here + 12'd1;
-                  need_left  <= 1'b0;
-                  state      <= EXTEND;
+                  left_known  <= 1'b1;
+                  left_edge   <= here + 12'd1;
+                  left_coarse <= walk_coarse;
+                  left_fine   <= walk_fine + 5'd1;
+                  need_left   <= 1'b0;
+                  state       <= EXTEND;
                 end else if (walk_fine != 0) begin
                   walk_fine   <= walk_fine - 5'd1;
                   target_fine <= walk_fine - 5'd1;
@@ -278,14 +306,15 @@ module bedeye_sweep #(
                   need_left <= 1'b0;
                   state     <= EXTEND;
                 end
-              end
 
-              RIGHT_WALK: begin
+              RIGHT_WALK:
                 if (errored) begin
-                  right_known <= 1'b1;
-                  right_edge  <= here - 12'd1;
-                  need_right  <= 1'b0;
-                  state       <= EXTEND;
+                  right_known  <= 1'b1;
+                  right_edge   <= here - 12'd1;
+                  right_coarse <= walk_coarse;
+                  right_fine   <= walk_fine - 5'd1;
+                  need_right   <= 1'b0;
+                  state        <= EXTEND;
                 end else if (walk_fine != 5'd31) begin
                   walk_fine   <= walk_fine + 5'd1;
                   target_fine <= walk_fine + 5'd1;
@@ -301,27 +330,64 @@ module bedeye_sweep #(
                   need_right <= 1'b0;
                   state      <= EXTEND;
                 end
-              end
+
+              LEFT_REFINE:
+                if (errored && left_fine != 5'd31 && left_edge < right_edge) begin
+                  left_fine   <= left_fine + 5'd1;
+                  left_edge   <= left_edge + 12'd1;
+                  target_fine <= left_fine + 5'd1;
+                  state       <= MOVE;
+                end else begin
+                  left_known <= !errored;
+                  state      <= REFINE;
+                end
+
+              RIGHT_REFINE:
+                if (errored && right_fine != 0 && right_edge > left_edge) begin
+                  right_fine  <= right_fine - 5'd1;
+                  right_edge  <= right_edge - 12'd1;
+                  target_fine <= right_fine - 5'd1;
+                  state       <= MOVE;
+                end else begin
+                  right_known <= !errored;
+                  state       <= CENTRE;
+                end
 
               default: state <= FINISH;
             endcase
 
-          // ---- edges of the longest error-free run at the base coarse code
+          // ---- after the coarse scan, fine scan at the chosen code; after a
+          //      fine scan, the edges of its longest clean run
           EDGES:
-            if (best_length == 0) begin
+            if (job == COARSE_SCAN) begin
+              job           <= FINE_SCAN;
+              base_coarse   <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              walk_coarse   <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              target_coarse <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              walk_fine     <= '0;
+              target_fine   <= '0;
+              run_length    <= '0;
+              best_length   <= '0;
+              best_start    <= '0;
+              state         <= MOVE;
+            end else if (best_length == 0) begin
               empty         <= 1'b1;
               job           <= FINAL;
               target_coarse <= base_coarse;
               target_fine   <= 5'd16;
               state         <= MOVE;
             end else begin
-              left_edge  <= position(base_coarse, 5'(best_start), coarse_step);
-              right_edge <= position(base_coarse, 5'(run_end), coarse_step);
-              left_known  <= best_start != 0;
-              right_known <= run_end != 6'd31;
-              need_left   <= (best_start == 0) && (base_coarse != 0);
-              need_right  <= (run_end == 6'd31) && (base_coarse != coarse_max);
-              state       <= EXTEND;
+              left_edge    <= offset + 12'(best_start);
+              right_edge   <= offset + 12'(run_end);
+              left_coarse  <= base_coarse;
+              left_fine    <= 5'(best_start);
+              right_coarse <= base_coarse;
+              right_fine   <= 5'(run_end);
+              left_known   <= best_start != 0;
+              right_known  <= run_end != 6'd31;
+              need_left    <= (best_start == 0) && (base_coarse != 0);
+              need_right   <= (run_end == 6'd31) && (base_coarse != coarse_max);
+              state        <= EXTEND;
             end
 
           // ---- continue into neighbouring coarse codes until an edge is seen
@@ -339,6 +405,21 @@ module bedeye_sweep #(
               walk_fine     <= right_start_fine;
               target_coarse <= base_coarse + 4'd1;
               target_fine   <= right_start_fine;
+              state         <= MOVE;
+            end else if (left_known) begin
+              job           <= LEFT_REFINE;
+              target_coarse <= left_coarse;
+              target_fine   <= left_fine;
+              state         <= MOVE;
+            end else begin
+              state <= REFINE;
+            end
+
+          REFINE:
+            if (right_known) begin
+              job           <= RIGHT_REFINE;
+              target_coarse <= right_coarse;
+              target_fine   <= right_fine;
               state         <= MOVE;
             end else begin
               state <= CENTRE;
@@ -382,7 +463,7 @@ module bedeye_sweep #(
           FINISH: begin
             busy  <= 1'b0;
             done  <= 1'b1;
-            moved <= position(coarse, fine, coarse_step) != start_position;
+            moved <= (offset + 12'(fine)) != start_position;
             state <= IDLE;
           end
 

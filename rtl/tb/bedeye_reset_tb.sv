@@ -46,9 +46,15 @@ module bedeye_reset_tb;
   localparam int OUTPUT_BITS = 1 + NBITS*8 + NBITS*17*6 + NBITS*5*6 + NBITS + NBITS + NBITS*2
                              + 4 + 5 + 15 + 31 + 1 + 32 + 1 + 1 + 1 + 1 + 1;
 
+  // PLANT_UNKNOWN marks that many output bits unknown, to check the count itself
+  logic [OUTPUT_BITS-1:0] plant = '0;
+`ifdef PLANT_UNKNOWN
+  initial for (int i = 0; i < `PLANT_UNKNOWN; i++) plant[i * 7] = 1'bx;
+`endif
+
   wire [OUTPUT_BITS-1:0] outputs = {rx_wclk, tx_d, trim, tap, cal, force_en, sel, dly_coarse,
                                     dly_fine, dly_coarse_th, dly_fine_th, dly_upd, prdata, pready,
-                                    pslverr, irq, train_done, train_fail};
+                                    pslverr, irq, train_done, train_fail} ^ plant;
 
   logic [OUTPUT_BITS-1:0] unknown;
   int                     seed = 1;

@@ -209,28 +209,33 @@ module bedeye_smoke_tb;
     apb_read(12'h00c, value);
     $display("bit flags %08h", value);
     for (int b = 0; b < NBITS; b++) begin
-      logic [31:0] levels;
+      logic [31:0] levels_a;
+      logic [31:0] levels_b;
+      logic [31:0] levels_c;
       logic [31:0] taps;
-      logic [31:0] thresholds;
+      logic [31:0] vmid_h1;
       logic [31:0] h2;
       logic [31:0] state;
       apb_write(12'h040, b);
-      apb_read(12'h060, levels);
+      apb_read(12'h060, levels_a);
+      apb_read(12'h064, levels_b);
+      apb_read(12'h070, levels_c);
       apb_read(12'h054, taps);
-      apb_read(12'h058, thresholds);
+      apb_read(12'h058, vmid_h1);
       apb_read(12'h05c, h2);
-      apb_read(12'h064, state);
-      $display("bit %0d levels(half taps) 111 %0d 101 %0d 011 %0d 010 %0d  vmid %0.2f h1 %0.2f h2 %0.2f taps %0d %0d %0d %0d %0d state %06h",
-               b, levels[7:0], levels[15:8], levels[23:16], levels[31:24],
-               $signed(thresholds[11:0]) / 4.0, $signed(thresholds[27:16]) / 4.0, $signed(h2[11:0]) / 4.0,
+      apb_read(12'h068, state);
+      $display("bit %0d levels (taps) %0.3f %0.3f %0.3f %0.3f %0.3f  vmid %0.3f h1 %0.3f h2 %0.3f taps %0d %0d %0d %0d %0d state %07h",
+               b, levels_a[8:0] / 8.0, levels_a[24:16] / 8.0, levels_b[8:0] / 8.0, levels_b[24:16] / 8.0,
+               levels_c[8:0] / 8.0,
+               $signed(vmid_h1[9:0]) / 8.0, $signed(vmid_h1[25:16]) / 8.0, $signed(h2[9:0]) / 8.0,
                taps[5:0], taps[11:6], taps[17:12], taps[23:18], taps[29:24], state);
     end
     apb_write(12'h004, 32'h3fc | 32'h400);
     repeat (200) @(posedge rx_wclk);
     for (int b = 0; b < NBITS; b++) begin
       apb_write(12'h040, b);
-      apb_read(12'h068, value);
-      $display("bit %0d errors over 200 words after training %0d", b, value[15:0]);
+      apb_read(12'h06c, value);
+      $display("bit %0d error words in 200 after training %0d", b, value[15:0]);
     end
     $finish;
   end
