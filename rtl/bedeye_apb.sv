@@ -114,10 +114,15 @@ module bedeye_apb #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      // Presets: vmid 150 mV, h1 35 mV and h2 10 mV, half the typical pulse
+      // cursors. Pedestals of 20 taps (100 mV) reach c0 of 85 to 115 mV, below
+      // the candidate for 010 and 110. The coarse unit is about 12 fine codes
+      // at every corner, and the half-width (12 codes) is used only when an
+      // eye edge lies beyond the delay range.
       ctrl       <= 11'h3fc;
       preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd20};
       pedestals  <= {8'hec, 8'd20, 8'd20, 8'd20};
-      delay_cfg  <= {10'd0, 6'd10, 2'd0, 6'd20, 4'd0, 4'd3};
+      delay_cfg  <= {10'd0, 6'd12, 2'd0, 6'd12, 4'd0, 4'd12};
       timeouts   <= {8'd2, 8'd30, 8'd17, 8'd30, 8'd20, 8'd2};
       waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
       sweep_cfg  <= {8'd64, 8'd2, 16'd256};

@@ -1,0 +1,167 @@
+# Bedeye training logic
+
+The logic trains and runs the sixteen bits of a Bedeye group. It is synthesisable SystemVerilog, top module
+`bedeye_logic` with `NBITS = 16`, read alike by Verilator, Icarus and Yosys (read_slang). The files are listed
+in compile order in files.f, one module a file, with the shared constants in bedeye_pkg.sv.
+
+## 1 Design
+
+Each side divides its 2 GHz clock by four into a 500 MHz word clock, and each reset is released by a two-stage
+synchroniser in the 2 GHz domain and then in the word domain. The receive gearbox collects four 2 GHz cycles
+of eight decisions and two monitor decisions a bit into one 32-bit word and eight monitor samples. The
+transmit gearbox sends one PRBS7 word a bit (x^7 + x^6 + 1, a seed of its own for each bit) as four groups of
+eight UIs. Word bit i is UI i, oldest first.
+
+Every bit has its own lane (bedeye_lane): seventeen trim registers with their successive-approximation
+search, the threshold and vmon taps, the conditioned monitor counters and one median search. One shared unit
+(bedeye_adapt_unit) turns each lane's counts into a level and each lane's levels into new thresholds, one
+bit at a time. The delay sweep (bedeye_sweep) owns the shared delay code, and the sequencer
+(bedeye_sequencer) runs the steps, their time-outs and the status. All of it runs on the RX word clock, as
+does the APB port.
+
+## 2 Training
+
+Training starts by itself after reset (CTRL bit 8) and again on a write of CTRL bit 0. Each step can be
+turned off, has a time-out in microseconds and sets a done, a fail and a time-out bit in STATUS. The steps
+and the times measured on the link model follow.
+
+| Step | Action | Time-out (µs) | Measured at tt / ss / ff (µs) |
+|---|---|---|---|
+| 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims | 2 | 1.1 / 1.1 / 1.1 |
+| 2 sweep | coarse scan at fine 16, fine scan at the best coarse code, edges walked into the next coarse codes and refined | 20 | 7.0 / 5.4 / 9.2 |
+| 3 adapt | monitor counts and medians for each pattern, then new h1, h2 and vmid; at most 4 passes | 30 | 10.9 / 21.7 / 11.0 |
+| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 17 | 5.8 / 5.1 / 8.7 |
+| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most two rounds of steps 4 and 5 | 30 | – / 24.4 / – |
+| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.1 / 1.1 / 1.1 |
+
+The times come from the link model's corner cases built from the datasheet's cursors, with the logic of this
+tree. The whole training took 25.9, 63.4 and 31.2 µs at tt, ss and ff, against the specification's 250 µs.
+
+A slicer whose search ends at code 0 or 63 is beyond the trim range. Its trim stays there, its bit is set in
+the bit-state register, and the step fails. An empty error-free run fails the sweep, and a bit whose h1, h2
+or vmid cannot be formed fails adaptation.
+
+## 3 Adaptation
+
+For pattern P (decisions d2 d1 d0, oldest first) the monitor tap is the candidate tap v(d1,d2) plus the
+pattern's pedestal plus (code − 16), saturated at 0 and 63. Only monitor samples whose three decisions match
+P are counted, over exactly 127 words, which is eight samples of each PRBS7 position. A five-step search
+finds the highest code whose count of ones is at least half the matched samples, and the level is
+interpolated between that code and the next to an eighth of a tap. When that count is exactly half, the
+reference sits in a gap between two lobes of the histogram (the pre-cursor splits each histogram into equal
+halves), so two more counts find the bottom of the gap and the level is the middle of the gap. A level
+within one tap of a clamped end of the window is flagged and not used. The monitor slicer is trimmed again
+at the window's centre before each pattern, and every tap move is followed by a wait that grows with the log
+of the largest jump (16 words plus 9 words for each bit of the jump, about 24 ns of time constant).
+
+From the levels, h1 = (L111 − L101)/2, h2 = (L111 − L011)/2 and vmid = (L101 + L010)/2. When a bit's 010
+level is unusable, the pattern 110 is counted as well and vmid = (L111 + L110)/2 − h1 − h2, which gives the
+same value. Passes repeat until both corrections are under one tap. The thresholds
+v(d1,d2) = vmid + h1(2d1 − 1) + h2(2d2 − 1) are kept in eighths of a tap and rounded to taps only on the way
+out. DFE bypass puts all four thresholds on vmid.
+
+## 4 Delay sweep
+
+The sweep moves coarse or fine by one unit at a time and strobes dly_upd one word after the thermometer lines
+change, so every code change reaches rx_dly as a single unit step. A simulation assertion checks this. Each
+code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit.
+When the longest error-free run touches an end of the fine range, the sweep continues into the neighbouring
+coarse codes, assuming a coarse unit of DELAY_CFG coarse step fine codes, until it sees the edge. Each
+visible edge is then walked inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The
+centre is the middle of the two edges, or one edge and the stored half-width when the other lies beyond the
+range, and the coarse code that puts the centre nearest fine 16 is chosen. Only an empty run is flagged.
+
+## 5 Registers
+
+All registers are 32 bits wide at the byte addresses below. Unused bits read zero, and an access to an
+unmapped address or a write to a read-only register answers with pslverr. Per-bit registers show the bit
+in BIT_SELECT while training is idle.
+
+| Address | Name | Field | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x000 | ID | id | 31:0 | 0xBEDE0010 | fixed, NBITS in the low bits |
+| 0x004 | CTRL | start | 0 | 0 | write 1 to start training, reads 0 |
+| | | dfe_bypass | 1 | 0 | all four thresholds on vmid |
+| | | enable_offset | 2 | 1 | step 1 |
+| | | enable_sweep | 3 | 1 | step 2 |
+| | | enable_adapt | 4 | 1 | steps 3 and 5 |
+| | | enable_resweep | 5 | 1 | steps 4 and 5 |
+| | | enable_retrim | 6 | 1 | step 6 |
+| | | enable_monitor_trim | 7 | 1 | monitor trimmed before each pattern |
+| | | auto_start | 8 | 1 | train after reset |
+| | | tx_enable | 9 | 1 | transmit PRBS7, else zeros |
+| | | error_clear | 10 | 0 | write 1 to clear the error counters, reads 0 |
+| 0x008 | STATUS | see section 6 | 31:0 | 0 | read only |
+| 0x00C | BIT_FLAGS | offset | 15:0 | 0 | bit b has a trim at code 0 or 63 |
+| | | level | 31:16 | 0 | bit b had a flagged median |
+| 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | bit b ended with a correction of a tap or more |
+| | | fault | 31:16 | 0 | bit b could not form h1, h2 or vmid |
+| 0x014 | PRESET | vmid | 5:0 | 20 | preset vmid tap |
+| | | h1 | 14:8 | 7 | preset h1, signed taps |
+| | | h2 | 22:16 | 2 | preset h2, signed taps |
+| 0x018 | PEDESTAL | 111, 101, 011, 010 | 7:0 to 31:24 | 20, 20, 20, −20 | signed taps; 110 uses the 010 pedestal |
+| 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
+| | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
+| | | half_width | 21:16 | 12 | half the error-free run, fine codes |
+| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 20, 30, 17 | µs, 0 turns the time-out off |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 30, 2 | µs |
+| 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
+| | | settle_base | 15:8 | 16 | words of every tap wait |
+| | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
+| | | dly_wait | 31:24 | 8 | words after the last delay move |
+| 0x02C | SWEEP_CFG | code_words | 15:0 | 256 | words of a full count |
+| | | move_wait | 23:16 | 2 | words between delay moves |
+| | | start_wait | 31:24 | 64 | words before the first step |
+| 0x030 | CAL_CFG | cal_tap | 5:0 | 30 | tap of every line in offset calibration |
+| 0x034 | DELAY | coarse | 3:0 | 0 | read only |
+| | | fine | 12:8 | 16 | read only |
+| | | busy | 15 | 0 | sweep running |
+| | | centre | 27:16 | 0 | last centre, fine codes |
+| 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, fine codes |
+| 0x03C | SCAN_CFG | scan_words | 15:0 | 32 | words of a scan count |
+| 0x040 | BIT_SELECT | bit | 3:0 | 0 | bit shown by 0x044 to 0x070 |
+| 0x044 | TRIM0 | slicers 0 to 4 | 29:0 | 32 each | 6 bits a slicer, slicer k at 6(k − 0) |
+| 0x048 | TRIM1 | slicers 5 to 9 | 29:0 | 32 each | |
+| 0x04C | TRIM2 | slicers 10 to 14 | 29:0 | 32 each | |
+| 0x050 | TRIM3 | slicers 15, 16 | 11:0 | 32 each | slicer 16 is the monitor |
+| 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 30 each | 6 bits a tap, c11 in 5:0 |
+| 0x058 | VMID_H1 | vmid, h1 | 9:0, 25:16 | 0 | signed eighths of a tap |
+| 0x05C | H2 | h2 | 9:0 | 0 | signed eighths of a tap |
+| 0x060 | LEVELS_A | L111, L101 | 8:0, 24:16 | 0 | eighths of a tap |
+| 0x064 | LEVELS_B | L011, L010 | 8:0, 24:16 | 0 | eighths of a tap |
+| 0x068 | BIT_STATE | level_ok | 4:0 | 0 | usable level of 111, 101, 011, 010, 110 |
+| | | converged | 5 | 0 | |
+| | | level_flag | 6 | 0 | |
+| | | adapt_fault | 7 | 0 | |
+| | | trim_fail | 24:8 | 0 | one bit a slicer |
+| 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
+| 0x070 | LEVELS_C | L110 | 8:0 | 0 | eighths of a tap |
+
+## 6 Status
+
+STATUS holds the bits below. In each 6-bit step field, bit 0 is the offset step and bit 5 the re-trim.
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 0 | busy | training running |
+| 1 | done | training finished (also the irq and train_done outputs) |
+| 2 | fail | a step failed or the monitor trim hit a range end (also train_fail) |
+| 5:3 | step | current step, 7 when finished |
+| 11:6 | step_done | step finished |
+| 17:12 | step_fail | step failed or timed out |
+| 23:18 | step_timeout | step stopped by its time-out |
+| 24 | monitor_trim_fail | a monitor trim ended at code 0 or 63 |
+| 27:25 | passes | adaptation passes of the last adaptation |
+| 29:28 | rounds | re-adapt rounds |
+| 30 | sweep_empty | the last sweep found no error-free code |
+| 31 | sweep_moved | the last sweep moved the delay code |
+
+## 7 Verification
+
+`make lint` reads the sources in all three tools and must print no warning. `make reset` runs the reset
+bench in Icarus, which drives every input, holds reset for sixteen RX cycles with both clocks running,
+and counts the output bits that are x or z in reset and after release; it prints `unknown_outputs` and
+`outputs_checked`. `make cells` synthesises the top with Yosys and the kit's RVT slow-corner libraries and
+prints the cell and flip-flop counts. `make smoke` runs training on a four-bit behavioural channel. The
+closed-loop cases of the logic run on the link model, and tests/faults/logic_pattern_order.patch is the
+planted fault that they must catch.
