@@ -74,8 +74,8 @@ range, and the coarse code that puts the centre nearest fine 16 is chosen. Only 
 ## 5 Registers
 
 All registers are 32 bits wide at the byte addresses below. Unused bits read zero, and an access to an
-unmapped address or a write to a read-only register answers with pslverr. Per-bit registers show the bit
-in BIT_SELECT while training is idle.
+unmapped address or a write to a read-only register answers with pslverr. Registers 0x044 to 0x070 show
+the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit steps through the bits.
 
 | Address | Name | Field | Bits | Reset | Meaning |
 |---|---|---|---|---|---|
