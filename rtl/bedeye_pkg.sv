@@ -1,0 +1,46 @@
+// -----------------------------------------------------------------------------
+// bedeye_pkg.sv   Shared constants of the training logic
+// -----------------------------------------------------------------------------
+package bedeye_pkg;
+
+  // ---- threshold string
+  localparam int TRIM_MID     = 32;
+  localparam int SLICERS      = 17;
+  localparam int MONITOR      = 16;
+
+  // ---- tap modes
+  localparam logic TAP_RUN    = 1'b0;
+  localparam logic TAP_CAL    = 1'b1;
+
+  // ---- monitor reference sources
+  localparam logic [1:0] VMON_MID    = 2'd0;
+  localparam logic [1:0] VMON_WINDOW = 2'd1;
+  localparam logic [1:0] VMON_CENTER = 2'd2;
+  localparam logic [1:0] VMON_CAND   = 2'd3;
+
+  // ---- adaptation patterns {d2, d1, d0}, oldest decision first; 110 is
+  //      counted only when a 010 level is unusable
+  localparam int          PATTERN_COUNT = 5;
+  localparam logic [14:0] PATTERNS      = {3'b110, 3'b010, 3'b011, 3'b101, 3'b111};
+
+  // ---- lane state seen by the shared adaptation unit
+  localparam int MEDIAN_W = 9 + 2 + 2 + 5 + 4 * 9;
+  localparam int LEVELS_W = PATTERN_COUNT * 10;
+
+  // ---- training steps
+  localparam logic [2:0] STEP_NONE    = 3'd0;
+  localparam logic [2:0] STEP_OFFSET  = 3'd1;
+  localparam logic [2:0] STEP_SWEEP   = 3'd2;
+  localparam logic [2:0] STEP_ADAPT   = 3'd3;
+  localparam logic [2:0] STEP_RESWEEP = 3'd4;
+  localparam logic [2:0] STEP_READAPT = 3'd5;
+  localparam logic [2:0] STEP_RETRIM  = 3'd6;
+  localparam logic [2:0] STEP_DONE    = 3'd7;
+
+  // ---- monitor counts
+  localparam int COUNT_WORDS  = 127;
+  localparam int MIN_MATCHED  = 32;
+  localparam int ADAPT_PASSES = 4;
+  localparam int SWEEP_ROUNDS = 2;
+
+endpackage

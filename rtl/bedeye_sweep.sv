@@ -1,0 +1,498 @@
+// -----------------------------------------------------------------------------
+// bedeye_sweep.sv   Shared sampling delay sweep and centring
+// -----------------------------------------------------------------------------
+module bedeye_sweep #(
+  parameter logic [3:0] COARSE_RESET = 4'd0,
+  parameter logic [4:0] FINE_RESET   = 5'd16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        start_full,
+  input  logic        start_fine,
+  input  logic        abort,
+
+  input  logic [3:0]  coarse_max,
+  input  logic [5:0]  coarse_step,
+  input  logic [5:0]  half_width,
+  input  logic [15:0] code_words,
+  input  logic [15:0] scan_words,
+  input  logic [7:0]  move_wait,
+  input  logic [7:0]  dly_wait,
+  input  logic        word_error,
+
+  output logic [3:0]  coarse,
+  output logic [4:0]  fine,
+  output logic        upd_request,
+  output logic        busy,
+  output logic        done,
+  output logic        empty,
+  output logic        moved,
+  output logic [11:0] left_edge,
+  output logic [11:0] right_edge,
+  output logic [11:0] center
+);
+
+  typedef enum logic [3:0] {
+    IDLE, MOVE, STROBE, GAP, SETTLE, MEASURE, EVALUATE, EDGES, EXTEND, REFINE, CENTRE, PICK, AIM, FINISH
+  } state_t;
+
+  typedef enum logic [2:0] {
+    COARSE_SCAN, FINE_SCAN, LEFT_WALK, RIGHT_WALK, LEFT_REFINE, RIGHT_REFINE, FINAL
+  } job_t;
+
+  state_t      state;
+  job_t        job;
+  logic [3:0]  target_coarse;
+  logic [4:0]  target_fine;
+  logic [7:0]  wait_count;
+  logic [15:0] words_left;
+  logic [15:0] error_words;
+  logic        errored;
+
+  logic [3:0]  scan_coarse;
+  logic [3:0]  base_coarse;
+  logic [15:0] least_errors;
+  logic [3:0]  least_coarse;
+  logic [3:0]  walk_coarse;
+  logic [4:0]  walk_fine;
+  logic [5:0]  run_start;
+  logic [5:0]  run_length;
+  logic [5:0]  best_start;
+  logic [5:0]  best_length;
+  logic        need_left;
+  logic        need_right;
+  logic        left_known;
+  logic        right_known;
+  logic [3:0]  left_coarse;
+  logic [4:0]  left_fine;
+  logic [3:0]  right_coarse;
+  logic [4:0]  right_fine;
+  logic [11:0] start_position;
+  logic [3:0]  pick_coarse;
+  logic [3:0]  pick_best;
+  logic [11:0] pick_distance;
+
+  logic [4:0]         left_start_fine;
+  logic [4:0]         right_start_fine;
+  logic [5:0]         run_end;
+  logic [5:0]         run_next;
+  logic [3:0]         offset_coarse;
+  logic [11:0]        offset;
+  logic [11:0]        here;
+  logic signed [12:0] pick_fine;
+  logic [11:0]        pick_offset;
+
+  // A walk into the next coarse code starts one fine code beyond what the
+  // base code covered, assuming the coarse step in fine codes is right.
+  always_comb begin
+    left_start_fine  = (coarse_step > 6'd31) ? 5'd30 : 5'(coarse_step - 6'd1);
+    right_start_fine = (coarse_step > 6'd31) ? 5'd1  : 5'(6'd32 - coarse_step);
+    run_end          = best_start + best_length - 6'd1;
+    run_next         = run_length + 6'd1;
+
+    // one multiplier serves every position, in fine codes
+    case (state)
+      PICK, AIM: offset_coarse = pick_coarse;
+      EVALUATE:  offset_coarse = walk_coarse;
+      EDGES:     offset_coarse = base_coarse;
+      default:   offset_coarse = coarse;
+    endcase
+    offset    = 12'(offset_coarse) * 12'(coarse_step);
+    here      = offset + 12'(walk_fine);
+    pick_fine = signed'({1'b0, center}) - signed'({1'b0, offset});
+    pick_offset      = (pick_fine >= 13'sd16) ? 12'(pick_fine - 13'sd16) : 12'(13'sd16 - pick_fine);
+  end
+
+  // ===========================================================================
+  // Sweep state machine
+  // ===========================================================================
+  // Codes are scanned with short counts that stop at the first error, then
+  // each visible edge is walked inward with full counts until a code is clean.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= IDLE;
+      job            <= COARSE_SCAN;
+      coarse         <= COARSE_RESET;
+      fine           <= FINE_RESET;
+      upd_request    <= 1'b0;
+      busy           <= 1'b0;
+      done           <= 1'b0;
+      empty          <= 1'b0;
+      moved          <= 1'b0;
+      left_edge      <= '0;
+      right_edge     <= '0;
+      center         <= '0;
+      target_coarse  <= COARSE_RESET;
+      target_fine    <= FINE_RESET;
+      wait_count     <= '0;
+      words_left     <= '0;
+      error_words    <= '0;
+      errored        <= 1'b0;
+      scan_coarse    <= '0;
+      base_coarse    <= '0;
+      least_errors   <= '0;
+      least_coarse   <= '0;
+      walk_coarse    <= '0;
+      walk_fine      <= '0;
+      run_start      <= '0;
+      run_length     <= '0;
+      best_start     <= '0;
+      best_length    <= '0;
+      need_left      <= 1'b0;
+      need_right     <= 1'b0;
+      left_known     <= 1'b0;
+      right_known    <= 1'b0;
+      left_coarse    <= '0;
+      left_fine      <= '0;
+      right_coarse   <= '0;
+      right_fine     <= '0;
+      start_position <= '0;
+      pick_coarse    <= '0;
+      pick_best      <= '0;
+      pick_distance  <= '0;
+    end else begin
+      done        <= 1'b0;
+      upd_request <= 1'b0;
+
+      if (abort) begin
+        state <= IDLE;
+        busy  <= 1'b0;
+      end else if (start_full || start_fine) begin
+        busy           <= 1'b1;
+        empty          <= 1'b0;
+        moved          <= 1'b0;
+        start_position <= offset + 12'(fine);
+        run_length     <= '0;
+        best_length    <= '0;
+        best_start     <= '0;
+        need_left      <= 1'b0;
+        need_right     <= 1'b0;
+        left_known     <= 1'b0;
+        right_known    <= 1'b0;
+        least_errors   <= 16'hffff;
+        least_coarse   <= '0;
+        walk_fine      <= '0;
+        target_fine    <= (start_full) ? 5'd16 : 5'd0;
+        if (start_full) begin
+          job           <= COARSE_SCAN;
+          scan_coarse   <= '0;
+          target_coarse <= '0;
+        end else begin
+          job           <= FINE_SCAN;
+          base_coarse   <= coarse;
+          walk_coarse   <= coarse;
+          target_coarse <= coarse;
+        end
+        state <= MOVE;
+      end else begin
+        case (state)
+          IDLE: ;
+
+          // ---- one unit a move, fine first, each followed by its strobe
+          MOVE:
+            if (fine != target_fine) begin
+              fine  <= (fine < target_fine) ? fine + 5'd1 : fine - 5'd1;
+              state <= STROBE;
+            end else if (coarse != target_coarse) begin
+              coarse <= (coarse < target_coarse) ? coarse + 4'd1 : coarse - 4'd1;
+              state  <= STROBE;
+            end else if (job == FINAL) begin
+              state <= FINISH;
+            end else begin
+              wait_count <= dly_wait;
+              state      <= SETTLE;
+            end
+
+          STROBE: begin
+            upd_request <= 1'b1;
+            wait_count  <= move_wait;
+            state       <= GAP;
+          end
+
+          GAP:
+            if (wait_count == 0) state <= MOVE;
+            else wait_count <= wait_count - 8'd1;
+
+          SETTLE:
+            if (wait_count == 0) begin
+              words_left  <= (job == LEFT_REFINE || job == RIGHT_REFINE) ? code_words : scan_words;
+              error_words <= '0;
+              errored     <= 1'b0;
+              state       <= MEASURE;
+            end else begin
+              wait_count <= wait_count - 8'd1;
+            end
+
+          // ---- errors at one code; only the coarse scan counts to the end
+          MEASURE: begin
+            if (word_error) begin
+              errored <= 1'b1;
+              if (error_words != 16'hffff) error_words <= error_words + 16'd1;
+            end
+            if (words_left <= 16'd1 || (word_error && job != COARSE_SCAN))
+              state <= EVALUATE;
+            else
+              words_left <= words_left - 16'd1;
+          end
+
+          EVALUATE:
+            case (job)
+              // centre of the longest run of clean coarse codes, else the fewest errors
+              COARSE_SCAN: begin
+                if (error_words < least_errors) begin
+                  least_errors <= error_words;
+                  least_coarse <= scan_coarse;
+                end
+                if (error_words == 0) begin
+                  run_length <= run_next;
+                  if (run_length == 0) run_start <= 6'(scan_coarse);
+                  if (run_next > best_length) begin
+                    best_length <= run_next;
+                    best_start  <= (run_length == 0) ? 6'(scan_coarse) : run_start;
+                  end
+                end else begin
+                  run_length <= '0;
+                end
+                if (scan_coarse < coarse_max) begin
+                  scan_coarse   <= scan_coarse + 4'd1;
+                  target_coarse <= scan_coarse + 4'd1;
+                  state         <= MOVE;
+                end else begin
+                  state <= EDGES;
+                end
+              end
+
+              FINE_SCAN: begin
+                if (!errored) begin
+                  run_length <= run_next;
+                  if (run_length == 0) run_start <= 6'(walk_fine);
+                  if (run_next > best_length) begin
+                    best_length <= run_next;
+                    best_start  <= (run_length == 0) ? 6'(walk_fine) : run_start;
+                  end
+                end else begin
+                  run_length <= '0;
+                end
+                if (walk_fine != 5'd31) begin
+                  walk_fine   <= walk_fine + 5'd1;
+                  target_fine <= walk_fine + 5'd1;
+                  state       <= MOVE;
+                end else begin
+                  state <= EDGES;
+                end
+              end
+
+              LEFT_WALK:
+                if (errored) begin
+                  left_known  <= 1'b1;
+                  left_edge   <= here + 12'd1;
+                  left_coarse <= walk_coarse;
+                  left_fine   <= walk_fine + 5'd1;
+                  need_left   <= 1'b0;
+                  state       <= EXTEND;
+                end else if (walk_fine != 0) begin
+                  walk_fine   <= walk_fine - 5'd1;
+                  target_fine <= walk_fine - 5'd1;
+                  state       <= MOVE;
+                end else if (walk_coarse != 0) begin
+                  walk_coarse   <= walk_coarse - 4'd1;
+                  walk_fine     <= left_start_fine;
+                  target_coarse <= walk_coarse - 4'd1;
+                  target_fine   <= left_start_fine;
+                  state         <= MOVE;
+                end else begin
+                  left_edge <= '0;
+                  need_left <= 1'b0;
+                  state     <= EXTEND;
+                end
+
+              RIGHT_WALK:
+                if (errored) begin
+                  right_known  <= 1'b1;
+                  right_edge   <= here - 12'd1;
+                  right_coarse <= walk_coarse;
+                  right_fine   <= walk_fine - 5'd1;
+                  need_right   <= 1'b0;
+                  state        <= EXTEND;
+                end else if (walk_fine != 5'd31) begin
+                  walk_fine   <= walk_fine + 5'd1;
+                  target_fine <= walk_fine + 5'd1;
+                  state       <= MOVE;
+                end else if (walk_coarse != coarse_max) begin
+                  walk_coarse   <= walk_coarse + 4'd1;
+                  walk_fine     <= right_start_fine;
+                  target_coarse <= walk_coarse + 4'd1;
+                  target_fine   <= right_start_fine;
+                  state         <= MOVE;
+                end else begin
+                  right_edge <= here;
+                  need_right <= 1'b0;
+                  state      <= EXTEND;
+                end
+
+              LEFT_REFINE:
+                if (errored && left_fine != 5'd31 && left_edge < right_edge) begin
+                  left_fine   <= left_fine + 5'd1;
+                  left_edge   <= left_edge + 12'd1;
+                  target_fine <= left_fine + 5'd1;
+                  state       <= MOVE;
+                end else begin
+                  left_known <= !errored;
+                  state      <= REFINE;
+                end
+
+              RIGHT_REFINE:
+                if (errored && right_fine != 0 && right_edge > left_edge) begin
+                  right_fine  <= right_fine - 5'd1;
+                  right_edge  <= right_edge - 12'd1;
+                  target_fine <= right_fine - 5'd1;
+                  state       <= MOVE;
+                end else begin
+                  right_known <= !errored;
+                  state       <= CENTRE;
+                end
+
+              default: state <= FINISH;
+            endcase
+
+          // ---- after the coarse scan, fine scan at the chosen code; after a
+          //      fine scan, the edges of its longest clean run
+          EDGES:
+            if (job == COARSE_SCAN) begin
+              job           <= FINE_SCAN;
+              base_coarse   <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              walk_coarse   <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              target_coarse <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              walk_fine     <= '0;
+              target_fine   <= '0;
+              run_length    <= '0;
+              best_length   <= '0;
+              best_start    <= '0;
+              state         <= MOVE;
+            end else if (best_length == 0) begin
+              empty         <= 1'b1;
+              job           <= FINAL;
+              target_coarse <= base_coarse;
+              target_fine   <= 5'd16;
+              state         <= MOVE;
+            end else begin
+              left_edge    <= offset + 12'(best_start);
+              right_edge   <= offset + 12'(run_end);
+              left_coarse  <= base_coarse;
+              left_fine    <= 5'(best_start);
+              right_coarse <= base_coarse;
+              right_fine   <= 5'(run_end);
+              left_known   <= best_start != 0;
+              right_known  <= run_end != 6'd31;
+              need_left    <= (best_start == 0) && (base_coarse != 0);
+              need_right   <= (run_end == 6'd31) && (base_coarse != coarse_max);
+              state        <= EXTEND;
+            end
+
+          // ---- continue into neighbouring coarse codes until an edge is seen
+          EXTEND:
+            if (need_left) begin
+              job           <= LEFT_WALK;
+              walk_coarse   <= base_coarse - 4'd1;
+              walk_fine     <= left_start_fine;
+              target_coarse <= base_coarse - 4'd1;
+              target_fine   <= left_start_fine;
+              state         <= MOVE;
+            end else if (need_right) begin
+              job           <= RIGHT_WALK;
+              walk_coarse   <= base_coarse + 4'd1;
+              walk_fine     <= right_start_fine;
+              target_coarse <= base_coarse + 4'd1;
+              target_fine   <= right_start_fine;
+              state         <= MOVE;
+            end else if (left_known) begin
+              job           <= LEFT_REFINE;
+              target_coarse <= left_coarse;
+              target_fine   <= left_fine;
+              state         <= MOVE;
+            end else begin
+              state <= REFINE;
+            end
+
+          REFINE:
+            if (right_known) begin
+              job           <= RIGHT_REFINE;
+              target_coarse <= right_coarse;
+              target_fine   <= right_fine;
+              state         <= MOVE;
+            end else begin
+              state <= CENTRE;
+            end
+
+          // ---- centre from both edges, or one edge and the half-width
+          CENTRE: begin
+            if (left_known == right_known)
+              center <= (left_edge + right_edge) >> 1;
+            else if (left_known)
+              center <= left_edge + 12'(half_width);
+            else
+              center <= (right_edge > 12'(half_width)) ? right_edge - 12'(half_width) : '0;
+            pick_coarse   <= '0;
+            pick_best     <= '0;
+            pick_distance <= 12'hfff;
+            state         <= PICK;
+          end
+
+          // ---- coarse code that puts the centre nearest mid fine range
+          PICK: begin
+            if (pick_offset < pick_distance) begin
+              pick_distance <= pick_offset;
+              pick_best     <= pick_coarse;
+            end
+            if (pick_coarse != coarse_max) begin
+              pick_coarse <= pick_coarse + 4'd1;
+            end else begin
+              pick_coarse <= (pick_offset < pick_distance) ? pick_coarse : pick_best;
+              state       <= AIM;
+            end
+          end
+
+          AIM: begin
+            job           <= FINAL;
+            target_coarse <= pick_coarse;
+            target_fine   <= (pick_fine < 0) ? 5'd0 : (pick_fine > 13'sd31) ? 5'd31 : 5'(pick_fine);
+            state         <= MOVE;
+          end
+
+          FINISH: begin
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            moved <= (offset + 12'(fine)) != start_position;
+            state <= IDLE;
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+  // ===========================================================================
+  // One unit a move
+  // ===========================================================================
+`ifndef SYNTHESIS
+  logic [3:0] coarse_before;
+  logic [4:0] fine_before;
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      coarse_before <= COARSE_RESET;
+      fine_before   <= FINE_RESET;
+    end else begin
+      coarse_before <= coarse;
+      fine_before   <= fine;
+      if ((coarse != coarse_before) && (fine != fine_before))
+        $error("bedeye_sweep: coarse and fine moved in one update");
+      if (({1'b0, coarse} > {1'b0, coarse_before} + 5'd1) || ({1'b0, coarse_before} > {1'b0, coarse} + 5'd1))
+        $error("bedeye_sweep: coarse code jumped from %0d to %0d", coarse_before, coarse);
+      if (({1'b0, fine} > {1'b0, fine_before} + 6'd1) || ({1'b0, fine_before} > {1'b0, fine} + 6'd1))
+        $error("bedeye_sweep: fine code jumped from %0d to %0d", fine_before, fine);
+    end
+`endif
+
+endmodule
