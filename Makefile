@@ -4,9 +4,9 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 CORNERS ?= tt ss ff
-BENCHES := $(basename $(notdir $(wildcard bench/*.sp)))
+BENCHES := $(filter-out model_%,$(basename $(notdir $(wildcard bench/*.sp))))
 
-.PHONY: setup lane test unit hier generated signoff bench benches plots crossed clean
+.PHONY: setup lane test unit model rtl-lint reset cells logic-bench hier generated signoff bench benches plots crossed clean
 
 # ---- setup and the main job
 setup:
@@ -18,8 +18,25 @@ lane: generated
 # ---- tests: own measurements, then sign-off of every configuration
 test: unit generated signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: model
+	$(MAKE) -C model test
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_model.py
+
+# ---- training logic and the link model around it
+model:
+	$(MAKE) -C model
+
+rtl-lint:
+	$(MAKE) -C rtl lint
+
+reset:
+	$(MAKE) -s -C rtl reset
+
+cells:
+	$(MAKE) -C rtl cells
+
+logic-bench: model
+	$(MAKE) -s -C model logic-bench
 
 signoff:
 	@for config in signoff/*.toml; do \
