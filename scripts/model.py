@@ -47,10 +47,11 @@ HANDOFF_EXPECT = {1: 0, 2: 1, 3: 1, 4: 0}
 HANDOFF_BAND = 0.1
 
 # Stated, not simulated: ngspice devices are silent in transient. The random
-# jitter is the RX clock path and TX lanes together (plan, timing budget); the
-# noise is a StrongARM input-referred figure for pairs of this size.
+# jitter is the RX clock path and TX lanes together (Bedeye architecture,
+# section 7); the input-referred noise is the figure of the timing estimate in
+# the design review of the first lane.
 RJ_PS_RMS = 0.3
-NOISE_MV_RMS = 1.0
+NOISE_MV_RMS = 1.5
 
 STRING_TAPS = 64
 
@@ -720,7 +721,7 @@ def main(argv=None):
             print(f"cpu_s_{name} = {seconds:.6g}")
         if args.figures_only:
             return 0
-        rows, _ = train(path, setup.rundir)
+        rows, _ = train(path, path.parent)
     except (BenchError, sr.SimError, m.MeasureError, subprocess.TimeoutExpired) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
