@@ -34,7 +34,8 @@ hier:
 generated:
 	$(PYTHON) lane/hier.py
 	$(PYTHON) channel/gen_ladder.py
-	git diff --exit-code -- lane/rx_bit.sp lane/lane_top.sp channel/package.sp
+	$(PYTHON) bench/gen_model_phase.py
+	git diff --exit-code -- lane/rx_bit.sp lane/lane_top.sp channel/package.sp bench/model_phase.sp
 
 # ---- block benches, one deck at one corner or all at three
 bench:
