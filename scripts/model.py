@@ -180,6 +180,86 @@ def checked_measures(deck_text, log):
 
 
 # -----------------------------------------------------------------------------
+# mismatch devices
+# -----------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Body lines of every .subckt in a netlist, by lower-case name."""
+    text = re.sub(r"\n\+", " ", text)
+    bodies, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt" and len(fields) > 1:
+            name = fields[1].lower()
+            bodies[name] = []
+        elif word == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(line)
+    return bodies
+
+
+def copy_devices(body, netlist_text):
+    """Flattened names (xdiv4.nrip) of every kit device under the instance
+    lines of body, in netlist order."""
+    bodies = subcircuits(netlist_text)
+
+    def expand(lines, prefix, depth):
+        if depth > 10:
+            raise BenchError("subcircuits nest too deep")
+        names = []
+        for line in lines:
+            fields = line.split("$", 1)[0].split()
+            if not fields:
+                continue
+            label = fields[0].lower()
+            if label.startswith("n"):
+                names.append(prefix + label)
+            elif label.startswith("x"):
+                cell = [f for f in fields[1:] if "=" not in f][-1].lower()
+                if cell not in bodies:
+                    raise BenchError(f"no subcircuit {cell} for {prefix}{label}")
+                names += expand(bodies[cell], f"{prefix}{label}.", depth + 1)
+        return names
+
+    return expand(body, "", 0)
+
+
+ALTER = re.compile(r"^alter\s+n\.x(\d+)\.(\S+)\s+delvtrand\s*=\s*(\S+)\s*$",
+                   re.IGNORECASE | re.MULTILINE)
+MIN_COPIES = 8
+
+
+def check_mismatch_deck(deck_text, netlist_text, subckt="phase_copy"):
+    """The seeded copies of a mismatch deck; every one must alter exactly the
+    devices that the netlist's cells hold under the copy, because a device
+    the deck does not name would run without mismatch."""
+    bodies = subcircuits(deck_text)
+    if subckt not in bodies:
+        raise BenchError(f"the deck has no .subckt {subckt}")
+    expected = copy_devices(bodies[subckt], netlist_text + deck_text)
+    if not expected:
+        raise BenchError(f"{subckt} holds no kit devices")
+    altered = {}
+    for copy, device, value in ALTER.findall(deck_text):
+        if not sr.NUMBER.match(value):
+            raise BenchError(f"delvtrand of x{copy}.{device} is not a number: {value!r}")
+        altered.setdefault(int(copy), []).append(device.lower())
+    if len(altered) < MIN_COPIES:
+        raise BenchError(f"{len(altered)} seeded copies, at least {MIN_COPIES} needed")
+    for copy, devices in sorted(altered.items()):
+        if sorted(devices) != sorted(expected):
+            missing = sorted(set(expected) - set(devices))
+            extra = sorted(set(devices) - set(expected))
+            raise BenchError(f"copy {copy} does not match the cells (missing {missing[:3]}, "
+                             f"extra {extra[:3]}); run bench/gen_model_phase.py")
+    return sorted(altered)
+
+
+# -----------------------------------------------------------------------------
 # waveform measurements
 # -----------------------------------------------------------------------------
 
@@ -427,6 +507,71 @@ def handoff_figure(waves, vdd, ui_ps):
                    HANDOFF_EXPECT, HANDOFF_TH_PS * ps, ui_ps * ps) / ps
 
 
+LEAF_PHASES = ("lp0", "lp90", "lp180", "lp270")
+
+# ngspice prints edge times to six digits, 10 fs at a few ns, and four edges
+# enter each shift
+PHASE_AGREE_PS = 0.03
+PHASE_SETTLED_PS = 0.1
+
+
+def wrap(x, period):
+    """x into [-period/2, period/2)."""
+    return x - period * np.floor(x / period + 0.5)
+
+
+def phase_mismatch(edges, period):
+    """Phase errors of each copy of the clock path from its first edge of each
+    line after a common time, copy 0 being the copy without mismatch.
+
+    Returns each copy's errors of lp90, lp180 and lp270 against ideal
+    quadrature from its own lp0, and phase_sigma_ps, the worst shift of one of
+    those errors from copy 0's over the seeded copies (a worst, not a sigma).
+    """
+    if period <= 0:
+        raise BenchError("the phase period is not positive")
+    if 0 not in edges or len(edges) < 2:
+        raise BenchError("phase mismatch needs copy 0 and seeded copies")
+    step = period / 4
+    errors = {}
+    for copy, lines in edges.items():
+        missing = [n for n in LEAF_PHASES if n not in lines]
+        if missing:
+            raise BenchError(f"copy {copy} has no edge for {', '.join(missing)}")
+        values = [float(lines[n]) for n in LEAF_PHASES]
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"copy {copy} has an edge that is not finite")
+        errors[copy] = [wrap(values[k] - values[0] - k * step, period) for k in (1, 2, 3)]
+    shifts = {c: max(abs(e - e0) for e, e0 in zip(errors[c], errors[0]))
+              for c in errors if c != 0}
+    return {"errors_ps": {c: [e / 1e-12 for e in v] for c, v in errors.items()},
+            "shift_ps": {c: v / 1e-12 for c, v in shifts.items()},
+            "phase_sigma_ps": max(shifts.values()) / 1e-12}
+
+
+def phase_figures(values, copies):
+    """phase_sigma_ps from the measures of model_phase.sp, worked out again
+    from the edge times and checked against the deck's own."""
+    needed = ["ck8_first", "ck8_second", "phase_sigma_ps"]
+    needed += [f"copy{c}_{n}" for c in [0] + list(copies) for n in LEAF_PHASES]
+    missing = [n for n in needed if n not in values]
+    if missing:
+        raise BenchError(f"model_phase printed no {', '.join(missing[:4])}")
+    period = 2 * (values["ck8_second"] - values["ck8_first"])
+    for name in LEAF_PHASES:
+        early = values.get(f"copy0_{name}_early")
+        if early is None:
+            raise BenchError(f"model_phase printed no copy0_{name}_early")
+        if abs(values[f"copy0_{name}"] - early - period) > PHASE_SETTLED_PS * 1e-12:
+            raise BenchError(f"copy 0's {name} has not settled by the measured cycle")
+    edges = {c: {n: values[f"copy{c}_{n}"] for n in LEAF_PHASES} for c in [0] + list(copies)}
+    result = phase_mismatch(edges, period)
+    if abs(result["phase_sigma_ps"] - values["phase_sigma_ps"]) > PHASE_AGREE_PS:
+        raise BenchError(f"model_phase gives phase_sigma_ps {values['phase_sigma_ps']:.4g}, "
+                         f"its edges give {result['phase_sigma_ps']:.4g}")
+    return result["phase_sigma_ps"]
+
+
 def tap_figures(waves, vdd):
     """String tap voltages in mV, from the operating point of model_taps.sp."""
     taps = []
@@ -519,6 +664,9 @@ def measure(setup):
     figures.update(clock_figures(setup.raw("model_clock"), setup.vdd, setup.ui_ps,
                                  pulse["leaf_delay_ps"]))
     figures["handoff_ps"] = handoff_figure(setup.raw("model_handoff"), setup.vdd, setup.ui_ps)
+    deck = (ROOT / "bench" / "model_phase.sp").read_text()
+    copies = check_mismatch_deck(deck, setup.netlist.read_text())
+    figures["phase_sigma_ps"] = phase_figures(setup.figures("model_phase"), copies)
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
     coarse, fine = delay_figures(setup.figures("rx_dly_table"))
     figures["dly_coarse_ps"] = coarse
@@ -547,7 +695,7 @@ def measure_corner(rundir, corner="tt", overrides=None, command="scripts/model.p
 
 REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse_t0_ps",
             "pulse_victim_mv", "pulse_xtalk_a_mv", "pulse_xtalk_b_mv", "bus_zero_mv",
-            "clock_delay_ps", "phase_error_ps", "dly_coarse_ps", "dly_fine_ps",
+            "clock_delay_ps", "phase_error_ps", "phase_sigma_ps", "dly_coarse_ps", "dly_fine_ps",
             "slicer_offset_mv", "trim_levels_mv", "trim_step_mv", "trim_span_mv", "clk_q_ps",
             "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms")
 
@@ -710,8 +858,8 @@ def main(argv=None):
         path, figures, cpu = measure_corner(rundir, args.corner, overrides, command_line(argv))
         if args.figures:
             Path(args.figures).write_text(path.read_text())
-        for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "handoff_ps",
-                     "clk_q_ps", "pulse_phase_spread_mv"):
+        for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "phase_sigma_ps",
+                     "handoff_ps", "clk_q_ps", "pulse_phase_spread_mv"):
             print(f"{name} = {figures[name]:.6g}")
         print(f"pulse_peak_mv = {np.max(figures['pulse_victim_mv']):.6g}")
         for k, error in zip(PHASES, figures["phase_error_ps"]):

@@ -327,6 +327,139 @@ def test_slicer_figures_order():
 
 
 # =============================================================================
+# clock phase mismatch
+# =============================================================================
+PHASE_DECK = ROOT / "bench" / "model_phase.sp"
+
+
+def phase_edges(shifts, first=1300.0):
+    """First edges after the common time of every copy, in seconds; shifts maps
+    a copy to its extra delay of lp0..lp270 in ps. Copy 0 carries a systematic
+    error of +1 ps on lp90."""
+    edges = {}
+    for copy in range(9):
+        extra = shifts.get(copy, [0.0] * 4)
+        times = [first + k * 62.5 + extra[k] + (1.0 if k == 1 else 0.0) for k in range(4)]
+        # every line's first edge after the common time lies within one period
+        times = [t if t >= first - 20 else t + 250.0 for t in times]
+        edges[copy] = dict(zip(model.LEAF_PHASES, np.array(times) * PS))
+    return edges
+
+
+def phase_log(edges, sigma_ps):
+    lines = ["ck8_first = 1.3e-09", "ck8_second = 1.425e-09"]
+    for copy, lines_of_copy in edges.items():
+        lines += [f"copy{copy}_{name} = {time:.6e}" for name, time in lines_of_copy.items()]
+    lines += [f"copy0_{name}_early = {time - 250 * PS:.6e}" for name, time in edges[0].items()]
+    lines.append(f"phase_sigma_ps = {sigma_ps}")
+    return lines
+
+
+def test_phase_mismatch_known_errors():
+    # copy 3: lp180 3 ps late; copy 5: lp0 2 ps late, so the others lead by 2 ps
+    edges = phase_edges({3: [0, 0, 3.0, 0], 5: [2.0, 0, 0, 0]})
+    out = model.phase_mismatch(edges, 250 * PS)
+    assert out["errors_ps"][0] == pytest.approx([1.0, 0.0, 0.0], abs=1e-6)
+    assert out["errors_ps"][3] == pytest.approx([1.0, 3.0, 0.0], abs=1e-6)
+    assert out["errors_ps"][5] == pytest.approx([-1.0, -2.0, -2.0], abs=1e-6)
+    assert out["shift_ps"][3] == pytest.approx(3.0, abs=1e-6)
+    assert out["phase_sigma_ps"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_phase_mismatch_across_the_period():
+    # lp270 of copy 2 is early by 30 ps and its first edge falls before lp0's
+    edges = phase_edges({2: [0, 0, 0, -30.0]})
+    edges[2]["lp270"] = edges[2]["lp270"] - 250 * PS
+    out = model.phase_mismatch(edges, 250 * PS)
+    assert out["errors_ps"][2][2] == pytest.approx(-30.0, abs=1e-6)
+    assert out["phase_sigma_ps"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_phase_mismatch_missing_edge_or_copy_raises():
+    edges = phase_edges({})
+    del edges[4]["lp180"]
+    with pytest.raises(model.BenchError, match="lp180"):
+        model.phase_mismatch(edges, 250 * PS)
+    edges = phase_edges({})
+    del edges[0]
+    with pytest.raises(model.BenchError):
+        model.phase_mismatch(edges, 250 * PS)
+    edges = phase_edges({})
+    edges[1]["lp0"] = float("nan")
+    with pytest.raises(model.BenchError):
+        model.phase_mismatch(edges, 250 * PS)
+
+
+def test_phase_figures_from_deck_measures():
+    edges = phase_edges({7: [0, 0, 0, 4.0]})
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 4.0)))
+    assert model.phase_figures(values, range(1, 9)) == pytest.approx(4.0, abs=0.02)
+
+
+def test_phase_figures_disagreeing_deck_raises():
+    edges = phase_edges({7: [0, 0, 0, 4.0]})
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 2.5)))
+    with pytest.raises(model.BenchError, match="phase_sigma_ps"):
+        model.phase_figures(values, range(1, 9))
+
+
+def test_phase_figures_missing_copy_raises():
+    edges = phase_edges({})
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
+    del values["copy8_lp90"]
+    with pytest.raises(model.BenchError, match="copy8_lp90"):
+        model.phase_figures(values, range(1, 9))
+
+
+def test_phase_figures_unsettled_copy_raises():
+    edges = phase_edges({})
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
+    values["copy0_lp90_early"] += 1.5 * PS
+    with pytest.raises(model.BenchError, match="settled"):
+        model.phase_figures(values, range(1, 9))
+
+
+def test_phase_deck_failed_edge_raises():
+    deck = PHASE_DECK.read_text()
+    names = model.MEAS.findall(deck)
+    log = "\n".join(f"{name} = 1e-9" for name in names)
+    assert len(model.checked_measures(deck, log)) == len(names)
+    garbled = log.replace("copy5_lp270 = 1e-9", "copy5_lp270 = failed")
+    with pytest.raises(model.BenchError, match="copy5_lp270"):
+        model.checked_measures(deck, garbled)
+
+
+def cells_text():
+    return "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+
+
+def test_phase_deck_matches_the_cells():
+    deck = PHASE_DECK.read_text()
+    assert model.check_mismatch_deck(deck, cells_text()) == list(range(1, 9))
+    sys.path.insert(0, str(ROOT / "bench"))
+    import gen_model_phase
+    assert gen_model_phase.deck_text() == deck, "run bench/gen_model_phase.py"
+
+
+def test_phase_deck_new_device_raises():
+    cells = cells_text().replace(".ends rx_ckloc",
+                                 "Nn_spare x lc2 vss vss nmos_slvt l=20n nfin=2\n.ends rx_ckloc")
+    with pytest.raises(model.BenchError, match="xloc.nn_spare"):
+        model.check_mismatch_deck(PHASE_DECK.read_text(), cells)
+
+
+def test_phase_deck_few_copies_or_garbled_draw_raises():
+    deck = PHASE_DECK.read_text()
+    fewer = "\n".join(line for line in deck.splitlines() if not line.startswith("alter n.x8."))
+    with pytest.raises(model.BenchError, match="7 seeded copies"):
+        model.check_mismatch_deck(fewer, cells_text())
+    first = next(line for line in deck.splitlines() if line.startswith("alter n.x3."))
+    garbled = deck.replace(first, first.split("=")[0] + "=0.0x1")
+    with pytest.raises(model.BenchError):
+        model.check_mismatch_deck(garbled, cells_text())
+
+
+# =============================================================================
 # figures and codes files
 # =============================================================================
 def full_figures():
