@@ -141,5 +141,11 @@ The cases of the second review, found by reading the plan, are listed in the fol
    * - R2-4
      - A
      - Device mismatch in the clock phases is missing from the timing margin.
-     - A fixed-seed mismatch bench of the dividers, tree and rx_ckloc is to feed the model's margin.
-     - Pending (phase-mismatch) with the mismatch bench and the model.
+     - bench/model_phase.sp runs eight copies of rx_div4p, rx_div2g, rx_cktree and rx_ckloc, with the
+       bit's clock routes and pin loads, beside a copy without mismatch, all from one ck8 pair. Each
+       device of a seeded copy has its own delvtrand, normal with a sigma of 15 mV. The worst shift of
+       lp90, lp180 or lp270 against the copy's own lp0, taken from the copy without mismatch, is
+       written as phase_sigma_ps, and the model takes it off one side of the timing margin.
+     - model_phase deck, schematic: phase_sigma_ps 6.02, 8.05 and 5.18 ps at tt, ss and ff (0.096,
+       0.129 and 0.083 UI), in 69, 60 and 59 CPU s. The same sigma on every device is pessimistic for
+       the wide tree drivers. The margin with this figure is pending with the model (timing_margin).
