@@ -10,7 +10,7 @@ tx_drv bench
 
 * The plain Newton start of the operating point can flag a singular matrix at
 * the thermal nodes of the large output switches, so go straight to gmin stepping.
-.option method=gear noopiter
+.option method=gear noopiter rshunt=1e12
 .tran 0.5p {72*ui}
 
 * supply

@@ -4,17 +4,17 @@
 .subckt tx_drv din pad vdd vss
 
 * pre-driver, fan-out about five
-Nmn1 a1 din vss vss nmos_slvt l=20n nfin=3   $ light load on the ser41 output
-Nmp1 a1 din vdd vdd pmos_slvt l=20n nfin=4   $ light load on the ser41 output
-Nmn2 a2 a1  vss vss nmos_slvt l=20n nfin=14  $ fan-out five
-Nmp2 a2 a1  vdd vdd pmos_slvt l=20n nfin=18  $ fan-out five
-Nmn3 g  a2  vss vss nmos_slvt l=20n nfin=72  $ fan-out five into the output pair
-Nmp3 g  a2  vdd vdd pmos_slvt l=20n nfin=80  $ fan-out five into the output pair
+Nmn1 a1 din vss vss nmos_slvt l=20n nfin=4   $ light load on the ser41 output
+Nmp1 a1 din vdd vdd pmos_slvt l=20n nfin=5   $ light load on the ser41 output
+Nmn2 a2 a1  vss vss nmos_slvt l=20n nfin=20  $ fan-out five
+Nmp2 a2 a1  vdd vdd pmos_slvt l=20n nfin=24  $ fan-out five
+Nmn3 g  a2  vss vss nmos_slvt l=20n nfin=108 $ fan-out five into the output pair
+Nmp3 g  a2  vdd vdd pmos_slvt l=20n nfin=120 $ fan-out five into the output pair
 
 * output switches and series resistors
-Nmp4 pu g   vdd vdd pmos_slvt l=20n nfin=460 $ about 20 ohm on, rest in Rup
+Nmp4 pu g   vdd vdd pmos_slvt l=20n nfin=890 $ about 20 ohm on, rest in Rup
 Nmn4 pd g   vss vss nmos_slvt l=20n nfin=260 $ about 20 ohm on, rest in Rdn
-Rup  pu pad {30*rscale}
+Rup  pu pad {41*rscale}
 Rdn  pd pad {30*rscale}
 
 Cw_a1 a1 vss {0.15f*wire_scale}
