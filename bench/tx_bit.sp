@@ -1,6 +1,6 @@
 tx_bit bench
 * -----------------------------------------------------------------------------
-* tx_bit.sp   whole transmit bit from ck4 phases to the pad
+* tx_bit.sp   transmit bit from reset and ck4 phases to the pad
 * -----------------------------------------------------------------------------
 
 * lane/tx_bit.sp comes with the hierarchy files that the runner includes.
@@ -10,13 +10,11 @@ tx_bit bench
 .param tdat   = {15p}
 .param t0     = {4*ui}
 .param trel   = {t0+11*ui}
-.param tfirst = {t0+12*ui}
+.param tfirst = {t0+20*ui}
 .param dshift = 0
 .param tword  = {tfirst-ui+dshift}
 .param rsrc   = 100
 .param vhalf  = {vdd/2}
-.param rwire  = {20.3*25*wire_scale}
-.param cwire  = {0.18f*25*wire_scale}
 
 * The plain Newton start of the operating point can flag a singular matrix at
 * the thermal nodes of the large output switches, so go straight to gmin stepping.
@@ -25,7 +23,7 @@ tx_bit bench
 
 * supplies
 Vdd  vdd  0 {vdd}
-Vdiv vdiv 0 {vdd}
+Vsync vsync 0 {vdd}
 Vtx  vtx  0 {vdd}
 Vss  vss  0 0
 
@@ -43,20 +41,8 @@ Rck270 c270 ck4_270 {rsrc}
 Vrst r0 0 pwl(0 0 {trel-7.5p} 0 {trel+7.5p} {vdd})
 Rrst r0 rst_n {rsrc}
 
-* shared divider
-Xdiv ck4_0 rst_n ck2 ck2b vdiv vss tx_div2g
-
-* 50 um M4 route to tx_bit, two sections each way
-Rr1a ck2  r1a  {rwire}
-Rr1b r1a  ck2l {rwire}
-Cr1a ck2  0 {cwire/2}
-Cr1b r1a  0 {cwire}
-Cr1c ck2l 0 {cwire/2}
-Rr2a ck2b r2a   {rwire}
-Rr2b r2a  ck2bl {rwire}
-Cr2a ck2b  0 {cwire/2}
-Cr2b r2a   0 {cwire}
-Cr2c ck2bl 0 {cwire/2}
+* reset synchroniser and its matched tree, shared by sixteen bits
+Xsync ck4_0 ck4_180 rst_n rst_leaf vsync vss tx_rstsync
 
 * words change 1 UI before each ck4_0 edge that raises ck2
 Vd0 s0 0 pwl(0 0 {tword-tdat/2} 0 {tword+tdat/2} {vdd} {tword+8*ui-tdat/2} {vdd}
@@ -94,7 +80,7 @@ Rd6 s6 d6 {rsrc}
 Rd7 s7 d7 {rsrc}
 
 * data bit under test
-Xbit d0 d1 d2 d3 d4 d5 d6 d7 ck2l ck2bl ck4_0 ck4_90 ck4_180 ck4_270 pad vtx vss tx_bit
+Xbit d0 d1 d2 d3 d4 d5 d6 d7 rst_leaf ck4_0 ck4_90 ck4_180 ck4_270 pad vtx vss tx_bit
 Cpad pad 0 {120f*cscale}
 Rterm pad 0 {50*rscale}
 
@@ -270,11 +256,257 @@ Bmid padmid 0 v=0.5*v(padref)
 .meas tran tstr when v(strobe)=v(padmid) cross=1 from={tfirst+16.8*ui}
 .meas tran strobe_offset_ps param='(tstr-tpad_r)*1e12-0.5*ui*1e12'
 
-* supply energy per bit over the second pass, divider shared by sixteen
+* reset release at the bit's divider
+.meas tran tleaf   when v(rst_leaf)=vhalf rise=1 from={trel}
+.meas tran tsample when v(ck4_0)=vhalf rise=1 from={tfirst-0.5*ui}
+.meas tran rst_setup_ps param='(tsample-tleaf)*1e12'
+.meas tran rst_hold_ps  param='(tleaf-tsample)*1e12+4*ui*1e12'
+.meas tran ck2_before find v(xbit.ck2) at={tfirst-ui}
+.meas tran ck2_after  find v(xbit.ck2) at={tfirst+2*ui}
+.meas tran release_ok param='(ck2_before < vhalf) && (ck2_after > vhalf)'
+
+* q changes against the closing edges of the ser41 latches
+* q0 is held by a latch that closes on ck4_90 at 3 UI, q1 to q3 by latches
+* that close on ck4_180 at 4 UI, both counted from the ck4_0 edge that moved q.
+.meas tran t90f  when v(ck4_90)=vhalf fall=1 from={tfirst+2*ui}
+.meas tran t180f when v(ck4_180)=vhalf fall=1 from={tfirst+3*ui}
+.meas tran off90  param='t90f-tfirst-3*ui'
+.meas tran off180 param='t180f-tfirst-4*ui'
+.meas tran tq0h02 when v(xbit.q0)=vhalf cross=1 from={tfirst+8*ui} to={tfirst+12*ui}
+.meas tran dq0h02 param='tq0h02-tfirst-8*ui'
+.meas tran sq0h02 param='3*ui+off90-dq0h02'
+.meas tran hq0h02 param='dq0h02+ui-off90'
+.meas tran tq0h05 when v(xbit.q0)=vhalf cross=1 from={tfirst+20*ui} to={tfirst+24*ui}
+.meas tran dq0h05 param='tq0h05-tfirst-20*ui'
+.meas tran sq0h05 param='3*ui+off90-dq0h05'
+.meas tran hq0h05 param='dq0h05+ui-off90'
+.meas tran tq0h06 when v(xbit.q0)=vhalf cross=1 from={tfirst+24*ui} to={tfirst+28*ui}
+.meas tran dq0h06 param='tq0h06-tfirst-24*ui'
+.meas tran sq0h06 param='3*ui+off90-dq0h06'
+.meas tran hq0h06 param='dq0h06+ui-off90'
+.meas tran tq0h08 when v(xbit.q0)=vhalf cross=1 from={tfirst+32*ui} to={tfirst+36*ui}
+.meas tran dq0h08 param='tq0h08-tfirst-32*ui'
+.meas tran sq0h08 param='3*ui+off90-dq0h08'
+.meas tran hq0h08 param='dq0h08+ui-off90'
+.meas tran tq0h10 when v(xbit.q0)=vhalf cross=1 from={tfirst+40*ui} to={tfirst+44*ui}
+.meas tran dq0h10 param='tq0h10-tfirst-40*ui'
+.meas tran sq0h10 param='3*ui+off90-dq0h10'
+.meas tran hq0h10 param='dq0h10+ui-off90'
+.meas tran tq0h13 when v(xbit.q0)=vhalf cross=1 from={tfirst+52*ui} to={tfirst+56*ui}
+.meas tran dq0h13 param='tq0h13-tfirst-52*ui'
+.meas tran sq0h13 param='3*ui+off90-dq0h13'
+.meas tran hq0h13 param='dq0h13+ui-off90'
+.meas tran tq0h14 when v(xbit.q0)=vhalf cross=1 from={tfirst+56*ui} to={tfirst+60*ui}
+.meas tran dq0h14 param='tq0h14-tfirst-56*ui'
+.meas tran sq0h14 param='3*ui+off90-dq0h14'
+.meas tran hq0h14 param='dq0h14+ui-off90'
+.meas tran tq1h02 when v(xbit.q1)=vhalf cross=1 from={tfirst+8*ui} to={tfirst+12*ui}
+.meas tran dq1h02 param='tq1h02-tfirst-8*ui'
+.meas tran sq1h02 param='4*ui+off180-dq1h02'
+.meas tran hq1h02 param='dq1h02-off180'
+.meas tran tq1h03 when v(xbit.q1)=vhalf cross=1 from={tfirst+12*ui} to={tfirst+16*ui}
+.meas tran dq1h03 param='tq1h03-tfirst-12*ui'
+.meas tran sq1h03 param='4*ui+off180-dq1h03'
+.meas tran hq1h03 param='dq1h03-off180'
+.meas tran tq1h04 when v(xbit.q1)=vhalf cross=1 from={tfirst+16*ui} to={tfirst+20*ui}
+.meas tran dq1h04 param='tq1h04-tfirst-16*ui'
+.meas tran sq1h04 param='4*ui+off180-dq1h04'
+.meas tran hq1h04 param='dq1h04-off180'
+.meas tran tq1h06 when v(xbit.q1)=vhalf cross=1 from={tfirst+24*ui} to={tfirst+28*ui}
+.meas tran dq1h06 param='tq1h06-tfirst-24*ui'
+.meas tran sq1h06 param='4*ui+off180-dq1h06'
+.meas tran hq1h06 param='dq1h06-off180'
+.meas tran tq1h07 when v(xbit.q1)=vhalf cross=1 from={tfirst+28*ui} to={tfirst+32*ui}
+.meas tran dq1h07 param='tq1h07-tfirst-28*ui'
+.meas tran sq1h07 param='4*ui+off180-dq1h07'
+.meas tran hq1h07 param='dq1h07-off180'
+.meas tran tq1h08 when v(xbit.q1)=vhalf cross=1 from={tfirst+32*ui} to={tfirst+36*ui}
+.meas tran dq1h08 param='tq1h08-tfirst-32*ui'
+.meas tran sq1h08 param='4*ui+off180-dq1h08'
+.meas tran hq1h08 param='dq1h08-off180'
+.meas tran tq1h10 when v(xbit.q1)=vhalf cross=1 from={tfirst+40*ui} to={tfirst+44*ui}
+.meas tran dq1h10 param='tq1h10-tfirst-40*ui'
+.meas tran sq1h10 param='4*ui+off180-dq1h10'
+.meas tran hq1h10 param='dq1h10-off180'
+.meas tran tq1h11 when v(xbit.q1)=vhalf cross=1 from={tfirst+44*ui} to={tfirst+48*ui}
+.meas tran dq1h11 param='tq1h11-tfirst-44*ui'
+.meas tran sq1h11 param='4*ui+off180-dq1h11'
+.meas tran hq1h11 param='dq1h11-off180'
+.meas tran tq1h12 when v(xbit.q1)=vhalf cross=1 from={tfirst+48*ui} to={tfirst+52*ui}
+.meas tran dq1h12 param='tq1h12-tfirst-48*ui'
+.meas tran sq1h12 param='4*ui+off180-dq1h12'
+.meas tran hq1h12 param='dq1h12-off180'
+.meas tran tq1h14 when v(xbit.q1)=vhalf cross=1 from={tfirst+56*ui} to={tfirst+60*ui}
+.meas tran dq1h14 param='tq1h14-tfirst-56*ui'
+.meas tran sq1h14 param='4*ui+off180-dq1h14'
+.meas tran hq1h14 param='dq1h14-off180'
+.meas tran tq1h15 when v(xbit.q1)=vhalf cross=1 from={tfirst+60*ui} to={tfirst+64*ui}
+.meas tran dq1h15 param='tq1h15-tfirst-60*ui'
+.meas tran sq1h15 param='4*ui+off180-dq1h15'
+.meas tran hq1h15 param='dq1h15-off180'
+.meas tran tq2h02 when v(xbit.q2)=vhalf cross=1 from={tfirst+8*ui} to={tfirst+12*ui}
+.meas tran dq2h02 param='tq2h02-tfirst-8*ui'
+.meas tran sq2h02 param='4*ui+off180-dq2h02'
+.meas tran hq2h02 param='dq2h02-off180'
+.meas tran tq2h08 when v(xbit.q2)=vhalf cross=1 from={tfirst+32*ui} to={tfirst+36*ui}
+.meas tran dq2h08 param='tq2h08-tfirst-32*ui'
+.meas tran sq2h08 param='4*ui+off180-dq2h08'
+.meas tran hq2h08 param='dq2h08-off180'
+.meas tran tq2h10 when v(xbit.q2)=vhalf cross=1 from={tfirst+40*ui} to={tfirst+44*ui}
+.meas tran dq2h10 param='tq2h10-tfirst-40*ui'
+.meas tran sq2h10 param='4*ui+off180-dq2h10'
+.meas tran hq2h10 param='dq2h10-off180'
+.meas tran tq3h01 when v(xbit.q3)=vhalf cross=1 from={tfirst+4*ui} to={tfirst+8*ui}
+.meas tran dq3h01 param='tq3h01-tfirst-4*ui'
+.meas tran sq3h01 param='4*ui+off180-dq3h01'
+.meas tran hq3h01 param='dq3h01-off180'
+.meas tran tq3h04 when v(xbit.q3)=vhalf cross=1 from={tfirst+16*ui} to={tfirst+20*ui}
+.meas tran dq3h04 param='tq3h04-tfirst-16*ui'
+.meas tran sq3h04 param='4*ui+off180-dq3h04'
+.meas tran hq3h04 param='dq3h04-off180'
+.meas tran tq3h05 when v(xbit.q3)=vhalf cross=1 from={tfirst+20*ui} to={tfirst+24*ui}
+.meas tran dq3h05 param='tq3h05-tfirst-20*ui'
+.meas tran sq3h05 param='4*ui+off180-dq3h05'
+.meas tran hq3h05 param='dq3h05-off180'
+.meas tran tq3h06 when v(xbit.q3)=vhalf cross=1 from={tfirst+24*ui} to={tfirst+28*ui}
+.meas tran dq3h06 param='tq3h06-tfirst-24*ui'
+.meas tran sq3h06 param='4*ui+off180-dq3h06'
+.meas tran hq3h06 param='dq3h06-off180'
+.meas tran tq3h09 when v(xbit.q3)=vhalf cross=1 from={tfirst+36*ui} to={tfirst+40*ui}
+.meas tran dq3h09 param='tq3h09-tfirst-36*ui'
+.meas tran sq3h09 param='4*ui+off180-dq3h09'
+.meas tran hq3h09 param='dq3h09-off180'
+.meas tran tq3h12 when v(xbit.q3)=vhalf cross=1 from={tfirst+48*ui} to={tfirst+52*ui}
+.meas tran dq3h12 param='tq3h12-tfirst-48*ui'
+.meas tran sq3h12 param='4*ui+off180-dq3h12'
+.meas tran hq3h12 param='dq3h12-off180'
+.meas tran tq3h13 when v(xbit.q3)=vhalf cross=1 from={tfirst+52*ui} to={tfirst+56*ui}
+.meas tran dq3h13 param='tq3h13-tfirst-52*ui'
+.meas tran sq3h13 param='4*ui+off180-dq3h13'
+.meas tran hq3h13 param='dq3h13-off180'
+.meas tran tq3h14 when v(xbit.q3)=vhalf cross=1 from={tfirst+56*ui} to={tfirst+60*ui}
+.meas tran dq3h14 param='tq3h14-tfirst-56*ui'
+.meas tran sq3h14 param='4*ui+off180-dq3h14'
+.meas tran hq3h14 param='dq3h14-off180'
+.meas tran smin00 param='min(sq0h02,sq0h05)'
+.meas tran smin01 param='min(smin00,sq0h06)'
+.meas tran smin02 param='min(smin01,sq0h08)'
+.meas tran smin03 param='min(smin02,sq0h10)'
+.meas tran smin04 param='min(smin03,sq0h13)'
+.meas tran smin05 param='min(smin04,sq0h14)'
+.meas tran smin06 param='min(smin05,sq1h02)'
+.meas tran smin07 param='min(smin06,sq1h03)'
+.meas tran smin08 param='min(smin07,sq1h04)'
+.meas tran smin09 param='min(smin08,sq1h06)'
+.meas tran smin10 param='min(smin09,sq1h07)'
+.meas tran smin11 param='min(smin10,sq1h08)'
+.meas tran smin12 param='min(smin11,sq1h10)'
+.meas tran smin13 param='min(smin12,sq1h11)'
+.meas tran smin14 param='min(smin13,sq1h12)'
+.meas tran smin15 param='min(smin14,sq1h14)'
+.meas tran smin16 param='min(smin15,sq1h15)'
+.meas tran smin17 param='min(smin16,sq2h02)'
+.meas tran smin18 param='min(smin17,sq2h08)'
+.meas tran smin19 param='min(smin18,sq2h10)'
+.meas tran smin20 param='min(smin19,sq3h01)'
+.meas tran smin21 param='min(smin20,sq3h04)'
+.meas tran smin22 param='min(smin21,sq3h05)'
+.meas tran smin23 param='min(smin22,sq3h06)'
+.meas tran smin24 param='min(smin23,sq3h09)'
+.meas tran smin25 param='min(smin24,sq3h12)'
+.meas tran smin26 param='min(smin25,sq3h13)'
+.meas tran smin27 param='min(smin26,sq3h14)'
+.meas tran ser41_setup_ps param='smin27*1e12'
+.meas tran hmin00 param='min(hq0h02,hq0h05)'
+.meas tran hmin01 param='min(hmin00,hq0h06)'
+.meas tran hmin02 param='min(hmin01,hq0h08)'
+.meas tran hmin03 param='min(hmin02,hq0h10)'
+.meas tran hmin04 param='min(hmin03,hq0h13)'
+.meas tran hmin05 param='min(hmin04,hq0h14)'
+.meas tran hmin06 param='min(hmin05,hq1h02)'
+.meas tran hmin07 param='min(hmin06,hq1h03)'
+.meas tran hmin08 param='min(hmin07,hq1h04)'
+.meas tran hmin09 param='min(hmin08,hq1h06)'
+.meas tran hmin10 param='min(hmin09,hq1h07)'
+.meas tran hmin11 param='min(hmin10,hq1h08)'
+.meas tran hmin12 param='min(hmin11,hq1h10)'
+.meas tran hmin13 param='min(hmin12,hq1h11)'
+.meas tran hmin14 param='min(hmin13,hq1h12)'
+.meas tran hmin15 param='min(hmin14,hq1h14)'
+.meas tran hmin16 param='min(hmin15,hq1h15)'
+.meas tran hmin17 param='min(hmin16,hq2h02)'
+.meas tran hmin18 param='min(hmin17,hq2h08)'
+.meas tran hmin19 param='min(hmin18,hq2h10)'
+.meas tran hmin20 param='min(hmin19,hq3h01)'
+.meas tran hmin21 param='min(hmin20,hq3h04)'
+.meas tran hmin22 param='min(hmin21,hq3h05)'
+.meas tran hmin23 param='min(hmin22,hq3h06)'
+.meas tran hmin24 param='min(hmin23,hq3h09)'
+.meas tran hmin25 param='min(hmin24,hq3h12)'
+.meas tran hmin26 param='min(hmin25,hq3h13)'
+.meas tran hmin27 param='min(hmin26,hq3h14)'
+.meas tran ser41_hold_ps param='hmin27*1e12'
+.meas tran qmin00 param='min(dq0h02,dq0h05)'
+.meas tran qmin01 param='min(qmin00,dq0h06)'
+.meas tran qmin02 param='min(qmin01,dq0h08)'
+.meas tran qmin03 param='min(qmin02,dq0h10)'
+.meas tran qmin04 param='min(qmin03,dq0h13)'
+.meas tran qmin05 param='min(qmin04,dq0h14)'
+.meas tran qmin06 param='min(qmin05,dq1h02)'
+.meas tran qmin07 param='min(qmin06,dq1h03)'
+.meas tran qmin08 param='min(qmin07,dq1h04)'
+.meas tran qmin09 param='min(qmin08,dq1h06)'
+.meas tran qmin10 param='min(qmin09,dq1h07)'
+.meas tran qmin11 param='min(qmin10,dq1h08)'
+.meas tran qmin12 param='min(qmin11,dq1h10)'
+.meas tran qmin13 param='min(qmin12,dq1h11)'
+.meas tran qmin14 param='min(qmin13,dq1h12)'
+.meas tran qmin15 param='min(qmin14,dq1h14)'
+.meas tran qmin16 param='min(qmin15,dq1h15)'
+.meas tran qmin17 param='min(qmin16,dq2h02)'
+.meas tran qmin18 param='min(qmin17,dq2h08)'
+.meas tran qmin19 param='min(qmin18,dq2h10)'
+.meas tran qmin20 param='min(qmin19,dq3h01)'
+.meas tran qmin21 param='min(qmin20,dq3h04)'
+.meas tran qmin22 param='min(qmin21,dq3h05)'
+.meas tran qmin23 param='min(qmin22,dq3h06)'
+.meas tran qmin24 param='min(qmin23,dq3h09)'
+.meas tran qmin25 param='min(qmin24,dq3h12)'
+.meas tran qmin26 param='min(qmin25,dq3h13)'
+.meas tran qmin27 param='min(qmin26,dq3h14)'
+.meas tran tq_min_ps param='qmin27*1e12'
+.meas tran qmax00 param='max(dq0h02,dq0h05)'
+.meas tran qmax01 param='max(qmax00,dq0h06)'
+.meas tran qmax02 param='max(qmax01,dq0h08)'
+.meas tran qmax03 param='max(qmax02,dq0h10)'
+.meas tran qmax04 param='max(qmax03,dq0h13)'
+.meas tran qmax05 param='max(qmax04,dq0h14)'
+.meas tran qmax06 param='max(qmax05,dq1h02)'
+.meas tran qmax07 param='max(qmax06,dq1h03)'
+.meas tran qmax08 param='max(qmax07,dq1h04)'
+.meas tran qmax09 param='max(qmax08,dq1h06)'
+.meas tran qmax10 param='max(qmax09,dq1h07)'
+.meas tran qmax11 param='max(qmax10,dq1h08)'
+.meas tran qmax12 param='max(qmax11,dq1h10)'
+.meas tran qmax13 param='max(qmax12,dq1h11)'
+.meas tran qmax14 param='max(qmax13,dq1h12)'
+.meas tran qmax15 param='max(qmax14,dq1h14)'
+.meas tran qmax16 param='max(qmax15,dq1h15)'
+.meas tran qmax17 param='max(qmax16,dq2h02)'
+.meas tran qmax18 param='max(qmax17,dq2h08)'
+.meas tran qmax19 param='max(qmax18,dq2h10)'
+.meas tran qmax20 param='max(qmax19,dq3h01)'
+.meas tran qmax21 param='max(qmax20,dq3h04)'
+.meas tran qmax22 param='max(qmax21,dq3h05)'
+.meas tran qmax23 param='max(qmax22,dq3h06)'
+.meas tran qmax24 param='max(qmax23,dq3h09)'
+.meas tran qmax25 param='max(qmax24,dq3h12)'
+.meas tran qmax26 param='max(qmax25,dq3h13)'
+.meas tran qmax27 param='max(qmax26,dq3h14)'
+.meas tran tq_max_ps param='qmax27*1e12'
+
+* supply energy per bit over the second pass, divider now in the bit
 .meas tran qtx  integ i(Vtx)  from={tfirst+32*ui} to={tfirst+64*ui}
-.meas tran qdiv integ i(Vdiv) from={tfirst+32*ui} to={tfirst+64*ui}
 .meas tran energy_bit_pj_per_bit param='-qtx*vdd/32*1e12'
-.meas tran energy_div_pj_per_bit param='-qdiv*vdd/32/16*1e12'
-.meas tran energy_total_pj_per_bit param='energy_bit_pj_per_bit+energy_div_pj_per_bit'
 
 .end

@@ -10,8 +10,6 @@ tx_div2g bench
 .param tfirst = {t0+12*ui}
 .param rsrc  = 100
 .param vhalf = {vdd/2}
-.param rwire = {20.3*25*wire_scale}
-.param cwire = {0.18f*25*wire_scale}
 
 .option method=gear
 .tran 0.5p {t0+44*ui}
@@ -38,22 +36,10 @@ Rrst r0 rst_n {rsrc}
 * device under test
 Xdiv ck4_0 rst_n ck2 ck2b vdiv vss tx_div2g
 
-* 50 um M4 route to one ser84, two sections each way
-Rr1a ck2  r1a  {rwire}
-Rr1b r1a  ck2l {rwire}
-Cr1a ck2  0 {cwire/2}
-Cr1b r1a  0 {cwire}
-Cr1c ck2l 0 {cwire/2}
-Rr2a ck2b r2a   {rwire}
-Rr2b r2a  ck2bl {rwire}
-Cr2a ck2b  0 {cwire/2}
-Cr2b r2a   0 {cwire}
-Cr2c ck2bl 0 {cwire/2}
-
-* next stage with a toggling word
+* the bit's own ser84, which abuts the divider, with a toggling word
 Vd0 dd 0 pulse(0 {vdd} {tfirst-2*ui} 15p 15p {8*ui-15p} {16*ui})
 Rd0 dd dsh {rsrc}
-Xser dsh dsh dsh dsh dsh dsh dsh dsh ck2l ck2bl q0 q1 q2 q3 vdd vss tx_ser84
+Xser dsh dsh dsh dsh dsh dsh dsh dsh ck2 ck2b q0 q1 q2 q3 vdd vss tx_ser84
 Xrt q0 q1 q2 q3 ck4_0 ck4_90 ck4_180 ck4_270 dout vdd vss tx_ser41
 Cdout dout 0 0.5f
 
@@ -79,6 +65,6 @@ Cdout dout 0 0.5f
 
 .meas tran qdd integ i(Vdiv) from={tfirst+8*ui} to={tfirst+24*ui}
 .meas tran current_ua param='-qdd/(16*ui)*1e6'
-.meas tran energy_pj_per_bit param='-qdd*vdd/16/16*1e12'
+.meas tran energy_pj_per_bit param='-qdd*vdd/16*1e12'
 
 .end

@@ -13,8 +13,6 @@ tx_ser84 bench
 .param tword  = {tfirst-ui+dshift}
 .param rsrc   = 100
 .param vhalf  = {vdd/2}
-.param rwire  = {20.3*25*wire_scale}
-.param cwire  = {0.18f*25*wire_scale}
 
 .option method=gear
 .tran 0.5p {tfirst+36*ui}
@@ -38,21 +36,8 @@ Rck270 c270 ck4_270 {rsrc}
 Vrst r0 0 pwl(0 0 {trel-7.5p} 0 {trel+7.5p} {vdd})
 Rrst r0 rst_n {rsrc}
 
-
-* divider
+* the bit's own divider, which abuts the ser84
 Xdiv ck4_0 rst_n ck2 ck2b vdd vss tx_div2g
-
-* 50 um M4 route to one ser84, two sections each way
-Rr1a ck2  r1a  {rwire}
-Rr1b r1a  ck2l {rwire}
-Cr1a ck2  0 {cwire/2}
-Cr1b r1a  0 {cwire}
-Cr1c ck2l 0 {cwire/2}
-Rr2a ck2b r2a   {rwire}
-Rr2b r2a  ck2bl {rwire}
-Cr2a ck2b  0 {cwire/2}
-Cr2b r2a   0 {cwire}
-Cr2c ck2bl 0 {cwire/2}
 
 * words change 1 UI before each ck4_0 edge that raises ck2
 Vd0 s0 0 pwl(0 0 {tword-tdat/2} 0 {tword+tdat/2} {vdd} {tword+8*ui-tdat/2} {vdd}
@@ -81,7 +66,7 @@ Rd6 s6 d6 {rsrc}
 Rd7 s7 d7 {rsrc}
 
 * device under test and its load
-Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2l ck2bl q0 q1 q2 q3 vser vss tx_ser84
+Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b q0 q1 q2 q3 vser vss tx_ser84
 Xrt q0 q1 q2 q3 ck4_0 ck4_90 ck4_180 ck4_270 dout vdd vss tx_ser41
 Cdout dout 0 0.5f
 
@@ -176,9 +161,9 @@ Cdout dout 0 0.5f
 
 * margins of the lane 0 latches at the nominal word timing
 .meas tran tx_a   when v(xser.xlane0.xa)=vhalf fall=1 from={tfirst+4*ui}
-.meas tran tcap_a when v(ck2l)=vhalf rise=1 from={tfirst+7*ui}
+.meas tran tcap_a when v(ck2)=vhalf rise=1 from={tfirst+7*ui}
 .meas tran setup_margin_ps param='(tcap_a-tx_a)*1e12'
-.meas tran tcap_b when v(ck2l)=vhalf fall=1 from={tfirst+3*ui}
+.meas tran tcap_b when v(ck2)=vhalf fall=1 from={tfirst+3*ui}
 .meas tran td4    when v(d4)=vhalf fall=1 from={tfirst+3*ui}
 .meas tran hold_margin_ps param='(td4-tcap_b)*1e12'
 

@@ -12,8 +12,11 @@ Nmn3 g  a2  vss vss nmos_slvt l=20n nfin=108 $ fan-out five into the output pair
 Nmp3 g  a2  vdd vdd pmos_slvt l=20n nfin=120 $ fan-out five into the output pair
 
 * output switches and series resistors
-Nmp4 pu g   vdd vdd pmos_slvt l=20n nfin=890 $ about 20 ohm on, rest in Rup
-Nmn4 pd g   vss vss nmos_slvt l=20n nfin=260 $ about 20 ohm on, rest in Rdn
+* The resistors spread against the switches (low at ss, high at ff), so the
+* pull-up is sized with Rup until its ss and ff values straddle 50 ohm. The
+* pull-down already does so at its first size.
+Nmp4 pu g   vdd vdd pmos_slvt l=20n nfin=890 $ 6 to 13 ohm on, rest in Rup
+Nmn4 pd g   vss vss nmos_slvt l=20n nfin=260 $ 15 to 25 ohm on, rest in Rdn
 Rup  pu pad {41*rscale}
 Rdn  pd pad {30*rscale}
 

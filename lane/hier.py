@@ -196,12 +196,13 @@ def lane_top():
         out.append(line + " tramp={tramp}")
     out.append("")
 
-    out.append("* transmitter die")
-    out.append(place("txdiv", "tx_div2g", {"ck4_0": "ck4_0", "rst_n": "txrst_n", "ck2": "ck2",
-                                          "ck2b": "ck2b", "vdd": "vdd_txsh", "vss": "vss_tx"}))
+    out.append("* transmitter die, reset synchronised once and the bit at the farthest leaf")
+    out.append(place("txsync", "tx_rstsync", {"ck4_0": "ck4_0", "ck4_180": "ck4_180",
+                                              "rst_n": "txrst_n", "rst_leaf": "txrst_leaf",
+                                              "vdd": "vdd_txsh", "vss": "vss_tx"}))
     tx_ports = ports_of(ROOT / "lane/tx_bit.sp", "tx_bit")
     nets = {f"d{i}": f"d{i}" for i in range(8)}
-    nets.update({"ck2": "ck2", "ck2b": "ck2b", "pad": "txd", "vdd": "vdd_txbit", "vss": "vss_tx"})
+    nets.update({"rst_n": "txrst_leaf", "pad": "txd", "vdd": "vdd_txbit", "vss": "vss_tx"})
     nets.update({f"ck4_{k}": f"ck4_{k}" for k in PHASES})
     out.append(instance("txbit", "tx_bit", nets, tx_ports))
     clk_ports = ports_of(ROOT / "lane/tx_bit.sp", "tx_clklane")

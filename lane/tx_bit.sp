@@ -5,10 +5,12 @@
 * ============================================================================
 * data bit
 * ============================================================================
-* The three blocks abut, so no route inside tx_bit reaches 10 um and none
-* carries distributed RC. The ck2 pair from the shared tx_div2g and the four
-* ck4 phases arrive as ports and their routes belong to the level above.
-.subckt tx_bit d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270 pad vdd vss
+* The four blocks abut, so no route inside tx_bit reaches 10 um and none
+* carries distributed RC. The divider is the bit's own and drives only its
+* own ser84. Its reset comes from the shared synchroniser's matched tree, and
+* the four ck4 phases arrive at the bit as ports.
+.subckt tx_bit d0 d1 d2 d3 d4 d5 d6 d7 rst_n ck4_0 ck4_90 ck4_180 ck4_270 pad vdd vss
+Xdiv   ck4_0 rst_n ck2 ck2b vdd vss tx_div2g
 Xser84 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b q0 q1 q2 q3 vdd vss tx_ser84
 Xser41 q0 q1 q2 q3 ck4_0 ck4_90 ck4_180 ck4_270 dout vdd vss tx_ser41
 Xdrv   dout pad vdd vss tx_drv
