@@ -9,8 +9,9 @@ tx_drv bench
 .param vhalf = {vdd/2}
 
 * The plain Newton start of the operating point can flag a singular matrix at
-* the thermal nodes of the large output switches, so go straight to gmin stepping.
-.option method=gear noopiter rshunt=1e12
+* the thermal nodes of the large output switches, so go straight to gmin
+* stepping, with a 1 Gohm shunt on every node to hold the idle ones.
+.option method=gear noopiter rshunt=1e9 itl1=400
 .tran 0.5p {72*ui}
 
 * supply

@@ -14,8 +14,9 @@ tx_ser41 bench
 .param vhalf  = {vdd/2}
 
 * The plain Newton start of the operating point can flag a singular matrix at
-* the thermal nodes of the large output switches, so go straight to gmin stepping.
-.option method=gear noopiter
+* the thermal nodes of the large output switches, so go straight to gmin
+* stepping, with a 1 Gohm shunt on every node to hold the idle ones.
+.option method=gear noopiter rshunt=1e9 itl1=400
 .tran 0.5p {tfirst+40*ui}
 
 * supplies

@@ -9,7 +9,7 @@ Nmp1 a1 din vdd vdd pmos_slvt l=20n nfin=5   $ light load on the ser41 output
 Nmn2 a2 a1  vss vss nmos_slvt l=20n nfin=20  $ fan-out five
 Nmp2 a2 a1  vdd vdd pmos_slvt l=20n nfin=24  $ fan-out five
 Nmn3 g  a2  vss vss nmos_slvt l=20n nfin=108 $ fan-out five into the output pair
-Nmp3 g  a2  vdd vdd pmos_slvt l=20n nfin=120 $ fan-out five into the output pair
+Nmp3 g  a2  vdd vdd pmos_slvt l=20n nfin=175 $ sized for equal pad rise and fall delays
 
 * output switches and series resistors
 * The resistors spread against the switches (low at ss, high at ff), so the
