@@ -37,6 +37,13 @@ Nmp12 ck2  s    vdd  vdd pmos_lvt l=20n nfin=10 $ drives the ck2 route and ser84
 Nmn13 ck2b sb   vss  vss nmos_lvt l=20n nfin=8  $ drives the ck2b route and ser84 clock gates
 Nmp13 ck2b sb   vdd  vdd pmos_lvt l=20n nfin=10 $ drives the ck2b route and ser84 clock gates
 
+* ck2b comes one gate later than ck2, so a weak cross-coupled pair pulls
+* the two edges together.
+Nmn14 ck2  ck2b vss  vss nmos_lvt l=20n nfin=2
+Nmp14 ck2  ck2b vdd  vdd pmos_lvt l=20n nfin=3
+Nmn15 ck2b ck2  vss  vss nmos_lvt l=20n nfin=2
+Nmp15 ck2b ck2  vdd  vdd pmos_lvt l=20n nfin=3
+
 * wire loads
 Cw_ckb  ckb  vss {0.15f*wire_scale}
 Cw_ckd  ckd  vss {0.15f*wire_scale}
