@@ -93,7 +93,8 @@ Rstrobe strobe 0 {50*rscale}
 
 * static driver held high, its half level is the pad threshold
 Vref  vref  0 {vdd}
-Vhold dhold 0 {vdd}
+Vhold hsrc 0 {vdd}
+Rhold hsrc dhold {rsrc}
 Xref dhold padref vref vss tx_drv
 Cref padref 0 {120f*cscale}
 Rref padref 0 {50*rscale}

@@ -32,10 +32,10 @@ Nmn10 x5  sb    vss  vss nmos_lvt l=20n nfin=1  $ weak keeper
 Nmn11 s   ckb   x5   vss nmos_lvt l=20n nfin=1  $ weak keeper
 
 * output buffers
-Nmn12 ck2  s    vss  vss nmos_lvt l=20n nfin=8  $ drives the ck2 route and ser84 clock gates
-Nmp12 ck2  s    vdd  vdd pmos_lvt l=20n nfin=10 $ drives the ck2 route and ser84 clock gates
-Nmn13 ck2b sb   vss  vss nmos_lvt l=20n nfin=8  $ drives the ck2b route and ser84 clock gates
-Nmp13 ck2b sb   vdd  vdd pmos_lvt l=20n nfin=10 $ drives the ck2b route and ser84 clock gates
+Nmn12 ck2  s    vss  vss nmos_lvt l=20n nfin=8  $ drives the ser84 clock gates and the pair
+Nmp12 ck2  s    vdd  vdd pmos_lvt l=20n nfin=10 $ drives the ser84 clock gates and the pair
+Nmn13 ck2b sb   vss  vss nmos_lvt l=20n nfin=8  $ drives the ser84 clock gates and the pair
+Nmp13 ck2b sb   vdd  vdd pmos_lvt l=20n nfin=10 $ drives the ser84 clock gates and the pair
 
 * ck2b comes one gate later than ck2, so a weak cross-coupled pair pulls
 * the two edges together.
