@@ -52,7 +52,7 @@ Cw_x6  x6  vss {0.15f*wire_scale}
 .ends tx_rstsync_flop
 
 * ============================================================================
-* M6 route, 25 um pi section
+* M6 route sections, one pi each
 * ============================================================================
 .subckt tx_rstsync_w25 a b vss
 R1 a b   {11.9*25*wire_scale}
@@ -64,7 +64,6 @@ Cb b vss {0.18f*12.5*wire_scale}
 X1 a m1 vss tx_rstsync_w25
 X2 m1 b vss tx_rstsync_w25
 .ends tx_rstsync_w50
-
 
 .subckt tx_rstsync_w45 a b vss
 R1 a b   {11.9*45*wire_scale}
