@@ -28,17 +28,19 @@ Nu2rd      u2r      u1b      vss      vss  nmos_rvt l=20n nfin=2  $ clear stack 
 
 * ------------------------------------------------------------ latch A, open on ck8
 * Clocked inverters drive both edges of every latch node, so each phase keeps a
-* 50 % duty cycle. The third PMOS in each pull-up matches the reset gate in B.
+* 50 % duty cycle. The third device in each stack matches the reset gates in B.
 Naqpd      aqu      bq       vdd      vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Naqpc      aqv      ck8b     aqu      vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Naqpe      aq       vss      aqv      vdd  pmos_rvt l=20n nfin=5  $ matches the reset gate
-Naqnc      aq       ck8      aqw      vss  nmos_rvt l=20n nfin=2  $ clocked inverter
-Naqnd      aqw      bq       vss      vss  nmos_rvt l=20n nfin=2  $ clocked inverter
+Naqnc      aq       ck8      aqw      vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Naqnd      aqw      bq       aqz      vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Naqne      aqz      vdd      vss      vss  nmos_rvt l=20n nfin=3  $ matches the reset gate
 Naqbpd     aqbu     bqb      vdd      vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Naqbpc     aqbv     ck8b     aqbu     vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Naqbpe     aqb      vss      aqbv     vdd  pmos_rvt l=20n nfin=5  $ matches the reset gate
-Naqbnc     aqb      ck8      aqbw     vss  nmos_rvt l=20n nfin=2  $ clocked inverter
-Naqbnd     aqbw     bqb      vss      vss  nmos_rvt l=20n nfin=2  $ clocked inverter
+Naqbnc     aqb      ck8      aqbw     vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Naqbnd     aqbw     bqb      aqbz     vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Naqbne     aqbz     vdd      vss      vss  nmos_rvt l=20n nfin=3  $ matches the reset gate
 Nakap      aq       aqb      vdd      vdd  pmos_rvt l=20n nfin=1  $ keeper
 Nakan      aq       aqb      vss      vss  nmos_rvt l=20n nfin=1  $ keeper
 Nakbp      aqb      aq       vdd      vdd  pmos_rvt l=20n nfin=1  $ keeper
@@ -50,19 +52,25 @@ Nadqb      aqb      vss      vss      vss  nmos_rvt l=20n nfin=1  $ dummy, match
 Nbqpd      bqu      aqb      vdd      vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Nbqpc      bqv      ck8      bqu      vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Nbqpe      bq       rsb      bqv      vdd  pmos_rvt l=20n nfin=5  $ pull-up held off in reset
-Nbqnc      bq       ck8b     bqw      vss  nmos_rvt l=20n nfin=2  $ clocked inverter
-Nbqnd      bqw      aqb      vss      vss  nmos_rvt l=20n nfin=2  $ clocked inverter
+Nbqnc      bq       ck8b     bqw      vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Nbqnd      bqw      aqb      bqz      vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Nbqne      bqz      vdd      vss      vss  nmos_rvt l=20n nfin=3  $ matches the reset gate
 Nbqbpd     bqbu     aq       vdd      vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Nbqbpc     bqbv     ck8      bqbu     vdd  pmos_rvt l=20n nfin=5  $ clocked inverter
 Nbqbpe     bqb      vss      bqbv     vdd  pmos_rvt l=20n nfin=5  $ matches the reset gate
-Nbqbnc     bqb      ck8b     bqbw     vss  nmos_rvt l=20n nfin=2  $ clocked inverter
-Nbqbnd     bqbw     aq       vss      vss  nmos_rvt l=20n nfin=2  $ clocked inverter
+Nbqbnc     bqb      ck8b     bqbw     vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Nbqbnd     bqbw     aq       bqbz     vss  nmos_rvt l=20n nfin=3  $ clocked inverter
+Nbqbne     bqbz     rs       vss      vss  nmos_rvt l=20n nfin=3  $ pull-down held off in reset
 Nbkap      bq       bqb      vdd      vdd  pmos_rvt l=20n nfin=1  $ keeper
 Nbkan      bq       bqb      vss      vss  nmos_rvt l=20n nfin=1  $ keeper
 Nbkbp      bqb      bq       vdd      vdd  pmos_rvt l=20n nfin=1  $ keeper
 Nbkbn      bqb      bq       vss      vss  nmos_rvt l=20n nfin=1  $ keeper
+* Both halves of B are forced in reset, bq low and bqb high, so A settles to the
+* matching state and all four phases stay still until the first ck8b edge after release.
 Nbfq       bq       rsb      vss      vss  nmos_rvt l=20n nfin=1  $ holds bq low in reset
 Nbdqb      bqb      vss      vss      vss  nmos_rvt l=20n nfin=1  $ dummy, matches the reset clear
+Nbfqb      bqb      rs       vdd      vdd  pmos_rvt l=20n nfin=1  $ holds bqb high in reset
+Nbdq       bq       vdd      vdd      vdd  pmos_rvt l=20n nfin=1  $ dummy, matches the reset set
 
 * ------------------------------------------------------------ phase drivers
 Np0p       p0       aqb      vdd      vdd  pmos_rvt l=20n nfin=6  $ tree input load
@@ -87,17 +95,21 @@ Cw_u2r      u2r      vss {0.15f*wire_scale}
 Cw_aqu      aqu      vss {0.15f*wire_scale}
 Cw_aqv      aqv      vss {0.15f*wire_scale}
 Cw_aqw      aqw      vss {0.15f*wire_scale}
+Cw_aqz      aqz      vss {0.15f*wire_scale}
 Cw_aqbu     aqbu     vss {0.15f*wire_scale}
 Cw_aqbv     aqbv     vss {0.15f*wire_scale}
 Cw_aqbw     aqbw     vss {0.15f*wire_scale}
+Cw_aqbz     aqbz     vss {0.15f*wire_scale}
 Cw_aq       aq       vss {0.15f*wire_scale}
 Cw_aqb      aqb      vss {0.15f*wire_scale}
 Cw_bqu      bqu      vss {0.15f*wire_scale}
 Cw_bqv      bqv      vss {0.15f*wire_scale}
 Cw_bqw      bqw      vss {0.15f*wire_scale}
+Cw_bqz      bqz      vss {0.15f*wire_scale}
 Cw_bqbu     bqbu     vss {0.15f*wire_scale}
 Cw_bqbv     bqbv     vss {0.15f*wire_scale}
 Cw_bqbw     bqbw     vss {0.15f*wire_scale}
+Cw_bqbz     bqbz     vss {0.15f*wire_scale}
 Cw_bq       bq       vss {0.15f*wire_scale}
 Cw_bqb      bqb      vss {0.15f*wire_scale}
 Cw_p0       p0       vss {0.15f*wire_scale}
