@@ -22,14 +22,15 @@ module bedeye_adapt_unit
   input  logic [6:0]                preset_h2,
 
   // lane state, bit b at [b*W +: W]
-  input  logic [NBITS*MEDIAN_W-1:0] median,
+  input  logic                      pattern_ones,
+  input  logic [NBITS*EDGE_W-1:0]   edge_search,
   input  logic [NBITS*LEVELS_W-1:0] levels,
-  input  logic [NBITS*30-1:0]       state,
+  input  logic [NBITS*24-1:0]       thresholds,
   input  logic [3:0]                bit_select,
 
   // writes to the lanes
   output logic [NBITS-1:0]          level_write,
-  output logic [8:0]                level_value,
+  output logic [5:0]                level_value,
   output logic                      level_valid,
   output logic [NBITS-1:0]          state_write,
   output logic [29:0]               state_value,
@@ -41,7 +42,7 @@ module bedeye_adapt_unit
   output logic [3:0]                index
 );
 
-  // Levels, vmid, h1 and h2 are in eighths of a tap.
+  // vmid, h1 and h2 are kept in eighths of a tap for readback
   localparam int FRACTION = 8;
 
   typedef enum logic [2:0] {IDLE, CAPTURE, COMPUTE, THRESHOLDS, WRITE} state_t;
@@ -55,175 +56,153 @@ module bedeye_adapt_unit
   // Selected bit
   // ===========================================================================
   logic [3:0]          bit_index;
-  logic [MEDIAN_W-1:0] median_in;
+  logic [EDGE_W-1:0]   edge_in;
   logic [LEVELS_W-1:0] levels_in;
-  logic [29:0]         state_in;
-  logic [MEDIAN_W-1:0] median_held;
+  logic [23:0]         thresholds_in;
+  logic [EDGE_W-1:0]   edge_held;
   logic [LEVELS_W-1:0] levels_held;
-  logic [29:0]         state_held;
+  logic [23:0]         thresholds_held;
 
-  assign index     = busy ? bit_index : bit_select;
-  assign median_in = median[index*MEDIAN_W +: MEDIAN_W];
-  assign levels_in = levels[index*LEVELS_W +: LEVELS_W];
-  assign state_in  = state[index*30 +: 30];
-  assign last_bit  = (32'(bit_index) == NBITS - 1);
-
-  // ===========================================================================
-  // Level of one histogram
-  // ===========================================================================
-  function automatic logic [5:0] saturate_tap(input logic signed [9:0] value);
-    if (value < 0)             return 6'd0;
-    else if (value > 10'sd63)  return 6'd63;
-    else                       return value[5:0];
-  endfunction
-
-  logic signed [8:0]  center;
-  logic               pass_seen;
-  logic               fail_seen;
-  logic [1:0]         tie_result;
-  logic [4:0]         med_result;
-  logic [8:0]         ones_pass;
-  logic [8:0]         matched_pass;
-  logic [8:0]         ones_fail;
-  logic [8:0]         matched_fail;
-  logic [5:0]         tap_low;
-  logic [5:0]         tap_gap;
-  logic [9:0]         above;
-  logic [9:0]         below;
-  logic [10:0]        span;
-  logic [15:0]        numerator;
-  logic [3:0]         fraction;
-  logic [9:0]         level_wide;
-  logic [8:0]         level;
-  logic               level_ok;
-
-  // The crossing between codes k and k+1 is interpolated linearly from the
-  // two counts, rounded to an eighth of a tap by a four-step division.
-  always_comb begin
-    {center, pass_seen, fail_seen, tie_result, med_result,
-     ones_pass, matched_pass, ones_fail, matched_fail} = median_held;
-
-    tap_low = saturate_tap(10'(center) + 10'(med_result) - 10'sd16);
-    tap_gap = saturate_tap(10'(center) + 10'(med_result) + 10'(tie_result) - 10'sd20);
-    above   = {ones_pass, 1'b0} - {1'b0, matched_pass};
-    below   = {1'b0, matched_fail} - {ones_fail, 1'b0};
-    span    = 11'(above) + 11'(below);
-
-    numerator = 16'(above) * 16'(2 * FRACTION) + 16'(span);
-    fraction  = '0;
-    for (int i = 3; i >= 0; i--)
-      if (numerator >= (16'(span) << (i + 1))) begin
-        numerator   = numerator - (16'(span) << (i + 1));
-        fraction[i] = 1'b1;
-      end
-
-    if (above == 0)
-      level_wide = 10'd4 * (10'(tap_gap) + 10'(tap_low) + 10'd1);
-    else
-      level_wide = 10'(tap_low) * 10'(FRACTION) + 10'(fraction);
-    level = level_wide[9] ? 9'd511 : level_wide[8:0];
-
-    level_ok = pass_seen && fail_seen
-            && (matched_pass >= 9'(MIN_MATCHED)) && (matched_fail >= 9'(MIN_MATCHED))
-            && !((center < 9'sd16) && level <= 9'(FRACTION))
-            && !((center > 9'sd48) && level >= 9'(62 * FRACTION));
-  end
+  assign index         = busy ? bit_index : bit_select;
+  assign edge_in       = edge_search[index*EDGE_W +: EDGE_W];
+  assign levels_in     = levels[index*LEVELS_W +: LEVELS_W];
+  assign thresholds_in = thresholds[index*24 +: 24];
+  assign last_bit      = (32'(bit_index) == NBITS - 1);
 
   // ===========================================================================
-  // Corrections
+  // Inner edge of one histogram
   // ===========================================================================
-  // From the levels of 111, 101, 011 and 010, h1 = (L111 - L101)/2,
-  // h2 = (L111 - L011)/2 and vmid = (L101 + L010)/2. Where the 010 level is
-  // unusable (it lies next to the bottom of the string at the slow corner),
-  // vmid = (L111 + L110)/2 - h1 - h2 with this pass's h1 and h2, which gives
-  // the same c0/2 + c1/2 + c2/2 above the zero level.
-  logic signed [10:0] level_q [PATTERN_COUNT];
-  logic [PATTERN_COUNT-1:0] ok;
-  logic signed [9:0]  vmid_old;
-  logic signed [9:0]  h1_old;
-  logic signed [9:0]  h2_old;
-  logic signed [9:0]  vmid_new;
-  logic signed [9:0]  h1_new;
-  logic signed [9:0]  h2_new;
-  logic signed [9:0]  h1_next;
-  logic signed [9:0]  h2_next;
-  logic signed [9:0]  vmid_high;
-  logic               vmid_usable;
-  logic               h1_usable;
-  logic               h2_usable;
-  logic               converged;
-  logic               fault;
-
-  function automatic logic signed [9:0] half(input logic signed [10:0] value);
-    return 10'((value + 11'sd1) >>> 1);
-  endfunction
-
-  function automatic logic close(input logic signed [9:0] old_value, input logic signed [9:0] new_value);
-    logic signed [10:0] change;
-    change = 11'(new_value) - 11'(old_value);
-    return (change < 11'sd8) && (change > -11'sd8);
-  endfunction
+  // A ones pattern reads all ones up to its edge code, a zeros pattern reads
+  // some ones up to the code below its edge. Both codes of the crossing must
+  // be real taps, so an edge against a clamped end of the string is not used.
+  logic signed [8:0] center;
+  logic              before_seen;
+  logic              beyond_seen;
+  logic              sparse;
+  logic [4:0]        edge_result;
+  logic signed [9:0] edge_tap;
+  logic [5:0]        level;
+  logic              level_ok;
 
   always_comb begin
-    for (int p = 0; p < PATTERN_COUNT; p++) level_q[p] = 11'(levels_held[p*9 +: 9]);
-    ok = levels_held[PATTERN_COUNT*9 +: PATTERN_COUNT];
-    {h2_old, h1_old, vmid_old} = state_held;
-
-    h1_usable = ok[0] && ok[1];
-    h2_usable = ok[0] && ok[2];
-    h1_new    = half(level_q[0] - level_q[1]);
-    h2_new    = half(level_q[0] - level_q[2]);
-    h1_next   = h1_usable ? h1_new : h1_old;
-    h2_next   = h2_usable ? h2_new : h2_old;
-    vmid_high = half(level_q[0] + level_q[4]) - h1_next - h2_next;
-
-    if (ok[1] && ok[3]) begin
-      vmid_new    = half(level_q[1] + level_q[3]);
-      vmid_usable = 1'b1;
-    end else begin
-      vmid_new    = vmid_high;
-      vmid_usable = ok[0] && ok[4] && h1_usable && h2_usable;
-    end
-
-    if (dfe_bypass) begin
-      converged = !vmid_usable || close(vmid_old, vmid_new);
-      fault     = !vmid_usable;
-    end else begin
-      converged = (!h1_usable || close(h1_old, h1_new)) && (!h2_usable || close(h2_old, h2_new));
-      fault     = !(h1_usable && h2_usable && vmid_usable);
-    end
+    {center, before_seen, beyond_seen, sparse, edge_result} = edge_held;
+    edge_tap = 10'(center) + 10'(edge_result) - 10'sd16 + (pattern_ones ? 10'sd0 : 10'sd1);
+    level    = edge_tap[5:0];
+    level_ok = before_seen && beyond_seen && !sparse
+            && (pattern_ones ? (edge_tap >= 10'sd0 && edge_tap <= 10'sd62)
+                             : (edge_tap >= 10'sd1 && edge_tap <= 10'sd63));
   end
 
   // ===========================================================================
   // Thresholds
   // ===========================================================================
+  // Candidate c = {~d1, ~d2} sits midway between the lowest one of pattern
+  // d2 d1 1 and the highest zero of d2 d1 0, as the exhaustive search centres
+  // its clean range. The zeros of 000, and at the slow corner those of 100,
+  // lie below the string, so such a candidate is placed half an eye below its
+  // ones edge, with the mean eye height of v11 and v10. Thresholds are kept in
+  // quarter taps.
+  logic [5:0]               edge_level [PATTERN_COUNT];
+  logic [PATTERN_COUNT-1:0] ok;
+  logic [5:0]               old_tap [4];
+  logic signed [7:0]        height [3];
+  logic [2:0]               height_ok;
+  logic signed [9:0]        height_sum;
+  logic                     height_known;
+  logic signed [10:0]       quarter [4];
+  logic [3:0]               formed;
+  logic signed [10:0]       bypass_quarter;
+  logic signed [9:0]        vmid_new;
+  logic signed [9:0]        h1_new;
+  logic signed [9:0]        h2_new;
+  logic signed [10:0]       change;
+  logic                     converged;
+  logic                     fault;
+
+  always_comb begin
+    for (int p = 0; p < PATTERN_COUNT; p++) edge_level[p] = levels_held[p*6 +: 6];
+    ok = levels_held[PATTERN_COUNT*6 +: PATTERN_COUNT];
+    for (int c = 0; c < 4; c++) old_tap[c] = thresholds_held[c*6 +: 6];
+
+    for (int c = 0; c < 3; c++) begin
+      height[c]    = 8'(edge_level[2*c]) - 8'(edge_level[2*c + 1]);
+      height_ok[c] = ok[2*c] && ok[2*c + 1];
+    end
+
+    // sum of two eye heights, so half an eye is a quarter of it
+    height_known = 1'b1;
+    if (height_ok[0] && height_ok[1])  height_sum = 10'(height[0]) + 10'(height[1]);
+    else if (height_ok[0])             height_sum = 10'(height[0]) * 10'sd2;
+    else if (height_ok[1])             height_sum = 10'(height[1]) * 10'sd2;
+    else begin
+      height_sum   = 10'(height[2]) * 10'sd2;
+      height_known = height_ok[2];
+    end
+
+    formed = '0;
+    for (int c = 0; c < 4; c++) begin
+      quarter[c] = 11'(old_tap[c]) * 11'sd4;
+      if (c != 3 && height_ok[c]) begin
+        quarter[c] = (11'(edge_level[2*c]) + 11'(edge_level[2*c + 1])) * 11'sd2;
+        formed[c]  = 1'b1;
+      end else if (ok[2*c] && height_known) begin
+        quarter[c] = 11'(edge_level[2*c]) * 11'sd4 - 11'(height_sum);
+        formed[c]  = 1'b1;
+      end else if (c != 3 && ok[2*c + 1] && height_known) begin
+        quarter[c] = 11'(edge_level[2*c + 1]) * 11'sd4 + 11'(height_sum);
+        formed[c]  = 1'b1;
+      end
+    end
+
+    // Without the DFE the best single threshold splits the lowest one (001)
+    // from the highest zero (110)
+    if (ok[6] && ok[1]) bypass_quarter = (11'(edge_level[6]) + 11'(edge_level[1])) * 11'sd2;
+    else                bypass_quarter = (quarter[1] + quarter[2]) >>> 1;
+
+    vmid_new = 10'(dfe_bypass ? bypass_quarter * 11'sd2 : quarter[1] + quarter[2]);
+    h1_new   = 10'(quarter[0] - quarter[2]);
+    h2_new   = 10'(quarter[0] - quarter[1]);
+
+    // Edges are absolute, so a pass is repeated only when a threshold moved
+    // far enough to have left an edge near the end of its window
+    converged = 1'b1;
+    if (dfe_bypass) begin
+      change    = bypass_quarter - 11'(old_tap[0]) * 11'sd4;
+      converged = (change <= 11'sd8) && (change >= -11'sd8);
+      fault     = !(ok[6] && ok[1]) && !(formed[1] && formed[2]);
+    end else begin
+      for (int c = 0; c < 4; c++) begin
+        change = quarter[c] - 11'(old_tap[c]) * 11'sd4;
+        if (change > 11'sd8 || change < -11'sd8) converged = 1'b0;
+      end
+      fault     = !(&formed);
+      converged = converged && !fault;
+    end
+  end
+
+  // ===========================================================================
+  // Taps
+  // ===========================================================================
   logic signed [9:0]  result_vmid;
   logic signed [9:0]  result_h1;
   logic signed [9:0]  result_h2;
+  logic signed [10:0] result_quarter [4];
   logic               result_converged;
   logic               result_fault;
-  logic signed [11:0] threshold [4];
   logic [29:0]        taps;
 
-  function automatic logic [5:0] round_tap(input logic signed [11:0] value);
-    logic signed [11:0] rounded;
-    rounded = (value + 12'sd4) >>> 3;
+  function automatic logic [5:0] round_quarter(input logic signed [10:0] value);
+    logic signed [10:0] rounded;
+    rounded = (value + 11'sd2) >>> 2;
     if (rounded < 0)             return 6'd0;
-    else if (rounded > 12'sd63)  return 6'd63;
+    else if (rounded > 11'sd63)  return 6'd63;
     else                         return rounded[5:0];
   endfunction
 
-  // Candidate c is v(d1,d2) with c = {~d1, ~d2}; DFE bypass puts all four on vmid
   always_comb begin
-    for (int c = 0; c < 4; c++) begin
-      if (dfe_bypass)
-        threshold[c] = 12'(result_vmid);
-      else
-        threshold[c] = 12'(result_vmid) + (c[1] ? -12'(result_h1) : 12'(result_h1))
-                                        + (c[0] ? -12'(result_h2) : 12'(result_h2));
-      taps[c*6 +: 6] = round_tap(threshold[c]);
-    end
-    taps[24 +: 6] = round_tap(12'(result_vmid));
+    for (int c = 0; c < 4; c++)
+      taps[c*6 +: 6] = dfe_bypass ? round_quarter(11'(result_vmid >>> 1)) : round_quarter(result_quarter[c]);
+    taps[24 +: 6] = round_quarter(11'(result_vmid >>> 1));
   end
 
   // ===========================================================================
@@ -235,10 +214,11 @@ module bedeye_adapt_unit
       job              <= JOB_PRESET;
       busy             <= 1'b0;
       bit_index        <= '0;
-      median_held      <= '0;
+      edge_held        <= '0;
       levels_held      <= '0;
-      state_held       <= '0;
+      thresholds_held  <= '0;
       result_vmid      <= '0;
+      for (int c = 0; c < 4; c++) result_quarter[c] <= '0;
       result_h1        <= '0;
       result_h2        <= '0;
       result_converged <= 1'b0;
@@ -263,6 +243,9 @@ module bedeye_adapt_unit
             result_vmid      <= 10'(preset_vmid) * 10'(FRACTION);
             result_h1        <= 10'(signed'(preset_h1)) * 10'(FRACTION);
             result_h2        <= 10'(signed'(preset_h2)) * 10'(FRACTION);
+            for (int c = 0; c < 4; c++)
+              result_quarter[c] <= 11'sd4 * (11'(preset_vmid) + (c[1] ? -11'(signed'(preset_h1)) : 11'(signed'(preset_h1)))
+                                                              + (c[0] ? -11'(signed'(preset_h2)) : 11'(signed'(preset_h2))));
             result_converged <= 1'b0;
             result_fault     <= 1'b0;
             state_now        <= THRESHOLDS;
@@ -275,10 +258,10 @@ module bedeye_adapt_unit
           end
 
         CAPTURE: begin
-          median_held <= median_in;
-          levels_held <= levels_in;
-          state_held  <= state_in;
-          state_now   <= COMPUTE;
+          edge_held       <= edge_in;
+          levels_held     <= levels_in;
+          thresholds_held <= thresholds_in;
+          state_now       <= COMPUTE;
         end
 
         COMPUTE:
@@ -288,9 +271,10 @@ module bedeye_adapt_unit
             level_write[bit_index] <= 1'b1;
             state_now              <= WRITE;
           end else begin
-            result_vmid      <= vmid_usable ? vmid_new : vmid_old;
-            result_h1        <= h1_next;
-            result_h2        <= h2_next;
+            result_vmid      <= vmid_new;
+            result_h1        <= h1_new;
+            result_h2        <= h2_new;
+            for (int c = 0; c < 4; c++) result_quarter[c] <= quarter[c];
             result_converged <= converged;
             result_fault     <= fault;
             state_now        <= THRESHOLDS;

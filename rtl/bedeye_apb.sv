@@ -34,7 +34,7 @@ module bedeye_apb #(
   output logic [5:0]  preset_vmid,
   output logic [6:0]  preset_h1,
   output logic [6:0]  preset_h2,
-  output logic [31:0] pedestals,
+  output logic [15:0] pedestals,
   output logic [3:0]  coarse_max,
   output logic [5:0]  coarse_step,
   output logic [5:0]  half_width,
@@ -61,7 +61,7 @@ module bedeye_apb #(
   input  logic [101:0] sel_trim,
   input  logic [29:0]  sel_tap,
   input  logic [29:0]  sel_state,
-  input  logic [49:0]  sel_levels,
+  input  logic [48:0]  sel_levels,
   input  logic [19:0]  sel_flags,
   input  logic [15:0]  sel_errors
 );
@@ -93,11 +93,10 @@ module bedeye_apb #(
   localparam logic [11:0] ADDR_TAPS        = 12'h054;
   localparam logic [11:0] ADDR_VMID_H1     = 12'h058;
   localparam logic [11:0] ADDR_H2          = 12'h05c;
-  localparam logic [11:0] ADDR_LEVELS_A    = 12'h060;
-  localparam logic [11:0] ADDR_LEVELS_B    = 12'h064;
+  localparam logic [11:0] ADDR_EDGES_A     = 12'h060;
+  localparam logic [11:0] ADDR_EDGES_B     = 12'h064;
   localparam logic [11:0] ADDR_BIT_STATE   = 12'h068;
   localparam logic [11:0] ADDR_ERRORS      = 12'h06c;
-  localparam logic [11:0] ADDR_LEVELS_C    = 12'h070;
 
   // ===========================================================================
   // Writes
@@ -121,7 +120,7 @@ module bedeye_apb #(
       // eye edge lies beyond the delay range.
       ctrl       <= 11'h3fc;
       preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd20};
-      pedestals  <= {8'hec, 8'd20, 8'd20, 8'd20};
+      pedestals  <= {8'hf0, 8'd16};
       delay_cfg  <= {10'd0, 6'd12, 2'd0, 6'd12, 4'd0, 4'd12};
       timeouts   <= {8'd2, 8'd30, 8'd17, 8'd30, 8'd20, 8'd2};
       waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
@@ -136,7 +135,7 @@ module bedeye_apb #(
         case (paddr)
           ADDR_CTRL:       ctrl                <= pwdata[10:0];
           ADDR_PRESET:     preset              <= pwdata;
-          ADDR_PEDESTAL:   pedestals           <= pwdata;
+          ADDR_PEDESTAL:   pedestals           <= pwdata[15:0];
           ADDR_DELAY_CFG:  delay_cfg           <= pwdata;
           ADDR_TIMEOUT0:   timeouts[31:0]      <= pwdata;
           ADDR_TIMEOUT1:   timeouts[47:32]     <= pwdata[15:0];
@@ -193,7 +192,7 @@ module bedeye_apb #(
       ADDR_BIT_FLAGS:   prdata = bit_flags;
       ADDR_ADAPT_FLAGS: prdata = adapt_flags;
       ADDR_PRESET:      begin prdata = preset;                     writable = 1'b1; end
-      ADDR_PEDESTAL:    begin prdata = pedestals;                  writable = 1'b1; end
+      ADDR_PEDESTAL:    begin prdata = {16'd0, pedestals};         writable = 1'b1; end
       ADDR_DELAY_CFG:   begin prdata = delay_cfg;                  writable = 1'b1; end
       ADDR_TIMEOUT0:    begin prdata = timeouts[31:0];             writable = 1'b1; end
       ADDR_TIMEOUT1:    begin prdata = {16'd0, timeouts[47:32]};   writable = 1'b1; end
@@ -211,10 +210,10 @@ module bedeye_apb #(
       ADDR_TAPS:        prdata = {2'd0, sel_tap};
       ADDR_VMID_H1:     prdata = {6'd0, sel_state[19:10], 6'd0, sel_state[9:0]};
       ADDR_H2:          prdata = {22'd0, sel_state[29:20]};
-      ADDR_LEVELS_A:    prdata = {7'd0, sel_levels[17:9], 7'd0, sel_levels[8:0]};
-      ADDR_LEVELS_B:    prdata = {7'd0, sel_levels[35:27], 7'd0, sel_levels[26:18]};
-      ADDR_LEVELS_C:    prdata = {23'd0, sel_levels[44:36]};
-      ADDR_BIT_STATE:   prdata = {7'd0, sel_flags, sel_levels[49:45]};
+      ADDR_EDGES_A:     prdata = {2'd0, sel_levels[23:18], 2'd0, sel_levels[17:12], 2'd0, sel_levels[11:6],
+                                  2'd0, sel_levels[5:0]};
+      ADDR_EDGES_B:     prdata = {10'd0, sel_levels[41:36], 2'd0, sel_levels[35:30], 2'd0, sel_levels[29:24]};
+      ADDR_BIT_STATE:   prdata = {5'd0, sel_flags, sel_levels[48:42]};
       ADDR_ERRORS:      prdata = {16'd0, sel_errors};
       default:          known = 1'b0;
     endcase

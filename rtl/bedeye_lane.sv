@@ -27,17 +27,17 @@ module bedeye_lane
   input  logic [2:0]         sar_bit,
   input  logic               sar_data,
   input  logic               sar_mon,
-  input  logic               med_begin,
-  input  logic               med_decide,
-  input  logic [2:0]         med_bit,
-  input  logic               tie_begin,
-  input  logic               tie_phase,
+  input  logic               round_first,
+  input  logic               round_second,
+  input  logic               edge_begin,
+  input  logic               edge_decide,
+  input  logic [2:0]         edge_bit,
   input  logic               count_clear,
   input  logic               count_en,
 
   // results of the shared adaptation unit
   input  logic               level_write,
-  input  logic [8:0]         level_value,
+  input  logic [5:0]         level_value,
   input  logic               level_valid,
   input  logic               state_write,
   input  logic [29:0]        state_value,
@@ -52,9 +52,10 @@ module bedeye_lane
   output logic               converged,
   output logic               adapt_fault,
   output logic [16:0]        trim_fail,
-  output logic [MEDIAN_W-1:0] median,
+  output logic [EDGE_W-1:0]  edge_search,
   output logic [LEVELS_W-1:0] levels,
   output logic [29:0]        state,
+  output logic [23:0]        thresholds,
 
   // analog controls
   output logic [SLICERS*6-1:0] trim,
@@ -75,7 +76,7 @@ module bedeye_lane
   logic [5:0]        stored_tap [5];
   logic [1:0]        pattern_cand;
   logic signed [8:0] center;
-  logic [4:0]        med_code;
+  logic [4:0]        edge_code;
   logic [5:0]        vmon;
   logic [5:0]        vmon_next;
 
@@ -85,7 +86,7 @@ module bedeye_lane
 
   always_comb
     case (vmon_mode)
-      VMON_WINDOW: vmon_next = saturate_tap(center + 9'(med_code) - 9'sd16);
+      VMON_WINDOW: vmon_next = saturate_tap(center + 9'(edge_code) - 9'sd16);
       VMON_CENTER: vmon_next = saturate_tap(center);
       VMON_CAND:   vmon_next = stored_tap[{1'b0, cand}];
       default:     vmon_next = stored_tap[4];
@@ -104,8 +105,10 @@ module bedeye_lane
     end
 
   always_comb begin
-    for (int t = 0; t < 4; t++)
-      tap[t*6 +: 6] = (tap_mode == TAP_CAL) ? cal_tap : stored_tap[t];
+    for (int t = 0; t < 4; t++) begin
+      tap[t*6 +: 6]        = (tap_mode == TAP_CAL) ? cal_tap : stored_tap[t];
+      thresholds[t*6 +: 6] = stored_tap[t];
+    end
     tap[24 +: 6] = (tap_mode == TAP_CAL) ? cal_tap : vmon;
   end
 
@@ -121,30 +124,67 @@ module bedeye_lane
   logic [5:0]         bit_mask;
   logic [5:0]         next_mask;
 
+  logic [7:0]         phase_samples [4];
+
   // The tested bit is kept when the slicer still decides one, so the trip
-  // point, which rises with the code, ends just above the reference.
+  // point, which rises with the code, ends just above the reference. Each
+  // step takes the majority of the eight samples in a word, because a single
+  // sample is decided by the noise in the last steps.
   assign bit_mask  = 6'd1 << sar_bit;
   assign next_mask = bit_mask >> 1;
+
+  always_comb
+    for (int p = 0; p < 4; p++)
+      for (int j = 0; j < 8; j++) phase_samples[p][j] = word[4*j + p];
 
   always_comb
     for (int k = 0; k < SLICERS; k++) begin
       if (k == MONITOR) begin
         in_group[k] = sar_mon;
-        decision[k] = mon[7];
+        decision[k] = $countones(mon) >= 4;
       end else begin
         in_group[k] = sar_data && (2'(k % 4) == cand);
-        decision[k] = word[28 + k / 4];
+        decision[k] = $countones(phase_samples[k / 4]) >= 4;
       end
       trim_next[k] = (trim_code[k] & ~(bit_mask & {6{~decision[k]}})) | next_mask;
     end
 
+  // ---- rounding to the nearest code
+  // The search ends on the highest code that still decides one. The code
+  // above it is taken instead when the ones counted at both codes exceed
+  // half the samples, which puts the trip point nearer the reference.
+  logic [3:0] slicer_ones [SLICERS];
+  logic [3:0] first_ones  [5];
+  logic [4:0] raised;
+
+  function automatic int slot(input int k);
+    return (k == MONITOR) ? 4 : k / 4;
+  endfunction
+
+  always_comb
+    for (int k = 0; k < SLICERS; k++)
+      slicer_ones[k] = (k == MONITOR) ? 4'($countones(mon)) : 4'($countones(phase_samples[k / 4]));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int k = 0; k < SLICERS; k++) trim_code[k] <= 6'(TRIM_MID);
+      for (int g = 0; g < 5; g++) first_ones[g] <= '0;
+      raised    <= '0;
       trim_fail <= '0;
       sar_flag  <= 1'b0;
     end else begin
-      if (sar_begin) begin
+      if (round_first) begin
+        for (int k = 0; k < SLICERS; k++)
+          if (in_group[k]) begin
+            first_ones[slot(k)] <= slicer_ones[k];
+            raised[slot(k)]     <= trim_code[k] != 6'd63;
+            if (trim_code[k] != 6'd63) trim_code[k] <= trim_code[k] + 6'd1;
+          end
+      end else if (round_second) begin
+        for (int k = 0; k < SLICERS; k++)
+          if (in_group[k] && raised[slot(k)] && (5'(first_ones[slot(k)]) + 5'(slicer_ones[k]) <= 5'd8))
+            trim_code[k] <= trim_code[k] - 6'd1;
+      end else if (sar_begin) begin
         for (int k = 0; k < SLICERS; k++)
           if (in_group[k]) trim_code[k] <= 6'(TRIM_MID);
         sar_flag <= 1'b0;
@@ -203,85 +243,52 @@ module bedeye_lane
     end
 
   // ===========================================================================
-  // Median search
+  // Edge search
   // ===========================================================================
-  // Successive approximation for the highest code whose count of ones is at
-  // least half the matched samples; the count falls as the reference rises.
-  // A count of exactly half puts the reference in a gap between two lobes (a
-  // pre-cursor splits a histogram into equal halves), so a second search over
-  // the four codes below finds the bottom of the gap.
-  logic [4:0]        med_result;
-  logic [4:0]        med_result_next;
-  logic              pass;
-  logic              above_half;
-  logic              pass_seen;
-  logic              fail_seen;
-  logic [8:0]        ones_pass;
-  logic [8:0]        matched_pass;
-  logic [8:0]        ones_fail;
-  logic [8:0]        matched_fail;
-  logic [1:0]        tie_result;
-  logic [1:0]        tie_next;
-  logic signed [6:0] tie_base;
+  // Successive approximation for the highest code at which a ones pattern
+  // still reads all ones, or a zeros pattern still reads some ones. Either
+  // way the next code up is the inner edge of the histogram, which is where
+  // the exhaustive search puts the end of the clean range.
+  logic [4:0] edge_result;
+  logic [4:0] edge_result_next;
+  logic       before_edge;
+  logic       before_seen;
+  logic       beyond_seen;
+  logic       sparse;
 
-  function automatic logic [4:0] window_code(input logic signed [6:0] code);
-    return (code < 0) ? 5'd0 : code[4:0];
-  endfunction
-
-  assign pass            = {ones, 1'b0} >= {1'b0, matched};
-  assign above_half      = {ones, 1'b0} > {1'b0, matched};
-  assign med_result_next = pass ? med_code : med_result;
-  assign tie_base        = signed'({2'b00, med_result}) - 7'sd4;
-  assign tie_next        = above_half ? (tie_result | 2'(1 << med_bit)) : tie_result;
+  assign before_edge           = pattern_bits[0] ? (ones == matched) : (ones != 0);
+  assign edge_result_next = before_edge ? edge_code : edge_result;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      med_code     <= 5'd16;
-      med_result   <= '0;
-      pass_seen    <= 1'b0;
-      fail_seen    <= 1'b0;
-      ones_pass    <= '0;
-      matched_pass <= '0;
-      ones_fail    <= '0;
-      matched_fail <= '0;
-      tie_result   <= '0;
-    end else if (med_begin) begin
-      med_code   <= 5'd16;
-      med_result <= '0;
-      pass_seen  <= 1'b0;
-      fail_seen  <= 1'b0;
-      tie_result <= '0;
-    end else if (tie_begin) begin
-      tie_result <= '0;
-      med_code   <= window_code(tie_base + 7'sd2);
-    end else if (med_decide && tie_phase) begin
-      tie_result <= tie_next;
-      if (med_bit != 3'd0)
-        med_code <= window_code(tie_base + 7'(tie_next | 2'(1 << (med_bit - 3'd1))));
-    end else if (med_decide) begin
-      if (pass) begin
-        pass_seen    <= 1'b1;
-        ones_pass    <= ones;
-        matched_pass <= matched;
-      end else begin
-        fail_seen    <= 1'b1;
-        ones_fail    <= ones;
-        matched_fail <= matched;
-      end
-      med_result <= med_result_next;
-      if (med_bit != 3'd0)
-        med_code <= med_result_next | (5'd1 << (med_bit - 3'd1));
+      edge_code    <= 5'd16;
+      edge_result  <= '0;
+      before_seen  <= 1'b0;
+      beyond_seen <= 1'b0;
+      sparse       <= 1'b0;
+    end else if (edge_begin) begin
+      edge_code    <= 5'd16;
+      edge_result  <= '0;
+      before_seen  <= 1'b0;
+      beyond_seen <= 1'b0;
+      sparse       <= 1'b0;
+    end else if (edge_decide) begin
+      if (before_edge) before_seen  <= 1'b1;
+      else        beyond_seen <= 1'b1;
+      if (matched < 9'(MIN_MATCHED)) sparse <= 1'b1;
+      edge_result <= edge_result_next;
+      if (edge_bit != 3'd0)
+        edge_code <= edge_result_next | (5'd1 << (edge_bit - 3'd1));
       else
-        med_code <= med_result_next;
+        edge_code <= edge_result_next;
     end
 
-  assign median = {center, pass_seen, fail_seen, tie_result, med_result,
-                   ones_pass, matched_pass, ones_fail, matched_fail};
+  assign edge_search = {center, before_seen, beyond_seen, sparse, edge_result};
 
   // ===========================================================================
   // Levels and adapted state
   // ===========================================================================
-  logic [PATTERN_COUNT*9-1:0] level_store;
+  logic [PATTERN_COUNT*6-1:0] level_store;
   logic [PATTERN_COUNT-1:0]   level_ok;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -300,7 +307,7 @@ module bedeye_lane
         converged   <= 1'b0;
         adapt_fault <= 1'b0;
       end else if (level_write) begin
-        level_store[pattern*9 +: 9] <= level_value;
+        level_store[pattern*6 +: 6] <= level_value;
         level_ok[pattern]           <= level_valid;
         if (!level_valid) level_flag <= 1'b1;
       end

@@ -89,7 +89,7 @@ module bedeye_logic
   logic [5:0]  preset_vmid;
   logic [6:0]  preset_h1;
   logic [6:0]  preset_h2;
-  logic [31:0] pedestals;
+  logic [15:0] pedestals;
   logic [3:0]  coarse_max;
   logic [5:0]  coarse_step;
   logic [5:0]  half_width;
@@ -165,11 +165,11 @@ module bedeye_logic
   logic [2:0]  sar_bit;
   logic        sar_data;
   logic        sar_mon;
-  logic        med_begin;
-  logic        med_decide;
-  logic [2:0]  med_bit;
-  logic        tie_begin;
-  logic        tie_phase;
+  logic        round_first;
+  logic        round_second;
+  logic        edge_begin;
+  logic        edge_decide;
+  logic [2:0]  edge_bit;
   logic        count_clear;
   logic        count_en;
   logic        start_preset;
@@ -205,7 +205,6 @@ module bedeye_logic
   logic [5:0]         vmon_jump_any;
   logic [NBITS-1:0] sar_flag;
   logic [NBITS-1:0] adapt_fault;
-  logic             any_low_unusable;
   logic [NBITS-1:0] level_flag;
   logic [NBITS-1:0] converged;
 
@@ -213,14 +212,12 @@ module bedeye_logic
     .clk(rx_wclk), .rst_n(rx_rstw_n),
     .start, .auto_start, .enable_offset, .enable_sweep, .enable_adapt, .enable_resweep,
     .enable_retrim, .enable_monitor_trim, .timeouts, .cal_wait, .start_wait, .settle_base, .settle_slope,
-    .vmon_jump(vmon_jump_any), .adapt_busy, .any_sar_flag(|sar_flag),
-    .any_low_unusable, .any_adapt_fault(|adapt_fault),
+    .vmon_jump(vmon_jump_any), .adapt_busy, .any_sar_flag(|sar_flag), .any_adapt_fault(|adapt_fault),
     .all_converged(&converged),
     .sweep_done, .sweep_empty, .sweep_moved, .sweep_full, .sweep_fine, .sweep_abort,
     .preset_load, .start_preset, .start_level, .start_update,
     .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
-    .sar_data, .sar_mon, .med_begin, .med_decide, .med_bit, .tie_begin, .tie_phase,
-    .count_clear, .count_en,
+    .sar_data, .sar_mon, .round_first, .round_second, .edge_begin, .edge_decide, .edge_bit, .count_clear, .count_en,
     .cal(cal_shared), .force_en(force_shared), .sel(sel_shared),
     .busy, .done, .step, .step_done, .step_fail, .step_timeout, .monitor_trim_fail,
     .passes, .rounds
@@ -243,14 +240,14 @@ module bedeye_logic
   // Bits
   // ===========================================================================
   logic [NBITS*17-1:0]       trim_fail;
-  logic [NBITS*MEDIAN_W-1:0] median;
+  logic [NBITS*EDGE_W-1:0]   edge_search;
   logic [NBITS*LEVELS_W-1:0] levels;
   logic [NBITS*30-1:0]       adapted;
+  logic [NBITS*24-1:0]       thresholds;
   logic [2:0]                pattern_bits;
   logic [7:0]                pedestal;
-  logic [1:0]                pedestal_index;
   logic [NBITS-1:0]          level_write;
-  logic [8:0]                level_value;
+  logic [5:0]                level_value;
   logic                      level_valid;
   logic [NBITS-1:0]          state_write;
   logic [29:0]               state_value;
@@ -259,10 +256,9 @@ module bedeye_logic
   logic                      fault_value;
   logic [3:0]                index;
 
-  // 110 sits below v11 as 010 sits below v10, so both take the fourth pedestal
-  assign pattern_bits   = PATTERNS[pattern*3 +: 3];
-  assign pedestal_index = (pattern > 3'd3) ? 2'd3 : pattern[1:0];
-  assign pedestal       = pedestals[pedestal_index*8 +: 8];
+  // ---- ones patterns look above their candidate, zeros patterns below
+  assign pattern_bits = PATTERNS[pattern*3 +: 3];
+  assign pedestal     = pattern_bits[0] ? pedestals[7:0] : pedestals[15:8];
 
   for (genvar b = 0; b < NBITS; b++) begin : g_lane
     bedeye_lane u_lane (
@@ -270,14 +266,15 @@ module bedeye_logic
       .word(rx_word[b*32 +: 32]), .mon(rx_mon[b*8 +: 8]),
       .cal_tap, .pedestal,
       .preset_load, .tap_mode, .vmon_mode, .cand, .pattern, .pattern_bits,
-      .sar_begin, .sar_decide, .sar_bit, .sar_data, .sar_mon,
-      .med_begin, .med_decide, .med_bit, .tie_begin, .tie_phase, .count_clear, .count_en,
+      .sar_begin, .sar_decide, .sar_bit, .sar_data, .sar_mon, .round_first, .round_second,
+      .edge_begin, .edge_decide, .edge_bit, .count_clear, .count_en,
       .level_write(level_write[b]), .level_value, .level_valid,
       .state_write(state_write[b]), .state_value, .tap_value, .converged_value, .fault_value,
       .vmon_jump(vmon_jump[b*6 +: 6]), .sar_flag(sar_flag[b]), .level_flag(level_flag[b]),
       .converged(converged[b]), .adapt_fault(adapt_fault[b]), .trim_fail(trim_fail[b*17 +: 17]),
-      .median(median[b*MEDIAN_W +: MEDIAN_W]), .levels(levels[b*LEVELS_W +: LEVELS_W]),
-      .state(adapted[b*30 +: 30]), .trim(trim[b*102 +: 102]), .tap(tap[b*30 +: 30])
+      .edge_search(edge_search[b*EDGE_W +: EDGE_W]), .levels(levels[b*LEVELS_W +: LEVELS_W]),
+      .state(adapted[b*30 +: 30]), .thresholds(thresholds[b*24 +: 24]),
+      .trim(trim[b*102 +: 102]), .tap(tap[b*30 +: 30])
     );
 
     assign cal[b]        = cal_shared;
@@ -286,19 +283,15 @@ module bedeye_logic
   end
 
   always_comb begin
-    vmon_jump_any    = '0;
-    any_low_unusable = 1'b0;
-    for (int b = 0; b < NBITS; b++) begin
-      vmon_jump_any = vmon_jump_any | vmon_jump[b*6 +: 6];
-      if (!levels[b*LEVELS_W + PATTERN_COUNT*9 + 3]) any_low_unusable = 1'b1;
-    end
+    vmon_jump_any = '0;
+    for (int b = 0; b < NBITS; b++) vmon_jump_any = vmon_jump_any | vmon_jump[b*6 +: 6];
   end
 
   bedeye_adapt_unit #(.NBITS(NBITS)) u_adapt (
     .clk(rx_wclk), .rst_n(rx_rstw_n),
     .start_preset, .start_level, .start_update, .busy(adapt_busy),
     .dfe_bypass, .preset_vmid, .preset_h1, .preset_h2,
-    .median, .levels, .state(adapted), .bit_select,
+    .pattern_ones(pattern_bits[0]), .edge_search, .levels, .thresholds, .bit_select,
     .level_write, .level_value, .level_valid, .state_write, .state_value, .tap_value,
     .converged_value, .fault_value, .index
   );

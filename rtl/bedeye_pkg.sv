@@ -18,14 +18,14 @@ package bedeye_pkg;
   localparam logic [1:0] VMON_CENTER = 2'd2;
   localparam logic [1:0] VMON_CAND   = 2'd3;
 
-  // ---- adaptation patterns {d2, d1, d0}, oldest decision first; 110 is
-  //      counted only when a 010 level is unusable
-  localparam int          PATTERN_COUNT = 5;
-  localparam logic [14:0] PATTERNS      = {3'b110, 3'b010, 3'b011, 3'b101, 3'b111};
+  // ---- adaptation patterns {d2, d1, d0}, oldest decision first; the ones
+  //      and zeros pattern of each candidate in turn, 000 lies below the string
+  localparam int          PATTERN_COUNT = 7;
+  localparam logic [20:0] PATTERNS      = {3'b001, 3'b100, 3'b101, 3'b010, 3'b011, 3'b110, 3'b111};
 
   // ---- lane state seen by the shared adaptation unit
-  localparam int MEDIAN_W = 9 + 2 + 2 + 5 + 4 * 9;
-  localparam int LEVELS_W = PATTERN_COUNT * 10;
+  localparam int EDGE_W   = 9 + 3 + 5;
+  localparam int LEVELS_W = PATTERN_COUNT * 7;
 
   // ---- training steps
   localparam logic [2:0] STEP_NONE    = 3'd0;

@@ -26,7 +26,6 @@ module bedeye_sequencer
   input  logic [5:0]  vmon_jump,
   input  logic        adapt_busy,
   input  logic        any_sar_flag,
-  input  logic        any_low_unusable,
   input  logic        any_adapt_fault,
   input  logic        all_converged,
 
@@ -52,11 +51,11 @@ module bedeye_sequencer
   output logic [2:0]  sar_bit,
   output logic        sar_data,
   output logic        sar_mon,
-  output logic        med_begin,
-  output logic        med_decide,
-  output logic [2:0]  med_bit,
-  output logic        tie_begin,
-  output logic        tie_phase,
+  output logic        round_first,
+  output logic        round_second,
+  output logic        edge_begin,
+  output logic        edge_decide,
+  output logic [2:0]  edge_bit,
   output logic        count_clear,
   output logic        count_en,
 
@@ -79,10 +78,10 @@ module bedeye_sequencer
 
   typedef enum logic [4:0] {
     IDLE, BEGIN, NEXT, WAIT,
-    TRIM_ENTER, TRIM_BEGIN, TRIM_DECIDE, TRIM_GROUP_END, TRIM_EXIT,
+    TRIM_ENTER, TRIM_BEGIN, TRIM_DECIDE, TRIM_GROUP_END, TRIM_EXIT, ROUND_FIRST, ROUND_SECOND,
     SWEEP_START, SWEEP_RUN,
     ADAPT_PATTERN, MONITOR_BEGIN, MONITOR_DECIDE, MONITOR_END,
-    MEDIAN_BEGIN, COUNT_CLEAR, COUNT, MEDIAN_DECIDE, TIE_BEGIN, STORE, NEXT_PATTERN, UPDATE, CHECK,
+    EDGE_BEGIN, COUNT_CLEAR, COUNT, EDGE_DECIDE, STORE, NEXT_PATTERN, UPDATE, CHECK,
     STEP_END, FINISHED
   } state_t;
 
@@ -102,6 +101,8 @@ module bedeye_sequencer
   logic [7:0]  step_timeout_us;
   logic        timed_out;
   logic        in_step;
+  logic        rounding;
+  logic        round_monitor;
 
   // ===========================================================================
   // Step time-out
@@ -151,13 +152,15 @@ module bedeye_sequencer
   assign sar_begin   = (state == TRIM_BEGIN) || (state == MONITOR_BEGIN);
   assign sar_decide  = (state == TRIM_DECIDE) || (state == MONITOR_DECIDE);
   assign sar_bit     = bit_index;
-  assign sar_data    = (state == TRIM_BEGIN) || (state == TRIM_DECIDE);
-  assign sar_mon     = ((state == TRIM_BEGIN) || (state == TRIM_DECIDE)) ? (step == STEP_OFFSET && group == 2'd0)
-                                                                         : ((state == MONITOR_BEGIN) || (state == MONITOR_DECIDE));
-  assign med_begin   = (state == MEDIAN_BEGIN);
-  assign med_decide  = (state == MEDIAN_DECIDE);
-  assign med_bit     = bit_index;
-  assign tie_begin   = (state == TIE_BEGIN);
+  assign rounding     = (state == ROUND_FIRST) || (state == ROUND_SECOND);
+  assign round_first  = (state == ROUND_FIRST);
+  assign round_second = (state == ROUND_SECOND);
+  assign sar_data     = (state == TRIM_BEGIN) || (state == TRIM_DECIDE) || (rounding && !round_monitor);
+  assign sar_mon      = sar_data ? (step == STEP_OFFSET && group == 2'd0)
+                                 : ((state == MONITOR_BEGIN) || (state == MONITOR_DECIDE) || (rounding && round_monitor));
+  assign edge_begin  = (state == EDGE_BEGIN);
+  assign edge_decide = (state == EDGE_DECIDE);
+  assign edge_bit    = bit_index;
   assign count_clear = (state == COUNT_CLEAR);
   assign count_en    = (state == COUNT);
   assign cand        = group;
@@ -223,7 +226,7 @@ module bedeye_sequencer
       monitor_trim_fail <= 1'b0;
       passes            <= '0;
       rounds            <= '0;
-      tie_phase         <= 1'b0;
+      round_monitor     <= 1'b0;
     end else begin
       step_timer <= in_step ? step_timer + 18'd1 : '0;
 
@@ -319,7 +322,10 @@ module bedeye_sequencer
               wait_return <= TRIM_DECIDE;
               state       <= WAIT;
             end else begin
-              state <= TRIM_GROUP_END;
+              round_monitor <= 1'b0;
+              wait_count    <= short_wait;
+              wait_return   <= ROUND_FIRST;
+              state         <= WAIT;
             end
 
           TRIM_GROUP_END: begin
@@ -370,7 +376,7 @@ module bedeye_sequencer
               wait_return <= MONITOR_BEGIN;
               state       <= WAIT;
             end else begin
-              state <= MEDIAN_BEGIN;
+              state <= EDGE_BEGIN;
             end
 
           // ---- monitor trimmed near the level it is about to measure
@@ -388,20 +394,33 @@ module bedeye_sequencer
               wait_return <= MONITOR_DECIDE;
               state       <= WAIT;
             end else begin
-              state <= MONITOR_END;
+              round_monitor <= 1'b1;
+              wait_count    <= short_wait;
+              wait_return   <= ROUND_FIRST;
+              state         <= WAIT;
             end
+
+          // ---- nearest trim code, one word at each of two codes
+          ROUND_FIRST: begin
+            wait_count  <= short_wait;
+            wait_return <= ROUND_SECOND;
+            state       <= WAIT;
+          end
+
+          ROUND_SECOND:
+            if (round_monitor) state <= MONITOR_END;
+            else               state <= TRIM_GROUP_END;
 
           MONITOR_END: begin
             if (any_sar_flag) monitor_trim_fail <= 1'b1;
             cal         <= 1'b0;
             wait_count  <= short_wait;
-            wait_return <= MEDIAN_BEGIN;
+            wait_return <= EDGE_BEGIN;
             state       <= WAIT;
           end
 
-          // ---- median search, one count of exactly 127 words a code
-          MEDIAN_BEGIN: begin
-            tie_phase   <= 1'b0;
+          // ---- edge search, one count of exactly 127 words a code
+          EDGE_BEGIN: begin
             vmon_mode   <= VMON_WINDOW;
             bit_index   <= 3'd4;
             wait_count  <= short_wait;
@@ -415,31 +434,20 @@ module bedeye_sequencer
           end
 
           COUNT:
-            if (count_left == 0) state <= MEDIAN_DECIDE;
+            if (count_left == 0) state <= EDGE_DECIDE;
             else count_left <= count_left - 7'd1;
 
-          MEDIAN_DECIDE:
+          EDGE_DECIDE:
             if (bit_index != 0) begin
               bit_index   <= bit_index - 3'd1;
               wait_count  <= short_wait;
               wait_return <= COUNT_CLEAR;
               state       <= WAIT;
-            end else if (!tie_phase) begin
-              state <= TIE_BEGIN;
             end else begin
               state <= STORE;
             end
 
-          // ---- bottom of a gap between lobes, two more counts
-          TIE_BEGIN: begin
-            tie_phase   <= 1'b1;
-            bit_index   <= 3'd1;
-            wait_count  <= short_wait;
-            wait_return <= COUNT_CLEAR;
-            state       <= WAIT;
-          end
-
-          // ---- level of this pattern, then the corrections after the fourth
+          // ---- edge of this pattern, then the thresholds after the last
           STORE: begin
             wait_count  <= 12'd2;
             wait_return <= NEXT_PATTERN;
@@ -447,7 +455,7 @@ module bedeye_sequencer
           end
 
           NEXT_PATTERN:
-            if (pattern < 3'd3 || (pattern == 3'd3 && any_low_unusable)) begin
+            if (pattern != 3'(PATTERN_COUNT - 1)) begin
               pattern <= pattern + 3'd1;
               state   <= ADAPT_PATTERN;
             end else begin

@@ -82,6 +82,8 @@ module bedeye_sweep #(
   logic [11:0]        here;
   logic signed [12:0] pick_fine;
   logic [11:0]        pick_offset;
+  logic [5:0]         run_middle;
+  logic [3:0]         scan_pick;
 
   // A walk into the next coarse code starts one fine code beyond what the
   // base code covered, assuming the coarse step in fine codes is right.
@@ -90,6 +92,17 @@ module bedeye_sweep #(
     right_start_fine = (coarse_step > 6'd31) ? 5'd1  : 5'(6'd32 - coarse_step);
     run_end          = best_start + best_length - 6'd1;
     run_next         = run_length + 6'd1;
+
+    // A coarse unit can be most of a UI, so a clean run may span two eyes.
+    // Its middle code is stepped off the end of the table, where the eye
+    // would run past the last fine code.
+    run_middle = best_start + (best_length >> 1);
+    if (best_length == 0)
+      scan_pick = least_coarse;
+    else if (best_length > 6'd1 && run_middle == 6'(coarse_max))
+      scan_pick = 4'(run_middle - 6'd1);
+    else
+      scan_pick = 4'(run_middle);
 
     // one multiplier serves every position, in fine codes
     case (state)
@@ -361,9 +374,9 @@ module bedeye_sweep #(
           EDGES:
             if (job == COARSE_SCAN) begin
               job           <= FINE_SCAN;
-              base_coarse   <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
-              walk_coarse   <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
-              target_coarse <= (best_length != 0) ? 4'(best_start + (best_length >> 1)) : least_coarse;
+              base_coarse   <= scan_pick;
+              walk_coarse   <= scan_pick;
+              target_coarse <= scan_pick;
               walk_fine     <= '0;
               target_fine   <= '0;
               run_length    <= '0;

@@ -209,25 +209,22 @@ module bedeye_smoke_tb;
     apb_read(12'h00c, value);
     $display("bit flags %08h", value);
     for (int b = 0; b < NBITS; b++) begin
-      logic [31:0] levels_a;
-      logic [31:0] levels_b;
-      logic [31:0] levels_c;
+      logic [31:0] edges_a;
+      logic [31:0] edges_b;
       logic [31:0] taps;
       logic [31:0] vmid_h1;
       logic [31:0] h2;
       logic [31:0] state;
       apb_write(12'h040, b);
-      apb_read(12'h060, levels_a);
-      apb_read(12'h064, levels_b);
-      apb_read(12'h070, levels_c);
+      apb_read(12'h060, edges_a);
+      apb_read(12'h064, edges_b);
       apb_read(12'h054, taps);
       apb_read(12'h058, vmid_h1);
       apb_read(12'h05c, h2);
       apb_read(12'h068, state);
-      $display("bit %0d levels (taps) %0.3f %0.3f %0.3f %0.3f %0.3f  vmid %0.3f h1 %0.3f h2 %0.3f taps %0d %0d %0d %0d %0d state %07h",
-               b, levels_a[8:0] / 8.0, levels_a[24:16] / 8.0, levels_b[8:0] / 8.0, levels_b[24:16] / 8.0,
-               levels_c[8:0] / 8.0,
-               $signed(vmid_h1[9:0]) / 8.0, $signed(vmid_h1[25:16]) / 8.0, $signed(h2[9:0]) / 8.0,
+      $display("bit %0d edges (taps) %0d %0d %0d %0d %0d %0d %0d  vmid %0.3f h1 %0.3f h2 %0.3f taps %0d %0d %0d %0d %0d state %07h",
+               b, edges_a[5:0], edges_a[13:8], edges_a[21:16], edges_a[29:24], edges_b[5:0], edges_b[13:8],
+               edges_b[21:16], $signed(vmid_h1[9:0]) / 8.0, $signed(vmid_h1[25:16]) / 8.0, $signed(h2[9:0]) / 8.0,
                taps[5:0], taps[11:6], taps[17:12], taps[23:18], taps[29:24], state);
     end
     apb_write(12'h004, 32'h3fc | 32'h400);

@@ -13,8 +13,8 @@ transmit gearbox sends one PRBS7 word a bit (x^7 + x^6 + 1, a seed of its own fo
 eight UIs. Word bit i is UI i, oldest first.
 
 Every bit has its own lane (bedeye_lane): seventeen trim registers with their successive-approximation
-search, the threshold and vmon taps, the conditioned monitor counters and one median search. One shared unit
-(bedeye_adapt_unit) turns each lane's counts into a level and each lane's levels into new thresholds, one
+search, the threshold and vmon taps, the conditioned monitor counters and one edge search. One shared unit
+(bedeye_adapt_unit) turns each lane's search into an edge and each lane's edges into new thresholds, one
 bit at a time. The delay sweep (bedeye_sweep) owns the shared delay code, and the sequencer
 (bedeye_sequencer) runs the steps, their time-outs and the status. All of it runs on the RX word clock, as
 does the APB port.
@@ -43,29 +43,52 @@ or vmid cannot be formed fails adaptation.
 
 ## 3 Adaptation
 
-For pattern P (decisions d2 d1 d0, oldest first) the monitor tap is the candidate tap v(d1,d2) plus the
-pattern's pedestal plus (code − 16), saturated at 0 and 63. Only monitor samples whose three decisions match
-P are counted, over exactly 127 words, which is eight samples of each PRBS7 position. A five-step search
-finds the highest code whose count of ones is at least half the matched samples, and the level is
-interpolated between that code and the next to an eighth of a tap. When that count is exactly half, the
-reference sits in a gap between two lobes of the histogram (the pre-cursor splits each histogram into equal
-halves), so two more counts find the bottom of the gap and the level is the middle of the gap. A level
-within one tap of a clamped end of the window is flagged and not used. The monitor slicer is trimmed again
-at the window's centre before each pattern, and every tap move is followed by a wait that grows with the log
-of the largest jump (16 words plus 9 words for each bit of the jump, about 24 ns of time constant).
+The thresholds are placed where the exhaustive search centres them, midway between the inner edges of the
+conditioned histograms. For pattern P (decisions d2 d1 d0, oldest first) the monitor tap is the candidate tap
+v(d1,d2) plus the pedestal plus (code − 16), saturated at 0 and 63. Ones patterns take the ones pedestal
+(+16 taps) and zeros patterns the zeros pedestal (−16 taps). Only monitor samples whose three decisions match
+P are counted, over exactly 127 words, which is eight samples of each PRBS7 position. A five-step search finds
+the highest code at which a ones pattern still reads all ones, or a zeros pattern still reads some ones. The
+inner edge is that code for a ones pattern and the next code for a zeros pattern, so both are the taps that
+bound the clean range of the candidate. An edge is not used when the search never saw both outcomes, when
+fewer than 32 samples matched, or when the crossing lies against a clamped end of the string.
 
-From the levels, h1 = (L111 − L101)/2, h2 = (L111 − L011)/2 and vmid = (L101 + L010)/2. When a bit's 010
-level is unusable, the pattern 110 is counted as well and vmid = (L111 + L110)/2 − h1 − h2, which gives the
-same value. Passes repeat until both corrections are under one tap. The thresholds
-v(d1,d2) = vmid + h1(2d1 − 1) + h2(2d2 − 1) are kept in eighths of a tap and rounded to taps only on the way
-out. DFE bypass puts all four thresholds on vmid.
+Seven patterns are measured in each pass, in the order below. The zeros of 000 lie below the string at every
+corner and are never measured.
+
+| Pattern | Edge | Candidate |
+|---|---|---|
+| 111 | lowest one | v11 |
+| 110 | highest zero | v11 |
+| 011 | lowest one | v10 |
+| 010 | highest zero | v10 |
+| 101 | lowest one | v01 |
+| 100 | highest zero | v01 |
+| 001 | lowest one | v00 |
+
+Each candidate is the mean of its two edges. A candidate without a usable zeros edge (always v00, and v01
+when the 100 zeros fall below tap 0) is placed half an eye height below its ones edge, with the mean eye
+height of v11 and v10. The thresholds are kept in quarter taps and rounded to taps only on the way out, and
+vmid = (v10 + v01)/2, h1 = (v11 − v01)/2 and h2 = (v11 − v10)/2 are kept for readback. Because each edge is
+an absolute measurement, a pass is repeated only while some threshold moves by more than two taps, which
+happens when the preset left an edge near the end of its window. A bit whose thresholds cannot all be formed
+fails adaptation, and a bit with an unused edge raises its level flag. DFE bypass puts all four thresholds
+midway between the lowest one of 001 and the highest zero of 110.
+
+Every trim search, of the offset step, the re-trim and the monitor before each pattern, decides each step by
+the majority of the eight samples of its slicer in one word. After the sixth step the code above the result
+is tried, and it is kept when the ones counted in one word at each of the two codes exceed eight, which
+rounds the trim to the nearest code. Every tap move is followed by a wait that grows with the log of the
+largest jump (16 words plus 9 words for each bit of the jump, about 24 ns of time constant).
 
 ## 4 Delay sweep
 
 The sweep moves coarse or fine by one unit at a time and strobes dly_upd one word after the thermometer lines
 change, so every code change reaches rx_dly as a single unit step. A simulation assertion checks this. Each
 code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit.
-When the longest error-free run touches an end of the fine range, the sweep continues into the neighbouring
+The coarse scan takes the middle code of the longest clean run of coarse codes. A coarse unit can be most of
+a UI, so such a run can span two eyes, and a middle code at the end of the table is replaced by the one
+below it. When the longest error-free run touches an end of the fine range, the sweep continues into the neighbouring
 coarse codes, assuming a coarse unit of DELAY_CFG coarse step fine codes, until it sees the edge. Each
 visible edge is then walked inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The
 centre is the middle of the two edges, or one edge and the stored half-width when the other lies beyond the
@@ -74,7 +97,7 @@ range, and the coarse code that puts the centre nearest fine 16 is chosen. Only 
 ## 5 Registers
 
 All registers are 32 bits wide at the byte addresses below. Unused bits read zero, and an access to an
-unmapped address or a write to a read-only register answers with pslverr. Registers 0x044 to 0x070 show
+unmapped address or a write to a read-only register answers with pslverr. Registers 0x044 to 0x06C show
 the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit steps through the bits.
 
 | Address | Name | Field | Bits | Reset | Meaning |
@@ -93,13 +116,13 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | error_clear | 10 | 0 | write 1 to clear the error counters, reads 0 |
 | 0x008 | STATUS | see section 6 | 31:0 | 0 | read only |
 | 0x00C | BIT_FLAGS | offset | 15:0 | 0 | bit b has a trim at code 0 or 63 |
-| | | level | 31:16 | 0 | bit b had a flagged median |
+| | | level | 31:16 | 0 | bit b left an edge unused |
 | 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | bit b ended with a correction of a tap or more |
 | | | fault | 31:16 | 0 | bit b could not form h1, h2 or vmid |
 | 0x014 | PRESET | vmid | 5:0 | 20 | preset vmid tap |
 | | | h1 | 14:8 | 7 | preset h1, signed taps |
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
-| 0x018 | PEDESTAL | 111, 101, 011, 010 | 7:0 to 31:24 | 20, 20, 20, −20 | signed taps; 110 uses the 010 pedestal |
+| 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 16, −16 | signed taps |
 | 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
 | | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
 | | | half_width | 21:16 | 12 | half the error-free run, fine codes |
@@ -119,7 +142,7 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | centre | 27:16 | 0 | last centre, fine codes |
 | 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, fine codes |
 | 0x03C | SCAN_CFG | scan_words | 15:0 | 32 | words of a scan count |
-| 0x040 | BIT_SELECT | bit | 3:0 | 0 | bit shown by 0x044 to 0x070 |
+| 0x040 | BIT_SELECT | bit | 3:0 | 0 | bit shown by 0x044 to 0x06C |
 | 0x044 | TRIM0 | slicers 0 to 4 | 29:0 | 32 each | 6 bits a slicer, slicer k at 6(k − 0) |
 | 0x048 | TRIM1 | slicers 5 to 9 | 29:0 | 32 each | |
 | 0x04C | TRIM2 | slicers 10 to 14 | 29:0 | 32 each | |
@@ -127,15 +150,14 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 30 each | 6 bits a tap, c11 in 5:0 |
 | 0x058 | VMID_H1 | vmid, h1 | 9:0, 25:16 | 0 | signed eighths of a tap |
 | 0x05C | H2 | h2 | 9:0 | 0 | signed eighths of a tap |
-| 0x060 | LEVELS_A | L111, L101 | 8:0, 24:16 | 0 | eighths of a tap |
-| 0x064 | LEVELS_B | L011, L010 | 8:0, 24:16 | 0 | eighths of a tap |
-| 0x068 | BIT_STATE | level_ok | 4:0 | 0 | usable level of 111, 101, 011, 010, 110 |
-| | | converged | 5 | 0 | |
-| | | level_flag | 6 | 0 | |
-| | | adapt_fault | 7 | 0 | |
-| | | trim_fail | 24:8 | 0 | one bit a slicer |
+| 0x060 | EDGES_A | 111, 110, 011, 010 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps |
+| 0x064 | EDGES_B | 101, 100, 001 | 5:0, 13:8, 21:16 | 0 | edge taps |
+| 0x068 | BIT_STATE | edge_ok | 6:0 | 0 | usable edge, in the order of 0x060 and 0x064 |
+| | | converged | 7 | 0 | |
+| | | level_flag | 8 | 0 | |
+| | | adapt_fault | 9 | 0 | |
+| | | trim_fail | 26:10 | 0 | one bit a slicer |
 | 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
-| 0x070 | LEVELS_C | L110 | 8:0 | 0 | eighths of a tap |
 
 ## 6 Status
 
