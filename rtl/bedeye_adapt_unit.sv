@@ -79,18 +79,26 @@ module bedeye_adapt_unit
   logic              before_seen;
   logic              beyond_seen;
   logic              sparse;
+  logic [6:0]        tail;
   logic [4:0]        edge_result;
   logic signed [9:0] edge_tap;
   logic [5:0]        level;
   logic              level_ok;
 
+  // A count holds eight samples of each PRBS7 position. When a whole position
+  // lies past the edge tap, its noise reaches the edge tap over the far
+  // longer run of the exhaustive search, so the edge is moved one tap inward.
+  logic signed [9:0] inner_tap;
+
   always_comb begin
-    {center, before_seen, beyond_seen, sparse, edge_result} = edge_held;
-    edge_tap = 10'(center) + 10'(edge_result) - 10'sd16 + (pattern_ones ? 10'sd0 : 10'sd1);
-    level    = edge_tap[5:0];
-    level_ok = before_seen && beyond_seen && !sparse
-            && (pattern_ones ? (edge_tap >= 10'sd0 && edge_tap <= 10'sd62)
-                             : (edge_tap >= 10'sd1 && edge_tap <= 10'sd63));
+    {center, before_seen, beyond_seen, sparse, tail, edge_result} = edge_held;
+    edge_tap  = 10'(center) + 10'(edge_result) - 10'sd16 + (pattern_ones ? 10'sd0 : 10'sd1);
+    inner_tap = edge_tap;
+    if (tail >= 7'(EDGE_LUMP)) inner_tap = pattern_ones ? edge_tap - 10'sd1 : edge_tap + 10'sd1;
+    level     = inner_tap[5:0];
+    level_ok  = before_seen && beyond_seen && !sparse && (inner_tap >= 10'sd0) && (inner_tap <= 10'sd63)
+             && (pattern_ones ? (edge_tap >= 10'sd0 && edge_tap <= 10'sd62)
+                              : (edge_tap >= 10'sd1 && edge_tap <= 10'sd63));
   end
 
   // ===========================================================================

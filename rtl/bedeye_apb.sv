@@ -122,7 +122,7 @@ module bedeye_apb #(
       preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd20};
       pedestals  <= {8'hf0, 8'd16};
       delay_cfg  <= {10'd0, 6'd12, 2'd0, 6'd12, 4'd0, 4'd12};
-      timeouts   <= {8'd2, 8'd30, 8'd17, 8'd30, 8'd20, 8'd2};
+      timeouts   <= {8'd2, 8'd45, 8'd15, 8'd45, 8'd15, 8'd2};
       waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
       sweep_cfg  <= {8'd64, 8'd2, 16'd256};
       scan_cfg   <= 16'd32;

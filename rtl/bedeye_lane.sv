@@ -255,6 +255,11 @@ module bedeye_lane
   logic       before_seen;
   logic       beyond_seen;
   logic       sparse;
+  logic [6:0] tail;
+  logic [8:0] beyond_count;
+
+  // samples on the far side of the reference at the code next to the edge
+  assign beyond_count = pattern_bits[0] ? matched - ones : ones;
 
   assign before_edge           = pattern_bits[0] ? (ones == matched) : (ones != 0);
   assign edge_result_next = before_edge ? edge_code : edge_result;
@@ -266,15 +271,19 @@ module bedeye_lane
       before_seen  <= 1'b0;
       beyond_seen <= 1'b0;
       sparse       <= 1'b0;
+      tail         <= '0;
     end else if (edge_begin) begin
       edge_code    <= 5'd16;
       edge_result  <= '0;
       before_seen  <= 1'b0;
       beyond_seen <= 1'b0;
       sparse       <= 1'b0;
+      tail         <= '0;
     end else if (edge_decide) begin
-      if (before_edge) before_seen  <= 1'b1;
-      else        beyond_seen <= 1'b1;
+      if (before_edge) before_seen <= 1'b1;
+      else             beyond_seen <= 1'b1;
+      if (before_edge != pattern_bits[0])
+        tail <= (beyond_count > 9'd127) ? 7'd127 : beyond_count[6:0];
       if (matched < 9'(MIN_MATCHED)) sparse <= 1'b1;
       edge_result <= edge_result_next;
       if (edge_bit != 3'd0)
@@ -283,7 +292,7 @@ module bedeye_lane
         edge_code <= edge_result_next;
     end
 
-  assign edge_search = {center, before_seen, beyond_seen, sparse, edge_result};
+  assign edge_search = {center, before_seen, beyond_seen, sparse, tail, edge_result};
 
   // ===========================================================================
   // Levels and adapted state

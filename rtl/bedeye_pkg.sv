@@ -24,7 +24,7 @@ package bedeye_pkg;
   localparam logic [20:0] PATTERNS      = {3'b001, 3'b100, 3'b101, 3'b010, 3'b011, 3'b110, 3'b111};
 
   // ---- lane state seen by the shared adaptation unit
-  localparam int EDGE_W   = 9 + 3 + 5;
+  localparam int EDGE_W   = 9 + 3 + 7 + 5;
   localparam int LEVELS_W = PATTERN_COUNT * 7;
 
   // ---- training steps
@@ -40,7 +40,8 @@ package bedeye_pkg;
   // ---- monitor counts
   localparam int COUNT_WORDS  = 127;
   localparam int MIN_MATCHED  = 32;
+  localparam int EDGE_LUMP    = 8;
   localparam int ADAPT_PASSES = 4;
-  localparam int SWEEP_ROUNDS = 2;
+  localparam int SWEEP_ROUNDS = 3;
 
 endpackage
