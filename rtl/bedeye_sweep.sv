@@ -84,6 +84,10 @@ module bedeye_sweep #(
   logic [11:0]        pick_offset;
   logic [5:0]         run_middle;
   logic [3:0]         scan_pick;
+  logic [5:0]         half_seen;
+  logic               half_valid;
+  logic [5:0]         half_used;
+  logic [11:0]        run_width;
 
   // A walk into the next coarse code starts one fine code beyond what the
   // base code covered, assuming the coarse step in fine codes is right.
@@ -92,6 +96,10 @@ module bedeye_sweep #(
     right_start_fine = (coarse_step > 6'd31) ? 5'd1  : 5'(6'd32 - coarse_step);
     run_end          = best_start + best_length - 6'd1;
     run_next         = run_length + 6'd1;
+
+    // The half-width of the last run seen whole replaces the configured one
+    half_used = half_valid ? half_seen : half_width;
+    run_width = right_edge - left_edge;
 
     // A coarse unit can be most of a UI, so a clean run may span two eyes.
     // Its middle code is stepped off the end of the table, where the eye
@@ -164,6 +172,8 @@ module bedeye_sweep #(
       pick_coarse    <= '0;
       pick_best      <= '0;
       pick_distance  <= '0;
+      half_seen      <= '0;
+      half_valid     <= 1'b0;
     end else begin
       done        <= 1'b0;
       upd_request <= 1'b0;
@@ -188,6 +198,7 @@ module bedeye_sweep #(
         walk_fine      <= '0;
         target_fine    <= (start_full) ? 5'd16 : 5'd0;
         if (start_full) begin
+          half_valid    <= 1'b0;
           job           <= COARSE_SCAN;
           scan_coarse   <= '0;
           target_coarse <= '0;
@@ -441,11 +452,15 @@ module bedeye_sweep #(
           // ---- centre from both edges, or one edge and the half-width
           CENTRE: begin
             if (left_known == right_known)
-              center <= (left_edge + right_edge) >> 1;
+              center <= (left_edge + right_edge + 12'd1) >> 1;
             else if (left_known)
-              center <= left_edge + 12'(half_width);
+              center <= left_edge + 12'(half_used);
             else
-              center <= (right_edge > 12'(half_width)) ? right_edge - 12'(half_width) : '0;
+              center <= (right_edge > 12'(half_used)) ? right_edge - 12'(half_used) : '0;
+            if (left_known && right_known) begin
+              half_seen  <= (run_width > 12'd126) ? 6'd63 : 6'((run_width + 12'd1) >> 1);
+              half_valid <= 1'b1;
+            end
             pick_coarse   <= '0;
             pick_best     <= '0;
             pick_distance <= 12'hfff;

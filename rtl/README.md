@@ -27,19 +27,21 @@ and the times measured on the link model follow.
 
 | Step | Action | Time-out (µs) | Measured at tt / ss / ff (µs) |
 |---|---|---|---|
-| 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims | 2 | 1.1 / 1.1 / 1.1 |
-| 2 sweep | coarse scan at fine 16, fine scan at the best coarse code, edges walked into the next coarse codes and refined | 20 | 7.0 / 5.4 / 9.2 |
-| 3 adapt | monitor counts and medians for each pattern, then new h1, h2 and vmid; at most 4 passes | 30 | 10.9 / 21.7 / 11.0 |
-| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 17 | 5.8 / 5.1 / 8.7 |
-| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most two rounds of steps 4 and 5 | 30 | – / 24.4 / – |
-| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.1 / 1.1 / 1.1 |
+| 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.3 / 1.3 / 1.3 |
+| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.9 / 4.8 / 7.0 |
+| 3 adapt | inner edges of seven conditioned histograms, then new thresholds; at most 4 passes | 45 | 29.2 / 29.3 / 29.3 |
+| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 12.1 / 9.4 / 24.2 |
+| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5 | 45 | 14.6 / 14.7 / 73.3 |
+| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.3 / 1.3 / 1.3 |
 
-The times come from the link model's corner cases built from the datasheet's cursors, with the logic of this
-tree. The whole training took 25.9, 63.4 and 31.2 µs at tt, ss and ff, against the specification's 250 µs.
+The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those
+of steps 4 and 5 are summed over their rounds. The whole training took 64.5, 60.8 and 136.4 µs at tt, ss and
+ff, and at most 156 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
+up to 244 µs for three rounds.
 
 A slicer whose search ends at code 0 or 63 is beyond the trim range. Its trim stays there, its bit is set in
-the bit-state register, and the step fails. An empty error-free run fails the sweep, and a bit whose h1, h2
-or vmid cannot be formed fails adaptation.
+the bit-state register, and the step fails. An empty error-free run fails the sweep, and a bit whose
+thresholds cannot all be formed fails adaptation.
 
 ## 3 Adaptation
 
@@ -50,7 +52,9 @@ v(d1,d2) plus the pedestal plus (code − 16), saturated at 0 and 63. Ones patte
 P are counted, over exactly 127 words, which is eight samples of each PRBS7 position. A five-step search finds
 the highest code at which a ones pattern still reads all ones, or a zeros pattern still reads some ones. The
 inner edge is that code for a ones pattern and the next code for a zeros pattern, so both are the taps that
-bound the clean range of the candidate. An edge is not used when the search never saw both outcomes, when
+bound the clean range of the candidate. When eight or more samples, a whole PRBS7 position, lie just past
+the edge, the edge is moved one tap inward, because the far longer run of the exhaustive search and its four
+phases then reach the edge tap itself. An edge is not used when the search never saw both outcomes, when
 fewer than 32 samples matched, or when the crossing lies against a clamped end of the string.
 
 Seven patterns are measured in each pass, in the order below. The zeros of 000 lie below the string at every
@@ -91,8 +95,10 @@ a UI, so such a run can span two eyes, and a middle code at the end of the table
 below it. When the longest error-free run touches an end of the fine range, the sweep continues into the neighbouring
 coarse codes, assuming a coarse unit of DELAY_CFG coarse step fine codes, until it sees the edge. Each
 visible edge is then walked inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The
-centre is the middle of the two edges, or one edge and the stored half-width when the other lies beyond the
-range, and the coarse code that puts the centre nearest fine 16 is chosen. Only an empty run is flagged.
+centre is the middle of the two edges, rounded up, or one edge and a half-width when the other lies beyond
+the range. The half-width is that of the last run of this training with both edges seen, or DELAY_CFG half
+width before such a run. The coarse code that puts the centre nearest fine 16 is chosen, and only an empty
+run is flagged.
 
 ## 5 Registers
 
@@ -125,9 +131,9 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 16, −16 | signed taps |
 | 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
 | | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
-| | | half_width | 21:16 | 12 | half the error-free run, fine codes |
-| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 20, 30, 17 | µs, 0 turns the time-out off |
-| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 30, 2 | µs |
+| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
+| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 45, 15 | µs, 0 turns the time-out off |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 45, 2 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
 | | | settle_base | 15:8 | 16 | words of every tap wait |
 | | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
