@@ -271,9 +271,11 @@ module bedeye_sequencer
             else if (!adapt_busy)
               state <= wait_return;
 
-          // ---- next step
+          // ---- next step; the fail bits of steps 4 and 5 keep only their last
+          //      round, because a later round replaces what an earlier one set
           NEXT: begin
             if (step == STEP_READAPT) rounds <= rounds + 2'd1;
+            if (next_step == STEP_RESWEEP || next_step == STEP_READAPT) step_fail[next_step - 3'd1] <= 1'b0;
             step  <= next_step;
             group <= '0;
             case (next_step)

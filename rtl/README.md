@@ -176,8 +176,8 @@ STATUS holds the bits below. In each 6-bit step field, bit 0 is the offset step 
 | 2 | fail | a step failed or the monitor trim hit a range end (also train_fail) |
 | 5:3 | step | current step, 7 when finished |
 | 11:6 | step_done | step finished |
-| 17:12 | step_fail | step failed or timed out |
-| 23:18 | step_timeout | step stopped by its time-out |
+| 17:12 | step_fail | step failed or timed out; for steps 4 and 5, in their last round |
+| 23:18 | step_timeout | step stopped by its time-out in any round |
 | 24 | monitor_trim_fail | a monitor trim ended at code 0 or 63 |
 | 27:25 | passes | adaptation passes of the last adaptation |
 | 29:28 | rounds | re-adapt rounds |
