@@ -116,15 +116,18 @@ module bedeye_lane
   // Trim search
   // ===========================================================================
   // Slicer k = 4*phase + candidate, the monitor is 16. Under force every phase
-  // shows the selected candidate, read from the last UI of that phase.
-  logic [5:0]         trim_code [SLICERS];
-  logic [5:0]         trim_next [SLICERS];
-  logic [SLICERS-1:0] in_group;
-  logic [SLICERS-1:0] decision;
-  logic [5:0]         bit_mask;
-  logic [5:0]         next_mask;
-
-  logic [7:0]         phase_samples [4];
+  // shows the selected candidate, so one search serves each phase (slot 0 to
+  // 3) and one the monitor (slot 4), and each writes back to its slicer.
+  logic [5:0] trim_code   [SLICERS];
+  logic [5:0] slot_code   [5];
+  logic [5:0] slot_next   [5];
+  logic [3:0] slot_ones   [5];
+  logic [4:0] slot_active;
+  logic [4:0] slot_flag;
+  logic [3:0] first_ones  [5];
+  logic [4:0] raised;
+  logic [5:0] bit_mask;
+  logic [5:0] next_mask;
 
   // The tested bit is kept when the slicer still decides one, so the trip
   // point, which rises with the code, ends just above the reference. Each
@@ -133,37 +136,35 @@ module bedeye_lane
   assign bit_mask  = 6'd1 << sar_bit;
   assign next_mask = bit_mask >> 1;
 
-  always_comb
-    for (int p = 0; p < 4; p++)
-      for (int j = 0; j < 8; j++) phase_samples[p][j] = word[4*j + p];
-
-  always_comb
-    for (int k = 0; k < SLICERS; k++) begin
-      if (k == MONITOR) begin
-        in_group[k] = sar_mon;
-        decision[k] = $countones(mon) >= 4;
-      end else begin
-        in_group[k] = sar_data && (2'(k % 4) == cand);
-        decision[k] = $countones(phase_samples[k / 4]) >= 4;
-      end
-      trim_next[k] = (trim_code[k] & ~(bit_mask & {6{~decision[k]}})) | next_mask;
+  always_comb begin
+    for (int p = 0; p < 4; p++) begin
+      logic [7:0] samples;
+      for (int j = 0; j < 8; j++) samples[j] = word[4*j + p];
+      slot_ones[p]   = 4'($countones(samples));
+      slot_code[p]   = trim_code[4*p + int'(cand)];
+      slot_active[p] = sar_data;
     end
+    slot_ones[4]   = 4'($countones(mon));
+    slot_code[4]   = trim_code[MONITOR];
+    slot_active[4] = sar_mon;
 
-  // ---- rounding to the nearest code
-  // The search ends on the highest code that still decides one. The code
-  // above it is taken instead when the ones counted at both codes exceed
-  // half the samples, which puts the trip point nearer the reference.
-  logic [3:0] slicer_ones [SLICERS];
-  logic [3:0] first_ones  [5];
-  logic [4:0] raised;
-
-  function automatic int slot(input int k);
-    return (k == MONITOR) ? 4 : k / 4;
-  endfunction
-
-  always_comb
-    for (int k = 0; k < SLICERS; k++)
-      slicer_ones[k] = (k == MONITOR) ? 4'($countones(mon)) : 4'($countones(phase_samples[k / 4]));
+    // ---- rounding to the nearest code
+    // The search ends on the highest code that still decides one. The code
+    // above it is taken instead when the ones counted at both codes exceed
+    // half the samples, which puts the trip point nearer the reference.
+    for (int g = 0; g < 5; g++) begin
+      if (round_first)
+        slot_next[g] = (slot_code[g] != 6'd63) ? slot_code[g] + 6'd1 : slot_code[g];
+      else if (round_second)
+        slot_next[g] = (raised[g] && (5'(first_ones[g]) + 5'(slot_ones[g]) <= 5'd8)) ? slot_code[g] - 6'd1
+                                                                                    : slot_code[g];
+      else if (sar_begin)
+        slot_next[g] = 6'(TRIM_MID);
+      else
+        slot_next[g] = (slot_code[g] & ~(bit_mask & {6{slot_ones[g] < 4'd4}})) | next_mask;
+      slot_flag[g] = (slot_next[g] == 6'd0) || (slot_next[g] == 6'd63);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -173,30 +174,22 @@ module bedeye_lane
       trim_fail <= '0;
       sar_flag  <= 1'b0;
     end else begin
-      if (round_first) begin
-        for (int k = 0; k < SLICERS; k++)
-          if (in_group[k]) begin
-            first_ones[slot(k)] <= slicer_ones[k];
-            raised[slot(k)]     <= trim_code[k] != 6'd63;
-            if (trim_code[k] != 6'd63) trim_code[k] <= trim_code[k] + 6'd1;
-          end
-      end else if (round_second) begin
-        for (int k = 0; k < SLICERS; k++)
-          if (in_group[k] && raised[slot(k)] && (5'(first_ones[slot(k)]) + 5'(slicer_ones[k]) <= 5'd8))
-            trim_code[k] <= trim_code[k] - 6'd1;
-      end else if (sar_begin) begin
-        for (int k = 0; k < SLICERS; k++)
-          if (in_group[k]) trim_code[k] <= 6'(TRIM_MID);
-        sar_flag <= 1'b0;
-      end else if (sar_decide) begin
-        for (int k = 0; k < SLICERS; k++)
-          if (in_group[k]) begin
-            trim_code[k] <= trim_next[k];
-            if (sar_bit == 3'd0) begin
-              trim_fail[k] <= (trim_next[k] == 6'd0) || (trim_next[k] == 6'd63);
-              if ((trim_next[k] == 6'd0) || (trim_next[k] == 6'd63)) sar_flag <= 1'b1;
-            end
-          end
+      if (round_first)
+        for (int g = 0; g < 5; g++) begin
+          first_ones[g] <= slot_ones[g];
+          raised[g]     <= slot_code[g] != 6'd63;
+        end
+      if (sar_begin) sar_flag <= 1'b0;
+      if (round_first || round_second || sar_begin || sar_decide) begin
+        for (int p = 0; p < 4; p++)
+          if (slot_active[p]) trim_code[4*p + int'(cand)] <= slot_next[p];
+        if (slot_active[4]) trim_code[MONITOR] <= slot_next[4];
+      end
+      if (sar_decide && sar_bit == 3'd0) begin
+        for (int p = 0; p < 4; p++)
+          if (slot_active[p]) trim_fail[4*p + int'(cand)] <= slot_flag[p];
+        if (slot_active[4]) trim_fail[MONITOR] <= slot_flag[4];
+        if (|(slot_active & slot_flag)) sar_flag <= 1'b1;
       end
     end
 

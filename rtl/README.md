@@ -29,14 +29,14 @@ and the times measured on the link model follow.
 |---|---|---|---|
 | 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.3 / 1.3 / 1.3 |
 | 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.9 / 4.8 / 7.0 |
-| 3 adapt | inner edges of seven conditioned histograms, then new thresholds; at most 4 passes | 45 | 29.2 / 29.3 / 29.3 |
-| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 12.1 / 9.4 / 24.2 |
-| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5 | 45 | 14.6 / 14.7 / 73.3 |
+| 3 adapt | inner edges of seven conditioned histograms, then new thresholds; at most 4 passes of about 14.6 µs, so three fit the time-out | 45 | 29.3 / 29.2 / 29.3 |
+| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 6.0 / 4.7 / 7.8 |
+| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5 | 45 | – / – / – |
 | 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.3 / 1.3 / 1.3 |
 
 The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those
-of steps 4 and 5 are summed over their rounds. The whole training took 64.5, 60.8 and 136.4 µs at tt, ss and
-ff, and at most 156 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
+of steps 4 and 5 are summed over their rounds. The whole training took 43.9, 41.3 and 46.8 µs at tt, ss and
+ff, and at most 126 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
 up to 244 µs for three rounds.
 
 A slicer whose search ends at code 0 or 63 is beyond the trim range. Its trim stays there, its bit is set in
