@@ -92,8 +92,9 @@ change, so every code change reaches rx_dly as a single unit step. A simulation 
 code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit.
 The coarse scan takes the middle code of the longest clean run of coarse codes. A coarse unit can be most of
 a UI, so such a run can span two eyes, and a middle code at the end of the table is replaced by the one
-below it. When the longest error-free run touches an end of the fine range, the sweep continues into the neighbouring
-coarse codes, assuming a coarse unit of DELAY_CFG coarse step fine codes, until it sees the edge. Each
+below it. When the longest error-free run of the fine scan touches an end of the fine range, the sweep
+continues into the neighbouring coarse codes, assuming a coarse unit of DELAY_CFG coarse step fine codes,
+until it sees the edge. Each
 visible edge is then walked inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The
 centre is the middle of the two edges, rounded up, or one edge and a half-width when the other lies beyond
 the range. The half-width is that of the last run of this training with both edges seen, or DELAY_CFG half
@@ -123,8 +124,8 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x008 | STATUS | see section 6 | 31:0 | 0 | read only |
 | 0x00C | BIT_FLAGS | offset | 15:0 | 0 | bit b has a trim at code 0 or 63 |
 | | | level | 31:16 | 0 | bit b left an edge unused |
-| 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | bit b ended with a correction of a tap or more |
-| | | fault | 31:16 | 0 | bit b could not form h1, h2 or vmid |
+| 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | a threshold of bit b moved more than two taps in the last pass |
+| | | fault | 31:16 | 0 | bit b could not form its four thresholds |
 | 0x014 | PRESET | vmid | 5:0 | 20 | preset vmid tap |
 | | | h1 | 14:8 | 7 | preset h1, signed taps |
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
