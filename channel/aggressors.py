@@ -98,6 +98,66 @@ def neighbour_pwl(gbps=16, bits=127, seed=NEIGHBOUR_SEEDS[0], vdd=0.7,
     return points
 
 
+def pattern_pwl(data, gbps=16, vdd=0.7, edge_ps=15.0, delay_ps=0.0):
+    """Open-circuit drive of one neighbour carrying data, (time s, volt) points.
+
+    Edge k starts at delay + k UI, so a delay half an edge before the victim's
+    pad crossing puts both 50 % points together.
+    """
+    gbps = _positive("gbps", gbps)
+    vdd = _positive("vdd", vdd)
+    delay = _not_negative("delay_ps", delay_ps) * 1e-12
+    edge = _edge("edge_ps", edge_ps, gbps)
+    data = [int(bit) for bit in data]
+    if not data or any(bit not in (0, 1) for bit in data):
+        raise ValueError("data must be a non-empty list of 0 and 1")
+    ui = 1e-9 / gbps
+
+    points = [(0.0, vdd * data[0])]
+    for k in range(1, len(data)):
+        if data[k] != data[k - 1]:
+            start = delay + k * ui
+            points.append((start, vdd * data[k - 1]))
+            points.append((start + edge, vdd * data[k]))
+    end = delay + len(data) * ui
+    if points[-1][0] < end:
+        points.append((end, vdd * data[-1]))
+    return points
+
+
+def worst_neighbour_sign(victim, xtalk, dfe_taps=2, neighbours=2):
+    """+1 if neighbours that copy the victim's data close its eye most, -1 if
+    the complement does.
+
+    victim and xtalk map a cursor offset k to its value, both sampled at the
+    victim's sampling points. The DFE cancels the victim's own first taps but
+    none of the crosstalk, so those taps count only their crosstalk.
+    """
+    if 0 not in victim or 0 not in xtalk:
+        raise ValueError("both responses need their main cursor")
+    if set(victim) != set(xtalk):
+        raise ValueError("victim and crosstalk cursors must have the same offsets")
+
+    def eye(sign):
+        opening = victim[0] + sign * neighbours * xtalk[0]
+        for k in victim:
+            if k == 0:
+                continue
+            own = 0.0 if 1 <= k <= dfe_taps else victim[k]
+            opening -= abs(own + sign * neighbours * xtalk[k])
+        return opening
+
+    return 1 if eye(1) <= eye(-1) else -1
+
+
+def neighbour_data(victim_bits, sign):
+    """The victim's bits for sign +1, their complement for -1."""
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be +1 or -1, not {sign!r}")
+    bits = [int(bit) for bit in victim_bits]
+    return bits if sign == 1 else [1 - bit for bit in bits]
+
+
 # ---- Supply current ----------------------------------------------------------
 def _pulse_train(counts, ui, delay, dc, charge, width):
     """DC plus one triangle of charge*count at each UI boundary."""
@@ -177,6 +237,40 @@ def pwl_source(name, plus, minus, points, per_line=6):
     text = f"{name} {plus} {minus} pwl(" + rows[0]
     for row in rows[1:]:
         text += "\n+ " + row
+    return text + ")"
+
+
+def b_source(name, plus, minus, points, quantity="V", per_line=6):
+    """Behavioural source that follows (time, value) points.
+
+    A B source reads its table through pwl(time, ...) and posts no
+    breakpoints, where a PWL source cuts the time step at every corner. Use it
+    for bench aggressors only, never for clocks or data into the IP.
+    """
+    if not isinstance(name, str) or not name or name[0].upper() != "B":
+        raise ValueError(f"source name must start with B, not {name!r}")
+    if quantity not in ("V", "I"):
+        raise ValueError(f"quantity must be V or I, not {quantity!r}")
+    if len(points) < 2:
+        raise ValueError("a table needs two points or more")
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("table times must rise strictly")
+    if not all(math.isfinite(t) and math.isfinite(v) for t, v in points):
+        raise ValueError("table values must be finite")
+
+    # pwl() extrapolates past its ends, so the table is held flat from time
+    # zero and for a second after its last point
+    points = list(points)
+    if times[0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    points.append((times[-1] + 1.0, points[-1][1]))
+
+    pairs = [f"{t:.6e}, {v:.6e}" for t, v in points]
+    rows = [", ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    text = f"{name} {plus} {minus} {quantity}=pwl(time, " + rows[0]
+    for row in rows[1:]:
+        text += "\n+ , " + row
     return text + ")"
 
 

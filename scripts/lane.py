@@ -12,7 +12,9 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -27,27 +29,32 @@ ROOT = sr.ROOT
 PHASES = ("0", "90", "180", "270")
 CANDIDATES = ("11", "10", "01", "00")
 SLICERS = [f"s{c}p{k}" for k in PHASES for c in CANDIDATES] + ["mon"]
+TAPS = CANDIDATES + ("mon",)
 
 # stimulus timing, in UI unless named otherwise
-CK4_START_UI = 4
-TX_RESET_UI = CK4_START_UI + 11
-FIRST_WORD_UI = TX_RESET_UI
-RX_RESET_UI = 24
-UPD_UI = 10
-SETTLE_BITS = 32
-CHECK_WORDS = 16
-LATENCY_MARGIN_UI = 20
-TIMING_BITS = 48
-TIMING_PULSE = 16
-TIMING_TAIL_UI = 10
+CK4_START_UI      = 4
+TX_RESET_UI       = CK4_START_UI + 11
+FIRST_WORD_UI     = TX_RESET_UI
+RX_RESET_UI       = 24
+UPD_UI            = 10
+CHECKED_BITS      = 127
+SETTLE_BITS       = 24
+LATENCY_UI        = 20
+TIMING_BITS       = 48
+TIMING_PULSE      = 16
+TIMING_TAIL_UI    = 10
+PULSE_GAP_UI      = 48
 
-RAMP_PS = 200
-CK4_EDGE_PS = 12.0
-CK4_SOURCE_OHM = 100.0
-DATA_SOURCE_OHM = 200.0
-DATA_EDGE_PS = 15.0
-NEIGHBOUR_OHM = 50.0
-NEIGHBOUR_SEEDS = (0x15, 0x2A, 0x33, 0x4C)
+RAMP_PS           = 200
+CK4_EDGE_PS       = 12.0
+CK4_SOURCE_OHM    = 100.0
+DATA_SOURCE_OHM   = 200.0
+DATA_EDGE_PS      = 15.0
+NEIGHBOUR_OHM     = 50.0
+NEIGHBOUR_EDGE_PS = 15.0
+OTHER_BITS        = 15
+TABLE_STEP_PS     = 2.0
+MAX_STEP_PS       = 2.0
 
 
 class LaneError(RuntimeError):
@@ -55,11 +62,89 @@ class LaneError(RuntimeError):
 
 
 # -----------------------------------------------------------------------------
+# progress on stderr
+# -----------------------------------------------------------------------------
+
+class Progress:
+    """Step names and transient progress, on stderr only."""
+
+    def __init__(self, tag, stream=sys.stderr, every_s=30.0):
+        self.tag = tag
+        self.stream = stream
+        self.every_s = every_s
+
+    def say(self, text):
+        print(f"lane {self.tag}: {text}", file=self.stream, flush=True)
+
+    def step(self, text):
+        self.say(text)
+
+    def watch(self, name, raw, stop_s, process):
+        """Reports how far the transient writing raw has got until process ends."""
+        done = threading.Event()
+
+        def loop():
+            shown = -1
+            while not done.wait(self.every_s):
+                state = m.raw_progress(raw)
+                if state is None:
+                    continue
+                percent = int(100 * state[1] / stop_s) if stop_s > 0 else 0
+                if percent != shown:
+                    shown = percent
+                    self.say(f"{name} at {state[1] * 1e9:.2f} of {stop_s * 1e9:.2f} ns "
+                             f"({percent} %), {child_cpu(process.pid):.0f} CPU s")
+
+        thread = threading.Thread(target=loop, daemon=True)
+        thread.start()
+        return done
+
+
+def child_cpu(pid):
+    """CPU seconds used so far by a running process, 0 if unknown."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return 0.0
+
+
+def ngspice_watched(deck, raw, rundir, stop_s, progress, name):
+    """ngspice in batch mode with progress; returns (log, CPU seconds)."""
+    rundir = Path(rundir).resolve()
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        (rundir / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {sr.OSDI}\n")
+        env["SPICE_USERINIT_DIR"] = str(rundir)
+    env["OMP_NUM_THREADS"] = "1"
+    logfile = rundir / "ngspice.log"
+    start = os.times()
+    with logfile.open("w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=rundir,
+                                   stdout=log, stderr=subprocess.STDOUT, env=env)
+        done = progress.watch(name, raw, stop_s, process)
+        code = process.wait()
+        done.set()
+    end = os.times()
+    cpu = (end.children_user - start.children_user
+           + end.children_system - start.children_system)
+    text = logfile.read_text(errors="replace")
+    if code != 0:
+        raise LaneError(f"ngspice exited {code}; see {logfile}")
+    bad = sr.FATAL.search(text)
+    if bad:
+        raise LaneError(f"ngspice reported '{bad.group(0)}'; see {logfile}")
+    progress.say(f"{name} done, {cpu:.0f} CPU s")
+    return text, cpu
+
+
+# -----------------------------------------------------------------------------
 # corner and folders
 # -----------------------------------------------------------------------------
 
 class Setup:
-    def __init__(self, corner, overrides, rundir):
+    def __init__(self, corner, overrides, rundir, progress=None, max_step_ps=MAX_STEP_PS):
         self.rundir = Path(rundir).resolve()
         self.rundir.mkdir(parents=True, exist_ok=True)
         if os.environ.get("SIGNOFF_HEADER"):
@@ -77,18 +162,49 @@ class Setup:
         self.vdd = params["vdd"]
         self.gbps = params["gbps"]
         self.ui = 1e-9 / self.gbps
+        self.max_step_ps = float(max_step_ps)
+        self.progress = progress or Progress(corner)
         support = sr.support_files()
         self.channel = [p for p in support if p.parent.name == "channel"]
         self.hierarchy = [p for p in support if p.parent.name == "lane"]
+        self.cpu = {}
 
     def deck(self, name, expect=()):
+        self.progress.step(f"block deck {name}")
         folder = self.rundir / Path(name).stem
-        return sr.run_deck(ROOT / "bench" / name, folder, self.header, self.netlist,
-                           self.channel + self.hierarchy, expect)
+        figures = sr.run_deck(ROOT / "bench" / name, folder, self.header, self.netlist,
+                              self.channel + self.hierarchy, expect)
+        self.cpu[Path(name).stem] = figures["cpu_s"]
+        return figures
+
+    def launch(self, n):
+        """Time at which sent bit n leaves the serialiser inputs."""
+        return (FIRST_WORD_UI + np.asarray(n)) * self.ui
+
+    def includes(self):
+        return ([f".include {self.header}", f".include {self.netlist}"]
+                + [f".include {p}" for p in self.channel + self.hierarchy])
+
+    def solver(self, stop_s):
+        return [".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6",
+                f".tran 1p {stop_s:.6g} 0 {self.max_step_ps:g}p uic"]
+
+    def transient(self, name, lines, stop_s):
+        """Writes and runs one transient deck; returns (waves, CPU seconds)."""
+        folder = self.rundir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        raw = folder / f"{name}.raw"
+        deck.write_text("\n".join(lines) + "\n")
+        if raw.exists():
+            raw.unlink()
+        _, cpu = ngspice_watched(deck, raw, folder, stop_s, self.progress, name)
+        self.cpu[name] = cpu
+        return m.read_raw(raw), cpu
 
 
 # -----------------------------------------------------------------------------
-# codes from block and channel runs
+# codes
 # -----------------------------------------------------------------------------
 
 def trim_code(offset_mv, step_mv):
@@ -181,19 +297,25 @@ def bit_wave(bits, t0, ui, low, high, edge):
 
 
 class Stimulus:
-    """Bench sources of one lane run."""
+    """Bench sources of one lane run.
 
-    def __init__(self, setup, bits, codes, stop_ui, pad_start=None):
-        """pad_start is the time of bit 0 at the transmit pad; without it the
-        neighbours are quiet and the other bits draw only their DC current."""
+    Without aggressors the neighbours are quiet and the other bits draw only
+    their DC current.
+    """
+
+    def __init__(self, setup, bits, codes, stop_ui, aggressors=None):
         self.s = setup
-        self.pad_start = pad_start
         self.bits = np.asarray(bits, dtype=int)
         self.codes = codes
         self.stop_ui = stop_ui
+        self.aggressors = aggressors
 
     def lines(self):
-        ui, vdd = self.s.ui, self.s.vdd
+        return (self.clocks() + self.resets() + self.data() + self.neighbours()
+                + self.other_bits() + self.code_lines())
+
+    def clocks(self):
+        ui = self.s.ui
         out = ["* four-phase transmit clock through its source resistance"]
         for k, name in enumerate(PHASES):
             period = 4 * ui
@@ -201,18 +323,26 @@ class Stimulus:
             out.append(f"Vck{name} ck4s_{name} 0 pulse(0 {{vdd}} {start:.6g} {CK4_EDGE_PS}p "
                        f"{CK4_EDGE_PS}p {period / 2 - CK4_EDGE_PS * 1e-12:.6g} {period:.6g})")
             out.append(f"Rck{name} ck4s_{name} ck4_{name} {CK4_SOURCE_OHM:g}")
-        out.append("")
+        return out + [""]
 
-        out.append("* resets and delay update strobe")
+    def resets(self, nets=("txrst_n", "rxrst_n")):
+        ui, vdd = self.s.ui, self.s.vdd
+        out = ["* resets and delay update strobe"]
         for net, at in (("txrst_n", TX_RESET_UI), ("rxrst_n", RX_RESET_UI)):
+            if net not in nets:
+                continue
             edge = [(0, 0), (at * ui - 7.5e-12, 0), (at * ui + 7.5e-12, vdd)]
             out.append(f"V{net} {net}s 0 {pwl(edge)}")
             out.append(f"R{net} {net}s {net} {DATA_SOURCE_OHM:g}")
-        strobe = [(0, 0), (RAMP_PS * 1e-12, vdd), (UPD_UI * ui, vdd), (UPD_UI * ui + 20e-12, 0)]
-        out.append(f"Vupd upd 0 {pwl(strobe)}")
-        out.append("")
+        if "rxrst_n" in nets:
+            strobe = [(0, 0), (RAMP_PS * 1e-12, vdd), (UPD_UI * ui, vdd),
+                      (UPD_UI * ui + 20e-12, 0)]
+            out.append(f"Vupd upd 0 {pwl(strobe)}")
+        return out + [""]
 
-        out.append("* parallel data from the word logic, one stream per serialiser input")
+    def data(self):
+        ui, vdd = self.s.ui, self.s.vdd
+        out = ["* parallel data from the word logic, one stream per serialiser input"]
         frame = 8 * ui
         t_first = FIRST_WORD_UI * ui - DATA_EDGE_PS * 0.5e-12
         nframes = int(np.ceil(len(self.bits) / 8))
@@ -223,34 +353,39 @@ class Stimulus:
             points = bit_wave(stream, t_first, frame, 0.0, vdd, DATA_EDGE_PS * 1e-12)
             out.append(f"Vd{i} ds{i} 0 {pwl(points)}")
             out.append(f"Rd{i} ds{i} d{i} {DATA_SOURCE_OHM:g}")
-        out.append("")
+        return out + [""]
 
-        out.append("* neighbours of the data and clock traces, 50 ohm drivers and loads")
-        count = len(self.bits) + 8
-        for j, net in enumerate(("agg_da", "agg_db", "agg_ca", "agg_cb")):
-            if self.pad_start is None:
+    def neighbours(self):
+        out = ["* neighbours of the data and clock traces, 50 ohm drivers and loads"]
+        for net in ("agg_da", "agg_db", "agg_ca", "agg_cb"):
+            if self.aggressors is None:
                 out.append(f"Vn{net} n_{net} 0 0")
             else:
-                points = agg.neighbour_pwl(self.s.gbps, count, seed=NEIGHBOUR_SEEDS[j],
-                                           vdd=vdd, delay_ps=self.pad_start * 1e12)
-                out.append(agg.pwl_source(f"Vn{net}", f"n_{net}", "0", points))
+                out.append(agg.b_source(f"Bn{net}", f"n_{net}", "0",
+                                        self.aggressors["neighbour"], "V"))
             out.append(f"Rn{net} n_{net} {net} {NEIGHBOUR_OHM:g}")
             out.append(f"Rt{net} rx_{net} 0 {{50*rscale}}")
-        out.append("")
+        return out + [""]
 
-        out.append("* fifteen other bits on each die supply")
-        delay_ps = (self.pad_start or 0.0) * 1e12
-        supplies = (("tx", agg.tx_supply_pwl(self.s.gbps, count, delay_ps=delay_ps)),
-                    ("rx", agg.rx_supply_pwl(self.s.gbps, count, delay_ps=delay_ps)))
-        for die, points in supplies:
-            if self.pad_start is None:
-                dc = points[0][1]
-                out.append(f"Iagg_{die} vdd_{die} vss_{die} {dc:.6g}")
-            else:
-                out.append(agg.pwl_source(f"Iagg_{die}", f"vdd_{die}", f"vss_{die}", points))
-        out.append("")
+    def other_bits(self):
+        count = len(self.bits) + 8
+        receivers = agg.rx_supply_pwl(self.s.gbps, count)
+        if self.aggressors is None:
+            idle = agg.tx_supply_pwl(self.s.gbps, count)[0][1]
+            return ["* fifteen other bits idle on each die supply",
+                    f"Iagg_tx vdd_tx vss_tx {idle:.6g}",
+                    f"Iagg_rx vdd_rx vss_rx {receivers[0][1]:.6g}", ""]
+        table = self.aggressors
+        return ["* fifteen other bits, each drawing the lane bit's own transmit current",
+                "* and returning its termination current through vss_rx",
+                agg.b_source("Bagg_txs", "vdd_tx", "0", table["supply"], "I"),
+                agg.b_source("Bagg_txr", "0", "vss_tx", table["return"], "I"),
+                agg.b_source("Bagg_term", "0", "vss_rx", table["term"], "I"),
+                "* their receivers",
+                agg.b_source("Bagg_rx", "vdd_rx", "vss_rx", receivers, "I"), ""]
 
-        out.append("* static codes from the logic, rising with the supply")
+    def code_lines(self):
+        out = ["* static codes from the logic, rising with the supply"]
         for net, level in self.code_levels().items():
             if level:
                 out.append(f"Vc_{net} {net} 0 pwl(0 0 {RAMP_PS}p {{vdd}})")
@@ -260,11 +395,7 @@ class Stimulus:
 
     def code_levels(self):
         c = self.codes
-        levels = {}
-        for b in range(5):
-            levels[f"fine{b}"] = (c["fine"] >> b) & 1
-        levels["coarse0"] = c["coarse"] & 1
-        levels["coarse1"] = (c["coarse"] >> 1) & 1
+        levels = delay_code_levels(c, delay_lines(lane_ports()))
         for key, net in (("11", "c11"), ("10", "c10"), ("01", "c01"), ("00", "c00"),
                          ("mon", "cm")):
             for b in range(6):
@@ -289,10 +420,44 @@ SAVED = (["v(xlane.xbit.lp0)", "v(xlane.xbit.lp90)", "v(xlane.xbit.lp180)",
          + [f"i(v.xlane.vam_{g})" for g in ("txbit", "txsh", "rxbit", "rxsh")])
 
 
-def delay_ramp_levels(codes):
-    """Settled levels (0 or 1) of the load-gate ramps of rx_dly for a code:
-    gt1..gt15 follow the thermometer of fine bits 0 to 3, gf4 fine bit 4, and
-    gc0, gc1 the coarse bits."""
+def delay_lines(ports):
+    """Number of (coarse, fine) thermometer lines of rx_dly on the lane's
+    ports, or None when the lane still takes binary codes."""
+    fine = [p for p in ports if re.fullmatch(r"fth\d+", p)]
+    coarse = [p for p in ports if re.fullmatch(r"cth\d+", p)]
+    if not fine:
+        return None
+    return len(coarse), len(fine)
+
+
+def delay_code_range(lines):
+    """Highest coarse and fine codes."""
+    return (3, 31) if lines is None else lines
+
+
+def delay_code_levels(codes, lines):
+    """Levels (0 or 1) of the delay code lines. Thermometer line u of each
+    section is high when its code exceeds u."""
+    coarse, fine = codes["coarse"], codes["fine"]
+    if lines is None:
+        levels = {f"fine{b}": (fine >> b) & 1 for b in range(5)}
+        levels["coarse0"] = coarse & 1
+        levels["coarse1"] = (coarse >> 1) & 1
+        return levels
+    levels = {f"fth{u}": int(fine > u) for u in range(lines[1])}
+    levels.update({f"cth{u}": int(coarse > u) for u in range(lines[0])})
+    return levels
+
+
+def delay_ramp_levels(codes, lines=None):
+    """Settled levels (0 or 1) of the load-gate ramps of rx_dly for a code.
+    Binary lines: gt1..gt15 follow the thermometer of fine bits 0 to 3, gf4
+    fine bit 4, and gc0, gc1 the coarse bits. Thermometer lines: gf u and gc u
+    follow line u."""
+    if lines is not None:
+        levels = {f"gf{u}": int(codes["fine"] > u) for u in range(lines[1])}
+        levels.update({f"gc{u}": int(codes["coarse"] > u) for u in range(lines[0])})
+        return levels
     low = codes["fine"] & 15
     levels = {f"gt{k}": int(low >= k) for k in range(1, 16)}
     levels["gf4"] = (codes["fine"] >> 4) & 1
@@ -301,24 +466,18 @@ def delay_ramp_levels(codes):
     return levels
 
 
-def write_lane_deck(setup, path, stimulus, title):
-    top_ports = ROOT / "lane/lane_top.sp"
-    ports = None
-    for line in top_ports.read_text().splitlines():
+def lane_ports():
+    for line in (ROOT / "lane/lane_top.sp").read_text().splitlines():
         if line.startswith(".subckt lane_top"):
-            ports = [p for p in line.split()[2:] if "=" not in p]
-    if ports is None:
-        raise LaneError("lane_top.sp has no .subckt line")
-    stop = stimulus.stop_ui * setup.ui
-    lines = [title]
-    lines += [f".include {setup.header}", f".include {setup.netlist}"]
-    lines += [f".include {p}" for p in setup.channel + setup.hierarchy]
-    lines.append("")
+            return [p for p in line.split()[2:] if "=" not in p]
+    raise LaneError("lane_top.sp has no .subckt line")
+
+
+def lane_deck(setup, stimulus, title, self_bias):
+    """Deck text of a whole-lane transient."""
+    lines = [title] + setup.includes() + [""]
     lines += stimulus.lines()
-    lines.append("")
-    lines.append("* the lane")
-    lines.append("Xlane " + " ".join(ports) + " lane_top")
-    lines.append("")
+    lines += ["", "* the lane", "Xlane " + " ".join(lane_ports()) + " lane_top", ""]
     lines.append("* The lane starts from a supply ramp, because the operating point of the")
     lines.append("* whole lane does not converge.")
     lines.append("* Threshold lines start at their taps, because 0.5 pF through the tap")
@@ -328,23 +487,272 @@ def write_lane_deck(setup, path, stimulus, title):
         lines.append(f".ic v(xlane.xbit.{net})={tap_volts(taps[key], setup.vdd):.6g}")
     lines.append("* The delay code reaches the switched loads through RC ramps of about 1 ns;")
     lines.append("* they start at their settled levels so the sampling phase does not drift.")
-    for node, level in delay_ramp_levels(stimulus.codes).items():
+    for node, level in delay_ramp_levels(stimulus.codes, delay_lines(lane_ports())).items():
         lines.append(f".ic v(xlane.xdly.{node})={level * setup.vdd:.6g}")
-    lines.append(".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6")
-    lines.append(f".tran 1p {stop:.6g} 0 2p uic")
+    lines.append("* The forwarded-clock buffer self-biases through 40 kohm; its input and")
+    lines.append("* first stage start at that cell's own operating point.")
+    for node in ("x", "y1"):
+        lines.append(f".ic v(xlane.xckbuf.{node})={self_bias:.6g}")
+    lines += setup.solver(stimulus.stop_ui * setup.ui)
     lines.append(".save time " + " ".join(SAVED))
     lines.append(".end")
-    Path(path).write_text("\n".join(lines) + "\n")
+    return lines
 
 
-def run_lane(setup, name, stimulus, title):
-    folder = setup.rundir / name
+def ckbuf_self_bias(setup):
+    """Operating point of rx_ckbuf's self-biased first stage at the corner."""
+    folder = setup.rundir / "ckbuf_bias"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    raw = folder / f"{name}.raw"
-    write_lane_deck(setup, deck, stimulus, title)
-    log, cpu = sr.ngspice_raw(deck, raw, folder)
-    return m.read_raw(raw), cpu
+    deck = folder / "ckbuf_bias.sp"
+    deck.write_text("\n".join(["rx_ckbuf self-bias point"] + setup.includes() + [
+        "Vdd vdd 0 {vdd}",
+        "Vin pad 0 0",
+        "Xbuf pad ckb vdd 0 rx_ckbuf",
+        ".op",
+        ".control",
+        "run",
+        "print v(xbuf.x)",
+        ".endc",
+        ".end"]) + "\n")
+    log, cpu = sr.ngspice(deck, folder)
+    setup.cpu["ckbuf_bias"] = cpu
+    found = re.search(r"v\(xbuf\.x\)\s*=\s*(\S+)", log)
+    if not found:
+        raise LaneError(f"no self-bias point in {folder}/ngspice.log")
+    volts = float(found.group(1))
+    if not 0 < volts < setup.vdd:
+        raise LaneError(f"self-bias point {volts} V lies outside the supply")
+    return volts
+
+
+def run_lane(setup, name, stimulus, title, self_bias):
+    lines = lane_deck(setup, stimulus, title, self_bias)
+    return setup.transient(name, lines, stimulus.stop_ui * setup.ui)
+
+
+# -----------------------------------------------------------------------------
+# transmit run: aggressor currents and crosstalk
+# -----------------------------------------------------------------------------
+
+def transmit_bits(sent):
+    """Sent bits, then an isolated victim pulse and an isolated neighbour pulse
+    on quiet lines. Returns (victim bits, neighbour bits, victim pulse index,
+    neighbour pulse index)."""
+    victim_pulse = len(sent) + PULSE_GAP_UI
+    neighbour_pulse = victim_pulse + PULSE_GAP_UI
+    total = neighbour_pulse + PULSE_GAP_UI
+    victim = np.zeros(total, dtype=int)
+    victim[:len(sent)] = sent
+    victim[victim_pulse] = 1
+    neighbour = np.zeros(total, dtype=int)
+    neighbour[neighbour_pulse] = 1
+    return victim, neighbour, victim_pulse, neighbour_pulse
+
+
+def transmit_deck(setup, victim, neighbour, pad_start, stop_s):
+    """The lane's transmit bit into the package and an RX termination, with
+    current probes on its supply, its return and the termination."""
+    stimulus = Stimulus(setup, victim, None, stop_s / setup.ui)
+    lines = ["lane transmit run"] + setup.includes() + [""]
+    lines += ["* supplies and current probes",
+              f"Vsup vdd_tx 0 pwl(0 0 {RAMP_PS}p {{vdd}})",
+              f"Vsup_rx vdd_rx 0 pwl(0 0 {RAMP_PS}p {{vdd}})",
+              "Vam_bit vdd_tx vdd_bit 0",
+              "Vrt_bit vss_bit 0 0",
+              "Vterm vss_term 0 0", ""]
+    lines += stimulus.clocks() + stimulus.resets(("txrst_n",)) + stimulus.data()
+    points = agg.pattern_pwl(neighbour, setup.gbps, setup.vdd, NEIGHBOUR_EDGE_PS,
+                             max(pad_start * 1e12 - NEIGHBOUR_EDGE_PS / 2, 0.0))
+    lines += ["* neighbour a pulses once, neighbour b is quiet",
+              agg.b_source("Bnagg_a", "n_agg_a", "0", points, "V"),
+              f"Rnagg_a n_agg_a agg_a {NEIGHBOUR_OHM:g}",
+              f"Rnagg_b agg_b 0 {NEIGHBOUR_OHM:g}",
+              "Rtagg_a rx_agg_a 0 {50*rscale}",
+              "Rtagg_b rx_agg_b 0 {50*rscale}", ""]
+    lines += ["* transmitter, package and termination",
+              "Xtxdiv ck4_0 txrst_n ck2 ck2b vdd_tx 0 tx_div2g",
+              "Xtxbit d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270 txd "
+              "vdd_bit vss_bit tx_bit",
+              "Xpkg txd agg_a agg_b rxd rx_agg_a rx_agg_b package",
+              "Xterm rxd vdd_rx vss_term rx_term", ""]
+    lines += setup.solver(stop_s)
+    lines.append(".save time v(txd) v(rxd) i(vam_bit) i(vrt_bit) i(vterm)")
+    lines.append(".end")
+    return lines
+
+
+def pad_launch(t, txd, n, setup):
+    """Time of bit 0 at the transmit pad, from the rising edge of pulse n."""
+    span = (t >= setup.launch(n - 8)) & (t <= setup.launch(n + 16))
+    if not span.any():
+        raise LaneError("the transmit run does not reach the isolated pulse")
+    mid = (txd[span].min() + txd[span].max()) / 2
+    rise = m.crossings(t, txd, mid, rising=True, after=float(setup.launch(n - 2)))
+    if rise.size == 0:
+        raise LaneError("the isolated pulse never reached the transmit pad")
+    return float(rise[0]) - n * setup.ui
+
+
+def pulse_at(t, v, start):
+    """Response with the level of the 1 ns before start removed."""
+    base = window_median(t, v, start - 1e-9, start)
+    return v - base
+
+
+def transmit_run(setup, sent):
+    """Runs the transmit deck; returns aggressor tables and cursors at the RX pad."""
+    ui = setup.ui
+    victim, neighbour, n_victim, n_neighbour = transmit_bits(sent)
+    stop = float(setup.launch(len(victim)))
+    # the pad time of bit 0 is needed to align the neighbour, so a first guess
+    # of zero flight time is refined from the victim pulse of the same run
+    first_guess = float(setup.launch(0))
+    lines = transmit_deck(setup, victim, neighbour, first_guess, stop)
+    waves, _ = setup.transient("transmit", lines, stop)
+    t = m.trace(waves, "time")
+    txd = m.trace(waves, "v(txd)")
+    rxd = m.trace(waves, "v(rxd)")
+    pad_start = pad_launch(t, txd, n_victim, setup)
+
+    victim_response = pulse_at(t, rxd, pad_start + n_victim * ui)
+    search = (t >= pad_start + n_victim * ui) & (t <= pad_start + (n_victim + 12) * ui)
+    t_peak = float(t[search][np.argmax(victim_response[search])])
+    offsets = np.arange(-2, 11)
+    victim_cursors = m.sample(t, victim_response, t_peak + offsets * ui)
+    # the neighbour edge started a guessed flight time early; move its
+    # sampling points by the same amount
+    moved = first_guess - pad_start
+    xtalk = pulse_at(t, rxd, first_guess + n_neighbour * ui)
+    xtalk_cursors = m.sample(t, xtalk, t_peak + (n_neighbour - n_victim) * ui + moved
+                             + offsets * ui)
+
+    grid = np.arange(0.0, float(setup.launch(len(sent) + 4)), TABLE_STEP_PS * 1e-12)
+    tables = {}
+    for key, probe in (("supply", "i(vam_bit)"), ("return", "i(vrt_bit)"),
+                       ("term", "i(vterm)")):
+        values = OTHER_BITS * np.interp(grid, t, m.trace(waves, probe))
+        tables[key] = list(zip(grid.tolist(), values.tolist()))
+    return {"pad_start": pad_start, "flight": t_peak - (pad_start + n_victim * ui),
+            "victim": dict(zip(offsets.tolist(), victim_cursors.tolist())),
+            "xtalk": dict(zip(offsets.tolist(), xtalk_cursors.tolist())),
+            "tables": tables}
+
+
+def aggressor_sources(setup, sent, transmit):
+    """Neighbour pattern and current tables of a PRBS run."""
+    sign = agg.worst_neighbour_sign(transmit["victim"], transmit["xtalk"])
+    data = agg.neighbour_data(list(sent) + [sent[-1]] * 8, sign)
+    delay_ps = max(transmit["pad_start"] * 1e12 - NEIGHBOUR_EDGE_PS / 2, 0.0)
+    table = dict(transmit["tables"])
+    table["neighbour"] = agg.pattern_pwl(data, setup.gbps, setup.vdd, NEIGHBOUR_EDGE_PS,
+                                         delay_ps)
+    return table, sign
+
+
+# -----------------------------------------------------------------------------
+# codes: from the training logic on the model, or the stand-in
+# -----------------------------------------------------------------------------
+
+def codes_from_lists(coarse, fine, trims, taps, top=(3, 31)):
+    """Codes of the lane's bit from the model's lists: trims in slicer order
+    s11p0 .. s00p270 mon, taps in the order c11 c10 c01 c00 cm. top holds the
+    highest coarse and fine codes."""
+    trims, taps = list(trims), list(taps)
+    if len(trims) != len(SLICERS) or len(taps) != len(TAPS):
+        raise LaneError(f"{len(trims)} trims and {len(taps)} taps, "
+                        f"{len(SLICERS)} and {len(TAPS)} expected")
+    for name, value, highest in ([("coarse", coarse, top[0]), ("fine", fine, top[1])]
+                                 + [(s, v, 63) for s, v in zip(SLICERS, trims)]
+                                 + [(f"tap {k}", v, 63) for k, v in zip(TAPS, taps)]):
+        if isinstance(value, bool) or int(value) != value or not 0 <= value <= highest:
+            raise LaneError(f"code {name} = {value!r} is not an integer from 0 to {highest}")
+    return {"coarse": int(coarse), "fine": int(fine),
+            "trims": {s: int(v) for s, v in zip(SLICERS, trims)},
+            "taps": {k: int(v) for k, v in zip(TAPS, taps)}}
+
+
+def pulse_eye(cursors, v_low, taps, vdd, sent, first, last):
+    """Eye of a linear channel with these cursors against the thresholds of
+    the taps that the DFE selects, over sent bits first to last - 1."""
+    bits = np.asarray(sent, dtype=int)
+    if first < 2 or last > bits.size or last <= first:
+        raise LaneError(f"bits {first} to {last} do not fit {bits.size} sent bits")
+    margins = []
+    for n in range(first, last):
+        level = v_low + sum(c * bits[n - k] for k, c in cursors.items()
+                            if 0 <= n - k < bits.size)
+        margins.append(level - tap_volts(taps[f"{bits[n - 1]}{bits[n - 2]}"], vdd))
+    return m.eye_height(margins, bits[first:last])
+
+
+class Codes:
+    """Codes of the lane's bit and the model's eye at those codes."""
+
+    def __init__(self, codes, source, eye, detail=None):
+        self.codes = codes
+        self.source = source
+        self.eye = eye
+        self.detail = detail or {}
+
+
+def model_codes(setup):
+    """Codes that the training logic finds on the link model at this corner."""
+    import model
+    for name in ("lane_codes", "lane_eye"):
+        if not hasattr(model, name):
+            raise LaneError(f"scripts/model.py has no {name}()")
+    folder = setup.rundir / "model"
+    setup.progress.step("training on the link model")
+    found = model.lane_codes(setup.header, setup.netlist, folder)
+    codes = codes_from_lists(found["coarse"], found["fine"], found["trims"], found["taps"],
+                             delay_code_range(delay_lines(lane_ports())))
+
+    def eye(sent, first, last):
+        return float(model.lane_eye(setup.header, setup.netlist, folder, found, sent,
+                                    first, last))
+    return Codes(codes, "model", eye)
+
+
+def standin_codes(setup):
+    """Stand-in until the model trains: codes derived from block decks and a
+    timing run of the lane, and a linear eye from the timing run's cursors."""
+    slicer = setup.deck("rx_slicer_trim.sp", expect=("offset_mv", "trim_step_mv"))
+    dly = setup.deck("rx_dly_table.sp")
+    trims = {name: trim_code(slicer["offset_mv"], slicer["trim_step_mv"]) for name in SLICERS}
+
+    bits, n_pulse, run_span = timing_pattern()
+    first = {"fine": 0, "coarse": 0, "trims": trims, "taps": {key: 32 for key in TAPS}}
+    stop = FIRST_WORD_UI + TIMING_BITS + TIMING_TAIL_UI
+    setup.progress.step("stand-in timing run for the codes")
+    waves, _ = run_lane(setup, "timing", Stimulus(setup, bits, first, stop),
+                        "lane timing run", setup.self_bias)
+    found = derive_codes(setup, waves, bits, n_pulse, run_span, setup.launch,
+                         dly_table_from(dly))
+    codes = {"coarse": found["coarse"], "fine": found["fine"], "trims": trims,
+             "taps": found["taps"]}
+    return standin_from(codes, found, setup)
+
+
+def standin_from(codes, found, setup):
+    cursors = {int(k): float(v) for k, v in found["cursors"].items()}
+
+    def eye(sent, first, last):
+        return pulse_eye(cursors, found["v_low"], codes["taps"], setup.vdd, sent, first, last)
+    detail = {k: v for k, v in found.items() if k != "levels"}
+    return Codes(codes, "stand-in", eye, detail)
+
+
+def saved_codes(setup, path):
+    """Codes and stand-in figures of an earlier run's lane.json, for a rerun
+    of the same codes (the reference run at a shorter step)."""
+    record = json.loads(Path(path).read_text())
+    c = record["codes"]
+    codes = codes_from_lists(c["coarse"], c["fine"], [c["trims"][s] for s in SLICERS],
+                             [c["taps"][k] for k in TAPS],
+                             delay_code_range(delay_lines(lane_ports())))
+    if "standin" not in record:
+        raise LaneError(f"{path} holds no stand-in cursors")
+    return standin_from(codes, record["standin"], setup)
 
 
 # -----------------------------------------------------------------------------
@@ -363,11 +771,6 @@ def clock_edges(waves, vdd, after=0.0):
 def bus_of_phase(k):
     index = PHASES.index(k) + 1
     return "v(xlane.xbit.bus_end)" if index >= 4 else f"v(xlane.xbit.bus_{index})"
-
-
-def sampling_grid(t_star, n_pulse, ui):
-    """Sampling time of sent bit n is t_star + (n - n_pulse) UI."""
-    return lambda n: t_star + (np.asarray(n) - n_pulse) * ui
 
 
 def timing_pattern():
@@ -407,21 +810,12 @@ def derive_codes(setup, waves, bits, n_pulse, run, launch, dly_table):
     taps = {key: tap_code(levels[key], vdd) for key in CANDIDATES}
     taps["mon"] = tap_code(levels["mid"], vdd)
 
-    txd = m.trace(waves, "v(xlane.txd)")
-    span = (t >= launch(n_pulse - 8)) & (t <= launch(n_pulse + 16))
-    mid = (txd[span].min() + txd[span].max()) / 2
-    rise = m.crossings(t, txd, mid, rising=True, after=launch(n_pulse - 8))
-    if rise.size == 0:
-        raise LaneError("the isolated pulse never reached the transmit pad")
-    pad_start = float(rise[0]) - n_pulse * ui
-
     edges = np.sort(np.concatenate(clock_edges(waves, vdd, after=launch(n_pulse + 8))))
     shift = phase_shift(t_star, edges, ui)
     code, error = delay_code([shift, shift + ui], dly_table)
     return {"taps": taps, "coarse": code[0], "fine": code[1], "t_star": t_star,
             "latency": latency, "v_low": v_low, "v_high": v_high, "cursors": c,
-            "levels": levels, "shift": shift, "placement_error": error,
-            "pad_start": pad_start}
+            "levels": levels, "shift": shift, "placement_error": error}
 
 
 def received_words(waves, vdd, after, order):
@@ -434,11 +828,15 @@ def received_words(waves, vdd, after, order):
     return m.interleave(streams, order), strobes
 
 
+WORD_ORDERS = (["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"],
+               ["o0", "o1", "o2", "o3", "e0", "e1", "e2", "e3"])
+
+
 def compare(waves, vdd, sent, after, checked):
-    """Bit errors over `checked` bits, best of the two word orders."""
+    """Bit errors over `checked` bits, best of the two word orders; returns
+    (index of the first sent bit compared, errors, order)."""
     best = None
-    for order in (["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"],
-                  ["o0", "o1", "o2", "o3", "e0", "e1", "e2", "e3"]):
+    for order in WORD_ORDERS:
         received, _ = received_words(waves, vdd, after, order)
         if received.size < checked:
             raise LaneError(f"only {received.size} bits received, {checked} needed")
@@ -450,20 +848,27 @@ def compare(waves, vdd, sent, after, checked):
 
 
 def eye(waves, setup, sent, grid, first, last):
-    """Inner eye at the slicer inputs against the threshold the DFE selects."""
+    """Inner eye at the slicer inputs against the threshold the DFE selects,
+    over sent bits first to last - 1; returns (height, samples)."""
     t = m.trace(waves, "time")
-    margins, symbols = [], []
+    margins, symbols, seen = [], [], []
     line = {c: m.trace(waves, f"v(xlane.xbit.v{c})") for c in CANDIDATES}
     for k, edges in zip(PHASES, clock_edges(waves, setup.vdd)):
         bus = m.trace(waves, bus_of_phase(k))
         index = np.rint((edges - grid(0)) / setup.ui).astype(int)
         keep = (index >= max(first, 2)) & (index < last)
+        if not keep.any():
+            raise LaneError(f"phase {k} has no clock edge on bits {first} to {last - 1}")
         edges, index = edges[keep], index[keep]
         levels = {c: m.sample(t, line[c], edges) for c in CANDIDATES}
         vsel = m.selected_threshold(levels, sent[index - 1], sent[index - 2])
         margins.append(m.sample(t, bus, edges) - vsel)
         symbols.append(sent[index])
-    return m.eye_height(np.concatenate(margins), np.concatenate(symbols))
+        seen.append(index)
+    seen = np.concatenate(seen)
+    if np.unique(seen).size != seen.size:
+        raise LaneError("two clock edges sample the same bit")
+    return m.eye_height(np.concatenate(margins), np.concatenate(symbols)), int(seen.size)
 
 
 def energy(waves, setup, start, stop):
@@ -507,73 +912,137 @@ def transistors(paths, top):
 
 
 def dly_table_from(figures):
-    """Delay of each (coarse, fine) code over code (0, 0), in seconds, from
-    the coarse steps at fine 0 and the mean fine step."""
-    coarse = np.cumsum([0.0] + [figures[f"coarse{c}_ps"] for c in (1, 2, 3)])
-    step = figures["step_mean_ps"]
-    if step <= 0 or np.any(np.diff(coarse) <= 0):
-        raise LaneError("the delay line is not monotonic")
-    return {(c, f): (coarse[c] + f * step) * 1e-12 for c in range(4) for f in range(32)}
+    """Delay of each (coarse, fine) code over code (0, 0), in seconds.
+
+    The binary line's table deck gives the coarse steps at fine 0 and the mean
+    fine step; the thermometer line's gives every coarse code at fine 0
+    (dly_c0_ps ...) and every fine code (dly_f0_ps ...).
+    """
+    if "dly_c0_ps" in figures:
+        coarse = listed(figures, "dly_c{}_ps")
+        fine = listed(figures, "dly_f{}_ps")
+        coarse, fine = coarse - coarse[0], fine - fine[0]
+        if np.any(np.diff(coarse) <= 0) or np.any(np.diff(fine) <= 0):
+            raise LaneError("the delay line is not monotonic")
+    else:
+        for name in ("coarse1_ps", "coarse2_ps", "coarse3_ps", "step_mean_ps"):
+            if name not in figures:
+                raise LaneError(f"the delay table deck printed no {name}")
+        coarse = np.cumsum([0.0] + [figures[f"coarse{c}_ps"] for c in (1, 2, 3)])
+        step = figures["step_mean_ps"]
+        if step <= 0 or np.any(np.diff(coarse) <= 0):
+            raise LaneError("the delay line is not monotonic")
+        fine = step * np.arange(32)
+    return {(c, f): (coarse[c] + fine[f]) * 1e-12
+            for c in range(coarse.size) for f in range(fine.size)}
 
 
-def run(setup):
+def listed(figures, pattern):
+    """Figures pattern.format(0), pattern.format(1) ... up to the first gap."""
+    values = []
+    while pattern.format(len(values)) in figures:
+        values.append(figures[pattern.format(len(values))])
+    return np.array(values, dtype=float)
+
+
+
+
+# -----------------------------------------------------------------------------
+# the bench
+# -----------------------------------------------------------------------------
+
+def choose_codes(setup, source, saved):
+    if saved:
+        return saved_codes(setup, saved)
+    if source == "auto":
+        source = "model" if (Path(__file__).resolve().parent / "model.py").is_file() else "standin"
+    if source == "model":
+        return model_codes(setup)
+    return standin_codes(setup)
+
+
+def run(setup, source="auto", saved=None):
     ui = setup.ui
-
-    # block decks at this corner
-    slicer = setup.deck("rx_slicer_trim.sp", expect=("offset_mv", "trim_step_mv"))
-    dly = setup.deck("rx_dly_table.sp", expect=("coarse1_ps", "coarse2_ps", "coarse3_ps",
-                                          "step_mean_ps"))
-    trims = {name: trim_code(slicer["offset_mv"], slicer["trim_step_mv"]) for name in SLICERS}
-
-    def launch(n):
-        return (FIRST_WORD_UI + np.asarray(n)) * ui
-
-    # timing run at code (0, 0)
-    bits, n_pulse, run_span = timing_pattern()
-    first = {"fine": 0, "coarse": 0, "trims": trims,
-             "taps": {key: 32 for key in CANDIDATES + ("mon",)}}
-    stop = FIRST_WORD_UI + TIMING_BITS + TIMING_TAIL_UI
-    waves, cpu_timing = run_lane(setup, "timing", Stimulus(setup, bits, first, stop),
-                                 "lane timing run")
-    codes = derive_codes(setup, waves, bits, n_pulse, run_span, launch, dly_table_from(dly))
-    codes["trims"] = trims
-    grid = sampling_grid(codes["t_star"], n_pulse, ui)
-
-    # PRBS7 run
-    sent_count = SETTLE_BITS + 8 * CHECK_WORDS + LATENCY_MARGIN_UI
+    progress = setup.progress
+    sent_count = SETTLE_BITS + CHECKED_BITS + LATENCY_UI
     sent = m.prbs7(sent_count)
-    stop = FIRST_WORD_UI + sent_count
-    stimulus = Stimulus(setup, sent, codes, stop, pad_start=codes["pad_start"])
-    waves, cpu_lane = run_lane(setup, "lane", stimulus, "lane PRBS7 run")
-    shift, errors, order = compare(waves, setup.vdd, sent, float(grid(SETTLE_BITS)),
-                                   8 * CHECK_WORDS)
-    height = eye(waves, setup, sent, grid, SETTLE_BITS, SETTLE_BITS + 8 * CHECK_WORDS)
-    pj, power = energy(waves, setup, float(launch(SETTLE_BITS)), float(launch(sent_count - 8)))
+    stop_ui = FIRST_WORD_UI + sent_count
+
+    progress.step("rx_ckbuf self-bias point")
+    setup.self_bias = ckbuf_self_bias(setup)
+    codes = choose_codes(setup, source, saved)
+
+    progress.step("transmit run for the aggressor currents and the crosstalk sign")
+    transmit = transmit_run(setup, sent)
+    table, sign = aggressor_sources(setup, sent, transmit)
+
+    progress.step(f"PRBS7 run of {stop_ui} UI")
+    stimulus = Stimulus(setup, sent, codes.codes, stop_ui, aggressors=table)
+    waves, cpu_lane = run_lane(setup, "lane", stimulus, "lane PRBS7 run", setup.self_bias)
+
+    # sampling time of sent bit n: the stand-in placed the clock on its own
+    # timing run, the model on the pulse peak at the receive pad
+    if "t_star" in codes.detail:
+        grid0 = codes.detail["t_star"] - TIMING_PULSE * ui
+    else:
+        grid0 = transmit["pad_start"] + transmit["flight"]
+
+    def grid(n):
+        return grid0 + np.asarray(n) * ui
+
+    progress.step("comparison, eye and energy")
+    first, errors, order = compare(waves, setup.vdd, sent, float(grid(SETTLE_BITS)),
+                                   CHECKED_BITS)
+    last = first + CHECKED_BITS
+    height, samples = eye(waves, setup, sent, grid, first, last)
+    if samples != CHECKED_BITS:
+        raise LaneError(f"the eye holds {samples} samples, {CHECKED_BITS} expected")
+    pj, power = energy(waves, setup, float(setup.launch(first)), float(setup.launch(last)))
+    model_height = codes.eye(sent, first, last)
+    if height == 0:
+        raise LaneError("the lane eye is exactly zero, so the model error has no scale")
 
     files = [setup.netlist] + setup.channel + setup.hierarchy
-    record = {"codes": {k: v for k, v in codes.items() if k != "levels"},
-              "levels": codes["levels"], "order": order, "shift": shift, "power_w": power}
+    record = {"codes": codes.codes, "source": codes.source, "grid0": grid0,
+              "first_bit": first, "order": order, "power_w": power, "cpu_s": setup.cpu,
+              "neighbour_sign": sign, "self_bias": setup.self_bias,
+              "transmit": {k: v for k, v in transmit.items() if k != "tables"}}
+    if codes.source == "stand-in":
+        record["standin"] = codes.detail
     (setup.rundir / "lane.json").write_text(json.dumps(record, indent=1, default=float))
-    return {
+
+    figures = {
         "bit_errors": errors,
-        "bits_checked": 8 * CHECK_WORDS,
-        "first_bit_checked": shift,
+        "bits_checked": CHECKED_BITS,
+        "first_bit_checked": first,
         "eye_height_mv": height * 1e3,
+        "eye_samples": samples,
+        "model_eye_mv": model_height * 1e3,
+        "eye_model_error_pct": 100 * abs(height - model_height) / abs(height),
+        "codes_from_model": int(codes.source == "model"),
         "energy_pj_per_bit": pj,
-        "cpu_s_per_bit": cpu_lane / stop,
-        "cpu_s_timing": cpu_timing,
+        "cpu_s_per_bit": cpu_lane / stop_ui,
+        "cpu_s_lane": cpu_lane,
+        "cpu_s_total": sum(setup.cpu.values()),
+        "simulated_ui": stop_ui,
         "transistors": transistors(files, "lane_top"),
-        "delay_coarse": codes["coarse"],
-        "delay_fine": codes["fine"],
-        "tap_v11": codes["taps"]["11"],
-        "tap_v10": codes["taps"]["10"],
-        "tap_v01": codes["taps"]["01"],
-        "tap_v00": codes["taps"]["00"],
-        "trim_code": trims["mon"],
-        "h1_mv": codes["cursors"][1] * 1e3,
-        "h2_mv": codes["cursors"][2] * 1e3,
-        "c0_mv": codes["cursors"][0] * 1e3,
+        "delay_coarse": codes.codes["coarse"],
+        "delay_fine": codes.codes["fine"],
+        "tap_v11": codes.codes["taps"]["11"],
+        "tap_v10": codes.codes["taps"]["10"],
+        "tap_v01": codes.codes["taps"]["01"],
+        "tap_v00": codes.codes["taps"]["00"],
+        "trim_code": codes.codes["trims"]["mon"],
+        "neighbour_sign": sign,
+        "xtalk_c0_mv": transmit["xtalk"][0] * 1e3,
+        "pad_c0_mv": transmit["victim"][0] * 1e3,
+        "other_bits_peak_ma": max(v for _, v in table["supply"]) * 1e3,
     }
+    if codes.source == "stand-in":
+        figures["c0_mv"] = codes.detail["cursors"][0] * 1e3
+        figures["h1_mv"] = codes.detail["cursors"][1] * 1e3
+        figures["h2_mv"] = codes.detail["cursors"][2] * 1e3
+    return figures
 
 
 def main(argv=None):
@@ -581,12 +1050,17 @@ def main(argv=None):
     parser.add_argument("corner", nargs="?", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("overrides", nargs="*", help="name=value")
     parser.add_argument("--rundir")
+    parser.add_argument("--codes", choices=("auto", "model", "standin"), default="auto",
+                        help="where the codes come from (auto: the model when scripts/model.py "
+                        "exists)")
+    parser.add_argument("--codes-json", help="reuse the codes of an earlier run's lane.json")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS)
     args = parser.parse_args(argv)
     overrides = dict(item.split("=", 1) for item in args.overrides)
     tag = args.corner + "".join(f"-{k}{v}" for k, v in overrides.items())
     rundir = args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run/lane" / tag
-    setup = Setup(args.corner, overrides, rundir)
-    figures = run(setup)
+    setup = Setup(args.corner, overrides, rundir, Progress(tag), args.max_step_ps)
+    figures = run(setup, args.codes, args.codes_json)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -89,6 +89,33 @@ def read_raw(path):
     return {name: values[:, i].copy() for i, name in enumerate(names)}
 
 
+def raw_progress(path):
+    """(points, last time) of a binary raw file that ngspice is still writing,
+    or None while its header is incomplete."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            head = handle.read(65536)
+            marker = head.find(b"Binary:\n")
+            if marker < 0:
+                return None
+            start = marker + len(b"Binary:\n")
+            found = [line for line in head[:marker].decode("latin-1").splitlines()
+                     if line.lower().startswith("no. variables:")]
+            if not found:
+                raise MeasureError(f"{path}: no variable count")
+            nvars = int(found[0].split(":", 1)[1])
+            size = path.stat().st_size
+            points = (size - start) // (8 * nvars)
+            if points < 1:
+                return 0, 0.0
+            handle.seek(start + (points - 1) * 8 * nvars)
+            last = struct.unpack("<d", handle.read(8))[0]
+    except FileNotFoundError:
+        return None
+    return points, last
+
+
 def trace(waves, name):
     key = name.lower()
     if key not in waves:

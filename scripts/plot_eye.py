@@ -39,7 +39,7 @@ def main(argv=None):
     ui = 1e-9 / gbps
 
     t = m.trace(waves, "time")
-    start = record["codes"]["t_star"] + (lane.SETTLE_BITS - lane.TIMING_PULSE) * ui
+    start = record["grid0"] + (record["first_bit"] - 0.5) * ui
     fig, ax = plt.subplots(figsize=(4.6, 3.1), dpi=90)
     for k in lane.PHASES:
         bus = m.trace(waves, lane.bus_of_phase(k))

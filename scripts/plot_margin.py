@@ -40,7 +40,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.rundir)
-    codes = json.loads((folder / "lane.json").read_text())["codes"]
+    record = json.loads((folder / "lane.json").read_text())
+    if "standin" not in record:
+        raise SystemExit(f"{folder}: the codes came from the model, so there is no timing run")
+    codes = record["standin"]
     header = (folder / "header.spice").read_text()
     gbps = float(header.split(".param gbps=")[1].split()[0])
     ui = 1e-9 / gbps

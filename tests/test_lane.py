@@ -9,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "channel"))
+import aggressors as agg  # noqa: E402
 import lane  # noqa: E402
 import measure as m  # noqa: E402
 
@@ -102,8 +104,37 @@ def test_dly_table_from_figures():
     assert table[(3, 31)] == pytest.approx((102 + 46.5) * 1e-12)
     with pytest.raises(lane.LaneError):
         lane.dly_table_from(dict(figures, coarse2_ps=-1.0))
-    with pytest.raises(KeyError):
+    with pytest.raises(lane.LaneError):
         lane.dly_table_from({"step_mean_ps": 1.0})
+
+
+def test_dly_table_from_thermometer_figures():
+    figures = {f"dly_c{k}_ps": 40.0 + 30.0 * k for k in range(4)}
+    figures.update({f"dly_f{k}_ps": 40.0 + 1.5 * k for k in range(32)})
+    table = lane.dly_table_from(figures)
+    assert len(table) == 4 * 32
+    assert table[(0, 0)] == 0.0
+    assert table[(2, 10)] == pytest.approx((60 + 15) * 1e-12)
+    figures["dly_f7_ps"] = figures["dly_f5_ps"]
+    with pytest.raises(lane.LaneError):
+        lane.dly_table_from(figures)
+
+
+def test_delay_code_levels_binary_and_thermometer():
+    codes = {"coarse": 2, "fine": 0b10110}
+    binary = lane.delay_code_levels(codes, None)
+    assert [binary[f"fine{b}"] for b in range(5)] == [0, 1, 1, 0, 1]
+    assert (binary["coarse0"], binary["coarse1"]) == (0, 1)
+    thermometer = lane.delay_code_levels(codes, (12, 31))
+    assert [thermometer[f"fth{u}"] for u in range(31)] == [1] * 22 + [0] * 9
+    assert [thermometer[f"cth{u}"] for u in range(12)] == [1, 1] + [0] * 10
+    ramps = lane.delay_ramp_levels(codes, (12, 31))
+    assert sum(ramps[f"gf{u}"] for u in range(31)) == 22
+    assert sum(ramps[f"gc{u}"] for u in range(12)) == 2
+    assert lane.delay_lines(["ckb", "fth0", "fth1", "cth0", "upd"]) == (1, 2)
+    assert lane.delay_lines(["ckb", "fine0", "coarse0"]) is None
+    assert lane.delay_code_range((12, 31)) == (12, 31)
+    assert lane.delay_code_range(None) == (3, 31)
 
 
 def test_timing_pattern_shape():
@@ -168,3 +199,198 @@ def test_compare_too_few_bits():
     waves = synthetic_words(sent, 0, 4, ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"])
     with pytest.raises(lane.LaneError):
         lane.compare(waves, 0.7, sent, 0.0, 128)
+
+
+def test_compare_finds_either_word_order():
+    sent = m.prbs7(400)
+    for order in lane.WORD_ORDERS:
+        waves = synthetic_words(sent, 37, 20, order)
+        assert lane.compare(waves, 0.7, sent, 0.0, 127) == (37, 0, order)
+
+
+# eye at the slicer inputs
+
+LINES = {"11": 0.30, "10": 0.20, "01": 0.15, "00": 0.05}
+ONE_MARGIN, ZERO_MARGIN = 0.040, 0.025
+
+
+def synthetic_eye(sent, grid0, bits, dead_phase=None):
+    """Bus nodes that hold, in each sampling slot, the selected threshold plus
+    40 mV for a one or minus 25 mV for a zero, but only on the node that the
+    slot's phase reads; every other node holds the opposite symbol there."""
+    vdd = 0.7
+    dt = 1e-12
+    t = np.arange(0, grid0 + (bits + 2) * UI, dt)
+    slot = np.floor((t - grid0) / UI + 0.5).astype(int)
+    waves = {"time": t}
+    for key, volts in LINES.items():
+        waves[f"v(xlane.xbit.v{key})"] = np.full(t.size, volts)
+    for k, phase in enumerate(lane.PHASES):
+        # rising edge 10 ps before each sampling time of the phase's bits
+        local = (t - grid0 - k * UI + 10e-12) % (4 * UI)
+        clock = np.where(local < 2 * UI, vdd, 0.0)
+        clock[t < grid0 - UI] = 0.0
+        if phase == dead_phase:
+            clock[:] = 0.0
+        waves[f"v(xlane.xbit.lp{phase})"] = clock
+        bus = np.zeros(t.size)
+        for n in range(2, bits):
+            here = slot == n
+            key = f"{sent[n - 1]}{sent[n - 2]}"
+            own = n % 4 == k
+            one = bool(sent[n]) == own
+            bus[here] = LINES[key] + (ONE_MARGIN if one else -ZERO_MARGIN)
+        waves[lane.bus_of_phase(phase).lower()] = bus
+    return waves
+
+
+def test_eye_known_answer_and_sample_count():
+    sent = m.prbs7(200)
+    grid0 = 200e-12
+    waves = synthetic_eye(sent, grid0, 160)
+    setup = type("S", (), {"vdd": 0.7, "ui": UI})()
+    grid = lambda n: grid0 + np.asarray(n) * UI
+    height, samples = lane.eye(waves, setup, sent, grid, 10, 137)
+    assert height == pytest.approx(ONE_MARGIN + ZERO_MARGIN, abs=1e-9)
+    assert samples == 127
+
+
+def test_eye_rejects_phase_without_edges():
+    sent = m.prbs7(200)
+    waves = synthetic_eye(sent, 200e-12, 160, dead_phase="180")
+    setup = type("S", (), {"vdd": 0.7, "ui": UI})()
+    with pytest.raises(lane.LaneError):
+        lane.eye(waves, setup, sent, lambda n: 200e-12 + np.asarray(n) * UI, 10, 137)
+
+
+def test_bus_of_phase_distinct():
+    nodes = [lane.bus_of_phase(k) for k in lane.PHASES]
+    assert len(set(nodes)) == 4
+
+
+# energy
+
+def test_energy_known_answer():
+    t = np.linspace(0, 2e-9, 2001)
+    inside = (t >= 0.5e-9) & (t <= 1.5e-9)
+    amps = {"txbit": 2e-3, "txsh": 16e-3, "rxbit": 1e-3, "rxsh": 32e-3}
+    waves = {"time": t, "v(vdd_tx)": np.full(t.size, 0.7), "v(vss_tx)": np.zeros(t.size),
+             "v(vdd_rx)": np.full(t.size, 0.7), "v(vss_rx)": np.full(t.size, 0.05)}
+    for group, current in amps.items():
+        # ten times the current outside the window
+        waves[f"i(v.xlane.vam_{group})"] = np.where(inside, current, 10 * current)
+    setup = type("S", (), {"gbps": 16})()
+    pj, power = lane.energy(waves, setup, 0.5e-9, 1.5e-9)
+    assert power["txbit"] == pytest.approx(1.4e-3)
+    assert power["rxsh"] == pytest.approx(20.8e-3)
+    # (2 x 0.7 + 1 x 0.65) mW a bit, (16 x 0.7 + 32 x 0.65) / 16 mW shared
+    assert pj == pytest.approx((2.05e-3 + 2e-3) / 16e9 * 1e12)
+
+
+# codes from the model and the stand-in eye
+
+def test_codes_from_lists_order_and_range():
+    codes = lane.codes_from_lists(2, 17, list(range(17)), [36, 32, 24, 20, 28])
+    assert codes["trims"]["s11p0"] == 0 and codes["trims"]["s10p0"] == 1
+    assert codes["trims"]["s00p270"] == 15 and codes["trims"]["mon"] == 16
+    assert codes["taps"] == {"11": 36, "10": 32, "01": 24, "00": 20, "mon": 28}
+    assert (codes["coarse"], codes["fine"]) == (2, 17)
+    for bad in ((2, 17, list(range(16)), [1] * 5), (2, 17, [1] * 17, [1] * 4),
+                (4, 0, [1] * 17, [1] * 5), (0, 32, [1] * 17, [1] * 5),
+                (0, 0, [1] * 16 + [64], [1] * 5), (0, 0, [1] * 17, [1.5] * 5)):
+        with pytest.raises(lane.LaneError):
+            lane.codes_from_lists(*bad)
+
+
+def test_pulse_eye_known_answer():
+    # level 50 mV + 200 b(n) + 60 b(n-1) + 20 b(n-2) mV against taps at
+    # 150 + 60 d1 + 20 d2 mV leaves 100 mV either side
+    cursors = {0: 0.200, 1: 0.060, 2: 0.020}
+    taps = {"11": 36, "10": 32, "01": 24, "00": 20, "mon": 28}
+    sent = m.prbs7(200)
+    assert lane.pulse_eye(cursors, 0.05, taps, 0.7, sent, 10, 137) == pytest.approx(0.2)
+    crossed = dict(taps, **{"10": 24, "01": 32})
+    assert lane.pulse_eye(cursors, 0.05, crossed, 0.7, sent, 10, 137) == pytest.approx(0.12)
+    with pytest.raises(lane.LaneError):
+        lane.pulse_eye(cursors, 0.05, taps, 0.7, sent, 1, 137)
+
+
+def test_derive_codes_known_answer():
+    # cursors 200, 60 and 20 mV on a 50 mV floor; the clock edges sit 20 ps
+    # after the pulse peak modulo one UI, so the code must add 20 ps
+    vdd = 0.7
+    setup = type("S", (), {"vdd": vdd, "ui": UI})()
+    bits, n_pulse, run = lane.timing_pattern()
+    launch = lambda n: (lane.FIRST_WORD_UI + np.asarray(n)) * UI
+    t = np.arange(0, launch(bits.size + 10), 0.25e-12)
+    latency = 150e-12
+    bus = np.full(t.size, 0.05)
+    for n in np.nonzero(bits)[0]:
+        for k, height in ((0, 0.2), (1, 0.06), (2, 0.02)):
+            bus += height * triangle(t, launch(n) + latency + k * UI, UI)
+    t_peak = launch(n_pulse) + latency
+    waves = {"time": t, "v(xlane.xbit.bus)": bus}
+    for k, phase in enumerate(lane.PHASES):
+        local = (t - (t_peak - 20e-12) - k * UI) % (4 * UI)
+        waves[f"v(xlane.xbit.lp{phase})"] = np.where(local < 2 * UI, vdd, 0.0)
+    table = {(0, f): f * 1.5e-12 for f in range(32)}
+    table.update({(1, f): 34e-12 + f * 1.5e-12 for f in range(32)})
+    found = lane.derive_codes(setup, waves, bits, n_pulse, run, launch, table)
+    assert found["t_star"] == pytest.approx(t_peak, abs=1.1e-12)
+    assert found["cursors"][0] == pytest.approx(0.2, abs=2e-3)
+    assert found["cursors"][1] == pytest.approx(0.06, abs=2e-3)
+    assert found["v_high"] == pytest.approx(0.33, abs=1e-3)
+    assert found["taps"] == {"11": 36, "10": 32, "01": 24, "00": 20, "mon": 28}
+    assert (found["coarse"], found["fine"]) == (0, 13)
+
+
+# aggressors
+
+def test_neighbour_sign_follows_crosstalk_sign():
+    victim = {-1: 0.005, 0: 0.2, 1: 0.05, 2: 0.02, 3: 0.01}
+    rising = {-1: 0.0, 0: 0.003, 1: 0.0, 2: 0.0, 3: 0.0}
+    falling = {k: -v for k, v in rising.items()}
+    assert agg.worst_neighbour_sign(victim, rising) == -1
+    assert agg.worst_neighbour_sign(victim, falling) == 1
+    # a tail that adds to the victim's own beyond the DFE taps
+    tail = {-1: 0.0, 0: 0.0, 1: 0.0, 2: 0.0, 3: 0.004}
+    assert agg.worst_neighbour_sign(victim, tail) == 1
+    assert agg.worst_neighbour_sign(victim, {k: -v for k, v in tail.items()}) == -1
+    with pytest.raises(ValueError):
+        agg.worst_neighbour_sign(victim, {0: 0.0})
+
+
+def test_neighbour_data_and_pattern():
+    assert agg.neighbour_data([1, 0, 0, 1], 1) == [1, 0, 0, 1]
+    assert agg.neighbour_data([1, 0, 0, 1], -1) == [0, 1, 1, 0]
+    points = agg.pattern_pwl([0, 1, 1, 0], 16, 0.7, 10.0, 100.0)
+    assert points[0] == (0.0, 0.0)
+    assert points[1:3] == [pytest.approx((100e-12 + UI, 0.0)),
+                           pytest.approx((100e-12 + UI + 10e-12, 0.7))]
+    assert points[3:5] == [pytest.approx((100e-12 + 3 * UI, 0.7)),
+                           pytest.approx((100e-12 + 3 * UI + 10e-12, 0.0))]
+    with pytest.raises(ValueError):
+        agg.neighbour_data([1, 0], 0)
+    with pytest.raises(ValueError):
+        agg.pattern_pwl([0, 2], 16)
+
+
+def test_b_source_holds_its_ends():
+    text = agg.b_source("Bx", "a", "0", [(1e-10, 0.2), (1e-9, 0.5)], "I")
+    assert text.startswith("Bx a 0 I=pwl(time, 0.000000e+00, 2.000000e-01, 1.000000e-10")
+    assert text.endswith("1.000000e+00, 5.000000e-01)")
+    for bad in (("Vx", [(0, 0), (1, 1)], "V"), ("Bx", [(0, 0)], "V"),
+                ("Bx", [(0, 0), (0, 1)], "V"), ("Bx", [(0, 0), (1, float("nan"))], "V"),
+                ("Bx", [(0, 0), (1, 1)], "Q")):
+        with pytest.raises(ValueError):
+            agg.b_source(bad[0], "a", "0", bad[1], bad[2])
+
+
+def test_transmit_bits_layout():
+    sent = m.prbs7(50)
+    victim, neighbour, n_victim, n_neighbour = lane.transmit_bits(sent)
+    assert victim[:50].tolist() == sent.tolist()
+    assert victim[50:].sum() == 1 and victim[n_victim] == 1
+    assert neighbour.sum() == 1 and neighbour[n_neighbour] == 1
+    assert n_victim - 50 >= 40 and n_neighbour - n_victim >= 40
+    assert victim.size - n_neighbour >= 40

@@ -169,3 +169,48 @@ def test_read_raw_missing_and_garbled(tmp_path):
     junk.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 2\n")
     with pytest.raises(m.MeasureError):
         m.read_raw(junk)
+
+
+def test_mean_power_keeps_to_its_window():
+    # 1 mA inside 0.4 to 0.6 ns and 5 mA outside
+    t = np.linspace(0, 1e-9, 1001)
+    i = np.where((t >= 0.4e-9) & (t <= 0.6e-9), 1e-3, 5e-3)
+    assert m.mean_power(t, i, 0.7, 0.4e-9, 0.6e-9) == pytest.approx(0.7e-3, rel=1e-9)
+    assert m.mean_power(t, i, 0.7, 0.0, 0.2e-9) == pytest.approx(3.5e-3, rel=1e-9)
+
+
+def test_energy_per_bit_divides_shared_only():
+    assert m.energy_per_bit(2e-3, 0.0, 16) == pytest.approx(0.125)
+    assert m.energy_per_bit(0.0, 32e-3, 16) == pytest.approx(0.125)
+    assert m.energy_per_bit(0.0, 32e-3, 16, share=1) == pytest.approx(2.0)
+
+
+# raw file progress
+
+def test_raw_progress_complete_and_cut(tmp_path):
+    raw = write_rc_raw(tmp_path)
+    waves = m.read_raw(raw)
+    points, last = m.raw_progress(raw)
+    assert points == waves["time"].size
+    assert last == pytest.approx(3e-9)
+    data = raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    # three whole points and part of a fourth are cut off
+    cut.write_bytes(data[: len(data) - 3 * 8 * len(waves) - 5])
+    points, last = m.raw_progress(cut)
+    assert points == waves["time"].size - 4
+    assert last == pytest.approx(waves["time"][-5])
+
+
+def test_raw_progress_before_data(tmp_path):
+    assert m.raw_progress(tmp_path / "none.raw") is None
+    early = tmp_path / "early.raw"
+    early.write_bytes(b"Title: x\nNo. Variables: 2\n")
+    assert m.raw_progress(early) is None
+    header = tmp_path / "header.raw"
+    header.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 0\nBinary:\n")
+    assert m.raw_progress(header) == (0, 0.0)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nBinary:\n" + bytes(64))
+    with pytest.raises(m.MeasureError):
+        m.raw_progress(garbled)
