@@ -39,7 +39,7 @@ RX_RESET_UI       = 24
 UPD_UI            = 10
 CHECKED_BITS      = 127
 SETTLE_BITS       = 24
-LATENCY_UI        = 20
+LATENCY_UI        = 16
 TIMING_BITS       = 48
 TIMING_PULSE      = 16
 TIMING_TAIL_UI    = 10
@@ -516,11 +516,18 @@ def ckbuf_self_bias(setup):
         ".end"]) + "\n")
     log, cpu = sr.ngspice(deck, folder)
     setup.cpu["ckbuf_bias"] = cpu
-    found = re.search(r"v\(xbuf\.x\)\s*=\s*(\S+)", log)
+    return self_bias_from(log, setup.vdd)
+
+
+def self_bias_from(log, vdd):
+    found = re.search(r"^v\(xbuf\.x\)\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if not found:
-        raise LaneError(f"no self-bias point in {folder}/ngspice.log")
-    volts = float(found.group(1))
-    if not 0 < volts < setup.vdd:
+        raise LaneError("the self-bias deck printed no v(xbuf.x)")
+    try:
+        volts = float(found.group(1))
+    except ValueError:
+        raise LaneError(f"garbled self-bias point {found.group(1)!r}") from None
+    if not 0 < volts < vdd:
         raise LaneError(f"self-bias point {volts} V lies outside the supply")
     return volts
 
@@ -604,8 +611,9 @@ def transmit_run(setup, sent):
     ui = setup.ui
     victim, neighbour, n_victim, n_neighbour = transmit_bits(sent)
     stop = float(setup.launch(len(victim)))
-    # the pad time of bit 0 is needed to align the neighbour, so a first guess
-    # of zero flight time is refined from the victim pulse of the same run
+    # The neighbour pulse is placed before the victim's pad time is known, so
+    # its cursors are read at the victim's sampling points moved by the
+    # difference.
     first_guess = float(setup.launch(0))
     lines = transmit_deck(setup, victim, neighbour, first_guess, stop)
     waves, _ = setup.transient("transmit", lines, stop)
@@ -619,18 +627,20 @@ def transmit_run(setup, sent):
     t_peak = float(t[search][np.argmax(victim_response[search])])
     offsets = np.arange(-2, 11)
     victim_cursors = m.sample(t, victim_response, t_peak + offsets * ui)
-    # the neighbour edge started a guessed flight time early; move its
-    # sampling points by the same amount
     moved = first_guess - pad_start
     xtalk = pulse_at(t, rxd, first_guess + n_neighbour * ui)
     xtalk_cursors = m.sample(t, xtalk, t_peak + (n_neighbour - n_victim) * ui + moved
                              + offsets * ui)
 
+    # the tables hold their level at the transmit reset release before it,
+    # so the other bits do not repeat this deck's own power-up transient
     grid = np.arange(0.0, float(setup.launch(len(sent) + 4)), TABLE_STEP_PS * 1e-12)
+    held = np.maximum(grid, TX_RESET_UI * ui)
     tables = {}
     for key, probe in (("supply", "i(vam_bit)"), ("return", "i(vrt_bit)"),
                        ("term", "i(vterm)")):
-        values = OTHER_BITS * np.interp(grid, t, m.trace(waves, probe))
+        values = OTHER_BITS * np.interp(held, t, m.trace(waves, probe))
+        values[np.abs(values) < 1e-12] = 0.0
         tables[key] = list(zip(grid.tolist(), values.tolist()))
     return {"pad_start": pad_start, "flight": t_peak - (pad_start + n_victim * ui),
             "victim": dict(zip(offsets.tolist(), victim_cursors.tolist())),

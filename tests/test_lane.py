@@ -394,3 +394,28 @@ def test_transmit_bits_layout():
     assert neighbour.sum() == 1 and neighbour[n_neighbour] == 1
     assert n_victim - 50 >= 40 and n_neighbour - n_victim >= 40
     assert victim.size - n_neighbour >= 40
+
+
+def test_self_bias_from_log():
+    assert lane.self_bias_from("Circuit: x\nv(xbuf.x) = 3.475156e-01\n", 0.7) == \
+        pytest.approx(0.3475156)
+    for log in ("v(xbuf.y1) = 0.3\n", "v(xbuf.x) = 0.9\n", "v(xbuf.x) = -0.1\n",
+                "v(xbuf.x) = nonsense\n"):
+        with pytest.raises(lane.LaneError):
+            lane.self_bias_from(log, 0.7)
+
+
+def test_pad_launch_and_pulse_base():
+    setup = type("S", (), {"ui": UI, "launch": staticmethod(
+        lambda n: (lane.FIRST_WORD_UI + np.asarray(n)) * UI)})()
+    t = np.arange(0, 120 * UI, 0.5e-12)
+    # pulse 40 leaves the pad 230 ps after its launch; an earlier pulse at 10
+    # must not be taken for it
+    txd = 0.05 + 0.25 * (triangle(t, setup.launch(40) + 230e-12 + UI / 2, UI)
+                         + triangle(t, setup.launch(10) + 230e-12 + UI / 2, UI))
+    found = lane.pad_launch(t, txd, 40, setup)
+    assert found == pytest.approx(lane.FIRST_WORD_UI * UI + 230e-12, abs=0.6e-12)
+    with pytest.raises(lane.LaneError):
+        lane.pad_launch(t, txd, 400, setup)
+    base = lane.pulse_at(t, txd + 0.01, float(setup.launch(40)))
+    assert np.median(base[t < setup.launch(35)][-100:]) == pytest.approx(0.0, abs=1e-12)
