@@ -971,6 +971,18 @@ def choose_codes(setup, source, saved):
     return standin_codes(setup)
 
 
+def agreement(source, lane_eye, model_eye):
+    """Model eye and its error against the lane's, in mV and percent. The
+    stand-in's linear eye is printed under its own names, so that it can never
+    pass for the model's agreement with the transistors."""
+    if lane_eye == 0:
+        raise LaneError("the lane eye is exactly zero, so the model error has no scale")
+    prefix = {"model": "model_eye", "stand-in": "standin_eye"}[source]
+    error = {"model": "eye_model_error_pct", "stand-in": "standin_eye_error_pct"}[source]
+    return {f"{prefix}_mv": model_eye * 1e3,
+            error: 100 * abs(lane_eye - model_eye) / abs(lane_eye)}
+
+
 def run(setup, source="auto", saved=None):
     ui = setup.ui
     progress = setup.progress
@@ -1009,8 +1021,6 @@ def run(setup, source="auto", saved=None):
         raise LaneError(f"the eye holds {samples} samples, {CHECKED_BITS} expected")
     pj, power = energy(waves, setup, float(setup.launch(first)), float(setup.launch(last)))
     model_height = codes.eye(sent, first, last)
-    if height == 0:
-        raise LaneError("the lane eye is exactly zero, so the model error has no scale")
 
     files = [setup.netlist] + setup.channel + setup.hierarchy
     record = {"codes": codes.codes, "source": codes.source, "grid0": grid0,
@@ -1027,8 +1037,6 @@ def run(setup, source="auto", saved=None):
         "first_bit_checked": first,
         "eye_height_mv": height * 1e3,
         "eye_samples": samples,
-        "model_eye_mv": model_height * 1e3,
-        "eye_model_error_pct": 100 * abs(height - model_height) / abs(height),
         "codes_from_model": int(codes.source == "model"),
         "energy_pj_per_bit": pj,
         "cpu_s_per_bit": cpu_lane / stop_ui,
@@ -1048,6 +1056,7 @@ def run(setup, source="auto", saved=None):
         "pad_c0_mv": transmit["victim"][0] * 1e3,
         "other_bits_peak_ma": max(v for _, v in table["supply"]) * 1e3,
     }
+    figures.update(agreement(codes.source, height, model_height))
     if codes.source == "stand-in":
         figures["c0_mv"] = codes.detail["cursors"][0] * 1e3
         figures["h1_mv"] = codes.detail["cursors"][1] * 1e3

@@ -419,3 +419,18 @@ def test_pad_launch_and_pulse_base():
         lane.pad_launch(t, txd, 400, setup)
     base = lane.pulse_at(t, txd + 0.01, float(setup.launch(40)))
     assert np.median(base[t < setup.launch(35)][-100:]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_agreement_names_and_scale():
+    # 20 mV apart on a 100 mV lane eye, in either order
+    assert lane.agreement("model", 0.100, 0.120) == pytest.approx(
+        {"model_eye_mv": 120.0, "eye_model_error_pct": 20.0})
+    assert lane.agreement("model", 0.120, 0.100)["eye_model_error_pct"] == \
+        pytest.approx(100 * 0.02 / 0.12)
+    standin = lane.agreement("stand-in", 0.100, 0.080)
+    assert "eye_model_error_pct" not in standin
+    assert standin["standin_eye_error_pct"] == pytest.approx(20.0)
+    with pytest.raises(lane.LaneError):
+        lane.agreement("model", 0.0, 0.1)
+    with pytest.raises(KeyError):
+        lane.agreement("guess", 0.1, 0.1)
