@@ -378,8 +378,8 @@ class Stimulus:
         table = self.aggressors
         return ["* fifteen other bits, each drawing the lane bit's own transmit current",
                 "* and returning its termination current through vss_rx",
-                agg.b_source("Bagg_txs", "vdd_tx", "0", table["supply"], "I"),
-                agg.b_source("Bagg_txr", "0", "vss_tx", table["return"], "I"),
+                agg.b_source("Bagg_txl", "vdd_tx", "vss_tx", table["local"], "I"),
+                agg.b_source("Bagg_txp", "vdd_tx", "0", table["pad"], "I"),
                 agg.b_source("Bagg_term", "0", "vss_rx", table["term"], "I"),
                 "* their receivers",
                 agg.b_source("Bagg_rx", "vdd_rx", "vss_rx", receivers, "I"), ""]
@@ -636,10 +636,15 @@ def transmit_run(setup, sent):
     # so the other bits do not repeat this deck's own power-up transient
     grid = np.arange(0.0, float(setup.launch(len(sent) + 4)), TABLE_STEP_PS * 1e-12)
     held = np.maximum(grid, TX_RESET_UI * ui)
+    # The bit's current into vss stays on the die, where the decap serves
+    # its spikes; only the rest leaves through the pad and returns through
+    # the termination.
+    supply = m.trace(waves, "i(vam_bit)")
+    local = m.trace(waves, "i(vrt_bit)")
+    currents = {"local": local, "pad": supply - local, "term": m.trace(waves, "i(vterm)")}
     tables = {}
-    for key, probe in (("supply", "i(vam_bit)"), ("return", "i(vrt_bit)"),
-                       ("term", "i(vterm)")):
-        values = OTHER_BITS * np.interp(held, t, m.trace(waves, probe))
+    for key, current in currents.items():
+        values = OTHER_BITS * np.interp(held, t, current)
         values[np.abs(values) < 1e-12] = 0.0
         tables[key] = list(zip(grid.tolist(), values.tolist()))
     return {"pad_start": pad_start, "flight": t_peak - (pad_start + n_victim * ui),
@@ -1054,7 +1059,8 @@ def run(setup, source="auto", saved=None):
         "neighbour_sign": sign,
         "xtalk_c0_mv": transmit["xtalk"][0] * 1e3,
         "pad_c0_mv": transmit["victim"][0] * 1e3,
-        "other_bits_peak_ma": max(v for _, v in table["supply"]) * 1e3,
+        "other_bits_peak_ma": max(a[1] + b[1] for a, b in zip(table["local"], table["pad"]))
+        * 1e3,
     }
     figures.update(agreement(codes.source, height, model_height))
     if codes.source == "stand-in":
