@@ -75,27 +75,10 @@ def lane_seeds(seed, count):
 # ---- Neighbour drivers -------------------------------------------------------
 def neighbour_pwl(gbps=16, bits=127, seed=NEIGHBOUR_SEEDS[0], vdd=0.7,
                   edge_ps=15.0, delay_ps=0.0):
-    """Open-circuit drive of one neighbour, (time s, volt) points.
-
-    Edges start on the victim's UI boundaries. The bench adds the 50 ohm.
-    """
-    gbps = _positive("gbps", gbps)
-    vdd = _positive("vdd", vdd)
-    delay = _not_negative("delay_ps", delay_ps) * 1e-12
-    edge = _edge("edge_ps", edge_ps, gbps)
-    data = prbs7(bits, seed)
-    ui = 1e-9 / gbps
-
-    points = [(0.0, vdd * data[0])]
-    for k in range(1, len(data)):
-        if data[k] != data[k - 1]:
-            start = delay + k * ui
-            points.append((start, vdd * data[k - 1]))
-            points.append((start + edge, vdd * data[k]))
-    end = delay + len(data) * ui
-    if points[-1][0] < end:
-        points.append((end, vdd * data[-1]))
-    return points
+    """Open-circuit drive of one neighbour carrying a PRBS7, (time s, volt)
+    points. Edges start on the victim's UI boundaries. The bench adds the
+    50 ohm."""
+    return pattern_pwl(prbs7(bits, seed), gbps, vdd, edge_ps, delay_ps)
 
 
 def pattern_pwl(data, gbps=16, vdd=0.7, edge_ps=15.0, delay_ps=0.0):
