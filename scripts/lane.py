@@ -753,7 +753,9 @@ def standin_from(codes, found, setup):
 
     def eye(sent, first, last):
         return pulse_eye(cursors, found["v_low"], codes["taps"], setup.vdd, sent, first, last)
+    # cursor offsets come back from lane.json as strings
     detail = {k: v for k, v in found.items() if k != "levels"}
+    detail["cursors"] = cursors
     return Codes(codes, "stand-in", eye, detail)
 
 

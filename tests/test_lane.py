@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # test_lane.py   known answers for the lane bench's own code
 # -----------------------------------------------------------------------------
+import json
 import sys
 from pathlib import Path
 
@@ -434,3 +435,24 @@ def test_agreement_names_and_scale():
         lane.agreement("model", 0.0, 0.1)
     with pytest.raises(KeyError):
         lane.agreement("guess", 0.1, 0.1)
+
+
+def test_saved_codes_round_trip(tmp_path, monkeypatch):
+    # offsets of the stand-in's cursors become strings in lane.json
+    monkeypatch.setattr(lane, "lane_ports", lambda: ["fine0", "coarse0"])
+    codes = lane.codes_from_lists(1, 16, [32] * 17, [33, 29, 20, 15, 24])
+    found = {"cursors": {-1: 0.004, 0: 0.2, 1: 0.06, 2: 0.02}, "v_low": 0.05, "t_star": 2e-9}
+    record = {"codes": codes, "standin": found}
+    path = tmp_path / "lane.json"
+    path.write_text(json.dumps(record))
+    setup = type("S", (), {"vdd": 0.7})()
+    saved = lane.saved_codes(setup, path)
+    assert saved.codes == codes
+    assert saved.detail["cursors"][0] == pytest.approx(0.2)
+    assert saved.detail["t_star"] == pytest.approx(2e-9)
+    sent = m.prbs7(60)
+    direct = lane.standin_from(codes, found, setup)
+    assert saved.eye(sent, 10, 50) == pytest.approx(direct.eye(sent, 10, 50))
+    path.write_text(json.dumps({"codes": codes}))
+    with pytest.raises(lane.LaneError):
+        lane.saved_codes(setup, path)
