@@ -132,6 +132,8 @@ def main(argv=None):
     parser.add_argument("--cases", type=Path, default=CASES)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", help="case names to run")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit 1 when any case misses, for a fault run on cases that pass")
     args = parser.parse_args(argv)
 
     if not args.model.is_file() or not os.access(args.model, os.X_OK):
@@ -167,6 +169,9 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"calibration_failures_flagged = {flagged}")
+    if args.strict and failures:
+        print(f"logic bench: {failures} of {len(cases)} cases missed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -52,6 +52,7 @@ DATA_SOURCE_OHM   = 200.0
 DATA_EDGE_PS      = 15.0
 NEIGHBOUR_OHM     = 50.0
 NEIGHBOUR_EDGE_PS = 15.0
+SEEDED_NEIGHBOURS = (0x15, 0x2A, 0x33, 0x4C)
 OTHER_BITS        = 15
 TABLE_STEP_PS     = 2.0
 MAX_STEP_PS       = 2.0
@@ -360,6 +361,9 @@ class Stimulus:
         for net in ("agg_da", "agg_db", "agg_ca", "agg_cb"):
             if self.aggressors is None:
                 out.append(f"Vn{net} n_{net} 0 0")
+            elif "seeded" in self.aggressors:
+                out.append(agg.b_source(f"Bn{net}", f"n_{net}", "0",
+                                        self.aggressors["seeded"][net], "V"))
             else:
                 out.append(agg.b_source(f"Bn{net}", f"n_{net}", "0",
                                         self.aggressors["neighbour"], "V"))
@@ -376,6 +380,10 @@ class Stimulus:
                     f"Iagg_tx vdd_tx vss_tx {idle:.6g}",
                     f"Iagg_rx vdd_rx vss_rx {receivers[0][1]:.6g}", ""]
         table = self.aggressors
+        if "seeded" in table:
+            return ["* fifteen other bits, each its own PRBS7 with an averaged transition charge",
+                    agg.b_source("Bagg_tx", "vdd_tx", "vss_tx", table["tx"], "I"),
+                    agg.b_source("Bagg_rx", "vdd_rx", "vss_rx", receivers, "I"), ""]
         return ["* fifteen other bits, each drawing the lane bit's own transmit current",
                 "* and returning its termination current through vss_rx",
                 agg.b_source("Bagg_txl", "vdd_tx", "vss_tx", table["local"], "I"),
@@ -577,8 +585,8 @@ def transmit_deck(setup, victim, neighbour, pad_start, stop_s):
               "Rtagg_a rx_agg_a 0 {50*rscale}",
               "Rtagg_b rx_agg_b 0 {50*rscale}", ""]
     lines += ["* transmitter, package and termination",
-              "Xtxdiv ck4_0 txrst_n ck2 ck2b vdd_tx 0 tx_div2g",
-              "Xtxbit d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270 txd "
+              "Xtxsync ck4_0 ck4_180 txrst_n txrst_leaf vdd_tx 0 tx_rstsync",
+              "Xtxbit d0 d1 d2 d3 d4 d5 d6 d7 txrst_leaf ck4_0 ck4_90 ck4_180 ck4_270 txd "
               "vdd_bit vss_bit tx_bit",
               "Xpkg txd agg_a agg_b rxd rx_agg_a rx_agg_b package",
               "Xterm rxd vdd_rx vss_term rx_term", ""]
@@ -664,6 +672,27 @@ def aggressor_sources(setup, sent, transmit):
     return table, sign
 
 
+def neighbour_bits(sent, table, sign):
+    """Bits of the data trace's two neighbours, as the sources send them."""
+    count = len(sent) + 8
+    if "seeded" in table:
+        return tuple(agg.prbs7(count, seed) for seed in SEEDED_NEIGHBOURS[:2])
+    data = agg.neighbour_data(list(sent) + [sent[-1]] * 8, sign)
+    return data, data
+
+
+def seeded_sources(setup, sent, transmit):
+    """The first lane's aggressors: each neighbour its own PRBS7, and the other
+    bits' transitions drawing an averaged charge on the TX die."""
+    count = len(sent) + 8
+    delay_ps = transmit["pad_start"] * 1e12
+    nets = ("agg_da", "agg_db", "agg_ca", "agg_cb")
+    neighbours = {net: agg.neighbour_pwl(setup.gbps, count, seed=seed, vdd=setup.vdd,
+                                         delay_ps=delay_ps)
+                  for net, seed in zip(nets, SEEDED_NEIGHBOURS)}
+    return {"seeded": neighbours, "tx": agg.tx_supply_pwl(setup.gbps, count, delay_ps=delay_ps)}
+
+
 # -----------------------------------------------------------------------------
 # codes: from the training logic on the model, or the stand-in
 # -----------------------------------------------------------------------------
@@ -722,10 +751,11 @@ def model_codes(setup):
     codes = codes_from_lists(found["coarse"], found["fine"], found["trims"], found["taps"],
                              delay_code_range(delay_lines(lane_ports())))
 
-    def eye(sent, first, last):
+    def eye(sent, first, last, neighbours=(None, None)):
         return float(model.lane_eye(setup.header, setup.netlist, folder, found, sent,
-                                    first, last))
-    return Codes(codes, "model", eye)
+                                    first, last, neighbours))
+    detail = {"model_rows": found["rows"], "model_bit": found["bit"]}
+    return Codes(codes, "model", eye, detail)
 
 
 def standin_codes(setup):
@@ -751,7 +781,7 @@ def standin_codes(setup):
 def standin_from(codes, found, setup):
     cursors = {int(k): float(v) for k, v in found["cursors"].items()}
 
-    def eye(sent, first, last):
+    def eye(sent, first, last, neighbours=(None, None)):
         return pulse_eye(cursors, found["v_low"], codes["taps"], setup.vdd, sent, first, last)
     # cursor offsets come back from lane.json as strings
     detail = {k: v for k, v in found.items() if k != "levels"}
@@ -990,7 +1020,7 @@ def agreement(source, lane_eye, model_eye):
             error: 100 * abs(lane_eye - model_eye) / abs(lane_eye)}
 
 
-def run(setup, source="auto", saved=None):
+def run(setup, source="auto", saved=None, aggressors="seeded"):
     ui = setup.ui
     progress = setup.progress
     sent_count = SETTLE_BITS + CHECKED_BITS + LATENCY_UI
@@ -1003,7 +1033,10 @@ def run(setup, source="auto", saved=None):
 
     progress.step("transmit run for the aggressor currents and the crosstalk sign")
     transmit = transmit_run(setup, sent)
-    table, sign = aggressor_sources(setup, sent, transmit)
+    if aggressors == "worst-case":
+        table, sign = aggressor_sources(setup, sent, transmit)
+    else:
+        table, sign = seeded_sources(setup, sent, transmit), 0
 
     progress.step(f"PRBS7 run of {stop_ui} UI")
     stimulus = Stimulus(setup, sent, codes.codes, stop_ui, aggressors=table)
@@ -1027,7 +1060,7 @@ def run(setup, source="auto", saved=None):
     if samples != CHECKED_BITS:
         raise LaneError(f"the eye holds {samples} samples, {CHECKED_BITS} expected")
     pj, power = energy(waves, setup, float(setup.launch(first)), float(setup.launch(last)))
-    model_height = codes.eye(sent, first, last)
+    model_height = codes.eye(sent, first, last, neighbour_bits(sent, table, sign))
 
     files = [setup.netlist] + setup.channel + setup.hierarchy
     record = {"codes": codes.codes, "source": codes.source, "grid0": grid0,
@@ -1059,6 +1092,7 @@ def run(setup, source="auto", saved=None):
         "tap_v00": codes.codes["taps"]["00"],
         "trim_code": codes.codes["trims"]["mon"],
         "neighbour_sign": sign,
+        "aggressors_worst_case": int(aggressors == "worst-case"),
         "xtalk_c0_mv": transmit["xtalk"][0] * 1e3,
         "pad_c0_mv": transmit["victim"][0] * 1e3,
         "other_bits_peak_ma": max(a[1] + b[1] for a, b in zip(table["local"], table["pad"]))
@@ -1082,12 +1116,16 @@ def main(argv=None):
                         "exists)")
     parser.add_argument("--codes-json", help="reuse the codes of an earlier run's lane.json")
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS)
+    parser.add_argument("--aggressors", choices=("seeded", "worst-case"), default="seeded",
+                        help="seeded: each neighbour and other bit its own PRBS7 with averaged "
+                        "supply charge; worst-case: the fifteen bits switching together at the "
+                        "lane bit's own measured current, neighbours on the worst pattern")
     args = parser.parse_args(argv)
     overrides = dict(item.split("=", 1) for item in args.overrides)
     tag = args.corner + "".join(f"-{k}{v}" for k, v in overrides.items())
     rundir = args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run/lane" / tag
     setup = Setup(args.corner, overrides, rundir, Progress(tag), args.max_step_ps)
-    figures = run(setup, args.codes, args.codes_json)
+    figures = run(setup, args.codes, args.codes_json, args.aggressors)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
