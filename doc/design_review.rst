@@ -149,3 +149,176 @@ The cases of the second review, found by reading the plan, are listed in the fol
      - model_phase deck, schematic: phase_sigma_ps 6.02, 8.05 and 5.18 ps at tt, ss and ff (0.096,
        0.129 and 0.083 UI), in 69, 60 and 59 CPU s. The same sigma on every device is pessimistic for
        the wide tree drivers. The margin with this figure is pending with the model (timing_margin).
+
+3 Review of the first lane
+--------------------------
+
+The review of the first transistor lane read its cells, decks, lane bench, package model, tests and
+documents and ran short decks of its own. Its findings, with what was done about each, are listed in the
+following table. An open finding keeps its item in signoff/pending or its entry in doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - L-1
+     - A
+     - The bus jumps 20 to 28 mV within 8 ps of each clock edge with all seventeen slicers clocked, so trip
+       points differ by phase and between calibration and operation, while the single-slicer bench reads 0 mV.
+     - Open. A neutralised slicer, a star bus fed from its centre and a transmission-gate calibration path
+       were built and measured but not taken (doc/failures.md, 3.20): the kick was only partly cut and a
+       level-dependent shift of about 5 mV remained. The lane's trims now come from training on the model.
+     - Not covered in CI. Seventeen-slicer bus deck built with that rework, not run in its final form.
+   * - L-2
+     - A
+     - The capacitive trim follows the log of a load ratio: -85/+42 mV at tt, 1.26 mV/LSB at 370 mV.
+     - Open. A symmetric trim reached +-93 mV at every corner but broke the step and clk to q limits
+       (doc/failures.md, 3.20).
+     - Pending (offset_trimmed, offset_sigma, offset_count).
+   * - L-3
+     - A
+     - A coarse code change gives a 15 ps ck8 pulse and loses a cycle at ss; the code-change check allows
+       three half periods.
+     - Open. A thermometer rx_dly with twelve coarse units passed an exact edge-count bench at ss, ff and
+       the crossings, but fails at its heavy codes at ss and was not taken (doc/failures.md, 3.15). The
+       logic moves coarse and fine one unit an update.
+     - Code-step bench of that rework: 256/128/64 edges exactly, shortest ck8 pulse 43.4 ps at ss. Not in CI.
+   * - L-4
+     - B
+     - Coarse steps exceed the fine range by 1.9, 10.7 and 1.1 ps; the ff range is 100.3 ps.
+     - Open with L-3. The logic measures the coarse step in fine codes from the delay table.
+     - rx_dly_table bench of the rework: no gap at any corner, 143 ps at ff.
+   * - L-5
+     - A
+     - The shared tx_div2g drives one bit's load; with sixteen, ck2 arrives 312 ps after ck4_0 at ss.
+     - A divider a bit, abutting its tx_ser84, and a reset synchronised once and sent on a matched tree.
+     - tx_rstsync and tx_bit benches: release margin 37.7/80.9/12.3 ps, setup and hold at tx_ser41
+       113.7/60.3 ps at ss and 138.9/40.5 ps at ff, 0 pattern errors. Lane at tt, ss and ff.
+   * - L-6
+     - B
+     - c2 reaches the leaf 24 ps after the phases at ss with doubled wires.
+     - lc2 and lc2b retimed at rx_ckloc on lp270.
+     - rx_clock_demux bench: setup 55.2 ps and hold 190.6 ps at the demux at ss.
+   * - L-7
+     - B
+     - ck8's duty error puts p0 to p90 at 64.3 ps at ss; the bench was not driven by the clock lane.
+     - Open. The bench is now driven by tx_clklane through the package; an RC-averaged correction removed
+       too little and was taken out (doc/failures.md, 3.17).
+     - rx_ckbuf bench with the clock lane: 63.6/65.1/64.4 ps at tt, ss and ff.
+   * - L-8
+     - B
+     - tx_drv's high side is 60.2 ohm at ss.
+     - 890-fin pull-up with 41 ohm x rscale.
+     - Block rows driver_high_ohm and driver_low_ohm on the tx_drv deck at every corner.
+   * - L-9
+     - B
+     - The other bits draw 0.6 mA averages, with no data-dependent driver current and no return through
+       vss_rx.
+     - Open. The worst-case model is built (`--aggressors worst-case`) and makes 8 errors of 127 at ss,
+       through common-mode bounce of the TX die (doc/failures.md, 4.10). The lane rows keep the first
+       model.
+     - Lane at ss with worst-case aggressors, outside CI.
+   * - L-10
+     - B
+     - Five one-line mutations of the measurement code pass its tests.
+     - Known-answer tests for eye, energy and code derivation, compare in both orders, an exact eye sample
+       count.
+     - Each of the five mutations (ten variants) fails a unit test; applied to scratch copies.
+   * - L-11
+     - B
+     - The planted lane fault was caught only through a stale generated file.
+     - The lane fault is replaced by a slip in tx_drv's body aimed at its block row.
+     - Fault tx_drv_pullup_fins on driver_high_ohm.
+   * - L-12
+     - B
+     - CI runs the lane alone, and make benches and make crossed go on after a failure.
+     - Block rows on the tx_drv, rx_dfemux and rx_clock_reset decks; both targets now fail.
+     - Rows driver_*, ring_*, reset_* and quadrature_p0_p90 at every corner.
+   * - L-13
+     - B
+     - The lane runs at 7.2 CPU s a UI.
+     - B-source aggressors, 127 bits in 182 UI, codes from the model instead of a timing run, .ic on the
+       clock buffer's self-bias.
+     - 3.9 CPU s a UI at tt against the plan's 2.5 (not met; static decoders still in the cells).
+   * - L-14
+     - B
+     - The DFE ring bench launches its candidates 25 ps after the clock with ideal clocks.
+     - Open. The model bench's hand-off deck drives the mux with the next phases' muxes and the real
+       retimer as load; the ring with real slicers and rx_ckloc is not built.
+     - dfe_handoff from the model bench at every corner.
+   * - L-15
+     - B
+     - A 16-tap monitor jump settles in about 105 ns at ss while the counts wait one tap's time.
+     - The logic waits a base time plus a slope times the jump's bit length (WAITS register).
+     - Logic bench case long_monitor_jump_ff. The rx_vref jump table is not run.
+   * - L-16
+     - C
+     - rx_div4p forces only one half in reset, so p90 toggles.
+     - Both halves forced.
+     - Block rows reset_phase_swing and reset_first_pulse at every corner.
+   * - L-17
+     - B
+     - With doubled wires the eye falls along the bus fed from one end.
+     - Open. A centre-fed star bus was built with the slicer rework and not taken.
+     - Lane with doubled wires at every corner (stretch rows).
+
+4 Review of the changed plan
+----------------------------
+
+The cases found in the changed plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 4 30 30 30
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix or reason for none
+     - Covering test or run
+   * - P-1
+     - A
+     - An auxiliary trim pair adds 21 mV x its gm ratio of offset.
+     - Capacitors behind switches on both sides were built; the trim met its range but not its step, clk to q
+       or the 8 mV residual, and was not taken.
+     - Offset bench of that slicer at tt: 9.82 mV over 340 slicers (doc/failures.md, 3.20).
+   * - P-2
+     - A
+     - A 73 ps coarse unit at ss exceeds a ck8 half period.
+     - Twelve units of at most 32.4 ps at ss in the rework, not taken (L-3).
+     - Code-step bench of the rework at ss: no pulse under 43.4 ps.
+   * - P-3
+     - A
+     - 150 UI cannot carry 127 compared bits.
+     - 127 bits in 182 UI.
+     - bits_checked = 127 at every corner.
+   * - P-4
+     - A
+     - The offset bench at 17 decisions a slicer costs 16 to 43 CPU minutes a corner.
+     - Open. Six decisions a slicer at stated levels still took 43 CPU minutes at tt.
+     - Pending (bench-offset).
+   * - P-5
+     - A
+     - CI at the plan's own aims sums to about 219 CPU minutes.
+     - Open. The per-bench CPU of this tree is recorded in the datasheet against the plan's table.
+     - One CI run (datasheet, CPU table).
+   * - P-6
+     - A
+     - Independent PRBS aggressors reach half the worst di/dt.
+     - Open with L-9.
+     - Lane at ss with worst-case aggressors, outside CI.
+   * - P-7
+     - B
+     - The floorplan came last.
+     - The floorplan table is in the datasheet, with the routes the netlists carry checked against it.
+     - Datasheet, floorplan section.
+   * - P-8
+     - B
+     - A reset retimed in each bit can release one bit a ck4 cycle late; lc2 on lp180 races the demux.
+     - The reset is synchronised once and distributed; lc2 is retimed on lp270.
+     - tx_rstsync and rx_clock_demux benches at ss and ff.

@@ -58,7 +58,7 @@ struct Options {
     double max_us = 300;
     double bench_us = 20;
     int codes_bit = 0;
-    std::string codes_out, codes_in, bits_in, trace_out;
+    std::string codes_out, codes_in, bits_in, trace_out, bathtub_out;
     bool search = true;
     bool no_data = false;
     bool noise = true;
@@ -120,6 +120,8 @@ Options parse(int argc, char** argv)
             o.bits_in = value();
         else if (a == "--trace")
             o.trace_out = value();
+        else if (a == "--bathtub")
+            o.bathtub_out = value();
         else if (a == "--first")
             o.first = parse_uint(value(), a);
         else if (a == "--last")
@@ -346,7 +348,7 @@ void write_codes(const std::string& path, int bit, int coarse, int fine, const C
 // Worst timing margin over the sixteen bits from the statistical eye, with each bit's thresholds
 // taken as the slicer sees them: tap less the zero level and the mean residual offset of its phases.
 double timing_margin_ui(const Params& p, const Figures& f, int coarse, int fine,
-                        const std::array<Controls, BITS>& codes)
+                        const std::array<Controls, BITS>& codes, const std::string& bathtub_out)
 {
     stat_eye::Channel ch;
     ch.ui_ps = p.ui;
@@ -382,6 +384,16 @@ double timing_margin_ui(const Params& p, const Figures& f, int coarse, int fine,
             th.v[d1][d2] = level - p.bus_zero + residual / PHASES;
         }
         auto r = stat_eye::margin(ch, th, a, sample_ps, phases, p.phase_sigma + skew_spread);
+        if (r.margin_ui < worst && !bathtub_out.empty()) {
+            std::ofstream out(bathtub_out);
+            out << "time_ps,ber\n";
+            for (const auto& [t, ber] : r.bathtub)
+                out << t << "," << ber << "\n";
+            out << "# bit " << b << ", edges " << r.left_ps - sample_ps << " and " << r.right_ps - sample_ps
+                << " ps, one-sided " << p.phase_sigma + skew_spread << " ps\n";
+            if (!out)
+                throw std::runtime_error("cannot write bathtub " + bathtub_out);
+        }
         worst = std::min(worst, r.margin_ui);
     }
     return worst;
@@ -538,7 +550,7 @@ int train(const Options& o)
 #ifdef BEDEYE_STAT_EYE
         double margin_start = cpu_seconds();
         if (closed == 0 && o.margin)
-            print("timing_margin_ui", timing_margin_ui(p, f, run.coarse, run.fine, codes));
+            print("timing_margin_ui", timing_margin_ui(p, f, run.coarse, run.fine, codes, o.bathtub_out));
         print("ber_target", BER_TARGET);
         print("dj_ui_pp", f.number_or("dj_ui_pp", 0.05));
         print("cpu_margin_s", cpu_seconds() - margin_start);

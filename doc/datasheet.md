@@ -22,22 +22,23 @@ resistance (M4 20.3 Ω/µm, M6 11.9 Ω/µm) and 0.18 fF/µm.
 
 ## 2 Blocks
 
-The seventeen leaf blocks are listed below with their ports, in order; vdd and vss follow on every block.
+The eighteen leaf blocks are listed below with their ports, in order; vdd and vss follow on every block.
 Transistor counts are flattened.
 
 | Block | Ports | Function | Devices |
 |---|---|---|---|
-| tx_div2g | ck4_0 rst_n ck2 ck2b | 4 GHz to 2 GHz with reset (shared) | 26 |
+| tx_rstsync | ck4_0 ck4_180 rst_n rst_leaf | reset synchroniser and matched reset tree (shared) | 76 |
+| tx_div2g | ck4_0 rst_n ck2 ck2b | 4 GHz to 2 GHz with reset, one a bit | 30 |
 | tx_ser84 | d0..d7 ck2 ck2b q0..q3 | 8:4 latch-mux | 104 |
 | tx_ser41 | q0..q3 ck4_0 ck4_90 ck4_180 ck4_270 dout | 4:1 mux with retiming | 92 |
-| tx_drv | din pad | SST driver, 48 Ω at tt | 8 |
+| tx_drv | din pad | SST driver, 50 Ω ±10 % at tt, ss and ff | 8 |
 | rx_term | pad | 50 Ω × rscale to vss | 0 |
 | rx_ckbuf | ckpad ckb | AC-coupled self-biased clock buffer (shared) | 8 |
 | rx_dly | ckb fine0..fine4 coarse0 coarse1 upd ck8 ck8b | 5-bit fine and 2-bit coarse delay (shared) | 345 |
-| rx_div4p | ck8 ck8b rst_n p0 p90 p180 p270 | quadrature divide-by-two (shared) | 50 |
+| rx_div4p | ck8 ck8b rst_n p0 p90 p180 p270 | quadrature divide-by-two, both halves held in reset (shared) | 64 |
 | rx_div2g | p0 rst_n c2 c2b | 4 GHz to 2 GHz (shared) | 27 |
 | rx_cktree | p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b | matched tree to the farthest leaf (shared) | 120 |
-| rx_ckloc | t0..t270 tc2 tc2b lp0..lp270 lc2 lc2b | per-bit phase buffers | 24 |
+| rx_ckloc | t0..t270 tc2 tc2b lp0..lp270 lc2 lc2b | per-bit phase buffers, lc2 retimed on lp270 | 52 |
 | rx_calsw | pad vcal cal bus | calibration switch | 4 |
 | rx_slicer | in ref clk trim0..trim5 q qb | PMOS-input StrongARM with trim | 34 |
 | rx_dfemux | s11 s10 s01 s00 dm1 dm2 force sel1 sel0 d db ck | candidate mux with phase latch | 40 |
@@ -48,7 +49,65 @@ Transistor counts are flattened.
 rx_dfemux carries a phase clock ck beyond the plan's port list. Its latch holds each decision until the next
 two phases and the retimer have used it (second review, case 1).
 
-## 3 Lane
+## 3 Floorplan
+
+The group is a row of seventeen columns at the 50 µm bit pitch on each die. The clock bit sits in the
+middle column (x = 0) and the sixteen data bits at x = ±50 to ±400 µm, so the farthest bits are 400 µm
+from the clock bit. The lane deck's bit is the one at x = +400 µm, at the end of the longest path of both
+clock trees. Within a column, y is measured from the bump row towards the core. The block placements of one
+bit and of the group are given below.
+
+| Die | Block | Column | Placement in the column (x, y in µm) |
+|---|---|---|---|
+| TX | pad_esd and bump | every bit, clock bit | x 25, y 0 to 25 |
+| TX | tx_drv | every bit, clock bit | beside the pad, y 25 to 30 |
+| TX | tx_ser41 | every bit, clock bit | abutting tx_drv, y 30 to 34 |
+| TX | tx_ser84 | every bit | abutting tx_ser41, y 34 to 38 |
+| TX | tx_div2g | every bit | abutting tx_ser84, y 38 to 40 |
+| TX | tx_rstsync flops and root | clock bit | y 40 to 44, root of the reset tree |
+| TX | reset tree repeaters | between columns | spine repeaters at x = ±45, ±90, ±135, ±180; b1 at ±225; halfway repeaters at ±175, ±275; b2 at ±125, ±325; tees at ±75, ±175, ±275, ±375 |
+| RX | pad_esd, bump and rx_term | every bit, clock bit | x 25, y 0 to 25 |
+| RX | rx_calsw | every bit | x 25, y 25 to 30, at the centre of the bus |
+| RX | 16 rx_slicer and the monitor | every bit | along the bus at y 30 to 45, phase groups p0, p90, p180, p270 at x 0 to 12.5, 12.5 to 25, 25 to 37.5, 37.5 to 50; monitor with p0 |
+| RX | rx_dfemux | every bit | one beside each phase group, y 45 to 50 |
+| RX | rx_vref | every bit | x 15 to 35, y 50 to 65 |
+| RX | rx_ckloc | every bit | x 25, y 65 to 70, at the tree leaf |
+| RX | rx_retime | every bit | x 20 to 30, y 70 to 75 |
+| RX | rx_demux (5) | every bit | x 10 to 40, y 75 to 80, beside the word logic |
+| RX | rx_ckbuf, rx_dly, rx_div4p, rx_div2g | clock bit | abutting in that order from the clock pad, y 25 to 60 |
+| RX | rx_cktree root | clock bit | y 60 |
+
+The routes longer than 10 µm are listed below. Each is simulated as distributed RC with the kit's layer
+resistance (M4 20.3 Ω/µm, M6 11.9 Ω/µm) and 0.18 fF/µm, times wire_scale, and every other net carries
+0.15 fF × wire_scale. Blocks listed as abutting have no route over 10 µm between them.
+
+| Die | Route | From, to | Layer | Length (µm) |
+|---|---|---|---|---|
+| TX | reset spine | tx_rstsync root to b1, each side | M6 | 225, in five runs of 45 |
+| TX | reset branch | b1 to b2, two a side | M6 | 100, repeated halfway |
+| TX | reset branch | b2 to a tee, two each | M6 | 50 |
+| TX | reset drop | tee to tx_div2g rst_n, two each | M6 | 25 |
+| TX | reset, root to every divider | | M6 | 400 |
+| RX | clock tree, six clocks (p0, p90, p180, p270, c2, c2b) | root to b1, each side | M6 | 225 |
+| RX | clock tree branches | b1 to b2, b2 to b3, b3 to rx_ckloc | M6 | 100, 50, 25 |
+| RX | clock tree, root to every leaf | | M6 | 400 |
+| RX | lp0, lp90, lp180, lp270, lc2, lc2b | rx_ckloc to the slicers, rx_dfemux, rx_retime and rx_demux | M4 | 25 each way from the centre |
+| RX | slicer bus | rx_calsw to the 17 slicer inputs | M4 | 25 each way from the centre |
+| RX | v11, v10, v01, v00, vmon | rx_vref along the slicer row | M4 | 25 each way from the centre |
+| RX | DFE decisions d0, d90, d180, d270 | each rx_dfemux to the dm1 and dm2 inputs of the next two | M4 | 12.5 (next phase), 25 (two phases on), 37.5 (p270 to p0) |
+| RX | decisions to the retimer | rx_dfemux d and the monitor q to rx_retime | M4 | up to 25 |
+
+The four ck4 phases are delivered at every column by the group's clock source, which is outside the IP, so
+no ck4 route is carried. The word logic's inputs and outputs (d0 to d7, and e and o of the demuxes) are
+placed by the logic flow and are not in the table.
+
+The netlists carry these routes with four differences, which the doubled-wire work will close: the slicer
+bus runs 50 µm from rx_calsw at one end instead of 25 µm each way from the centre, the lp and lc2 routes run
+50 µm from one end with their loads lumped at the far end (pessimistic), the DFE decision routes of up to
+37.5 µm and the decision routes into rx_retime carry only 0.15 fF, and the rx_cktree cell spans 375 µm to its
+farthest leaf instead of 400 µm.
+
+## 4 Lane
 
 The lane deck holds one data bit at the farthest tree leaf and the clock lane, both traces with two driven
 neighbours, and fifteen other bits switching on each die supply. It holds 2665 transistors. The
@@ -81,21 +140,35 @@ against the sampling time.
 ![Eye at ss](plots/eye_ss.png)
 ![Margin scan at tt](plots/margin_tt.png)
 
-## 4 Transmitter
+## 5 Transmitter
 
-The transmitter figures below come from the tx_* block decks.
+Each bit has its own tx_div2g abutting its tx_ser84, so ck2 has no route and every divider carries one bit's
+load. The reset is synchronised once at the clock bit (tx_rstsync, first flop on ck4_0, second on ck4_180)
+and sent on a matched, repeated M6 tree, and every divider first toggles on the next ck4_0 edge. A release
+that reaches a divider at least 10 ps before a ck4_0 edge is taken on that edge, and one that arrives 2 ps or
+less after it waits for the next, so the tree's skew between bits, ck4 delivery included, must stay inside
+that window. The transmitter figures below come from the tx_* block decks, with sixteen bits' load on the
+reset tree.
 
 | Figure | Deck | tt | ss | ff |
 |---|---|---|---|---|
-| ck4_0 to ck2 delay (ps) | tx_div2g | 39.9 | 53.4 | 31.7 |
-| ck to dout delay (ps) | tx_ser41 | 15.4 | 19.3 | 13.1 |
-| duty error of 1010 at the pad (ps) | tx_ser41 | 0.52 | −0.07 | 0.99 |
-| output resistance, high / low (Ω) | tx_drv | 48.1 / 48.9 | 60.2 / 50.7 | 46.7 / 49.9 |
-| swing into 50 Ω, before the package (mV) | tx_drv | 366 | 303 | 409 |
-| driver energy at 50 % density (pJ/bit) | tx_drv | 0.177 | 0.159 | 0.188 |
-| pattern errors, 64 bits, divider to pad | tx_bit | 0 | 0 | 0 |
+| reset release after the preceding ck4_0 edge (ps) | tx_rstsync | 39.7 | 82.9 | 14.3 |
+| margin to the divider's aperture (ps) | tx_rstsync | 37.7 | 80.9 | 12.3 |
+| ck4_0 to ck2 delay (ps) | tx_div2g | 32.5 | 41.5 | 27.3 |
+| ck2 to ck2b skew (ps) | tx_div2g | 3.5 | 4.3 | 3.1 |
+| q change after ck4_0 (ps) | tx_bit | 41.8–49.2 | 54.3–63.3 | 34.5–41.1 |
+| setup / hold at tx_ser41 (ps) | tx_bit, tx_ser41 | not run | 113.7 / 60.3 | 138.9 / 40.5 |
+| duty error of 1010 at the pad (ps) | tx_ser41 | 0.52 | 0.29 | 0.66 |
+| output resistance, high / low (Ω) | tx_drv | 48.9 / 48.9 | 47.6 / 50.7 | 53.0 / 49.9 |
+| swing into 50 Ω, before the package (mV) | tx_drv | 355 | 318 | 383 |
+| driver energy at 50 % density (pJ/bit) | tx_drv | 0.182 | 0.176 | 0.188 |
+| divider energy (fJ/bit) | tx_div2g | 0.90 | 0.79 | 1.12 |
+| pattern errors, 64 bits, sixteen bits' reset load | tx_bit | 0 | 0 | 0 |
 
-## 5 Package
+The setup and hold at tx_ser41 are the tx_bit q times against the window in which tx_ser41 takes a q change
+(−6 to 177 ps after ck4_0 at ss, −6 to 180 ps at ff, bisected to 2 ps on the tx_ser41 deck).
+
+## 6 Package
 
 The package model is a 25 mm coupled three-line RLGC ladder of 50 sections with skin and dielectric
 branches, bump and via transitions placed to echo into h1 and h2, and 120 fF × cscale of pad and ESD at each
@@ -111,7 +184,7 @@ end. Its figures below come from bench/channel.sp, driven by an ideal 0 to vdd s
 ![S21 of the victim](plots/channel_s21.png)
 ![Pulse response](plots/channel_pulse.png)
 
-## 6 Receiver
+## 7 Receiver
 
 The receiver figures below come from the rx_* block decks.
 
@@ -137,20 +210,169 @@ The receiver figures below come from the rx_* block decks.
 | root to farthest leaf delay (ps) | rx_cktree | 109.3 | 128.8 | 98.4 |
 | leaf to leaf skew (ps) | rx_cktree | 0.017 | 0.036 | 0.008 |
 | t0 to t90 spacing (ps) | rx_cktree | 62.49 | 62.49 | 62.49 |
-| leaf to lp delay (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
+| leaf to lp delay, before lc2 was retimed (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
 | coarse steps (ps) | rx_dly_table | 41.9 / 43.3 / 47.2 | 73.3 / 92.2 / 72.9 | 23.9 / 24.5 / 26.5 |
 | mean fine step (ps) | rx_dly_table | 1.46 | 2.63 | 0.82 |
 | range, coarse and fine (ps) | rx_dly_table | 177 | 320 | 100 |
 | fine step min / max (ps), monotonic | rx_dly | 1.30 / 1.64, yes | not run | not run |
 | p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.80 / 62.21 | 62.87 / 62.16 | 62.75 / 62.26 |
+| output swing in reset (mV), first phase pulse after release (ps) | rx_clock_reset | 2.3, 123.7 | 2.3, 124.2 | 2.6, 123.6 |
+| lc2 after lp180 at the leaf loads (ps), setup / hold at the demux (ps) | rx_clock_demux | 92.2, 58.9 / 188.9 | 101.1, 55.2 / 190.6 | 87.6, 62.0 / 186.8 |
 | ck8 to p0 delay (ps), duty of p0 (%) | rx_div4p | 29.4, 49.6 | 38.6, 49.9 | 23.7, 49.6 |
 | p0 to c2 delay (ps), duty of c2 (%), c2 to c2b skew (ps) | rx_div2g | 25.0, 50.5, 2.5 | 32.7, 50.8, 4.0 | 20.2, 50.3, 1.7 |
 | p0 to p90 over the codes run (ps) | rx_dly_div4p | not run | 59.7 to 62.3 | 62.3 to 62.9 |
-| duty of ckb / p0, 0.12 V p-p clock after the package (%) | rx_ckbuf | 50.2 / 50.3 | 51.1 / 50.6 | not run |
-| p0 to p90 behind rx_ckbuf (ps) | rx_ckbuf | 62.97 | 64.3 | not run |
+| p0 to p90 behind the clock lane, package and rx_ckbuf (ps), ck8 duty (%) | rx_ckbuf, with the thermometer rx_dly that was not taken | 63.64, 50.9 | 65.12, 52.5 | 64.43, 51.8 |
 | shortest pulse on ck8 / p0 / c2 after code jumps (ps) | rx_dly_div2g | not run | 27.9 / 101 / 222 | not run |
 
-## 7 Energy
+## 8 Training logic
+
+The training logic is SystemVerilog in rtl/, top module bedeye_logic for sixteen bits, with one 32-bit word a
+bit at 500 MHz and 2 GHz gearboxes next to tx_ser84 and rx_demux. It trains from reset in six steps (offset,
+sweep, adapt, re-sweep, re-adapt, re-trim), each with a time-out and a status bit, and rtl/README.md gives its
+design, the adaptation and the sweep. On the link model's corner cases the whole training took 43.9, 41.3 and
+46.8 µs at tt, ss and ff, and at most 126 µs in any case of the logic bench, against 250 µs. Synthesis with
+Yosys and the kit's RVT libraries at the slow corner gives 51,607 cells and 7,857 flip-flops, against the
+plan's 20,000 cells (`make cells`).
+
+### 8.1 Registers
+
+All registers are 32 bits wide at the byte addresses below. Unused bits read zero, and an access to an
+unmapped address or a write to a read-only register answers with pslverr. Registers 0x044 to 0x06C show
+the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit steps through the bits.
+
+| Address | Name | Field | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x000 | ID | id | 31:0 | 0xBEDE0010 | fixed, NBITS in the low bits |
+| 0x004 | CTRL | start | 0 | 0 | write 1 to start training, reads 0 |
+| | | dfe_bypass | 1 | 0 | all four thresholds on vmid |
+| | | enable_offset | 2 | 1 | step 1 |
+| | | enable_sweep | 3 | 1 | step 2 |
+| | | enable_adapt | 4 | 1 | steps 3 and 5 |
+| | | enable_resweep | 5 | 1 | steps 4 and 5 |
+| | | enable_retrim | 6 | 1 | step 6 |
+| | | enable_monitor_trim | 7 | 1 | monitor trimmed before each pattern |
+| | | auto_start | 8 | 1 | train after reset |
+| | | tx_enable | 9 | 1 | transmit PRBS7, else zeros |
+| | | error_clear | 10 | 0 | write 1 to clear the error counters, reads 0 |
+| 0x008 | STATUS | see section 6 | 31:0 | 0 | read only |
+| 0x00C | BIT_FLAGS | offset | 15:0 | 0 | bit b has a trim at code 0 or 63 |
+| | | level | 31:16 | 0 | bit b left an edge unused |
+| 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | a threshold of bit b moved more than two taps in the last pass |
+| | | fault | 31:16 | 0 | bit b could not form its four thresholds |
+| 0x014 | PRESET | vmid | 5:0 | 20 | preset vmid tap |
+| | | h1 | 14:8 | 7 | preset h1, signed taps |
+| | | h2 | 22:16 | 2 | preset h2, signed taps |
+| 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 16, −16 | signed taps |
+| 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
+| | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
+| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
+| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 45, 15 | µs, 0 turns the time-out off |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 45, 2 | µs |
+| 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
+| | | settle_base | 15:8 | 16 | words of every tap wait |
+| | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
+| | | dly_wait | 31:24 | 8 | words after the last delay move |
+| 0x02C | SWEEP_CFG | code_words | 15:0 | 256 | words of a full count |
+| | | move_wait | 23:16 | 2 | words between delay moves |
+| | | start_wait | 31:24 | 64 | words before the first step |
+| 0x030 | CAL_CFG | cal_tap | 5:0 | 30 | tap of every line in offset calibration |
+| 0x034 | DELAY | coarse | 3:0 | 0 | read only |
+| | | fine | 12:8 | 16 | read only |
+| | | busy | 15 | 0 | sweep running |
+| | | centre | 27:16 | 0 | last centre, fine codes |
+| 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, fine codes |
+| 0x03C | SCAN_CFG | scan_words | 15:0 | 32 | words of a scan count |
+| 0x040 | BIT_SELECT | bit | 3:0 | 0 | bit shown by 0x044 to 0x06C |
+| 0x044 | TRIM0 | slicers 0 to 4 | 29:0 | 32 each | 6 bits a slicer, slicer k at 6(k − 0) |
+| 0x048 | TRIM1 | slicers 5 to 9 | 29:0 | 32 each | |
+| 0x04C | TRIM2 | slicers 10 to 14 | 29:0 | 32 each | |
+| 0x050 | TRIM3 | slicers 15, 16 | 11:0 | 32 each | slicer 16 is the monitor |
+| 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 30 each | 6 bits a tap, c11 in 5:0 |
+| 0x058 | VMID_H1 | vmid, h1 | 9:0, 25:16 | 0 | signed eighths of a tap |
+| 0x05C | H2 | h2 | 9:0 | 0 | signed eighths of a tap |
+| 0x060 | EDGES_A | 111, 110, 011, 010 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps |
+| 0x064 | EDGES_B | 101, 100, 001 | 5:0, 13:8, 21:16 | 0 | edge taps |
+| 0x068 | BIT_STATE | edge_ok | 6:0 | 0 | usable edge, in the order of 0x060 and 0x064 |
+| | | converged | 7 | 0 | |
+| | | level_flag | 8 | 0 | |
+| | | adapt_fault | 9 | 0 | |
+| | | trim_fail | 26:10 | 0 | one bit a slicer |
+| 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
+
+### 8.2 Status
+
+STATUS holds the bits below. In each 6-bit step field, bit 0 is the offset step and bit 5 the re-trim.
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 0 | busy | training running |
+| 1 | done | training finished (also the irq and train_done outputs) |
+| 2 | fail | a step failed or the monitor trim hit a range end (also train_fail) |
+| 5:3 | step | current step, 7 when finished |
+| 11:6 | step_done | step finished |
+| 17:12 | step_fail | step failed or timed out; for steps 4 and 5, in their last round |
+| 23:18 | step_timeout | step stopped by its time-out in any round |
+| 24 | monitor_trim_fail | a monitor trim ended at code 0 or 63 |
+| 27:25 | passes | adaptation passes of the last adaptation |
+| 29:28 | rounds | re-adapt rounds |
+| 30 | sweep_empty | the last sweep found no error-free code |
+| 31 | sweep_moved | the last sweep moved the delay code |
+
+## 9 Link model
+
+The link model (model/) is C++ around the Verilated training logic for all sixteen bits. It runs bit by bit:
+the logic's tx_d bits enter each bit's history, the bus voltage at each phase's sampling instant is the sum of
+the victim's pulse response and both neighbours' crosstalk, and seventeen slicers a bit decide with their
+offsets, trim law and thresholds taken from the string taps, through the loop-unrolled selection. Its figures
+come from block decks that the model bench (scripts/model.py) runs at the corner: the pulse and crosstalk
+responses at the slicer bus through tx_ser41, tx_drv, the package and rx_bit (model_pulse), the clock path's
+delay and phase errors behind the clock lane (model_clock), the clock path's mismatch over eight fixed seeds
+(model_phase), the hand-off with the next phases and the retimer as load (model_handoff), the string taps
+(model_taps), the delay table (rx_dly_table) and the slicer's offset, trim law and clk to q (rx_slicer).
+
+The model states the noise and jitter below, because ngspice's devices are silent in transient. They enter
+the bit-by-bit run and the statistical eye alike.
+
+| Parameter | Value | Source |
+|---|---|---|
+| input-referred noise | 1.5 mV rms, Gaussian | stated |
+| random jitter, RX clock path and TX | 0.3 ps rms, Gaussian | stated |
+| deterministic jitter beyond ISI and crosstalk | 0.05 UI p-p, dual Dirac | stated, the supply-induced share of the timing budget |
+| phase mismatch of dividers, tree and rx_ckloc | worst over eight seeds, taken whole off one side | model_phase deck, 15 mV per device |
+| quadrature error of each phase | measured, per phase | model_clock deck |
+| supply noise on the bus | not modelled | |
+| leaf-to-leaf skew | 0 | rx_cktree bench: under 0.04 ps |
+| threshold and vmon settling | 12 ns and 24 ns first order | rx_vref bench |
+| bits switching | 16, both neighbours of every bit | |
+
+The thresholds row compares the adapted thresholds of every bit with an exhaustive search that sweeps each
+threshold over the 64 taps (continued past the string's ends in its own steps) with 2^15 bits a tap and keeps
+the centre of the error-free range, and takes the worst. The timing margin is read on the worse side of each
+bit's statistical eye at an estimated BER of 1e-12, with every phase's error and the one-sided mismatch, and
+the worst bit is taken. It is an estimate, with the noise and jitter above. The figures below come from the
+model trained on the figures that the lane bench measured at each corner (runs lane2-tt, -ss and -ff of this
+tree, schematic block decks, model).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| training, reset to trained (µs) | 64.5 | 41.6 | 109.2 | 250 |
+| threshold error against the exhaustive search (mV) | 7.5 | 4.75 | 7.88 | 5 |
+| timing margin at 1e-12, worse side (UI) | 0.190 | 0.129 | 0.202 | 0.2 |
+| clock-path mismatch, worst of eight seeds (ps) | 7.52 | 10.94 | 6.10 | |
+| hand-off, settled to 10 % (ps) | 38.6 | 50.1 | 31.3 | 62.5 |
+| delay code (coarse, fine) of the lane's bit | 1, 30 | 1, 20 | 1, 31 | |
+| errors after training, 2^15 bits a bit | 0 of 531,456 | 0 of 531,456 | 0 of 531,456 | |
+
+A short bit-by-bit run proves no low error rate, and the 1e-12 figure is the statistical eye's estimate.
+The training trace at ss (below) shows the delay sweep, adaptation, the re-sweep and the re-trim, and the
+bathtub is that of the worst of the sixteen bits at ss. Both come from the model bench's ss figures of this
+tree (model run, `bedeye_model train --trace --bathtub`). The model simulates 6.4 Mbit/s across sixteen bits
+with the logic in the loop (`make -C model benchmark`, tt figures).
+
+![Training trace at ss](plots/training_ss.png)
+![Bathtub at ss](plots/bathtub_ss.png)
+
+## 10 Energy
 
 The lane bench splits each die supply into the bit's own parts and the parts shared by the group of sixteen,
 and divides the shared power by sixteen. At tt the transmit bit drew 2.64 mW (0.165 pJ/bit), the receive bit
@@ -159,7 +381,7 @@ division), 0.241 pJ/bit in all against 0.9. The rx_cktree cell holds the path to
 loads, not all sixteen branches; the full tree draws 6.36 mA at tt against the cell's 3.69 mA (rx_cktree
 bench), which would add 0.007 pJ/bit.
 
-## 8 Open items
+## 12 Open items
 
 The items that are not met or not built are listed in signoff/pending. The main ones are the training logic,
 the link model and its rows, the fixed-seed mismatch bench, the slicer's trim range (−85/+42 mV at tt against

@@ -11,12 +11,32 @@ otherwise.
 2. **Duty error of the clock lane.** The four-high mux stack fell at a speed that depended on which input
    switched, so the 1010 pattern carried 3.3 ps of duty error. Two stacks in reverse order and a larger
    pull-up brought it to 0.3 ps (tx_ser41 bench, tt).
-3. **Driver resistance.** A 340-fin pull-up gave 58 ohm. It now has 460 fins and gives 48 ohm at tt. At ss
-   the high side is 60 ohm, outside the 50 ohm +-10 % that is stated at tt only.
+3. **Driver resistance.** A 340-fin pull-up gave 58 ohm, and 460 fins gave 48 ohm at tt but 60 ohm on the
+   high side at ss, because the ideal resistor runs low there while the PMOS is at its weakest. The pull-up
+   now has 890 fins and 41 ohm x rscale in series, which gives 48.9/48.9, 47.6/50.7 and 53.0/49.9 ohm (high
+   and low) at tt, ss and ff (tx_drv bench). At the two crossed corners that pair passive against transistor
+   spread (ss with rscale 1.15, ff with rscale 0.85) it gives 59.2/59.7 and 40.8/40.9 ohm, outside 50 ohm
+   +-10 % (not fixed): most of the resistance is the ideal resistor, so fixed sizes cannot hold it when the
+   two spreads run together, and only an impedance code from the logic can.
 4. **Word timing.** A word change at F - 2 UI (F the first ck4_0 edge after reset) left about 1 UI of hold
    at ss, because ck2 trails ck4_0 by 40 to 55 ps. The word now changes at F - 1 UI.
 5. **Operating point of tx_drv.** The operating point flagged a singular matrix at the thermal nodes of the
-   large output switches at ff. `.option noopiter` in the decks that contain tx_drv removes it.
+   large output switches at ff. `.option noopiter` in the decks that contain tx_drv removes it. After the
+   pull-up grew, the tx_drv, tx_ser41 and tx_bit decks stopped on the same warning at the reference driver;
+   `rshunt=1e9 itl1=400` and a 100 ohm source on that driver's input cleared them.
+6. **Duty error after the pull-up change.** The larger pull-up made the pad's fall 2 ps slower than its
+   rise, and the clock lane's duty error grew to 3.45 ps at tt. The last pre-driver PMOS went from 120 to 175
+   fins, which restores 0.52 ps (tx_ser41 bench, tt).
+7. **Shared TX divider.** The shared tx_div2g drove one bit's load in every bench, while sixteen bits behind
+   400 um of M4 put ck2 312 ps after ck4_0 at ss. Each bit now has its own divider abutting its tx_ser84, and
+   the reset is synchronised once at the clock bit (tx_rstsync) and sent on a matched, repeated M6 tree, so
+   every divider releases on the same ck4_0 edge. A first tree with small buffers took 374 ps at tt and
+   released 0.9 ps before the sampling edge (23 pattern errors); an unrepeated 225 um spine added 190 to
+   280 ps with doubled wires. The spine is repeated every 45 um and the branches halfway, and the release
+   margin to the divider's aperture is 37.7, 80.9 and 12.3 ps at tt, ss and ff (tx_rstsync bench), 7.1 ps at
+   ss with doubled wires.
+8. **ck2b behind ck2.** Without the ck2 route, ck2b lagged ck2 by 9 to 12 ps, one gate later. A weak
+   cross-coupled pair brings the skew to 3 to 4 ps, at 5 to 6 ps of extra ck2 delay (tx_div2g bench).
 
 ## 2 Package
 
@@ -70,6 +90,46 @@ otherwise.
     reported singular matrices at internal device nodes under KLU. The block decks use the sparse solver
     with a large shunt resistance and more iterations, and the lane starts without an operating point.
 
+15. **Thermometer rx_dly at ss (not taken).** A reworked rx_dly with a 31-line fine thermometer and twelve
+    coarse units of 16, 22 to 32 and 9 to 10 ps at tt, ss and ff (range 250 ps at tt, 143 ps at ff, no
+    gap, monotonic) passed the new code-step bench at ss, ff and the four crossings with exact edge counts
+    and no pulse under 43 ps. At ss, though, its rise and fall imbalance builds up over 40 loaded stages: ck8
+    is high for 48.5 ps at coarse 12 and stuck low at (12, 31), so its delay table fails at ss, and the table
+    costs 460 to 700 CPU s a corner against 52 for the present line. The lane keeps the first rx_dly, whose
+    binary coarse swap can still give a 27.9 ps ck8 pulse at ss (entry 10). Spreading the coarse load over
+    more, lighter stages with balanced P and N is the next step.
+16. **Write gates of the thermometer rx_dly.** With a single 60 ps upd pulse the top load gates never
+    crossed mid-rail at ss, because the NMOS-only write passed a weak high. Transmission-gate writes and a
+    shared upd inverter fixed it in that rework.
+17. **Duty of ck8 behind the clock lane (not fixed).** Driven by tx_clklane through the package, p0 to p90
+    is 63.6, 65.1 and 64.4 ps at tt, ss and ff and 68.8 ps at ss and 0 degrees C, against 62.5 +-1.5 ps
+    (rx_ckbuf bench with the clock lane). RC averages of ck8 and ck8b steering helper stacks removed only 0.6
+    of 5.8 ps of input duty error at tt and were taken out; an integrating correction loop is needed.
+18. **Divider reset.** rx_div4p forced only one half of its second latch in reset, so p90 toggled during
+    reset. Both halves are now forced, with matching third devices in every stack; outputs hold within 2.6 mV
+    in reset and the first pulse after release is at least 123 ps at ss, ff and the four crossings
+    (rx_clock_reset bench).
+19. **lc2 at the leaf.** c2 reached the leaf 24 ps after the phases at ss with doubled wires. lc2 and lc2b
+    are now retimed at rx_ckloc by a flop on lp270, which leaves 58.9, 55.2 and 62.0 ps of setup and 188.9,
+    190.6 and 186.8 ps of hold at the demux at tt, ss and ff (rx_clock_demux bench, with the retimer's r
+    delays of the rx_retime bench; not a simulated demux). lp0 would leave only the divider's delay as hold,
+    and lp180 races the retimer.
+20. **Symmetric slicer trim (not taken).** A trim with switched capacitors on both drain nodes reached at
+    least +-93 mV at 200 mV at tt, ss and ff, but clk to q at ss grew to 51 ps at 200 mV and 78 ps at 370 mV
+    (43 and 62 before), steps reached 5.25 to 6.75 mV around code 32 at ff and at the crossed passive
+    corners, the code 31 to 32 step was only 0.75 mV at ss and 0 degrees C, and the floating plates left the
+    trim sensitive to cscale and to the start state. A fixed-seed bench of that slicer (20 seeds, 340
+    slicers, at 50 to 370 mV) gave a worst trimmed offset of 9.82 mV at tt against 8 mV, in 43 CPU minutes
+    against 12, because the residuals shift with level between calibration and operation (+0.2 to +9.8 mV
+    at 50 mV, -7.5 to +0.8 mV at 370 mV). The lane keeps the first slicer, and the offset rows stay open.
+21. **Hand-off measure of the DFE mux bench.** At ss the printed ho_c was -19.5 ps, because its target took
+    the first crossing in either direction and caught the clock-driven edge after dm2 changed with the latch
+    closed. Each hand-off target now names its edge direction; the worst hand-off at ss stays 40.25 ps
+    (rx_dfemux bench).
+22. **Supply net named vdd in a deck.** A net named vdd in an rx_bit instance was read as the {vdd}
+    parameter, so the bit had no supply (bus at 7 % of the pad, clocks flat). The model bench decks use
+    vdd_rx and vdd_tx.
+
 ## 4 Lane
 
 1. **Operating point of the whole lane.** The operating point of the 2691-transistor lane did not converge
@@ -109,3 +169,78 @@ otherwise.
    DFE at tt (c0 of 201 mV against about 142 mV of summed ISI in the timing run), so that fault would not
    be seen as bit errors. This was worked out from the pulse cursors and not simulated. The planted fault crosses the
    output pair of rx_dfemux instead, and the lane at tt then counted 52 bit errors of 128.
+
+10. **Worst-case aggressors at ss (not met).** With the fifteen other bits switching together, each drawing
+    the lane bit's own measured transmit current and returning its termination current through vss_rx, and
+    both neighbours on the complement of the victim aligned to its pad edges, the ss lane made 8 bit errors
+    of 127 with an eye of 81.7 mV; the same deck with quiet aggressors made none (123.7 mV). Six errors are
+    wrong decisions of the selected candidate with the bus 28 to 69 mV on the right side of its line, and the
+    mux outputs settle 66 to 83 ps after the edge, over a UI, while the TX die's rails move together by up to
+    +-0.4 V against board ground (vss_tx 806 mV p-p at tt, 507 mV at ss; 47 to 73 mV between the rails).
+    That common-mode bounce is the fifteen bits' pad current through the 25 pH of six vss and six vdd bumps,
+    so the supply plan (bumps, decap, edge rate) and the slicer and DFE speed at ss must both move. The lane
+    rows keep the first lane's aggressors (each neighbour its own PRBS7, the other bits' transitions drawing
+    an averaged 25 fC), and the worst-case model is `scripts/lane.py --aggressors worst-case`.
+11. **Aggressor tables.** The first split drew the other bits' supply current from vdd_tx to ground, past
+    the die decap; their vss current now stays on the die and only the pad current leaves it. A 16-UI gap
+    between crosstalk pulses let the PRBS tail add -3.5 mV of drift, so the pulses now sit 48 UI apart with a
+    1 ns baseline. B sources extrapolate past their last point, so every table is held flat at both ends, and
+    the tables hold their value until the TX reset release so that the transmit deck's power-up is not copied.
+12. **Time step of the lane.** Against a 1 ps maximum step the 2 ps step reads the tt eye 8.5 mV high
+    (137.95 against 129.4 mV, the clock edges 3.5 ps later) with identical decisions over 144 bits; 3 ps
+    reads 7 ps late and saves 4 % of CPU, so 2 ps is kept and its bias stated. The B-source aggressors cut the
+    lane from 56 to 39 time points a UI, 3.9 CPU s a UI at tt and 4.1 at ss against 7.0 and 6.5, still over
+    the plan's 2.5 (fewer devices are needed: the static decoders of rx_vref and rx_dly).
+13. **Transmit deck after the per-bit divider.** The lane's transmit deck still instanced the shared divider
+    and the old tx_bit ports, and ngspice stopped at every corner after the model had trained. It now
+    instances tx_rstsync and the per-bit tx_bit.
+
+## 5 Logic and model
+
+1. **Word domain never reset.** The word clock is stopped in reset and rst_n started low with no edge, so
+   2,395 output bits were unknown after reset. The word-domain synchronisers take the synchronised 2 GHz
+   reset, and the reset bench gives rst_n a real falling edge: 0 unknown bits of 2,398.
+2. **Sweep time-outs.** Counting 256 words at every code, with an eye wider than the fine range, took over
+   20 us at tt and ff, and an abort left the delay where the scan stopped (0.32 UI off centre at ss). Each
+   code is now scanned over 32 words, stopping at the first error, and each visible edge is walked inward
+   with 256-word counts.
+3. **Level slots.** The pattern index advanced in the cycle the shared unit started, so L111 always read 0.
+   It now advances after the unit finishes.
+4. **Median levels (plan changed).** The median of a histogram split into two lobes by the pre-cursor lay at
+   the top of the gap, about +5 mV on every threshold, and even at the gap's middle the median against the
+   exhaustive search's midpoint of the extremes left 1.15 to 1.6 taps of error. The thresholds now sit
+   midway between the inner edges of seven conditioned histograms (the code where a ones pattern reaches all
+   ones, or a zeros pattern leaves zero), moved a tap inward when a whole PRBS7 position lies just past an
+   edge. The corner cases at tt and ss now pass; six bench cases still miss by one to one and a half taps
+   (logic bench).
+5. **Coarse pick.** A run of clean coarse codes 0.67 UI apart spans different eyes, and its centre picked an
+   eye running past the end of the table (0.18 UI early at tt). The pick now steps off the table's last
+   code, the centre is rounded up and the half-width comes from the last run seen whole.
+6. **Cell count.** The first synthesis gave 66,486 cells; shared adaptation arithmetic, narrower counters
+   and one trim search a phase slot bring it to 51,607 cells and 7,857 flip-flops (Yosys with the kit's RVT
+   libraries), against the plan's 20,000 (not met).
+7. **Model reset.** The Verilated logic powers up with every flop at 0, so a reset held low from time zero
+   gave its asynchronous resets no edge. The model runs 64 cycles with reset released, then asserts it.
+8. **Exhaustive search at the string's ends.** The zero levels after 00 and 01 lie below tap 0, so a search
+   limited to 64 taps moved the centre. The search continues past both ends in the string's own steps.
+9. **One-tap errors at ff and from measured taps.** The string's step is 5.25 mV at ff and the measured
+   taps are not exact (a one-tap error reads 5.00015 mV at tt), so an error of one tap misses the 5 mV row.
+   corner_ff misses by that alone (logic bench).
+10. **Timing margin at ss (not met).** With the clock path's mismatch taken whole off one side (8.05 ps
+    worst over eight seeds at ss, model_phase deck) the margin at ss is 0.13 UI against 0.2 (model bench,
+    ss); without it the eye edges lie 0.33 UI either side of the trained point. The phase spread of the
+    dividers, tree and leaf buffers must come down, since device size does not reduce the stated 15 mV.
+
+## 6 Crossed corners
+
+The block decks were run outside CI at slow and cold (ss, 0 degrees C), fast and hot at low supply (ff,
+0.665 V, 100 degrees C), and with the passives against the transistors both ways (ss with rscale 1.15 and
+cscale 0.85, ff with rscale 0.85 and cscale 1.15). rx_term, rx_vref, rx_dfemux, rx_retime, rx_demux, the
+package and every tx block except tx_drv hold their figures at all four, and the locked corners stay the
+worst (ss at 0 degrees C is 3 to 9 % faster than ss at 100 degrees C with these models). What fails is
+tx_drv at the passive crossings (entry 1.3) and the duty behind the clock lane at ss and 0 degrees C (entry
+3.17). The slicer and rx_dly were run at the crossings only in their reworked forms that the lane does not
+take (entries 3.15 and 3.20): the thermometer rx_dly passed its code-step bench at all four, and the
+symmetric trim's step around code 32 exceeded 4.5 mV at both passive crossings. The committed rx_slicer,
+rx_calsw, rx_dly, rx_ckbuf and rx_cktree were not run at the crossings. The crossings barely reach rx_demux, rx_dfemux and rx_retime, whose wire loads scale
+with wire_scale and not cscale, and the package trace's own R and C stay nominal at every corner.
