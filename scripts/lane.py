@@ -672,6 +672,13 @@ def aggressor_sources(setup, sent, transmit):
     return table, sign
 
 
+def other_bits_peak(table):
+    """Peak current of the fifteen other bits on the TX die, in amperes."""
+    if "seeded" in table:
+        return max(value for _, value in table["tx"])
+    return max(a[1] + b[1] for a, b in zip(table["local"], table["pad"]))
+
+
 def neighbour_bits(sent, table, sign):
     """Bits of the data trace's two neighbours, as the sources send them."""
     count = len(sent) + 8
@@ -1095,8 +1102,7 @@ def run(setup, source="auto", saved=None, aggressors="seeded"):
         "aggressors_worst_case": int(aggressors == "worst-case"),
         "xtalk_c0_mv": transmit["xtalk"][0] * 1e3,
         "pad_c0_mv": transmit["victim"][0] * 1e3,
-        "other_bits_peak_ma": max(a[1] + b[1] for a, b in zip(table["local"], table["pad"]))
-        * 1e3,
+        "other_bits_peak_ma": other_bits_peak(table) * 1e3,
     }
     figures.update(agreement(codes.source, height, model_height))
     if codes.source == "stand-in":
