@@ -12,8 +12,10 @@ BENCHES := $(filter-out model_%,$(basename $(notdir $(wildcard bench/*.sp))))
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-lane: generated
-	$(PYTHON) scripts/lane.py $(CORNER)
+CODES ?= standin
+
+lane: generated model
+	$(PYTHON) scripts/lane.py $(CORNER) --codes $(CODES)
 
 # ---- tests: own measurements, then sign-off of every configuration
 test: unit generated signoff

@@ -8,8 +8,8 @@ pattern-conditioned histograms will train the thresholds. Every block is a hand-
 the kit's devices, and the lane below is simulated whole, as transistors, in ngspice.
 
 ```
- bench ck4 x4 -> tx_div2g (shared) -> ck2 -+
-                                           v
+ bench ck4 x4 -> tx_rstsync (shared) -> reset tree -> tx_div2g (per bit) -> ck2 -+
+                                                                                v
  8 x 2 Gb/s -> tx_ser84 -> 4 x 4 Gb/s -> tx_ser41 -> tx_drv -> pad_esd = bump = 25 mm trace x3 = via = pad_esd -+
  clock lane: tx_ser41 (1010) -> tx_drv ====== same package model ==========================================+   |
                                                                                                             |   |
@@ -19,32 +19,43 @@ the kit's devices, and the lane below is simulated whole, as transistors, in ngs
  rx_term - rx_calsw -> bus -> 4 phases x 4 rx_slicer + 1 monitor -> rx_dfemux x4 -> rx_retime -> rx_demux x5 -> word
    ^ pad <-------------------------------------------------------------------------------------------------------+
                  rx_vref: 64-tap string, thresholds v11 v10 v01 v00 and vmon
+
+ training logic (rtl/, 16 bits) <-> C++ link model (model/): offsets, delay code, thresholds
 ```
 
 ## 1 Results
 
-The lane figures below come from the lane bench (scripts/lane.py) in one `signoff run --only spec` of
-this tree, from the schematic: kit devices, ideal R and C, estimated wire loads. Each corner's run sent a
-PRBS7 stream and compared 128 bits with those sent. A run this short proves no low error rate.
+The lane figures below come from the lane bench (scripts/lane.py) of this tree, one run a corner, from the
+schematic: kit devices, ideal R and C, estimated wire loads. Each run sent a PRBS7 stream with both
+neighbours and the fifteen other bits switching and compared 127 bits with those sent. A run this short
+proves no low error rate. The model figures come from the link model with the training logic in the loop, on
+block figures measured at each corner; the timing margin is an estimate from its statistical eye with 1.5 mV
+rms of noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter.
 
-| Figure | Limit | tt | ss | ff | tt, 20 Gb/s (stretch) |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV) | ≥ 40 | 133.9 | 137.9 | 161.2 | 131.3 |
-| energy, shared parts over sixteen bits (pJ/bit) | ≤ 0.9 at tt | 0.241 | 0.217 | 0.264 | 0.207 |
-| pulse cursors c0 / h1 / h2 at the slicer bus (mV) | | 201 / 69 / 24 | 179 / 43 / 16 | 241 / 63 / 22 | 192 / 53 / 21 |
-| CPU seconds a simulated bit, PRBS run | | 7.0 | 6.5 | 7.2 | 6.0 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors, 127 bits compared (transistors) | 0 | @TT_ERR@ | @SS_ERR@ | @FF_ERR@ |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | @TT_EYE@ | @SS_EYE@ | @FF_EYE@ |
+| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | @TT_PJ@ | @SS_PJ@ | @FF_PJ@ |
+| training time, reset to trained (µs, model) | ≤ 250 | 64.5 | 41.6 | 109.2 |
+| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 7.5 | 4.75 | 7.88 |
+| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.190 | 0.129 | 0.202 |
+| decision hand-off, settled (ps, transistors) | ≤ 62.5 | 38.6 | 50.1 | 31.3 |
+| CPU seconds a simulated bit, PRBS run | | @TT_CPU@ | @SS_CPU@ | @FF_CPU@ |
 
-With every wire load doubled (stretch rows) the same runs gave 1, 3 and 2 bit errors and eye heights of
-−15.9, −35.9 and −1.7 mV at tt, ss and ff, so the doubled-wire margins are not met. Energy at tt was
-0.261 pJ/bit. The rows of the link model, the mismatch bench and the logic are not built yet and stand in
-signoff/pending, as does the model's agreement with the transistors.
+The lane rows run on codes derived as in the first lane (section 3), because on the codes that the training
+logic found on the model the lane made 2, 29 and 0 errors at tt, ss and ff: the model's timing reference does
+not yet agree with the transistors, so the model's agreement with the lane stays open. The thresholds and the
+timing margin miss at some corners, the offset rows have no bench in CI, nine of the logic bench's sixteen
+cases miss, and the flow is not built; all of these stand in signoff/pending with their figures. The doubled
+wire loads and the 20 Gb/s rate are stretch rows, printed by the same run and gating nothing.
 
 ## 2 Use
 
-The first command sets up the project and runs the main job, the transistor lane at the typical corner. The
-second runs the tests: the unit tests of the lane's own measurements and of the package model, then
-`signoff run` on every configuration in signoff/.
+The first command sets up the project and runs the main job, the transistor lane at the typical corner, which
+takes about @TT_TOTAL@ CPU minutes and prints its step and the progress of each transient. The second runs the
+tests: the unit tests of the measurements, the package model, the logic and the link model, then `signoff run`
+on every configuration in signoff/.
 
 ```
 make setup lane
@@ -56,39 +67,51 @@ print against the locked limits of the specification. Only a last line of SIGNOF
 SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 Other targets: `make bench B=rx_dly CORNER=ss` runs one block deck at one corner, `make benches` runs every
-block deck at tt, ss and ff, and `make crossed` runs them at crossed corners (slow process cold, fast process
-at low supply, passives against transistors).
+block deck at tt, ss and ff, and `make crossed` runs them at the crossed corners (slow and cold, fast and hot
+at low supply, and passives against transistors both ways); both fail when a deck fails. `make lane
+CODES=model` runs the lane on the codes that the logic finds on the model. `make model` builds the link model
+with the Verilated logic, `make logic-bench` runs the logic's closed-loop cases, `make reset` the Icarus reset
+test, `make rtl-lint` reads the logic in Verilator, Icarus and Yosys, `make cells` synthesises it for a cell
+count, and `make -C model benchmark` measures the model's speed.
+
+The tools come with the machine: ngspice, Verilator, Icarus Verilog, Yosys with read_slang, g++ and make.
+Python packages are installed by `make setup` from requirements.txt.
 
 ## 3 How the lane is run
 
 The lane bench (scripts/lane.py) runs at the corner that it is given, in this order:
 
-1. It runs two block decks through the corner's header and cell netlist: bench/rx_slicer_trim.sp gives the
-   slicer's systematic offset and local trim step, and bench/rx_dly_table.sp gives the coarse and fine delay
-   steps.
-2. A timing run of the whole lane sends an isolated one and a run of ones. The pulse response at the slicer
-   bus sets the sampling point (the widest eye with two DFE taps), the cursors h1 and h2, and the four
-   thresholds, which are rounded to string taps. The recovered clock edges and the delay table give the
-   delay code.
-3. The PRBS7 run of the whole lane uses those codes, with both neighbours of the data and clock traces driven
-   by PRBS drivers and the fifteen other bits switching on each die supply. The bits from the five demuxes are
-   compared with the sent PRBS7 over 128 bits, and the eye at the slicer inputs is taken against the
-   threshold that the DFE selects.
+1. It finds the codes. By default (`--codes standin`, as CI runs it) bench/rx_slicer_trim.sp gives the
+   slicer's offset and trim step, bench/rx_dly_table.sp the delay steps, and a timing run of the whole lane
+   with an isolated one and a run of ones gives the sampling point, the cursors, the four thresholds and the
+   delay code. With `--codes model` the model bench's decks measure the block figures at the corner and the
+   training logic finds the codes on the link model.
+2. A transmit run of the lane's TX bit into the package measures its pad launch time, its supply and
+   termination currents, and the crosstalk of a neighbour.
+3. The PRBS7 run of the whole lane (2779 transistors, 182 UI) uses those codes, with both neighbours of the
+   data and clock traces driven by their own PRBS7 and the fifteen other bits' transitions drawing an averaged
+   charge on each die supply. The bits from the five demuxes are compared with those sent over 127 bits, and
+   the eye at the slicer inputs is taken against the threshold that the DFE selects, over the same bits.
 
-The codes are derived in this way, from block and channel runs at the same corner, until the training logic
-running on the link model supplies them. Both lane runs start without an operating point, which does not
-converge for the whole lane, from a 200 ps ramp of the board supplies. The threshold lines and the load-gate
-ramps of rx_dly start at their settled levels, since both have nanosecond time constants.
+With `--aggressors worst-case` the fifteen other bits switch together at the lane bit's own measured currents
+and both neighbours carry the pattern that closes the victim's eye most; at ss that lane makes errors (see
+doc/failures.md). The runs start without an operating point from a 200 ps ramp of the board supplies, with
+the threshold lines, the delay line's load gates and the clock buffer's self-bias at their settled levels.
+Neighbour and supply sources are behavioural tables that post no breakpoints; clocks and data into the IP keep
+their real edges. The 2 ps maximum step reads the eye 8.5 mV high at tt against a 1 ps step, with the same
+decisions.
 
 ## 4 Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | the seventeen leaf blocks, one subcircuit a file |
+| cells/ | the eighteen leaf blocks, one subcircuit a file |
 | lane/ | hierarchy files tx_bit, rx_bit and lane_top, and their generator |
 | channel/ | package model, supply model, neighbour and supply aggressor sources (not IP) |
-| bench/ | one ngspice deck a block, and the two decks that the lane bench runs |
-| scripts/ | the deck runner, the lane bench and its measurements |
+| bench/ | one ngspice deck a block, and the decks that the model and lane benches run |
+| scripts/ | the deck runner, the model and lane benches and their measurements |
+| rtl/ | the training logic in SystemVerilog, its reset and smoke benches |
+| model/ | the C++ link model around the Verilated logic, its statistical eye and the logic bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases/, fixtures/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design failures and plots |

@@ -110,31 +110,42 @@ farthest leaf instead of 400 µm.
 ## 4 Lane
 
 The lane deck holds one data bit at the farthest tree leaf and the clock lane, both traces with two driven
-neighbours, and fifteen other bits switching on each die supply. It holds 2665 transistors. The
-figures below come from the lane bench at each corner.
+neighbours, and fifteen other bits switching on each die supply. It holds 2779 transistors. The runs below
+come from the lane bench of this tree (`scripts/lane.py CORNER --codes standin`, runs lane4-tt, -ss and -ff),
+each sending PRBS7 for 182 UI and comparing 127 bits with those sent; a run this short proves no low error
+rate. Each neighbour carries its own PRBS7, and the other bits' transitions draw an averaged charge on each die
+supply. Taps are string taps (tap k is (10+k)/140 of vdd), and the delay code is coarse, fine.
 
-Each run below sent PRBS7 and compared 128 bits with those sent, from one `signoff run --only spec` of the
-lane bench. A run this short proves no low error rate. Taps are string taps (tap k is (10+k)/140 of vdd),
-and the delay code is coarse, fine.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors (127 compared) | @TT_ERR@ | @SS_ERR@ | @FF_ERR@ |
+| eye height (mV) | @TT_EYE@ | @SS_EYE@ | @FF_EYE@ |
+| energy (pJ/bit) | @TT_PJ@ | @SS_PJ@ | @FF_PJ@ |
+| taps v11 / v10 / v01 / v00 | @TT_TAPS@ | @SS_TAPS@ | @FF_TAPS@ |
+| delay code | @TT_DLY@ | @SS_DLY@ | @FF_DLY@ |
+| CPU s a UI, PRBS run of 182 UI | @TT_CPU@ | @SS_CPU@ | @FF_CPU@ |
+| CPU minutes, whole bench | @TT_TOTAL@ | @SS_TOTAL@ | @FF_TOTAL@ |
 
-| Figure | tt | ss | ff | tt 20 Gb/s | tt 2x wires | ss 2x wires | ff 2x wires |
-|---|---|---|---|---|---|---|---|
-| bit errors (128 compared) | 0 | 0 | 0 | 0 | 1 | 3 | 2 |
-| first sent bit compared | 20 | 21 | 20 | 21 | 23 | 18 | 23 |
-| eye height (mV) | 133.9 | 137.9 | 161.2 | 131.3 | −15.9 | −35.9 | −1.7 |
-| energy (pJ/bit) | 0.241 | 0.217 | 0.264 | 0.207 | 0.261 | 0.235 | 0.288 |
-| c0 / h1 / h2 at the bus (mV) | 201 / 69 / 24 | 179 / 43 / 16 | 241 / 63 / 22 | 192 / 53 / 21 | 201 / 69 / 24 | 179 / 46 / 18 | 243 / 58 / 22 |
-| taps v11 / v10 / v01 / v00 | 33/29/20/15 | 26/23/17/14 | 35/31/23/19 | 31/27/21/17 | 33/29/20/15 | 27/23/17/13 | 34/30/23/19 |
-| delay code | 1, 16 | 1, 15 | 1, 23 | 0, 14 | 0, 2 | 1, 16 | 1, 11 |
-| trim code | 32 | 34 | 31 | 32 | 30 | 31 | 29 |
-| CPU s, timing run | 341 | 294 | 340 | 263 | 319 | 268 | 325 |
-| CPU s a bit, PRBS run of 195 UI | 7.0 | 6.5 | 7.2 | 6.0 | 6.5 | 6.1 | 6.9 |
+The same lane on the codes that the training logic found on the model (runs lane2 and lane3, `--codes
+model`) is listed below with the model's own eye at the same codes and bits. The model's sampling point at
+ss lies about 12 ps later than the lane's best, so these codes are not yet used by the lane rows
+(doc/failures.md, section 4).
 
-The lane bench misses its CPU budget of 5 minutes at ss: at ss the PRBS run took about 21 CPU minutes and
-the timing run 5 (doc/failures.md, section 4). The eye at tt is shown below, folded about the sampling edge
-at the slicer clock pin, with the four thresholds dashed; the steps just after the edge are the kickback of
-the seventeen slicers on the bus. The margin scan is the two-tap eye of the timing run's pulse response
-against the sampling time.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors (127 compared) | 2 | 29 | 0 |
+| eye height, lane / model (mV) | 125.9 / 174.7 | 77.8 / 155.2 | 175.6 / 180.5 |
+| model against lane on eye height (%) | 38.8 | 99.6 | 2.8 |
+| delay code | 1, 30 | 1, 20 | 1, 31 |
+| taps v11 / v10 / v01 / v00 | 30/25/18/14 | 27/23/16/12 | 31/26/19/14 |
+
+With the fifteen other bits switching together at the lane bit's own current and both neighbours on the
+complement of the victim, the ss lane made 8 errors of 127 with an eye of 81.7 mV (run of the lane bench with
+`--aggressors worst-case` on the transmitter before the per-bit divider), through common-mode bounce of the
+TX die on its six vss and six vdd bumps. The eye plots below come from the first lane's runs (128 bits, 2665
+transistors) and are kept for their shape: the eye folded about the sampling edge at the slicer clock pin
+with the four thresholds dashed, and the two-tap eye of the timing run's pulse response against the sampling
+time.
 
 ![Eye at tt](plots/eye_tt.png)
 ![Eye at ss](plots/eye_ss.png)
@@ -381,8 +392,34 @@ division), 0.241 pJ/bit in all against 0.9. The rx_cktree cell holds the path to
 loads, not all sixteen branches; the full tree draws 6.36 mA at tt against the cell's 3.69 mA (rx_cktree
 bench), which would add 0.007 pJ/bit.
 
+## 11 CPU time
+
+The CPU time of each bench is given below against the plan's CI budget. The figures come from the single runs
+named in sections 4, 7 and 9 on the 8-core machine under load, not from one CI run, so they are estimates of a
+CI run's sum. A CI run makes 7 lane runs (tt, ss, ff, tt at 20 Gb/s and the three corners with doubled wires),
+6 model runs, 3 runs of each block row's deck, one logic and one reset run, and the two faults.
+
+| Bench | Runs | CPU minutes a run | Total | Plan's total |
+|---|---|---|---|---|
+| lane: block decks, timing run, transmit run, 182 UI | 7 | about @LANE_MIN@ | about @LANE_TOT@ | 77 |
+| model: block decks, training, search, statistical eye | 6 | about 10 | about 60 | 24 |
+| offset | 0 | not in CI | 0 | 36 |
+| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 3 | about 1.5 | about 5 | 18 |
+| logic (model build and 16 cases) and reset | 1 | about 2.5 | about 2.5 | 3 |
+| flow | 0 | not built | 0 | 15 |
+| faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 3 | 26 |
+| unit tests and the model's own tests | 1 | about 2 | about 2 | |
+| total | | | about @ALL_TOT@ | 199 |
+
+The model bench's decks cost about 10 CPU minutes a corner against the plan's 4, mostly the slicer deck
+(190 to 310 s) and the pulse deck with the whole rx_bit (130 to 180 s), and the lane repeats the first lane's
+decks and timing run for its codes. On 8 cores the spec check takes about the longest lane run, near 25
+minutes; on 2 cores it would take well over an hour.
+
 ## 12 Open items
 
-The items that are not met or not built are listed in signoff/pending. The main ones are the training logic,
-the link model and its rows, the fixed-seed mismatch bench, the slicer's trim range (−85/+42 mV at tt against
-±93 mV), and the CPU time of the lane deck (section 3).
+Every row, block, bench and fault not yet met or built stands in signoff/pending with its figure. The main
+ones are the lane on the model's codes and the model's agreement with the transistors (section 4), the
+thresholds at tt and ff and the timing margin at tt and ss (section 9), the offset bench and the slicer's
+trim range, the logic bench's nine missed cases, the worst-case aggressors at ss, the delay line's coarse
+step and ck8's duty, the flow, and the lane's CPU time.

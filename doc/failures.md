@@ -194,6 +194,17 @@ otherwise.
 13. **Transmit deck after the per-bit divider.** The lane's transmit deck still instanced the shared divider
     and the old tx_bit ports, and ngspice stopped at every corner after the model had trained. It now
     instances tx_rstsync and the per-bit tx_bit.
+14. **Lane on the model's codes (not met).** On the codes that the training logic found on the model, with
+    the figures measured by the same bench at the corner, the lane made 2, 29 and 0 bit errors of 127 at
+    tt, ss and ff, with eyes of 125.9, 77.8 and 175.6 mV against the model's 174.7, 155.2 and 180.5 mV at
+    the same codes and bits (38.8, 99.6 and 2.8 %). The model put the sampling point at delay code (1, 20)
+    at ss, where the first lane's timing run puts it at (1, 15) with 147.7 mV of eye and no error, so the
+    model's timing reference sits about 12 ps late against the transistors at ss and less at tt. Its parts
+    are the clock deck's lp0 edge read at a 2 ps step (4.2 ps late against a 1 ps step), the slicer's
+    aperture after the lp edge, which the model leaves out, and the lane's clock buffer starting from its
+    self-bias point. Until the model agrees, the lane rows run on the first lane's derivation of the codes
+    (`--codes standin`: slicer trims from the single-slicer deck, thresholds and delay code from a timing
+    run of the lane), and the model's eye is printed under the stand-in's own names.
 
 ## 5 Logic and model
 
