@@ -25,23 +25,23 @@ the kit's devices, and the lane below is simulated whole, as transistors, in ngs
 
 ## 1 Results
 
-The lane figures below come from the lane bench (scripts/lane.py) of this tree, one run a corner, from the
-schematic: kit devices, ideal R and C, estimated wire loads. Each run sent a PRBS7 stream with both
+The lane figures below come from the lane bench (scripts/lane.py) of this tree, one run a corner outside CI
+(datasheet, section 4), from the schematic: kit devices, ideal R and C, estimated wire loads. Each run sent a PRBS7 stream with both
 neighbours and the fifteen other bits switching and compared 127 bits with those sent. A run this short
 proves no low error rate. The model figures come from the link model with the training logic in the loop, on
-block figures measured at each corner; the timing margin is an estimate from its statistical eye with 1.5 mV
+block figures measured at each corner (datasheet, section 9); the timing margin is an estimate from its statistical eye with 1.5 mV
 rms of noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 bit errors, 127 bits compared (transistors) | 0 | @TT_ERR@ | @SS_ERR@ | @FF_ERR@ |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | @TT_EYE@ | @SS_EYE@ | @FF_EYE@ |
-| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | @TT_PJ@ | @SS_PJ@ | @FF_PJ@ |
+| PRBS7 bit errors, 127 bits compared (transistors) | 0 | 0 | 0 | 0 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 135.8 | 144.3 | 150.9 |
+| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.248 | 0.232 | 0.268 |
 | training time, reset to trained (µs, model) | ≤ 250 | 64.5 | 41.6 | 109.2 |
 | adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 7.5 | 4.75 | 7.88 |
 | timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.190 | 0.129 | 0.202 |
 | decision hand-off, settled (ps, transistors) | ≤ 62.5 | 38.6 | 50.1 | 31.3 |
-| CPU seconds a simulated bit, PRBS run | | @TT_CPU@ | @SS_CPU@ | @FF_CPU@ |
+| CPU seconds a simulated bit, PRBS run | | 3.66 | 3.42 | 3.95 |
 
 The lane rows run on codes derived as in the first lane (section 3), because on the codes that the training
 logic found on the model the lane made 2, 29 and 0 errors at tt, ss and ff: the model's timing reference does
@@ -53,7 +53,7 @@ wire loads and the 20 Gb/s rate are stretch rows, printed by the same run and ga
 ## 2 Use
 
 The first command sets up the project and runs the main job, the transistor lane at the typical corner, which
-takes about @TT_TOTAL@ CPU minutes and prints its step and the progress of each transient. The second runs the
+takes about 19 CPU minutes and prints its step and the progress of each transient. The second runs the
 tests: the unit tests of the measurements, the package model, the logic and the link model, then `signoff run`
 on every configuration in signoff/.
 

@@ -118,13 +118,13 @@ supply. Taps are string taps (tap k is (10+k)/140 of vdd), and the delay code is
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors (127 compared) | @TT_ERR@ | @SS_ERR@ | @FF_ERR@ |
-| eye height (mV) | @TT_EYE@ | @SS_EYE@ | @FF_EYE@ |
-| energy (pJ/bit) | @TT_PJ@ | @SS_PJ@ | @FF_PJ@ |
-| taps v11 / v10 / v01 / v00 | @TT_TAPS@ | @SS_TAPS@ | @FF_TAPS@ |
-| delay code | @TT_DLY@ | @SS_DLY@ | @FF_DLY@ |
-| CPU s a UI, PRBS run of 182 UI | @TT_CPU@ | @SS_CPU@ | @FF_CPU@ |
-| CPU minutes, whole bench | @TT_TOTAL@ | @SS_TOTAL@ | @FF_TOTAL@ |
+| bit errors (127 compared) | 0 | 0 | 0 |
+| eye height (mV) | 135.8 | 144.3 | 150.9 |
+| energy (pJ/bit) | 0.248 | 0.232 | 0.268 |
+| taps v11 / v10 / v01 / v00 | 32/28/19/14 | 28/24/18/15 | 32/28/21/17 |
+| delay code | 1, 16 | 1, 15 | 1, 22 |
+| CPU s a UI, PRBS run of 182 UI | 3.66 | 3.42 | 3.95 |
+| CPU minutes, whole bench | 19 | 18 | 20 |
 
 The same lane on the codes that the training logic found on the model (runs lane2 and lane3, `--codes
 model`) is listed below with the model's own eye at the same codes and bits. The model's sampling point at
@@ -386,11 +386,11 @@ with the logic in the loop (`make -C model benchmark`, tt figures).
 ## 10 Energy
 
 The lane bench splits each die supply into the bit's own parts and the parts shared by the group of sixteen,
-and divides the shared power by sixteen. At tt the transmit bit drew 2.64 mW (0.165 pJ/bit), the receive bit
-0.86 mW (0.054 pJ/bit), and the shared transmit and receive parts 2.85 and 2.71 mW (0.022 pJ/bit after
-division), 0.241 pJ/bit in all against 0.9. The rx_cktree cell holds the path to one leaf and its sibling
-loads, not all sixteen branches; the full tree draws 6.36 mA at tt against the cell's 3.69 mA (rx_cktree
-bench), which would add 0.007 pJ/bit.
+and divides the shared power by sixteen. At tt (run lane4-tt) the transmit bit, its own divider included, drew
+2.73 mW (0.171 pJ/bit), the receive bit 0.88 mW (0.055 pJ/bit), and the shared transmit and receive parts
+2.98 and 2.71 mW (0.022 pJ/bit after division), 0.248 pJ/bit in all against 0.9. The rx_cktree cell holds the
+path to one leaf and its sibling loads, not all sixteen branches; the full tree draws 6.36 mA at tt against
+the cell's 3.69 mA (rx_cktree bench), which would add 0.007 pJ/bit.
 
 ## 11 CPU time
 
@@ -401,7 +401,7 @@ CI run's sum. A CI run makes 7 lane runs (tt, ss, ff, tt at 20 Gb/s and the thre
 
 | Bench | Runs | CPU minutes a run | Total | Plan's total |
 |---|---|---|---|---|
-| lane: block decks, timing run, transmit run, 182 UI | 7 | about @LANE_MIN@ | about @LANE_TOT@ | 77 |
+| lane: block decks, timing run, transmit run, 182 UI | 7 | about 19 | about 135 | 77 |
 | model: block decks, training, search, statistical eye | 6 | about 10 | about 60 | 24 |
 | offset | 0 | not in CI | 0 | 36 |
 | block rows (tx_drv, rx_dfemux, rx_clock_reset) | 3 | about 1.5 | about 5 | 18 |
@@ -409,7 +409,7 @@ CI run's sum. A CI run makes 7 lane runs (tt, ss, ff, tt at 20 Gb/s and the thre
 | flow | 0 | not built | 0 | 15 |
 | faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 3 | 26 |
 | unit tests and the model's own tests | 1 | about 2 | about 2 | |
-| total | | | about @ALL_TOT@ | 199 |
+| total | | | about 210 | 199 |
 
 The model bench's decks cost about 10 CPU minutes a corner against the plan's 4, mostly the slicer deck
 (190 to 310 s) and the pulse deck with the whole rx_bit (130 to 180 s), and the lane repeats the first lane's
