@@ -205,6 +205,11 @@ otherwise.
     self-bias point. Until the model agrees, the lane rows run on the first lane's derivation of the codes
     (`--codes standin`: slicer trims from the single-slicer deck, thresholds and delay code from a timing
     run of the lane), and the model's eye is printed under the stand-in's own names.
+15. **Doubled wires after this pass (stretch, not met).** With every wire load doubled the lane made 40 bit
+    errors of 127 at ss with an eye of -233.8 mV (eye 12.6 mV at best over the three corners), against 3
+    errors and -35.9 mV for the first lane, and the model bench stopped at every corner because copy 0 of the
+    clock-path mismatch deck had not settled by its measured cycle (one spec run of this tree). Energy at tt
+    with doubled wires was 0.264 pJ/bit.
 
 ## 5 Logic and model
 
