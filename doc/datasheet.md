@@ -394,27 +394,25 @@ the cell's 3.69 mA (rx_cktree bench), which would add 0.007 pJ/bit.
 
 ## 11 CPU time
 
-The CPU time of each bench is given below against the plan's CI budget. The figures come from the single runs
-named in sections 4, 7 and 9 on the 8-core machine under load, not from one CI run, so they are estimates of a
-CI run's sum. A CI run makes 7 lane runs (tt, ss, ff, tt at 20 Gb/s and the three corners with doubled wires),
-6 model runs, 3 runs of each block row's deck, one logic and one reset run, and the two faults.
+The CPU time of each bench is given below against the plan's CI budget, from one CI run of this tree on the
+8-core machine (`bash .ci/run` in a fresh clone; the spec check took 1,894 s of wall time and the faults 38 s).
+The lane and model figures are the benches' own CPU sums; the others are estimated from single runs.
 
 | Bench | Runs | CPU minutes a run | Total | Plan's total |
 |---|---|---|---|---|
-| lane: block decks, timing run, transmit run, 182 UI | 7 | about 19 | about 135 | 77 |
-| model: block decks, training, search, statistical eye | 6 | about 10 | about 60 | 24 |
+| lane: block decks, timing run, transmit run, 182 UI | 7 | 17.6 to 22.9 | 142.6 | 77 |
+| model: block decks, training, search, statistical eye | 6 | about 9.8 (3 stop early at doubled wires) | about 55 | 24 |
 | offset | 0 | not in CI | 0 | 36 |
 | block rows (tx_drv, rx_dfemux, rx_clock_reset) | 3 | about 1.5 | about 5 | 18 |
-| logic (model build and 16 cases) and reset | 1 | about 2.5 | about 2.5 | 3 |
+| logic (16 cases) and reset | 1 | about 1.5 | about 1.5 | 3 |
 | flow | 0 | not built | 0 | 15 |
 | faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 3 | 26 |
-| unit tests and the model's own tests | 1 | about 2 | about 2 | |
+| model build and unit tests | 1 | about 3 | about 3 | |
 | total | | | about 210 | 199 |
 
-The model bench's decks cost about 10 CPU minutes a corner against the plan's 4, mostly the slicer deck
-(190 to 310 s) and the pulse deck with the whole rx_bit (130 to 180 s), and the lane repeats the first lane's
-decks and timing run for its codes. On 8 cores the spec check takes about the longest lane run, near 25
-minutes; on 2 cores it would take well over an hour.
+The model bench's decks cost about 9.6 CPU minutes a corner against the plan's 4, mostly the slicer deck
+(220 to 232 s) and the pulse deck with the whole rx_bit (170 to 184 s), and the lane repeats the first lane's
+decks and timing run for its codes. On 2 cores the same CI would take about 105 minutes of wall time.
 
 ## 12 Open items
 
