@@ -14,30 +14,30 @@ model clock path bench
 .param rdata  = 200
 
 * Clock pin loads of the bit's blocks, as the charge each pin draws on a rising
-* edge at tt (rx_ckloc bench). The leaf delays to lp come from the pulse bench,
-* which carries the real bit; these only give rx_ckloc its output load.
+* edge at tt (rx_ckloc bench). Each leaf route copies rx_bit's own (two M4
+* sections of 507.5 ohm and 4.5 fF) with every pin at its far end, where the
+* slicers sample.
 .param slicer=0.45f mux=0.65f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
 
-.subckt bench_m4 a b vss
-R1       a    m    {20.3*12.5*wire_scale}
-R2       m    b    {20.3*12.5*wire_scale}
-Ca       a    vss  {0.18f*6.25*wire_scale}
-Cm       m    vss  {0.18f*12.5*wire_scale}
-Cb       b    vss  {0.18f*6.25*wire_scale}
-.ends bench_m4
-
-.subckt bench_bitload a vss cfar=1f cnear=1f
-X1       a    far  vss  bench_m4
-X2       a    near vss  bench_m4
-Cfar     far  vss  {cfar}
-Cnear    near vss  {cnear}
-.ends bench_bitload
+.subckt bench_leaf a far vss cpin=1f
+R1       a    m    {507.5*wire_scale}
+Cm       m    vss  {4.5f*wire_scale}
+R2       m    far  {507.5*wire_scale}
+Cfar     far  vss  {4.5f*wire_scale + cpin}
+.ends bench_leaf
 
 * =============================================================================
 * supplies, reset and update strobe
 * =============================================================================
 Vdd      vdd      0   pwl(0 0 50p {vdd})
 Vss      vss      0   0
+
+* The receive clock path runs on the RX die's bump and grid supply, and
+* scripts/model.py adds the other bits' receiver current (Bothers) as the lane
+* draws it. At ss the path moves by about 1.4 ps a mV of supply, so on an ideal
+* supply lp0 came out about 10 ps early against the lane.
+Xpdnrx   vdd_rx   vss_rx   pdn tramp=200p
+
 Vrst     rsts     0   pwl(0 0 {trst} 0 {trst+15p} {vdd})
 Rrst     rsts     rst_n   {rdata}
 Vupd     upds     0   pwl(0 0 50p {vdd} 100p {vdd} 115p 0)
@@ -69,20 +69,23 @@ Xtermb   rxb vdd vss rx_term
 * =============================================================================
 * receive clock path at delay code (0, 0)
 * =============================================================================
+* The pad termination stays on board ground, so the supply's start-up ring does
+* not move the pad (rx_ckbuf is AC coupled and does not see the 4 mV between the
+* grounds).
 Xterm    rxc vdd vss rx_term
-Xbuf     rxc ckb vdd vss rx_ckbuf
-Xdly     ckb vss vss vss vss vss vss vss upd ck8 ck8b vdd vss rx_dly
-Xdiv4    ck8 ck8b rst_n p0 p90 p180 p270 vdd vss rx_div4p
-Xdiv2    p0 rst_n c2 c2b vdd vss rx_div2g
-Xtree    p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b vdd vss rx_cktree
-Xloc     t0 t90 t180 t270 tc2 tc2b lp0 lp90 lp180 lp270 lc2 lc2b vdd vss rx_ckloc
+Xbuf     rxc ckb vdd_rx vss_rx rx_ckbuf
+Xdly     ckb vss vss vss vss vss vss vss upd ck8 ck8b vdd_rx vss_rx rx_dly
+Xdiv4    ck8 ck8b rst_n p0 p90 p180 p270 vdd_rx vss_rx rx_div4p
+Xdiv2    p0 rst_n c2 c2b vdd_rx vss_rx rx_div2g
+Xtree    p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b vdd_rx vss_rx rx_cktree
+Xloc     t0 t90 t180 t270 tc2 tc2b lp0 lp90 lp180 lp270 lc2 lc2b vdd_rx vss_rx rx_ckloc
 
-Xlp0     lp0   vss  bench_bitload cfar={3*slicer + retime_a} cnear={2*slicer + mux}
-Xlp90    lp90  vss  bench_bitload cfar={2*slicer + mux}      cnear={2*slicer + retime_b}
-Xlp180   lp180 vss  bench_bitload cfar={2*slicer + retime_a} cnear={2*slicer + mux}
-Xlp270   lp270 vss  bench_bitload cfar={2*slicer + mux}      cnear={2*slicer + retime_b}
-Xlc2     lc2   vss  bench_bitload cfar={3*demux_a}           cnear={2*demux_a}
-Xlc2b    lc2b  vss  bench_bitload cfar={3*demux_b}           cnear={2*demux_b}
+Xlp0     lp0   lp0_far   vss_rx bench_leaf cpin={5*slicer + mux + retime_a}
+Xlp90    lp90  lp90_far  vss_rx bench_leaf cpin={4*slicer + mux + retime_b}
+Xlp180   lp180 lp180_far vss_rx bench_leaf cpin={4*slicer + mux + retime_a}
+Xlp270   lp270 lp270_far vss_rx bench_leaf cpin={4*slicer + mux + retime_b}
+Xlc2     lc2   lc2_far   vss_rx bench_leaf cpin={5*demux_a}
+Xlc2b    lc2b  lc2b_far  vss_rx bench_leaf cpin={5*demux_b}
 
 * =============================================================================
 * analysis
@@ -93,4 +96,5 @@ Xlc2b    lc2b  vss  bench_bitload cfar={3*demux_b}           cnear={2*demux_b}
 .option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6
 .tran 1p {tstop} 0 2p uic
 .save time v(ck4_0) v(txc) v(rxc) v(ckb) v(ck8) v(p0) v(t0) v(t90) v(t180) v(t270)
++     v(lp0_far) v(lp90_far) v(lp180_far) v(lp270_far) v(vdd_rx) v(vss_rx)
 .end

@@ -55,6 +55,17 @@ Params Params::from(const Figures& f)
         require(p.coarse[i] > p.coarse[i - 1], "dly_coarse_ps must rise");
     for (int i = 1; i < FINES; ++i)
         require(p.fine[i] >= p.fine[i - 1], "dly_fine_ps must not fall");
+    // The fine units sit on stages that the coarse loads also slow, so each
+    // coarse code may carry its own fine law (dly_fine_cN_ps).
+    p.fine_at.assign(p.coarse.size(), p.fine);
+    for (size_t c = 1; c < p.coarse.size(); ++c) {
+        std::string name = "dly_fine_c" + std::to_string(c) + "_ps";
+        if (!f.has(name))
+            continue;
+        copy_to(p.fine_at[c], f.list(name, FINES));
+        for (int i = 1; i < FINES; ++i)
+            require(p.fine_at[c][i] >= p.fine_at[c][i - 1], name + " must not fall");
+    }
 
     // Per-bit offsets (slicer_offset_mv.N) override the shared row for bit N.
     auto shared = f.list("slicer_offset_mv", SLICERS);
@@ -97,6 +108,8 @@ double Params::delay(int coarse_code, int fine_code) const
 {
     int c = std::clamp(coarse_code, 0, int(coarse.size()) - 1);
     int f = std::clamp(fine_code, 0, FINES - 1);
+    if (size_t(c) < fine_at.size())
+        return coarse[c] + fine_at[c][f];
     return coarse[c] + fine[f];
 }
 
@@ -299,7 +312,7 @@ std::vector<uint8_t> prbs7(size_t count, unsigned seed)
 Link::Link(const Params& p, uint64_t seed) : p_(p), noise_(seed)
 {
     // Lag the RX cycles behind the TX cycles far enough that every bit a sample needs is sent.
-    double late = p_.clock_delay + p_.coarse.back() + p_.fine[FINES - 1] + 8 * p_.rj;
+    double late = p_.clock_delay + p_.delay(int(p_.coarse.size()) - 1, FINES - 1) + 8 * p_.rj;
     double early = p_.clock_delay - 8 * p_.rj;
     double skew_max = *std::max_element(p_.skew.begin(), p_.skew.end());
     double skew_min = *std::min_element(p_.skew.begin(), p_.skew.end());

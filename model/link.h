@@ -31,6 +31,8 @@ struct Params {
     double phase_sigma = 0;
     std::vector<double> coarse;
     std::array<double, FINES> fine{};
+    // fine law at each coarse code; entry 0 is fine, the rest default to it
+    std::vector<std::array<double, FINES>> fine_at;
     std::array<std::array<double, SLICERS>, BITS> offset{};
     std::array<double, 3> trim_levels{}, trim_step{};
     double trim_lo = 0, trim_hi = 0;

@@ -122,6 +122,33 @@ static void test_figures()
     near(p.offset[4][16], 0, 0, "other bits keep the shared offsets");
 }
 
+static void test_delay_table()
+{
+    Params p = channel();
+    near(p.delay(2, 10), 50.0, 1e-9, "coarse 2 with the shared fine law");
+
+    // coarse 1 carries its own fine law at 0.5 ps a code; coarse 2 keeps the shared one
+    std::ostringstream own;
+    own << "dly_fine_c1_ps";
+    for (int i = 0; i < 32; ++i)
+        own << " " << i * 0.5;
+    own << "\n";
+    Params q = channel(own.str());
+    near(q.delay(1, 10), 25.0, 1e-9, "coarse 1 with its own fine law");
+    near(q.delay(0, 10), 10.0, 1e-9, "coarse 0 keeps dly_fine_ps");
+    near(q.delay(2, 31), 71.0, 1e-9, "coarse 2 keeps dly_fine_ps");
+
+    std::ostringstream falling;
+    falling << "dly_fine_c2_ps";
+    for (int i = 0; i < 32; ++i)
+        falling << " " << (i == 20 ? 0.0 : i * 1.0);
+    falling << "\n";
+    check(throws([&] { channel(falling.str()); }), "a falling fine law at coarse 2 fails");
+
+    std::string short_law = "dly_fine_c1_ps 0 1 2\n";
+    check(throws([&] { channel(short_law); }), "a fine law of three codes fails");
+}
+
 static void test_trim_law()
 {
     Params p = channel();
@@ -424,6 +451,7 @@ static void test_eye_in_time()
 int main()
 {
     test_figures();
+    test_delay_table();
     test_trim_law();
     test_prbs_and_noise();
     test_bus_and_eye();

@@ -755,6 +755,7 @@ def model_codes(setup):
     folder = setup.rundir / "model"
     setup.progress.step("training on the link model")
     found = model.lane_codes(setup.header, setup.netlist, folder)
+    setup.cpu.update({f"model_{name}": cpu for name, cpu in found["cpu"].items()})
     codes = codes_from_lists(found["coarse"], found["fine"], found["trims"], found["taps"],
                              delay_code_range(delay_lines(lane_ports())))
 
@@ -937,6 +938,12 @@ def energy(waves, setup, start, stop):
     return m.energy_per_bit(bit, shared, setup.gbps), power
 
 
+def process_cpu():
+    """CPU seconds of this bench and every run it started (ngspice, the model)."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def transistors(paths, top):
     """Devices of top, expanded through the subcircuits in the given files."""
     own, children, current = {}, {}, None
@@ -1088,7 +1095,8 @@ def run(setup, source="auto", saved=None, aggressors="seeded"):
         "energy_pj_per_bit": pj,
         "cpu_s_per_bit": cpu_lane / stop_ui,
         "cpu_s_lane": cpu_lane,
-        "cpu_s_total": sum(setup.cpu.values()),
+        "cpu_s_decks": sum(setup.cpu.values()),
+        "cpu_s_total": process_cpu(),
         "simulated_ui": stop_ui,
         "transistors": transistors(files, "lane_top"),
         "delay_coarse": codes.codes["coarse"],

@@ -18,8 +18,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "channel"))
 import measure as m            # noqa: E402
 import spicerun as sr          # noqa: E402
+import aggressors as agg       # noqa: E402
 
 ROOT = sr.ROOT
 PHASES = ("0", "90", "180", "270")
@@ -38,8 +40,10 @@ PULSE_RECORD_UI = {"xtalk_a": 12, "xtalk_b": 12, "victim": 16}
 PULSE_DT_PS = 1.0
 
 # model_clock.sp timing
+CLOCK_TCK0_PS = 100.0
 CLOCK_RESET_PS = 1500.0
 CLOCK_SETTLED_CYCLES = 3
+CLOCK_STOP_CYCLES = 7
 
 # model_handoff.sp timing and the decision each hand-off must leave
 HANDOFF_TH_PS = 250.0
@@ -98,9 +102,10 @@ class Setup:
         self.support = sr.support_files()
         self.cpu = {}
 
-    def raw(self, name, save=()):
+    def raw(self, name, save=(), lines=()):
         """Runs bench/name.sp with a raw file, saving the given vectors as
-        well as the deck's own; returns the waveforms."""
+        well as the deck's own and adding the given element lines; returns
+        the waveforms."""
         folder = self.rundir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "run.sp"
@@ -110,19 +115,26 @@ class Setup:
         text = sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist, self.support)
         if save:
             text = with_saves(text, save)
+        if lines:
+            text = with_lines(text, lines)
         deck.write_text(text)
         _, cpu = sr.ngspice_raw(deck, raw, folder)
         self.cpu[name] = cpu
         return m.read_raw(raw)
 
-    def figures(self, name, expect=()):
+    def figures(self, name, expect=(), vdd=None):
         """Runs bench/name.sp and returns the figures it prints, with every
-        .meas of the deck checked to have run."""
+        .meas of the deck checked to have run; vdd, when given, replaces the
+        corner's supply."""
         folder = self.rundir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = ROOT / "bench" / f"{name}.sp"
         target = folder / "run.sp"
-        sr.compose(deck, self.header, self.netlist, self.support, target)
+        header = self.header
+        if vdd is not None:
+            header = folder / "header.spice"
+            header.write_text(header_at_supply(self.header.read_text(), vdd))
+        sr.compose(deck, header, self.netlist, self.support, target)
         log, cpu = sr.ngspice(target, folder)
         self.cpu[name] = cpu
         values = sr.parse_figures(log)
@@ -141,6 +153,43 @@ def with_saves(text, vectors):
     if not lines or lines[-1].strip().lower() != ".end":
         raise BenchError("the deck does not close with .end")
     return "\n".join(lines[:-1] + [".save " + " ".join(vectors), ".end"]) + "\n"
+
+
+def header_at_supply(text, vdd):
+    """Corner header text with its supply replaced."""
+    pattern = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("the header does not set vdd exactly once")
+    if not 0.3 < vdd < 1.0:
+        raise BenchError(f"supply {vdd} V is out of range")
+    return pattern.sub(f".param vdd={vdd:.6g}", text)
+
+
+def die_supply(waves, settled):
+    """Mean of vdd_rx - vss_rx after the given time, in volts."""
+    t = m.trace(waves, "time")
+    late = t >= settled
+    if not late.any():
+        raise BenchError("the clock deck ends before its supply settles")
+    return float(np.mean((m.trace(waves, "v(vdd_rx)") - m.trace(waves, "v(vss_rx)"))[late]))
+
+
+def with_lines(text, extra):
+    """Deck text with the given element lines after its title line."""
+    lines = text.rstrip("\n").splitlines()
+    if not lines:
+        raise BenchError("the deck is empty")
+    return "\n".join(lines[:1] + list(extra) + lines[1:]) + "\n"
+
+
+def rx_others_source(gbps, tck0_ps, stop_ps):
+    """The other bits' receivers on the RX die supply, as the lane draws them:
+    a DC part and a pulse of charge on every UI boundary, which lands on the
+    transmit clock edges."""
+    ui_ps = 1e3 / gbps
+    bits = int(np.ceil(stop_ps / ui_ps)) + 1
+    points = agg.rx_supply_pwl(gbps, bits, delay_ps=tck0_ps % ui_ps)
+    return agg.b_source("Bothers", "vdd_rx", "vss_rx", points, "I")
 
 
 def corner_name(header):
@@ -478,9 +527,9 @@ def pulse_figures(waves, vdd, ui_ps, nodes):
     return out
 
 
-def clock_figures(waves, vdd, ui_ps, leaf_delay_ps):
-    """Clock delay at code (0, 0) and quadrature from model_clock.sp; the
-    leaf to lp delays come from the pulse bench, which carries the bit."""
+def clock_figures(waves, vdd, ui_ps):
+    """Clock delay at code (0, 0) and quadrature from model_clock.sp, read at
+    the far end of each leaf route, where the slicers sample."""
     ps = 1e-12
     ui, period = ui_ps * ps, 4 * ui_ps * ps
     t = m.trace(waves, "time")
@@ -490,16 +539,17 @@ def clock_figures(waves, vdd, ui_ps, leaf_delay_ps):
     rxc = m.trace(waves, "v(rxc)")
     late = t >= settled
     mid = (rxc[late].min() + rxc[late].max()) / 2
-    first = np.concatenate([m.crossings(t, rxc, mid, rising=True),
-                            m.crossings(t, rxc, mid, rising=False)])
+    # the die supply ramps with the run, so the pad is read from the first
+    # launch edge on
+    first = np.concatenate([m.crossings(t, rxc, mid, rising=True, after=float(ck[0])),
+                            m.crossings(t, rxc, mid, rising=False, after=float(ck[0]))])
     if first.size == 0:
         raise BenchError("the clock lane never reaches the receive pad")
     flight = float(first.min()) - float(ck[0])
 
     edges = {}
     for n, k in enumerate(PHASES):
-        leaf = rising_edges(t, m.trace(waves, f"v(t{k})"), vdd / 2, settled)
-        edges[n] = leaf + leaf_delay_ps[n] * ps
+        edges[n] = rising_edges(t, m.trace(waves, f"v(lp{k}_far)"), vdd / 2, settled)
     delay = clock_delay(ck, edges[0], flight, period)
     errors = phase_errors(edges, ui)
     return {"clock_delay_ps": delay / ps, "phase_error_ps": [e / ps for e in errors],
@@ -618,6 +668,24 @@ def delay_figures(table):
     return coarse, fine
 
 
+def fine_laws(table, coarse_codes):
+    """Fine law at each coarse code above 0 from model_dly_fine.sp: linear from
+    code 0 to code 16 and from 16 to 31, in ps over the coarse code's own
+    fine code 0."""
+    laws = {}
+    for c in range(1, coarse_codes):
+        names = (f"fine16_c{c}_ps", f"fine31_c{c}_ps")
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise BenchError(f"the fine-law deck gives no {missing[0]}")
+        half, full = (table[name] for name in names)
+        if not 0 < half < full:
+            raise BenchError(f"the fine law at coarse {c} does not rise ({half:g}, {full:g} ps)")
+        laws[f"dly_fine_c{c}_ps"] = [f * half / 16 if f <= 16 else half + (f - 16) * (full - half) / 15
+                                     for f in range(32)]
+    return laws
+
+
 TRIM_LEVELS_MV = (50, 200, 370)
 BUS_FIGURES = tuple(f"offset_{s}_mv" for s in SLICERS) + tuple(
     f"trim_step_{level}_mv" for level in TRIM_LEVELS_MV) + (
@@ -663,20 +731,30 @@ def measure(setup):
     figures = {"corner": setup.corner, "gbps": setup.gbps, "vdd_mv": setup.vdd * 1e3,
                "wire_scale": setup.wire_scale, "pulse_dt_ps": PULSE_DT_PS, "pulse_t0_ps": 0.0}
 
+    # the shortest deck first, so a hand-off that never settles stops the
+    # bench early
+    figures["handoff_ps"] = handoff_figure(setup.raw("model_handoff"), setup.vdd, setup.ui_ps)
+
     # the slicer inputs are rx_bit's own nets, which follow its bus
     bus = sorted({f"v(xbit.{net})" for net in nodes.values()})
     pulse = pulse_figures(setup.raw("model_pulse", bus), setup.vdd, setup.ui_ps, nodes)
     figures.update(pulse)
-    figures.update(clock_figures(setup.raw("model_clock"), setup.vdd, setup.ui_ps,
-                                 pulse["leaf_delay_ps"]))
-    figures["handoff_ps"] = handoff_figure(setup.raw("model_handoff"), setup.vdd, setup.ui_ps)
+    others = rx_others_source(setup.gbps, CLOCK_TCK0_PS,
+                              CLOCK_RESET_PS + CLOCK_STOP_CYCLES * 4 * setup.ui_ps)
+    clock = setup.raw("model_clock", lines=[others])
+    figures.update(clock_figures(clock, setup.vdd, setup.ui_ps))
     deck = (ROOT / "bench" / "model_phase.sp").read_text()
     copies = check_mismatch_deck(deck, setup.netlist.read_text())
     figures["phase_sigma_ps"] = phase_figures(setup.figures("model_phase"), copies)
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
-    coarse, fine = delay_figures(setup.figures("rx_dly_table"))
+    # the delay line runs on the RX die supply, which sits below the board's
+    figures["rx_supply_mv"] = 1e3 * die_supply(clock, CLOCK_RESET_PS * 1e-12
+                                               + CLOCK_SETTLED_CYCLES * 4 * setup.ui_ps * 1e-12)
+    coarse, fine = delay_figures(setup.figures("rx_dly_table", vdd=figures["rx_supply_mv"] / 1e3))
     figures["dly_coarse_ps"] = coarse
     figures["dly_fine_ps"] = fine
+    figures.update(fine_laws(setup.figures("model_dly_fine", vdd=figures["rx_supply_mv"] / 1e3),
+                             len(coarse)))
     figures.update(slicer_figures(setup.figures(slicer_deck())))
     figures["noise_mv_rms"] = NOISE_MV_RMS
     figures["rj_ps_rms"] = RJ_PS_RMS
@@ -842,13 +920,13 @@ LANE_BIT = 8
 def lane_codes(header, netlist, folder, bit=LANE_BIT):
     """Measures the figures at the corner of the lane's header and cells,
     trains on the model, and returns the codes of the lane's bit as lists."""
-    path, _, _ = measure_corner(folder, command="for the lane bench", header=header,
-                                netlist=netlist)
+    path, _, cpu = measure_corner(folder, command="for the lane bench", header=header,
+                                  netlist=netlist)
     rows, codes = train(path, path.parent, bit)
     return {"coarse": codes["coarse"], "fine": codes["fine"],
             "trims": [codes["trims"][name] for name in SLICERS],
             "taps": [codes["taps"][key] for key in ("11", "10", "01", "00", "mon")],
-            "figures": path, "rows": rows, "bit": bit}
+            "figures": path, "rows": rows, "bit": bit, "cpu": cpu}
 
 
 def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None, None)):
@@ -916,6 +994,9 @@ def main(argv=None):
     for name in ROWS:
         if name in rows:
             print(f"{name} = {rows[name]:.6g}")
+    print(f"rx_supply_mv = {figures['rx_supply_mv']:.6g}")
+    times = os.times()
+    print(f"cpu_s_total = {times.user + times.system + times.children_user + times.children_system:.6g}")
     if missing:
         print(f"error: the model printed no {', '.join(missing)}", file=sys.stderr)
         return 1

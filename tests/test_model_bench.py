@@ -193,15 +193,98 @@ def test_clock_figures_known_delay():
     waves = {"time": time, "v(ck4_0)": square(time, tck0, period, period / 2)}
     arrive = tck0 + 190 * PS
     waves["v(rxc)"] = np.where(time > arrive, 0.15 + 0.07 * np.sin(2 * np.pi * (time - arrive) / (2 * UI)), 0.0)
-    leaf_first = tck0 + 93 * PS
-    offsets = [0.0, 1.5, 0.0, -1.0]
+    leaf_first = tck0 + 113 * PS
+    offsets = [0.0, 1.5, 1.0, -1.0]
     for k, phase in enumerate(model.PHASES):
-        waves[f"v(t{phase})"] = square(time, leaf_first + k * UI + offsets[k] * PS, period, period / 2)
-    out = model.clock_figures(waves, VDD, 62.5, [20.0, 20.0, 21.0, 20.0])
+        waves[f"v(lp{phase}_far)"] = square(time, leaf_first + k * UI + offsets[k] * PS, period, period / 2)
+    out = model.clock_figures(waves, VDD, 62.5)
     # lp0 is 113 ps after a launch edge mod 250 ps, placed above the 190 ps flight
     assert out["clock_flight_ps"] == pytest.approx(190, abs=1)
     assert out["clock_delay_ps"] == pytest.approx(363, abs=0.2)
     assert out["phase_error_ps"] == pytest.approx([0, 1.5, 1.0, -1.0], abs=0.2)
+
+
+def test_clock_figures_without_far_end_raises():
+    time = np.arange(0, 3400, 0.5) * PS
+    waves = {"time": time, "v(ck4_0)": square(time, 100 * PS, 4 * UI, 2 * UI),
+             "v(rxc)": square(time, 290 * PS, 2 * UI, UI)}
+    for phase in model.PHASES:
+        waves[f"v(t{phase})"] = square(time, 200 * PS, 4 * UI, 2 * UI)
+    with pytest.raises(measure.MeasureError):
+        model.clock_figures(waves, VDD, 62.5)
+
+
+def test_fine_laws_piecewise_at_codes_16_and_31():
+    table = {"fine16_c1_ps": 32.0, "fine31_c1_ps": 62.0,
+             "fine16_c2_ps": 16.0, "fine31_c2_ps": 46.0,
+             "fine16_c3_ps": 40.0, "fine31_c3_ps": 55.0}
+    laws = model.fine_laws(table, 4)
+    assert sorted(laws) == ["dly_fine_c1_ps", "dly_fine_c2_ps", "dly_fine_c3_ps"]
+    assert laws["dly_fine_c1_ps"][8] == pytest.approx(16.0)
+    assert laws["dly_fine_c1_ps"][16] == pytest.approx(32.0)
+    assert laws["dly_fine_c2_ps"][25] == pytest.approx(34.0)
+    assert laws["dly_fine_c3_ps"][31] == pytest.approx(55.0)
+    assert laws["dly_fine_c2_ps"][0] == 0.0
+
+
+def test_fine_laws_bad_tables_raise():
+    good = {"fine16_c1_ps": 32.0, "fine31_c1_ps": 62.0}
+    assert len(model.fine_laws(good, 2)) == 1
+    with pytest.raises(model.BenchError):
+        model.fine_laws(good, 3)
+    with pytest.raises(model.BenchError):
+        model.fine_laws({"fine16_c1_ps": 62.0, "fine31_c1_ps": 32.0}, 2)
+    with pytest.raises(model.BenchError):
+        model.fine_laws({"fine16_c1_ps": -1.0, "fine31_c1_ps": 32.0}, 2)
+
+
+# =============================================================================
+# die supply
+# =============================================================================
+HEADER = "* ss\n.temp 100\n.param vdd=0.665\n.param rscale=0.85\n"
+
+
+def test_header_at_supply_replaces_vdd_only():
+    text = model.header_at_supply(HEADER, 0.655)
+    assert ".param vdd=0.655\n" in text
+    assert ".param rscale=0.85" in text and "0.665" not in text
+
+
+def test_header_at_supply_bad_inputs_raise():
+    with pytest.raises(model.BenchError):
+        model.header_at_supply("* ss\n.param rscale=1\n", 0.65)
+    with pytest.raises(model.BenchError):
+        model.header_at_supply(HEADER + ".param vdd=0.7\n", 0.65)
+    with pytest.raises(model.BenchError):
+        model.header_at_supply(HEADER, 6.5)
+
+
+def test_die_supply_is_rail_difference_after_settling():
+    time = np.arange(0, 2000, 1.0) * PS
+    vdd_rx = np.where(time < 1000 * PS, 0.9, 0.660)
+    vss_rx = np.where(time < 1000 * PS, -0.2, 0.005)
+    waves = {"time": time, "v(vdd_rx)": vdd_rx, "v(vss_rx)": vss_rx}
+    assert model.die_supply(waves, 1000 * PS) == pytest.approx(0.655, abs=1e-9)
+    # the rails in the other order give a negative supply, not the same one
+    swapped = {"time": time, "v(vdd_rx)": vss_rx, "v(vss_rx)": vdd_rx}
+    assert model.die_supply(swapped, 1000 * PS) == pytest.approx(-0.655, abs=1e-9)
+    with pytest.raises(model.BenchError):
+        model.die_supply(waves, 3000 * PS)
+
+
+def test_rx_others_source_is_the_lane_table():
+    line = model.rx_others_source(16, 100.0, 3250.0)
+    assert line.startswith("Bothers vdd_rx vss_rx I=pwl(time")
+    # DC of fifteen receivers at 1.5 mA, then the first charge pulse at the
+    # first ck4 edge, 37.5 ps into the UI
+    assert "0.000000e+00, 2.250000e-02, 3.750000e-11, 2.250000e-02" in line
+
+
+def test_with_lines_after_title():
+    text = model.with_lines("title\nR1 a b 1\n.end\n", ["Ia a 0 1m"])
+    assert text.splitlines() == ["title", "Ia a 0 1m", "R1 a b 1", ".end"]
+    with pytest.raises(model.BenchError):
+        model.with_lines("", ["Ia a 0 1m"])
 
 
 # =============================================================================

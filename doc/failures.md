@@ -130,6 +130,14 @@ otherwise.
     parameter, so the bit had no supply (bus at 7 % of the pad, clocks flat). The model bench decks use
     vdd_rx and vdd_tx.
 
+23. **Fine law of rx_dly at the coarse codes (measured, not fixed).** The coarse loads share stages with the
+    fine units, so a fine code moves the delay by a different amount at each coarse code. At ss and the die
+    supply, fine 25 adds 64.9 ps at coarse 0 but 54.4 ps at coarse 2, and fine 16 adds 31.4 ps at coarse 2
+    against 43.7 ps at coarse 1 (model_dly_fine deck). The model took the coarse 0 law for every coarse code
+    and placed the lane's sampling point 13 ps late at code (2, 25). The model bench now reads the law at
+    codes 0, 16 and 31 of every coarse code, which predicts codes (1, 15), (1, 25) and (2, 25) within 1.1 ps of
+    a deck of those codes. The cell itself still has the interaction.
+
 ## 4 Lane
 
 1. **Operating point of the whole lane.** The operating point of the 2691-transistor lane did not converge
@@ -210,6 +218,22 @@ otherwise.
     errors and -35.9 mV for the first lane, and the model bench stopped at every corner because copy 0 of the
     clock-path mismatch deck had not settled by its measured cycle (one spec run of this tree). Energy at tt
     with doubled wires was 0.264 pJ/bit.
+16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
+    and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
+    about 10 mV below the board while the fifteen other receivers draw their 40.5 mA through the bumps and
+    grid, and at ss the clock path moves by about 1.4 ps a mV (lp0 10 ps later at 0.658 V than at 0.665 V,
+    model_clock deck), so the lane's lp0 came 12 to 17 ps after the model's. The clock deck now runs the path
+    on the RX die's bump and grid supply with the other receivers' current as the lane draws it, reads each lp
+    at the far end of a copy of rx_bit's leaf route, and the delay table is taken at the die's mean supply.
+    At ss and code (0, 0) with the other receivers idle, the deck's lp0 lands 33.6 ps after the ck4 edge
+    (modulo 125 ps) against 34.0 ps in the lane's timing run. The clock delay at code (0, 0) rose from 396.5 to
+    414.0 ps at ss and from 362.7 to 373.3 ps at tt.
+17. **Supply sensitivity of the RX clock path (not fixed).** At ss the forwarded-clock path from rx_ckbuf to
+    the leaf moves by about 1.4 ps for each mV of die supply (entry 16), and in the lane at ss lp0 moves by
+    2.0 ps rms from edge to edge with the seeded aggressors (stand-in codes, one spec run of this tree), while
+    the model states 0.05 UI (3.1 ps) of deterministic jitter. The CMOS path has no supply rejection. A
+    regulated or filtered supply for the clock path, or a delay line with less supply gain, is needed before
+    the timing margin can be trusted at ss.
 
 ## 5 Logic and model
 
@@ -246,6 +270,12 @@ otherwise.
     worst over eight seeds at ss, model_phase deck) the margin at ss is 0.13 UI against 0.2 (model bench,
     ss); without it the eye edges lie 0.33 UI either side of the trained point. The phase spread of the
     dividers, tree and leaf buffers must come down, since device size does not reduce the stated 15 mV.
+11. **Model fault.** Slips in the select and output stages of rx_dfemux (an rvt pass gate of one fin, rvt
+    output stacks, keepers of three or six fins) moved the hand-off at ss by 2 to 7 ps, within its 62.5 ps
+    limit. The planted model fault draws the shared header of the output stage with one fin instead of six:
+    the hand-off grows from 38.6 to 52.6 ps at tt and from 31.3 to 42.1 ps at ff, and at ss the output does not
+    settle within the half cycle, so the model bench stops with the decision wrong at the check (model_handoff
+    deck of the model bench, run outside CI).
 
 ## 6 Crossed corners
 
