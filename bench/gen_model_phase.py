@@ -72,9 +72,9 @@ def deck_text():
         ".param edge   = 12p",
         ".param tck0   = 50p",
         ".param trst   = 250p",
-        "* tmeas lies at least 16 ps from every leaf edge at tt, ss and ff, and a cycle",
-        "* after the copies have settled",
-        ".param tmeas  = 1.1n",
+        "* The leaf edges have settled by 0.85 ns at ss and by 1.8 ns with doubled",
+        "* wires, so tmeas grows with wire_scale and lies a cycle after that.",
+        ".param tmeas  = {0.05n + 1.05n*wire_scale}",
         ".param tstop  = {tmeas + 4*ui + 40p}",
         ".param rck    = 100",
         ".param rdata  = 200",
@@ -126,8 +126,9 @@ def deck_text():
         rule,
         "* analysis",
         rule,
+        "* A 4 ps step moves phase_sigma_ps by 0.2 ps from a 1 ps step at ss.",
         ".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6",
-        ".tran 1p {tstop} 0 2p uic",
+        ".tran 1p {tstop} 0 4p uic",
         ".save time v(ck8s) " + " ".join(f"v(x{c}.{n})" for c in copies
                                          for n in ("lp0", "lp90", "lp180", "lp270", "lc2")),
         "",
@@ -170,10 +171,9 @@ def measures(copies):
             lines.append(f".meas tran copy{c}_lp{k:<4} when v(x{c}.lp{k})={{vdd/2}} rise=1 "
                          f"td={{tmeas}}")
         lines.append(f".meas tran copy{c}_lc2    when v(x{c}.lc2)={{vdd/2}} cross=1 td={{tmeas}}")
-        if c == 0:
-            for k in PHASES:
-                lines.append(f".meas tran copy0_lp{k}_early when v(x0.lp{k})={{vdd/2}} rise=1 "
-                             f"td={{tmeas - 4*ui}}")
+        for k in PHASES:
+            lines.append(f".meas tran copy{c}_lp{k}_early when v(x{c}.lp{k})={{vdd/2}} rise=1 "
+                         f"td={{tmeas - 4*ui}}")
         for n, k in enumerate(PHASES[1:], 1):
             lines.append(f".meas tran copy{c}_error{k}_ps param='1e12*"
                          + wrap(f"copy{c}_lp{k} - copy{c}_lp0 - {n}*phase_step") + "'")

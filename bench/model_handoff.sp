@@ -75,7 +75,8 @@ Xrt      dhw 0 0 0 0 lp0 lp90 lp180 lp270 r0 r1 r2 r3 rm vdd 0 rx_retime
 * =============================================================================
 * analysis
 * =============================================================================
+* A 2 ps step moves the hand-off by 0.25 ps from a 1 ps step at ss.
 .option method=gear
-.tran 0.5p {tstop} uic
+.tran 0.5p {tstop} 0 2p uic
 .save time v(dm1) v(dh) v(lp0)
 .end

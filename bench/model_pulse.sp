@@ -77,6 +77,9 @@ Xtermb   rxb vdd_rx vss rx_term
 * The leaf phases come from sources with the tree's edge rate. Thresholds and
 * vmon sit on tap 20 (010100) and every trim on code 32, so no candidate flips
 * on a lone pulse and the kick pattern repeats every ck4 cycle.
+* scripts/model.py runs this deck on a copy of rx_bit in which sources at vtap20
+* stand in for rx_vref and the demultiplexers are left out. Neither reaches the
+* bus or the leaf lines, and together they are a third of the bit's devices.
 Vt0      t0s      0   pulse(0 {vdd} {tck0+0.5*ui-edge/2} {edge} {edge} {per/2-edge} {per})
 Rt0      t0s      t0      {rck}
 Vt90     t90s     0   pulse(0 {vdd} {tck0+1.5*ui-edge/2} {edge} {edge} {per/2-edge} {per})

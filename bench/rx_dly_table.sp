@@ -5,6 +5,7 @@ rx_dly code table bench
 
 .option rshunt=1e9 itl1=400
 .param edge=15p half={0.5/(gbps/2)*1n}
+.param tstop={1n*wire_scale}
 
 * -----------------------------------------------------------------------------
 * Clock through its own buffer for each line
@@ -34,22 +35,22 @@ Xc2f0     src vss vss vss vss vss vss hi  upd ck_c2f0  vdd vss line
 Xc3f0     src vss vss vss vss vss hi  hi  upd ck_c3f0  vdd vss line
 
 .option method=gear
-.tran 1p 1.0n 0 2p
+.tran 1p {tstop} 0 2p
 
 * -----------------------------------------------------------------------------
 * Measures
 * -----------------------------------------------------------------------------
-* The first edge of every line after the strobe has settled; differences are
-* taken modulo the clock period, since the whole range exceeds one period.
-.param tset = 600p
-.param per  = {2*half}
-.meas tran t00 when v(ck_c0f0)={vdd/2}  rise=1 td=tset
-.meas tran t31 when v(ck_c0f31)={vdd/2} rise=1 td=tset
-.meas tran t10 when v(ck_c1f0)={vdd/2}  rise=1 td=tset
-.meas tran t20 when v(ck_c2f0)={vdd/2}  rise=1 td=tset
-.meas tran t30 when v(ck_c3f0)={vdd/2}  rise=1 td=tset
-.meas tran coarse1_ps   param='1e12*((t10-t00) - per*floor((t10-t00)/per))'
-.meas tran coarse2_ps   param='1e12*((t20-t10) - per*floor((t20-t10)/per))'
-.meas tran coarse3_ps   param='1e12*((t30-t20) - per*floor((t30-t20)/per))'
-.meas tran step_mean_ps param='1e12*((t31-t00) - per*floor((t31-t00)/per))/31'
+* Every line is timed on the same numbered edge, which left src as the same
+* edge, so the differences are whole delays even where they exceed a period.
+* The first edges out of the chain come up to 23 ps early and settle over the
+* next few periods. The third lies within 0.15 ps of the settled delay at ss.
+.meas tran t00 when v(ck_c0f0)={vdd/2}  rise=3
+.meas tran t31 when v(ck_c0f31)={vdd/2} rise=3
+.meas tran t10 when v(ck_c1f0)={vdd/2}  rise=3
+.meas tran t20 when v(ck_c2f0)={vdd/2}  rise=3
+.meas tran t30 when v(ck_c3f0)={vdd/2}  rise=3
+.meas tran coarse1_ps   param='1e12*(t10-t00)'
+.meas tran coarse2_ps   param='1e12*(t20-t10)'
+.meas tran coarse3_ps   param='1e12*(t30-t20)'
+.meas tran step_mean_ps param='1e12*(t31-t00)/31'
 .end

@@ -98,7 +98,7 @@ class Setup:
         self.support = sr.support_files()
         self.cpu = {}
 
-    def raw(self, name, save=()):
+    def raw(self, name, save=(), support=None):
         """Runs bench/name.sp with a raw file, saving the given vectors as
         well as the deck's own; returns the waveforms."""
         folder = self.rundir / name
@@ -107,7 +107,8 @@ class Setup:
         raw = folder / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        text = sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist, self.support)
+        text = sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist,
+                          self.support if support is None else support)
         if save:
             text = with_saves(text, save)
         deck.write_text(text)
@@ -429,6 +430,48 @@ def slicer_nodes(rx_bit_path):
     return nodes
 
 
+# rx_bit for the pulse deck
+# The threshold string and tap selectors hold one code through the run and the
+# demultiplexers load only the retimer, so the pulse deck runs without them. Each
+# threshold line keeps its hold cap and sees the tap through this resistance.
+PULSE_TAP_LEVEL = "vtap20"
+PULSE_TAP_OHMS = "5k*rscale"
+
+
+def pulse_bit(bit_text, cells_text):
+    """rx_bit with rx_vref replaced by sources at the pulse deck's tap level
+    and without its rx_demux instances."""
+    cells_text = re.sub(r"\n\+", " ", cells_text)
+    header = re.search(r"^\.subckt\s+rx_vref\s+(.*)$", cells_text, re.IGNORECASE | re.MULTILINE)
+    if header is None:
+        raise BenchError("the cells hold no rx_vref")
+    ports = header.group(1).split()
+    holds = dict(re.findall(r"^Chold_(\w+)\s+\S+\s+\S+\s+(\S+)", cells_text, re.MULTILINE))
+    lines, replaced = [], False
+    for line in re.sub(r"\n\+", " ", bit_text).splitlines():
+        fields = line.split()
+        cell = fields[-1].lower() if fields and fields[0][:1] in "Xx" else ""
+        if cell == "rx_demux":
+            continue
+        if cell != "rx_vref":
+            lines.append(line)
+            continue
+        nets = dict(zip(ports, fields[1:-1]))
+        if len(nets) != len(ports) or len(ports) < 7:
+            raise BenchError("the rx_vref instance does not match its ports")
+        for port in ports[-7:-2]:
+            if port not in holds:
+                raise BenchError(f"rx_vref has no hold cap on {port}")
+            net = nets[port]
+            lines += [f"Vtap_{net} tap_{net} vss {{{PULSE_TAP_LEVEL}}}",
+                      f"Rtap_{net} tap_{net} {net} {{{PULSE_TAP_OHMS}}}",
+                      f"Chold_{net} {net} vss {holds[port]}"]
+        replaced = True
+    if not replaced:
+        raise BenchError("rx_bit has no rx_vref instance")
+    return "\n".join(lines) + "\n"
+
+
 def pulse_figures(waves, vdd, ui_ps, nodes):
     """Pulse responses, zero level and leaf delays from model_pulse.sp."""
     ps = 1e-12
@@ -564,12 +607,13 @@ def phase_figures(values, copies):
     if missing:
         raise BenchError(f"model_phase printed no {', '.join(missing[:4])}")
     period = 2 * (values["ck8_second"] - values["ck8_first"])
-    for name in LEAF_PHASES:
-        early = values.get(f"copy0_{name}_early")
-        if early is None:
-            raise BenchError(f"model_phase printed no copy0_{name}_early")
-        if abs(values[f"copy0_{name}"] - early - period) > PHASE_SETTLED_PS * 1e-12:
-            raise BenchError(f"copy 0's {name} has not settled by the measured cycle")
+    for copy in [0] + list(copies):
+        for name in LEAF_PHASES:
+            early = values.get(f"copy{copy}_{name}_early")
+            if early is None:
+                raise BenchError(f"model_phase printed no copy{copy}_{name}_early")
+            if abs(values[f"copy{copy}_{name}"] - early - period) > PHASE_SETTLED_PS * 1e-12:
+                raise BenchError(f"copy {copy}'s {name} has not settled by the measured cycle")
     edges = {c: {n: values[f"copy{c}_{n}"] for n in LEAF_PHASES} for c in [0] + list(copies)}
     result = phase_mismatch(edges, period)
     if abs(result["phase_sigma_ps"] - values["phase_sigma_ps"]) > PHASE_AGREE_PS:
@@ -622,26 +666,30 @@ TRIM_LEVELS_MV = (50, 200, 370)
 BUS_FIGURES = tuple(f"offset_{s}_mv" for s in SLICERS) + tuple(
     f"trim_step_{level}_mv" for level in TRIM_LEVELS_MV) + (
     "trim_span_lo_mv", "trim_span_hi_mv", "clk_q_ps")
-SINGLE_FIGURES = ("offset_mv", "trim_step_mv", "trim_step_cm50_mv", "trim_step_cm370_mv",
-                  "trim_range_lo_mv", "trim_range_hi_mv", "tcq_5mv_ps")
+SEARCHES = ("x_off200", "x_lo200", "x_hi200", "x_lo50", "x_hi50", "x_lo370", "x_hi370")
+SINGLE_FIGURES = BUS_FIGURES[len(SLICERS):] + ("offset_mv",) + SEARCHES
+
+# model_slicer.sp moves each search at most 2 s0 from its start
+SEARCH_REACH_MV = 128.0
+SEARCH_LAST_STEP_MV = 0.125
 
 
 def slicer_figures(table):
     """Slicer figures from the seventeen-slicer bus deck, whose offsets are
     each slicer's own in operation, or else from the single-slicer deck
-    (rx_slicer.sp), whose one offset stands for all seventeen."""
+    (model_slicer.sp), whose one offset stands for all seventeen."""
     if all(name in table for name in BUS_FIGURES):
         offsets = [table[f"offset_{s}_mv"] for s in SLICERS]
-        steps = [table[f"trim_step_{level}_mv"] for level in TRIM_LEVELS_MV]
-        span = [table["trim_span_lo_mv"], table["trim_span_hi_mv"]]
-        clk_q = table["clk_q_ps"]
     elif all(name in table for name in SINGLE_FIGURES):
+        for name in SEARCHES:
+            if abs(table[name]) * 1e3 > SEARCH_REACH_MV - 2 * SEARCH_LAST_STEP_MV:
+                raise BenchError(f"the slicer search {name} ends at the edge of its window")
         offsets = [table["offset_mv"]] * len(SLICERS)
-        steps = [table["trim_step_cm50_mv"], table["trim_step_mv"], table["trim_step_cm370_mv"]]
-        span = [table["trim_range_lo_mv"], table["trim_range_hi_mv"]]
-        clk_q = table["tcq_5mv_ps"]
     else:
         raise BenchError("the slicer deck gives neither set of slicer figures")
+    steps = [table[f"trim_step_{level}_mv"] for level in TRIM_LEVELS_MV]
+    span = [table["trim_span_lo_mv"], table["trim_span_hi_mv"]]
+    clk_q = table["clk_q_ps"]
     if min(steps) <= 0:
         raise BenchError("a trim step is not positive")
     if not span[0] < 0 < span[1]:
@@ -653,8 +701,8 @@ def slicer_figures(table):
 
 
 def slicer_deck():
-    """The seventeen-slicer bus deck once it is in bench/, else rx_slicer.sp."""
-    return "rx_slicer_bus" if (ROOT / "bench" / "rx_slicer_bus.sp").is_file() else "rx_slicer"
+    """The seventeen-slicer bus deck once it is in bench/, else model_slicer.sp."""
+    return "rx_slicer_bus" if (ROOT / "bench" / "rx_slicer_bus.sp").is_file() else "model_slicer"
 
 
 def measure(setup):
@@ -665,7 +713,13 @@ def measure(setup):
 
     # the slicer inputs are rx_bit's own nets, which follow its bus
     bus = sorted({f"v(xbit.{net})" for net in nodes.values()})
-    pulse = pulse_figures(setup.raw("model_pulse", bus), setup.vdd, setup.ui_ps, nodes)
+    bit = setup.rundir / "rx_bit_pulse.sp"
+    bit.write_text(pulse_bit((ROOT / "lane" / "rx_bit.sp").read_text(), setup.netlist.read_text()))
+    support = [bit if path.name == "rx_bit.sp" else path for path in setup.support]
+    if bit not in support:
+        raise BenchError("the support files hold no rx_bit.sp")
+    waves = setup.raw("model_pulse", bus, support)
+    pulse = pulse_figures(waves, setup.vdd, setup.ui_ps, nodes)
     figures.update(pulse)
     figures.update(clock_figures(setup.raw("model_clock"), setup.vdd, setup.ui_ps,
                                  pulse["leaf_delay_ps"]))

@@ -2,6 +2,7 @@
 # test_model_bench.py   model bench measurements and figures file
 # -----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -134,6 +135,29 @@ def test_pulse_figures_missing_node_raises():
     del waves["v(xbit.lp90)"]
     with pytest.raises(measure.MeasureError):
         model.pulse_figures(waves, VDD, 62.5, nodes)
+
+
+def test_pulse_bit_drops_reference_and_demux():
+    bit = (ROOT / "lane" / "rx_bit.sp").read_text()
+    cells = "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+    text = model.pulse_bit(bit, cells)
+    cells_used = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
+    assert "rx_vref" not in cells_used and "rx_demux" not in cells_used
+    assert cells_used.count("rx_slicer") == 17 and cells_used.count("rx_dfemux") == 4
+    assert "Vtap_v11 tap_v11 vss {vtap20}" in text
+    assert "Chold_v10 v10 vss {0.5p*cscale}" in text
+    assert "Chold_vmon vmon vss {1p*cscale}" in text
+    assert text.count("Rtap_") == 5
+
+
+def test_pulse_bit_without_reference_raises():
+    bit = (ROOT / "lane" / "rx_bit.sp").read_text()
+    cells = "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+    without = "\n".join(line for line in bit.splitlines() if not line.startswith("Xvref"))
+    with pytest.raises(model.BenchError, match="rx_vref"):
+        model.pulse_bit(without, cells)
+    with pytest.raises(model.BenchError, match="v00"):
+        model.pulse_bit(bit, cells.replace("Chold_v00", "Cfixed_v00"))
 
 
 def test_slicer_nodes_of_rx_bit():
@@ -290,40 +314,75 @@ def test_delay_table_per_code():
         model.delay_figures(table)
 
 
+def single_slicer_table():
+    """Figures of model_slicer.sp with unequal values in every place."""
+    table = {"offset_mv": -1.5, "trim_step_50_mv": 2.5, "trim_step_200_mv": 3.0,
+             "trim_step_370_mv": 3.5, "trim_span_lo_mv": -90.0, "trim_span_hi_mv": 95.0,
+             "clk_q_ps": 41.0}
+    table.update({name: 0.001 * k for k, name in enumerate(model.SEARCHES)})
+    return table
+
+
 def test_slicer_figures_from_bus_deck():
     table = {f"offset_{name}_mv": float(k) - 8 for k, name in enumerate(model.SLICERS)}
     table.update({"trim_step_50_mv": 2.8, "trim_step_200_mv": 3.0, "trim_step_370_mv": 3.3,
-                  "trim_span_lo_mv": -95.0, "trim_span_hi_mv": 94.0, "clk_q_ps": 38.0,
-                  "offset_mv": 99.0, "trim_step_mv": 9.0, "trim_step_cm50_mv": 9.0,
-                  "trim_step_cm370_mv": 9.0, "trim_range_lo_mv": -1.0, "trim_range_hi_mv": 1.0,
-                  "tcq_5mv_ps": 99.0})
+                  "trim_span_lo_mv": -95.0, "trim_span_hi_mv": 94.0, "clk_q_ps": 38.0})
     out = model.slicer_figures(table)
     assert out["slicer_offset_mv"][0] == -8 and out["slicer_offset_mv"][16] == 8
     assert out["slicer_offset_mv"][model.SLICERS.index("s00p90")] == -1
     assert out["trim_step_mv"] == [2.8, 3.0, 3.3]
     assert out["trim_span_mv"] == [-95.0, 94.0] and out["clk_q_ps"] == 38.0
+    # the bus deck's own offsets win over a single offset
+    table.update(single_slicer_table())
+    assert model.slicer_figures(table)["slicer_offset_mv"][0] == -8
     del table["offset_mon_mv"]
-    assert model.slicer_figures(table)["slicer_offset_mv"] == [99.0] * 17
+    assert model.slicer_figures(table)["slicer_offset_mv"] == [-1.5] * 17
     del table["offset_mv"]
     with pytest.raises(model.BenchError):
         model.slicer_figures(table)
 
 
-def test_slicer_figures_order():
-    meas = {"offset_mv": -1.5, "trim_step_mv": 3.0, "trim_step_cm50_mv": 2.5,
-            "trim_step_cm370_mv": 3.5, "trim_range_lo_mv": -90.0, "trim_range_hi_mv": 95.0,
-            "tcq_5mv_ps": 41.0}
-    out = model.slicer_figures(meas)
+def test_slicer_figures_from_single_deck():
+    out = model.slicer_figures(single_slicer_table())
     assert out["trim_step_mv"] == [2.5, 3.0, 3.5]
     assert out["trim_span_mv"] == [-90.0, 95.0]
     assert out["slicer_offset_mv"] == [-1.5] * 17
-    meas["trim_step_cm50_mv"] = -1.0
-    with pytest.raises(model.BenchError):
-        model.slicer_figures(meas)
-    meas["trim_step_cm50_mv"] = 2.5
-    meas["trim_range_lo_mv"], meas["trim_range_hi_mv"] = 95.0, -90.0
+    assert out["clk_q_ps"] == 41.0
+
+
+def test_slicer_figures_bad_single_deck_raises():
+    table = single_slicer_table()
+    table["trim_step_50_mv"] = -1.0
+    with pytest.raises(model.BenchError, match="trim step"):
+        model.slicer_figures(table)
+    table = single_slicer_table()
+    table["trim_span_lo_mv"], table["trim_span_hi_mv"] = 95.0, -90.0
     with pytest.raises(model.BenchError, match="span"):
-        model.slicer_figures(meas)
+        model.slicer_figures(table)
+    table = single_slicer_table()
+    del table["x_hi370"]
+    with pytest.raises(model.BenchError, match="neither"):
+        model.slicer_figures(table)
+
+
+def test_slicer_search_at_window_edge_raises():
+    table = single_slicer_table()
+    table["x_lo50"] = -0.1278
+    with pytest.raises(model.BenchError, match="x_lo50"):
+        model.slicer_figures(table)
+    table["x_lo50"] = -0.120
+    assert model.slicer_figures(table)["trim_step_mv"][0] == 2.5
+
+
+def test_slicer_deck_window_matches_model():
+    deck = (ROOT / "bench" / "model_slicer.sp").read_text()
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.MULTILINE))
+    s0 = float(params["s0"].rstrip("m")) * 1e-3
+    decisions = int(params["ndec"])
+    assert model.SEARCH_REACH_MV == pytest.approx(2 * s0 * 1e3)
+    assert model.SEARCH_LAST_STEP_MV == pytest.approx(s0 * 1e3 / 2 ** (decisions - 1))
+    assert model.slicer_deck() in ("rx_slicer_bus", "model_slicer")
+    assert sorted(model.SEARCHES) == sorted(re.findall(r"^\.meas tran (x_\w+)", deck, re.MULTILINE))
 
 
 # =============================================================================
@@ -350,7 +409,8 @@ def phase_log(edges, sigma_ps):
     lines = ["ck8_first = 1.3e-09", "ck8_second = 1.425e-09"]
     for copy, lines_of_copy in edges.items():
         lines += [f"copy{copy}_{name} = {time:.6e}" for name, time in lines_of_copy.items()]
-    lines += [f"copy0_{name}_early = {time - 250 * PS:.6e}" for name, time in edges[0].items()]
+    lines += [f"copy{copy}_{name}_early = {time - 250 * PS:.6e}"
+              for copy, lines_of_copy in edges.items() for name, time in lines_of_copy.items()]
     lines.append(f"phase_sigma_ps = {sigma_ps}")
     return lines
 
@@ -415,7 +475,15 @@ def test_phase_figures_unsettled_copy_raises():
     edges = phase_edges({})
     values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
     values["copy0_lp90_early"] += 1.5 * PS
-    with pytest.raises(model.BenchError, match="settled"):
+    with pytest.raises(model.BenchError, match="copy 0's lp90 has not settled"):
+        model.phase_figures(values, range(1, 9))
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
+    values["copy6_lp270_early"] -= 0.5 * PS
+    with pytest.raises(model.BenchError, match="copy 6's lp270 has not settled"):
+        model.phase_figures(values, range(1, 9))
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
+    del values["copy3_lp0_early"]
+    with pytest.raises(model.BenchError, match="copy3_lp0_early"):
         model.phase_figures(values, range(1, 9))
 
 
