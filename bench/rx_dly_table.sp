@@ -5,7 +5,6 @@ rx_dly code table bench
 
 .option rshunt=1e9 itl1=400
 .param edge=15p half={0.5/(gbps/2)*1n}
-.param tstop={1n*wire_scale}
 
 * -----------------------------------------------------------------------------
 * Clock through its own buffer for each line
@@ -40,17 +39,28 @@ Xc3f0     src vss vss vss vss vss hi  hi  upd ck_c3f0  vdd vss line
 * -----------------------------------------------------------------------------
 * Measures
 * -----------------------------------------------------------------------------
-* Every line is timed on the same numbered edge, which left src as the same
-* edge, so the differences are whole delays even where they exceed a period.
 * The first edges out of the chain come up to 23 ps early and settle over the
-* next few periods. The third lies within 0.15 ps of the settled delay at ss.
-.meas tran t00 when v(ck_c0f0)={vdd/2}  rise=3
-.meas tran t31 when v(ck_c0f31)={vdd/2} rise=3
-.meas tran t10 when v(ck_c1f0)={vdd/2}  rise=3
-.meas tran t20 when v(ck_c2f0)={vdd/2}  rise=3
-.meas tran t30 when v(ck_c3f0)={vdd/2}  rise=3
-.meas tran coarse1_ps   param='1e12*(t10-t00)'
-.meas tran coarse2_ps   param='1e12*(t20-t10)'
-.meas tran coarse3_ps   param='1e12*(t30-t20)'
-.meas tran step_mean_ps param='1e12*(t31-t00)/31'
+* next few periods, so the lines are timed on their first edge after tset. That
+* lies within 0.15 ps of the settled delay at ss. settle_ps is the largest change
+* of a line's period over the last cycle. Differences are taken modulo the clock
+* period, since the whole range exceeds one period.
+.param per   = {2*half}
+.param tset  = {0.9n*wire_scale}
+.param tstop = {tset + 1.2*per}
+.meas tran t00 when v(ck_c0f0)={vdd/2}  rise=1 td=tset
+.meas tran t31 when v(ck_c0f31)={vdd/2} rise=1 td=tset
+.meas tran t10 when v(ck_c1f0)={vdd/2}  rise=1 td=tset
+.meas tran t20 when v(ck_c2f0)={vdd/2}  rise=1 td=tset
+.meas tran t30 when v(ck_c3f0)={vdd/2}  rise=1 td=tset
+.meas tran e00 when v(ck_c0f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e31 when v(ck_c0f31)={vdd/2} rise=1 td={tset-per}
+.meas tran e10 when v(ck_c1f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e20 when v(ck_c2f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e30 when v(ck_c3f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran settle_ps param='1e12*max(abs(t00-e00-per), max(abs(t31-e31-per),
++ max(abs(t10-e10-per), max(abs(t20-e20-per), abs(t30-e30-per)))))'
+.meas tran coarse1_ps   param='1e12*((t10-t00) - per*floor((t10-t00)/per))'
+.meas tran coarse2_ps   param='1e12*((t20-t10) - per*floor((t20-t10)/per))'
+.meas tran coarse3_ps   param='1e12*((t30-t20) - per*floor((t30-t20)/per))'
+.meas tran step_mean_ps param='1e12*((t31-t00) - per*floor((t31-t00)/per))/31'
 .end

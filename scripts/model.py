@@ -633,12 +633,17 @@ def tap_figures(waves, vdd):
     return taps
 
 
+# largest change of a delay line's period over the measured cycle
+DELAY_SETTLED_PS = 1.0
+
+
 def delay_figures(table):
     """Coarse delays at fine 0 and fine delays, in ps, over code (0, 0).
 
     The table gives either every code's delay over code (0, 0) (dly_c1_ps and
     on, dly_f1_ps to dly_f31_ps) or the steps of a two-bit coarse section and
-    the mean fine step (coarse1_ps to coarse3_ps, step_mean_ps).
+    the mean fine step (coarse1_ps to coarse3_ps, step_mean_ps), with the
+    settling of its lines (settle_ps).
     """
     if "dly_c1_ps" in table:
         coarse = [0.0]
@@ -649,6 +654,11 @@ def delay_figures(table):
             raise BenchError(f"the delay table has no fine code {missing[0]}")
         fine = [0.0] + [table[f"dly_f{k}_ps"] for k in range(1, 32)]
     else:
+        if "settle_ps" not in table:
+            raise BenchError("the delay table gives no settle_ps")
+        if not 0 <= table["settle_ps"] <= DELAY_SETTLED_PS:
+            raise BenchError(f"the delay lines have not settled ({table['settle_ps']:.3g} ps "
+                             "change of period)")
         coarse = [0.0]
         while f"coarse{len(coarse)}_ps" in table:
             coarse.append(coarse[-1] + table[f"coarse{len(coarse)}_ps"])

@@ -290,13 +290,37 @@ def test_taps_in_millivolts_and_monotonic():
 
 def test_delay_table_cumulative():
     coarse, fine = model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": 42.0,
-                                        "coarse3_ps": 45.0, "step_mean_ps": 1.5})
+                                        "coarse3_ps": 45.0, "step_mean_ps": 1.5,
+                                        "settle_ps": 0.3})
     assert coarse == pytest.approx([0, 40, 82, 127])
     assert len(fine) == 32 and fine[0] == 0 and fine[31] == pytest.approx(46.5)
     with pytest.raises(model.BenchError):
-        model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": -2.0, "step_mean_ps": 1.5})
+        model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": -2.0, "step_mean_ps": 1.5,
+                             "settle_ps": 0.3})
     with pytest.raises(model.BenchError):
-        model.delay_figures({"step_mean_ps": 1.5})
+        model.delay_figures({"step_mean_ps": 1.5, "settle_ps": 0.3})
+
+
+def test_delay_table_unsettled_raises():
+    table = {"coarse1_ps": 40.0, "coarse2_ps": 42.0, "coarse3_ps": 45.0, "step_mean_ps": 1.5}
+    with pytest.raises(model.BenchError, match="settle_ps"):
+        model.delay_figures(table)
+    table["settle_ps"] = 2.0
+    with pytest.raises(model.BenchError, match="settled"):
+        model.delay_figures(table)
+    table["settle_ps"] = 0.9
+    assert model.delay_figures(table)[0][3] == pytest.approx(127)
+
+
+def test_delay_table_deck_measures():
+    deck = (ROOT / "bench" / "rx_dly_table.sp").read_text()
+    names = model.MEAS.findall(deck)
+    for name in ("coarse1_ps", "coarse2_ps", "coarse3_ps", "step_mean_ps", "settle_ps"):
+        assert name in names
+    log = "\n".join(f"{name} = 1e-10" for name in names).replace("settle_ps = 1e-10",
+                                                                  "settle_ps = failed")
+    with pytest.raises(model.BenchError, match="settle_ps"):
+        model.checked_measures(deck, log)
 
 
 def test_delay_table_per_code():
