@@ -439,19 +439,30 @@ PULSE_TAP_OHMS = "5k*rscale"
 
 
 def pulse_bit(bit_text, cells_text):
-    """rx_bit with rx_vref replaced by sources at the pulse deck's tap level
-    and without its rx_demux instances."""
+    """rx_bit for model_pulse.sp: rx_vref replaced by sources at the deck's
+    tap level, no rx_demux, and one simulated candidate slicer a phase.
+
+    The deck gives the four candidates of a phase the same threshold and trim
+    code, so they see the same input, reference and clock and decide alike.
+    The s11 slicer of each phase runs, and controlled sources copy its pin
+    currents onto the bus, the other reference lines and the clock line, and
+    its decision onto the other candidates' outputs."""
     cells_text = re.sub(r"\n\+", " ", cells_text)
     header = re.search(r"^\.subckt\s+rx_vref\s+(.*)$", cells_text, re.IGNORECASE | re.MULTILINE)
     if header is None:
         raise BenchError("the cells hold no rx_vref")
     ports = header.group(1).split()
     holds = dict(re.findall(r"^Chold_(\w+)\s+\S+\s+\S+\s+(\S+)", cells_text, re.MULTILINE))
+    slicers = {}
     lines, replaced = [], False
     for line in re.sub(r"\n\+", " ", bit_text).splitlines():
         fields = line.split()
         cell = fields[-1].lower() if fields and fields[0][:1] in "Xx" else ""
         if cell == "rx_demux":
+            continue
+        if cell == "rx_slicer" and fields[0][1:].lower() in SLICERS[:-1]:
+            slicers[fields[0][1:].lower()] = fields
+            lines.append(fields[0].lower())
             continue
         if cell != "rx_vref":
             lines.append(line)
@@ -469,7 +480,50 @@ def pulse_bit(bit_text, cells_text):
         replaced = True
     if not replaced:
         raise BenchError("rx_bit has no rx_vref instance")
+    if len(slicers) != len(SLICERS) - 1:
+        raise BenchError("rx_bit does not hold the sixteen candidate slicers")
+
+    for k in PHASES:
+        run = slicers[f"s{CANDIDATES[0]}p{k}"]
+        if len(run) != 15:
+            raise BenchError(f"{run[0]} does not have the slicer's 13 pins")
+        sense = [f"Vsense_in_p{k} {run[1]} in_p{k} 0", f"Vsense_ref_p{k} {run[2]} ref_p{k} 0",
+                 f"Vsense_clk_p{k} {run[3]} clk_p{k} 0",
+                 " ".join([run[0], f"in_p{k}", f"ref_p{k}", f"clk_p{k}"] + run[4:])]
+        lines[lines.index(run[0].lower())] = "\n".join(sense)
+        for c in CANDIDATES[1:]:
+            copy = slicers[f"s{c}p{k}"]
+            if copy[1] != run[1] or copy[3] != run[3]:
+                raise BenchError(f"{copy[0]} does not share {run[0]}'s input and clock")
+            name = f"s{c}p{k}"
+            lines[lines.index(copy[0].lower())] = "\n".join([
+                f"Fin_{name} {copy[1]} vss Vsense_in_p{k} 1",
+                f"Fref_{name} {copy[2]} vss Vsense_ref_p{k} 1",
+                f"Fclk_{name} {copy[3]} vss Vsense_clk_p{k} 1",
+                f"Eq_{name} {copy[10]} vss {run[10]} vss 1"])
     return "\n".join(lines) + "\n"
+
+
+def pulse_ties(deck_text, bit_text):
+    """Checks that the pulse deck ties every candidate slicer of rx_bit to
+    the same trim code and every threshold to the same tap code."""
+    bit_text = re.sub(r"\n\+", " ", bit_text)
+    header = re.search(r"^\.subckt\s+rx_bit\s+(.*)$", bit_text, re.IGNORECASE | re.MULTILINE)
+    instance = re.search(r"^Xbit\s+(.*)$", re.sub(r"\n\+", " ", deck_text),
+                         re.IGNORECASE | re.MULTILINE)
+    if header is None or instance is None:
+        raise BenchError("no rx_bit ports or no Xbit instance in the pulse deck")
+    ports, nets = header.group(1).split(), instance.group(1).split()[:-1]
+    if len(ports) != len(nets):
+        raise BenchError("the pulse deck's Xbit does not match rx_bit's ports")
+    tie = dict(zip(ports, nets))
+    for k in PHASES:
+        trims = {c: [tie.get(f"tr_s{c}p{k}_{b}") for b in range(6)] for c in CANDIDATES}
+        if any(trims[c] != trims[CANDIDATES[0]] for c in CANDIDATES) or None in trims["11"]:
+            raise BenchError(f"the pulse deck trims the phase {k} candidates apart")
+    taps = {c: [tie.get(f"c{c}_{b}") for b in range(6)] for c in CANDIDATES}
+    if any(taps[c] != taps[CANDIDATES[0]] for c in CANDIDATES) or None in taps["11"]:
+        raise BenchError("the pulse deck sets the candidate thresholds apart")
 
 
 def pulse_figures(waves, vdd, ui_ps, nodes):
@@ -723,8 +777,10 @@ def measure(setup):
 
     # the slicer inputs are rx_bit's own nets, which follow its bus
     bus = sorted({f"v(xbit.{net})" for net in nodes.values()})
+    bit_text = (ROOT / "lane" / "rx_bit.sp").read_text()
+    pulse_ties((ROOT / "bench" / "model_pulse.sp").read_text(), bit_text)
     bit = setup.rundir / "rx_bit_pulse.sp"
-    bit.write_text(pulse_bit((ROOT / "lane" / "rx_bit.sp").read_text(), setup.netlist.read_text()))
+    bit.write_text(pulse_bit(bit_text, setup.netlist.read_text()))
     support = [bit if path.name == "rx_bit.sp" else path for path in setup.support]
     if bit not in support:
         raise BenchError("the support files hold no rx_bit.sp")

@@ -137,27 +137,75 @@ def test_pulse_figures_missing_node_raises():
         model.pulse_figures(waves, VDD, 62.5, nodes)
 
 
-def test_pulse_bit_drops_reference_and_demux():
+def bit_and_cells():
     bit = (ROOT / "lane" / "rx_bit.sp").read_text()
     cells = "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+    return bit, cells
+
+
+def test_pulse_bit_drops_reference_and_demux():
+    bit, cells = bit_and_cells()
     text = model.pulse_bit(bit, cells)
     cells_used = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
     assert "rx_vref" not in cells_used and "rx_demux" not in cells_used
-    assert cells_used.count("rx_slicer") == 17 and cells_used.count("rx_dfemux") == 4
+    assert cells_used.count("rx_dfemux") == 4 and cells_used.count("rx_retime") == 1
     assert "Vtap_v11 tap_v11 vss {vtap20}" in text
     assert "Chold_v10 v10 vss {0.5p*cscale}" in text
     assert "Chold_vmon vmon vss {1p*cscale}" in text
     assert text.count("Rtap_") == 5
 
 
-def test_pulse_bit_without_reference_raises():
-    bit = (ROOT / "lane" / "rx_bit.sp").read_text()
-    cells = "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+def test_pulse_bit_one_candidate_a_phase():
+    bit, cells = bit_and_cells()
+    lines = model.pulse_bit(bit, cells).splitlines()
+    slicers = [line.split()[0] for line in lines if line.endswith("rx_slicer")]
+    assert slicers == ["Xs11p0", "Xs11p90", "Xs11p180", "Xs11p270", "Xmon"]
+    assert "Xs11p90 in_p90 ref_p90 clk_p90" in next(x for x in lines if x.startswith("Xs11p90"))
+    assert "Vsense_in_p90 bus_2 in_p90 0" in lines
+    # each copied candidate draws the running slicer's current from its own nets
+    assert "Fin_s01p180 bus_3 vss Vsense_in_p180 1" in lines
+    assert "Fref_s00p0 v00 vss Vsense_ref_p0 1" in lines
+    assert "Fclk_s10p270 lp270 vss Vsense_clk_p270 1" in lines
+    assert "Eq_s10p90 s10_90 vss s11_90 vss 1" in lines
+    assert sum(x.startswith("Fin_") for x in lines) == 12
+    assert sum(x.startswith("Eq_") for x in lines) == 12
+
+
+def test_pulse_bit_garbled_raises():
+    bit, cells = bit_and_cells()
     without = "\n".join(line for line in bit.splitlines() if not line.startswith("Xvref"))
     with pytest.raises(model.BenchError, match="rx_vref"):
         model.pulse_bit(without, cells)
     with pytest.raises(model.BenchError, match="v00"):
         model.pulse_bit(bit, cells.replace("Chold_v00", "Cfixed_v00"))
+    with pytest.raises(model.BenchError, match="Xs01p90"):
+        model.pulse_bit(bit.replace("Xs01p90 bus_2", "Xs01p90 bus_3"), cells)
+    without = "\n".join(line for line in bit.splitlines() if not line.startswith("Xs00p180"))
+    with pytest.raises(model.BenchError, match="sixteen"):
+        model.pulse_bit(without, cells)
+
+
+def test_pulse_deck_ties_candidates_alike():
+    bit, _ = bit_and_cells()
+    deck = (ROOT / "bench" / "model_pulse.sp").read_text()
+    model.pulse_ties(deck, bit)
+    joined = re.sub(r"\n\+", " ", deck)
+    nets = re.search(r"^Xbit\s+(.*)$", joined, re.MULTILINE).group(1).split()
+    ports = re.search(r"^\.subckt\s+rx_bit\s+(.*)$", re.sub(r"\n\+", " ", bit),
+                      re.MULTILINE).group(1).split()
+
+    def with_nets(values):
+        return re.sub(r"^Xbit\s+.*$", "Xbit " + " ".join(values), joined, flags=re.MULTILINE)
+    assert with_nets(nets) != joined
+    model.pulse_ties(with_nets(nets), bit)
+    for port in ("tr_s01p90_0", "c00_3"):
+        changed = list(nets)
+        k = ports.index(port)
+        changed[k] = "hi" if changed[k] != "hi" else "vss"
+        with pytest.raises(model.BenchError, match="apart"):
+            model.pulse_ties(with_nets(changed), bit)
+    with pytest.raises(model.BenchError, match="match"):
+        model.pulse_ties(with_nets(nets[1:]), bit)
 
 
 def test_slicer_nodes_of_rx_bit():
