@@ -82,8 +82,8 @@ Xtermb   rxb vdd_rx vss rx_term
 * reaches the bus or the leaf lines. With one threshold and one trim code the
 * four candidates of a phase decide alike, so only s11 of each phase is simulated
 * and controlled sources repeat its pin currents and decision for the other three.
-* The copy has 544 of the bit's 1852 transistors and moves no figure by more than 0.05 mV
-* or 0.001 ps at ss.
+* The copy has 544 of the bit's 1852 transistors and moves no figure by more
+* than 0.05 mV or 0.001 ps at ss.
 Vt0      t0s      0   pulse(0 {vdd} {tck0+0.5*ui-edge/2} {edge} {edge} {per/2-edge} {per})
 Rt0      t0s      t0      {rck}
 Vt90     t90s     0   pulse(0 {vdd} {tck0+1.5*ui-edge/2} {edge} {edge} {per/2-edge} {per})
