@@ -126,9 +126,8 @@ def deck_text():
         rule,
         "* analysis",
         rule,
-        "* A 4 ps step moves phase_sigma_ps by 0.2 ps from a 1 ps step at ss.",
         ".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6",
-        ".tran 1p {tstop} 0 4p uic",
+        ".tran 1p {tstop} 0 2p uic",
         ".save time v(ck8s) " + " ".join(f"v(x{c}.{n})" for c in copies
                                          for n in ("lp0", "lp90", "lp180", "lp270", "lc2")),
         "",
