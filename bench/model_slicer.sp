@@ -36,8 +36,8 @@ Vwin   win    0  pulse(0 1 {tfirst+1.5*tclk+twait} {wedge} {wedge} {twin} {2*tcl
 * on in, 5 kohm and 0.5 pF on ref, one rx_dfemux input and 0.15 fF of wire on q.
 
 * Every search decision follows a decision forced low by the force parameter,
-* because the slicer does not reset fully in half a cycle and its trip point
-* depends on the last decision. A slow ramp from below meets the same history.
+* because the trip point at code 63 moves by up to 9 mV at ss with the decisions
+* before it. A slow ramp from below meets the same history.
 * x moves while clk is low and the NAND latch holds the search decision, by a
 * step signed by q - qb, so a decision that has not resolved moves x less.
 .subckt rigsearch ckdrv low win t0 t1 t2 t3 t4 t5 q vdd vss cm=0.2 x0=0
