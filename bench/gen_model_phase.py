@@ -72,9 +72,9 @@ def deck_text():
         ".param edge   = 12p",
         ".param tck0   = 50p",
         ".param trst   = 250p",
-        "* tmeas lies at least 16 ps from every leaf edge at tt, ss and ff, and a cycle",
-        "* after the copies have settled",
-        ".param tmeas  = 1.1n",
+        "* The leaf edges have settled by 0.85 ns at ss and by 1.8 ns with doubled",
+        "* wires, so tmeas grows with wire_scale and lies a cycle after that.",
+        ".param tmeas  = {0.05n + 1.05n*wire_scale}",
         ".param tstop  = {tmeas + 4*ui + 40p}",
         ".param rck    = 100",
         ".param rdata  = 200",
@@ -170,10 +170,9 @@ def measures(copies):
             lines.append(f".meas tran copy{c}_lp{k:<4} when v(x{c}.lp{k})={{vdd/2}} rise=1 "
                          f"td={{tmeas}}")
         lines.append(f".meas tran copy{c}_lc2    when v(x{c}.lc2)={{vdd/2}} cross=1 td={{tmeas}}")
-        if c == 0:
-            for k in PHASES:
-                lines.append(f".meas tran copy0_lp{k}_early when v(x0.lp{k})={{vdd/2}} rise=1 "
-                             f"td={{tmeas - 4*ui}}")
+        for k in PHASES:
+            lines.append(f".meas tran copy{c}_lp{k}_early when v(x{c}.lp{k})={{vdd/2}} rise=1 "
+                         f"td={{tmeas - 4*ui}}")
         for n, k in enumerate(PHASES[1:], 1):
             lines.append(f".meas tran copy{c}_error{k}_ps param='1e12*"
                          + wrap(f"copy{c}_lp{k} - copy{c}_lp0 - {n}*phase_step") + "'")

@@ -33,23 +33,50 @@ Xc1f0     src vss vss vss vss vss hi  vss upd ck_c1f0  vdd vss line
 Xc2f0     src vss vss vss vss vss vss hi  upd ck_c2f0  vdd vss line
 Xc3f0     src vss vss vss vss vss hi  hi  upd ck_c3f0  vdd vss line
 
+* The coarse loads share stages with the fine units, so the fine range is read at
+* every coarse code (at ss it is 78.8 ps at coarse 0 and 85.1 ps at coarse 2).
+Xc1f31    src hi  hi  hi  hi  hi  hi  vss upd ck_c1f31 vdd vss line
+Xc2f31    src hi  hi  hi  hi  hi  vss hi  upd ck_c2f31 vdd vss line
+Xc3f31    src hi  hi  hi  hi  hi  hi  hi  upd ck_c3f31 vdd vss line
+
 .option method=gear
-.tran 1p 1.0n 0 2p
+.tran 1p {tstop} 0 2p
 
 * -----------------------------------------------------------------------------
 * Measures
 * -----------------------------------------------------------------------------
-* The first edge of every line after the strobe has settled; differences are
-* taken modulo the clock period, since the whole range exceeds one period.
-.param tset = 600p
-.param per  = {2*half}
+* The first edges out of the chain come up to 23 ps early and settle over the
+* next few periods, so the lines are timed on their first edge after tset. That
+* lies within 0.15 ps of the settled delay at ss. settle_ps is the largest change
+* of a line's period over the last cycle. Differences are taken modulo the clock
+* period, since the whole range exceeds one period.
+.param per   = {2*half}
+.param tset  = {0.9n*wire_scale}
+.param tstop = {tset + 1.2*per}
 .meas tran t00 when v(ck_c0f0)={vdd/2}  rise=1 td=tset
 .meas tran t31 when v(ck_c0f31)={vdd/2} rise=1 td=tset
 .meas tran t10 when v(ck_c1f0)={vdd/2}  rise=1 td=tset
 .meas tran t20 when v(ck_c2f0)={vdd/2}  rise=1 td=tset
 .meas tran t30 when v(ck_c3f0)={vdd/2}  rise=1 td=tset
+.meas tran t131 when v(ck_c1f31)={vdd/2} rise=1 td=tset
+.meas tran t231 when v(ck_c2f31)={vdd/2} rise=1 td=tset
+.meas tran t331 when v(ck_c3f31)={vdd/2} rise=1 td=tset
+.meas tran e00 when v(ck_c0f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e31 when v(ck_c0f31)={vdd/2} rise=1 td={tset-per}
+.meas tran e10 when v(ck_c1f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e20 when v(ck_c2f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e30 when v(ck_c3f0)={vdd/2}  rise=1 td={tset-per}
+.meas tran e131 when v(ck_c1f31)={vdd/2} rise=1 td={tset-per}
+.meas tran e231 when v(ck_c2f31)={vdd/2} rise=1 td={tset-per}
+.meas tran e331 when v(ck_c3f31)={vdd/2} rise=1 td={tset-per}
+.meas tran settle_ps param='1e12*max(abs(t00-e00-per), max(abs(t31-e31-per),
++ max(abs(t10-e10-per), max(abs(t20-e20-per), max(abs(t30-e30-per),
++ max(abs(t131-e131-per), max(abs(t231-e231-per), abs(t331-e331-per))))))))'
 .meas tran coarse1_ps   param='1e12*((t10-t00) - per*floor((t10-t00)/per))'
 .meas tran coarse2_ps   param='1e12*((t20-t10) - per*floor((t20-t10)/per))'
 .meas tran coarse3_ps   param='1e12*((t30-t20) - per*floor((t30-t20)/per))'
 .meas tran step_mean_ps param='1e12*((t31-t00) - per*floor((t31-t00)/per))/31'
+.meas tran fine31_c1_ps param='1e12*((t131-t10) - per*floor((t131-t10)/per))'
+.meas tran fine31_c2_ps param='1e12*((t231-t20) - per*floor((t231-t20)/per))'
+.meas tran fine31_c3_ps param='1e12*((t331-t30) - per*floor((t331-t30)/per))'
 .end

@@ -102,17 +102,19 @@ class Setup:
         self.support = sr.support_files()
         self.cpu = {}
 
-    def raw(self, name, save=(), lines=()):
+    def raw(self, name, save=(), lines=(), support=None):
         """Runs bench/name.sp with a raw file, saving the given vectors as
-        well as the deck's own and adding the given element lines; returns
-        the waveforms."""
+        well as the deck's own and adding the given element lines, with the
+        given support files in place of the usual ones; returns the
+        waveforms."""
         folder = self.rundir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "run.sp"
         raw = folder / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        text = sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist, self.support)
+        text = sr.compose(ROOT / "bench" / f"{name}.sp", self.header, self.netlist,
+                          self.support if support is None else support)
         if save:
             text = with_saves(text, save)
         if lines:
@@ -478,6 +480,102 @@ def slicer_nodes(rx_bit_path):
     return nodes
 
 
+# rx_bit for the pulse deck
+# The threshold string and tap selectors hold one code through the run and the
+# demultiplexers load only the retimer, so the pulse deck runs without them. Each
+# threshold line keeps its hold cap and sees the tap through this resistance.
+PULSE_TAP_LEVEL = "vtap20"
+PULSE_TAP_OHMS = "5k*rscale"
+
+
+def pulse_bit(bit_text, cells_text):
+    """rx_bit for model_pulse.sp: rx_vref replaced by sources at the deck's
+    tap level, no rx_demux, and one simulated candidate slicer a phase.
+
+    The deck gives the four candidates of a phase the same threshold and trim
+    code, so they see the same input, reference and clock and decide alike.
+    The s11 slicer of each phase runs, and controlled sources copy its pin
+    currents onto the bus, the other reference lines and the clock line, and
+    its decision onto the other candidates' outputs."""
+    cells_text = re.sub(r"\n\+", " ", cells_text)
+    header = re.search(r"^\.subckt\s+rx_vref\s+(.*)$", cells_text, re.IGNORECASE | re.MULTILINE)
+    if header is None:
+        raise BenchError("the cells hold no rx_vref")
+    ports = header.group(1).split()
+    holds = dict(re.findall(r"^Chold_(\w+)\s+\S+\s+\S+\s+(\S+)", cells_text, re.MULTILINE))
+    slicers = {}
+    lines, replaced = [], False
+    for line in re.sub(r"\n\+", " ", bit_text).splitlines():
+        fields = line.split()
+        cell = fields[-1].lower() if fields and fields[0][:1] in "Xx" else ""
+        if cell == "rx_demux":
+            continue
+        if cell == "rx_slicer" and fields[0][1:].lower() in SLICERS[:-1]:
+            slicers[fields[0][1:].lower()] = fields
+            lines.append(fields[0].lower())
+            continue
+        if cell != "rx_vref":
+            lines.append(line)
+            continue
+        nets = dict(zip(ports, fields[1:-1]))
+        if len(nets) != len(ports) or len(ports) < 7:
+            raise BenchError("the rx_vref instance does not match its ports")
+        for port in ports[-7:-2]:
+            if port not in holds:
+                raise BenchError(f"rx_vref has no hold cap on {port}")
+            net = nets[port]
+            lines += [f"Vtap_{net} tap_{net} vss {{{PULSE_TAP_LEVEL}}}",
+                      f"Rtap_{net} tap_{net} {net} {{{PULSE_TAP_OHMS}}}",
+                      f"Chold_{net} {net} vss {holds[port]}"]
+        replaced = True
+    if not replaced:
+        raise BenchError("rx_bit has no rx_vref instance")
+    if len(slicers) != len(SLICERS) - 1:
+        raise BenchError("rx_bit does not hold the sixteen candidate slicers")
+
+    for k in PHASES:
+        run = slicers[f"s{CANDIDATES[0]}p{k}"]
+        if len(run) != 15:
+            raise BenchError(f"{run[0]} does not have the slicer's 13 pins")
+        sense = [f"Vsense_in_p{k} {run[1]} in_p{k} 0", f"Vsense_ref_p{k} {run[2]} ref_p{k} 0",
+                 f"Vsense_clk_p{k} {run[3]} clk_p{k} 0",
+                 " ".join([run[0], f"in_p{k}", f"ref_p{k}", f"clk_p{k}"] + run[4:])]
+        lines[lines.index(run[0].lower())] = "\n".join(sense)
+        for c in CANDIDATES[1:]:
+            copy = slicers[f"s{c}p{k}"]
+            if copy[1] != run[1] or copy[3] != run[3]:
+                raise BenchError(f"{copy[0]} does not share {run[0]}'s input and clock")
+            name = f"s{c}p{k}"
+            lines[lines.index(copy[0].lower())] = "\n".join([
+                f"Fin_{name} {copy[1]} vss Vsense_in_p{k} 1",
+                f"Fref_{name} {copy[2]} vss Vsense_ref_p{k} 1",
+                f"Fclk_{name} {copy[3]} vss Vsense_clk_p{k} 1",
+                f"Eq_{name} {copy[10]} vss {run[10]} vss 1"])
+    return "\n".join(lines) + "\n"
+
+
+def pulse_ties(deck_text, bit_text):
+    """Checks that the pulse deck ties every candidate slicer of rx_bit to
+    the same trim code and every threshold to the same tap code."""
+    bit_text = re.sub(r"\n\+", " ", bit_text)
+    header = re.search(r"^\.subckt\s+rx_bit\s+(.*)$", bit_text, re.IGNORECASE | re.MULTILINE)
+    instance = re.search(r"^Xbit\s+(.*)$", re.sub(r"\n\+", " ", deck_text),
+                         re.IGNORECASE | re.MULTILINE)
+    if header is None or instance is None:
+        raise BenchError("no rx_bit ports or no Xbit instance in the pulse deck")
+    ports, nets = header.group(1).split(), instance.group(1).split()[:-1]
+    if len(ports) != len(nets):
+        raise BenchError("the pulse deck's Xbit does not match rx_bit's ports")
+    tie = dict(zip(ports, nets))
+    for k in PHASES:
+        trims = {c: [tie.get(f"tr_s{c}p{k}_{b}") for b in range(6)] for c in CANDIDATES}
+        if any(trims[c] != trims[CANDIDATES[0]] for c in CANDIDATES) or None in trims["11"]:
+            raise BenchError(f"the pulse deck trims the phase {k} candidates apart")
+    taps = {c: [tie.get(f"c{c}_{b}") for b in range(6)] for c in CANDIDATES}
+    if any(taps[c] != taps[CANDIDATES[0]] for c in CANDIDATES) or None in taps["11"]:
+        raise BenchError("the pulse deck sets the candidate thresholds apart")
+
+
 def pulse_figures(waves, vdd, ui_ps, nodes):
     """Pulse responses, zero level and leaf delays from model_pulse.sp."""
     ps = 1e-12
@@ -614,12 +712,13 @@ def phase_figures(values, copies):
     if missing:
         raise BenchError(f"model_phase printed no {', '.join(missing[:4])}")
     period = 2 * (values["ck8_second"] - values["ck8_first"])
-    for name in LEAF_PHASES:
-        early = values.get(f"copy0_{name}_early")
-        if early is None:
-            raise BenchError(f"model_phase printed no copy0_{name}_early")
-        if abs(values[f"copy0_{name}"] - early - period) > PHASE_SETTLED_PS * 1e-12:
-            raise BenchError(f"copy 0's {name} has not settled by the measured cycle")
+    for copy in [0] + list(copies):
+        for name in LEAF_PHASES:
+            early = values.get(f"copy{copy}_{name}_early")
+            if early is None:
+                raise BenchError(f"model_phase printed no copy{copy}_{name}_early")
+            if abs(values[f"copy{copy}_{name}"] - early - period) > PHASE_SETTLED_PS * 1e-12:
+                raise BenchError(f"copy {copy}'s {name} has not settled by the measured cycle")
     edges = {c: {n: values[f"copy{c}_{n}"] for n in LEAF_PHASES} for c in [0] + list(copies)}
     result = phase_mismatch(edges, period)
     if abs(result["phase_sigma_ps"] - values["phase_sigma_ps"]) > PHASE_AGREE_PS:
@@ -639,12 +738,17 @@ def tap_figures(waves, vdd):
     return taps
 
 
+# largest change of a delay line's period over the measured cycle
+DELAY_SETTLED_PS = 1.0
+
+
 def delay_figures(table):
     """Coarse delays at fine 0 and fine delays, in ps, over code (0, 0).
 
     The table gives either every code's delay over code (0, 0) (dly_c1_ps and
     on, dly_f1_ps to dly_f31_ps) or the steps of a two-bit coarse section and
-    the mean fine step (coarse1_ps to coarse3_ps, step_mean_ps).
+    the mean fine step (coarse1_ps to coarse3_ps, step_mean_ps), with the
+    settling of its lines (settle_ps).
     """
     if "dly_c1_ps" in table:
         coarse = [0.0]
@@ -655,6 +759,11 @@ def delay_figures(table):
             raise BenchError(f"the delay table has no fine code {missing[0]}")
         fine = [0.0] + [table[f"dly_f{k}_ps"] for k in range(1, 32)]
     else:
+        if "settle_ps" not in table:
+            raise BenchError("the delay table gives no settle_ps")
+        if not 0 <= table["settle_ps"] <= DELAY_SETTLED_PS:
+            raise BenchError(f"the delay lines have not settled ({table['settle_ps']:.3g} ps "
+                             "change of period)")
         coarse = [0.0]
         while f"coarse{len(coarse)}_ps" in table:
             coarse.append(coarse[-1] + table[f"coarse{len(coarse)}_ps"])
@@ -669,20 +778,17 @@ def delay_figures(table):
 
 
 def fine_laws(table, coarse_codes):
-    """Fine law at each coarse code above 0 from model_dly_fine.sp: linear from
-    code 0 to code 16 and from 16 to 31, in ps over the coarse code's own
-    fine code 0."""
+    """Fine law at each coarse code above 0 from the delay table: linear over
+    the coarse code's own fine range (fine31_cN_ps), in ps over its fine
+    code 0."""
     laws = {}
     for c in range(1, coarse_codes):
-        names = (f"fine16_c{c}_ps", f"fine31_c{c}_ps")
-        missing = [name for name in names if name not in table]
-        if missing:
-            raise BenchError(f"the fine-law deck gives no {missing[0]}")
-        half, full = (table[name] for name in names)
-        if not 0 < half < full:
-            raise BenchError(f"the fine law at coarse {c} does not rise ({half:g}, {full:g} ps)")
-        laws[f"dly_fine_c{c}_ps"] = [f * half / 16 if f <= 16 else half + (f - 16) * (full - half) / 15
-                                     for f in range(32)]
+        name = f"fine31_c{c}_ps"
+        if name not in table:
+            raise BenchError(f"the delay table gives no {name}")
+        if not table[name] > 0:
+            raise BenchError(f"the fine range at coarse {c} is not positive ({table[name]:g} ps)")
+        laws[f"dly_fine_c{c}_ps"] = [f * table[name] / 31 for f in range(32)]
     return laws
 
 
@@ -690,26 +796,30 @@ TRIM_LEVELS_MV = (50, 200, 370)
 BUS_FIGURES = tuple(f"offset_{s}_mv" for s in SLICERS) + tuple(
     f"trim_step_{level}_mv" for level in TRIM_LEVELS_MV) + (
     "trim_span_lo_mv", "trim_span_hi_mv", "clk_q_ps")
-SINGLE_FIGURES = ("offset_mv", "trim_step_mv", "trim_step_cm50_mv", "trim_step_cm370_mv",
-                  "trim_range_lo_mv", "trim_range_hi_mv", "tcq_5mv_ps")
+SEARCHES = ("x_off200", "x_lo200", "x_hi200", "x_lo50", "x_hi50", "x_lo370", "x_hi370")
+SINGLE_FIGURES = BUS_FIGURES[len(SLICERS):] + ("offset_mv",) + SEARCHES
+
+# model_slicer.sp moves each search at most 2 s0 from its start
+SEARCH_REACH_MV = 128.0
+SEARCH_LAST_STEP_MV = 0.125
 
 
 def slicer_figures(table):
     """Slicer figures from the seventeen-slicer bus deck, whose offsets are
     each slicer's own in operation, or else from the single-slicer deck
-    (rx_slicer.sp), whose one offset stands for all seventeen."""
+    (model_slicer.sp), whose one offset stands for all seventeen."""
     if all(name in table for name in BUS_FIGURES):
         offsets = [table[f"offset_{s}_mv"] for s in SLICERS]
-        steps = [table[f"trim_step_{level}_mv"] for level in TRIM_LEVELS_MV]
-        span = [table["trim_span_lo_mv"], table["trim_span_hi_mv"]]
-        clk_q = table["clk_q_ps"]
     elif all(name in table for name in SINGLE_FIGURES):
+        for name in SEARCHES:
+            if abs(table[name]) * 1e3 > SEARCH_REACH_MV - 2 * SEARCH_LAST_STEP_MV:
+                raise BenchError(f"the slicer search {name} ends at the edge of its window")
         offsets = [table["offset_mv"]] * len(SLICERS)
-        steps = [table["trim_step_cm50_mv"], table["trim_step_mv"], table["trim_step_cm370_mv"]]
-        span = [table["trim_range_lo_mv"], table["trim_range_hi_mv"]]
-        clk_q = table["tcq_5mv_ps"]
     else:
         raise BenchError("the slicer deck gives neither set of slicer figures")
+    steps = [table[f"trim_step_{level}_mv"] for level in TRIM_LEVELS_MV]
+    span = [table["trim_span_lo_mv"], table["trim_span_hi_mv"]]
+    clk_q = table["clk_q_ps"]
     if min(steps) <= 0:
         raise BenchError("a trim step is not positive")
     if not span[0] < 0 < span[1]:
@@ -721,8 +831,8 @@ def slicer_figures(table):
 
 
 def slicer_deck():
-    """The seventeen-slicer bus deck once it is in bench/, else rx_slicer.sp."""
-    return "rx_slicer_bus" if (ROOT / "bench" / "rx_slicer_bus.sp").is_file() else "rx_slicer"
+    """The seventeen-slicer bus deck once it is in bench/, else model_slicer.sp."""
+    return "rx_slicer_bus" if (ROOT / "bench" / "rx_slicer_bus.sp").is_file() else "model_slicer"
 
 
 def measure(setup):
@@ -737,7 +847,15 @@ def measure(setup):
 
     # the slicer inputs are rx_bit's own nets, which follow its bus
     bus = sorted({f"v(xbit.{net})" for net in nodes.values()})
-    pulse = pulse_figures(setup.raw("model_pulse", bus), setup.vdd, setup.ui_ps, nodes)
+    bit_text = (ROOT / "lane" / "rx_bit.sp").read_text()
+    pulse_ties((ROOT / "bench" / "model_pulse.sp").read_text(), bit_text)
+    bit = setup.rundir / "rx_bit_pulse.sp"
+    bit.write_text(pulse_bit(bit_text, setup.netlist.read_text()))
+    support = [bit if path.name == "rx_bit.sp" else path for path in setup.support]
+    if bit not in support:
+        raise BenchError("the support files hold no rx_bit.sp")
+    waves = setup.raw("model_pulse", bus, support=support)
+    pulse = pulse_figures(waves, setup.vdd, setup.ui_ps, nodes)
     figures.update(pulse)
     others = rx_others_source(setup.gbps, CLOCK_TCK0_PS,
                               CLOCK_RESET_PS + CLOCK_STOP_CYCLES * 4 * setup.ui_ps)
@@ -750,11 +868,11 @@ def measure(setup):
     # the delay line runs on the RX die supply, which sits below the board's
     figures["rx_supply_mv"] = 1e3 * die_supply(clock, CLOCK_RESET_PS * 1e-12
                                                + CLOCK_SETTLED_CYCLES * 4 * setup.ui_ps * 1e-12)
-    coarse, fine = delay_figures(setup.figures("rx_dly_table", vdd=figures["rx_supply_mv"] / 1e3))
+    table = setup.figures("rx_dly_table", vdd=figures["rx_supply_mv"] / 1e3)
+    coarse, fine = delay_figures(table)
     figures["dly_coarse_ps"] = coarse
     figures["dly_fine_ps"] = fine
-    figures.update(fine_laws(setup.figures("model_dly_fine", vdd=figures["rx_supply_mv"] / 1e3),
-                             len(coarse)))
+    figures.update(fine_laws(table, len(coarse)))
     figures.update(slicer_figures(setup.figures(slicer_deck())))
     figures["noise_mv_rms"] = NOISE_MV_RMS
     figures["rj_ps_rms"] = RJ_PS_RMS

@@ -2,6 +2,7 @@
 # test_model_bench.py   model bench measurements and figures file
 # -----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -136,6 +137,77 @@ def test_pulse_figures_missing_node_raises():
         model.pulse_figures(waves, VDD, 62.5, nodes)
 
 
+def bit_and_cells():
+    bit = (ROOT / "lane" / "rx_bit.sp").read_text()
+    cells = "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+    return bit, cells
+
+
+def test_pulse_bit_drops_reference_and_demux():
+    bit, cells = bit_and_cells()
+    text = model.pulse_bit(bit, cells)
+    cells_used = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
+    assert "rx_vref" not in cells_used and "rx_demux" not in cells_used
+    assert cells_used.count("rx_dfemux") == 4 and cells_used.count("rx_retime") == 1
+    assert "Vtap_v11 tap_v11 vss {vtap20}" in text
+    assert "Chold_v10 v10 vss {0.5p*cscale}" in text
+    assert "Chold_vmon vmon vss {1p*cscale}" in text
+    assert text.count("Rtap_") == 5
+
+
+def test_pulse_bit_one_candidate_a_phase():
+    bit, cells = bit_and_cells()
+    lines = model.pulse_bit(bit, cells).splitlines()
+    slicers = [line.split()[0] for line in lines if line.endswith("rx_slicer")]
+    assert slicers == ["Xs11p0", "Xs11p90", "Xs11p180", "Xs11p270", "Xmon"]
+    assert "Xs11p90 in_p90 ref_p90 clk_p90" in next(x for x in lines if x.startswith("Xs11p90"))
+    assert "Vsense_in_p90 bus_2 in_p90 0" in lines
+    # each copied candidate draws the running slicer's current from its own nets
+    assert "Fin_s01p180 bus_3 vss Vsense_in_p180 1" in lines
+    assert "Fref_s00p0 v00 vss Vsense_ref_p0 1" in lines
+    assert "Fclk_s10p270 lp270 vss Vsense_clk_p270 1" in lines
+    assert "Eq_s10p90 s10_90 vss s11_90 vss 1" in lines
+    assert sum(x.startswith("Fin_") for x in lines) == 12
+    assert sum(x.startswith("Eq_") for x in lines) == 12
+
+
+def test_pulse_bit_garbled_raises():
+    bit, cells = bit_and_cells()
+    without = "\n".join(line for line in bit.splitlines() if not line.startswith("Xvref"))
+    with pytest.raises(model.BenchError, match="rx_vref"):
+        model.pulse_bit(without, cells)
+    with pytest.raises(model.BenchError, match="v00"):
+        model.pulse_bit(bit, cells.replace("Chold_v00", "Cfixed_v00"))
+    with pytest.raises(model.BenchError, match="Xs01p90"):
+        model.pulse_bit(bit.replace("Xs01p90 bus_2", "Xs01p90 bus_3"), cells)
+    without = "\n".join(line for line in bit.splitlines() if not line.startswith("Xs00p180"))
+    with pytest.raises(model.BenchError, match="sixteen"):
+        model.pulse_bit(without, cells)
+
+
+def test_pulse_deck_ties_candidates_alike():
+    bit, _ = bit_and_cells()
+    deck = (ROOT / "bench" / "model_pulse.sp").read_text()
+    model.pulse_ties(deck, bit)
+    joined = re.sub(r"\n\+", " ", deck)
+    nets = re.search(r"^Xbit\s+(.*)$", joined, re.MULTILINE).group(1).split()
+    ports = re.search(r"^\.subckt\s+rx_bit\s+(.*)$", re.sub(r"\n\+", " ", bit),
+                      re.MULTILINE).group(1).split()
+
+    def with_nets(values):
+        return re.sub(r"^Xbit\s+.*$", "Xbit " + " ".join(values), joined, flags=re.MULTILINE)
+    assert with_nets(nets) != joined
+    model.pulse_ties(with_nets(nets), bit)
+    for port in ("tr_s01p90_0", "c00_3"):
+        changed = list(nets)
+        k = ports.index(port)
+        changed[k] = "hi" if changed[k] != "hi" else "vss"
+        with pytest.raises(model.BenchError, match="apart"):
+            model.pulse_ties(with_nets(changed), bit)
+    with pytest.raises(model.BenchError, match="match"):
+        model.pulse_ties(with_nets(nets[1:]), bit)
+
+
 def test_slicer_nodes_of_rx_bit():
     nodes = model.slicer_nodes(ROOT / "lane" / "rx_bit.sp")
     assert set(nodes) == set(model.SLICERS)
@@ -214,28 +286,23 @@ def test_clock_figures_without_far_end_raises():
         model.clock_figures(waves, VDD, 62.5)
 
 
-def test_fine_laws_piecewise_at_codes_16_and_31():
-    table = {"fine16_c1_ps": 32.0, "fine31_c1_ps": 62.0,
-             "fine16_c2_ps": 16.0, "fine31_c2_ps": 46.0,
-             "fine16_c3_ps": 40.0, "fine31_c3_ps": 55.0}
+def test_fine_laws_linear_over_each_coarse_range():
+    table = {"fine31_c1_ps": 62.0, "fine31_c2_ps": 93.0, "fine31_c3_ps": 31.0}
     laws = model.fine_laws(table, 4)
     assert sorted(laws) == ["dly_fine_c1_ps", "dly_fine_c2_ps", "dly_fine_c3_ps"]
-    assert laws["dly_fine_c1_ps"][8] == pytest.approx(16.0)
-    assert laws["dly_fine_c1_ps"][16] == pytest.approx(32.0)
-    assert laws["dly_fine_c2_ps"][25] == pytest.approx(34.0)
-    assert laws["dly_fine_c3_ps"][31] == pytest.approx(55.0)
+    assert laws["dly_fine_c1_ps"][10] == pytest.approx(20.0)
+    assert laws["dly_fine_c2_ps"][31] == pytest.approx(93.0)
+    assert laws["dly_fine_c3_ps"][25] == pytest.approx(25.0)
     assert laws["dly_fine_c2_ps"][0] == 0.0
 
 
 def test_fine_laws_bad_tables_raise():
-    good = {"fine16_c1_ps": 32.0, "fine31_c1_ps": 62.0}
+    good = {"fine31_c1_ps": 62.0}
     assert len(model.fine_laws(good, 2)) == 1
     with pytest.raises(model.BenchError):
         model.fine_laws(good, 3)
     with pytest.raises(model.BenchError):
-        model.fine_laws({"fine16_c1_ps": 62.0, "fine31_c1_ps": 32.0}, 2)
-    with pytest.raises(model.BenchError):
-        model.fine_laws({"fine16_c1_ps": -1.0, "fine31_c1_ps": 32.0}, 2)
+        model.fine_laws({"fine31_c1_ps": -1.0}, 2)
 
 
 # =============================================================================
@@ -349,13 +416,37 @@ def test_taps_in_millivolts_and_monotonic():
 
 def test_delay_table_cumulative():
     coarse, fine = model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": 42.0,
-                                        "coarse3_ps": 45.0, "step_mean_ps": 1.5})
+                                        "coarse3_ps": 45.0, "step_mean_ps": 1.5,
+                                        "settle_ps": 0.3})
     assert coarse == pytest.approx([0, 40, 82, 127])
     assert len(fine) == 32 and fine[0] == 0 and fine[31] == pytest.approx(46.5)
     with pytest.raises(model.BenchError):
-        model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": -2.0, "step_mean_ps": 1.5})
+        model.delay_figures({"coarse1_ps": 40.0, "coarse2_ps": -2.0, "step_mean_ps": 1.5,
+                             "settle_ps": 0.3})
     with pytest.raises(model.BenchError):
-        model.delay_figures({"step_mean_ps": 1.5})
+        model.delay_figures({"step_mean_ps": 1.5, "settle_ps": 0.3})
+
+
+def test_delay_table_unsettled_raises():
+    table = {"coarse1_ps": 40.0, "coarse2_ps": 42.0, "coarse3_ps": 45.0, "step_mean_ps": 1.5}
+    with pytest.raises(model.BenchError, match="settle_ps"):
+        model.delay_figures(table)
+    table["settle_ps"] = 2.0
+    with pytest.raises(model.BenchError, match="settled"):
+        model.delay_figures(table)
+    table["settle_ps"] = 0.9
+    assert model.delay_figures(table)[0][3] == pytest.approx(127)
+
+
+def test_delay_table_deck_measures():
+    deck = (ROOT / "bench" / "rx_dly_table.sp").read_text()
+    names = model.MEAS.findall(deck)
+    for name in ("coarse1_ps", "coarse2_ps", "coarse3_ps", "step_mean_ps", "settle_ps"):
+        assert name in names
+    log = "\n".join(f"{name} = 1e-10" for name in names).replace("settle_ps = 1e-10",
+                                                                  "settle_ps = failed")
+    with pytest.raises(model.BenchError, match="settle_ps"):
+        model.checked_measures(deck, log)
 
 
 def test_delay_table_per_code():
@@ -373,40 +464,75 @@ def test_delay_table_per_code():
         model.delay_figures(table)
 
 
+def single_slicer_table():
+    """Figures of model_slicer.sp with unequal values in every place."""
+    table = {"offset_mv": -1.5, "trim_step_50_mv": 2.5, "trim_step_200_mv": 3.0,
+             "trim_step_370_mv": 3.5, "trim_span_lo_mv": -90.0, "trim_span_hi_mv": 95.0,
+             "clk_q_ps": 41.0}
+    table.update({name: 0.001 * k for k, name in enumerate(model.SEARCHES)})
+    return table
+
+
 def test_slicer_figures_from_bus_deck():
     table = {f"offset_{name}_mv": float(k) - 8 for k, name in enumerate(model.SLICERS)}
     table.update({"trim_step_50_mv": 2.8, "trim_step_200_mv": 3.0, "trim_step_370_mv": 3.3,
-                  "trim_span_lo_mv": -95.0, "trim_span_hi_mv": 94.0, "clk_q_ps": 38.0,
-                  "offset_mv": 99.0, "trim_step_mv": 9.0, "trim_step_cm50_mv": 9.0,
-                  "trim_step_cm370_mv": 9.0, "trim_range_lo_mv": -1.0, "trim_range_hi_mv": 1.0,
-                  "tcq_5mv_ps": 99.0})
+                  "trim_span_lo_mv": -95.0, "trim_span_hi_mv": 94.0, "clk_q_ps": 38.0})
     out = model.slicer_figures(table)
     assert out["slicer_offset_mv"][0] == -8 and out["slicer_offset_mv"][16] == 8
     assert out["slicer_offset_mv"][model.SLICERS.index("s00p90")] == -1
     assert out["trim_step_mv"] == [2.8, 3.0, 3.3]
     assert out["trim_span_mv"] == [-95.0, 94.0] and out["clk_q_ps"] == 38.0
+    # the bus deck's own offsets win over a single offset
+    table.update(single_slicer_table())
+    assert model.slicer_figures(table)["slicer_offset_mv"][0] == -8
     del table["offset_mon_mv"]
-    assert model.slicer_figures(table)["slicer_offset_mv"] == [99.0] * 17
+    assert model.slicer_figures(table)["slicer_offset_mv"] == [-1.5] * 17
     del table["offset_mv"]
     with pytest.raises(model.BenchError):
         model.slicer_figures(table)
 
 
-def test_slicer_figures_order():
-    meas = {"offset_mv": -1.5, "trim_step_mv": 3.0, "trim_step_cm50_mv": 2.5,
-            "trim_step_cm370_mv": 3.5, "trim_range_lo_mv": -90.0, "trim_range_hi_mv": 95.0,
-            "tcq_5mv_ps": 41.0}
-    out = model.slicer_figures(meas)
+def test_slicer_figures_from_single_deck():
+    out = model.slicer_figures(single_slicer_table())
     assert out["trim_step_mv"] == [2.5, 3.0, 3.5]
     assert out["trim_span_mv"] == [-90.0, 95.0]
     assert out["slicer_offset_mv"] == [-1.5] * 17
-    meas["trim_step_cm50_mv"] = -1.0
-    with pytest.raises(model.BenchError):
-        model.slicer_figures(meas)
-    meas["trim_step_cm50_mv"] = 2.5
-    meas["trim_range_lo_mv"], meas["trim_range_hi_mv"] = 95.0, -90.0
+    assert out["clk_q_ps"] == 41.0
+
+
+def test_slicer_figures_bad_single_deck_raises():
+    table = single_slicer_table()
+    table["trim_step_50_mv"] = -1.0
+    with pytest.raises(model.BenchError, match="trim step"):
+        model.slicer_figures(table)
+    table = single_slicer_table()
+    table["trim_span_lo_mv"], table["trim_span_hi_mv"] = 95.0, -90.0
     with pytest.raises(model.BenchError, match="span"):
-        model.slicer_figures(meas)
+        model.slicer_figures(table)
+    table = single_slicer_table()
+    del table["x_hi370"]
+    with pytest.raises(model.BenchError, match="neither"):
+        model.slicer_figures(table)
+
+
+def test_slicer_search_at_window_edge_raises():
+    table = single_slicer_table()
+    table["x_lo50"] = -0.1278
+    with pytest.raises(model.BenchError, match="x_lo50"):
+        model.slicer_figures(table)
+    table["x_lo50"] = -0.120
+    assert model.slicer_figures(table)["trim_step_mv"][0] == 2.5
+
+
+def test_slicer_deck_window_matches_model():
+    deck = (ROOT / "bench" / "model_slicer.sp").read_text()
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.MULTILINE))
+    s0 = float(params["s0"].rstrip("m")) * 1e-3
+    decisions = int(params["ndec"])
+    assert model.SEARCH_REACH_MV == pytest.approx(2 * s0 * 1e3)
+    assert model.SEARCH_LAST_STEP_MV == pytest.approx(s0 * 1e3 / 2 ** (decisions - 1))
+    assert model.slicer_deck() in ("rx_slicer_bus", "model_slicer")
+    assert sorted(model.SEARCHES) == sorted(re.findall(r"^\.meas tran (x_\w+)", deck, re.MULTILINE))
 
 
 # =============================================================================
@@ -433,7 +559,8 @@ def phase_log(edges, sigma_ps):
     lines = ["ck8_first = 1.3e-09", "ck8_second = 1.425e-09"]
     for copy, lines_of_copy in edges.items():
         lines += [f"copy{copy}_{name} = {time:.6e}" for name, time in lines_of_copy.items()]
-    lines += [f"copy0_{name}_early = {time - 250 * PS:.6e}" for name, time in edges[0].items()]
+    lines += [f"copy{copy}_{name}_early = {time - 250 * PS:.6e}"
+              for copy, lines_of_copy in edges.items() for name, time in lines_of_copy.items()]
     lines.append(f"phase_sigma_ps = {sigma_ps}")
     return lines
 
@@ -498,7 +625,15 @@ def test_phase_figures_unsettled_copy_raises():
     edges = phase_edges({})
     values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
     values["copy0_lp90_early"] += 1.5 * PS
-    with pytest.raises(model.BenchError, match="settled"):
+    with pytest.raises(model.BenchError, match="copy 0's lp90 has not settled"):
+        model.phase_figures(values, range(1, 9))
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
+    values["copy6_lp270_early"] -= 0.5 * PS
+    with pytest.raises(model.BenchError, match="copy 6's lp270 has not settled"):
+        model.phase_figures(values, range(1, 9))
+    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
+    del values["copy3_lp0_early"]
+    with pytest.raises(model.BenchError, match="copy3_lp0_early"):
         model.phase_figures(values, range(1, 9))
 
 

@@ -130,13 +130,16 @@ otherwise.
     parameter, so the bit had no supply (bus at 7 % of the pad, clocks flat). The model bench decks use
     vdd_rx and vdd_tx.
 
-23. **Fine law of rx_dly at the coarse codes (measured, not fixed).** The coarse loads share stages with the
-    fine units, so a fine code moves the delay by a different amount at each coarse code. At ss and the die
-    supply, fine 25 adds 64.9 ps at coarse 0 but 54.4 ps at coarse 2, and fine 16 adds 31.4 ps at coarse 2
-    against 43.7 ps at coarse 1 (model_dly_fine deck). The model took the coarse 0 law for every coarse code
-    and placed the lane's sampling point 13 ps late at code (2, 25). The model bench now reads the law at
-    codes 0, 16 and 31 of every coarse code, which predicts codes (1, 15), (1, 25) and (2, 25) within 1.1 ps of
-    a deck of those codes. The cell itself still has the interaction.
+23. **Delay table read before the lines settled.** The table timed each line on its first edge after 600 ps.
+    The chain takes 420 to 630 ps, and its first output edges come up to 23 ps early, so at ss the coarse 2
+    line was read on an unsettled edge: coarse 2 read 90.7 ps over coarse 1 against 76.5 ps settled, and
+    coarse 3 73.0 against 82.2 ps. The lines are now timed after 0.9 ns (times wire_scale), and the bench
+    refuses a table whose periods still change by more than 1 ps (settle_ps).
+24. **Fine range of rx_dly at each coarse code (measured, not fixed).** The coarse loads share stages with
+    the fine units, so the fine range depends on the coarse code: at ss and the die supply it is 78.8 ps at
+    coarse 0 and 85.1 ps at coarse 2, 6 ps at the top of the range. The delay table now reads fine code 31 at
+    every coarse code, and the model takes a linear fine law over each coarse code's own range, which
+    matches codes (2, 25) and (2, 31) of a settled deck within 0.2 ps. The cell keeps the interaction.
 
 ## 4 Lane
 
