@@ -140,6 +140,10 @@ otherwise.
     coarse 0 and 85.1 ps at coarse 2, 6 ps at the top of the range. The delay table now reads fine code 31 at
     every coarse code, and the model takes a linear fine law over each coarse code's own range, which
     matches codes (2, 25) and (2, 31) of a settled deck within 0.2 ps. The cell keeps the interaction.
+25. **Memory of rx_slicer at the top trim codes (not fixed).** At ss and code 63 the trip point moves by 2.5 to
+    8.7 mV with the decisions before it, so the model bench's slicer deck forces a low decision before every
+    decision of its halving search, which reproduces the history of the old slow ramp. The link model takes
+    the slicer to have no memory.
 
 ## 4 Lane
 
@@ -220,7 +224,9 @@ otherwise.
     errors of 127 at ss with an eye of -233.8 mV (eye 12.6 mV at best over the three corners), against 3
     errors and -35.9 mV for the first lane, and the model bench stopped at every corner because copy 0 of the
     clock-path mismatch deck had not settled by its measured cycle (one spec run of this tree). Energy at tt
-    with doubled wires was 0.264 pJ/bit.
+    with doubled wires was 0.264 pJ/bit. The mismatch deck's measuring time was fixed at 1.1 ns, while the leaf
+    edges settle only by 1.8 ns at ss with doubled wires. It now grows with wire_scale; at ss with doubled
+    wires the deck gives a phase sigma of 54.4 ps, with copy delays up to 114 ps apart (model_phase deck).
 16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
     and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
     about 10 mV below the board while the fifteen other receivers draw their 40.5 mA through the bumps and
