@@ -279,12 +279,14 @@ otherwise.
     worst over eight seeds at ss, model_phase deck) the margin at ss is 0.13 UI against 0.2 (model bench,
     ss); without it the eye edges lie 0.33 UI either side of the trained point. The phase spread of the
     dividers, tree and leaf buffers must come down, since device size does not reduce the stated 15 mV.
-11. **Model fault.** Slips in the select and output stages of rx_dfemux (an rvt pass gate of one fin, rvt
-    output stacks, keepers of three or six fins) moved the hand-off at ss by 2 to 7 ps, within its 62.5 ps
-    limit. The planted model fault draws the shared header of the output stage with one fin instead of six:
-    the hand-off grows from 38.6 to 52.6 ps at tt and from 31.3 to 42.1 ps at ff, and at ss the output does not
-    settle within the half cycle, so the model bench stops with the decision wrong at the check (model_handoff
-    deck of the model bench, run outside CI).
+11. **Model fault (not built).** A planted fault must turn a passing row into a failing one, and a bench that
+    stops is no catch. Of the model rows only the hand-off passes at every corner, with 12 ps to spare at ss.
+    Single slips in rx_dfemux moved it by 2 to 7 ps at ss (an rvt pass gate of one fin, rvt stacks in the
+    output stage, keepers of three or six fins, a header or footer of one to three fins, the a1 stage copied
+    from the slower a2 stage, which gave 61.2 ps), or left the output short of its decision at the end of the
+    open half cycle, so that the hand-off deck stops (a header of one fin, an output stage of one or two fins,
+    ten times the wire load on a1, db or d). None gave a hand-off between 62.5 ps and the 125 ps window
+    (model_handoff deck at ss, tt and ff, run outside CI).
 
 ## 6 Crossed corners
 
