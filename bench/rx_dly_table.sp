@@ -51,7 +51,7 @@ Xc3f31    src hi  hi  hi  hi  hi  hi  hi  upd ck_c3f31 vdd vss line
 * of a line's period over the last cycle. Differences are taken modulo the clock
 * period, since the whole range exceeds one period.
 .param per   = {2*half}
-.param tset  = {0.9n*wire_scale}
+.param tset  = {1.1n*wire_scale}
 .param tstop = {tset + 1.2*per}
 .meas tran t00 when v(ck_c0f0)={vdd/2}  rise=1 td=tset
 .meas tran t31 when v(ck_c0f31)={vdd/2} rise=1 td=tset
