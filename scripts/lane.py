@@ -44,6 +44,7 @@ TIMING_BITS       = 48
 TIMING_PULSE      = 16
 TIMING_TAIL_UI    = 10
 PULSE_GAP_UI      = 48
+TRANSMIT_HEAD_BITS = 16
 
 RAMP_PS           = 200
 CK4_EDGE_PS       = 12.0
@@ -1045,8 +1046,10 @@ def run(setup, source="auto", saved=None, aggressors="seeded"):
     setup.self_bias = ckbuf_self_bias(setup)
     codes = choose_codes(setup, source, saved)
 
+    # The seeded aggressors need only the pad timing from the transmit run, so
+    # it sends a short head of the stream ahead of its isolated pulses.
     progress.step("transmit run for the aggressor currents and the crosstalk sign")
-    transmit = transmit_run(setup, sent)
+    transmit = transmit_run(setup, sent if aggressors == "worst-case" else sent[:TRANSMIT_HEAD_BITS])
     if aggressors == "worst-case":
         table, sign = aggressor_sources(setup, sent, transmit)
     else:

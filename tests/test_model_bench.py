@@ -713,6 +713,15 @@ def test_figures_missing_or_not_finite_raise():
         model.figures_text(figures, [])
 
 
+def test_figures_without_mismatch_only_when_asked():
+    figures = full_figures()
+    del figures["phase_sigma_ps"]
+    with pytest.raises(model.BenchError, match="phase_sigma_ps"):
+        model.figures_text(figures, [])
+    lane = tuple(name for name in model.REQUIRED if name != "phase_sigma_ps")
+    assert "phase_sigma_ps" not in model.figures_text(figures, [], lane)
+
+
 def test_garbled_figures_file_raises(tmp_path):
     path = tmp_path / "bad.fig"
     path.write_text("gbps 16\nvdd_mv seven\n")

@@ -133,8 +133,9 @@ otherwise.
 23. **Delay table read before the lines settled.** The table timed each line on its first edge after 600 ps.
     The chain takes 420 to 630 ps, and its first output edges come up to 23 ps early, so at ss the coarse 2
     line was read on an unsettled edge: coarse 2 read 90.7 ps over coarse 1 against 76.5 ps settled, and
-    coarse 3 73.0 against 82.2 ps. The lines are now timed after 1.1 ns (times wire_scale), which the slowest line (coarse 3, fine 31) needs at ss, and the bench
-    refuses a table whose periods still change by more than 1 ps (settle_ps).
+    coarse 3 73.0 against 82.2 ps. The lines are now timed after 1.1 ns (times wire_scale), which the slowest
+    line (coarse 3, fine 31) needs at ss, and the bench refuses a table whose periods still change by more
+    than 1 ps (settle_ps).
 24. **Fine range of rx_dly at each coarse code (measured, not fixed).** The coarse loads share stages with
     the fine units, so the fine range depends on the coarse code: at ss and the die supply it is 78.8 ps at
     coarse 0 and 85.1 ps at coarse 2, 6 ps at the top of the range. The delay table now reads fine code 31 at
