@@ -188,7 +188,9 @@ def deck_text():
     lines += rig()
     lines += search()
     lines += stimulus()
-    saved = ["v(padsrc)"] + [f"v(lp{p})" for p in o.PHASES] + [f"v({line}s)" for line in o.REF_LINES]
+    saved = ["v(padsrc)", "v(pad)", "v(cal)", "v(bus)"] + [f"v({node})" for node in o.BUS_OF.values()]
+    saved += [f"v(lp{p})" for p in o.PHASES]
+    saved += [f"v({line})" for line in o.REF_LINES] + [f"v({line}s)" for line in o.REF_LINES]
     for name in o.SLICERS:
         saved += [f"v(q_{name})", f"v(code_{name})"]
         saved += [f"v(h_{name}_{step})" for step in range(o.SEARCH_STEPS)]

@@ -89,7 +89,7 @@ def rig_devices(deck_text, netlist_text):
 # source edge at FIRST_EDGE_PS + n * 250 ps, each later phase a quarter
 # cycle after it.
 FIRST_EDGE_PS = 100.0
-SETTLE_CYCLES = 1
+SETTLE_CYCLES = 2
 SAR_BITS = 6
 ROUND_STEPS = 2
 SEARCH_STEPS = SAR_BITS + ROUND_STEPS
