@@ -4,15 +4,15 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 CORNERS ?= tt ss ff
-BENCHES := $(filter-out model_%,$(basename $(notdir $(wildcard bench/*.sp))))
+BENCHES := $(filter-out model_% offset_%,$(basename $(notdir $(wildcard bench/*.sp))))
 
-.PHONY: setup lane test unit model rtl-lint reset cells logic-bench hier generated signoff bench benches plots crossed clean
+.PHONY: setup lane test unit model rtl-lint reset cells logic-bench offset hier generated signoff bench benches plots crossed clean
 
 # ---- setup and the main job
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-CODES ?= standin
+CODES ?= model
 
 lane: generated model
 	$(PYTHON) scripts/lane.py $(CORNER) --codes $(CODES)
@@ -40,6 +40,9 @@ cells:
 logic-bench: model
 	$(MAKE) -s -C model logic-bench
 
+offset: generated
+	$(PYTHON) scripts/offset.py $(CORNER)
+
 signoff:
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -54,7 +57,9 @@ generated:
 	$(PYTHON) lane/hier.py
 	$(PYTHON) channel/gen_ladder.py
 	$(PYTHON) bench/gen_model_phase.py
-	git diff --exit-code -- lane/rx_bit.sp lane/lane_top.sp channel/package.sp bench/model_phase.sp
+	$(PYTHON) bench/gen_offset_bus.py
+	git diff --exit-code -- lane/rx_bit.sp lane/lane_top.sp channel/package.sp bench/model_phase.sp \
+	  bench/offset_bus.sp
 
 # ---- block benches, one deck at one corner or all at three
 bench:

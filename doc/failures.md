@@ -145,6 +145,23 @@ otherwise.
     8.7 mV with the decisions before it, so the model bench's slicer deck forces a low decision before every
     decision of its halving search, which reproduces the history of the old slow ramp. The link model takes
     the slicer to have no memory.
+26. **Trimmed offsets on the bus (not met).** The offset bench trims the seventeen slicers of a bit on the
+    lane's bus with the logic's search (20 fixed seeds, every device's threshold drawn with 15 mV, all seventeen
+    slicers at one tap a seed, cycling through the corner's four data taps and four monitor taps) and reads
+    each in operation at +-3, 8, 14 and 24 mV. The worst offset is a bound of 24 mV at tt, ss and ff, because
+    55, 79 and 87 of the 340 searches end at code 63, beyond the +42 mV that the one-sided trim reaches. The
+    others reach 19 mV. Much of it is systematic by phase: without mismatch at tt, calibration already needs
+    code 42 (46 on p0 and the monitor), and the residual in operation is +11 mV on p0 and the monitor, about 0
+    on p90 and p180 and -11 mV on p270, because the bus dips 8 to 19 mV at each sampling edge in calibration
+    and only 4 to 8 mV in operation. At ss, 55 slicers decided non-monotonically along the reads, since a
+    decision on the shared bus depends on the decisions of the cycle before (offset bench, tt, ss and ff).
+27. **Offset bench construction.** An ngspice control loop with stop, resume and alter cost 0.3 s a stop and
+    18 ms an alter, so the trim search now runs inside the deck: a switch holds each decision and a behavioural
+    source builds the code. Behavioural comparisons hold at equality in ngspice (63 < 63 is true), which
+    rounded a code to 64 and wrapped the trim lines to 0, so the comparison sits half a code off; the bench's
+    own code check caught it. A behavioural pwl() extrapolates its last segment, so the read levels end on a
+    hold point. With one settling cycle the first decision saw the bus 7 mV from its steady level, so two
+    cycles precede the search.
 
 ## 4 Lane
 
