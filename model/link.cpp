@@ -503,7 +503,8 @@ std::vector<Sample> evaluate(const Params& p, const Streams& s, int bit, int coa
     std::array<Kernel, PHASES> kv, ka, kb;
     std::array<int, PHASES> peak{};
     for (int k = 0; k < PHASES; ++k) {
-        double tau = p.clock_delay + p.delay(coarse_code, fine_code) + p.phase_error[k] + p.skew[bit];
+        double tau = p.clock_delay + p.delay(coarse_code, fine_code) + p.phase_error[k] + p.skew[bit] +
+                     o.time_offset;
         kv[k] = sample_pulse(p.victim, p.pulse_t0, p.pulse_dt, tau, p.ui);
         ka[k] = sample_pulse(p.xtalk_a, p.pulse_t0, p.pulse_dt, tau, p.ui);
         kb[k] = sample_pulse(p.xtalk_b, p.pulse_t0, p.pulse_dt, tau, p.ui);

@@ -147,6 +147,7 @@ struct EvalOptions {
     bool outside_zero = false;
     uint64_t seed = 1;
     int64_t first = -1, last = -1;
+    double time_offset = 0;  // ps added to every sampling instant
 };
 
 std::vector<Sample> evaluate(const Params& p, const Streams& s, int bit, int coarse_code, int fine_code,

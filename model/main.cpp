@@ -630,14 +630,23 @@ int eye(const Options& o)
     if (bits.has("neighbour_b"))
         s.bits[inner + 1] = to_bits("neighbour_b");
 
+    // The stated deterministic jitter enters as a dual Dirac: every bit is sampled at both of its
+    // ends, and the eye is the worse of the two.
+    double dj_ps = f.number_or("dj_ui_pp", 0.05) * p.ui;
     EvalOptions eo;
     eo.noisy = false;
     eo.outside_zero = true;
     eo.first = o.first;
     eo.last = o.last;
-    auto samples = evaluate(p, s, inner, coarse, fine, eo);
+    std::vector<Sample> samples;
+    for (double offset : {-dj_ps / 2, dj_ps / 2}) {
+        eo.time_offset = offset;
+        auto part = evaluate(p, s, inner, coarse, fine, eo);
+        samples.insert(samples.end(), part.begin(), part.end());
+    }
     print("eye_height_mv", eye_height_mv(p, samples, tap));
-    print("eye_samples", double(samples.size()));
+    print("eye_samples", double(samples.size() / 2));
+    print("eye_dj_ps_pp", dj_ps);
     return 0;
 }
 

@@ -239,6 +239,28 @@ static void test_bus_and_eye()
     for (const auto& x : xs)
         seen = std::max(seen, x.bus);
     near(seen, 10, 1e-9, "neighbour a couples its pulse");
+
+    // a time offset moves every sampling instant: on a triangle of 200 mV peaking at 31.25 ps and
+    // sampled at 30 ps, 20 ps later reads 140 mV and 20 ps earlier 132 mV
+    std::string text = channel_text();
+    auto from = text.find("pulse_victim_mv");
+    auto to = text.find('\n', from);
+    std::ostringstream tri;
+    tri << "pulse_victim_mv";
+    for (int i = 0; i <= 500; ++i)
+        tri << " " << 200.0 * std::max(0.0, 1.0 - std::fabs(i * 0.5 - 31.25) / 62.5);
+    Figures ft;
+    ft.parse(text.substr(0, from) + tri.str() + text.substr(to), "test");
+    Params pt = Params::from(ft);
+    EvalOptions shifted = o;
+    for (auto [offset, want] : {std::pair{0.0, 196.0}, std::pair{20.0, 140.0}, std::pair{-20.0, 132.0}}) {
+        shifted.time_offset = offset;
+        double at = 0;
+        for (const auto& x : evaluate(pt, s, 0, 0, 0, shifted))
+            if (x.bit)
+                at = x.bus;
+        near(at, want, 1e-6, "triangle sampled " + std::to_string(offset) + " ps off");
+    }
 }
 
 static void test_search()

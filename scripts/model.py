@@ -1058,7 +1058,8 @@ def lane_codes(header, netlist, folder, bit=LANE_BIT):
 
 def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None, None)):
     """The model's eye in volts at the codes lane_codes found, for the lane's
-    sent bits and its neighbours' bits."""
+    sent bits and its neighbours' bits, with the model's stated deterministic
+    jitter."""
     codes = {"coarse": found["coarse"], "fine": found["fine"],
              "trims": dict(zip(SLICERS, found["trims"])),
              "taps": dict(zip(("11", "10", "01", "00", "mon"), found["taps"]))}

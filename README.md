@@ -81,13 +81,16 @@ Python packages are installed by `make setup` from requirements.txt.
 
 The lane bench (scripts/lane.py) runs at the corner that it is given, in this order:
 
-1. It finds the codes. By default (`--codes standin`, as CI runs it) bench/rx_slicer_trim.sp gives the
-   slicer's offset and trim step, bench/rx_dly_table.sp the delay steps, and a timing run of the whole lane
-   with an isolated one and a run of ones gives the sampling point, the cursors, the four thresholds and the
-   delay code. With `--codes model` the model bench's decks measure the block figures at the corner and the
-   training logic finds the codes on the link model.
-2. A transmit run of the lane's TX bit into the package measures its pad launch time, its supply and
-   termination currents, and the crosstalk of a neighbour.
+1. It finds the codes. By default (`--codes model`, as CI runs it) the model bench's decks measure the block
+   figures at the corner, and the training logic finds every code on the link model; the clock-path mismatch
+   deck is left out, because it feeds the timing margin alone, which the lane does not print. With
+   `--codes standin` the codes come from the first lane's derivation instead: bench/rx_slicer_trim.sp gives
+   the slicer's offset and trim step, bench/rx_dly_table.sp the delay steps, and a timing run of the whole
+   lane with an isolated one and a run of ones gives the sampling point, the thresholds and the delay code.
+2. A transmit run of the lane's TX bit into the package measures its pad launch time and the crosstalk of a
+   neighbour. With the seeded aggressors it sends only the head of the stream before its isolated pulses;
+   with `--aggressors worst-case` it sends the whole stream and also measures the bit's supply and termination
+   currents.
 3. The PRBS7 run of the whole lane (2779 transistors, 182 UI) uses those codes, with both neighbours of the
    data and clock traces driven by their own PRBS7 and the fifteen other bits' transitions drawing an averaged
    charge on each die supply. The bits from the five demuxes are compared with those sent over 127 bits, and
