@@ -25,35 +25,37 @@ the kit's devices, and the lane below is simulated whole, as transistors, in ngs
 
 ## 1 Results
 
-The lane figures below come from the lane bench (scripts/lane.py) of this tree, one run a corner outside CI
-(datasheet, section 4), from the schematic: kit devices, ideal R and C, estimated wire loads. Each run sent a PRBS7 stream with both
-neighbours and the fifteen other bits switching and compared 127 bits with those sent. A run this short
-proves no low error rate. The model figures come from the link model with the training logic in the loop, on
-block figures measured at each corner (datasheet, section 9); the timing margin is an estimate from its statistical eye with 1.5 mV
-rms of noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter.
+The lane figures below come from the lane bench (scripts/lane.py) of this tree on the codes that the training
+logic found on the link model at each corner, one run a corner outside CI (datasheet, section 4), from the
+schematic: kit devices, ideal R and C, estimated wire loads. Each run sent a PRBS7 stream with both neighbours
+and the fifteen other bits switching and compared 127 bits with those sent. A run this short proves no low
+error rate. The model figures come from the link model with the training logic in the loop, on block figures
+measured at each corner (datasheet, section 9); the timing margin is an estimate from its statistical eye with
+1.5 mV rms of noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared (transistors) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 135.8 | 144.3 | 150.9 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 153.9 | 128.5 | 148.1 |
+| model against lane on eye height, same codes and bits (%) | ≤ 20 | 10.6 | 19.5 | 17.6 |
 | energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.248 | 0.232 | 0.268 |
-| training time, reset to trained (µs, model) | ≤ 250 | 64.5 | 41.6 | 109.2 |
-| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 7.5 | 4.75 | 7.88 |
-| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.190 | 0.129 | 0.202 |
-| decision hand-off, settled (ps, transistors) | ≤ 62.5 | 38.6 | 50.1 | 31.3 |
-| CPU seconds a simulated bit, PRBS run | | 3.66 | 3.42 | 3.95 |
+| training time, reset to trained (µs, model) | ≤ 250 | 42.9 | 41.1 | 47.1 |
+| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 5.0001 | 4.75 | 5.25 |
+| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.174 | 0.128 | 0.195 |
+| decision hand-off, settled (ps, transistors) | ≤ 62.5 | 39.0 | 50.4 | 31.4 |
+| worst slicer offset after trim, 340 slicers (mV, transistors) | ≤ 8 | 24 | 24 | 24 |
+| CPU seconds a simulated bit, PRBS run (loaded machine) | | 4.31 | 3.87 | 4.80 |
 
-The lane rows run on codes derived as in the first lane (section 3), because on the codes that the training
-logic found on the model the lane made 2, 29 and 0 errors at tt, ss and ff: the model's timing reference does
-not yet agree with the transistors, so the model's agreement with the lane stays open. The thresholds and the
-timing margin miss at some corners, the offset rows have no bench in CI, nine of the logic bench's sixteen
-cases miss, and the flow is not built; all of these stand in signoff/pending with their figures. The doubled
-wire loads and the 20 Gb/s rate are stretch rows, printed by the same run and gating nothing.
+The thresholds miss by one string tap at tt and ff, the timing margin misses at every corner, and the slicer
+offsets after trim miss because the one-sided trim runs out for a sixth to a quarter of the slicers (24 mV is
+a bound). Nine of the logic bench's sixteen cases miss, and the flow is not built. All of these stand in
+signoff/pending with their figures. The doubled wire loads and the 20 Gb/s rate are stretch rows, printed by
+the same run and gating nothing.
 
 ## 2 Use
 
 The first command sets up the project and runs the main job, the transistor lane at the typical corner, which
-takes about 19 CPU minutes and prints its step and the progress of each transient. The second runs the
+takes about 17 to 20 CPU minutes and prints its step and the progress of each transient. The second runs the
 tests: the unit tests of the measurements, the package model, the logic and the link model, then `signoff run`
 on every configuration in signoff/.
 
@@ -69,7 +71,8 @@ SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI p
 Other targets: `make bench B=rx_dly CORNER=ss` runs one block deck at one corner, `make benches` runs every
 block deck at tt, ss and ff, and `make crossed` runs them at the crossed corners (slow and cold, fast and hot
 at low supply, and passives against transistors both ways); both fail when a deck fails. `make lane
-CODES=model` runs the lane on the codes that the logic finds on the model. `make model` builds the link model
+CODES=standin` runs the lane on the first lane's derivation of the codes, `make offset` runs the
+fixed-seed slicer offset bench at a corner. `make model` builds the link model
 with the Verilated logic, `make logic-bench` runs the logic's closed-loop cases, `make reset` the Icarus reset
 test, `make rtl-lint` reads the logic in Verilator, Icarus and Yosys, `make cells` synthesises it for a cell
 count, and `make -C model benchmark` measures the model's speed.

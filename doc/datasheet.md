@@ -111,45 +111,34 @@ farthest leaf instead of 400 µm.
 
 The lane deck holds one data bit at the farthest tree leaf and the clock lane, both traces with two driven
 neighbours, and fifteen other bits switching on each die supply. It holds 2779 transistors. The runs below
-come from the lane bench of this tree (`scripts/lane.py CORNER --codes standin`, runs lane4-tt, -ss and -ff),
-each sending PRBS7 for 182 UI and comparing 127 bits with those sent; a run this short proves no low error
-rate. Each neighbour carries its own PRBS7, and the other bits' transitions draw an averaged charge on each die
-supply. Taps are string taps (tap k is (10+k)/140 of vdd), and the delay code is coarse, fine.
+come from the lane bench of this tree on the codes that the training logic found on the link model at the
+same corner (`scripts/lane.py CORNER --codes model`, runs lane2-tt, -ss and -ff), each sending PRBS7 for 182 UI
+and comparing 127 bits with those sent; a run this short proves no low error rate. Each neighbour carries its
+own PRBS7, and the other bits' transitions draw an averaged charge on each die supply. Taps are string taps
+(tap k is (10+k)/140 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes
+and bits with its stated 0.05 UI of deterministic jitter; at ss it was recomputed from the run's own figures
+and codes after that jitter was added to the model's eye (156.4 mV without it).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors (127 compared) | 0 | 0 | 0 |
-| eye height (mV) | 135.8 | 144.3 | 150.9 |
+| eye height, lane (mV) | 153.9 | 128.5 | 148.1 |
+| eye height, model at the same codes and bits (mV) | 170.2 | 153.6 | 174.2 |
+| model against lane on eye height (%) | 10.6 | 19.5 | 17.6 |
 | energy (pJ/bit) | 0.248 | 0.232 | 0.268 |
-| taps v11 / v10 / v01 / v00 | 32/28/19/14 | 28/24/18/15 | 32/28/21/17 |
-| delay code | 1, 16 | 1, 15 | 1, 22 |
-| CPU s a UI, PRBS run of 182 UI | 3.66 | 3.42 | 3.95 |
-| CPU minutes, whole bench | 19 | 18 | 20 |
-
-The same lane on the codes that the training logic found on the model (runs lane2 and lane3, `--codes
-model`) is listed below with the model's own eye at the same codes and bits. The model's sampling point at
-ss lies about 12 ps later than the lane's best, so these codes are not yet used by the lane rows
-(doc/failures.md, section 4).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bit errors (127 compared) | 2 | 29 | 0 |
-| eye height, lane / model (mV) | 125.9 / 174.7 | 77.8 / 155.2 | 175.6 / 180.5 |
-| model against lane on eye height (%) | 38.8 | 99.6 | 2.8 |
-| delay code | 1, 30 | 1, 20 | 1, 31 |
 | taps v11 / v10 / v01 / v00 | 30/25/18/14 | 27/23/16/12 | 31/26/19/14 |
+| delay code | 1, 20 | 1, 12 | 1, 19 |
+| CPU s a UI, PRBS run of 182 UI | 4.31 | 3.87 | 4.80 |
 
-With the fifteen other bits switching together at the lane bit's own current and both neighbours on the
-complement of the victim, the ss lane made 8 errors of 127 with an eye of 81.7 mV (run of the lane bench with
-`--aggressors worst-case` on the transmitter before the per-bit divider), through common-mode bounce of the
-TX die on its six vss and six vdd bumps. The eye plots below come from the first lane's runs (128 bits, 2665
-transistors) and are kept for their shape: the eye folded about the sampling edge at the slicer clock pin
-with the four thresholds dashed, and the two-tap eye of the timing run's pulse response against the sampling
-time.
+The CPU figures come from runs on a machine loaded with eight simulations at once, which costs 1.3 to 1.6
+times the CPU of a quiet machine. Each phase's own eye differs by up to 26 mV at ss (155.6, 153.0, 129.6 and
+146.3 mV at p0 to p270 in an earlier ss run at code 1, 12), because the lane's sampling clock moves by about
+2 ps rms from edge to edge with the supply (doc/failures.md 4.17), so the eye over 127 bits rests on a few
+samples. The model's eye carries only the stated jitter.
 
-![Eye at tt](plots/eye_tt.png)
-![Eye at ss](plots/eye_ss.png)
-![Margin scan at tt](plots/margin_tt.png)
+With the first lane's derivation of the codes (`--codes standin`: single-slicer trim deck, delay table and a
+timing run of the lane) the same lane made 0 errors at every corner with eyes of 135.8, 144.3 and 150.9 mV
+(runs lane4-tt, -ss and -ff of the previous pass).
 
 ## 5 Transmitter
 
@@ -336,10 +325,14 @@ the logic's tx_d bits enter each bit's history, the bus voltage at each phase's 
 the victim's pulse response and both neighbours' crosstalk, and seventeen slicers a bit decide with their
 offsets, trim law and thresholds taken from the string taps, through the loop-unrolled selection. Its figures
 come from block decks that the model bench (scripts/model.py) runs at the corner: the pulse and crosstalk
-responses at the slicer bus through tx_ser41, tx_drv, the package and rx_bit (model_pulse), the clock path's
-delay and phase errors behind the clock lane (model_clock), the clock path's mismatch over eight fixed seeds
-(model_phase), the hand-off with the next phases and the retimer as load (model_handoff), the string taps
-(model_taps), the delay table (rx_dly_table) and the slicer's offset, trim law and clk to q (rx_slicer).
+responses at the slicer bus through tx_ser41, tx_drv, the package and a copy of rx_bit in which one candidate
+slicer a phase is simulated and controlled sources repeat its pin currents and decision for the other three
+(model_pulse), the clock path's delay and phase errors behind the clock lane on the RX die's bump and grid
+supply with the other receivers' current, read at the far end of each leaf route (model_clock), the clock
+path's mismatch over eight fixed seeds (model_phase), the hand-off with the next phases and the retimer as load
+(model_handoff), the string taps (model_taps), the delay table at the die's mean supply with the fine range at
+every coarse code (rx_dly_table), and the slicer's offset, trim law and clk to q from halving searches
+(model_slicer).
 
 The model states the noise and jitter below, because ngspice's devices are silent in transient. They enter
 the bit-by-bit run and the statistical eye alike.
@@ -348,7 +341,8 @@ the bit-by-bit run and the statistical eye alike.
 |---|---|---|
 | input-referred noise | 1.5 mV rms, Gaussian | stated |
 | random jitter, RX clock path and TX | 0.3 ps rms, Gaussian | stated |
-| deterministic jitter beyond ISI and crosstalk | 0.05 UI p-p, dual Dirac | stated, the supply-induced share of the timing budget |
+| deterministic jitter beyond ISI and crosstalk | 0.05 UI p-p, dual Dirac, also in the eye for the lane comparison | stated, the supply-induced share of the timing budget |
+| supply-induced clock jitter beyond that | not modelled | lane at ss: lp0 moves 2.0 ps rms edge to edge |
 | phase mismatch of dividers, tree and rx_ckloc | worst over eight seeds, taken whole off one side | model_phase deck, 15 mV per device |
 | quadrature error of each phase | measured, per phase | model_clock deck |
 | supply noise on the bus | not modelled | |
@@ -361,18 +355,24 @@ threshold over the 64 taps (continued past the string's ends in its own steps) w
 the centre of the error-free range, and takes the worst. The timing margin is read on the worse side of each
 bit's statistical eye at an estimated BER of 1e-12, with every phase's error and the one-sided mismatch, and
 the worst bit is taken. It is an estimate, with the noise and jitter above. The figures below come from the
-model trained on the figures that the lane bench measured at each corner (runs lane2-tt, -ss and -ff of this
-tree, schematic block decks, model).
+model bench of this tree at each corner (runs mb-tt, -ss and -ff, `python3 scripts/model.py CORNER`, schematic
+block decks, model).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training, reset to trained (µs) | 64.5 | 41.6 | 109.2 | 250 |
-| threshold error against the exhaustive search (mV) | 7.5 | 4.75 | 7.88 | 5 |
-| timing margin at 1e-12, worse side (UI) | 0.190 | 0.129 | 0.202 | 0.2 |
+| training, reset to trained (µs) | 42.9 | 41.1 | 47.1 | 250 |
+| threshold error against the exhaustive search (mV) | 5.0001 | 4.75 | 5.25 | 5 |
+| timing margin at 1e-12, worse side (UI) | 0.174 | 0.128 | 0.195 | 0.2 |
 | clock-path mismatch, worst of eight seeds (ps) | 7.52 | 10.94 | 6.10 | |
-| hand-off, settled to 10 % (ps) | 38.6 | 50.1 | 31.3 | 62.5 |
-| delay code (coarse, fine) of the lane's bit | 1, 30 | 1, 20 | 1, 31 | |
+| hand-off, settled to 10 % (ps) | 39.0 | 50.4 | 31.4 | 62.5 |
+| clock delay at code (0, 0), launch to far leaf (ps) | 373.3 | 414.0 | 398.3 | |
+| RX die supply under the other receivers' load (mV) | 690.4 | 655.7 | 725.3 | |
+| delay code (coarse, fine) | 1, 20 | 1, 12 | 1, 19 | |
 | errors after training, 2^15 bits a bit | 0 of 531,456 | 0 of 531,456 | 0 of 531,456 | |
+
+The threshold error is one tap at every corner (a tap is vdd/140: 5.0, 4.75 and 5.25 mV), so the row is met
+at ss alone. The logic places each threshold on a string tap from the inner edges of its histograms and misses
+the exhaustive search's centre by one tap at the worst bit.
 
 A short bit-by-bit run proves no low error rate, and the 1e-12 figure is the statistical eye's estimate.
 The training trace at ss (below) shows the delay sweep, adaptation, the re-sweep and the re-trim, and the
@@ -394,30 +394,33 @@ the cell's 3.69 mA (rx_cktree bench), which would add 0.007 pJ/bit.
 
 ## 11 CPU time
 
-The CPU time of each bench is given below against the plan's CI budget, from one CI run of this tree on the
-8-core machine (`bash .ci/run` in a fresh clone; the spec check took 1,894 s of wall time and the faults 38 s).
-The lane and model figures are the benches' own CPU sums; the others are estimated from single runs.
+The CPU time of each bench is given below against the plan's CI budget. The figures come from single runs of
+this tree outside CI (lane2, mb and the offset bench's own runs), on the 8-core machine loaded with seven or
+eight simulations at once, which costs 1.3 to 1.6 times the CPU of a quiet machine.
 
 | Bench | Runs | CPU minutes a run | Total | Plan's total |
 |---|---|---|---|---|
-| lane: block decks, timing run, transmit run, 182 UI | 7 | 17.6 to 22.9 | 142.6 | 77 |
-| model: block decks, training, search, statistical eye | 6 | about 9.8 (3 stop early at doubled wires) | about 55 | 24 |
-| offset | 0 | not in CI | 0 | 36 |
+| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 | about 17 to 20 | about 130 | 77 |
+| model: block decks, training, search, statistical eye | 6 | about 5.6 | about 34 | 24 |
+| offset: 20 seeds of 17 slicers | 3 | about 18 | about 55 | 36 |
 | block rows (tx_drv, rx_dfemux, rx_clock_reset) | 3 | about 1.5 | about 5 | 18 |
 | logic (16 cases) and reset | 1 | about 1.5 | about 1.5 | 3 |
 | flow | 0 | not built | 0 | 15 |
 | faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 3 | 26 |
 | model build and unit tests | 1 | about 3 | about 3 | |
-| total | | | about 210 | 199 |
+| total | | | about 230 | 199 |
 
-The model bench's decks cost about 9.6 CPU minutes a corner against the plan's 4, mostly the slicer deck
-(220 to 232 s) and the pulse deck with the whole rx_bit (170 to 184 s), and the lane repeats the first lane's
-decks and timing run for its codes. On 2 cores the same CI would take about 105 minutes of wall time.
+The model bench's decks now cost about 4.5 CPU minutes a corner (pulse deck 48 to 76 s on a copy of rx_bit
+with one simulated candidate a phase, delay table 70 to 121 s, mismatch deck 51 to 77 s, clock deck 36 to 56 s,
+slicer deck 18 to 25 s), against 9.6 before. The lane's PRBS run takes 3.9 to 4.8 CPU s a UI on the loaded
+machine (3.4 to 4.0 on a quieter one) against the plan's 2.5, and the offset bench costs 43 to 47 CPU s a seed.
+The whole of CI is therefore above the plan's 200 CPU minutes (signoff/pending, lane-cpu and offset-cpu).
 
 ## 12 Open items
 
 Every row, block, bench and fault not yet met or built stands in signoff/pending with its figure. The main
-ones are the lane on the model's codes and the model's agreement with the transistors (section 4), the
-thresholds at tt and ff and the timing margin at tt and ss (section 9), the offset bench and the slicer's
-trim range, the logic bench's nine missed cases, the worst-case aggressors at ss, the delay line's coarse
-step and ck8's duty, the flow, and the lane's CPU time.
+ones are the thresholds at tt and ff and the timing margin at every corner (section 9), the slicer offsets
+after trim and the slicer's trim range (section 7 and doc/failures.md 3.26), the logic bench's nine missed
+cases, the worst-case aggressors at ss, the supply sensitivity of the RX clock path, the delay line's coarse
+step and range at ff and ck8's duty, the model fault, the flow, and the CPU time of the lane and offset
+benches.
