@@ -173,13 +173,15 @@ following table. An open finding keeps its item in signoff/pending or its entry 
      - Open. A neutralised slicer, a star bus fed from its centre and a transmission-gate calibration path
        were built and measured but not taken (doc/failures.md, 3.20): the kick was only partly cut and a
        level-dependent shift of about 5 mV remained. The lane's trims now come from training on the model.
-     - Not covered in CI. Seventeen-slicer bus deck built with that rework, not run in its final form.
+     - Offset bench in CI (twenty seeds, seventeen slicers on the bus, trimmed in calibration and read in
+       operation): residuals of about +12 mV at p0 and -10 mV at p270 at tt without mismatch, 24 mV worst
+       (doc/failures.md, 3.26).
    * - L-2
      - A
      - The capacitive trim follows the log of a load ratio: -85/+42 mV at tt, 1.26 mV/LSB at 370 mV.
      - Open. A symmetric trim reached +-93 mV at every corner but broke the step and clk to q limits
        (doc/failures.md, 3.20).
-     - Pending (offset_trimmed, offset_sigma, offset_count).
+     - Offset bench at tt, ss and ff: 55 to 87 of 340 searches end at code 63 (pending, offset_trimmed).
    * - L-3
      - A
      - A coarse code change gives a 15 ps ck8 pulse and loses a cycle at ss; the code-change check allows
@@ -191,8 +193,10 @@ following table. An open finding keeps its item in signoff/pending or its entry 
    * - L-4
      - B
      - Coarse steps exceed the fine range by 1.9, 10.7 and 1.1 ps; the ff range is 100.3 ps.
-     - Open with L-3. The logic measures the coarse step in fine codes from the delay table.
-     - rx_dly_table bench of the rework: no gap at any corner, 143 ps at ff.
+     - Open with L-3. The logic measures the coarse step in fine codes from the delay table. Read on settled
+       edges at the die supply, the committed line leaves no gap at ss and tt and 1.1 ps at ff, with a
+       104 ps range at ff.
+     - Delay table of the model bench at tt, ss and ff (fine range at every coarse code).
    * - L-5
      - A
      - The shared tx_div2g drives one bit's load; with sixteen, ck2 arrives 312 ps after ck4_0 at ss.
@@ -242,9 +246,10 @@ following table. An open finding keeps its item in signoff/pending or its entry 
    * - L-13
      - B
      - The lane runs at 7.2 CPU s a UI.
-     - B-source aggressors, 127 bits in 182 UI, codes from the model instead of a timing run, .ic on the
-       clock buffer's self-bias.
-     - 3.9 CPU s a UI at tt against the plan's 2.5 (not met; static decoders still in the cells).
+     - B-source aggressors, 127 bits in 182 UI, codes from the model instead of a timing run (the lane
+       now runs on them), a short transmit run, .ic on the clock buffer's self-bias.
+     - 3.9 to 4.8 CPU s a UI on a loaded machine against the plan's 2.5 (not met; static decoders still in
+       the cells).
    * - L-14
      - B
      - The DFE ring bench launches its candidates 25 ps after the clock with ideal clocks.
@@ -300,13 +305,15 @@ The cases found in the changed plan are listed in the following table.
    * - P-4
      - A
      - The offset bench at 17 decisions a slicer costs 16 to 43 CPU minutes a corner.
-     - Open. Six decisions a slicer at stated levels still took 43 CPU minutes at tt.
-     - Pending (bench-offset).
+     - Open. The search now runs inside one deck a seed, with all seventeen slicers at one tap a seed;
+       it takes about 18 CPU minutes a corner on a loaded machine against 12.
+     - Offset bench in CI at tt, ss and ff (pending, offset-cpu).
    * - P-5
      - A
      - CI at the plan's own aims sums to about 219 CPU minutes.
-     - Open. The per-bench CPU of this tree is recorded in the datasheet against the plan's table.
-     - One CI run (datasheet, CPU table).
+     - Open. The per-bench CPU of this tree is recorded in the datasheet against the plan's table: about
+       230 CPU minutes with the offset bench.
+     - Single runs of every bench (datasheet, CPU table).
    * - P-6
      - A
      - Independent PRBS aggressors reach half the worst di/dt.
