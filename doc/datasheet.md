@@ -211,9 +211,9 @@ The receiver figures below come from the rx_* block decks.
 | leaf to leaf skew (ps) | rx_cktree | 0.017 | 0.036 | 0.008 |
 | t0 to t90 spacing (ps) | rx_cktree | 62.49 | 62.49 | 62.49 |
 | leaf to lp delay, before lc2 was retimed (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
-| coarse steps (ps) | rx_dly_table | 41.9 / 43.3 / 47.2 | 73.3 / 92.2 / 72.9 | 23.9 / 24.5 / 26.5 |
-| mean fine step (ps) | rx_dly_table | 1.46 | 2.63 | 0.82 |
-| range, coarse and fine (ps) | rx_dly_table | 177 | 320 | 100 |
+| coarse steps at the RX die supply, settled (ps) | rx_dly_table (runs mb) | 42.3 / 45.2 / 48.3 | 73.8 / 78.3 / 84.2 | 24.2 / 25.2 / 27.3 |
+| mean fine step at coarse 0 / 3 (ps) | rx_dly_table (runs mb) | 1.45 / 1.61 | 2.55 / 2.73 | 0.80 / 0.88 |
+| range, coarse and fine (ps) | rx_dly_table (runs mb) | 186 | 321 | 104 |
 | fine step min / max (ps), monotonic | rx_dly | 1.30 / 1.64, yes | not run | not run |
 | p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.80 / 62.21 | 62.87 / 62.16 | 62.75 / 62.26 |
 | output swing in reset (mV), first phase pulse after release (ps) | rx_clock_reset | 2.3, 123.7 | 2.3, 124.2 | 2.6, 123.6 |
