@@ -159,8 +159,9 @@ Xb_r8    p0_r8 p90_r8 p180_r8 p270_r8 c2_r8 c2b_r8  vdd_bits vss  bench_bit
 * =============================================================================
 * Transient
 * =============================================================================
-* Gmin stepping meets a singular device node at ss, so the operating point uses source stepping.
-.option method=gear gminsteps=0
+* Gmin stepping meets a singular device node at ss, so the operating point uses source stepping,
+* which needs a shunt on every node to converge at 0 degrees C.
+.option method=gear gminsteps=0 rshunt=1e9
 .tran 0.5p {start + 8*per}
 
 * =============================================================================

@@ -3,7 +3,7 @@ rx_dly bench
 * rx_dly.sp   delay against fine and coarse code
 * -----------------------------------------------------------------------------
 
-.option rshunt=1e9 itl1=400
+.option rshunt=1e8 itl1=400
 .param edge=15p half={0.5/(gbps/2)*1n}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 

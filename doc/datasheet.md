@@ -208,7 +208,7 @@ The receiver figures below come from the rx_* block decks.
 | calibration level error, idle pad at 0 V (mV) | rx_calsw | −0.32 | −3.68 | −0.13 |
 | termination (Ω), return loss at 8 GHz with the pad (dB) | rx_term | 50, 16.5 | 42.5, 15.1 | 57.5, 16.3 |
 | root to farthest leaf delay (ps) | rx_cktree | 109.3 | 128.8 | 98.4 |
-| leaf to leaf skew (ps) | rx_cktree | 0.017 | 0.036 | 0.008 |
+| leaf to leaf skew of p0 / of c2 (ps) | rx_cktree | not run | 0.031 / 1.36 | 0.006 / 0.87 |
 | t0 to t90 spacing (ps) | rx_cktree | 62.49 | 62.49 | 62.49 |
 | leaf to lp delay, before lc2 was retimed (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
 | coarse steps at the RX die supply, settled (ps) | rx_dly_table (runs mb) | 42.3 / 45.2 / 48.3 | 73.8 / 78.3 / 84.2 | 24.2 / 25.2 / 27.3 |

@@ -312,10 +312,34 @@ The block decks were run outside CI at slow and cold (ss, 0 degrees C), fast and
 0.665 V, 100 degrees C), and with the passives against the transistors both ways (ss with rscale 1.15 and
 cscale 0.85, ff with rscale 0.85 and cscale 1.15). rx_term, rx_vref, rx_dfemux, rx_retime, rx_demux, the
 package and every tx block except tx_drv hold their figures at all four, and the locked corners stay the
-worst (ss at 0 degrees C is 3 to 9 % faster than ss at 100 degrees C with these models). What fails is
-tx_drv at the passive crossings (entry 1.3) and the duty behind the clock lane at ss and 0 degrees C (entry
-3.17). The slicer and rx_dly were run at the crossings only in their reworked forms that the lane does not
-take (entries 3.15 and 3.20): the thermometer rx_dly passed its code-step bench at all four, and the
-symmetric trim's step around code 32 exceeded 4.5 mV at both passive crossings. The committed rx_slicer,
-rx_calsw, rx_dly, rx_ckbuf and rx_cktree were not run at the crossings. The crossings barely reach rx_demux, rx_dfemux and rx_retime, whose wire loads scale
-with wire_scale and not cscale, and the package trace's own R and C stay nominal at every corner.
+worst for them (ss at 0 degrees C is 3 to 9 % faster than ss at 100 degrees C with these models). tx_drv
+fails at the passive crossings (entry 1.3), and the duty behind the clock lane fails at ss and 0 degrees C
+(entry 3.17). The passive crossings barely reach rx_demux, rx_dfemux, rx_retime and rx_cktree, whose wire loads
+scale with wire_scale and not cscale, and the package trace's own R and C stay nominal at every corner.
+The thermometer rx_dly and the symmetric slicer trim were also run at the crossings in their reworked forms,
+which the lane does not take (entries 3.15 and 3.20). The thermometer line passed its code-step bench at all
+four, and the symmetric trim's step around code 32 exceeded 4.5 mV at both passive crossings.
+
+The committed rx_slicer, rx_calsw, rx_dly, rx_ckbuf and rx_cktree were run at the same four crossings on
+the rx_slicer, rx_calsw, rx_dly, rx_dly_div2g, rx_ckbuf and rx_cktree benches, with ss and ff run beside
+them. For these blocks slow and cold is the worst corner, because devices biased near threshold lose
+current when cold. There the slicer takes 72.5 ps from clk to q for 5 mV at 370 mV (61.6 ps at ss), which
+is over the 62.5 ps UI, and its trim reaches only -86 mV. The first stage of rx_ckbuf has almost no gain
+at that corner, so ckb carries 53.9 % duty and p0 to p90 is 69.3 ps against 62.5 +-1.5 ps (64.6 ps at ss,
+entry 3.11). The pad switch bandwidth with the pad at 0.37 V falls from 38.1 to 32.9 GHz. At ss with
+cscale 0.85 the slicer trim shrinks to -79/+36 mV, because the ideal trim capacitors scale and the device
+capacitance does not. At ff, 0.665 V and 100 degrees C the pad switch leaks enough into an idle pad to pull
+the calibration level down by 5.6 mV (3.7 mV at ss). The trim high side misses at every corner, as in entry
+3.4. The shortest ck8 pulse after code changes is 46 to 57 ps at every crossing, against 27.9 ps at ss
+(entry 3.10). The delay range is 131 ps or more at the crossings and 104 ps at ff, and the coarse step at
+the ss crossings is 51 to 78 ps against about 32 ps. The operating point of the rx_cktree bench failed at
+every 0 degrees C corner, ff included, and the rx_dly bench lost one code at ss and 0 degrees C and
+reported singular matrices at ff, 0.665 V and 100 degrees C. Both decks now carry a shunt (1 Gohm on the
+tree deck, 0.1 Gohm on the delay deck), which lets them run without moving their figures (the tree deck
+checked on scratch copies at its failing corners and at ss, the delay deck on its failing code), and the tree then holds 1.4 ps of skew or less
+everywhere. At ss the rx_dly bench still misreads codes 29 to 31 by one period, because the first ck8 pulse
+after the operating point is a runt; the model bench's delay table, which reads settled edges, does not.
+
+Scratch substitutions point to the fixes, none of them taken yet: lvt gain stages in rx_ckbuf give 50.6 %
+duty at ss and 0 degrees C, and an input pair of 16 fins with a 20-fin tail brings the slicer's clk to q at
+370 mV there to 56.4 ps, with its effect on the trim not run.
