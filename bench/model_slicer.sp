@@ -58,9 +58,13 @@ Bx     vss    x    i={-cx*s0/(twin+wedge) * pow(0.5, floor((time-tfirst-tclk)/(2
 +                     * v(win) * (v(q)-v(qb))/vdd}
 .ends rigsearch
 
-* in steps between cm - od and cm + od on alternate cycles, changing while clk is low
-.subckt rigtoggle ckdrv t0 t1 t2 t3 t4 t5 q in clk vdd vss cm=0.2 od=5m
-Vin    ins    vss  pulse({cm-od} {cm+od} {tclk/4} 10p 10p {tclk-10p} {2*tclk})
+* in steps between trip - od and trip + od on alternate cycles, changing while clk
+* is low. The trip point is the offset search's x, which is within 1 mV of the
+* slicer's own trip point by tq, so od is the overdrive even where the offset
+* exceeds it (at wire_scale 2).
+.subckt rigtoggle ckdrv xoff t0 t1 t2 t3 t4 t5 q in clk vdd vss cm=0.2 od=5m
+Vsq    sq     vss  pulse(-1 1 {tclk/4} 10p 10p {tclk-10p} {2*tclk})
+Bin    ins    vss  v={cm + v(xoff) + od*v(sq)}
 Rin    ins    in   {25*rscale}
 Vref   refs   vss  {cm}
 Rref   refs   ref  {5k*rscale}
@@ -86,7 +90,7 @@ Xhi370  ckdrv low win hi  hi  hi  hi  hi  hi  q_hi370  vdd vss rigsearch cm=0.37
 * =============================================================================
 * clock to q
 * =============================================================================
-Xs200   ckdrv vss vss vss vss vss hi  q_s200   in_s200 clk_s200 vdd vss rigtoggle cm=0.2 od={odsmall}
+Xs200   ckdrv xoff200.x vss vss vss vss vss hi  q_s200   in_s200 clk_s200 vdd vss rigtoggle cm=0.2 od={odsmall}
 
 * A 2 ps step moves the trim steps by less than 0.05 mV and the spans by 0.5 mV
 * from a 1 ps step at ss.
@@ -120,7 +124,7 @@ Xs200   ckdrv vss vss vss vss vss hi  q_s200   in_s200 clk_s200 vdd vss rigtoggl
 .meas tran trim_step_370_mv param='(trip_hi370_mv - trip_lo370_mv)/63'
 
 * both edges of q, after the first few cycles
-.param tq = {8*tclk}
+.param tq = {14*tclk}
 .meas tran tr_s200  trig v(clk_s200) val={vdd/2} rise=1 td=tq targ v(q_s200) val={vdd/2} rise=1 td=tq
 .meas tran tf_s200  trig v(clk_s200) val={vdd/2} rise=2 td=tq targ v(q_s200) val={vdd/2} fall=1 td=tq
 .meas tran clk_q_ps param='1e12*max(tr_s200, tf_s200)'

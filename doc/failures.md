@@ -162,6 +162,12 @@ otherwise.
     own code check caught it. A behavioural pwl() extrapolates its last segment, so the read levels end on a
     hold point. With one settling cycle the first decision saw the bus 7 mV from its steady level, so two
     cycles precede the search.
+28. **Clock to q rig of the model's slicer deck at doubled wires.** The rig toggled its input 5 mV either side
+    of the common mode, while at tt with doubled wires the slicer's own offset at code 32 is 10.2 mV, so q
+    never moved and the deck stopped. The input now toggles 5 mV either side of the offset search's result,
+    read after fourteen cycles, so the figure is clk to q at 5 mV of true overdrive: 31.6 ps at tt and 44.7 ps
+    at ss (31.9 and 42.9 ps before, when the offset added to one side), 37.7 ps at tt with doubled wires.
+    The link model does not use clk to q.
 
 ## 4 Lane
 
@@ -244,7 +250,10 @@ otherwise.
     clock-path mismatch deck had not settled by its measured cycle (one spec run of this tree). Energy at tt
     with doubled wires was 0.264 pJ/bit. The mismatch deck's measuring time was fixed at 1.1 ns, while the leaf
     edges settle only by 1.8 ns at ss with doubled wires. It now grows with wire_scale; at ss with doubled
-    wires the deck gives a phase sigma of 54.4 ps, with copy delays up to 114 ps apart (model_phase deck).
+    wires the deck gives a phase sigma of 54.4 ps, with copy delays up to 114 ps apart (model_phase deck). The
+    hand-off deck, now run at a 2 ps maximum step where ngspice's default let it take 30 ps steps, finds the
+    DFE mux output short of its decision at the end of the open half cycle at ss with doubled wires (0.397 V
+    held against 0), also at a 0.5 ps step, so the model and lane benches stop there.
 16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
     and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
     about 10 mV below the board while the fifteen other receivers draw their 40.5 mA through the bumps and
