@@ -251,9 +251,9 @@ otherwise.
     with doubled wires was 0.264 pJ/bit. The mismatch deck's measuring time was fixed at 1.1 ns, while the leaf
     edges settle only by 1.8 ns at ss with doubled wires. It now grows with wire_scale; at ss with doubled
     wires the deck gives a phase sigma of 54.4 ps, with copy delays up to 114 ps apart (model_phase deck). The
-    hand-off deck, now run at a 2 ps maximum step where ngspice's default let it take 30 ps steps, finds the
-    DFE mux output short of its decision at the end of the open half cycle at ss with doubled wires (0.397 V
-    held against 0), also at a 0.5 ps step, so the model and lane benches stop there.
+    hand-off deck finds the DFE mux output short of its decision at the end of the open half cycle at ss with
+    doubled wires (0.397 V held against 0, at a 2 ps and at a 0.5 ps maximum step), so the model and lane
+    benches stop there.
 16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
     and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
     about 10 mV below the board while the fifteen other receivers draw their 40.5 mA through the bumps and
