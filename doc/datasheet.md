@@ -394,27 +394,31 @@ the cell's 3.69 mA (rx_cktree bench), which would add 0.007 pJ/bit.
 
 ## 11 CPU time
 
-The CPU time of each bench is given below against the plan's CI budget. The figures come from single runs of
-this tree outside CI (lane2, mb and the offset bench's own runs), on the 8-core machine loaded with seven or
-eight simulations at once, which costs 1.3 to 1.6 times the CPU of a quiet machine.
+The CPU time of each bench is given below against the plan's CI budget, from one CI run of this tree on the
+8-core machine (`bash .ci/run` in a fresh clone of commit 15b47a3; the spec check took 1,409 s of wall time
+and the faults 30 s). The lane, model and offset figures are the benches' own CPU sums, which count every run
+they start; the others are estimated from single runs. In that run the tt and ff doubled-wire runs of the
+model and lane benches stopped at the model's slicer deck (doc/failures.md 3.28), and the ss ones stop at the
+hand-off (section 4.15 there), so their CPU below is estimated from the other corners.
 
 | Bench | Runs | CPU minutes a run | Total | Plan's total |
 |---|---|---|---|---|
-| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 | about 17 to 20 | about 130 | 77 |
-| model: block decks, training, search, statistical eye | 6 | about 5.6 | about 34 | 24 |
-| offset: 20 seeds of 17 slicers | 3 | about 18 | about 55 | 36 |
-| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 3 | about 1.5 | about 5 | 18 |
+| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (one stops early) | 14.2 to 18.0 | about 100 | 77 |
+| model: block decks, training, search, statistical eye | 6 (one stops early) | 4.6 to 5.6 | about 27 | 24 |
+| offset: 20 seeds of 17 slicers | 3 | 17.0 to 18.1 | 52.6 | 36 |
+| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.03 to 1.2 | 3.4 | 18 |
 | logic (16 cases) and reset | 1 | about 1.5 | about 1.5 | 3 |
 | flow | 0 | not built | 0 | 15 |
-| faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 3 | 26 |
+| faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 1 | 26 |
 | model build and unit tests | 1 | about 3 | about 3 | |
-| total | | | about 230 | 199 |
+| total | | | about 190 | 199 |
 
-The model bench's decks now cost about 4.5 CPU minutes a corner (pulse deck 48 to 76 s on a copy of rx_bit
-with one simulated candidate a phase, delay table 70 to 121 s, mismatch deck 51 to 77 s, clock deck 36 to 56 s,
-slicer deck 18 to 25 s), against 9.6 before. The lane's PRBS run takes 3.9 to 4.8 CPU s a UI on the loaded
-machine (3.4 to 4.0 on a quieter one) against the plan's 2.5, and the offset bench costs 43 to 47 CPU s a seed.
-The whole of CI is therefore above the plan's 200 CPU minutes (signoff/pending, lane-cpu and offset-cpu).
+The model bench's decks now cost about 4.5 CPU minutes a corner (pulse deck on a copy of rx_bit with one
+simulated candidate a phase, delay table with the fine range at every coarse code, mismatch deck, clock deck
+on the die supply, halving-search slicer deck), against 9.6 before. The lane's PRBS run takes 3.6 to 4.2 CPU s
+a UI (3.3 at 20 Gb/s) against the plan's 2.5, so a lane run takes 14 to 18 CPU minutes against 11, over the
+plan's 15 for any single run, and the offset bench costs 50 to 55 CPU s a seed against 36 (signoff/pending,
+lane-cpu and offset-cpu). On 2 cores the same CI would take about 95 minutes of wall time.
 
 ## 12 Open items
 
