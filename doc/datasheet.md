@@ -406,7 +406,7 @@ hand-off (section 4.15 there), so their CPU below is estimated from the other co
 | lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (one stops early) | 14.2 to 18.0 | about 100 | 77 |
 | model: block decks, training, search, statistical eye | 6 (one stops early) | 4.6 to 5.6 | about 27 | 24 |
 | offset: 20 seeds of 17 slicers | 3 | 17.0 to 18.1 | 52.6 | 36 |
-| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.03 to 1.2 | 3.4 | 18 |
+| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.03 to 1.2 | 3.5 | 18 |
 | logic (16 cases) and reset | 1 | about 1.5 | about 1.5 | 3 |
 | flow | 0 | not built | 0 | 15 |
 | faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 1 | 26 |
