@@ -395,30 +395,31 @@ the cell's 3.69 mA (rx_cktree bench), which would add 0.007 pJ/bit.
 ## 11 CPU time
 
 The CPU time of each bench is given below against the plan's CI budget, from one CI run of this tree on the
-8-core machine (`bash .ci/run` in a fresh clone of commit 15b47a3; the spec check took 1,409 s of wall time
-and the faults 30 s). The lane, model and offset figures are the benches' own CPU sums, which count every run
-they start; the others are estimated from single runs. In that run the tt and ff doubled-wire runs of the
-model and lane benches stopped at the model's slicer deck (doc/failures.md 3.28), and the ss ones stop at the
-hand-off (section 4.15 there), so their CPU below is estimated from the other corners.
+8-core machine (`bash .ci/run` in a fresh clone of commit dc50413, with no other work on the machine; the spec
+check took 1,912 s of wall time and the faults 43 s). The lane, model and offset figures are the benches' own
+CPU sums, which count every run they start; the others are estimated from single runs. The doubled-wire runs
+of the model and lane benches stop at the hand-off deck at ss (doc/failures.md 4.15) and cost almost nothing
+there.
 
 | Bench | Runs | CPU minutes a run | Total | Plan's total |
 |---|---|---|---|---|
-| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (one stops early) | 14.2 to 18.0 | about 100 | 77 |
-| model: block decks, training, search, statistical eye | 6 (one stops early) | 4.6 to 5.6 | about 27 | 24 |
-| offset: 20 seeds of 17 slicers | 3 | 17.0 to 18.1 | 52.6 | 36 |
-| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.03 to 1.2 | 3.5 | 18 |
+| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (one stops early) | 12.6 to 19.2 | 91.8 | 77 |
+| model: block decks, training, search, statistical eye | 6 (one stops early) | 2.9 to 7.2 | 24.3 | 24 |
+| offset: 20 seeds of 17 slicers | 3 | 12.5 to 13.5 | 39.2 | 36 |
+| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.03 to 1.2 | about 3.5 | 18 |
 | logic (16 cases) and reset | 1 | about 1.5 | about 1.5 | 3 |
 | flow | 0 | not built | 0 | 15 |
 | faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 1 | 26 |
 | model build and unit tests | 1 | about 3 | about 3 | |
-| total | | | about 190 | 199 |
+| total | | | about 164 | 199 |
 
-The model bench's decks now cost about 4.5 CPU minutes a corner (pulse deck on a copy of rx_bit with one
-simulated candidate a phase, delay table with the fine range at every coarse code, mismatch deck, clock deck
-on the die supply, halving-search slicer deck), against 9.6 before. The lane's PRBS run takes 3.6 to 4.2 CPU s
-a UI (3.3 at 20 Gb/s) against the plan's 2.5, so a lane run takes 14 to 18 CPU minutes against 11, over the
-plan's 15 for any single run, and the offset bench costs 50 to 55 CPU s a seed against 36 (signoff/pending,
-lane-cpu and offset-cpu). On 2 cores the same CI would take about 95 minutes of wall time.
+The model bench's decks now cost 2.9 to 4.3 CPU minutes a corner at wire_scale 1 (pulse deck on a copy of
+rx_bit with one simulated candidate a phase, delay table with the fine range at every coarse code, mismatch
+deck, clock deck on the die supply, halving-search slicer deck), against 9.6 before. The lane's PRBS run takes
+3.3 to 4.3 CPU s a UI against the plan's 2.5, so a lane run takes 12.6 to 19.2 CPU minutes against 11, over
+the plan's 15 for a single run at doubled wires, and the offset bench costs 38 to 41 CPU s a seed against 36
+(signoff/pending, lane-cpu and offset-cpu). On a machine loaded with other simulations the same benches took
+1.3 to 1.6 times as long. On 2 cores the same CI would take about 85 minutes of wall time.
 
 ## 12 Open items
 
@@ -426,5 +427,5 @@ Every row, block, bench and fault not yet met or built stands in signoff/pending
 ones are the thresholds at tt and ff and the timing margin at every corner (section 9), the slicer offsets
 after trim and the slicer's trim range (section 7 and doc/failures.md 3.26), the logic bench's nine missed
 cases, the worst-case aggressors at ss, the supply sensitivity of the RX clock path, the delay line's coarse
-step and range at ff and ck8's duty, the model fault, the flow, and the CPU time of the lane and offset
-benches.
+step and range at ff and ck8's duty, the model fault, the flow, and the CPU time of the lane's PRBS run and
+of the offset bench against their lines of the plan.

@@ -253,7 +253,8 @@ otherwise.
     wires the deck gives a phase sigma of 54.4 ps, with copy delays up to 114 ps apart (model_phase deck). The
     hand-off deck finds the DFE mux output short of its decision at the end of the open half cycle at ss with
     doubled wires (0.397 V held against 0, at a 2 ps and at a 0.5 ps maximum step), so the model and lane
-    benches stop there.
+    benches stop there. On the model's codes, in one CI run of this tree, the lane with doubled wires made 9
+    errors of 127 at tt with an eye of 46.0 mV and 0.264 pJ/bit, and none at ff with an eye of 22.2 mV.
 16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
     and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
     about 10 mV below the board while the fifteen other receivers draw their 40.5 mA through the bumps and
