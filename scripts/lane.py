@@ -939,12 +939,6 @@ def energy(waves, setup, start, stop):
     return m.energy_per_bit(bit, shared, setup.gbps), power
 
 
-def process_cpu():
-    """CPU seconds of this bench and every run it started (ngspice, the model)."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def transistors(paths, top):
     """Devices of top, expanded through the subcircuits in the given files."""
     own, children, current = {}, {}, None
@@ -1099,7 +1093,7 @@ def run(setup, source="auto", saved=None, aggressors="seeded"):
         "cpu_s_per_bit": cpu_lane / stop_ui,
         "cpu_s_lane": cpu_lane,
         "cpu_s_decks": sum(setup.cpu.values()),
-        "cpu_s_total": process_cpu(),
+        "cpu_s_total": sr.process_cpu(),
         "simulated_ui": stop_ui,
         "transistors": transistors(files, "lane_top"),
         "delay_coarse": codes.codes["coarse"],

@@ -45,6 +45,11 @@ CLOCK_RESET_PS = 1500.0
 CLOCK_SETTLED_CYCLES = 3
 CLOCK_STOP_CYCLES = 7
 
+
+def clock_settled_s(ui_ps):
+    """Time from which model_clock.sp's clocks and die supply have settled."""
+    return (CLOCK_RESET_PS + CLOCK_SETTLED_CYCLES * 4 * ui_ps) * 1e-12
+
 # model_handoff.sp timing and the decision each hand-off must leave
 HANDOFF_TH_PS = 250.0
 HANDOFF_EXPECT = {1: 0, 2: 1, 3: 1, 4: 0}
@@ -632,7 +637,7 @@ def clock_figures(waves, vdd, ui_ps):
     ui, period = ui_ps * ps, 4 * ui_ps * ps
     t = m.trace(waves, "time")
     ck = rising_edges(t, m.trace(waves, "v(ck4_0)"), vdd / 2, 0.0)
-    settled = CLOCK_RESET_PS * ps + CLOCK_SETTLED_CYCLES * period
+    settled = clock_settled_s(ui_ps)
 
     rxc = m.trace(waves, "v(rxc)")
     late = t >= settled
@@ -869,8 +874,7 @@ def measure(setup, mismatch=True):
         figures["phase_sigma_ps"] = phase_figures(setup.figures("model_phase"), copies)
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
     # the delay line runs on the RX die supply, which sits below the board's
-    figures["rx_supply_mv"] = 1e3 * die_supply(clock, CLOCK_RESET_PS * 1e-12
-                                               + CLOCK_SETTLED_CYCLES * 4 * setup.ui_ps * 1e-12)
+    figures["rx_supply_mv"] = 1e3 * die_supply(clock, clock_settled_s(setup.ui_ps))
     table = setup.figures("rx_dly_table", vdd=figures["rx_supply_mv"] / 1e3)
     coarse, fine = delay_figures(table)
     figures["dly_coarse_ps"] = coarse
@@ -1123,8 +1127,7 @@ def main(argv=None):
         if name in rows:
             print(f"{name} = {rows[name]:.6g}")
     print(f"rx_supply_mv = {figures['rx_supply_mv']:.6g}")
-    times = os.times()
-    print(f"cpu_s_total = {times.user + times.system + times.children_user + times.children_system:.6g}")
+    print(f"cpu_s_total = {sr.process_cpu():.6g}")
     if missing:
         print(f"error: the model printed no {', '.join(missing)}", file=sys.stderr)
         return 1

@@ -145,6 +145,13 @@ def ngspice_raw(deck_path, raw, rundir, timeout=14400):
     return ngspice(deck_path, rundir, timeout, raw)
 
 
+def process_cpu():
+    """CPU seconds of this process and every run it has started and waited for
+    (ngspice, the link model)."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def support_files():
     """Package parts and hierarchy files, which hold subcircuits only."""
     return (sorted((ROOT / "channel").glob("*.sp"))

@@ -305,6 +305,20 @@ def test_fine_laws_bad_tables_raise():
         model.fine_laws({"fine31_c1_ps": -1.0}, 2)
 
 
+def test_clock_settled_time_known_answer():
+    # reset at 1.5 ns, then three ck4 cycles of 4 UI
+    assert model.clock_settled_s(62.5) == pytest.approx(2.25e-9, rel=1e-12)
+    assert model.clock_settled_s(50.0) == pytest.approx(2.10e-9, rel=1e-12)
+
+
+def test_process_cpu_counts_finished_child_runs():
+    import subprocess
+    before = model.sr.process_cpu()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3000000))"], check=True)
+    after = model.sr.process_cpu()
+    assert after - before > 0.05
+
+
 # =============================================================================
 # die supply
 # =============================================================================
