@@ -159,8 +159,8 @@ Bhigh_v00  high_v00  0 V = v(win) > 0.5 ? v(v00) : 0
 Blow_v00   low_v00   0 V = v(win) > 0.5 ? v(v00) : 1
 Bhigh_vmon high_vmon 0 V = v(win_p0) > 0.5 ? v(vmon) : 0
 Blow_vmon  low_vmon  0 V = v(win_p0) > 0.5 ? v(vmon) : 1
-Bmiss_v11  miss_v11  0 V = abs(v(v11) - v(vdd)*42/140)
-Bmiss_vmon miss_vmon 0 V = abs(v(vmon) - v(vdd)*73/140)
+Bmiss_v11  miss_v11  0 V = abs(v(v11) - v(vdd)*38/148)
+Bmiss_vmon miss_vmon 0 V = abs(v(vmon) - v(vdd)*69/148)
 
 * -----------------------------------------------------------------------------
 * analyses
@@ -209,19 +209,19 @@ alter Vcm_2 dc = $vdd_level
 alter Vcm_1 dc = $vdd_level
 alter Vcm_0 dc = 0
 op
-let error = abs(v(v11) - v(vdd)*10/140)
+let error = abs(v(v11) - v(vdd)*6/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v10) - v(vdd)*11/140)
+let error = abs(v(v10) - v(vdd)*7/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v01) - v(vdd)*41/140)
+let error = abs(v(v01) - v(vdd)*37/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v00) - v(vdd)*42/140)
+let error = abs(v(v00) - v(vdd)*38/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(vmon) - v(vdd)*72/140)
+let error = abs(v(vmon) - v(vdd)*68/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
 
@@ -256,19 +256,19 @@ alter Vcm_2 dc = $vdd_level
 alter Vcm_1 dc = $vdd_level
 alter Vcm_0 dc = $vdd_level
 op
-let error = abs(v(v11) - v(vdd)*11/140)
+let error = abs(v(v11) - v(vdd)*7/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v10) - v(vdd)*41/140)
+let error = abs(v(v10) - v(vdd)*37/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v01) - v(vdd)*42/140)
+let error = abs(v(v01) - v(vdd)*38/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v00) - v(vdd)*72/140)
+let error = abs(v(v00) - v(vdd)*68/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(vmon) - v(vdd)*73/140)
+let error = abs(v(vmon) - v(vdd)*69/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
 
@@ -303,19 +303,19 @@ alter Vcm_2 dc = 0
 alter Vcm_1 dc = 0
 alter Vcm_0 dc = 0
 op
-let error = abs(v(v11) - v(vdd)*41/140)
+let error = abs(v(v11) - v(vdd)*37/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v10) - v(vdd)*42/140)
+let error = abs(v(v10) - v(vdd)*38/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v01) - v(vdd)*72/140)
+let error = abs(v(v01) - v(vdd)*68/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v00) - v(vdd)*73/140)
+let error = abs(v(v00) - v(vdd)*69/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(vmon) - v(vdd)*10/140)
+let error = abs(v(vmon) - v(vdd)*6/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
 
@@ -350,19 +350,19 @@ alter Vcm_2 dc = 0
 alter Vcm_1 dc = 0
 alter Vcm_0 dc = $vdd_level
 op
-let error = abs(v(v11) - v(vdd)*42/140)
+let error = abs(v(v11) - v(vdd)*38/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v10) - v(vdd)*72/140)
+let error = abs(v(v10) - v(vdd)*68/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v01) - v(vdd)*73/140)
+let error = abs(v(v01) - v(vdd)*69/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v00) - v(vdd)*10/140)
+let error = abs(v(v00) - v(vdd)*6/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(vmon) - v(vdd)*11/140)
+let error = abs(v(vmon) - v(vdd)*7/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
 
@@ -397,19 +397,19 @@ alter Vcm_2 dc = $vdd_level
 alter Vcm_1 dc = $vdd_level
 alter Vcm_0 dc = $vdd_level
 op
-let error = abs(v(v11) - v(vdd)*72/140)
+let error = abs(v(v11) - v(vdd)*68/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v10) - v(vdd)*73/140)
+let error = abs(v(v10) - v(vdd)*69/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v01) - v(vdd)*10/140)
+let error = abs(v(v01) - v(vdd)*6/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v00) - v(vdd)*11/140)
+let error = abs(v(v00) - v(vdd)*7/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(vmon) - v(vdd)*41/140)
+let error = abs(v(vmon) - v(vdd)*37/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
 
@@ -444,19 +444,19 @@ alter Vcm_2 dc = 0
 alter Vcm_1 dc = 0
 alter Vcm_0 dc = 0
 op
-let error = abs(v(v11) - v(vdd)*73/140)
+let error = abs(v(v11) - v(vdd)*69/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v10) - v(vdd)*10/140)
+let error = abs(v(v10) - v(vdd)*6/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v01) - v(vdd)*11/140)
+let error = abs(v(v01) - v(vdd)*7/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(v00) - v(vdd)*41/140)
+let error = abs(v(v00) - v(vdd)*37/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
-let error = abs(v(vmon) - v(vdd)*42/140)
+let error = abs(v(vmon) - v(vdd)*38/148)
 let larger = $worst + (error - $worst)*(error gt $worst)
 set worst = "$&larger"
 let tap_error_max_mv = $worst*1e3

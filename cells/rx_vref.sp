@@ -24,7 +24,7 @@ Nmp_c0  c0_b c0 vdd vdd pmos_rvt l=20n nfin=1  $ static code, speed irrelevant
 Nmn_c0  c0_b c0 vss vss nmos_rvt l=20n nfin=1  $ static code, speed irrelevant
 
 * binary tree, lsb at the taps
-* Every pass device is slvt with its gate at vdd, so the top tap (383 mV at ff) still
+* Every pass device is slvt with its gate at vdd, so the top tap (343 mV at ff) still
 * sees about 0.3 V of overdrive at ss and 100 C.
 * level 1, c0
 N1_0_lo tap0      c0_b stage1_0   vss nmos_slvt l=20n nfin=4  $ six in series set the settling time
@@ -239,8 +239,10 @@ Cw_out out vss {0.15f*wire_scale}
 + cm_5 cm_4 cm_3 cm_2 cm_1 cm_0
 + v11 v10 v01 v00 vmon vdd vss
 
-* resistor string, 140 units of 20 ohm
-Rbottom vss   tap0  {200*rscale}
+* resistor string, 148 units of 20 ohm
+* Tap k sits at (6 + k)/148 of vdd, so a tap is at most 5 mV at 0.735 V and tap 0
+* (28 mV at tt) lies below the highest zero after two zeros.
+Rbottom vss   tap0  {120*rscale}
 R1      tap0   tap1   {20*rscale}
 R2      tap1   tap2   {20*rscale}
 R3      tap2   tap3   {20*rscale}
@@ -304,7 +306,7 @@ R60     tap59  tap60  {20*rscale}
 R61     tap60  tap61  {20*rscale}
 R62     tap61  tap62  {20*rscale}
 R63     tap62  tap63  {20*rscale}
-Rtop    tap63 vdd   {1340*rscale}
+Rtop    tap63 vdd   {1580*rscale}
 
 * selectors
 Xsel_v11

@@ -217,13 +217,17 @@ def trim_code(offset_mv, step_mv):
     return int(np.clip(32 - round(offset_mv / step_mv), 0, 63))
 
 
+# String tap k sits at (STRING_OFFSET + k)/STRING_UNITS of vdd.
+STRING_UNITS = 148
+STRING_OFFSET = 6
+
+
 def tap_code(volts, vdd):
-    """String tap k sits at (10 + k)/140 of vdd."""
-    return int(np.clip(round(volts / vdd * 140 - 10), 0, 63))
+    return int(np.clip(round(volts / vdd * STRING_UNITS - STRING_OFFSET), 0, 63))
 
 
 def tap_volts(code, vdd):
-    return (10 + code) / 140 * vdd
+    return (STRING_OFFSET + code) / STRING_UNITS * vdd
 
 
 def pulse_cursors(time, bus, t_pulse, ui, pre=2, post=10):

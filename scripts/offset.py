@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m            # noqa: E402
+import lane                    # noqa: E402
 import model                   # noqa: E402
 import spicerun as sr          # noqa: E402
 
@@ -49,10 +50,8 @@ SEEDS = (1101, 1203, 1307, 1409, 1511, 1613, 1717, 1819, 1923, 2029,
 # trained them on the model at each corner, and four monitor taps that span
 # the string. Each seed trims and reads all seventeen slicers at one of these
 # eight taps, in turn.
-DATA_TAPS = {"tt": (14, 18, 25, 30), "ss": (12, 16, 23, 27), "ff": (14, 19, 26, 31)}
+DATA_TAPS = {"tt": (19, 24, 31, 36), "ss": (17, 21, 29, 33), "ff": (19, 25, 32, 37)}
 MONITOR_TAPS = (0, 21, 42, 63)
-STRING_UNITS = 140
-STRING_OFFSET = 10
 
 
 def level_taps(corner):
@@ -62,7 +61,7 @@ def level_taps(corner):
 
 
 def tap_volts(tap, vdd):
-    return (STRING_OFFSET + tap) / STRING_UNITS * vdd
+    return lane.tap_volts(tap, vdd)
 
 
 def draw_mismatch(seed, devices, sigma_mv=VT_SIGMA_MV):

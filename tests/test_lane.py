@@ -32,11 +32,11 @@ def test_trim_code_sign_and_scale():
 
 
 def test_tap_code_round_trip():
-    assert lane.tap_code(0.35, 0.7) == 60
-    assert lane.tap_code(0.05, 0.7) == 0
+    assert lane.tap_code(0.3, 0.7) == 57
+    assert lane.tap_code(0.02, 0.7) == 0
     assert lane.tap_code(0.0, 0.7) == 0
     assert lane.tap_code(0.7, 0.7) == 63
-    assert lane.tap_volts(lane.tap_code(0.2, 0.7), 0.7) == pytest.approx(0.2)
+    assert lane.tap_volts(lane.tap_code(0.175, 0.7), 0.7) == pytest.approx(0.175)
 
 
 def test_thresholds_place_h1_and_h2():
@@ -307,19 +307,20 @@ def test_pulse_eye_known_answer():
     # level 50 mV + 200 b(n) + 60 b(n-1) + 20 b(n-2) mV against taps at
     # 150 + 60 d1 + 20 d2 mV leaves 100 mV either side
     cursors = {0: 0.200, 1: 0.060, 2: 0.020}
-    taps = {"11": 36, "10": 32, "01": 24, "00": 20, "mon": 28}
+    # (at 0.74 V the string taps fall on exact 5 mV steps)
+    taps = {"11": 40, "10": 36, "01": 28, "00": 24, "mon": 32}
     sent = m.prbs7(200)
-    assert lane.pulse_eye(cursors, 0.05, taps, 0.7, sent, 10, 137) == pytest.approx(0.2)
-    crossed = dict(taps, **{"10": 24, "01": 32})
-    assert lane.pulse_eye(cursors, 0.05, crossed, 0.7, sent, 10, 137) == pytest.approx(0.12)
+    assert lane.pulse_eye(cursors, 0.05, taps, 0.74, sent, 10, 137) == pytest.approx(0.2)
+    crossed = dict(taps, **{"10": 28, "01": 36})
+    assert lane.pulse_eye(cursors, 0.05, crossed, 0.74, sent, 10, 137) == pytest.approx(0.12)
     with pytest.raises(lane.LaneError):
-        lane.pulse_eye(cursors, 0.05, taps, 0.7, sent, 1, 137)
+        lane.pulse_eye(cursors, 0.05, taps, 0.74, sent, 1, 137)
 
 
 def test_derive_codes_known_answer():
     # cursors 200, 60 and 20 mV on a 50 mV floor; the clock edges sit 20 ps
     # after the pulse peak modulo one UI, so the code must add 20 ps
-    vdd = 0.7
+    vdd = 0.74
     setup = type("S", (), {"vdd": vdd, "ui": UI})()
     bits, n_pulse, run = lane.timing_pattern()
     launch = lambda n: (lane.FIRST_WORD_UI + np.asarray(n)) * UI
@@ -341,7 +342,7 @@ def test_derive_codes_known_answer():
     assert found["cursors"][0] == pytest.approx(0.2, abs=2e-3)
     assert found["cursors"][1] == pytest.approx(0.06, abs=2e-3)
     assert found["v_high"] == pytest.approx(0.33, abs=1e-3)
-    assert found["taps"] == {"11": 36, "10": 32, "01": 24, "00": 20, "mon": 28}
+    assert found["taps"] == {"11": 40, "10": 36, "01": 28, "00": 24, "mon": 32}
     assert (found["coarse"], found["fine"]) == (0, 13)
 
 

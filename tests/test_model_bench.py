@@ -417,9 +417,9 @@ def test_handoff_quiet_dm1_raises():
 # string taps, delay table, slicer
 # =============================================================================
 def test_taps_in_millivolts_and_monotonic():
-    waves = {f"v(xvref.tap{k})": np.array([(10 + k) / 140 * VDD]) for k in range(64)}
+    waves = {f"v(xvref.tap{k})": np.array([(6 + k) / 148 * VDD]) for k in range(64)}
     taps = model.tap_figures(waves, VDD)
-    assert taps[0] == pytest.approx(50) and taps[63] == pytest.approx(365)
+    assert taps[0] == pytest.approx(6 / 148 * 700) and taps[63] == pytest.approx(69 / 148 * 700)
     waves["v(xvref.tap5)"] = np.array([0.0])
     with pytest.raises(model.BenchError):
         model.tap_figures(waves, VDD)

@@ -287,8 +287,8 @@ def test_worst_in_both_orders():
 # -----------------------------------------------------------------------------
 
 def test_tap_levels():
-    assert o.tap_volts(30, VDD) == pytest.approx(0.2)
-    assert o.tap_volts(0, VDD) == pytest.approx(0.05)
+    assert o.tap_volts(31, VDD) == pytest.approx(0.175)
+    assert o.tap_volts(0, VDD) == pytest.approx(6 / 148 * VDD)
     assert len(o.level_taps("ss")) == 8
     with pytest.raises(o.OffsetError):
         o.level_taps("nokit")
