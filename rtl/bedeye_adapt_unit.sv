@@ -30,7 +30,7 @@ module bedeye_adapt_unit
 
   // writes to the lanes
   output logic [NBITS-1:0]          level_write,
-  output logic [5:0]                level_value,
+  output logic [6:0]                level_value,
   output logic                      level_valid,
   output logic [NBITS-1:0]          state_write,
   output logic [29:0]               state_value,
@@ -82,23 +82,32 @@ module bedeye_adapt_unit
   logic [6:0]        tail;
   logic [4:0]        edge_result;
   logic signed [9:0] edge_tap;
-  logic [5:0]        level;
+  logic              lump;
+  logic              bounded;
+  logic [6:0]        level;
   logic              level_ok;
 
   // A count holds eight samples of each PRBS7 position. When a whole position
-  // lies past the edge tap, its noise reaches the edge tap over the far
-  // longer run of the exhaustive search, so the edge is moved one tap inward.
-  logic signed [9:0] inner_tap;
-
+  // lies just past the edge tap (lump), the far longer run of the exhaustive
+  // search often reaches the edge tap itself, so the edge is taken half a tap
+  // inward. A whole tap moves too many edges that the search does not move.
+  //
+  // A search that saw only one outcome bounds the edge by the last tap it
+  // tried (bounded), which is the end of the string when its window was
+  // clamped there.
   always_comb begin
     {center, before_seen, beyond_seen, sparse, tail, edge_result} = edge_held;
-    edge_tap  = 10'(center) + 10'(edge_result) - 10'sd16 + (pattern_ones ? 10'sd0 : 10'sd1);
-    inner_tap = edge_tap;
-    if (tail >= 7'(EDGE_LUMP)) inner_tap = pattern_ones ? edge_tap - 10'sd1 : edge_tap + 10'sd1;
-    level     = inner_tap[5:0];
-    level_ok  = before_seen && beyond_seen && !sparse && (inner_tap >= 10'sd0) && (inner_tap <= 10'sd63)
-             && (pattern_ones ? (edge_tap >= 10'sd0 && edge_tap <= 10'sd62)
-                              : (edge_tap >= 10'sd1 && edge_tap <= 10'sd63));
+    edge_tap = 10'(center) + 10'(edge_result) - 10'sd16 + (pattern_ones ? 10'sd0 : 10'sd1);
+    lump     = tail >= 7'(EDGE_LUMP);
+    level_ok = before_seen && beyond_seen && !sparse
+            && (pattern_ones ? (edge_tap >= 10'sd0 && edge_tap <= 10'sd62)
+                             : (edge_tap >= 10'sd1 && edge_tap <= 10'sd63));
+    bounded  = !sparse && (pattern_ones ? (before_seen && !beyond_seen) : (!before_seen && beyond_seen));
+
+    if (level_ok)                level = {lump, edge_tap[5:0]};
+    else if (edge_tap < 10'sd0)  level = {bounded, 6'd0};
+    else if (edge_tap > 10'sd63) level = {bounded, 6'd63};
+    else                         level = {bounded, edge_tap[5:0]};
   end
 
   // ===========================================================================
@@ -106,82 +115,105 @@ module bedeye_adapt_unit
   // ===========================================================================
   // Candidate c = {~d1, ~d2} sits midway between the lowest one of pattern
   // d2 d1 1 and the highest zero of d2 d1 0, as the exhaustive search centres
-  // its clean range. The zeros of 000, and at the slow corner those of 100,
-  // lie below the string, so such a candidate is placed half an eye below its
-  // ones edge, with the mean eye height of v11 and v10. Thresholds are kept in
-  // quarter taps.
+  // its clean range. A candidate with only one usable edge is placed half an
+  // eye from it, with the mean eye height of v11 and v10, but never beyond
+  // the midpoint to a bound of its other edge. Edges are kept in half taps
+  // and thresholds in eighths.
   logic [5:0]               edge_level [PATTERN_COUNT];
+  logic signed [7:0]        edge_half [PATTERN_COUNT];
   logic [PATTERN_COUNT-1:0] ok;
+  logic [PATTERN_COUNT-1:0] aux;
   logic [5:0]               old_tap [4];
-  logic signed [7:0]        height [3];
-  logic [2:0]               height_ok;
+  logic signed [8:0]        height [4];
+  logic [3:0]               height_ok;
   logic signed [9:0]        height_sum;
   logic                     height_known;
-  logic signed [10:0]       quarter [4];
+  logic signed [11:0]       eighth [4];
+  logic signed [11:0]       limit;
   logic [3:0]               formed;
-  logic signed [10:0]       bypass_quarter;
+  logic [3:0]               single;
+  logic signed [11:0]       bypass_eighth;
   logic signed [9:0]        vmid_new;
   logic signed [9:0]        h1_new;
   logic signed [9:0]        h2_new;
-  logic signed [10:0]       change;
+  logic signed [11:0]       change;
   logic                     converged;
   logic                     fault;
 
   always_comb begin
-    for (int p = 0; p < PATTERN_COUNT; p++) edge_level[p] = levels_held[p*6 +: 6];
-    ok = levels_held[PATTERN_COUNT*6 +: PATTERN_COUNT];
+    ok  = levels_held[PATTERN_COUNT*6 +: PATTERN_COUNT];
+    aux = levels_held[PATTERN_COUNT*7 +: PATTERN_COUNT];
+    for (int p = 0; p < PATTERN_COUNT; p++) begin
+      edge_level[p] = levels_held[p*6 +: 6];
+      edge_half[p]  = 8'(edge_level[p]) * 8'sd2;
+      if (ok[p] && aux[p]) edge_half[p] = (p % 2 == 0) ? edge_half[p] - 8'sd1 : edge_half[p] + 8'sd1;
+    end
     for (int c = 0; c < 4; c++) old_tap[c] = thresholds_held[c*6 +: 6];
 
-    for (int c = 0; c < 3; c++) begin
-      height[c]    = 8'(edge_level[2*c]) - 8'(edge_level[2*c + 1]);
+    for (int c = 0; c < 4; c++) begin
+      height[c]    = 9'(edge_half[2*c]) - 9'(edge_half[2*c + 1]);
       height_ok[c] = ok[2*c] && ok[2*c + 1];
     end
 
-    // sum of two eye heights, so half an eye is a quarter of it
+    // sum of two eye heights in half taps, so half an eye is an eighth of it
+    // in taps, and the sum itself in eighths
     height_known = 1'b1;
     if (height_ok[0] && height_ok[1])  height_sum = 10'(height[0]) + 10'(height[1]);
     else if (height_ok[0])             height_sum = 10'(height[0]) * 10'sd2;
     else if (height_ok[1])             height_sum = 10'(height[1]) * 10'sd2;
+    else if (height_ok[2])             height_sum = 10'(height[2]) * 10'sd2;
     else begin
-      height_sum   = 10'(height[2]) * 10'sd2;
-      height_known = height_ok[2];
+      height_sum   = 10'(height[3]) * 10'sd2;
+      height_known = height_ok[3];
     end
 
     formed = '0;
+    single = '0;
     for (int c = 0; c < 4; c++) begin
-      quarter[c] = 11'(old_tap[c]) * 11'sd4;
-      if (c != 3 && height_ok[c]) begin
-        quarter[c] = (11'(edge_level[2*c]) + 11'(edge_level[2*c + 1])) * 11'sd2;
-        formed[c]  = 1'b1;
+      eighth[c] = 12'(old_tap[c]) * 12'sd8;
+      limit     = (12'(edge_level[2*c]) + 12'(edge_level[2*c + 1])) * 12'sd4;
+      if (height_ok[c]) begin
+        eighth[c] = (12'(edge_half[2*c]) + 12'(edge_half[2*c + 1])) * 12'sd2;
+        formed[c] = 1'b1;
       end else if (ok[2*c] && height_known) begin
-        quarter[c] = 11'(edge_level[2*c]) * 11'sd4 - 11'(height_sum);
-        formed[c]  = 1'b1;
-      end else if (c != 3 && ok[2*c + 1] && height_known) begin
-        quarter[c] = 11'(edge_level[2*c + 1]) * 11'sd4 + 11'(height_sum);
-        formed[c]  = 1'b1;
+        eighth[c] = 12'(edge_half[2*c]) * 12'sd4 - 12'(height_sum);
+        single[c] = 1'b1;
+        if (aux[2*c + 1] && limit <= eighth[c]) begin
+          eighth[c] = limit;
+          single[c] = 1'b0;
+        end
+        formed[c] = 1'b1;
+      end else if (ok[2*c + 1] && height_known) begin
+        eighth[c] = 12'(edge_half[2*c + 1]) * 12'sd4 + 12'(height_sum);
+        single[c] = 1'b1;
+        if (aux[2*c] && limit >= eighth[c]) begin
+          eighth[c] = limit;
+          single[c] = 1'b0;
+        end
+        formed[c] = 1'b1;
       end
     end
 
     // Without the DFE the best single threshold splits the lowest one (001)
     // from the highest zero (110)
-    if (ok[6] && ok[1]) bypass_quarter = (11'(edge_level[6]) + 11'(edge_level[1])) * 11'sd2;
-    else                bypass_quarter = (quarter[1] + quarter[2]) >>> 1;
+    if (ok[6] && ok[1]) bypass_eighth = (12'(edge_half[6]) + 12'(edge_half[1])) * 12'sd2;
+    else                bypass_eighth = (eighth[1] + eighth[2]) >>> 1;
 
-    vmid_new = 10'(dfe_bypass ? bypass_quarter * 11'sd2 : quarter[1] + quarter[2]);
-    h1_new   = 10'(quarter[0] - quarter[2]);
-    h2_new   = 10'(quarter[0] - quarter[1]);
+    vmid_new = 10'(dfe_bypass ? bypass_eighth : (eighth[1] + eighth[2]) >>> 1);
+    h1_new   = 10'((eighth[0] - eighth[2]) >>> 1);
+    h2_new   = 10'((eighth[0] - eighth[1]) >>> 1);
 
     // Edges are absolute, so a pass is repeated only when a threshold moved
     // far enough to have left an edge near the end of its window
     converged = 1'b1;
     if (dfe_bypass) begin
-      change    = bypass_quarter - 11'(old_tap[0]) * 11'sd4;
-      converged = (change <= 11'sd8) && (change >= -11'sd8);
+      change    = bypass_eighth - 12'(old_tap[0]) * 12'sd8;
+      converged = (change <= 12'sd16) && (change >= -12'sd16);
       fault     = !(ok[6] && ok[1]) && !(formed[1] && formed[2]);
     end else begin
       for (int c = 0; c < 4; c++) begin
-        change = quarter[c] - 11'(old_tap[c]) * 11'sd4;
-        if (change > 11'sd8 || change < -11'sd8) converged = 1'b0;
+        change = eighth[c] - 12'(old_tap[c]) * 12'sd8;
+        if (change > 12'sd16 || change < -12'sd16) converged = 1'b0;
       end
       fault     = !(&formed);
       converged = converged && !fault;
@@ -194,23 +226,30 @@ module bedeye_adapt_unit
   logic signed [9:0]  result_vmid;
   logic signed [9:0]  result_h1;
   logic signed [9:0]  result_h2;
-  logic signed [10:0] result_quarter [4];
+  logic signed [11:0] result_eighth [4];
+  logic [3:0]         result_single;
   logic               result_converged;
   logic               result_fault;
   logic [29:0]        taps;
 
-  function automatic logic [5:0] round_quarter(input logic signed [10:0] value);
-    logic signed [10:0] rounded;
-    rounded = (value + 11'sd2) >>> 2;
+  // A threshold between two edges is rounded half down and one placed from a
+  // single edge half up. The ones edges found on p0 over 127 words lie
+  // further out than the zeros edges, against the exhaustive search, while a
+  // single edge with the mean eye height of other candidates tends to land
+  // low.
+  function automatic logic [5:0] round_eighth(input logic signed [11:0] value, input logic half_up);
+    logic signed [11:0] rounded;
+    rounded = (value + (half_up ? 12'sd4 : 12'sd3)) >>> 3;
     if (rounded < 0)             return 6'd0;
-    else if (rounded > 11'sd63)  return 6'd63;
+    else if (rounded > 12'sd63)  return 6'd63;
     else                         return rounded[5:0];
   endfunction
 
   always_comb begin
     for (int c = 0; c < 4; c++)
-      taps[c*6 +: 6] = dfe_bypass ? round_quarter(11'(result_vmid >>> 1)) : round_quarter(result_quarter[c]);
-    taps[24 +: 6] = round_quarter(11'(result_vmid >>> 1));
+      taps[c*6 +: 6] = dfe_bypass ? round_eighth(12'(result_vmid), 1'b0)
+                                  : round_eighth(result_eighth[c], result_single[c]);
+    taps[24 +: 6] = round_eighth(12'(result_vmid), 1'b0);
   end
 
   // ===========================================================================
@@ -226,7 +265,8 @@ module bedeye_adapt_unit
       levels_held      <= '0;
       thresholds_held  <= '0;
       result_vmid      <= '0;
-      for (int c = 0; c < 4; c++) result_quarter[c] <= '0;
+      for (int c = 0; c < 4; c++) result_eighth[c] <= '0;
+      result_single    <= '0;
       result_h1        <= '0;
       result_h2        <= '0;
       result_converged <= 1'b0;
@@ -252,8 +292,9 @@ module bedeye_adapt_unit
             result_h1        <= 10'(signed'(preset_h1)) * 10'(FRACTION);
             result_h2        <= 10'(signed'(preset_h2)) * 10'(FRACTION);
             for (int c = 0; c < 4; c++)
-              result_quarter[c] <= 11'sd4 * (11'(preset_vmid) + (c[1] ? -11'(signed'(preset_h1)) : 11'(signed'(preset_h1)))
-                                                              + (c[0] ? -11'(signed'(preset_h2)) : 11'(signed'(preset_h2))));
+              result_eighth[c] <= 12'sd8 * (12'(preset_vmid) + (c[1] ? -12'(signed'(preset_h1)) : 12'(signed'(preset_h1)))
+                                                             + (c[0] ? -12'(signed'(preset_h2)) : 12'(signed'(preset_h2))));
+            result_single    <= '0;
             result_converged <= 1'b0;
             result_fault     <= 1'b0;
             state_now        <= THRESHOLDS;
@@ -282,7 +323,8 @@ module bedeye_adapt_unit
             result_vmid      <= vmid_new;
             result_h1        <= h1_new;
             result_h2        <= h2_new;
-            for (int c = 0; c < 4; c++) result_quarter[c] <= quarter[c];
+            for (int c = 0; c < 4; c++) result_eighth[c] <= eighth[c];
+            result_single    <= single;
             result_converged <= converged;
             result_fault     <= fault;
             state_now        <= THRESHOLDS;

@@ -61,7 +61,7 @@ module bedeye_apb #(
   input  logic [101:0] sel_trim,
   input  logic [29:0]  sel_tap,
   input  logic [29:0]  sel_state,
-  input  logic [48:0]  sel_levels,
+  input  logic [55:0]  sel_levels,
   input  logic [19:0]  sel_flags,
   input  logic [15:0]  sel_errors
 );
@@ -113,20 +113,22 @@ module bedeye_apb #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      // Presets: vmid 150 mV, h1 35 mV and h2 10 mV, half the typical pulse
-      // cursors. Pedestals of 20 taps (100 mV) reach c0 of 85 to 115 mV, below
-      // the candidate for 010 and 110. The coarse unit is about 12 fine codes
-      // at every corner, and the half-width (12 codes) is used only when an
-      // eye edge lies beyond the delay range.
+      // Taps are 4.73 mV at tt, tap k at (6 + k)/148 of vdd. Presets: vmid
+      // 151 mV, h1 33 mV and h2 9.5 mV, half the typical pulse cursors.
+      // Pedestals of 17 taps (80 mV) put each 32-tap window around the level
+      // half an eye from the candidate. The calibration tap sits at 199 mV,
+      // the middle level of the trim law. The coarse unit is about 12 fine
+      // codes at every corner, and the half-width (12 codes) is used only when
+      // an eye edge lies beyond the delay range.
       ctrl       <= 11'h3fc;
-      preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd20};
-      pedestals  <= {8'hf0, 8'd16};
+      preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd26};
+      pedestals  <= {8'hef, 8'd17};
       delay_cfg  <= {10'd0, 6'd12, 2'd0, 6'd12, 4'd0, 4'd12};
-      timeouts   <= {8'd2, 8'd45, 8'd15, 8'd45, 8'd15, 8'd2};
+      timeouts   <= {8'd2, 8'd39, 8'd15, 8'd52, 8'd15, 8'd2};
       waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
       sweep_cfg  <= {8'd64, 8'd2, 16'd256};
       scan_cfg   <= 16'd32;
-      cal_tap    <= 6'd30;
+      cal_tap    <= 6'd36;
       bit_select <= '0;
     end else begin
       ctrl[0]  <= 1'b0;
@@ -212,8 +214,9 @@ module bedeye_apb #(
       ADDR_H2:          prdata = {22'd0, sel_state[29:20]};
       ADDR_EDGES_A:     prdata = {2'd0, sel_levels[23:18], 2'd0, sel_levels[17:12], 2'd0, sel_levels[11:6],
                                   2'd0, sel_levels[5:0]};
-      ADDR_EDGES_B:     prdata = {10'd0, sel_levels[41:36], 2'd0, sel_levels[35:30], 2'd0, sel_levels[29:24]};
-      ADDR_BIT_STATE:   prdata = {5'd0, sel_flags, sel_levels[48:42]};
+      ADDR_EDGES_B:     prdata = {2'd0, sel_levels[47:42], 2'd0, sel_levels[41:36], 2'd0, sel_levels[35:30],
+                                  2'd0, sel_levels[29:24]};
+      ADDR_BIT_STATE:   prdata = {4'd0, sel_levels[55], sel_flags, sel_levels[54:48]};
       ADDR_ERRORS:      prdata = {16'd0, sel_errors};
       default:          known = 1'b0;
     endcase

@@ -37,7 +37,7 @@ module bedeye_lane
 
   // results of the shared adaptation unit
   input  logic               level_write,
-  input  logic [5:0]         level_value,
+  input  logic [6:0]         level_value,
   input  logic               level_valid,
   input  logic               state_write,
   input  logic [29:0]        state_value,
@@ -94,8 +94,8 @@ module bedeye_lane
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      for (int t = 0; t < 5; t++) stored_tap[t] <= 6'd30;
-      vmon      <= 6'd30;
+      for (int t = 0; t < 5; t++) stored_tap[t] <= 6'd36;
+      vmon      <= 6'd36;
       vmon_jump <= '0;
     end else begin
       if (state_write)
@@ -292,11 +292,13 @@ module bedeye_lane
   // ===========================================================================
   logic [PATTERN_COUNT*6-1:0] level_store;
   logic [PATTERN_COUNT-1:0]   level_ok;
+  logic [PATTERN_COUNT-1:0]   level_aux;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       level_store <= '0;
       level_ok    <= '0;
+      level_aux   <= '0;
       level_flag  <= 1'b0;
       converged   <= 1'b0;
       adapt_fault <= 1'b0;
@@ -305,12 +307,14 @@ module bedeye_lane
       if (preset_load) begin
         level_store <= '0;
         level_ok    <= '0;
+        level_aux   <= '0;
         level_flag  <= 1'b0;
         converged   <= 1'b0;
         adapt_fault <= 1'b0;
       end else if (level_write) begin
-        level_store[pattern*6 +: 6] <= level_value;
+        level_store[pattern*6 +: 6] <= level_value[5:0];
         level_ok[pattern]           <= level_valid;
+        level_aux[pattern]          <= level_value[6];
         if (!level_valid) level_flag <= 1'b1;
       end
       if (state_write) begin
@@ -320,6 +324,6 @@ module bedeye_lane
       end
     end
 
-  assign levels = {level_ok, level_store};
+  assign levels = {level_aux, level_ok, level_store};
 
 endmodule

@@ -113,7 +113,7 @@ module bedeye_logic
   logic [101:0]         sel_trim;
   logic [29:0]          sel_tap;
   logic [29:0]          sel_state;
-  logic [LEVELS_W-1:0]  sel_levels;
+  logic [55:0]          sel_levels;
   logic [19:0]          sel_flags;
   logic [15:0]          sel_errors;
 
@@ -247,7 +247,7 @@ module bedeye_logic
   logic [2:0]                pattern_bits;
   logic [7:0]                pedestal;
   logic [NBITS-1:0]          level_write;
-  logic [5:0]                level_value;
+  logic [6:0]                level_value;
   logic                      level_valid;
   logic [NBITS-1:0]          state_write;
   logic [29:0]               state_value;
@@ -319,7 +319,7 @@ module bedeye_logic
   assign sel_trim   = trim[index*102 +: 102];
   assign sel_tap    = tap[index*30 +: 30];
   assign sel_state  = adapted[index*30 +: 30];
-  assign sel_levels = levels[index*LEVELS_W +: LEVELS_W];
+  assign sel_levels = levels[index*LEVELS_W +: 56];
   assign sel_flags  = {trim_fail[index*17 +: 17], adapt_fault[index], level_flag[index], converged[index]};
   assign sel_errors = error_words[index*16 +: 16];
 

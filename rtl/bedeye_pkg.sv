@@ -19,13 +19,13 @@ package bedeye_pkg;
   localparam logic [1:0] VMON_CAND   = 2'd3;
 
   // ---- adaptation patterns {d2, d1, d0}, oldest decision first; the ones
-  //      and zeros pattern of each candidate in turn, 000 lies below the string
-  localparam int          PATTERN_COUNT = 7;
-  localparam logic [20:0] PATTERNS      = {3'b001, 3'b100, 3'b101, 3'b010, 3'b011, 3'b110, 3'b111};
+  //      and zeros pattern of each candidate in turn
+  localparam int          PATTERN_COUNT = 8;
+  localparam logic [23:0] PATTERNS      = {3'b000, 3'b001, 3'b100, 3'b101, 3'b010, 3'b011, 3'b110, 3'b111};
 
   // ---- lane state seen by the shared adaptation unit
   localparam int EDGE_W   = 9 + 3 + 7 + 5;
-  localparam int LEVELS_W = PATTERN_COUNT * 7;
+  localparam int LEVELS_W = PATTERN_COUNT * 8;
 
   // ---- training steps
   localparam logic [2:0] STEP_NONE    = 3'd0;

@@ -82,7 +82,7 @@ module bedeye_smoke_tb;
   bit     dead_input = 1'b0;
 
   function automatic real tap_mv(input logic [5:0] code);
-    return 50.0 + 5.0 * code;
+    return 700.0 * (6.0 + real'(code)) / 148.0;
   endfunction
 
   function automatic logic bit_at(input int b, input longint ui);
