@@ -222,9 +222,9 @@ module bedeye_smoke_tb;
       apb_read(12'h058, vmid_h1);
       apb_read(12'h05c, h2);
       apb_read(12'h068, state);
-      $display("bit %0d edges (taps) %0d %0d %0d %0d %0d %0d %0d  vmid %0.3f h1 %0.3f h2 %0.3f taps %0d %0d %0d %0d %0d state %07h",
+      $display("bit %0d edges (taps) %0d %0d %0d %0d %0d %0d %0d %0d  vmid %0.3f h1 %0.3f h2 %0.3f taps %0d %0d %0d %0d %0d state %08h",
                b, edges_a[5:0], edges_a[13:8], edges_a[21:16], edges_a[29:24], edges_b[5:0], edges_b[13:8],
-               edges_b[21:16], $signed(vmid_h1[9:0]) / 8.0, $signed(vmid_h1[25:16]) / 8.0, $signed(h2[9:0]) / 8.0,
+               edges_b[21:16], edges_b[29:24], $signed(vmid_h1[9:0]) / 8.0, $signed(vmid_h1[25:16]) / 8.0, $signed(h2[9:0]) / 8.0,
                taps[5:0], taps[11:6], taps[17:12], taps[23:18], taps[29:24], state);
     end
     apb_write(12'h004, 32'h3fc | 32'h400);

@@ -28,16 +28,16 @@ and the times measured on the link model follow.
 | Step | Action | Time-out (µs) | Measured at tt / ss / ff (µs) |
 |---|---|---|---|
 | 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.3 / 1.3 / 1.3 |
-| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.9 / 4.8 / 7.0 |
-| 3 adapt | inner edges of seven conditioned histograms, then new thresholds; at most 4 passes of about 14.6 µs, so three fit the time-out | 45 | 29.3 / 29.2 / 29.3 |
-| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 6.0 / 4.7 / 7.8 |
-| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5 | 45 | – / – / – |
+| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.6 / 4.8 / 8.1 |
+| 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.5 / 33.6 |
+| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 5.4 / 4.4 / 7.9 |
+| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5, two passes a round | 39 | – / – / – |
 | 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.3 / 1.3 / 1.3 |
 
 The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those
-of steps 4 and 5 are summed over their rounds. The whole training took 43.9, 41.3 and 46.8 µs at tt, ss and
-ff, and at most 126 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
-up to 244 µs for three rounds.
+of steps 4 and 5 are summed over their rounds. The whole training took 47.1, 45.4 and 52.2 µs at tt, ss and
+ff, and at most 91 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
+up to 233 µs for three rounds.
 
 A slicer whose search ends at code 0 or 63 is beyond the trim range. Its trim stays there, its bit is set in
 the bit-state register, and the step fails. An empty error-free run fails the sweep, and a bit whose
@@ -48,17 +48,17 @@ thresholds cannot all be formed fails adaptation.
 The thresholds are placed where the exhaustive search centres them, midway between the inner edges of the
 conditioned histograms. For pattern P (decisions d2 d1 d0, oldest first) the monitor tap is the candidate tap
 v(d1,d2) plus the pedestal plus (code − 16), saturated at 0 and 63. Ones patterns take the ones pedestal
-(+16 taps) and zeros patterns the zeros pedestal (−16 taps). Only monitor samples whose three decisions match
+(+17 taps) and zeros patterns the zeros pedestal (−17 taps). Only monitor samples whose three decisions match
 P are counted, over exactly 127 words, which is eight samples of each PRBS7 position. A five-step search finds
 the highest code at which a ones pattern still reads all ones, or a zeros pattern still reads some ones. The
 inner edge is that code for a ones pattern and the next code for a zeros pattern, so both are the taps that
 bound the clean range of the candidate. When eight or more samples, a whole PRBS7 position, lie just past
-the edge, the edge is moved one tap inward, because the far longer run of the exhaustive search and its four
-phases then reach the edge tap itself. An edge is not used when the search never saw both outcomes, when
-fewer than 32 samples matched, or when the crossing lies against a clamped end of the string.
+the edge, the edge is taken half a tap inward, because the far longer run of the exhaustive search and its
+four phases often reach the edge tap itself. A whole tap would move too many edges that the search leaves in
+place. An edge is not used when the search never saw both outcomes, when fewer than 32 samples matched, or
+when the crossing lies against a clamped end of the string.
 
-Seven patterns are measured in each pass, in the order below. The zeros of 000 lie below the string at every
-corner and are never measured.
+Eight patterns are measured in each pass, in the order below.
 
 | Pattern | Edge | Candidate |
 |---|---|---|
@@ -69,10 +69,16 @@ corner and are never measured.
 | 101 | lowest one | v01 |
 | 100 | highest zero | v01 |
 | 001 | lowest one | v00 |
+| 000 | highest zero | v00 |
 
-Each candidate is the mean of its two edges. A candidate without a usable zeros edge (always v00, and v01
-when the 100 zeros fall below tap 0) is placed half an eye height below its ones edge, with the mean eye
-height of v11 and v10. The thresholds are kept in quarter taps and rounded to taps only on the way out, and
+Each candidate is the mean of its two edges. A candidate with only one usable edge is placed half an eye
+height from it, with the mean eye height of v11 and v10, which happens when the zeros of 000 or 100 fall
+below tap 0 or the ones of 111 rise above tap 63. A search that saw only one outcome bounds its edge by the
+last tap it tried, and such a candidate is then placed no nearer its usable edge than midway between that
+edge and the bound. Edges are kept in half taps and thresholds in eighths, and the thresholds are rounded to taps
+on the way out, half down between two edges and half up from a single edge. On the link model these roundings
+leave the fewest thresholds more than a tap from the exhaustive search, because the ones edges found on p0
+lie further out than the zeros edges, while a single edge with the eye height of other candidates lands low.
 vmid = (v10 + v01)/2, h1 = (v11 − v01)/2 and h2 = (v11 − v10)/2 are kept for readback. Because each edge is
 an absolute measurement, a pass is repeated only while some threshold moves by more than two taps, which
 happens when the preset left an edge near the end of its window. A bit whose thresholds cannot all be formed
@@ -126,15 +132,15 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | level | 31:16 | 0 | bit b left an edge unused |
 | 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | a threshold of bit b moved more than two taps in the last pass |
 | | | fault | 31:16 | 0 | bit b could not form its four thresholds |
-| 0x014 | PRESET | vmid | 5:0 | 20 | preset vmid tap |
+| 0x014 | PRESET | vmid | 5:0 | 26 | preset vmid tap |
 | | | h1 | 14:8 | 7 | preset h1, signed taps |
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
-| 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 16, −16 | signed taps |
+| 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 17, −17 | signed taps |
 | 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
 | | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
 | | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
-| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 45, 15 | µs, 0 turns the time-out off |
-| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 45, 2 | µs |
+| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 52, 15 | µs, 0 turns the time-out off |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 39, 2 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
 | | | settle_base | 15:8 | 16 | words of every tap wait |
 | | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
@@ -142,7 +148,7 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x02C | SWEEP_CFG | code_words | 15:0 | 256 | words of a full count |
 | | | move_wait | 23:16 | 2 | words between delay moves |
 | | | start_wait | 31:24 | 64 | words before the first step |
-| 0x030 | CAL_CFG | cal_tap | 5:0 | 30 | tap of every line in offset calibration |
+| 0x030 | CAL_CFG | cal_tap | 5:0 | 36 | tap of every line in offset calibration |
 | 0x034 | DELAY | coarse | 3:0 | 0 | read only |
 | | | fine | 12:8 | 16 | read only |
 | | | busy | 15 | 0 | sweep running |
@@ -154,16 +160,17 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x048 | TRIM1 | slicers 5 to 9 | 29:0 | 32 each | |
 | 0x04C | TRIM2 | slicers 10 to 14 | 29:0 | 32 each | |
 | 0x050 | TRIM3 | slicers 15, 16 | 11:0 | 32 each | slicer 16 is the monitor |
-| 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 30 each | 6 bits a tap, c11 in 5:0 |
+| 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 36 each | 6 bits a tap, c11 in 5:0 |
 | 0x058 | VMID_H1 | vmid, h1 | 9:0, 25:16 | 0 | signed eighths of a tap |
 | 0x05C | H2 | h2 | 9:0 | 0 | signed eighths of a tap |
-| 0x060 | EDGES_A | 111, 110, 011, 010 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps |
-| 0x064 | EDGES_B | 101, 100, 001 | 5:0, 13:8, 21:16 | 0 | edge taps |
-| 0x068 | BIT_STATE | edge_ok | 6:0 | 0 | usable edge, in the order of 0x060 and 0x064 |
+| 0x060 | EDGES_A | 111, 110, 011, 010 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps as searched, before the half-tap move |
+| 0x064 | EDGES_B | 101, 100, 001, 000 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps as searched, before the half-tap move |
+| 0x068 | BIT_STATE | edge_ok | 6:0 | 0 | usable edge, 111 to 001 in the order of 0x060 and 0x064 |
 | | | converged | 7 | 0 | |
 | | | level_flag | 8 | 0 | |
 | | | adapt_fault | 9 | 0 | |
 | | | trim_fail | 26:10 | 0 | one bit a slicer |
+| | | edge_ok_000 | 27 | 0 | usable edge of 000 |
 | 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
 
 ## 6 Status
