@@ -116,9 +116,9 @@ module bedeye_adapt_unit
   // Candidate c = {~d1, ~d2} sits midway between the lowest one of pattern
   // d2 d1 1 and the highest zero of d2 d1 0, as the exhaustive search centres
   // its clean range. A candidate with only one usable edge is placed half an
-  // eye from it, with the mean eye height of v11 and v10, but never beyond
-  // the midpoint to a bound of its other edge. Edges are kept in half taps
-  // and thresholds in eighths.
+  // eye from it, with the mean eye height of v11 and v10, but no nearer it
+  // than midway to a bound found for its other edge. Edges are kept in half
+  // taps and thresholds in eighths.
   logic [5:0]               edge_level [PATTERN_COUNT];
   logic signed [7:0]        edge_half [PATTERN_COUNT];
   logic [PATTERN_COUNT-1:0] ok;
