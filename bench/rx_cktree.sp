@@ -45,13 +45,13 @@ Xlc2b   lc2b lc2b_far vss  bench_bitload cfar={3*demux_b} cnear={2*demux_b}
 * to l8 sit 25 um to 375 um left of the clock bit and r1 to r8 as far right, so r8 is the
 * lane bit and l1 and r1 are the nearest.
 .subckt bench_inv a y vdd vss nn=1 np=1
-Nn      y a vss vss  nmos_lvt l=20n nfin=nn
-Np      y a vdd vdd  pmos_lvt l=20n nfin=np
+Nn      y a vss vss  nmos_slvt l=20n nfin=nn
+Np      y a vdd vdd  pmos_slvt l=20n nfin=np
 Cw      y vss        {0.15f*wire_scale}
 .ends bench_inv
 
 .subckt bench_b3 a y1 y2 vdd vss
-X1      a b3 vdd vss  bench_inv nn=16 np=19
+X1      a b3 vdd vss  bench_inv nn=32 np=38
 X2      b3 y1 vss  rx_cktree_w25
 X3      b3 y2 vss  rx_cktree_w25
 Cw1     y1 vss  {0.15f*wire_scale}
@@ -59,7 +59,7 @@ Cw2     y2 vss  {0.15f*wire_scale}
 .ends bench_b3
 
 .subckt bench_b2 a y1 y2 y3 y4 vdd vss
-X1      a b2 vdd vss  bench_inv nn=32 np=38
+X1      a b2 vdd vss  bench_inv nn=48 np=57
 X2      b2 m1 vss  rx_cktree_w50
 X3      b2 m2 vss  rx_cktree_w50
 X4      m1 y1 y2 vdd vss  bench_b3
@@ -68,16 +68,26 @@ Cw1     m1 vss  {0.15f*wire_scale}
 Cw2     m2 vss  {0.15f*wire_scale}
 .ends bench_b2
 
+.subckt bench_m3 a y1 y2 y3 y4 vdd vss
+X1      a m3 vdd vss  bench_inv nn=32 np=38
+X2      m3 b2_in vss  rx_cktree_w50
+X3      b2_in y1 y2 y3 y4 vdd vss  bench_b2
+Cw1     b2_in vss  {0.15f*wire_scale}
+.ends bench_m3
+
 .subckt bench_side a y1 y2 y3 y4 y5 y6 y7 y8 vdd vss
-X1      a rep_in vss  rx_cktree_w100
-X2      rep_in rep vdd vss  bench_inv nn=40 np=48
-X3      rep b1_in vss  rx_cktree_w100
-X4      b1_in b1 vdd vss  bench_inv nn=64 np=76
-X5      b1 m1 vss  rx_cktree_w100
-X6      b1 m2 vss  rx_cktree_w100
-X7      m1 y1 y2 y3 y4 vdd vss  bench_b2
-X8      m2 y5 y6 y7 y8 vdd vss  bench_b2
-Cw_rep_in rep_in vss  {0.15f*wire_scale}
+X1      a r1_in vss  rx_cktree_w75
+X2      r1_in r1 vdd vss  bench_inv nn=40 np=48
+X3      r1 r2_in vss  rx_cktree_w75
+X4      r2_in r2 vdd vss  bench_inv nn=40 np=48
+X5      r2 b1_in vss  rx_cktree_w50
+X6      b1_in b1 vdd vss  bench_inv nn=64 np=76
+X7      b1 m1 vss  rx_cktree_w50
+X8      b1 m2 vss  rx_cktree_w50
+X9      m1 y1 y2 y3 y4 vdd vss  bench_m3
+X10     m2 y5 y6 y7 y8 vdd vss  bench_m3
+Cw_r1_in r1_in vss  {0.15f*wire_scale}
+Cw_r2_in r2_in vss  {0.15f*wire_scale}
 Cw_b1_in b1_in vss  {0.15f*wire_scale}
 Cw_m1   m1 vss  {0.15f*wire_scale}
 Cw_m2   m2 vss  {0.15f*wire_scale}
