@@ -88,6 +88,19 @@ module bedeye_sweep #(
   logic               half_valid;
   logic [5:0]         half_used;
   logic [11:0]        run_width;
+  logic [5:0]         new_start;
+  logic [6:0]         new_distance;
+  logic [6:0]         best_distance;
+
+  // distance of a run's middle code from the middle of the coarse range, in half codes
+  function automatic logic [6:0] middle_distance(input logic [5:0] start, input logic [5:0] length,
+                                                 input logic [3:0] top);
+    logic [5:0] middle;
+    logic [6:0] twice;
+    middle = start + (length >> 1);
+    twice  = {middle, 1'b0};
+    return (twice > 7'(top)) ? twice - 7'(top) : 7'(top) - twice;
+  endfunction
 
   // A walk into the next coarse code starts one fine code beyond what the
   // base code covered, assuming the coarse step in fine codes is right.
@@ -105,6 +118,12 @@ module bedeye_sweep #(
     // Its middle code is stepped off the end of the table, where the eye
     // would run past the last fine code.
     run_middle = best_start + (best_length >> 1);
+
+    // Of two equal runs the one nearer the middle of the table is kept, because
+    // an eye at either end of a short table can run past its first or last code.
+    new_start     = (run_length == 0) ? 6'(scan_coarse) : run_start;
+    new_distance  = middle_distance(new_start, run_next, coarse_max);
+    best_distance = middle_distance(best_start, best_length, coarse_max);
     if (best_length == 0)
       scan_pick = least_coarse;
     else if (best_length > 6'd1 && run_middle == 6'(coarse_max))
@@ -271,9 +290,9 @@ module bedeye_sweep #(
                 if (error_words == 0) begin
                   run_length <= run_next;
                   if (run_length == 0) run_start <= 6'(scan_coarse);
-                  if (run_next > best_length) begin
+                  if (run_next > best_length || (run_next == best_length && new_distance < best_distance)) begin
                     best_length <= run_next;
-                    best_start  <= (run_length == 0) ? 6'(scan_coarse) : run_start;
+                    best_start  <= new_start;
                   end
                 end else begin
                   run_length <= '0;

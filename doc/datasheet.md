@@ -37,7 +37,7 @@ Transistor counts are flattened.
 | rx_dly | ckb fine0..fine4 coarse0 coarse1 upd ck8 ck8b | 5-bit fine and 2-bit coarse delay (shared) | 345 |
 | rx_div4p | ck8 ck8b rst_n p0 p90 p180 p270 | quadrature divide-by-two, both halves held in reset (shared) | 64 |
 | rx_div2g | p0 rst_n c2 c2b | 4 GHz to 2 GHz (shared) | 27 |
-| rx_cktree | p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b | matched tree to the farthest leaf (shared) | 120 |
+| rx_cktree | p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b | matched tree to the farthest leaf (shared) | 144 |
 | rx_ckloc | t0..t270 tc2 tc2b lp0..lp270 lc2 lc2b | per-bit phase buffers, lc2 retimed on lp270 | 52 |
 | rx_calsw | pad vcal cal bus | calibration switch | 4 |
 | rx_slicer | in ref clk trim0..trim5 q qb | PMOS-input StrongARM with trim | 34 |
@@ -88,8 +88,8 @@ resistance (M4 20.3 Ω/µm, M6 11.9 Ω/µm) and 0.18 fF/µm, times wire_scale, a
 | TX | reset branch | b2 to a tee, two each | M6 | 50 |
 | TX | reset drop | tee to tx_div2g rst_n, two each | M6 | 25 |
 | TX | reset, root to every divider | | M6 | 400 |
-| RX | clock tree, six clocks (p0, p90, p180, p270, c2, c2b) | root to b1, each side | M6 | 225 |
-| RX | clock tree branches | b1 to b2, b2 to b3, b3 to rx_ckloc | M6 | 100, 50, 25 |
+| RX | clock tree, six clocks (p0, p90, p180, p270, c2, c2b) | root to b1, each side | M6 | 225, repeated at most every 75 |
+| RX | clock tree branches | b1 to b2, b2 to b3, b3 to rx_ckloc | M6 | 100 (repeated halfway), 50, 25 |
 | RX | clock tree, root to every leaf | | M6 | 400 |
 | RX | lp0, lp90, lp180, lp270, lc2, lc2b | rx_ckloc to the slicers, rx_dfemux, rx_retime and rx_demux | M4 | 25 each way from the centre |
 | RX | slicer bus | rx_calsw to the 17 slicer inputs | M4 | 25 each way from the centre |
@@ -115,7 +115,7 @@ come from the lane bench of this tree on the codes that the training logic found
 same corner (`scripts/lane.py CORNER --codes model`, runs lane2-tt, -ss and -ff), each sending PRBS7 for 182 UI
 and comparing 127 bits with those sent; a run this short proves no low error rate. Each neighbour carries its
 own PRBS7, and the other bits' transitions draw an averaged charge on each die supply. Taps are string taps
-(tap k is (10+k)/140 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes
+(tap k is (6+k)/148 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes
 and bits with its stated 0.05 UI of deterministic jitter; at ss it was recomputed from the run's own figures
 and codes after that jitter was added to the model's eye (156.4 mV without it).
 
@@ -199,26 +199,26 @@ The receiver figures below come from the rx_* block decks.
 | dm1 to d hand-off, 50 % / settled (ps) | rx_dfemux | 29.6 / 40.9 | 40.2 / 55.2 | 23.3 / 33.0 |
 | ring errors, 36 bits | rx_dfemux | 0 | 0 | 0 |
 | retimer r delay after lp180 (ps) | rx_retime | 31.1–33.3 | 41.7–45.9 | 24.4–25.6 |
-| tap error, codes 0, 1, 31, 32, 62, 63 (mV) | rx_vref | 0.011 | 0.126 | 0.004 |
-| threshold disturbance at sampling, real slicers (mV) | rx_vref | 0.59 | 0.46 | 0.89 |
-| one-tap settling to 1 mV, worst (ns) | rx_vref | 24.0 | 37.8 | 15.9 |
-| string current (µA) | rx_vref | 250 | 279 | 228 |
+| tap error, codes 0, 1, 31, 32, 62, 63 (mV) | rx_vref | 0.023 | 0.224 | 0.010 |
+| threshold disturbance at sampling, real slicers (mV) | rx_vref | 0.61 | 0.48 | 0.92 |
+| one-tap settling to 1 mV, worst (ns) | rx_vref | 20.1 | 31.4 | 13.6 |
+| string current (µA) | rx_vref | 236 | 264 | 216 |
 | pad switch on-resistance at 50 / 200 / 370 mV (Ω) | rx_calsw | 43 / 54 / 119 | 59 / 79 / 211 | 34 / 40 / 70 |
 | pad to far slicer bandwidth, pad at 0.3 / 0.37 V (GHz) | rx_calsw | 63.7 / 51.9 | 53.0 / 38.1 | 70.4 / 63.3 |
 | calibration level error, idle pad at 0 V (mV) | rx_calsw | −0.32 | −3.68 | −0.13 |
 | termination (Ω), return loss at 8 GHz with the pad (dB) | rx_term | 50, 16.5 | 42.5, 15.1 | 57.5, 16.3 |
-| root to farthest leaf delay (ps) | rx_cktree | 109.3 | 128.8 | 98.4 |
-| leaf to leaf skew of p0 / of c2 (ps) | rx_cktree | not run | 0.031 / 1.36 | 0.006 / 0.87 |
-| t0 to t90 spacing (ps) | rx_cktree | 62.49 | 62.49 | 62.49 |
+| root to farthest leaf delay (ps) | rx_cktree | 88.1 | 102.1 | 81.9 |
+| leaf to leaf skew of p0 / of c2 (ps) | rx_cktree | 0.018 / 0.42 | 0.034 / 0.54 | 0.012 / 0.36 |
+| t0 to t90 spacing (ps) | rx_cktree | 62.50 | 62.50 | 62.50 |
 | leaf to lp delay, before lc2 was retimed (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
 | coarse steps at the RX die supply, settled (ps) | rx_dly_table (runs mb) | 42.3 / 45.2 / 48.3 | 73.8 / 78.3 / 84.2 | 24.2 / 25.2 / 27.3 |
 | mean fine step at coarse 0 / 3 (ps) | rx_dly_table (runs mb) | 1.45 / 1.61 | 2.55 / 2.73 | 0.80 / 0.88 |
 | range, coarse and fine (ps) | rx_dly_table (runs mb) | 186 | 321 | 104 |
 | fine step min / max (ps), monotonic | rx_dly | 1.30 / 1.64, yes | not run | not run |
-| p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.80 / 62.21 | 62.87 / 62.16 | 62.75 / 62.26 |
-| output swing in reset (mV), first phase pulse after release (ps) | rx_clock_reset | 2.3, 123.7 | 2.3, 124.2 | 2.6, 123.6 |
-| lc2 after lp180 at the leaf loads (ps), setup / hold at the demux (ps) | rx_clock_demux | 92.2, 58.9 / 188.9 | 101.1, 55.2 / 190.6 | 87.6, 62.0 / 186.8 |
-| ck8 to p0 delay (ps), duty of p0 (%) | rx_div4p | 29.4, 49.6 | 38.6, 49.9 | 23.7, 49.6 |
+| p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.63 / 62.36 | 62.65 / 62.33 | 62.60 / 62.39 |
+| output swing in reset (mV), first phase pulse after release (ps) | rx_clock_reset | 3.0, 124.5 | 2.8, 123.5 | 3.3, 124.2 |
+| lc2 after lp180 at the leaf loads (ps), setup / hold at the demux (ps) | rx_clock_demux | 92.1, 58.8 / 189.0 | 100.9, 55.0 / 190.8 | 87.3, 61.7 / 187.1 |
+| ck8 to p0 delay (ps), duty of p0 (%) | rx_div4p | 16.0, 50.0 | 19.7, 50.3 | 13.7, 49.8 |
 | p0 to c2 delay (ps), duty of c2 (%), c2 to c2b skew (ps) | rx_div2g | 25.0, 50.5, 2.5 | 32.7, 50.8, 4.0 | 20.2, 50.3, 1.7 |
 | p0 to p90 over the codes run (ps) | rx_dly_div4p | not run | 59.7 to 62.3 | 62.3 to 62.9 |
 | p0 to p90 behind the clock lane, package and rx_ckbuf (ps), ck8 duty (%) | rx_ckbuf, with the thermometer rx_dly that was not taken | 63.64, 50.9 | 65.12, 52.5 | 64.43, 51.8 |
@@ -259,15 +259,15 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | level | 31:16 | 0 | bit b left an edge unused |
 | 0x010 | ADAPT_FLAGS | unconverged | 15:0 | 0 | a threshold of bit b moved more than two taps in the last pass |
 | | | fault | 31:16 | 0 | bit b could not form its four thresholds |
-| 0x014 | PRESET | vmid | 5:0 | 20 | preset vmid tap |
+| 0x014 | PRESET | vmid | 5:0 | 26 | preset vmid tap |
 | | | h1 | 14:8 | 7 | preset h1, signed taps |
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
-| 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 16, −16 | signed taps |
+| 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 17, −17 | signed taps |
 | 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
 | | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
 | | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
-| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 45, 15 | µs, 0 turns the time-out off |
-| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 45, 2 | µs |
+| 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 52, 15 | µs, 0 turns the time-out off |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 39, 2 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
 | | | settle_base | 15:8 | 16 | words of every tap wait |
 | | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
@@ -275,7 +275,7 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x02C | SWEEP_CFG | code_words | 15:0 | 256 | words of a full count |
 | | | move_wait | 23:16 | 2 | words between delay moves |
 | | | start_wait | 31:24 | 64 | words before the first step |
-| 0x030 | CAL_CFG | cal_tap | 5:0 | 30 | tap of every line in offset calibration |
+| 0x030 | CAL_CFG | cal_tap | 5:0 | 36 | tap of every line in offset calibration |
 | 0x034 | DELAY | coarse | 3:0 | 0 | read only |
 | | | fine | 12:8 | 16 | read only |
 | | | busy | 15 | 0 | sweep running |
@@ -287,16 +287,17 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x048 | TRIM1 | slicers 5 to 9 | 29:0 | 32 each | |
 | 0x04C | TRIM2 | slicers 10 to 14 | 29:0 | 32 each | |
 | 0x050 | TRIM3 | slicers 15, 16 | 11:0 | 32 each | slicer 16 is the monitor |
-| 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 30 each | 6 bits a tap, c11 in 5:0 |
+| 0x054 | TAPS | c11, c10, c01, c00, cm | 29:0 | 36 each | 6 bits a tap, c11 in 5:0 |
 | 0x058 | VMID_H1 | vmid, h1 | 9:0, 25:16 | 0 | signed eighths of a tap |
 | 0x05C | H2 | h2 | 9:0 | 0 | signed eighths of a tap |
-| 0x060 | EDGES_A | 111, 110, 011, 010 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps |
-| 0x064 | EDGES_B | 101, 100, 001 | 5:0, 13:8, 21:16 | 0 | edge taps |
-| 0x068 | BIT_STATE | edge_ok | 6:0 | 0 | usable edge, in the order of 0x060 and 0x064 |
+| 0x060 | EDGES_A | 111, 110, 011, 010 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps as searched, before the half-tap move |
+| 0x064 | EDGES_B | 101, 100, 001, 000 | 5:0, 13:8, 21:16, 29:24 | 0 | edge taps as searched, before the half-tap move |
+| 0x068 | BIT_STATE | edge_ok | 6:0 | 0 | usable edge, 111 to 001 in the order of 0x060 and 0x064 |
 | | | converged | 7 | 0 | |
 | | | level_flag | 8 | 0 | |
 | | | adapt_fault | 9 | 0 | |
 | | | trim_fail | 26:10 | 0 | one bit a slicer |
+| | | edge_ok_000 | 27 | 0 | usable edge of 000 |
 | 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
 
 ### 8.2 Status
