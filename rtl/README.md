@@ -95,17 +95,17 @@ largest jump (16 words plus 9 words for each bit of the jump, about 24 ns of tim
 
 The sweep moves coarse or fine by one unit at a time and strobes dly_upd one word after the thermometer lines
 change, so every code change reaches rx_dly as a single unit step. A simulation assertion checks this. Each
-code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit.
-The coarse scan takes the middle code of the longest clean run of coarse codes. A coarse unit can be most of
-a UI, so such a run can span two eyes, and a middle code at the end of the table is replaced by the one
-below it. When the longest error-free run of the fine scan touches an end of the fine range, the sweep
-continues into the neighbouring coarse codes, assuming a coarse unit of DELAY_CFG coarse step fine codes,
-until it sees the edge. Each
-visible edge is then walked inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The
-centre is the middle of the two edges, rounded up, or one edge and a half-width when the other lies beyond
-the range. The half-width is that of the last run of this training with both edges seen, or DELAY_CFG half
-width before such a run. The coarse code that puts the centre nearest fine 16 is chosen, and only an empty
-run is flagged.
+code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit. The
+coarse scan takes the middle code of the longest clean run of coarse codes. Of two equally long runs the one
+whose middle lies nearer the middle of the table is taken, because an eye at either end of a short table can
+run past its first or last code. A coarse unit can be most of a UI, so such a run can span two eyes, and a
+middle code at the end of the table is replaced by the one below it. When the longest error-free run of the
+fine scan touches an end of the fine range, the sweep continues into the neighbouring coarse codes, assuming a
+coarse unit of DELAY_CFG coarse step fine codes, until it sees the edge. Each visible edge is then walked
+inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The centre is the middle of the two
+edges, rounded up, or one edge and a half-width when the other lies beyond the range. The half-width is that
+of the last run of this training with both edges seen, or DELAY_CFG half width before such a run. The coarse
+code that puts the centre nearest fine 16 is chosen, and only an empty run is flagged.
 
 ## 5 Registers
 
