@@ -36,19 +36,19 @@ measured at each corner (datasheet, section 9); the timing margin is an estimate
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared (transistors) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 153.9 | 128.5 | 148.1 |
-| model against lane on eye height, same codes and bits (%) | ≤ 20 | 10.6 | 19.5 | 17.6 |
-| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.248 | 0.232 | 0.268 |
-| training time, reset to trained (µs, model) | ≤ 250 | 42.9 | 41.1 | 47.1 |
-| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 5.0001 | 4.75 | 5.25 |
-| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.174 | 0.128 | 0.195 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 145.1 | 140.4 | 152.0 |
+| model against lane on eye height, same codes and bits (%) | ≤ 20 | 12.1 | 10.1 | 15.8 |
+| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.247 | 0.231 | 0.268 |
+| training time, reset to trained (µs, model) | ≤ 250 | 46.1 | 69.0 | 51.5 |
+| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.50 | 4.97 |
+| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.222 | 0.184 | 0.244 |
 | decision hand-off, settled (ps, transistors) | ≤ 62.5 | 39.0 | 50.4 | 31.4 |
 | worst slicer offset after trim, 340 slicers (mV, transistors) | ≤ 8 | 24 | 24 | 24 |
-| CPU seconds a simulated bit, PRBS run (loaded machine) | | 4.31 | 3.87 | 4.80 |
+| CPU seconds a simulated bit, PRBS run (loaded machine) | | 3.86 | 3.56 | 4.23 |
 
-The thresholds miss by one string tap at tt and ff, the timing margin misses at every corner, and the slicer
-offsets after trim miss because the one-sided trim runs out for a sixth to a quarter of the slicers (24 mV is
-a bound). Nine of the logic bench's sixteen cases miss, and the flow is not built. All of these stand in
+The timing margin misses at ss, and the slicer offsets after trim miss because the one-sided trim runs out
+for a sixth to a quarter of the slicers (24 mV is a bound). One of the logic bench's seventeen cases misses,
+and the flow is not built. All of these stand in
 signoff/pending with their figures. The doubled wire loads and the 20 Gb/s rate are stretch rows, printed by
 the same run and gating nothing.
 

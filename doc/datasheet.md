@@ -112,33 +112,33 @@ farthest leaf instead of 400 µm.
 The lane deck holds one data bit at the farthest tree leaf and the clock lane, both traces with two driven
 neighbours, and fifteen other bits switching on each die supply. It holds 2779 transistors. The runs below
 come from the lane bench of this tree on the codes that the training logic found on the link model at the
-same corner (`scripts/lane.py CORNER --codes model`, runs lane2-tt, -ss and -ff), each sending PRBS7 for 182 UI
+same corner (`scripts/lane.py CORNER --codes model`, runs lane5-tt, -ss and -ff), each sending PRBS7 for 182 UI
 and comparing 127 bits with those sent; a run this short proves no low error rate. Each neighbour carries its
 own PRBS7, and the other bits' transitions draw an averaged charge on each die supply. Taps are string taps
 (tap k is (6+k)/148 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes
-and bits with its stated 0.05 UI of deterministic jitter; at ss it was recomputed from the run's own figures
-and codes after that jitter was added to the model's eye (156.4 mV without it).
+and bits with its stated 0.05 UI of deterministic jitter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors (127 compared) | 0 | 0 | 0 |
-| eye height, lane (mV) | 153.9 | 128.5 | 148.1 |
-| eye height, model at the same codes and bits (mV) | 170.2 | 153.6 | 174.2 |
-| model against lane on eye height (%) | 10.6 | 19.5 | 17.6 |
-| energy (pJ/bit) | 0.248 | 0.232 | 0.268 |
-| taps v11 / v10 / v01 / v00 | 30/25/18/14 | 27/23/16/12 | 31/26/19/14 |
-| delay code | 1, 20 | 1, 12 | 1, 19 |
-| CPU s a UI, PRBS run of 182 UI | 4.31 | 3.87 | 4.80 |
+| eye height, lane (mV) | 145.1 | 140.4 | 152.0 |
+| eye height, model at the same codes and bits (mV) | 162.7 | 154.6 | 176.0 |
+| model against lane on eye height (%) | 12.1 | 10.1 | 15.8 |
+| energy (pJ/bit) | 0.247 | 0.231 | 0.268 |
+| taps v11 / v10 / v01 / v00 | 36/31/23/18 | 32/28/21/17 | 37/32/24/19 |
+| delay code | 2, 11 | 2, 24 | 2, 20 |
+| CPU s a UI, PRBS run of 182 UI | 3.86 | 3.56 | 4.23 |
+| CPU minutes, whole run | 16.2 | 15.1 | 17.4 |
 
-The CPU figures come from runs on a machine loaded with eight simulations at once, which costs 1.3 to 1.6
-times the CPU of a quiet machine. Each phase's own eye differs by up to 26 mV at ss (155.6, 153.0, 129.6 and
+The CPU figures come from runs on a machine loaded with four to six simulations at once, which costs more CPU
+than a quiet machine (section 11). Each phase's own eye differs by up to 26 mV at ss (155.6, 153.0, 129.6 and
 146.3 mV at p0 to p270 in an earlier ss run at code 1, 12), because the lane's sampling clock moves by about
 2 ps rms from edge to edge with the supply (doc/failures.md 4.17), so the eye over 127 bits rests on a few
 samples. The model's eye carries only the stated jitter.
 
 With the first lane's derivation of the codes (`--codes standin`: single-slicer trim deck, delay table and a
-timing run of the lane) the same lane made 0 errors at every corner with eyes of 135.8, 144.3 and 150.9 mV
-(runs lane4-tt, -ss and -ff of the previous pass).
+timing run of the lane) the lane as it stood before the string, tree and divider changes made 0 errors at every
+corner with eyes of 135.8, 144.3 and 150.9 mV (runs lane4-tt, -ss and -ff).
 
 ## 5 Transmitter
 
@@ -229,9 +229,9 @@ The receiver figures below come from the rx_* block decks.
 The training logic is SystemVerilog in rtl/, top module bedeye_logic for sixteen bits, with one 32-bit word a
 bit at 500 MHz and 2 GHz gearboxes next to tx_ser84 and rx_demux. It trains from reset in six steps (offset,
 sweep, adapt, re-sweep, re-adapt, re-trim), each with a time-out and a status bit, and rtl/README.md gives its
-design, the adaptation and the sweep. On the link model's corner cases the whole training took 43.9, 41.3 and
-46.8 µs at tt, ss and ff, and at most 126 µs in any case of the logic bench, against 250 µs. Synthesis with
-Yosys and the kit's RVT libraries at the slow corner gives 51,607 cells and 7,857 flip-flops, against the
+design, the adaptation and the sweep. On the link model's corner cases the whole training took 46.1, 69.0 and
+51.5 µs at tt, ss and ff, and at most 91 µs in any case of the logic bench, against 250 µs. Synthesis with
+Yosys and the kit's RVT libraries at the slow corner gives 53,267 cells and 8,141 flip-flops, against the
 plan's 20,000 cells (`make cells`).
 
 ### 8.1 Registers
@@ -356,24 +356,27 @@ threshold over the 64 taps (continued past the string's ends in its own steps) w
 the centre of the error-free range, and takes the worst. The timing margin is read on the worse side of each
 bit's statistical eye at an estimated BER of 1e-12, with every phase's error and the one-sided mismatch, and
 the worst bit is taken. It is an estimate, with the noise and jitter above. The figures below come from the
-model bench of this tree at each corner (runs mb-tt, -ss and -ff, `python3 scripts/model.py CORNER`, schematic
-block decks, model).
+model bench of this tree at each corner (runs mb2-tt, mb2-ss and mb3-ff, `python3 scripts/model.py CORNER`,
+schematic block decks, model). The sweep's rule for equal coarse runs came after runs mb2-tt and mb2-ss, and on
+their figures it trains to the same codes and figures.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training, reset to trained (µs) | 42.9 | 41.1 | 47.1 | 250 |
-| threshold error against the exhaustive search (mV) | 5.0001 | 4.75 | 5.25 | 5 |
-| timing margin at 1e-12, worse side (UI) | 0.174 | 0.128 | 0.195 | 0.2 |
-| clock-path mismatch, worst of eight seeds (ps) | 7.52 | 10.94 | 6.10 | |
+| training, reset to trained (µs) | 46.1 | 69.0 | 51.5 | 250 |
+| threshold error against the exhaustive search (mV) | 4.73 | 4.50 | 4.97 | 5 |
+| timing margin at 1e-12, worse side (UI) | 0.222 | 0.184 | 0.244 | 0.2 |
+| clock-path mismatch, worst of eight seeds (ps) | 4.14 | 5.69 | 2.77 | |
 | hand-off, settled to 10 % (ps) | 39.0 | 50.4 | 31.4 | 62.5 |
-| clock delay at code (0, 0), launch to far leaf (ps) | 373.3 | 414.0 | 398.3 | |
-| RX die supply under the other receivers' load (mV) | 690.4 | 655.7 | 725.3 | |
-| delay code (coarse, fine) | 1, 20 | 1, 12 | 1, 19 | |
+| clock delay at code (0, 0), launch to far leaf (ps) | 338.0 | 366.1 | 371.8 | |
+| RX die supply under the other receivers' load (mV) | 690.3 | 655.6 | 725.2 | |
+| delay code (coarse, fine) | 2, 11 | 2, 24 | 2, 20 | |
 | errors after training, 2^15 bits a bit | 0 of 531,456 | 0 of 531,456 | 0 of 531,456 | |
 
-The threshold error is one tap at every corner (a tap is vdd/140: 5.0, 4.75 and 5.25 mV), so the row is met
-at ss alone. The logic places each threshold on a string tap from the inner edges of its histograms and misses
-the exhaustive search's centre by one tap at the worst bit.
+A tap is 4.73, 4.49 and 4.97 mV at tt, ss and ff, and the logic places every threshold within one tap of the
+exhaustive search's centre, so the row is met at every corner. The timing margin misses at ss. There the
+sampling point lies 2.8 ps right of the middle of the worst bit's eye at 1e-12 (edges at -24.1 and +18.5 ps),
+because the sweep centres on the error-free run of its counts and rounds that centre up to a whole fine code
+(2.55 ps at ss), and the one-sided mismatch takes another 5.69 ps.
 
 A short bit-by-bit run proves no low error rate, and the 1e-12 figure is the statistical eye's estimate.
 The training trace at ss (below) shows the delay sweep, adaptation, the re-sweep and the re-trim, and the

@@ -168,6 +168,23 @@ otherwise.
     read after fourteen cycles, so the figure is clk to q at 5 mV of true overdrive: 31.6 ps at tt and 44.7 ps
     at ss (31.9 and 42.9 ps before, when the offset added to one side), 37.7 ps at tt with doubled wires.
     The link model does not use clk to q.
+29. **String step at the high supply.** The string put tap k at (10 + k)/140 of vdd, so a tap was 5.25 mV at
+    ff and a threshold one tap from the exhaustive search's centre missed the 5 mV row there (and read
+    5.0001 mV at tt from the measured taps). The zeros after 00 and 01 also lay below tap 0, where the monitor
+    cannot reach them. The string now has 148 units with tap k at (6 + k)/148 of vdd: 4.49, 4.73 and 4.97 mV a
+    tap at ss, tt and ff, tap 0 at 27 to 30 mV and tap 63 at 343 mV at ff, still above the lowest ones after
+    11 (307 mV at ff). The tap error stays under 0.23 mV and one-tap settling takes 20.1, 31.4 and 13.6 ns
+    at tt, ss and ff (rx_vref bench).
+30. **Phase mismatch of the clock path.** The mismatch deck (15 mV per device whatever its size, worst of
+    eight seeds) gave 7.5, 10.9 and 6.1 ps at tt, ss and ff, against the plan's 6.25 ps for quadrature, skew
+    and centring together. At ss the tree alone gave 8.5 ps and the divider 4.2 ps. A deck that shifts one
+    device by 15 mV a copy showed the cause: gates driven by slow RC edges (30 to 36 ps from 20 to 80 %) at the
+    far ends of the 100 um M6 runs turned their own threshold shift into 1.0 to 1.3 ps of leaf delay, and the
+    rvt divider stacks and phase drivers gave about 1 ps each. The tree now uses slvt devices with repeaters
+    at most 75 um apart (eight stages a path, still non-inverting), and the divider slvt stacks of 8/5 fins
+    with slvt phase drivers: 4.14, 5.69 and 2.77 ps (model_phase deck), tree skew 0.54 ps at ss, clock-path
+    energy 0.047 pJ/bit at tt (rx_cktree and rx_ckloc benches). An slvt tree alone gave 1.85 ps of path
+    sigma against 1.46 ps, and three 50 um repeaters (1.42 ps) would have made an odd stage count.
 
 ## 4 Lane
 
@@ -302,12 +319,12 @@ otherwise.
    limited to 64 taps moved the centre. The search continues past both ends in the string's own steps.
 9. **One-tap errors at ff and from measured taps.** The string's step is 5.25 mV at ff and the measured
    taps are not exact (a one-tap error reads 5.00015 mV at tt), so an error of one tap misses the 5 mV row.
-   corner_ff misses by that alone (logic bench).
-10. **Timing margin at ss (not met).** With the clock path's mismatch taken whole off one side (8.05 ps
+   corner_ff misses by that alone (logic bench). The string was changed (entry 3.29).
+10. **Timing margin at ss (not met, first attempt).** With the clock path's mismatch taken whole off one side (8.05 ps
     worst over eight seeds at ss, model_phase deck) the margin at ss is 0.13 UI against 0.2 (model bench,
     ss); without it the eye edges lie 0.33 UI either side of the trained point. The phase spread of the
     dividers, tree and leaf buffers must come down, since device size does not reduce the stated 15 mV.
-11. **Model fault (not built).** A planted fault must turn a passing row into a failing one, and a bench that
+11. **Model fault on the DFE mux (not taken).** A planted fault must turn a passing row into a failing one, and a bench that
     stops is no catch. Of the model rows only the hand-off passes at every corner, with 12 ps to spare at ss.
     Single slips in rx_dfemux moved it by 2 to 7 ps at ss (an rvt pass gate of one fin, rvt stacks in the
     output stage, keepers of three or six fins, a header or footer of one to three fins, the a1 stage copied
@@ -315,6 +332,39 @@ otherwise.
     open half cycle, so that the hand-off deck stops (a header of one fin, an output stage of one or two fins,
     ten times the wire load on a1, db or d). None gave a hand-off between 62.5 ps and the 125 ps window
     (model_handoff deck at ss, tt and ff, run outside CI).
+12. **Thresholds placed from one edge.** On the new string (entry 3.29) the logic still placed v00, and v01
+    when the 100 zeros lay below tap 0, half an eye height below its ones edge, which left 1.5 taps
+    (7.45 mV) at ff. The logic now measures the zeros of 000 as an eighth pattern and uses the 100 zeros
+    whenever they are usable. Whole-tap inward moves often moved edges that the exhaustive search leaves in
+    place, so an edge now moves half a tap, ties round down between two edges and up from one edge, and a
+    search that sees one outcome only bounds the missing edge by its last tap. Replayed on the measured edges
+    of 41 model runs, then run: 4.73, 4.50 and 4.97 mV at tt, ss and ff (model bench). A threshold placed from
+    one edge is still 1.5 taps off in about 4 % of runs (seeds 2 to 4 of the corner and datasheet cases, and
+    clamp_low_tt in the logic bench at 7.09 mV).
+13. **Presets and figures on the old string.** preset_h1_low_ss held its preset in taps of the old string
+    (vmid 90 mV against 140 mV trained), so adaptation, starting eleven taps low, found no edges in four
+    passes and training failed. The preset is now written on the new string. The synthetic case figures were
+    made at 700 mV for every corner, which put the ff string top below the 111 ones, and now use each
+    corner's supply. The eighth pattern lengthens a pass to 16.8 us, so the adapt time-out is 52 us and the
+    re-adapt time-out 39 us (233 us in all).
+14. **Eye at the end of a short delay table.** With the faster tree and divider (entry 3.30) the clock delay
+    at ff fell by 26 ps. The coarse scan found codes 0 and 2 clean, took the first, and the eye at coarse 0
+    ran past fine 0, so the sweep centred 0.11 UI off with one edge and the configured half-width, and the
+    timing margin at ff was -0.006 UI. Of two equally long clean runs the sweep now keeps the one nearer the
+    middle of the table: coarse 2, fine 20, margin 0.244 UI (model bench, ff). On the other figures it moves
+    clamp_low_tt to another eye, where its one-edge threshold misses (entry 12).
+15. **Timing margin at ss (not met, second attempt).** After entry 3.30 the margin is 0.222, 0.184 and 0.244
+    UI at tt, ss and ff (model bench). At ss the worst bit's eye at 1e-12 spans -24.1 to +18.5 ps about the
+    sampling point: the sweep centres on the error-free run of its 256-word counts and rounds the centre up
+    to a whole fine code of 2.55 ps, which leaves the point 2.8 ps late against the 1e-12 eye, and the
+    one-sided mismatch takes 5.69 ps. Counting 1,024 or 4,096 words an edge did not move the point (the
+    4,096-word sweep lost the eye). Rounding the centre down instead gave 0.221 UI at ss on the same figures,
+    but that rule was chosen by looking at these three corners and is not taken; the supply-induced clock
+    jitter of entry 4.17 is also not yet counted.
+16. **Model fault.** A string unit of rx_vref with a digit too many (200 for 20 ohm, R33) raises every tap
+    above 32 by nine steps. Training still finishes without errors, but the thresholds whose clean ranges
+    span the jump land 22.3 mV from the exhaustive search's centre at tt (model bench, fault copy), so the
+    thresholds row fails. It is the model's planted fault (tests/faults/rx_vref_string_unit.patch).
 
 ## 6 Crossed corners
 

@@ -28,14 +28,14 @@ and the times measured on the link model follow.
 | Step | Action | Time-out (µs) | Measured at tt / ss / ff (µs) |
 |---|---|---|---|
 | 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.3 / 1.3 / 1.3 |
-| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.6 / 4.8 / 8.1 |
-| 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.5 / 33.6 |
-| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 5.4 / 4.4 / 7.9 |
-| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5, two passes a round | 39 | – / – / – |
-| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.3 / 1.3 / 1.3 |
+| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.2 / 6.0 / 8.2 |
+| 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.4 / 33.5 |
+| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 4.8 / 10.1 / 7.2 |
+| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5, two passes a round | 39 | – / 16.9 / – |
+| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.2 / 1.2 / 1.2 |
 
 The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those
-of steps 4 and 5 are summed over their rounds. The whole training took 47.1, 45.4 and 52.2 µs at tt, ss and
+of steps 4 and 5 are summed over their rounds. The whole training took 46.1, 69.0 and 51.5 µs at tt, ss and
 ff, and at most 91 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
 up to 233 µs for three rounds.
 
