@@ -10,7 +10,7 @@ model pulse response bench
 .param tck0   = 100p
 .param rck    = 100
 .param rdata  = 200
-.param vtap20 = {30/140*vdd}
+.param vline  = {3/14*vdd}
 
 * ck4_0 rises at tck0 + n per. q1 of a mux is latched while ck4_180 is high and
 * leaves on the next ck4_0 edge, so a q1 held high for one ck4 cycle sends one UI.
@@ -75,9 +75,11 @@ Xtermb   rxb vdd_rx vss rx_term
 * receiver bit at its tree leaf
 * =============================================================================
 * The leaf phases come from sources with the tree's edge rate. Thresholds and
-* vmon sit on tap 20 (010100) and every trim on code 32, so no candidate flips
-* on a lone pulse and the kick pattern repeats every ck4 cycle.
-* scripts/model.py runs this deck on a copy of rx_bit in which sources at vtap20
+* vmon sit at vline (150 mV at tt) and every trim on code 32, so the four
+* candidates of a phase decide alike and the kick pattern repeats every ck4
+* cycle. The deck was checked against the whole bit at that level, and lines
+* about 26 mV lower move the phase spread of the pulse by 0.6 mV at ss.
+* scripts/model.py runs this deck on a copy of rx_bit in which sources at vline
 * stand in for rx_vref and the demultiplexers are left out, because neither
 * reaches the bus or the leaf lines. With one threshold and one trim code the
 * four candidates of a phase decide alike, so only s11 of each phase is simulated
@@ -128,8 +130,8 @@ Xbit     rxv t0 t90 t180 t270 tc2 tc2b vss vss vss vss
 * =============================================================================
 * The threshold lines start on their tap, because 0.5 pF behind the tap tree
 * takes nanoseconds to charge.
-.ic v(xbit.v11)={vtap20} v(xbit.v10)={vtap20} v(xbit.v01)={vtap20} v(xbit.v00)={vtap20}
-.ic v(xbit.vmon)={vtap20}
+.ic v(xbit.v11)={vline} v(xbit.v10)={vline} v(xbit.v01)={vline} v(xbit.v00)={vline}
+.ic v(xbit.vmon)={vline}
 .option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6
 .tran 1p {tstop} 0 2p uic
 * scripts/model.py adds the slicer input nets of rx_bit to the saved vectors

@@ -119,7 +119,7 @@ let ron_50_ohm  = (v(bus_50)  - v(pad_50))/10e-6
 let ron_200_ohm = (v(bus_200) - v(pad_200))/10e-6
 let ron_370_ohm = (v(bus_370) - v(pad_370))/10e-6
 print ron_50_ohm ron_200_ohm ron_370_ohm
-let cal_leak_mv = (v(bus_iso) - v(vdd)*73/140)*1e3
+let cal_leak_mv = (v(bus_iso) - v(vdd)*69/148)*1e3
 print cal_leak_mv
 
 * bandwidth at the far slicer and isolation at 8 GHz
@@ -148,7 +148,7 @@ meas tran vmon_rest find v(vmon_set) at=0.9n
 meas tran vmon_high max v(vmon_set) from=1n to=20n
 let cal_kick_mv = (vmon_high - vmon_rest)*1e3
 print cal_kick_mv
-let miss = abs(v(bus_set) - v(vdd)*41/140)
+let miss = abs(v(bus_set) - v(vdd)*37/148)
 meas tran settled when miss=1m fall=last
 let cal_settle_ns = (settled - 1e-9)*1e9
 print cal_settle_ns

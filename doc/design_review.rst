@@ -51,10 +51,11 @@ The findings of the first review are listed in the following table.
    * - DR-5
      - A
      - The 111 level at ff lay above the string and the monitor tap wrapped.
-     - The string spans 10/140 to 73/140 of vdd; the monitor tap saturates and a level near a clamped end
-       is not used.
-     - rx_vref bench: tap error against (10+k)/140 of vdd. Logic cases and the thresholds row at ff are
-       pending with the logic and the model.
+     - The string spans 6/148 to 69/148 of vdd, so a tap is at most 5 mV at 0.735 V and the zeros after 00
+       lie inside it; the monitor tap saturates and a level near a clamped end is not used.
+     - rx_vref bench: tap error against (6+k)/148 of vdd under 0.23 mV. Thresholds row met at tt, ss and ff
+       (4.73, 4.50 and 4.97 mV, model bench); clamp_low_tt misses in the logic bench (pending,
+       logic_failures).
    * - DR-6
      - A
      - Conditioned histograms split into lobes, so the largest count difference lands 2 to 3 taps off.
@@ -77,8 +78,8 @@ The findings of the first review are listed in the following table.
      - B
      - StrongARM kickback steps a 15 fF threshold line by 5 to 10 mV.
      - 0.5 pF on each threshold line and 1 pF on vmon.
-     - rx_vref bench with the real slicers: threshold disturbance 0.59, 0.46 and 0.89 mV at tt, ss and ff
-       (limit 1 mV); one-tap settling to 1 mV takes 24, 38 and 16 ns, which the monitor counts must wait.
+     - rx_vref bench with the real slicers: threshold disturbance 0.61, 0.48 and 0.92 mV at tt, ss and ff
+       (limit 1 mV); one-tap settling to 1 mV takes 20, 31 and 14 ns, which the monitor counts must wait.
    * - DR-10
      - A
      - With trim elements at 0.85 the trim range is +-79 mV, and one of 340 slicers can end out of range.
@@ -146,9 +147,10 @@ The cases of the second review, found by reading the plan, are listed in the fol
        device of a seeded copy has its own delvtrand, normal with a sigma of 15 mV. The worst shift of
        lp90, lp180 or lp270 against the copy's own lp0, taken from the copy without mismatch, is
        written as phase_sigma_ps, and the model takes it off one side of the timing margin.
-     - model_phase deck, schematic: phase_sigma_ps 6.02, 8.05 and 5.18 ps at tt, ss and ff (0.096,
-       0.129 and 0.083 UI), in 69, 60 and 59 CPU s. The same sigma on every device is pessimistic for
-       the wide tree drivers. The margin with this figure is pending with the model (timing_margin).
+     - model_phase deck, schematic: phase_sigma_ps 4.14, 5.69 and 2.77 ps at tt, ss and ff after the tree
+       and divider moved to slvt devices with repeaters at most 75 um apart (7.5, 10.9 and 6.1 ps before,
+       doc/failures.md 3.30). The same sigma on every device is pessimistic for the wide tree drivers. The
+       margin is met at tt and ff and pending at ss (timing_margin).
 
 3 Review of the first lane
 --------------------------
@@ -172,7 +174,9 @@ following table. An open finding keeps its item in signoff/pending or its entry 
        points differ by phase and between calibration and operation, while the single-slicer bench reads 0 mV.
      - Open. A neutralised slicer, a star bus fed from its centre and a transmission-gate calibration path
        were built and measured but not taken (doc/failures.md, 3.20): the kick was only partly cut and a
-       level-dependent shift of about 5 mV remained. The lane's trims now come from training on the model.
+       level-dependent shift of about 5 mV remained. A calibration path copying the pad path removed the
+       systematic part (+0.5 to +2.5 mV at tt) but was not taken (doc/failures.md, 3.31). The lane's trims
+       come from training on the model.
      - Offset bench in CI (twenty seeds, seventeen slicers on the bus, trimmed in calibration and read in
        operation): residuals of about +12 mV at p0 and -10 mV at p270 at tt without mismatch, 24 mV worst
        (doc/failures.md, 3.26).

@@ -489,7 +489,7 @@ def slicer_nodes(rx_bit_path):
 # The threshold string and tap selectors hold one code through the run and the
 # demultiplexers load only the retimer, so the pulse deck runs without them. Each
 # threshold line keeps its hold cap and sees the tap through this resistance.
-PULSE_TAP_LEVEL = "vtap20"
+PULSE_TAP_LEVEL = "vline"
 PULSE_TAP_OHMS = "5k*rscale"
 
 

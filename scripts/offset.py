@@ -50,7 +50,7 @@ SEEDS = (1101, 1203, 1307, 1409, 1511, 1613, 1717, 1819, 1923, 2029,
 # trained them on the model at each corner, and four monitor taps that span
 # the string. Each seed trims and reads all seventeen slicers at one of these
 # eight taps, in turn.
-DATA_TAPS = {"tt": (19, 24, 31, 36), "ss": (17, 21, 29, 33), "ff": (19, 25, 32, 37)}
+DATA_TAPS = {"tt": (18, 23, 31, 36), "ss": (17, 21, 28, 32), "ff": (19, 24, 32, 37)}
 MONITOR_TAPS = (0, 21, 42, 63)
 
 

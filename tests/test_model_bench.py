@@ -149,7 +149,7 @@ def test_pulse_bit_drops_reference_and_demux():
     cells_used = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
     assert "rx_vref" not in cells_used and "rx_demux" not in cells_used
     assert cells_used.count("rx_dfemux") == 4 and cells_used.count("rx_retime") == 1
-    assert "Vtap_v11 tap_v11 vss {vtap20}" in text
+    assert "Vtap_v11 tap_v11 vss {vline}" in text
     assert "Chold_v10 v10 vss {0.5p*cscale}" in text
     assert "Chold_vmon vmon vss {1p*cscale}" in text
     assert text.count("Rtap_") == 5

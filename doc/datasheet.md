@@ -205,7 +205,7 @@ The receiver figures below come from the rx_* block decks.
 | string current (µA) | rx_vref | 236 | 264 | 216 |
 | pad switch on-resistance at 50 / 200 / 370 mV (Ω) | rx_calsw | 43 / 54 / 119 | 59 / 79 / 211 | 34 / 40 / 70 |
 | pad to far slicer bandwidth, pad at 0.3 / 0.37 V (GHz) | rx_calsw | 63.7 / 51.9 | 53.0 / 38.1 | 70.4 / 63.3 |
-| calibration level error, idle pad at 0 V (mV) | rx_calsw | −0.32 | −3.68 | −0.13 |
+| calibration level error, idle pad at 0 V (mV) | rx_calsw | −0.26 | −2.98 | −0.11 |
 | termination (Ω), return loss at 8 GHz with the pad (dB) | rx_term | 50, 16.5 | 42.5, 15.1 | 57.5, 16.3 |
 | root to farthest leaf delay (ps) | rx_cktree | 88.1 | 102.1 | 81.9 |
 | leaf to leaf skew of p0 / of c2 (ps) | rx_cktree | 0.018 / 0.42 | 0.034 / 0.54 | 0.012 / 0.36 |
@@ -390,11 +390,13 @@ with the logic in the loop (`make -C model benchmark`, tt figures).
 ## 10 Energy
 
 The lane bench splits each die supply into the bit's own parts and the parts shared by the group of sixteen,
-and divides the shared power by sixteen. At tt (run lane4-tt) the transmit bit, its own divider included, drew
-2.73 mW (0.171 pJ/bit), the receive bit 0.88 mW (0.055 pJ/bit), and the shared transmit and receive parts
-2.98 and 2.71 mW (0.022 pJ/bit after division), 0.248 pJ/bit in all against 0.9. The rx_cktree cell holds the
-path to one leaf and its sibling loads, not all sixteen branches; the full tree draws 6.36 mA at tt against
-the cell's 3.69 mA (rx_cktree bench), which would add 0.007 pJ/bit.
+and divides the shared power by sixteen. At tt (run lane5-tt) the transmit bit, its own divider included, drew
+2.73 mW (0.171 pJ/bit), the receive bit 0.86 mW (0.053 pJ/bit), and the shared transmit and receive parts
+2.98 and 2.95 mW (0.023 pJ/bit after division), 0.247 pJ/bit in all against 0.9. The rx_cktree cell holds the
+path to one leaf and its sibling loads, not all sixteen branches, so the lane's shared receive power leaves
+part of the full tree out. The full tree draws 8.20 mA at tt (0.022 pJ/bit a bit, rx_cktree bench), so even
+counted whole on top of the lane's figure it leaves 0.269 pJ/bit, and the same bench puts rx_ckloc and the
+tree's share of a bit at 0.047 pJ/bit against the plan's 0.08.
 
 ## 11 CPU time
 

@@ -185,6 +185,21 @@ otherwise.
     with slvt phase drivers: 4.14, 5.69 and 2.77 ps (model_phase deck), tree skew 0.54 ps at ss, clock-path
     energy 0.047 pJ/bit at tt (rx_cktree and rx_ckloc benches). An slvt tree alone gave 1.85 ps of path
     sigma against 1.46 ps, and three 50 um repeaters (1.42 ps) would have made an odd stage count.
+31. **Calibration path impedance (systematic part fixed, not taken).** In calibration the bus hangs on vmon
+    through a 2-fin switch, so the kick of the seventeen slicers at each clock edge differs from operation,
+    where the bus hangs on the pad switch with 25 ohm behind it. Without mismatch at tt the trim left +10 mV
+    or more on p0 and the monitor, +2.5 to +4.5 mV on p90, -2.5 mV on p180 and -10 mV or less on p270. A
+    calibration path built as a 144-fin twin of the pad switch into a node loaded like the pad (120 fF, then
+    25 ohm to a 2 pF reservoir refilled from vmon by a 4-fin switch that is off in operation) brought the
+    residual to +0.5 to +2.5 mV at tt and ff and -2.5 to +2.5 mV at ss (monitor +4 mV), and the worst
+    in-range offset of the offset bench from 19 to 5.5, 11 and 5.5 mV at tt, ss and ff. The row still reads
+    a 24 mV bound with 54, 90 and 79 searches at code 63, because the slicers' own kick in operation trips
+    them 10 to 30 mV high (worst on p270, behind about 1 kohm of the one-end-fed bus), which needs codes 40
+    to 56 from the one-sided trim. The reservoir also lands its charge on vmon when cal rises, so the bus
+    takes up to 225 ns at ss to settle, against the logic's cal_wait of 16 ns, which also paces every trim
+    step. The cell is kept as doc/attempts/calsw_matched_path.patch; the centre-fed bus, a kickback cut at
+    the slicer or the symmetric trim must come first. The rx_calsw bench still measured the calibration
+    level against the old string (its leak row read -38.9 mV at tt); it now uses the new string.
 
 ## 4 Lane
 
@@ -403,3 +418,11 @@ after the operating point is a runt; the model bench's delay table, which reads 
 Scratch substitutions point to the fixes, none of them taken yet: lvt gain stages in rx_ckbuf give 50.6 %
 duty at ss and 0 degrees C, and an input pair of 16 fins with a 20-fin tail brings the slicer's clk to q at
 370 mV there to 56.4 ps, with its effect on the trim not run.
+
+The blocks changed in this pass were run again at the four crossings on their own benches: rx_cktree, rx_div4p
+and rx_vref (the new string, the slvt tree with its repeaters and the slvt divider). All three hold their
+figures there, and ss stays their worst corner. The tree's skew is at most 0.03 ps on p0 and 0.55 ps on c2,
+its duty within 0.23 % of 50 % and its root to leaf delay 81.9 to 102.1 ps. The divider's phases are 62.3 to
+62.7 ps apart with the duty of p0 within 0.33 % of 50 %, and the string's tap error is at most 0.37 mV (ff,
+0.665 V, 100 degrees C), its disturbance at most 0.81 mV and its one-tap settling at most 28.4 ns (ss, 0
+degrees C).
