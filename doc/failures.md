@@ -355,7 +355,11 @@ otherwise.
     search that sees one outcome only bounds the missing edge by its last tap. Replayed on the measured edges
     of 41 model runs, then run: 4.73, 4.50 and 4.97 mV at tt, ss and ff (model bench). A threshold placed from
     one edge is still 1.5 taps off in about 4 % of runs (seeds 2 to 4 of the corner and datasheet cases, and
-    clamp_low_tt in the logic bench at 7.09 mV).
+    clamp_low_tt in the logic bench at 7.09 mV). Thresholds from two edges can miss as well, because the
+    monitor samples p0 alone while the search takes all four phases with their own trims: with the pulse
+    deck's lines about 26 mV lower (tap 20 of the new string), its phase spread at ss rose from 1.55 to 2.19 mV
+    and one s10 threshold at ss landed 1.5 taps off (6.74 mV). The row is met on the committed figures, but
+    with no margin against one tap.
 13. **Presets and figures on the old string.** preset_h1_low_ss held its preset in taps of the old string
     (vmid 90 mV against 140 mV trained), so adaptation, starting eleven taps low, found no edges in four
     passes and training failed. The preset is now written on the new string. The synthetic case figures were
