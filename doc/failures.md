@@ -383,7 +383,10 @@ otherwise.
 16. **Model fault.** A string unit of rx_vref with a digit too many (200 for 20 ohm, R33) raises every tap
     above 32 by nine steps. Training still finishes without errors, but the thresholds whose clean ranges
     span the jump land 22.3 mV from the exhaustive search's centre at tt (model bench, fault copy), so the
-    thresholds row fails. It is the model's planted fault (tests/faults/rx_vref_string_unit.patch).
+    thresholds row fails (tests/faults/rx_vref_string_unit.patch). In one CI run it was caught at tt, ss
+    and ff (22.3, 25.7 and 21.2 mV), but signoff reruns the whole model bench at every corner for it, 16.8
+    CPU minutes, which took CI to about 214 CPU minutes against 200, so it is not in the configuration and
+    the model fault stays open.
 
 ## 6 Crossed corners
 
