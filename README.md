@@ -55,7 +55,7 @@ the same run and gating nothing.
 ## 2 Use
 
 The first command sets up the project and runs the main job, the transistor lane at the typical corner, which
-takes about 14 CPU minutes (about 20 on a loaded machine) and prints its step and the progress of each transient. The second runs the
+takes about 16 CPU minutes (about 19 in a CI run, with the machine full) and prints its step and the progress of each transient. The second runs the
 tests: the unit tests of the measurements, the package model, the logic and the link model, then `signoff run`
 on every configuration in signoff/.
 

@@ -401,33 +401,34 @@ tree's share of a bit at 0.047 pJ/bit against the plan's 0.08.
 ## 11 CPU time
 
 The CPU time of each bench is given below against the plan's CI budget, from one CI run of this tree on the
-8-core machine (`bash .ci/run` in a fresh clone of commit 12af6f7, with no other work on the machine; the spec
-check took 2,169 s of wall time and the faults 671 s). The lane, model and offset figures are the benches' own
+8-core machine (`bash .ci/run` in a fresh clone of commit 02eca1b, with no other work on the machine; the spec
+check took 2,146 s of wall time and the faults 41 s). The lane, model and offset figures are the benches' own
 CPU sums, which count every run they start; the others are estimated from single runs. The doubled-wire runs
 of the model and lane benches stop at the hand-off deck at ss (doc/failures.md 4.15) and cost almost nothing
 there.
 
 | Bench | Runs | CPU minutes a run | Total | Plan's total |
 |---|---|---|---|---|
-| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (one stops early) | 15.3 to 19.5 | 105.8 | 77 |
-| model: block decks, training, search, statistical eye | 6 (one stops early) | 5.0 to 7.4 | 30.6 | 24 |
-| offset: 20 seeds of 17 slicers | 3 | 16.5 to 18.1 | 52.1 | 36 |
-| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.04 to 1.4 | 4.3 | 18 |
+| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (one stops early) | 15.7 to 20.3 | 108.9 | 77 |
+| model: block decks, training, search, statistical eye | 6 (one stops early) | 5.9 to 7.4 | 33.8 | 24 |
+| offset: 20 seeds of 17 slicers | 3 | 18.6 to 20.6 | 59.1 | 36 |
+| block rows (tx_drv, rx_dfemux, rx_clock_reset) | 9 | 0.04 to 1.6 | 4.9 | 18 |
 | logic (17 cases) and reset | 1 | about 1 | about 1 | 3 |
 | flow | 0 | not built | 0 | 15 |
 | faults: driver (3 corners of tx_drv), logic (two builds, 4 cases) | | | about 1.3 | 26 |
-| model fault (the model bench at tt, ss and ff), in that run only | 3 | 5.4 to 5.7 | 16.8 | |
 | model build and unit tests | 1 | about 2 | about 2 | |
-| total, without the model fault | | | about 197 | 199 |
+| total | | | about 211 | 199 |
 
-The model fault (doc/failures.md 5.16) was caught at tt, ss and ff in that run (threshold errors of 22.3,
-25.7 and 21.2 mV), but with its three model bench runs the CI summed about 214 CPU minutes against 200, so
-it was taken out of the configuration after that run and stands in signoff/pending. The benches cost more
-than in the previous pass's CI (about 164 CPU minutes): the lane's PRBS run took 3.3 to 4.6 CPU s a UI
-against the plan's 2.5, and the offset bench 49 to 54 CPU s a seed against 36, with eight simulations
-sharing the machine's eight cores. A lane run at doubled wires costs up to 19.5 CPU minutes, over the plan's
-15 for a single run (signoff/pending, lane-cpu and offset-cpu). On 2 cores the same CI would take about 100
-minutes of wall time.
+The whole of CI is over the plan's 200 CPU minutes (signoff/pending, ci-cpu). An earlier CI run of the same
+benches an hour before (commit 12af6f7) summed about 197 CPU minutes without the model fault, so the same
+work varies by about 7 % on this machine. The model fault (doc/failures.md 5.16) was caught at tt, ss and ff
+in that run (threshold errors of 22.3, 25.7 and 21.2 mV), but its three model bench runs cost another 16.8
+CPU minutes, so it was taken out of the configuration and stands in signoff/pending. The benches cost more
+than in the previous pass's CI (about 164 CPU minutes): the lane's PRBS run took 3.5 to 4.6 CPU s a UI
+against the plan's 2.5, and the offset bench 56 to 62 CPU s a seed against 36, with eight simulations sharing
+the machine's eight cores. A lane run at doubled wires costs up to 18.2 CPU minutes, over the plan's 15 for a
+single run (signoff/pending, lane-cpu and offset-cpu). On 2 cores the same CI would take about 105 minutes of
+wall time.
 
 ## 12 Open items
 
