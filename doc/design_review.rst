@@ -185,7 +185,7 @@ following table. An open finding keeps its item in signoff/pending or its entry 
      - The capacitive trim follows the log of a load ratio: -85/+42 mV at tt, 1.26 mV/LSB at 370 mV.
      - Open. A symmetric trim reached +-93 mV at every corner but broke the step and clk to q limits
        (doc/failures.md, 3.20).
-     - Offset bench at tt, ss and ff: 55 to 87 of 340 searches end at code 63 (pending, offset_trimmed).
+     - Offset bench at tt, ss and ff: 53 to 80 of 340 searches end at code 63 (pending, offset_trimmed).
    * - L-3
      - A
      - A coarse code change gives a 15 ps ck8 pulse and loses a cycle at ss; the code-change check allows
