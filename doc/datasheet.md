@@ -426,7 +426,9 @@ in that run (threshold errors of 22.3, 25.7 and 21.2 mV), but its three model be
 CPU minutes, so it was taken out of the configuration and stands in signoff/pending. The benches cost more
 than in the previous pass's CI (about 164 CPU minutes): the lane's PRBS run took 3.5 to 4.6 CPU s a UI
 against the plan's 2.5, and the offset bench 56 to 62 CPU s a seed against 36, with eight simulations sharing
-the machine's eight cores. A lane run at doubled wires costs up to 18.2 CPU minutes, over the plan's 15 for a
+the machine's eight cores. Run side by side after that CI, three seeds of the offset bench took 53 CPU s a seed
+on the previous pass's tree (e3d9929) and 54 on this one, so the rise comes from the machine and not from the
+changes. A lane run at doubled wires costs up to 18.2 CPU minutes, over the plan's 15 for a
 single run (signoff/pending, lane-cpu and offset-cpu). On 2 cores the same CI would take about 105 minutes of
 wall time.
 
