@@ -36,9 +36,9 @@ module bedeye_apb #(
   output logic [6:0]  preset_h2,
   output logic [15:0] pedestals,
   output logic [3:0]  coarse_max,
-  output logic [5:0]  coarse_step,
+  output logic [89:0] coarse_steps,
   output logic [5:0]  half_width,
-  output logic [47:0] timeouts,
+  output logic [55:0] timeouts,
   output logic [7:0]  cal_wait,
   output logic [7:0]  settle_base,
   output logic [7:0]  settle_slope,
@@ -49,6 +49,10 @@ module bedeye_apb #(
   output logic [7:0]  start_wait,
   output logic [5:0]  cal_tap,
   output logic [3:0]  bit_select,
+  output logic [7:0]  duty_settle,
+  output logic [3:0]  duty_strobes,
+  output logic        skip_duty,
+  output logic        duty_write,
 
   // status
   input  logic [31:0] status,
@@ -57,6 +61,8 @@ module bedeye_apb #(
   input  logic [31:0] delay_state,
   input  logic [31:0] delay_edges,
   input  logic        restarted,
+  input  logic [5:0]  duty,
+  input  logic [2:0]  duty_state,
 
   // readback of the selected bit
   input  logic [101:0] sel_trim,
@@ -99,6 +105,11 @@ module bedeye_apb #(
   localparam logic [11:0] ADDR_BIT_STATE   = 12'h068;
   localparam logic [11:0] ADDR_ERRORS      = 12'h06c;
   localparam logic [11:0] ADDR_EVENTS      = 12'h070;
+  localparam logic [11:0] ADDR_DUTY_CFG    = 12'h074;
+  localparam logic [11:0] ADDR_DUTY        = 12'h078;
+  localparam logic [11:0] ADDR_DELAY_STEP0 = 12'h07c;
+  localparam logic [11:0] ADDR_DELAY_STEP1 = 12'h080;
+  localparam logic [11:0] ADDR_DELAY_STEP2 = 12'h084;
 
   // ===========================================================================
   // Writes
@@ -106,7 +117,8 @@ module bedeye_apb #(
   logic        write;
   logic [10:0] ctrl;
   logic [31:0] preset;
-  logic [31:0] delay_cfg;
+  logic [9:0]  delay_cfg;
+  logic [12:0] duty_cfg;
   logic [31:0] waits;
   logic [31:0] sweep_cfg;
   logic [15:0] scan_cfg;
@@ -119,14 +131,16 @@ module bedeye_apb #(
       // 151 mV, h1 33 mV and h2 9.5 mV, half the typical pulse cursors.
       // Pedestals of 17 taps (80 mV) put each 32-tap window around the level
       // half an eye from the candidate. The calibration tap sits at 199 mV,
-      // the middle level of the trim law. The coarse unit is about 12 fine
-      // codes at every corner, and the half-width (12 codes) is used only when
-      // an eye edge lies beyond the delay range.
-      ctrl       <= 11'h3fc;
-      preset     <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd26};
-      pedestals  <= {8'hef, 8'd17};
-      delay_cfg  <= {10'd0, 6'd12, 2'd0, 6'd12, 4'd0, 4'd12};
-      timeouts   <= {8'd2, 8'd39, 8'd15, 8'd52, 8'd15, 8'd2};
+      // the middle level of the trim law. The coarse steps (24 half codes)
+      // and the half-width (12 codes) suit the first delay line until the
+      // delay table is written.
+      ctrl         <= 11'h3fc;
+      preset       <= {9'd0, 7'd2, 1'b0, 7'd7, 2'd0, 6'd26};
+      pedestals    <= {8'hef, 8'd17};
+      delay_cfg    <= {6'd12, 4'd12};
+      coarse_steps <= {15{6'd24}};
+      timeouts     <= {8'd4, 8'd2, 8'd39, 8'd15, 8'd52, 8'd15, 8'd2};
+      duty_cfg     <= {1'b0, 4'd7, 8'd16};
       waits      <= {8'd8, 8'd9, 8'd16, 8'd8};
       sweep_cfg  <= {8'd64, 8'd2, 16'd256};
       scan_cfg   <= 16'd32;
@@ -140,14 +154,18 @@ module bedeye_apb #(
           ADDR_CTRL:       ctrl                <= pwdata[10:0];
           ADDR_PRESET:     preset              <= pwdata;
           ADDR_PEDESTAL:   pedestals           <= pwdata[15:0];
-          ADDR_DELAY_CFG:  delay_cfg           <= pwdata;
+          ADDR_DELAY_CFG:  delay_cfg           <= {pwdata[21:16], pwdata[3:0]};
           ADDR_TIMEOUT0:   timeouts[31:0]      <= pwdata;
-          ADDR_TIMEOUT1:   timeouts[47:32]     <= pwdata[15:0];
+          ADDR_TIMEOUT1:   timeouts[55:32]     <= pwdata[23:0];
           ADDR_WAITS:      waits               <= pwdata;
           ADDR_SWEEP_CFG:  sweep_cfg           <= pwdata;
           ADDR_SCAN_CFG:   scan_cfg            <= pwdata[15:0];
           ADDR_CAL_CFG:    cal_tap             <= pwdata[5:0];
           ADDR_BIT_SELECT: bit_select          <= pwdata[3:0];
+          ADDR_DUTY_CFG:   duty_cfg            <= {pwdata[16], pwdata[11:0]};
+          ADDR_DELAY_STEP0: coarse_steps[29:0]  <= pwdata[29:0];
+          ADDR_DELAY_STEP1: coarse_steps[59:30] <= pwdata[29:0];
+          ADDR_DELAY_STEP2: coarse_steps[89:60] <= pwdata[29:0];
           default: ;
         endcase
     end
@@ -168,8 +186,7 @@ module bedeye_apb #(
   assign preset_h1    = preset[14:8];
   assign preset_h2    = preset[22:16];
   assign coarse_max   = delay_cfg[3:0];
-  assign coarse_step  = delay_cfg[13:8];
-  assign half_width   = delay_cfg[21:16];
+  assign half_width   = delay_cfg[9:4];
   assign cal_wait     = waits[7:0];
   assign settle_base  = waits[15:8];
   assign settle_slope = waits[23:16];
@@ -178,6 +195,10 @@ module bedeye_apb #(
   assign scan_words   = scan_cfg;
   assign move_wait    = sweep_cfg[23:16];
   assign start_wait   = sweep_cfg[31:24];
+  assign duty_settle  = duty_cfg[7:0];
+  assign duty_strobes = duty_cfg[11:8];
+  assign skip_duty    = duty_cfg[12];
+  assign duty_write   = write && paddr == ADDR_DUTY;
 
   // ===========================================================================
   // Reads
@@ -197,9 +218,9 @@ module bedeye_apb #(
       ADDR_ADAPT_FLAGS: prdata = adapt_flags;
       ADDR_PRESET:      begin prdata = preset;                     writable = 1'b1; end
       ADDR_PEDESTAL:    begin prdata = {16'd0, pedestals};         writable = 1'b1; end
-      ADDR_DELAY_CFG:   begin prdata = delay_cfg;                  writable = 1'b1; end
+      ADDR_DELAY_CFG:   begin prdata = {10'd0, delay_cfg[9:4], 12'd0, delay_cfg[3:0]}; writable = 1'b1; end
       ADDR_TIMEOUT0:    begin prdata = timeouts[31:0];             writable = 1'b1; end
-      ADDR_TIMEOUT1:    begin prdata = {16'd0, timeouts[47:32]};   writable = 1'b1; end
+      ADDR_TIMEOUT1:    begin prdata = {8'd0, timeouts[55:32]};    writable = 1'b1; end
       ADDR_WAITS:       begin prdata = waits;                      writable = 1'b1; end
       ADDR_SWEEP_CFG:   begin prdata = sweep_cfg;                  writable = 1'b1; end
       ADDR_CAL_CFG:     begin prdata = {26'd0, cal_tap};           writable = 1'b1; end
@@ -221,6 +242,11 @@ module bedeye_apb #(
       ADDR_BIT_STATE:   prdata = {4'd0, sel_levels[55], sel_flags, sel_levels[54:48]};
       ADDR_ERRORS:      prdata = {16'd0, sel_errors};
       ADDR_EVENTS:      prdata = {31'd0, restarted};
+      ADDR_DUTY_CFG:    begin prdata = {15'd0, duty_cfg[12], 4'd0, duty_cfg[11:0]}; writable = 1'b1; end
+      ADDR_DUTY:        begin prdata = {21'd0, duty_state, 2'd0, duty};  writable = 1'b1; end
+      ADDR_DELAY_STEP0: begin prdata = {2'd0, coarse_steps[29:0]};  writable = 1'b1; end
+      ADDR_DELAY_STEP1: begin prdata = {2'd0, coarse_steps[59:30]}; writable = 1'b1; end
+      ADDR_DELAY_STEP2: begin prdata = {2'd0, coarse_steps[89:60]}; writable = 1'b1; end
       default:          known = 1'b0;
     endcase
     if (!psel) prdata = '0;

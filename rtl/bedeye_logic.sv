@@ -31,6 +31,12 @@ module bedeye_logic
   output logic [30:0]           dly_fine_th,
   output logic                  dly_upd,
 
+  // duty corrector and detector
+  output logic [5:0]            duty,
+  output logic                  dcd_chop,
+  output logic                  dcd_strobe,
+  input  logic                  dcd_dec,
+
   // APB on rx_wclk
   input  logic                  psel,
   input  logic                  penable,
@@ -91,9 +97,9 @@ module bedeye_logic
   logic [6:0]  preset_h2;
   logic [15:0] pedestals;
   logic [3:0]  coarse_max;
-  logic [5:0]  coarse_step;
+  logic [89:0] coarse_steps;
   logic [5:0]  half_width;
-  logic [47:0] timeouts;
+  logic [55:0] timeouts;
   logic [7:0]  cal_wait;
   logic [7:0]  settle_base;
   logic [7:0]  settle_slope;
@@ -104,6 +110,11 @@ module bedeye_logic
   logic [7:0]  start_wait;
   logic [5:0]  cal_tap;
   logic [3:0]  bit_select;
+  logic [7:0]  duty_settle;
+  logic [3:0]  duty_strobes;
+  logic        skip_duty;
+  logic        duty_write;
+  logic [2:0]  duty_state;
   logic [31:0] status;
   logic [31:0] bit_flags;
   logic [31:0] adapt_flags;
@@ -123,10 +134,10 @@ module bedeye_logic
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .start, .error_clear, .dfe_bypass, .enable_offset, .enable_sweep, .enable_adapt,
     .enable_resweep, .enable_retrim, .enable_monitor_trim, .auto_start, .tx_enable,
-    .preset_vmid, .preset_h1, .preset_h2, .pedestals, .coarse_max, .coarse_step, .half_width,
+    .preset_vmid, .preset_h1, .preset_h2, .pedestals, .coarse_max, .coarse_steps, .half_width,
     .timeouts, .cal_wait, .settle_base, .settle_slope, .dly_wait, .code_words, .scan_words, .move_wait,
-    .start_wait, .cal_tap, .bit_select,
-    .status, .bit_flags, .adapt_flags, .delay_state, .delay_edges, .restarted,
+    .start_wait, .cal_tap, .bit_select, .duty_settle, .duty_strobes, .skip_duty, .duty_write,
+    .status, .bit_flags, .adapt_flags, .delay_state, .delay_edges, .restarted, .duty, .duty_state,
     .sel_trim, .sel_tap, .sel_state, .sel_levels, .sel_flags, .sel_errors
   );
 
@@ -187,6 +198,13 @@ module bedeye_logic
   logic [5:0]  step_fail;
   logic [5:0]  step_timeout;
   logic        monitor_trim_fail;
+  logic        duty_start;
+  logic        duty_abort;
+  logic        duty_done;
+  logic        duty_finished;
+  logic        duty_timeout;
+  logic        duty_range;
+  logic        strobe_enable;
   logic [2:0]  passes;
   logic [1:0]  rounds;
 
@@ -197,6 +215,7 @@ module bedeye_logic
   logic        sweep_done;
   logic        sweep_empty;
   logic        sweep_moved;
+  logic        sweep_one_edge;
   logic        upd_request;
   logic [11:0] left_edge;
   logic [11:0] right_edge;
@@ -212,25 +231,39 @@ module bedeye_logic
   bedeye_sequencer u_sequencer (
     .clk(rx_wclk), .rst_n(rx_rstw_n),
     .start, .auto_start, .enable_offset, .enable_sweep, .enable_adapt, .enable_resweep,
-    .enable_retrim, .enable_monitor_trim, .timeouts, .cal_wait, .start_wait, .settle_base, .settle_slope,
+    .enable_retrim, .enable_monitor_trim, .skip_duty, .timeouts, .cal_wait, .start_wait, .settle_base, .settle_slope,
     .vmon_jump(vmon_jump_any), .adapt_busy, .any_sar_flag(|sar_flag), .any_adapt_fault(|adapt_fault),
-    .all_converged(&converged),
+    .all_converged(&converged), .duty_done, .duty_start, .duty_abort,
     .sweep_done, .sweep_empty, .sweep_moved, .sweep_full, .sweep_fine, .sweep_abort,
     .preset_load, .start_preset, .start_level, .start_update,
     .tap_mode, .vmon_mode, .cand, .pattern, .sar_begin, .sar_decide, .sar_bit,
     .sar_data, .sar_mon, .round_first, .round_second, .edge_begin, .edge_decide, .edge_bit, .count_clear, .count_en,
     .cal(cal_shared), .force_en(force_shared), .sel(sel_shared),
-    .busy, .done, .step, .step_done, .step_fail, .step_timeout, .monitor_trim_fail, .restarted,
+    .busy, .done, .step, .step_done, .step_fail, .step_timeout, .monitor_trim_fail, .duty_finished,
+    .duty_timeout, .restarted,
     .passes, .rounds
   );
 
   bedeye_sweep #(.COARSE_RESET(COARSE_RESET), .FINE_RESET(FINE_RESET)) u_sweep (
     .clk(rx_wclk), .rst_n(rx_rstw_n),
     .start_full(sweep_full), .start_fine(sweep_fine), .abort(sweep_abort),
-    .coarse_max, .coarse_step, .half_width, .code_words, .scan_words, .move_wait, .dly_wait, .word_error,
+    .coarse_max, .coarse_steps, .half_width, .code_words, .scan_words, .move_wait, .dly_wait, .word_error,
     .coarse(dly_coarse), .fine(dly_fine), .upd_request, .busy(sweep_busy), .done(sweep_done),
-    .empty(sweep_empty), .moved(sweep_moved), .left_edge, .right_edge, .center
+    .empty(sweep_empty), .moved(sweep_moved), .one_edge(sweep_one_edge), .left_edge, .right_edge, .center
   );
+
+  bedeye_duty u_duty (
+    .clk(rx_wclk), .rst_n(rx_rstw_n),
+    .start(duty_start), .abort(duty_abort), .settle_words(duty_settle), .strobes(duty_strobes),
+    .code_write(duty_write), .code_value(pwdata[5:0]), .dec(dcd_dec), .chop(dcd_chop), .strobe_enable,
+    .duty, .done(duty_done), .range_end(duty_range)
+  );
+
+  // The strobe is a 2 GHz pulse in the second quarter of each word, so the
+  // detector has 1.5 ns to decide before the word edge that samples dec.
+  always_ff @(posedge rx_clk2g or negedge rx_rst2g_n)
+    if (!rx_rst2g_n) dcd_strobe <= 1'b0;
+    else             dcd_strobe <= strobe_enable && (rx_phase == 2'd2);
 
   bedeye_dly_decode #(.COARSE_RESET(COARSE_RESET), .FINE_RESET(FINE_RESET)) u_dly_decode (
     .clk(rx_wclk), .rst_n(rx_rstw_n), .coarse(dly_coarse), .fine(dly_fine),
@@ -307,14 +340,15 @@ module bedeye_logic
     for (int b = 0; b < NBITS; b++) offset_flags[b] = |trim_fail[b*17 +: 17];
 
   assign train_done = done;
-  assign train_fail = |step_fail || monitor_trim_fail;
+  assign train_fail = |step_fail || monitor_trim_fail || duty_range || duty_timeout;
+  assign duty_state = {duty_timeout, duty_range, duty_finished};
   assign irq        = done;
 
   assign status      = {sweep_moved, sweep_empty, rounds, passes, monitor_trim_fail, step_timeout,
                         step_fail, step_done, step, train_fail, done, busy};
   assign bit_flags   = {16'(level_flag), 16'(offset_flags)};
   assign adapt_flags = {16'(adapt_fault), 16'(~converged)};
-  assign delay_state = {4'd0, center, sweep_busy, 2'd0, dly_fine, 4'd0, dly_coarse};
+  assign delay_state = {3'd0, sweep_one_edge, center, sweep_busy, 2'd0, dly_fine, 4'd0, dly_coarse};
   assign delay_edges = {4'd0, right_edge, 4'd0, left_edge};
 
   assign sel_trim   = trim[index*102 +: 102];

@@ -16,7 +16,8 @@ module bedeye_sequencer
   input  logic        enable_resweep,
   input  logic        enable_retrim,
   input  logic        enable_monitor_trim,
-  input  logic [47:0] timeouts,
+  input  logic        skip_duty,
+  input  logic [55:0] timeouts,
   input  logic [7:0]  cal_wait,
   input  logic [7:0]  start_wait,
   input  logic [7:0]  settle_base,
@@ -28,6 +29,11 @@ module bedeye_sequencer
   input  logic        any_sar_flag,
   input  logic        any_adapt_fault,
   input  logic        all_converged,
+
+  // duty step
+  input  logic        duty_done,
+  output logic        duty_start,
+  output logic        duty_abort,
 
   // sweep
   input  logic        sweep_done,
@@ -72,13 +78,15 @@ module bedeye_sequencer
   output logic [5:0]  step_fail,
   output logic [5:0]  step_timeout,
   output logic        monitor_trim_fail,
+  output logic        duty_finished,
+  output logic        duty_timeout,
   output logic        restarted,
   output logic [2:0]  passes,
   output logic [1:0]  rounds
 );
 
   typedef enum logic [4:0] {
-    IDLE, BEGIN, NEXT, WAIT,
+    IDLE, BEGIN, NEXT, WAIT, DUTY_START,
     TRIM_ENTER, TRIM_BEGIN, TRIM_DECIDE, TRIM_GROUP_END, TRIM_EXIT, ROUND_FIRST, ROUND_SECOND,
     SWEEP_START, SWEEP_RUN,
     ADAPT_PATTERN, MONITOR_BEGIN, MONITOR_DECIDE, MONITOR_END,
@@ -101,6 +109,10 @@ module bedeye_sequencer
   logic [17:0] step_limit;
   logic [7:0]  step_timeout_us;
   logic        timed_out;
+  logic        duty_running;
+  logic [17:0] duty_timer;
+  logic [17:0] duty_limit;
+  logic        duty_timed_out;
   logic        restart;
   logic        in_step;
   logic        rounding;
@@ -123,6 +135,8 @@ module bedeye_sequencer
     step_limit = 18'(step_timeout_us) * 18'd500;
     in_step    = (step != STEP_NONE) && (step != STEP_DONE) && (state != NEXT) && (state != STEP_END);
     timed_out  = in_step && (step_timeout_us != 0) && (step_timer >= step_limit);
+    duty_limit = 18'(timeouts[55:48]) * 18'd500;
+    duty_timed_out = duty_running && (timeouts[55:48] != 0) && (duty_timer >= duty_limit);
   end
 
   // A start written while training runs begins it again and is reported
@@ -150,6 +164,8 @@ module bedeye_sequencer
   assign sweep_full  = (state == SWEEP_START) && (step == STEP_SWEEP);
   assign sweep_fine  = (state == SWEEP_START) && (step == STEP_RESWEEP);
   assign sweep_abort = timed_out || restart;
+  assign duty_start  = (state == DUTY_START) && !skip_duty;
+  assign duty_abort  = duty_timed_out || restart;
   assign preset_load  = (state == BEGIN);
   assign start_preset = (state == BEGIN);
   assign start_level  = (state == STORE);
@@ -229,12 +245,27 @@ module bedeye_sequencer
       step_fail         <= '0;
       step_timeout      <= '0;
       monitor_trim_fail <= 1'b0;
+      duty_finished     <= 1'b0;
+      duty_timeout      <= 1'b0;
+      duty_running      <= 1'b0;
+      duty_timer        <= '0;
       restarted         <= 1'b0;
       passes            <= '0;
       rounds            <= '0;
       round_monitor     <= 1'b0;
     end else begin
       step_timer <= in_step ? step_timer + 18'd1 : '0;
+      duty_timer <= duty_running ? duty_timer + 18'd1 : '0;
+
+      // The duty step runs beside the offset step, because neither the
+      // detector nor the corrector touches a slicer, and has its own time-out.
+      if (duty_done && duty_running) begin
+        duty_running  <= 1'b0;
+        duty_finished <= 1'b1;
+      end else if (duty_timed_out) begin
+        duty_running <= 1'b0;
+        duty_timeout <= 1'b1;
+      end
 
       // The shared unit may be stepping through the bits, so the restart
       // waits for it before the preset is loaded.
@@ -276,10 +307,13 @@ module bedeye_sequencer
             step_fail         <= '0;
             step_timeout      <= '0;
             monitor_trim_fail <= 1'b0;
+            duty_finished     <= 1'b0;
+            duty_timeout      <= 1'b0;
+            duty_running      <= 1'b0;
             passes            <= '0;
             rounds            <= '0;
             wait_count        <= (start_wait < 8'd2) ? 12'd2 : 12'(start_wait);
-            wait_return       <= NEXT;
+            wait_return       <= DUTY_START;
             state             <= WAIT;
           end
 
@@ -292,8 +326,9 @@ module bedeye_sequencer
               state <= wait_return;
 
           // ---- next step; the fail bits of steps 4 and 5 keep only their last
-          //      round, because a later round replaces what an earlier one set
-          NEXT: begin
+          //      round, because a later round replaces what an earlier one set;
+          //      ahead of any step after the offset step, the duty step ends
+          NEXT: if (!duty_running || next_step == STEP_OFFSET) begin
             if (step == STEP_READAPT) rounds <= rounds + 2'd1;
             if (next_step == STEP_RESWEEP || next_step == STEP_READAPT) step_fail[next_step - 3'd1] <= 1'b0;
             step  <= next_step;
@@ -312,6 +347,14 @@ module bedeye_sequencer
                 state <= FINISHED;
               end
             endcase
+          end
+
+          // ===================================================================
+          // Duty step
+          // ===================================================================
+          DUTY_START: begin
+            duty_running <= !skip_duty;
+            state        <= NEXT;
           end
 
           // ===================================================================

@@ -13,7 +13,7 @@ module bedeye_sweep #(
   input  logic        abort,
 
   input  logic [3:0]  coarse_max,
-  input  logic [5:0]  coarse_step,
+  input  logic [89:0] coarse_steps,
   input  logic [5:0]  half_width,
   input  logic [15:0] code_words,
   input  logic [15:0] scan_words,
@@ -28,6 +28,7 @@ module bedeye_sweep #(
   output logic        done,
   output logic        empty,
   output logic        moved,
+  output logic        one_edge,
   output logic [11:0] left_edge,
   output logic [11:0] right_edge,
   output logic [11:0] center
@@ -69,24 +70,28 @@ module bedeye_sweep #(
   logic [3:0]  right_coarse;
   logic [4:0]  right_fine;
   logic [11:0] start_position;
+  logic [11:0] base;
   logic [3:0]  pick_coarse;
+  logic [11:0] pick_base;
   logic [3:0]  pick_best;
   logic [11:0] pick_distance;
+  logic [4:0]  pick_target;
 
   logic [4:0]         left_start_fine;
   logic [4:0]         right_start_fine;
   logic [5:0]         run_end;
   logic [5:0]         run_next;
-  logic [3:0]         offset_coarse;
-  logic [11:0]        offset;
+  logic [3:0]         step_index;
+  logic [5:0]         step_size;
   logic [11:0]        here;
   logic signed [12:0] pick_fine;
   logic [11:0]        pick_offset;
+  logic [4:0]         pick_code;
   logic [5:0]         run_middle;
   logic [3:0]         scan_pick;
-  logic [5:0]         half_seen;
+  logic [6:0]         half_seen;
   logic               half_valid;
-  logic [5:0]         half_used;
+  logic [6:0]         half_used;
   logic [11:0]        run_width;
   logic [5:0]         new_start;
   logic [6:0]         new_distance;
@@ -102,16 +107,28 @@ module bedeye_sweep #(
     return (twice > 7'(top)) ? twice - 7'(top) : 7'(top) - twice;
   endfunction
 
-  // A walk into the next coarse code starts one fine code beyond what the
-  // base code covered, assuming the coarse step in fine codes is right.
+  // Positions are in half fine codes: coarse code c starts at the sum of the
+  // steps below it, each in half codes of its own code's fine law. One step
+  // lookup serves the moves, the walks and the pick, which never overlap.
   always_comb begin
-    left_start_fine  = (coarse_step > 6'd31) ? 5'd30 : 5'(coarse_step - 6'd1);
-    right_start_fine = (coarse_step > 6'd31) ? 5'd1  : 5'(6'd32 - coarse_step);
+    case (state)
+      PICK:     step_index = pick_coarse;
+      MOVE:     step_index = (coarse > target_coarse) ? coarse - 4'd1 : coarse;
+      EXTEND:   step_index = need_left ? base_coarse - 4'd1 : base_coarse;
+      EVALUATE: step_index = (job == LEFT_WALK) ? coarse - 4'd1 : coarse;
+      default:  step_index = coarse;
+    endcase
+    step_size = (step_index == 4'd15) ? 6'd0 : coarse_steps[step_index*6 +: 6];
+
+    // A walk into the next coarse code starts one fine code beyond what the
+    // base code covered. Steps of 0 and 1 half code are not a delay line's.
+    left_start_fine  = (step_size == 6'd63) ? 5'd30 : 5'((step_size - 6'd1) >> 1);
+    right_start_fine = (step_size < 6'd2)   ? 5'd31 : 5'((7'd64 - 7'(step_size)) >> 1);
     run_end          = best_start + best_length - 6'd1;
     run_next         = run_length + 6'd1;
 
     // The half-width of the last run seen whole replaces the configured one
-    half_used = half_valid ? half_seen : half_width;
+    half_used = half_valid ? half_seen : {half_width, 1'b0};
     run_width = right_edge - left_edge;
 
     // A coarse unit can be most of a UI, so a clean run may span two eyes.
@@ -131,17 +148,11 @@ module bedeye_sweep #(
     else
       scan_pick = 4'(run_middle);
 
-    // one multiplier serves every position, in fine codes
-    case (state)
-      PICK, AIM: offset_coarse = pick_coarse;
-      EVALUATE:  offset_coarse = walk_coarse;
-      EDGES:     offset_coarse = base_coarse;
-      default:   offset_coarse = coarse;
-    endcase
-    offset    = 12'(offset_coarse) * 12'(coarse_step);
-    here      = offset + 12'(walk_fine);
-    pick_fine = signed'({1'b0, center}) - signed'({1'b0, offset});
-    pick_offset      = (pick_fine >= 13'sd16) ? 12'(pick_fine - 13'sd16) : 12'(13'sd16 - pick_fine);
+    // the position of the current code, and of each candidate of the pick
+    here        = base + {6'd0, fine, 1'b0};
+    pick_fine   = signed'({1'b0, center}) - signed'({1'b0, pick_base});
+    pick_offset = (pick_fine >= 13'sd32) ? 12'(pick_fine - 13'sd32) : 12'(13'sd32 - pick_fine);
+    pick_code   = (pick_fine < 0) ? 5'd0 : (pick_fine > 13'sd62) ? 5'd31 : 5'((pick_fine + 13'sd1) >>> 1);
   end
 
   // ===========================================================================
@@ -188,9 +199,13 @@ module bedeye_sweep #(
       right_coarse   <= '0;
       right_fine     <= '0;
       start_position <= '0;
+      base           <= '0;
+      one_edge       <= 1'b0;
       pick_coarse    <= '0;
+      pick_base      <= '0;
       pick_best      <= '0;
       pick_distance  <= '0;
+      pick_target    <= '0;
       half_seen      <= '0;
       half_valid     <= 1'b0;
     end else begin
@@ -204,7 +219,8 @@ module bedeye_sweep #(
         busy           <= 1'b1;
         empty          <= 1'b0;
         moved          <= 1'b0;
-        start_position <= offset + 12'(fine);
+        one_edge       <= 1'b0;
+        start_position <= here;
         run_length     <= '0;
         best_length    <= '0;
         best_start     <= '0;
@@ -239,6 +255,9 @@ module bedeye_sweep #(
               state <= STROBE;
             end else if (coarse != target_coarse) begin
               coarse <= (coarse < target_coarse) ? coarse + 4'd1 : coarse - 4'd1;
+              if (coarse < target_coarse) base <= base + 12'(step_size);
+              else if (coarse == 4'd1)    base <= '0;
+              else                        base <= base - 12'(step_size);
               state  <= STROBE;
             end else if (job == FINAL) begin
               state <= FINISH;
@@ -329,7 +348,7 @@ module bedeye_sweep #(
               LEFT_WALK:
                 if (errored) begin
                   left_known  <= 1'b1;
-                  left_edge   <= here + 12'd1;
+                  left_edge   <= here + 12'd2;
                   left_coarse <= walk_coarse;
                   left_fine   <= walk_fine + 5'd1;
                   need_left   <= 1'b0;
@@ -353,7 +372,7 @@ module bedeye_sweep #(
               RIGHT_WALK:
                 if (errored) begin
                   right_known  <= 1'b1;
-                  right_edge   <= here - 12'd1;
+                  right_edge   <= here - 12'd2;
                   right_coarse <= walk_coarse;
                   right_fine   <= walk_fine - 5'd1;
                   need_right   <= 1'b0;
@@ -377,7 +396,7 @@ module bedeye_sweep #(
               LEFT_REFINE:
                 if (errored && left_fine != 5'd31 && left_edge < right_edge) begin
                   left_fine   <= left_fine + 5'd1;
-                  left_edge   <= left_edge + 12'd1;
+                  left_edge   <= left_edge + 12'd2;
                   target_fine <= left_fine + 5'd1;
                   state       <= MOVE;
                 end else begin
@@ -388,7 +407,7 @@ module bedeye_sweep #(
               RIGHT_REFINE:
                 if (errored && right_fine != 0 && right_edge > left_edge) begin
                   right_fine  <= right_fine - 5'd1;
-                  right_edge  <= right_edge - 12'd1;
+                  right_edge  <= right_edge - 12'd2;
                   target_fine <= right_fine - 5'd1;
                   state       <= MOVE;
                 end else begin
@@ -420,8 +439,8 @@ module bedeye_sweep #(
               target_fine   <= 5'd16;
               state         <= MOVE;
             end else begin
-              left_edge    <= offset + 12'(best_start);
-              right_edge   <= offset + 12'(run_end);
+              left_edge    <= base + {5'd0, best_start, 1'b0};
+              right_edge   <= base + {5'd0, run_end, 1'b0};
               left_coarse  <= base_coarse;
               left_fine    <= 5'(best_start);
               right_coarse <= base_coarse;
@@ -468,7 +487,8 @@ module bedeye_sweep #(
               state <= CENTRE;
             end
 
-          // ---- centre from both edges, or one edge and the half-width
+          // ---- centre from both edges, or one edge and the half-width, to
+          //      half a fine code
           CENTRE: begin
             if (left_known == right_known)
               center <= (left_edge + right_edge + 12'd1) >> 1;
@@ -476,11 +496,13 @@ module bedeye_sweep #(
               center <= left_edge + 12'(half_used);
             else
               center <= (right_edge > 12'(half_used)) ? right_edge - 12'(half_used) : '0;
+            one_edge <= left_known != right_known;
             if (left_known && right_known) begin
-              half_seen  <= (run_width > 12'd126) ? 6'd63 : 6'((run_width + 12'd1) >> 1);
+              half_seen  <= (run_width > 12'd253) ? 7'd127 : 7'((run_width + 12'd1) >> 1);
               half_valid <= 1'b1;
             end
             pick_coarse   <= '0;
+            pick_base     <= '0;
             pick_best     <= '0;
             pick_distance <= 12'hfff;
             state         <= PICK;
@@ -491,26 +513,27 @@ module bedeye_sweep #(
             if (pick_offset < pick_distance) begin
               pick_distance <= pick_offset;
               pick_best     <= pick_coarse;
+              pick_target   <= pick_code;
             end
             if (pick_coarse != coarse_max) begin
               pick_coarse <= pick_coarse + 4'd1;
+              pick_base   <= pick_base + 12'(step_size);
             end else begin
-              pick_coarse <= (pick_offset < pick_distance) ? pick_coarse : pick_best;
-              state       <= AIM;
+              state <= AIM;
             end
           end
 
           AIM: begin
             job           <= FINAL;
-            target_coarse <= pick_coarse;
-            target_fine   <= (pick_fine < 0) ? 5'd0 : (pick_fine > 13'sd31) ? 5'd31 : 5'(pick_fine);
+            target_coarse <= pick_best;
+            target_fine   <= pick_target;
             state         <= MOVE;
           end
 
           FINISH: begin
             busy  <= 1'b0;
             done  <= 1'b1;
-            moved <= (offset + 12'(fine)) != start_position;
+            moved <= here != start_position;
             state <= IDLE;
           end
 

@@ -8,6 +8,7 @@ bedeye_prbs7_chk.sv
 bedeye_dly_decode.sv
 bedeye_lane.sv
 bedeye_adapt_unit.sv
+bedeye_duty.sv
 bedeye_sweep.sv
 bedeye_sequencer.sv
 bedeye_apb.sv

@@ -25,6 +25,10 @@ module bedeye_reset_tb;
   logic [14:0]           dly_coarse_th;
   logic [30:0]           dly_fine_th;
   logic                  dly_upd;
+  logic [5:0]            duty;
+  logic                  dcd_chop;
+  logic                  dcd_strobe;
+  logic                  dcd_dec;
   logic                  psel;
   logic                  penable;
   logic                  pwrite;
@@ -44,12 +48,12 @@ module bedeye_reset_tb;
   always #251 tx_clk2g = ~tx_clk2g;
 
   localparam int OUTPUT_BITS = 1 + NBITS*8 + NBITS*17*6 + NBITS*5*6 + NBITS + NBITS + NBITS*2
-                             + 4 + 5 + 15 + 31 + 1 + 32 + 1 + 1 + 1 + 1 + 1;
+                             + 4 + 5 + 15 + 31 + 1 + 6 + 1 + 1 + 32 + 1 + 1 + 1 + 1 + 1;
 
-  // ---- register map: bit-select registers from 0x044 to 0x06c, the last at 0x070
+  // ---- register map: bit-select registers from 0x044 to 0x06c, the last at 0x084
   localparam logic [11:0] ADDR_BIT_SELECT = 12'h040;
-  localparam logic [11:0] ADDR_LAST       = 12'h070;
-  localparam logic [11:0] ADDR_UNMAPPED   = 12'h074;
+  localparam logic [11:0] ADDR_LAST       = 12'h084;
+  localparam logic [11:0] ADDR_UNMAPPED   = 12'h088;
 
   // PLANT_UNKNOWN marks that many output bits unknown, to check the count itself
   logic [OUTPUT_BITS-1:0] plant = '0;
@@ -58,7 +62,8 @@ module bedeye_reset_tb;
 `endif
 
   wire [OUTPUT_BITS-1:0] outputs = {rx_wclk, tx_d, trim, tap, cal, force_en, sel, dly_coarse,
-                                    dly_fine, dly_coarse_th, dly_fine_th, dly_upd, prdata, pready,
+                                    dly_fine, dly_coarse_th, dly_fine_th, dly_upd, duty, dcd_chop,
+                                    dcd_strobe, prdata, pready,
                                     pslverr, irq, train_done, train_fail} ^ plant;
 
   logic [OUTPUT_BITS-1:0] unknown;
@@ -128,6 +133,7 @@ module bedeye_reset_tb;
   always @(posedge rx_clk2g) begin
     rx_d <= {$random(seed), $random(seed), $random(seed), $random(seed)};
     rx_m <= $random(seed);
+    dcd_dec <= $random(seed);
   end
 
   initial begin
@@ -136,6 +142,7 @@ module bedeye_reset_tb;
     read_unknown = 0;
     rx_d         = '0;
     rx_m         = '0;
+    dcd_dec      = 1'b0;
     bus_idle();
 
     // ---- in reset, both clocks running; the step from x gives the falling edge

@@ -15,9 +15,19 @@ eight UIs. Word bit i is UI i, oldest first.
 Every bit has its own lane (bedeye_lane): seventeen trim registers with their successive-approximation
 search, the threshold and vmon taps, the conditioned monitor counters and one edge search. One shared unit
 (bedeye_adapt_unit) turns each lane's search into an edge and each lane's edges into new thresholds, one
-bit at a time. The delay sweep (bedeye_sweep) owns the shared delay code, and the sequencer
-(bedeye_sequencer) runs the steps, their time-outs and the status. All of it runs on the RX word clock, as
-does the APB port.
+bit at a time. The delay sweep (bedeye_sweep) owns the shared delay code, the duty step (bedeye_duty) owns
+the code of the clock path's duty-cycle corrector, and the sequencer (bedeye_sequencer) runs the steps,
+their time-outs and the status. All of it runs on the RX word clock, as does the APB port, except the
+detector strobe, which is timed in the 2 GHz domain.
+
+The duty corrector and the chopped quadrature detector are reached through the ports below.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| duty[5:0] | out | corrector code, offset binary, 32 after reset; a higher code lengthens p0 to p90 |
+| dcd_chop | out | swaps the detector's two branches |
+| dcd_strobe | out | the detector's comparator clock, one 500 ps pulse a word while decisions are taken |
+| dcd_dec | in | detector decision, held between strobes; dec XOR chop = 1 asks for a higher code |
 
 ## 2 Training
 
@@ -29,6 +39,7 @@ sets a done, a fail and a time-out bit in STATUS. The steps and the times measur
 
 | Step | Action | Time-out (µs) | Measured at tt / ss / ff (µs) |
 |---|---|---|---|
+| duty | beside step 1: duty code walked one step at a time, with chop 0 and then chop 1, until each decision flips, then set between the two flips | 4 | DUTY_TIME |
 | 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.3 / 1.3 / 1.3 |
 | 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.2 / 6.0 / 8.2 |
 | 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.4 / 33.5 |
@@ -37,9 +48,10 @@ sets a done, a fail and a time-out bit in STATUS. The steps and the times measur
 | 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.2 / 1.2 / 1.2 |
 
 The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those
-of steps 4 and 5 are summed over their rounds. The whole training took 46.1, 69.0 and 51.5 µs at tt, ss and
-ff, and at most 91 µs in any case of the logic bench, against the specification's 250 µs. The time-outs add
-up to 233 µs for three rounds.
+of steps 4 and 5 are summed over their rounds. DUTY_NOTE The whole training took 46.1, 69.0 and 51.5 µs at tt, ss and
+ff, and at most MAX_US µs in any case of the logic bench, against the specification's 250 µs. The time-outs
+add up to 235 µs for three rounds, with the duty step's 4 µs in place of the 2 µs of the offset step that it
+runs beside.
 
 Training needs the received clock, because every block of the receive side, the register port included,
 runs on its word clock. When that clock stops, every receive flop holds, and so do the trims, taps, cal,
@@ -55,6 +67,23 @@ the state in which it stopped, and the host resets it or writes a start to train
 A slicer whose search ends at code 0 or 63 is beyond the trim range. Its trim stays there, its bit is set in
 the bit-state register, and the step fails. An empty error-free run fails the sweep, and a bit whose
 thresholds cannot all be formed fails adaptation.
+
+The duty step sets the corrector so that p0 to p90 equals p90 to p180. It starts with the offset step and
+runs beside it, because neither the detector nor the corrector touches a slicer, and the sweep and every
+later step wait for it. From the code it holds (32 after reset), the code moves one step at a time with
+dcd_chop low in the direction that the decision asks, until the decision flips. It then moves with dcd_chop
+high until that decision flips. Each flip is taken midway between the two codes whose decisions differ,
+and the code nearest the mean of the two flips is kept, rounded up. The detector offset that changes sign
+with chop cancels in that mean. After every code or chop change the step waits DUTY_CFG settle words and
+then follows the majority of DUTY_CFG strobes decisions, one strobe a word. The strobe rises 500 ps after
+a word edge and dec is sampled on the next word edge, 1.5 ns later. The 16 words and 7 strobes of reset
+are placeholders until the detector's settling time is characterised.
+
+A flip that is not found before code 0 or 63 leaves the code at that end and sets DUTY range_end. The
+step's own time-out leaves the code where it stands and sets DUTY timeout. Either sets STATUS fail, and the
+rest of training runs with that code. DUTY_CFG skip leaves the step out. A write to DUTY sets the code
+while the step is not running, and the code walks there one step a word, so that no code change shortens a
+ck8 pulse by more than one step.
 
 ## 3 Adaptation
 
@@ -112,6 +141,13 @@ largest jump (16 words plus 9 words for each bit of the jump, about 24 ns of tim
 
 ## 4 Delay sweep
 
+Positions along the delay line are counted in half fine codes. Coarse code c starts at the sum of the
+steps of the codes below it (DELAY_STEP0 to DELAY_STEP2), each the delay from one coarse code to the next
+in half codes of the lower code's own fine law. A table whose coarse steps differ, or whose fine law
+changes from code to code, keeps every position in its place. The sweep adds or takes off one step each
+time it moves the coarse code, so the steps are written at configuration, before training. A step must lie
+between 2 and 63 half codes.
+
 The sweep moves coarse or fine by one unit at a time and strobes dly_upd one word after the thermometer lines
 change, so every code change reaches rx_dly as a single unit step. A simulation assertion checks this. Each
 code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit. The
@@ -119,12 +155,14 @@ coarse scan takes the middle code of the longest clean run of coarse codes. Of t
 whose middle lies nearer the middle of the table is taken, because an eye at either end of a short table can
 run past its first or last code. A coarse unit can be most of a UI, so such a run can span two eyes, and a
 middle code at the end of the table is replaced by the one below it. When the longest error-free run of the
-fine scan touches an end of the fine range, the sweep continues into the neighbouring coarse codes, assuming a
-coarse unit of DELAY_CFG coarse step fine codes, until it sees the edge. Each visible edge is then walked
-inward with the full count (SWEEP_CFG, 256 words) until a code is clean. The centre is the middle of the two
-edges, rounded up, or one edge and a half-width when the other lies beyond the range. The half-width is that
-of the last run of this training with both edges seen, or DELAY_CFG half width before such a run. The coarse
-code that puts the centre nearest fine 16 is chosen, and only an empty run is flagged.
+fine scan touches an end of the fine range, the sweep continues into the neighbouring coarse codes, from the
+first fine code past the base code's range, until it sees the edge. Each visible edge is then walked inward
+with the full count (SWEEP_CFG, 256 words) until a code is clean. The centre is the middle of the two edges
+to half a fine code, rounded up, or one edge and a half-width when the other lies beyond the range, which
+sets DELAY one_edge. The half-width is that of the last run of this training with both edges seen, or
+DELAY_CFG half_width before such a run, which is written at configuration from the delay line's
+characterisation. The coarse code that puts the centre nearest fine 16 is chosen, with the fine code
+rounded up to a whole code, and an empty run fails the step.
 
 ## 5 Registers
 
@@ -156,10 +194,9 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
 | 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 17, −17 | signed taps |
 | 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
-| | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
 | | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
 | 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 52, 15 | µs, 0 turns the time-out off |
-| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 39, 2 | µs |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim, duty | 7:0, 15:8, 23:16 | 39, 2, 4 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
 | | | settle_base | 15:8 | 16 | words of every tap wait |
 | | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
@@ -171,8 +208,9 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x034 | DELAY | coarse | 3:0 | 0 | read only |
 | | | fine | 12:8 | 16 | read only |
 | | | busy | 15 | 0 | sweep running |
-| | | centre | 27:16 | 0 | last centre, fine codes |
-| 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, fine codes |
+| | | centre | 27:16 | 0 | last centre, half fine codes |
+| | | one_edge | 28 | 0 | the last centre was set from one edge and the half-width |
+| 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, half fine codes |
 | 0x03C | SCAN_CFG | scan_words | 15:0 | 32 | words of a scan count |
 | 0x040 | BIT_SELECT | bit | 3:0 | 0 | bit shown by 0x044 to 0x06C |
 | 0x044 | TRIM0 | slicers 0 to 4 | 29:0 | 32 each | 6 bits a slicer, slicer k at 6(k − 0) |
@@ -192,6 +230,16 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | edge_ok_000 | 27 | 0 | usable edge of 000 |
 | 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
 | 0x070 | EVENTS | restart | 0 | 0 | read only, training was begun again by a start written while it ran |
+| 0x074 | DUTY_CFG | settle | 7:0 | 16 | words after each duty code or chop change |
+| | | strobes | 11:8 | 7 | decisions a code, majority taken |
+| | | skip | 16 | 0 | leave the duty step out |
+| 0x078 | DUTY | code | 5:0 | 32 | duty code; a write sets it while the step is not running |
+| | | done | 8 | 0 | read only, the duty step finished |
+| | | range_end | 9 | 0 | read only, no flip before code 0 or 63 |
+| | | timeout | 10 | 0 | read only, the duty step was stopped by its time-out |
+| 0x07C | DELAY_STEP0 | coarse steps 0 to 4 | 29:0 | 24 each | 6 bits a step, half fine codes from coarse code k to k + 1 at 6k |
+| 0x080 | DELAY_STEP1 | coarse steps 5 to 9 | 29:0 | 24 each | |
+| 0x084 | DELAY_STEP2 | coarse steps 10 to 14 | 29:0 | 24 each | |
 
 ## 6 Status
 
@@ -201,7 +249,7 @@ STATUS holds the bits below. In each 6-bit step field, bit 0 is the offset step 
 |---|---|---|
 | 0 | busy | training running |
 | 1 | done | training finished (also the irq and train_done outputs) |
-| 2 | fail | a step failed or the monitor trim hit a range end (also train_fail) |
+| 2 | fail | a step failed, the monitor trim hit a range end, or the duty step ended at a range end or by its time-out (also train_fail) |
 | 5:3 | step | current step, 7 when finished |
 | 11:6 | step_done | step finished |
 | 17:12 | step_fail | step failed or timed out; for steps 4 and 5, in their last round |
@@ -217,9 +265,9 @@ STATUS holds the bits below. In each 6-bit step field, bit 0 is the offset step 
 `make lint` reads the sources in all three tools and must print no warning. `make reset` runs the reset
 bench in Icarus, which drives every input, holds reset for sixteen RX cycles with both clocks running,
 and counts the output bits that are x or z in reset and after release. After release it reads every
-register from 0x000 to 0x070 for each of the sixteen bit selects, and one unmapped address, with every bus
+register from 0x000 to 0x084 for each of the sixteen bit selects, and one unmapped address, with every bus
 input unknown while psel is low, and adds the data bits of each read to the count. It prints
-`unknown_outputs` and `outputs_checked` (17,278 bits, of which 14,880 are read data), and stops with an
+`unknown_outputs` and `outputs_checked` (19,846 bits, of which 17,440 are read data), and stops with an
 error when a read answers pslverr wrongly or a bit select does not read back. A flop of the register block
 or of a PRBS checker that misses its reset shows as unknown read data. `make cells` synthesises the top with Yosys and the kit's RVT slow-corner libraries and
 prints the cell and flip-flop counts. `make smoke` runs training on a four-bit behavioural channel. The
