@@ -101,7 +101,40 @@ Params Params::from(const Figures& f)
     p.vref_tau_ns = f.number_or("vref_tau_ns", 12.0);
     p.vmon_tau_ns = f.number_or("vmon_tau_ns", 24.0);
     require(p.vref_tau_ns >= 0 && p.vmon_tau_ns >= 0, "line time constants must not be negative");
+
+    p.duty_ps_per_code = f.number("duty_ps_per_code");
+    p.duty_error = f.number("duty_error_ps");
+    p.duty_offset = f.number("duty_detector_offset_ps");
+    require(p.duty_ps_per_code > 0, "duty_ps_per_code must be positive");
+    p.duty_sigma = f.number_or("duty_detector_sigma_ps", 2.0);
+    require(p.duty_sigma >= 0, "duty_detector_sigma_ps must not be negative");
+    p.duty_raw_given = f.has("duty_detector_raw_ps");
+    p.duty_raw = f.number_or("duty_detector_raw_ps", 0.0);
     return p;
+}
+
+double Params::p0_to_p90(int duty_code) const
+{
+    return ui + duty_error + (duty_code - DUTY_MID) * duty_ps_per_code;
+}
+
+// ck8's high time sets p0 to p90 and p180 to p270, so p90 and p270 follow the code.
+Params Params::at_duty(int duty_code) const
+{
+    Params q = *this;
+    double shift = (duty_code - DUTY_MID) * duty_ps_per_code;
+    q.phase_error[1] += shift;
+    q.phase_error[3] += shift;
+    return q;
+}
+
+bool duty_decision(const Params& p, int duty_code, bool chop, double raw_offset_ps)
+{
+    double first = p.p0_to_p90(duty_code);
+    double second = 2 * p.ui - first;
+    double offset = (chop ? -raw_offset_ps : raw_offset_ps) + p.duty_offset;
+    bool shorter = first < second + offset;
+    return shorter != chop;
 }
 
 double Params::delay(int coarse_code, int fine_code) const
@@ -309,11 +342,17 @@ std::vector<uint8_t> prbs7(size_t count, unsigned seed)
 // streaming link
 // -----------------------------------------------------------------------------
 
-Link::Link(const Params& p, uint64_t seed) : p_(p), noise_(seed)
+Link::Link(const Params& p, uint64_t seed) : p_(p), noise_(seed), phase_at_mid_(p.phase_error)
 {
-    // Lag the RX cycles behind the TX cycles far enough that every bit a sample needs is sent.
-    double late = p_.clock_delay + p_.delay(int(p_.coarse.size()) - 1, FINES - 1) + 8 * p_.rj;
-    double early = p_.clock_delay - 8 * p_.rj;
+    // The detector's raw offset is drawn once a die, apart from the noise of the traffic.
+    Noise die(seed * 7919 + 101);
+    detector_raw_ = p_.duty_raw_given ? p_.duty_raw : p_.duty_sigma * die.gauss();
+
+    // Lag the RX cycles behind the TX cycles far enough that every bit a sample needs is sent,
+    // with p90 and p270 anywhere in the duty code's range.
+    double reach = DUTY_MID * p_.duty_ps_per_code;
+    double late = p_.clock_delay + p_.delay(int(p_.coarse.size()) - 1, FINES - 1) + 8 * p_.rj + reach;
+    double early = p_.clock_delay - 8 * p_.rj - reach;
     double skew_max = *std::max_element(p_.skew.begin(), p_.skew.end());
     double skew_min = *std::min_element(p_.skew.begin(), p_.skew.end());
     double e_max = *std::max_element(p_.phase_error.begin(), p_.phase_error.end());
@@ -363,6 +402,18 @@ void Link::set_delay(int coarse_code, int fine_code)
     if (d == delay_ && !victim_[0][0].value.empty())
         return;
     delay_ = d;
+    build_kernels();
+}
+
+void Link::set_duty(int code)
+{
+    if (code == duty_)
+        return;
+    duty_ = code;
+    double shift = (code - DUTY_MID) * p_.duty_ps_per_code;
+    p_.phase_error = phase_at_mid_;
+    p_.phase_error[1] += shift;
+    p_.phase_error[3] += shift;
     build_kernels();
 }
 

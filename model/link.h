@@ -19,6 +19,7 @@ constexpr int TAPS    = 64;
 constexpr int LINES   = 5;
 constexpr int MONITOR = 16;
 constexpr int FINES   = 32;
+constexpr int DUTY_MID = 32;
 
 // ---- figures of one corner
 struct Params {
@@ -41,11 +42,21 @@ struct Params {
     double noise = 0, rj = 0, supply_pp = 0;
     std::array<double, BITS> skew{};
     double vref_tau_ns = 0, vmon_tau_ns = 0;
+    // duty corrector and detector; phase_error holds the phases at code 32
+    double duty_ps_per_code = 0, duty_error = 0, duty_offset = 0, duty_sigma = 0;
+    bool duty_raw_given = false;
+    double duty_raw = 0;
 
     static Params from(const Figures& f);
     double delay(int coarse_code, int fine_code) const;
     double trim_shift(int code, double level) const;
+    double p0_to_p90(int duty_code) const;
+    Params at_duty(int duty_code) const;
 };
+
+// Chopped quadrature detector: dec for a strobe at a duty code, (dec XOR chop) = 1 asking for a
+// higher code. The raw offset flips sign with chop and the residual does not.
+bool duty_decision(const Params& p, int duty_code, bool chop, double raw_offset_ps);
 
 // ---- one response sampled on the UI grid at a fixed offset
 struct Kernel {
@@ -95,6 +106,9 @@ public:
 
     void push_tx(int bit, uint8_t byte);
     void set_delay(int coarse_code, int fine_code);
+    void set_duty(int code);
+    int duty() const { return duty_; }
+    double detector_raw_ps() const { return detector_raw_; }
     void step_lines(double dt_ns);
     void settle_lines();
     // One 2 GHz RX cycle: eight decisions a bit (bit i = UI i) and two monitor decisions.
@@ -124,6 +138,9 @@ private:
     uint64_t tx_count_ = 0;
     uint64_t lag_ = 0;
     double delay_ = 0;
+    int duty_ = DUTY_MID;
+    double detector_raw_ = 0;
+    std::array<double, PHASES> phase_at_mid_{};
     std::array<std::array<Kernel, PHASES>, BITS> victim_, xtalk_a_, xtalk_b_;
     std::array<std::array<int, PHASES>, BITS> peak_{};
     std::array<std::array<Lookup, PHASES>, BITS> lut_victim_, lut_a_, lut_b_;

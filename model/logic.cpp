@@ -171,6 +171,11 @@ int Logic::coarse() const { return top_->dly_coarse; }
 int Logic::fine() const { return top_->dly_fine; }
 bool Logic::update() const { return top_->dly_upd; }
 
+int Logic::duty() const { return top_->duty; }
+bool Logic::chop() const { return top_->dcd_chop; }
+bool Logic::strobe() const { return top_->dcd_strobe; }
+void Logic::set_dec(bool dec) { top_->dcd_dec = dec; }
+
 bool Logic::decode_ok() const
 {
     return is_thermometer(top_->dly_coarse_th, top_->dly_coarse, 15) &&

@@ -37,6 +37,10 @@ public:
     int fine() const;
     bool update() const;
     bool decode_ok() const;
+    int duty() const;
+    bool chop() const;
+    bool strobe() const;
+    void set_dec(bool dec);
 
     ApbOp* apb(bool write, uint32_t address, uint32_t data = 0);
     bool apb_idle() const { return queue_.empty(); }

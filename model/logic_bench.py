@@ -7,8 +7,9 @@
 A case file holds `name value` lines: `figures` (files in the case folder, the
 first that exists is used), `set` (a figure override), `apb_write ADDRESS VALUE`,
 `apb_write_at US ADDRESS VALUE` (a write that many microseconds after reset),
-`option` (model options), `max_us`, `calibration_failure yes` and
-`expect NAME OP NUMBER`.
+`option` (model options), `max_us`, `calibration_failure yes`,
+`expect NAME OP NUMBER` and `expect_either NAME OP NUMBER NAME OP NUMBER`,
+which is met when either of its two holds.
 """
 
 import argparse
@@ -71,7 +72,12 @@ def read_case(path):
         elif key == "expect":
             if len(values) != 3 or values[1] not in OPERATORS:
                 raise CaseError(f"{where}: expect takes NAME OP NUMBER")
-            case["expect"].append((values[0], values[1], float(values[2])))
+            case["expect"].append(((values[0], values[1], float(values[2])),))
+        elif key == "expect_either":
+            if len(values) != 6 or values[1] not in OPERATORS or values[4] not in OPERATORS:
+                raise CaseError(f"{where}: expect_either takes NAME OP NUMBER NAME OP NUMBER")
+            case["expect"].append(((values[0], values[1], float(values[2])),
+                                   (values[3], values[4], float(values[5]))))
         else:
             raise CaseError(f"{where}: unknown key {key}")
     if case["figures"] is None:
@@ -100,11 +106,15 @@ def judge(case, figures, returncode):
     if returncode != 0:
         return [f"model exited with {returncode}"]
     misses = []
-    for name, op, want in case["expect"]:
-        if name not in figures:
-            misses.append(f"{name} not printed")
-        elif not OPERATORS[op](figures[name], want):
-            misses.append(f"{name} is {figures[name]:g}, wants {op} {want:g}")
+    for choices in case["expect"]:
+        unmet = []
+        for name, op, want in choices:
+            if name not in figures:
+                unmet.append(f"{name} not printed")
+            elif not OPERATORS[op](figures[name], want):
+                unmet.append(f"{name} is {figures[name]:g}, wants {op} {want:g}")
+        if len(unmet) == len(choices):
+            misses.append(" or ".join(unmet))
     return misses
 
 

@@ -31,6 +31,8 @@ constexpr int    SEARCH_BITS    = 1 << 15;
 constexpr int    SEARCH_WINDOWS = 127;
 constexpr int    SEARCH_STRIDE  = 4;
 constexpr double BER_TARGET     = 1e-12;
+// The sweep's error-free run spans about three quarters of a UI at every corner
+constexpr double HALF_RUN_UI    = 0.375;
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -196,6 +198,8 @@ struct Run {
     uint64_t cycle = 0;
     int delay_jumps = 0, decode_errors = 0, beyond_table = 0;
     int coarse = -1, fine = -1;
+    int duty = DUTY_MID, duty_jumps = 0, strobes = 0;
+    bool dec = false, strobe_before = false;
     std::array<uint8_t, BITS> rx_d{}, rx_m{};
     Streams* record = nullptr;
     int step_code = -1;
@@ -226,6 +230,16 @@ struct Run {
         link.set_delay(c, f);
     }
 
+    // A duty code change of more than one step could shorten a ck8 pulse by more than a step.
+    void apply_duty()
+    {
+        int code = logic.duty();
+        if (std::abs(code - duty) > 1)
+            ++duty_jumps;
+        duty = code;
+        link.set_duty(code);
+    }
+
     void step()
     {
         for (int b = 0; b < BITS; ++b) {
@@ -235,6 +249,7 @@ struct Run {
                 for (int j = 0; j < 8; ++j)
                     record->bits[b].push_back((byte >> j) & 1);
         }
+        apply_duty();
         if (cycle >= link.lag_cycles()) {
             logic.read_controls(link.controls);
             apply_delay();
@@ -244,9 +259,18 @@ struct Run {
             rx_m.fill(0);
         }
         logic.set_rx(rx_d, rx_m);
+        logic.set_dec(dec);
         logic.cycle();
         link.step_lines(CYCLE_NS);
         ++cycle;
+
+        // the detector decides on each rising strobe and holds dec until the next
+        bool strobe = logic.strobe();
+        if (strobe && !strobe_before) {
+            dec = duty_decision(link.params(), duty, logic.chop(), link.detector_raw_ps());
+            ++strobes;
+        }
+        strobe_before = strobe;
     }
 
     // Poll the status register for the trace; a read takes a few word cycles.
@@ -290,10 +314,13 @@ struct Run {
             step();
         logic.set_reset(false);
 
-        // The delay line starts from the code the logic holds in reset.
+        // The delay line and the duty corrector start from the codes the logic holds in reset.
         coarse = logic.coarse();
         fine = logic.fine();
         link.set_delay(coarse, fine);
+        duty = logic.duty();
+        duty_jumps = 0;
+        link.set_duty(duty);
     }
 };
 
@@ -342,15 +369,16 @@ private:
     std::vector<int> last_;
 };
 
-void write_codes(const std::string& path, int bit, int coarse, int fine, const Controls& c)
+void write_codes(const std::string& path, int bit, int coarse, int fine, int duty, const Controls& c)
 {
     std::ofstream out(path);
     if (!out)
         throw std::runtime_error("cannot write codes " + path);
-    out << "# trained codes of one bit: delay, 17 trims, 5 taps (c11 c10 c01 c00 cm)\n";
+    out << "# trained codes of one bit: delay, duty, 17 trims, 5 taps (c11 c10 c01 c00 cm)\n";
     out << "bit     " << bit << "\n";
     out << "coarse  " << coarse << "\n";
     out << "fine    " << fine << "\n";
+    out << "duty    " << duty << "\n";
     out << "trim   ";
     for (int t : c.trim)
         out << " " << t;
@@ -360,6 +388,32 @@ void write_codes(const std::string& path, int bit, int coarse, int fine, const C
     out << "\n";
     if (!out)
         throw std::runtime_error("cannot write codes " + path);
+}
+
+// ---- delay table as the logic reads it
+struct DelayConfig {
+    int coarse_max = 0, half_width = 0;
+    std::array<int, DELAY_STEP_REGS * DELAY_STEPS_PER_REG> steps{};
+};
+
+// Each coarse step is counted in half codes of the fine law at the code below it, where the sweep
+// stands when it moves up. The half-width is HALF_RUN_UI of a UI in fine codes of coarse code 0.
+DelayConfig delay_config(const Params& p)
+{
+    DelayConfig d;
+    d.coarse_max = std::min<int>(int(p.coarse.size()) - 1, int(DELAY_COARSE_MAX_MASK));
+    auto fine_step = [&](int c) { return (p.fine_at[size_t(c)][FINES - 1] - p.fine_at[size_t(c)][0]) / (FINES - 1); };
+    if (fine_step(0) <= 0)
+        throw FiguresError("figure out of range: the fine law of coarse code 0 must rise");
+    d.steps.fill(24);
+    for (int c = 0; c < d.coarse_max; ++c) {
+        double step = fine_step(c);
+        if (step <= 0)
+            throw FiguresError("figure out of range: the fine law of coarse code " + std::to_string(c) + " must rise");
+        d.steps[size_t(c)] = std::clamp(int(std::lround(2 * (p.delay(c + 1, 0) - p.delay(c, 0)) / step)), 2, 63);
+    }
+    d.half_width = std::clamp(int(std::lround(HALF_RUN_UI * p.ui / fine_step(0))), 1, 63);
+    return d;
 }
 
 #ifdef BEDEYE_STAT_EYE
@@ -436,20 +490,26 @@ int train(const Options& o)
 
     run.reset();
     uint64_t start = run.cycle;
-    // Program the coarse range and the coarse step in fine codes from the delay table, as firmware
-    // would from the delay line's characterisation; the reset values suit the first lane's line.
+    // Program the delay table as firmware would from the delay line's characterisation: the coarse
+    // range, each coarse step in half fine codes of its own code, and the half-width of the sweep's
+    // error-free run. The reset values suit the first lane's line.
     std::vector<ApbOp*> written;
     if (o.delay_config) {
-        int coarse_max = std::min<int>(int(p.coarse.size()) - 1, int(DELAY_COARSE_MAX_MASK));
-        double unit = p.coarse.size() > 1 ? (p.coarse.back() - p.coarse.front()) / double(p.coarse.size() - 1) : 0;
-        double fine_step = (p.fine[FINES - 1] - p.fine[0]) / (FINES - 1);
-        int coarse_step = std::clamp(int(std::lround(unit / fine_step)), 1, 63);
+        DelayConfig d = delay_config(p);
         uint32_t config = run.read_register(REG_DELAY_CFG);
-        config = (config & ~(DELAY_COARSE_MAX_MASK | DELAY_COARSE_STEP_MASK)) | uint32_t(coarse_max) |
-                 (uint32_t(coarse_step) << DELAY_COARSE_STEP_LSB);
+        config = (config & ~(DELAY_COARSE_MAX_MASK | DELAY_HALF_WIDTH_MASK)) | uint32_t(d.coarse_max) |
+                 (uint32_t(d.half_width) << DELAY_HALF_WIDTH_LSB);
         written.push_back(run.logic.apb(true, REG_DELAY_CFG, config));
-        print("coarse_max_set", coarse_max);
-        print("coarse_step_set", coarse_step);
+        for (int r = 0; r < DELAY_STEP_REGS; ++r) {
+            uint32_t word = 0;
+            for (int i = 0; i < DELAY_STEPS_PER_REG; ++i)
+                word |= uint32_t(d.steps[size_t(r * DELAY_STEPS_PER_REG + i)]) << (i * DELAY_STEP_BITS);
+            written.push_back(run.logic.apb(true, REG_DELAY_STEP0 + 4 * uint32_t(r), word));
+        }
+        print("coarse_max_set", d.coarse_max);
+        print("half_width_set", d.half_width);
+        for (int c = 0; c < d.coarse_max; ++c)
+            print("coarse_step_set." + std::to_string(c), d.steps[size_t(c)]);
     }
     if (!o.after_done)
         for (const auto& w : o.writes)
@@ -536,6 +596,25 @@ int train(const Options& o)
     print("delay_jumps", run.delay_jumps);
     print("delay_decode_errors", run.decode_errors);
     print("delay_beyond_table", run.beyond_table);
+    uint32_t delay_state = run.read_register(REG_DELAY);
+    print("sweep_one_edge", (delay_state >> DELAY_ONE_EDGE_BIT) & 1);
+
+    // ---- duty step, against the code that puts p0 to p90 at one UI
+    uint32_t duty_state = run.read_register(REG_DUTY);
+    int duty = int(duty_state & DUTY_CODE_MASK);
+    if (duty != run.duty)
+        throw std::runtime_error("the duty register reads a code other than the duty port's");
+    double ideal = DUTY_MID - p.duty_error / p.duty_ps_per_code;
+    print("duty_code", duty);
+    print("duty_code_ideal", ideal);
+    print("duty_code_error", std::fabs(duty - ideal));
+    print("duty_residual_ps", p.p0_to_p90(duty) - p.ui);
+    print("duty_detector_raw_ps", run.link.detector_raw_ps());
+    print("duty_done", (duty_state >> DUTY_DONE_BIT) & 1);
+    print("duty_range_end", (duty_state >> DUTY_RANGE_BIT) & 1);
+    print("duty_timeout", (duty_state >> DUTY_TIMEOUT_BIT) & 1);
+    print("duty_jumps", run.duty_jumps);
+    print("duty_strobes", run.strobes);
 
     // ---- traffic after training, logic still in the loop
     std::array<Controls, BITS> codes = run.link.controls;
@@ -573,15 +652,16 @@ int train(const Options& o)
     // after one more register read. The traffic repeats every 127 UI on each of the four phases, so 127
     // windows four UI apart hold every alignment of the noise on the pattern, and their median does not
     // depend on where the record starts.
+    const Params at_duty = p.at_duty(duty);
     if (o.search && !o.no_data) {
         double search_start = cpu_seconds();
-        Params q = p;
+        Params q = at_duty;
         if (!o.noise)
             q.noise = q.rj = 0;
         WindowedErrors t = threshold_errors_windowed(q, sent, codes, run.coarse, run.fine, o.seed, SEARCH_BITS,
                                                      SEARCH_WINDOWS, SEARCH_STRIDE);
         if (o.verbose) {
-            threshold_errors(p, sent, codes, run.coarse, run.fine, o.noise, o.seed, true);
+            threshold_errors(at_duty, sent, codes, run.coarse, run.fine, o.noise, o.seed, true);
             for (size_t w = 0; w < t.worst_mv.size(); ++w)
                 std::fprintf(stderr, "window %3zu worst %6.2f mV\n", w, t.worst_mv[w]);
         }
@@ -602,7 +682,7 @@ int train(const Options& o)
         if (closed == 0 && o.margin) {
             int margin_bit = -1;
             print("timing_margin_ui",
-                  timing_margin_ui(p, f, run.coarse, run.fine, codes, o.bathtub_out, o.verbose, margin_bit));
+                  timing_margin_ui(at_duty, f, run.coarse, run.fine, codes, o.bathtub_out, o.verbose, margin_bit));
             print("timing_margin_bit", margin_bit);
         }
         print("ber_target", BER_TARGET);
@@ -613,7 +693,7 @@ int train(const Options& o)
 
     // ---- sampling point against the eye in time
     if (!o.no_data) {
-        Centring c = eye_in_time(p, sent, codes, p.delay(run.coarse, run.fine), 1024);
+        Centring c = eye_in_time(at_duty, sent, codes, p.delay(run.coarse, run.fine), 1024);
         print("eye_found_in_time", c.found);
         print("sampling_inside_eye", c.inside);
         print("eye_edges_visible", c.edges_visible);
@@ -643,7 +723,7 @@ int train(const Options& o)
     print("rj_ps_rms", p.rj);
     print("noise_mv_rms", p.noise);
     if (!o.codes_out.empty())
-        write_codes(o.codes_out, o.codes_bit, run.coarse, run.fine, codes[o.codes_bit]);
+        write_codes(o.codes_out, o.codes_bit, run.coarse, run.fine, duty, codes[o.codes_bit]);
     print("cpu_s", cpu_seconds());
     return 0;
 }
@@ -662,6 +742,10 @@ int eye(const Options& o)
     if (bit < 0 || bit >= BITS)
         throw FiguresError("codes: bit must be 0 to 15");
     int coarse = int(codes.number("coarse")), fine = int(codes.number("fine"));
+    double duty = codes.number("duty");
+    if (duty < 0 || duty > 63 || duty != std::floor(duty))
+        throw FiguresError("codes: duty must be a whole number 0 to 63");
+    p = p.at_duty(int(duty));
     auto trims = codes.list("trim", SLICERS);
     auto taps = codes.list("tap", LINES);
     std::array<int, LINES> tap{};

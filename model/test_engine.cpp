@@ -72,6 +72,7 @@ static std::string channel_text(double c0 = 200, double h1 = 60, double h2 = 20,
     for (int k = 0; k < 64; ++k)
         f << " " << 50 + 5 * k;
     f << "\nnoise_mv_rms 0\nrj_ps_rms 0\n";
+    f << "duty_ps_per_code 1\nduty_error_ps 0\nduty_detector_offset_ps 0\n";
     return f.str();
 }
 
@@ -120,6 +121,60 @@ static void test_figures()
     Params p = Params::from(per_bit);
     near(p.offset[3][16], 17, 0, "per-bit offset override");
     near(p.offset[4][16], 0, 0, "other bits keep the shared offsets");
+}
+
+// ---- channel text without one figure
+static std::string without(const std::string& name)
+{
+    std::string text = channel_text();
+    auto at = text.find("\n" + name + " ") + 1;
+    return text.substr(0, at) + text.substr(text.find('\n', at) + 1);
+}
+
+static void test_duty()
+{
+    for (const char* name : {"duty_ps_per_code", "duty_error_ps", "duty_detector_offset_ps"}) {
+        Figures f;
+        f.parse(without(name), "test");
+        check(throws([&] { Params::from(f); }), std::string("missing ") + name + " fails");
+    }
+    check(throws([] { channel("duty_ps_per_code 0\n"); }), "a zero duty step fails");
+    check(throws([] { channel("duty_ps_per_code -1\n"); }), "a negative duty step fails");
+
+    // p0 to p90 follows the code from the duty error at code 32
+    Params p = channel("duty_ps_per_code 1.5\nduty_error_ps 3\n");
+    near(p.p0_to_p90(32), 65.5, 1e-9, "p0 to p90 at code 32");
+    near(p.p0_to_p90(30), 62.5, 1e-9, "p0 to p90 two codes down");
+    Params q = p.at_duty(36);
+    near(q.phase_error[0], 0, 0, "p0 stays at code 36");
+    near(q.phase_error[1], 6, 1e-9, "p90 moves 4 steps");
+    near(q.phase_error[2], 0, 0, "p180 stays");
+    near(q.phase_error[3], 6, 1e-9, "p270 moves 4 steps");
+
+    // (dec XOR chop) = 1 asks for a higher code
+    auto up = [](const Params& q, int code, bool chop, double raw) { return duty_decision(q, code, chop, raw) != chop; };
+    check(!up(p, 32, false, 0) && !up(p, 32, true, 0), "long p0 to p90 asks down under both chops");
+    check(up(p, 29, false, 0) && up(p, 29, true, 0), "short p0 to p90 asks up under both chops");
+    check(duty_decision(p, 29, false, 0) && !duty_decision(p, 29, true, 0), "chop inverts dec");
+
+    // the raw offset flips with chop and the residual does not
+    Params even = channel();
+    check(up(even, 32, false, 2) && !up(even, 32, true, 2), "a raw offset asks up with chop 0, down with chop 1");
+    check(!up(even, 32, false, -2) && up(even, 32, true, -2), "a negative raw offset asks the other ways");
+    Params residual = channel("duty_detector_offset_ps 2\n");
+    check(up(residual, 32, false, 0) && up(residual, 32, true, 0), "the residual asks up under both chops");
+
+    // With a raw offset of 3 ps the flips lie at 33.5 and 30.5, either side of 32.
+    check(up(even, 33, false, 3) && !up(even, 34, false, 3), "chop 0 flips between 33 and 34");
+    check(up(even, 30, true, 3) && !up(even, 31, true, 3), "chop 1 flips between 30 and 31");
+
+    // the die's raw offset: given, or drawn from the sigma with the seed
+    near(Link(channel("duty_detector_raw_ps 1.25\n"), 1).detector_raw_ps(), 1.25, 0, "given raw offset");
+    near(Link(channel("duty_detector_sigma_ps 0\n"), 1).detector_raw_ps(), 0, 0, "no sigma, no offset");
+    double a = Link(channel(), 1).detector_raw_ps(), b = Link(channel(), 1).detector_raw_ps();
+    double c = Link(channel(), 2).detector_raw_ps();
+    check(a != 0 && a == b && a != c, "the drawn offset follows the seed");
+    check(std::fabs(a) < 8 && std::fabs(c) < 8, "the drawn offset is of the stated sigma");
 }
 
 static void test_delay_table()
@@ -502,7 +557,7 @@ static void test_eye_in_time()
     f << "\ntrim_levels_mv 50 200 370\ntrim_step_mv 3 3 3\ntrim_span_mv -96 93\nclk_q_ps 30\nhandoff_ps 40\ntap_mv";
     for (int k = 0; k < 64; ++k)
         f << " " << 50 + 5 * k;
-    f << "\nnoise_mv_rms 0\nrj_ps_rms 0\n";
+    f << "\nnoise_mv_rms 0\nrj_ps_rms 0\nduty_ps_per_code 1\nduty_error_ps 0\nduty_detector_offset_ps 0\n";
     Figures figures;
     figures.parse(f.str(), "test");
     Params p = Params::from(figures);
@@ -540,6 +595,7 @@ int main()
 {
     test_figures();
     test_delay_table();
+    test_duty();
     test_trim_law();
     test_prbs_and_noise();
     test_bus_and_eye();

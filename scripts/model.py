@@ -1126,16 +1126,17 @@ def run_model(args):
 
 
 def read_codes(path):
-    """Codes file of one bit: coarse, fine, 17 trims and 5 taps."""
+    """Codes file of one bit: coarse, fine, duty, 17 trims and 5 taps."""
     figures = read_figures(path)
-    for name, count in (("coarse", 1), ("fine", 1), ("trim", len(SLICERS)),
+    for name, count in (("coarse", 1), ("fine", 1), ("duty", 1), ("trim", len(SLICERS)),
                         ("tap", len(TAP_LINES))):
         if len(figures.get(name, [])) != count:
             raise BenchError(f"{path}: {name} needs {count} values")
-    values = [v for name in ("coarse", "fine", "trim", "tap") for v in figures[name]]
+    values = [v for name in ("coarse", "fine", "duty", "trim", "tap") for v in figures[name]]
     if any(v != int(v) or not 0 <= v <= 63 for v in values):
         raise BenchError(f"{path}: codes must be whole numbers 0 to 63")
     return {"coarse": int(figures["coarse"][0]), "fine": int(figures["fine"][0]),
+            "duty": int(figures["duty"][0]),
             "trims": dict(zip(SLICERS, (int(v) for v in figures["trim"]))),
             "taps": dict(zip(("11", "10", "01", "00", "mon"), (int(v) for v in figures["tap"])))}
 
@@ -1143,7 +1144,10 @@ def read_codes(path):
 def write_codes(path, codes, bit=0):
     trims = " ".join(str(codes["trims"][s]) for s in SLICERS)
     taps = " ".join(str(codes["taps"][k]) for k in ("11", "10", "01", "00", "mon"))
+    if not 0 <= codes["duty"] <= 63:
+        raise BenchError(f"duty code {codes['duty']} is not 0 to 63")
     Path(path).write_text(f"bit    {bit}\ncoarse {codes['coarse']}\nfine   {codes['fine']}\n"
+                          f"duty   {codes['duty']}\n"
                           f"trim   {trims}\ntap    {taps}\n")
 
 
@@ -1196,7 +1200,7 @@ def lane_codes(header, netlist, folder, bit=LANE_BIT):
                                   netlist=netlist, mismatch=False)
     rows, codes = train(path, path.parent, bit)
     rows.pop("timing_margin_ui", None)
-    return {"coarse": codes["coarse"], "fine": codes["fine"],
+    return {"coarse": codes["coarse"], "fine": codes["fine"], "duty": codes["duty"],
             "trims": [codes["trims"][name] for name in SLICERS],
             "taps": [codes["taps"][key] for key in ("11", "10", "01", "00", "mon")],
             "figures": path, "rows": rows, "bit": bit, "cpu": cpu}
@@ -1206,7 +1210,7 @@ def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None
     """The model's eye in volts at the codes lane_codes found, for the lane's
     sent bits and its neighbours' bits, with the model's stated deterministic
     jitter."""
-    codes = {"coarse": found["coarse"], "fine": found["fine"],
+    codes = {"coarse": found["coarse"], "fine": found["fine"], "duty": found["duty"],
              "trims": dict(zip(SLICERS, found["trims"])),
              "taps": dict(zip(("11", "10", "01", "00", "mon"), found["taps"]))}
     height = model_eye(found["figures"], folder, codes, bits, neighbours[0], neighbours[1],

@@ -37,13 +37,15 @@ def figures(path, c0=200.0, h1=60.0, h2=20.0, extra=""):
         "trim_levels_mv 50 200 370", "trim_step_mv 3 3 3", "trim_span_mv -96 93",
         "clk_q_ps 30", "handoff_ps 40", "tap_mv " + " ".join(str(50 + 5 * k) for k in range(64)),
         "noise_mv_rms 0", "rj_ps_rms 0",
+        "duty_ps_per_code 1", "duty_error_ps 0", "duty_detector_offset_ps 0",
     ]
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
 
-def codes(path, taps, bit=3):
-    path.write_text(f"bit {bit}\ncoarse 0\nfine 0\ntrim {' '.join(['32'] * 17)}\ntap {' '.join(map(str, taps))}\n")
+def codes(path, taps, bit=3, duty="duty 32\n"):
+    path.write_text(f"bit {bit}\ncoarse 0\nfine 0\n{duty}trim {' '.join(['32'] * 17)}\n"
+                    f"tap {' '.join(map(str, taps))}\n")
     return path
 
 
@@ -106,6 +108,38 @@ def test_eye_bad_codes_fail(tmp_path):
     r = model("eye", "--figures", figures(tmp_path / "f.fig"), "--codes", codes(tmp_path / "c", [26, 22, 14, 64, 20]),
               "--bits", prbs_bits(tmp_path / "b"))
     assert r.returncode != 0
+
+
+@pytest.mark.parametrize("duty", ["", "duty 64\n", "duty 31.5\n"])
+def test_eye_bad_duty_code_fails(tmp_path, duty):
+    r = model("eye", "--figures", figures(tmp_path / "f.fig"), "--codes",
+              codes(tmp_path / "c", [26, 22, 14, 10, 20], duty=duty), "--bits", prbs_bits(tmp_path / "b"))
+    assert r.returncode == 3
+    assert "duty" in r.stderr
+    assert "eye_height_mv" not in r.stdout
+
+
+def test_eye_follows_the_duty_code(tmp_path):
+    # A 200 mV triangle 40 ps either side of its peak, sampled on its peak by p0 and p180: at 2 ps
+    # a step, code 42 puts p90 and p270 20 ps late, where a one reaches 100 mV, and code 27 10 ps
+    # early, where it reaches 150 mV. The triangle leaves no inter-symbol interference, and no
+    # deterministic jitter is added.
+    path = figures(tmp_path / "f.fig")
+    triangle = " ".join(f"{max(0.0, 200 * (1 - abs(i * 0.5 - 62.5) / 40)):g}" for i in range(301))
+    lines = []
+    for line in path.read_text().splitlines():
+        name = line.split()[0]
+        lines.append({"pulse_victim_mv": "pulse_victim_mv " + triangle, "clock_delay_ps": "clock_delay_ps 62.5",
+                      "duty_ps_per_code": "duty_ps_per_code 2"}.get(name, line))
+    path.write_text("\n".join(lines) + "\ndj_ui_pp 0\n")
+    heights = {}
+    for code in (32, 42, 27):
+        r = model("eye", "--figures", path, "--codes", codes(tmp_path / "c", [10] * 5, duty=f"duty {code}\n"),
+                  "--bits", prbs_bits(tmp_path / "b"))
+        heights[code] = figure(r, "eye_height_mv")
+    assert heights[32] == pytest.approx(200.0, abs=0.5)
+    assert heights[42] == pytest.approx(100.0, abs=0.5)
+    assert heights[27] == pytest.approx(150.0, abs=0.5)
 
 
 # -----------------------------------------------------------------------------
@@ -180,6 +214,29 @@ def test_missing_figure_fails(tmp_path):
     assert "handoff_ps is missing" in r.stderr
 
 
+@pytest.mark.parametrize("name", ["duty_ps_per_code", "duty_error_ps", "duty_detector_offset_ps"])
+def test_missing_duty_figure_fails(tmp_path, name):
+    path = figures(tmp_path / "f.fig")
+    path.write_text("\n".join(l for l in path.read_text().splitlines() if not l.startswith(name + " ")) + "\n")
+    r = model("train", "--figures", path)
+    assert r.returncode == 3
+    assert f"{name} is missing" in r.stderr
+    assert "training_us" not in r.stdout
+
+
+def test_delay_table_written_from_figures(tmp_path):
+    # Coarse codes 20 ps apart: 40 half codes of coarse code 0's 1 ps law, 20 of coarse code 1's 2 ps
+    # law. The half-width is 0.375 UI, 23.4 ps, in 1 ps codes.
+    extra = "dly_fine_c1_ps " + " ".join(str(2 * i) for i in range(32)) + "\n"
+    r = model("train", "--figures", figures(tmp_path / "f.fig", extra=extra), "--max-us", "0.5", "--no-search",
+              "--no-margin")
+    assert r.returncode == 0, r.stderr
+    assert figure(r, "coarse_max_set") == 2
+    assert figure(r, "coarse_step_set.0") == 40
+    assert figure(r, "coarse_step_set.1") == 20
+    assert figure(r, "half_width_set") == 23
+
+
 def test_garbled_figure_fails(tmp_path):
     r = model("train", "--figures", figures(tmp_path / "f.fig", extra="noise_mv_rms one\n"))
     assert r.returncode != 0
@@ -216,7 +273,11 @@ def test_case_reading(tmp_path):
     assert case["apb"] == [(0x14, 0x2010E)]
     assert case["apb_at"] == [(20.0, 0x4, 0x3FD)]
     assert case["calibration_failure"]
+    assert case["expect"] == [(("a", "<=", 5.0),)]
+    either = lb.read_case(write_case(tmp_path, "figures base.fig\nexpect_either a <= 0.05 b == 1\n"))
+    assert either["expect"] == [(("a", "<=", 0.05), ("b", "==", 1.0))]
     for text in ("expect a <= 5\n", "figures base.fig\n", "figures base.fig\nexpect a =< 5\n",
+                 "figures base.fig\nexpect_either a <= 5\n", "figures base.fig\nexpect_either a <= 5 b =< 1\n",
                  "figures base.fig\nexpect a <= 5\nwhatever 1\n",
                  "figures base.fig\nexpect a <= 5\napb_write_at 20 0x4\n"):
         with pytest.raises(lb.CaseError):
@@ -224,7 +285,7 @@ def test_case_reading(tmp_path):
 
 
 def test_judge_both_orders_and_missing():
-    case = {"expect": [("x", "<=", 5.0), ("y", ">=", 1.0)]}
+    case = {"expect": [(("x", "<=", 5.0),), (("y", ">=", 1.0),)]}
     assert lb.judge(case, {"x": 4.9, "y": 1.0}, 0) == []
     assert len(lb.judge(case, {"x": 5.1, "y": 1.0}, 0)) == 1
     assert len(lb.judge(case, {"x": 1.0, "y": 0.0}, 0)) == 1
@@ -232,9 +293,19 @@ def test_judge_both_orders_and_missing():
     assert len(lb.judge(case, {"x": 1.0, "y": 2.0}, 3)) == 1
 
 
+def test_judge_either_of_two():
+    case = {"expect": [(("x", "<=", 0.05), ("flag", "==", 1.0))]}
+    assert lb.judge(case, {"x": 0.04, "flag": 0.0}, 0) == []
+    assert lb.judge(case, {"x": 0.2, "flag": 1.0}, 0) == []
+    assert lb.judge(case, {"x": 0.04}, 0) == []
+    misses = lb.judge(case, {"x": 0.2, "flag": 0.0}, 0)
+    assert misses == ["x is 0.2, wants <= 0.05 or flag is 0, wants == 1"]
+    assert len(lb.judge(case, {}, 0)) == 1
+
+
 def test_judge_crash_is_one_miss_without_expectations():
     # figures printed before a crash are not judged, so no unmet-expectation text appears
-    case = {"expect": [("x", "<=", 5.0), ("y", ">=", 1.0)]}
+    case = {"expect": [(("x", "<=", 5.0),), (("y", ">=", 1.0),)]}
     assert lb.judge(case, {"x": 9.0, "y": 0.0}, 4) == ["model exited with 4"]
     assert lb.judge(case, {}, 3) == ["model exited with 3"]
 
@@ -296,6 +367,7 @@ def test_wrapper_reads_the_chosen_bits_codes(stub_model, tmp_path):
              for line in out.read_text().splitlines() if line and not line.startswith("#")}
     assert codes["bit"] == [5]
     assert codes["coarse"] == [2] and codes["fine"] == [9]
+    assert codes["duty"] == [20]
     assert codes["trim"] == [(5 * 17 + k) % 64 for k in range(17)]
     assert codes["tap"] == [(5 * 5 + l + 7) % 64 for l in range(5)]
     assert figure(r, "delay_decode_errors") == 0

@@ -918,18 +918,27 @@ def test_garbled_figures_file_raises(tmp_path):
 
 
 def test_codes_round_trip_and_garbled(tmp_path):
-    codes = {"coarse": 2, "fine": 17,
+    codes = {"coarse": 2, "fine": 17, "duty": 29,
              "trims": {s: 20 + k for k, s in enumerate(model.SLICERS)},
              "taps": {"11": 40, "10": 30, "01": 20, "00": 10, "mon": 25}}
     path = tmp_path / "codes.txt"
     model.write_codes(path, codes, 3)
     assert model.read_codes(path) == codes
-    path.write_text("coarse 2\nfine 17\ntrim 1 2 3\ntap 1 2 3 4 5\n")
+    assert "duty   29\n" in path.read_text()
+    path.write_text("coarse 2\nfine 17\nduty 32\ntrim 1 2 3\ntap 1 2 3 4 5\n")
     with pytest.raises(model.BenchError, match="trim"):
         model.read_codes(path)
-    path.write_text("coarse 2\nfine 64\ntrim " + "32 " * 17 + "\ntap 1 2 3 4 5\n")
+    path.write_text("coarse 2\nfine 64\nduty 32\ntrim " + "32 " * 17 + "\ntap 1 2 3 4 5\n")
     with pytest.raises(model.BenchError):
         model.read_codes(path)
+    path.write_text("coarse 2\nfine 17\ntrim " + "32 " * 17 + "\ntap 1 2 3 4 5\n")
+    with pytest.raises(model.BenchError, match="duty"):
+        model.read_codes(path)
+    path.write_text("coarse 2\nfine 17\nduty 64\ntrim " + "32 " * 17 + "\ntap 1 2 3 4 5\n")
+    with pytest.raises(model.BenchError, match="whole numbers"):
+        model.read_codes(path)
+    with pytest.raises(model.BenchError, match="duty"):
+        model.write_codes(path, dict(codes, duty=64), 3)
 
 
 # =============================================================================

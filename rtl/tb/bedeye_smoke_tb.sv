@@ -12,6 +12,7 @@ module bedeye_smoke_tb;
   localparam real   FINE_PS   = 1.5;
   localparam real   COARSE_PS = 30.0;
   localparam real   TRIM_MV   = 3.0;
+  localparam real   DUTY_PS   = 1.0;
 
   // ---- channel, bus in mV for a 0/1 stream
   real bus_zero   = 20.0;
@@ -21,6 +22,8 @@ module bedeye_smoke_tb;
   real cursor_h2  = 24.0;
   real eye_half   = 12.0;
   real clock_ps   = 10.0;
+  real duty_error = 6.0;
+  real dcd_raw    = 1.5;
   real offset_mv [NBITS][17];
 
   logic rx_clk2g = 1'b0;
@@ -41,6 +44,10 @@ module bedeye_smoke_tb;
   logic [14:0]           dly_coarse_th;
   logic [30:0]           dly_fine_th;
   logic                  dly_upd;
+  logic [5:0]            duty;
+  logic                  dcd_chop;
+  logic                  dcd_strobe;
+  logic                  dcd_dec = 1'b0;
   logic                  psel    = 1'b0;
   logic                  penable = 1'b0;
   logic                  pwrite  = 1'b0;
@@ -132,6 +139,16 @@ module bedeye_smoke_tb;
   end
 
   // ===========================================================================
+  // Quadrature detector
+  // ===========================================================================
+  // p0 to p90 against p90 to p180, with a raw offset that changes sign with chop
+  always @(posedge dcd_strobe) begin
+    real first;
+    first    = UI_PS + duty_error + DUTY_PS * (real'(duty) - 32.0);
+    dcd_dec <= (first < 2.0 * UI_PS - first + (dcd_chop ? -dcd_raw : dcd_raw)) ^ dcd_chop;
+  end
+
+  // ===========================================================================
   // APB
   // ===========================================================================
   task automatic apb_read(input logic [11:0] address, output logic [31:0] data);
@@ -202,10 +219,13 @@ module bedeye_smoke_tb;
     $display("status = %08h  busy %0d done %0d fail %0d step_done %06b step_fail %06b timeout %06b passes %0d rounds %0d",
              status, status[0], status[1], status[2], status[11:6], status[17:12], status[23:18],
              status[27:25], status[29:28]);
+    apb_read(12'h078, value);
+    $display("duty code %0d done %0d range_end %0d timeout %0d", value[5:0], value[8], value[9], value[10]);
     apb_read(12'h034, value);
-    $display("delay coarse %0d fine %0d centre %0d", value[3:0], value[12:8], value[27:16]);
+    $display("delay coarse %0d fine %0d centre %0d (half codes) one_edge %0d", value[3:0], value[12:8],
+             value[27:16], value[28]);
     apb_read(12'h038, value);
-    $display("edges left %0d right %0d", value[11:0], value[27:16]);
+    $display("edges left %0d right %0d (half codes)", value[11:0], value[27:16]);
     apb_read(12'h00c, value);
     $display("bit flags %08h", value);
     for (int b = 0; b < NBITS; b++) begin

@@ -21,6 +21,10 @@ module bedeye_logic #(parameter int NBITS = 16) (
   output logic [14:0]           dly_coarse_th,
   output logic [30:0]           dly_fine_th,
   output logic                  dly_upd,
+  output logic [5:0]            duty,
+  output logic                  dcd_chop,
+  output logic                  dcd_strobe,
+  input  logic                  dcd_dec,
   input  logic                  psel,
   input  logic                  penable,
   input  logic                  pwrite,
@@ -89,6 +93,11 @@ module bedeye_logic #(parameter int NBITS = 16) (
   always_ff @(posedge rx_wclk or negedge rst_n)
     if (!rst_n) register <= 32'h0000_0a14;
     else if (psel && penable && pwrite) register <= pwdata;
+
+  // ---- the duty code follows the register, as the real one reads back its port
+  assign duty       = register[5:0];
+  assign dcd_chop   = 1'b0;
+  assign dcd_strobe = 1'b0;
 
   assign prdata  = register;
   assign pready  = 1'b1;

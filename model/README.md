@@ -26,11 +26,23 @@ The five lines of each bit (v11, v10, v01, v00 and vmon) follow their taps with 
 delay line takes the logic's binary code whenever dly_upd is high, and the model counts any update that
 moves coarse or fine by more than one unit, and any thermometer line that disagrees with the binary code.
 
+The duty corrector moves p90 and p270 by (code − 32) × duty_ps_per_code from the phase errors of the
+figures, which hold the phases at code 32, and the model counts any code change of more than one step.
+The detector is taken as its equation. At duty code N, p0 to p90 is one UI plus duty_error_ps plus
+(N − 32) × duty_ps_per_code, and p90 to p180 is two UI less p0 to p90. On each rising dcd_strobe the
+detector finds p0 to p90 shorter when it is less than p90 to p180 plus its offset, and drives dcd_dec so
+that dec XOR chop is 1 when it is shorter. The offset is the die's raw offset, which changes sign with
+chop, plus duty_detector_offset_ps, which does not. The raw offset is drawn once for the die from
+duty_detector_sigma_ps with a seed of its own derived from the model's seed, or given as
+duty_detector_raw_ps. The detector has no noise, so every strobe of one code and chop decides alike.
+
 ## 2 Figures
 
 The model reads the figures of the working interface between the block benches and the model. Files
 given later override earlier ones figure by figure, and a missing or non-numeric figure stops the model
-with exit code 3. The figures below are the model's own and have stated defaults.
+with exit code 3. The duty figures (duty_ps_per_code, duty_error_ps and duty_detector_offset_ps) are
+required like those of the blocks, and duty_error_ps is expected to agree with the p90 phase error. The
+figures below are the model's own and have stated defaults.
 
 | Figure | Default | Meaning |
 |---|---|---|
@@ -42,6 +54,8 @@ with exit code 3. The figures below are the model's own and have stated defaults
 | supply_mv_pp | 0 | bus noise from the ones driven across the group, peak to peak |
 | phase_sigma_ps | 0 | worst phase error from mismatch, taken off one side of the timing margin |
 | dj_ui_pp | 0.05 | deterministic jitter of the statistical eye beyond ISI and crosstalk |
+| duty_detector_sigma_ps | 2 | sigma of the detector's raw offset, in ps of p0 to p90 against p90 to p180 |
+| duty_detector_raw_ps | drawn | the die's raw detector offset, in place of the draw |
 
 ## 3 Use
 
@@ -55,9 +69,18 @@ The model is built by `make -C model` (Verilator 5 from the PATH) and run as fol
 
 The train mode resets the logic, runs it until train_done, and then runs 2^15 + 1016 more UIs with the logic
 in the loop. Those bits are compared with the decisions taken (post_training_errors), and the same bits feed
-the exhaustive search. Unless `--no-delay-config` is given, it first writes the coarse range (the delay
-table's last code) and the coarse step in fine codes into the delay configuration register, as firmware would
-from the delay line's characterisation.
+the exhaustive search, the eye in time and the timing margin, all with p90 and p270 at the trained duty
+code. The codes file that `--codes-out` writes holds the bit, coarse, fine, duty, the 17 trims and the 5
+taps, and the eye mode requires the same lines.
+
+Unless `--no-delay-config` is given, the train mode first writes the delay table into the logic, as
+firmware would from the delay line's characterisation. The coarse range is the table's last code (at
+most 15). Coarse step c is the delay from coarse code c to c + 1 at fine code 0, divided by the mean fine
+step of coarse code c (its fine law's span over 31 codes), in half codes, rounded and kept within 2 to 63.
+The half-width that the sweep uses when it sees one edge of the eye is 0.375 UI in mean fine steps of
+coarse code 0, rounded, because the error-free run of delays spans about three quarters of a UI at every
+corner (eye_width_ps 49.7, 45.7 and 49.1 ps, 0.80, 0.73 and 0.79 UI, in the corner cases at tt, ss and
+ff of the logic bench).
 
 Options `--apb-write ADDRESS=VALUE` and `--apb-read ADDRESS` reach the register block after reset. With
 `--after-done` the writes wait for a first training to finish, and training_us times the second training
@@ -86,6 +109,13 @@ The main figures of the train mode are listed below.
 | delay_beyond_table | delay updates to a coarse code past the delay table, which holds its last entry |
 | centring_error_ui | trained delay against the centre of the error-free delays around it |
 | eye_edges_visible | 1 when that run of error-free delays ends inside the delay table at both sides |
+| sweep_one_edge | DELAY one_edge: the last sweep set its centre from one edge and the half-width |
+| duty_code | the trained duty code, read from DUTY and checked against the duty port |
+| duty_code_error | distance of duty_code from the code that puts p0 to p90 at one UI, in steps |
+| duty_residual_ps | p0 to p90 less one UI at duty_code |
+| duty_done, duty_range_end, duty_timeout | DUTY status bits |
+| duty_jumps | duty code changes of more than one step |
+| duty_strobes | rising edges of dcd_strobe over the run |
 
 The exhaustive search of a candidate takes every UI whose previous two bits select it, on all four phases with
 their own trimmed slicers, and finds the longest run of taps with no error. Within one window of 2^15 bits
@@ -112,7 +142,9 @@ the bus less the threshold that the sent bits select, as the lane bench measures
 `make -C model test` runs the engine's known answers, the statistical eye's tests and tests/test_model.py.
 `make -C model logic-bench` runs every case in tests/cases/logic and prints failures, cases and
 calibration_failures_flagged. A case file names its figures file (the first that exists of those listed),
-figure overrides, register writes, timed register writes, model options and its expectations. A case whose
+figure overrides, register writes, timed register writes, model options and its expectations. An
+`expect_either` line holds two expectations and is met when either holds, as for a sweep that must centre
+within 0.05 UI or flag a centre set from one edge. A case whose
 model exits non-zero is one miss and its expectations are not judged, so the text of an unmet expectation
 (`NAME is VALUE, wants OP NUMBER`) comes only from a model that ran to its end. `make -C model benchmark` prints
 the simulated throughput with the logic in the loop, and `model/plot_training.py` draws a training trace.

@@ -39,19 +39,20 @@ sets a done, a fail and a time-out bit in STATUS. The steps and the times measur
 
 | Step | Action | Time-out (µs) | Measured at tt / ss / ff (µs) |
 |---|---|---|---|
-| duty | beside step 1: duty code walked one step at a time, with chop 0 and then chop 1, until each decision flips, then set between the two flips | 4 | DUTY_TIME |
-| 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.3 / 1.3 / 1.3 |
-| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.2 / 6.0 / 8.2 |
-| 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.4 / 33.5 |
-| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 4.8 / 10.1 / 7.2 |
-| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5, two passes a round | 39 | – / 16.9 / – |
-| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.2 / 1.2 / 1.2 |
+| duty | beside step 1: duty code walked one step at a time, with chop 0 and then chop 1, until each decision flips, then set between the two flips | 4 | 0.3 / 0.2 / 0.2 |
+| 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.2 / 1.2 / 1.2 |
+| 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.0 / 5.5 / 7.7 |
+| 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.5 / 33.6 |
+| 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 4.6 / 5.1 / 7.3 |
+| 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5, two passes a round | 39 | – / – / – |
+| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.2 / 1.1 / 1.2 |
 
-The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those
-of steps 4 and 5 are summed over their rounds. DUTY_NOTE The whole training took 46.1, 69.0 and 51.5 µs at tt, ss and
-ff, and at most MAX_US µs in any case of the logic bench, against the specification's 250 µs. The time-outs
-add up to 235 µs for three rounds, with the duty step's 4 µs in place of the 2 µs of the offset step that it
-runs beside.
+The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those of
+steps 4 and 5 are summed over their rounds. They are read from the step field of STATUS, polled every 0.1 µs,
+and the duty step's from its strobe count, at 26 words a decision. The whole training took 45.8, 46.7 and 51.3
+µs at tt, ss and ff, and at most 116 µs in any case of the logic bench, against the specification's 250 µs.
+The time-outs add up to 235 µs for three rounds, with the duty step's 4 µs in place of the 2 µs of the offset
+step that it runs beside.
 
 Training needs the received clock, because every block of the receive side, the register port included,
 runs on its word clock. When that clock stops, every receive flop holds, and so do the trims, taps, cal,
