@@ -132,7 +132,9 @@ bool duty_decision(const Params& p, int duty_code, bool chop, double raw_offset_
 {
     double first = p.p0_to_p90(duty_code);
     double second = 2 * p.ui - first;
-    double offset = (chop ? -raw_offset_ps : raw_offset_ps) + p.duty_offset;
+    // Both offsets are stated as p0 to p90 less one UI at balance, which moves the
+    // difference of the two spacings by twice as much.
+    double offset = 2 * ((chop ? -raw_offset_ps : raw_offset_ps) + p.duty_offset);
     bool shorter = first < second + offset;
     return shorter != chop;
 }

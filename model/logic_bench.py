@@ -9,7 +9,10 @@ first that exists is used), `set` (a figure override), `apb_write ADDRESS VALUE`
 `apb_write_at US ADDRESS VALUE` (a write that many microseconds after reset),
 `option` (model options), `max_us`, `calibration_failure yes`,
 `expect NAME OP NUMBER` and `expect_either NAME OP NUMBER NAME OP NUMBER`,
-which is met when either of its two holds.
+which is met when either of its two holds. `listed_miss REASON` marks a case
+whose expectations are known to miss: it is run and printed as LISTED with its
+reason, and counted apart from the failures; a listed case whose model exits
+non-zero is still a failure.
 """
 
 import argparse
@@ -37,7 +40,7 @@ class CaseError(ValueError):
 
 def read_case(path):
     case = {"name": path.stem, "figures": None, "set": [], "apb": [], "apb_at": [], "options": [], "max_us": 300.0,
-            "calibration_failure": False, "expect": [], "note": ""}
+            "calibration_failure": False, "expect": [], "note": "", "listed": ""}
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split("#", 1)[0].split()
         if not line:
@@ -67,6 +70,8 @@ def read_case(path):
             case["options"].extend(values)
         elif key == "max_us":
             case["max_us"] = float(values[0])
+        elif key == "listed_miss":
+            case["listed"] = " ".join(values)
         elif key == "calibration_failure":
             case["calibration_failure"] = values[0] == "yes"
         elif key == "expect":
@@ -144,6 +149,29 @@ def run_case(model, case, work):
     return case, judge(case, figures, result.returncode), figures
 
 
+def tally(results):
+    """Lines to print and the counts of failures, listed misses and flagged
+    calibration failures."""
+    lines = []
+    failures = listed = flagged = 0
+    for case, misses, figures in results:
+        # Case lines carry no "name = number", so that only the figures below are read.
+        cpu = figures.get("cpu_s", float("nan"))
+        crashed = "cpu_s" not in figures or any(m.startswith("model exited") for m in misses)
+        if misses and case["listed"] and not crashed:
+            listed += 1
+            lines.append(f"LISTED {case['name']:22s} {cpu:6.1f} CPU s  " + "; ".join(misses)
+                         + f"  ({case['listed']})")
+        elif misses:
+            failures += 1
+            lines.append(f"MISS {case['name']:24s} {cpu:6.1f} CPU s  " + "; ".join(misses))
+        else:
+            note = "  (listed miss, met in this run)" if case["listed"] else ""
+            lines.append(f"pass {case['name']:24s} {cpu:6.1f} CPU s{note}")
+            flagged += case["calibration_failure"]
+    return lines, failures, listed, flagged
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", required=True, type=Path)
@@ -174,18 +202,11 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         results = list(pool.map(lambda c: run_case(args.model, c, args.work), cases))
 
-    failures = 0
-    flagged = 0
-    for case, misses, figures in results:
-        # Case lines carry no "name = number", so that only the three figures below are read.
-        cpu = figures.get("cpu_s", float("nan"))
-        if misses:
-            failures += 1
-            print(f"MISS {case['name']:24s} {cpu:6.1f} CPU s  " + "; ".join(misses))
-        else:
-            print(f"pass {case['name']:24s} {cpu:6.1f} CPU s")
-            flagged += case["calibration_failure"]
+    lines, failures, listed, flagged = tally(results)
+    for line in lines:
+        print(line)
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"cases = {len(cases)}")
     print(f"calibration_failures_flagged = {flagged}")
     if args.strict and failures:

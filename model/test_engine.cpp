@@ -163,10 +163,12 @@ static void test_duty()
     check(!up(even, 32, false, -2) && up(even, 32, true, -2), "a negative raw offset asks the other ways");
     Params residual = channel("duty_detector_offset_ps 2\n");
     check(up(residual, 32, false, 0) && up(residual, 32, true, 0), "the residual asks up under both chops");
+    Params balance = channel("duty_detector_offset_ps 2.5\n");
+    check(up(balance, 34, false, 0) && !up(balance, 35, false, 0), "the residual is p0 to p90 less one UI at balance");
 
-    // With a raw offset of 3 ps the flips lie at 33.5 and 30.5, either side of 32.
-    check(up(even, 33, false, 3) && !up(even, 34, false, 3), "chop 0 flips between 33 and 34");
-    check(up(even, 30, true, 3) && !up(even, 31, true, 3), "chop 1 flips between 30 and 31");
+    // With a raw offset of 1.5 ps the flips lie at 33.5 and 30.5, either side of 32.
+    check(up(even, 33, false, 1.5) && !up(even, 34, false, 1.5), "chop 0 flips between 33 and 34");
+    check(up(even, 30, true, 1.5) && !up(even, 31, true, 1.5), "chop 1 flips between 30 and 31");
 
     // the die's raw offset: given, or drawn from the sigma with the seed
     near(Link(channel("duty_detector_raw_ps 1.25\n"), 1).detector_raw_ps(), 1.25, 0, "given raw offset");

@@ -310,6 +310,18 @@ def test_judge_crash_is_one_miss_without_expectations():
     assert lb.judge(case, {}, 3) == ["model exited with 3"]
 
 
+def test_listed_miss_counted_apart():
+    plain = {"name": "a", "listed": "", "calibration_failure": False}
+    known = {"name": "b", "listed": "known miss", "calibration_failure": False}
+    ran = {"cpu_s": 1.0}
+    _, failures, listed, _ = lb.tally([(plain, ["x is 6, wants <= 5"], ran), (known, ["x is 6, wants <= 5"], ran)])
+    assert (failures, listed) == (1, 1)
+    _, failures, listed, _ = lb.tally([(known, ["model exited with 4"], {}), (plain, [], ran)])
+    assert (failures, listed) == (1, 0)
+    _, failures, listed, _ = lb.tally([(known, [], ran)])
+    assert (failures, listed) == (0, 0)
+
+
 def test_output_parsing():
     out = lb.parse_output("a = 1.5\nnoise\nb = nan\nc = x\nbit 0 s11 = 3\n")
     assert out["a"] == 1.5 and "c" not in out
