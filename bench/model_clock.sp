@@ -47,6 +47,8 @@ Vrst     rsts     0   pwl(0 0 {trst} 0 {trst+15p} {vdd})
 Rrst     rsts     rst_n   {rdata}
 Vupd     upds     0   pwl(0 0 50p {vdd} 100p {vdd} 115p 0)
 Rupd     upds     upd     {rdata}
+Vduty5   duty5s   0   pwl(0 0 50p {vdd})
+Rduty5   duty5s   duty5   {rdata}
 
 * =============================================================================
 * transmit clocks and the clock lane
@@ -72,12 +74,14 @@ Xterma   rxa vdd vss rx_term
 Xtermb   rxb vdd vss rx_term
 
 * =============================================================================
-* receive clock path at delay code (0, 0)
+* receive clock path at delay code (0, 0) and duty code 32
 * =============================================================================
 Xterm    rxc vdd_ck vss_ck rx_term
 Xbuf     rxc ckb vdd_ck vss_ck rx_ckbuf
-Xdly     ckb vss vss vss vss vss vss vss upd ck8 ck8b vdd_ck vss_ck rx_dly
+Xdly     ckb vss vss vss vss vss vss vss upd ck8i ck8bi vdd_ck vss_ck rx_dly
+Xdcc     ck8i ck8bi vss vss vss vss vss duty5 ck8 ck8b vdd_ck vss_ck rx_dcc
 Xdiv4    ck8 ck8b rst_n p0 p90 p180 p270 vdd_ck vss_ck rx_div4p
+Xdcd     p0 p90 p180 vss vss dcd_dec vdd_ck vss_ck rx_dcd
 Xdiv2    p0 rst_n c2 c2b vdd_ck vss_ck rx_div2g
 Xtree    p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b vdd_ck vss_ck rx_cktree
 Xloc     t0 t90 t180 t270 tc2 tc2b lp0 lp90 lp180 lp270 lc2 lc2b vdd_loc vss_ck rx_ckloc
@@ -95,8 +99,10 @@ Xlc2b    lc2b  lc2b_far  vss_rx bench_leaf cpin={5*demux_b}
 * The coupling node of rx_ckbuf starts at its self-bias point, so the receiver
 * does not spend the run settling from 0 V.
 .ic v(xbuf.x)={vdd/2} v(xbuf.y1)={vdd/2}
+* rx_dcc's ladder node starts at its settled level for code 32.
+.ic v(xdcc.l5)={0.4879*vdd}
 .option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6
 .tran 1p {tstop} 0 2p uic
-.save time v(ck4_0) v(txc) v(rxc) v(ckb) v(ck8) v(p0) v(t0) v(t90) v(t180) v(t270)
+.save time v(ck4_0) v(txc) v(rxc) v(ckb) v(ck8) v(p0) v(p90) v(t0) v(t90) v(t180) v(t270)
 +     v(lp0_far) v(lp90_far) v(lp180_far) v(lp270_far) v(vdd_ck) v(vss_ck)
 .end

@@ -26,7 +26,8 @@ Ndrn      m        clk      vss      vss  nmos_rvt l=20n nfin=2
 Ndsp      ckb      m        vdd      vdd  pmos_rvt l=20n nfin=6
 Ndsn      ckb      m        vss      vss  nmos_rvt l=20n nfin=4
 Xd        ckb fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine
-+         fine coarse0 coarse1 ck8 ck8b vdd vss rx_dly_loads
++         fine coarse0 coarse1 ck8i ck8bi vdd vss rx_dly_loads
+Xdcc      ck8i ck8bi vss vss vss vss vss vdd ck8 ck8b vdd vss rx_dcc
 Cck8      ck8      vss      3f
 Cck8b     ck8b     vss      3f
 .ends line

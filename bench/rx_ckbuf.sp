@@ -44,11 +44,13 @@ Rrxb_lo   rxb_lo   vss      {rt}
 Rrxa_hi   rxa_hi   vss      {rt}
 Rrxb_hi   rxb_hi   vss      {rt}
 
-* ------------------------------------------------------------ receivers, mid code 16 coarse 1
+* ------------------------------------------------------------ receivers, mid code 16 coarse 1, duty code 32
 Xbuf_lo   pad_lo ckb_lo vbuf_lo vss rx_ckbuf
 Xbuf_hi   pad_hi ckb_hi vbuf_hi vss rx_ckbuf
-Xdly_lo   ckb_lo vss vss vss vss vdd vdd vss upd ck8_lo ck8b_lo vdly_lo vss rx_dly
-Xdly_hi   ckb_hi vss vss vss vss vdd vdd vss upd ck8_hi ck8b_hi vdly_hi vss rx_dly
+Xdly_lo   ckb_lo vss vss vss vss vdd vdd vss upd ck8i_lo ck8bi_lo vdly_lo vss rx_dly
+Xdly_hi   ckb_hi vss vss vss vss vdd vdd vss upd ck8i_hi ck8bi_hi vdly_hi vss rx_dly
+Xdcc_lo   ck8i_lo ck8bi_lo vss vss vss vss vss vdd ck8_lo ck8b_lo vdly_lo vss rx_dcc
+Xdcc_hi   ck8i_hi ck8bi_hi vss vss vss vss vss vdd ck8_hi ck8b_hi vdly_hi vss rx_dcc
 Xdiv_lo   ck8_lo ck8b_lo rst_n p0_lo p90_lo p180_lo p270_lo vdiv_lo vss rx_div4p
 Xdiv_hi   ck8_hi ck8b_hi rst_n p0_hi p90_hi p180_hi p270_hi vdiv_hi vss rx_div4p
 Cp0_lo    p0_lo    vss      {tree}
@@ -68,6 +70,7 @@ Cp270_hi  p270_hi  vss      {tree}
 .ic v(xdly_lo.gf4)={vdd} v(xdly_lo.gc0)={vdd} v(xdly_hi.gf4)={vdd} v(xdly_hi.gc0)={vdd}
 .ic v(xbuf_lo.x)={vdd/2} v(xbuf_lo.y1)={vdd/2} v(xbuf_hi.x)={vdd/2} v(xbuf_hi.y1)={vdd/2}
 .ic v(pad_lo)={mid_lo} v(pad_hi)={mid_hi}
+.ic v(xdcc_lo.l5)={0.4879*vdd} v(xdcc_hi.l5)={0.4879*vdd}
 
 * ------------------------------------------------------------ pad swing
 .meas tran padmax_lo max v(pad_lo) from=t0 to=4.2n

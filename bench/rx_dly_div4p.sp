@@ -28,8 +28,9 @@ Vcoarse1  coarse1  0        {b6*vdd}
 Vupd      upd      0        pwl(0 {vdd} 100p {vdd} 120p 0)
 Vrst      rst_n    0        pwl(0 0 200p 0 220p {vdd})
 
-* ------------------------------------------------------------ delay line and divider
-Xd        ckb fine0 fine1 fine2 fine3 fine4 coarse0 coarse1 upd ck8 ck8b vdd vss rx_dly
+* ------------------------------------------------------------ delay line, corrector at code 32, divider
+Xd        ckb fine0 fine1 fine2 fine3 fine4 coarse0 coarse1 upd ck8i ck8bi vdd vss rx_dly
+Xc        ck8i ck8bi vss vss vss vss vss vdd ck8 ck8b vdd vss rx_dcc
 Xp        ck8 ck8b rst_n p0 p90 p180 p270 vdd vss rx_div4p
 Cp0       p0       vss      {tree}
 Cp90      p90      vss      {tree}

@@ -203,6 +203,7 @@ def lane_top_ports():
     ports += ["agg_da", "agg_db", "agg_ca", "agg_cb"]
     ports += ["rx_agg_da", "rx_agg_db", "rx_agg_ca", "rx_agg_cb"]
     ports += [f"fine{b}" for b in range(5)] + ["coarse0", "coarse1", "upd"]
+    ports += [f"duty{b}" for b in range(6)] + ["dcd_chop", "dcd_strobe", "dcd_dec"]
     ports += [p for p in rx_bit_ports()[7:] if p not in SUPPLIES]
     ports += ["vdd_tx", "vss_tx", "vdd_rx", "vss_rx", "vdd_ck", "vss_ck"]
     return ports
@@ -255,11 +256,18 @@ def lane_top():
                                            "vss": "vss_ck"}))
     nets = {f"fine{b}": f"fine{b}" for b in range(5)}
     nets.update({"ckb": "ckb", "coarse0": "coarse0", "coarse1": "coarse1", "upd": "upd",
-                 "ck8": "ck8", "ck8b": "ck8b", "vdd": "vdd_rxsh", "vss": "vss_ck"})
+                 "ck8": "ck8i", "ck8b": "ck8bi", "vdd": "vdd_rxsh", "vss": "vss_ck"})
     out.append(place("dly", "rx_dly", nets))
+    nets = {f"duty{b}": f"duty{b}" for b in range(6)}
+    nets.update({"ck8i": "ck8i", "ck8bi": "ck8bi", "ck8": "ck8", "ck8b": "ck8b",
+                 "vdd": "vdd_rxsh", "vss": "vss_ck"})
+    out.append(place("dcc", "rx_dcc", nets))
     nets = {"ck8": "ck8", "ck8b": "ck8b", "rst_n": "rxrst_n", "vdd": "vdd_rxsh", "vss": "vss_ck"}
     nets.update({f"p{k}": f"p{k}" for k in PHASES})
     out.append(place("div4", "rx_div4p", nets))
+    out.append(place("dcd", "rx_dcd", {"p0": "p0", "p90": "p90", "p180": "p180",
+                                       "chop": "dcd_chop", "strobe": "dcd_strobe",
+                                       "dec": "dcd_dec", "vdd": "vdd_rxsh", "vss": "vss_ck"}))
     out.append(place("div2", "rx_div2g", {"p0": "p0", "rst_n": "rxrst_n", "c2": "c2",
                                           "c2b": "c2b", "vdd": "vdd_rxsh", "vss": "vss_ck"}))
     nets = {f"p{k}": f"p{k}" for k in PHASES}

@@ -65,6 +65,8 @@ XTALK_STEP_PS     = 0.5
 NEIGHBOUR_WINDOW_PS = 15.0
 NEIGHBOUR_STEP_PS   = 1.0
 MAX_STEP_PS       = 2.0
+# The stand-in derivation has no duty step and keeps the corrector's middle code.
+STANDIN_DUTY      = 32
 
 
 # energy probes of lane_top and the rail of each; rx_ckloc (rxck) belongs to the
@@ -435,6 +437,10 @@ class Stimulus:
         for name in SLICERS:
             for b in range(6):
                 levels[f"tr_{name}_{b}"] = (c["trims"][name] >> b) & 1
+        for b in range(6):
+            levels[f"duty{b}"] = (c["duty"] >> b) & 1
+        levels["dcd_chop"] = 0
+        levels["dcd_strobe"] = 0
         levels["cal"] = 0
         levels["force"] = 0
         levels["sel1"] = 0
@@ -757,7 +763,7 @@ def seeded_sources(setup, sent, transmit):
 # codes: from the training logic on the model, or the stand-in
 # -----------------------------------------------------------------------------
 
-def codes_from_lists(coarse, fine, trims, taps, top=(3, 31)):
+def codes_from_lists(coarse, fine, trims, taps, top=(3, 31), duty=None):
     """Codes of the lane's bit from the model's lists: trims in slicer order
     s11p0 .. s00p270 mon, taps in the order c11 c10 c01 c00 cm. top holds the
     highest coarse and fine codes."""
@@ -765,12 +771,15 @@ def codes_from_lists(coarse, fine, trims, taps, top=(3, 31)):
     if len(trims) != len(SLICERS) or len(taps) != len(TAPS):
         raise LaneError(f"{len(trims)} trims and {len(taps)} taps, "
                         f"{len(SLICERS)} and {len(TAPS)} expected")
-    for name, value, highest in ([("coarse", coarse, top[0]), ("fine", fine, top[1])]
+    if duty is None:
+        raise LaneError("no duty code: the codes need a duty line")
+    for name, value, highest in ([("coarse", coarse, top[0]), ("fine", fine, top[1]),
+                                  ("duty", duty, 63)]
                                  + [(s, v, 63) for s, v in zip(SLICERS, trims)]
                                  + [(f"tap {k}", v, 63) for k, v in zip(TAPS, taps)]):
         if isinstance(value, bool) or int(value) != value or not 0 <= value <= highest:
             raise LaneError(f"code {name} = {value!r} is not an integer from 0 to {highest}")
-    return {"coarse": int(coarse), "fine": int(fine),
+    return {"coarse": int(coarse), "fine": int(fine), "duty": int(duty),
             "trims": {s: int(v) for s, v in zip(SLICERS, trims)},
             "taps": {k: int(v) for k, v in zip(TAPS, taps)}}
 
@@ -799,18 +808,19 @@ class Codes:
         self.detail = detail or {}
 
 
-def model_codes(setup):
-    """Codes that the training logic finds on the link model at this corner."""
+def model_codes(setup, codes_file=None):
+    """Codes that the training logic finds on the link model at this corner,
+    or those of codes_file (the model's codes format) in their place."""
     import model
     for name in ("lane_codes", "lane_eye"):
         if not hasattr(model, name):
             raise LaneError(f"scripts/model.py has no {name}()")
     folder = setup.rundir / "model"
     setup.progress.step("training on the link model")
-    found = model.lane_codes(setup.header, setup.netlist, folder)
+    found = model.lane_codes(setup.header, setup.netlist, folder, codes_file=codes_file)
     setup.cpu.update({f"model_{name}": cpu for name, cpu in found["cpu"].items()})
     codes = codes_from_lists(found["coarse"], found["fine"], found["trims"], found["taps"],
-                             delay_code_range(delay_lines(lane_ports())))
+                             delay_code_range(delay_lines(lane_ports())), found.get("duty"))
 
     detail = {"model_rows": found["rows"], "model_bit": found["bit"],
               "model_figures": str(found["figures"])}
@@ -877,15 +887,16 @@ def standin_codes(setup):
     trims = {name: trim_code(slicer["offset_mv"], slicer["trim_step_mv"]) for name in SLICERS}
 
     bits, n_pulse, run_span = timing_pattern()
-    first = {"fine": 0, "coarse": 0, "trims": trims, "taps": {key: 32 for key in TAPS}}
+    first = {"fine": 0, "coarse": 0, "duty": STANDIN_DUTY, "trims": trims,
+             "taps": {key: 32 for key in TAPS}}
     stop = FIRST_WORD_UI + TIMING_BITS + TIMING_TAIL_UI
     setup.progress.step("stand-in timing run for the codes")
     waves, _ = run_lane(setup, "timing", Stimulus(setup, bits, first, stop),
                         "lane timing run", setup.self_bias)
     found = derive_codes(setup, waves, bits, n_pulse, run_span, setup.launch,
                          dly_table_from(dly))
-    codes = {"coarse": found["coarse"], "fine": found["fine"], "trims": trims,
-             "taps": found["taps"]}
+    codes = {"coarse": found["coarse"], "fine": found["fine"], "duty": STANDIN_DUTY,
+             "trims": trims, "taps": found["taps"]}
     return standin_from(codes, found, setup)
 
 
@@ -909,14 +920,14 @@ def saved_codes(setup, path):
     trims = [c["trims"][s] for s in SLICERS]
     taps = [c["taps"][k] for k in TAPS]
     codes = codes_from_lists(c["coarse"], c["fine"], trims, taps,
-                             delay_code_range(delay_lines(lane_ports())))
+                             delay_code_range(delay_lines(lane_ports())), c.get("duty"))
     if record.get("source") == "model":
         saved = record.get("model", {})
         figures = Path(saved.get("figures", ""))
         if not figures.is_file() or "bit" not in saved:
             raise LaneError(f"{path} names no model figures file that is still there")
-        found = {"coarse": c["coarse"], "fine": c["fine"], "trims": trims, "taps": taps,
-                 "figures": figures, "bit": saved["bit"]}
+        found = {"coarse": c["coarse"], "fine": c["fine"], "duty": c["duty"], "trims": trims,
+                 "taps": taps, "figures": figures, "bit": saved["bit"]}
         folder = setup.rundir / "model"
         folder.mkdir(parents=True, exist_ok=True)
         detail = {"model_bit": saved["bit"], "model_figures": str(figures)}
@@ -1192,13 +1203,13 @@ def listed(figures, pattern):
 # the bench
 # -----------------------------------------------------------------------------
 
-def choose_codes(setup, source, saved):
+def choose_codes(setup, source, saved, codes_file=None):
     if saved:
         return saved_codes(setup, saved)
     if source == "auto":
         source = "model" if (Path(__file__).resolve().parent / "model.py").is_file() else "standin"
     if source == "model":
-        return model_codes(setup)
+        return model_codes(setup, codes_file)
     return standin_codes(setup)
 
 
@@ -1214,7 +1225,7 @@ def agreement(source, lane_eye, model_eye):
             error: 100 * abs(lane_eye - model_eye) / abs(lane_eye)}
 
 
-def run(setup, source="auto", saved=None, aggressors="worst-case"):
+def run(setup, source="auto", saved=None, aggressors="worst-case", codes_file=None):
     ui = setup.ui
     progress = setup.progress
     sent_count = SETTLE_BITS + CHECKED_BITS + LATENCY_UI
@@ -1223,7 +1234,7 @@ def run(setup, source="auto", saved=None, aggressors="worst-case"):
 
     progress.step("rx_ckbuf self-bias point")
     setup.self_bias = ckbuf_self_bias(setup)
-    codes = choose_codes(setup, source, saved)
+    codes = choose_codes(setup, source, saved, codes_file)
 
     # The seeded aggressors need only the pad timing from the transmit run, so
     # it sends a short head of the stream ahead of its isolated pulses.
@@ -1342,6 +1353,9 @@ def main(argv=None):
                         help="where the codes come from (auto: the model when scripts/model.py "
                         "exists)")
     parser.add_argument("--codes-json", help="reuse the codes of an earlier run's lane.json")
+    parser.add_argument("--codes-file", help="with --codes model: the lane bit's codes from this "
+                        "file, in the model's codes format with its duty line, in place of the "
+                        "trained ones; the model still gives its figures and eye")
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS)
     parser.add_argument("--aggressors", choices=("worst-case", "seeded"), default="worst-case",
                         help="worst-case: the fifteen bits switching together at the lane bit's "
@@ -1353,7 +1367,9 @@ def main(argv=None):
     tag = args.corner + "".join(f"-{k}{v}" for k, v in overrides.items())
     rundir = args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run/lane" / tag
     setup = Setup(args.corner, overrides, rundir, Progress(tag), args.max_step_ps)
-    figures = run(setup, args.codes, args.codes_json, args.aggressors)
+    if args.codes_file and args.codes == "standin":
+        parser.error("--codes-file goes with the model's codes")
+    figures = run(setup, args.codes, args.codes_json, args.aggressors, args.codes_file)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

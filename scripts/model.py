@@ -667,6 +667,48 @@ def clock_figures(waves, vdd, ui_ps):
             "clock_flight_ps": flight / ps}
 
 
+def quadrature_spacing(time, p0, p90, level, after, period):
+    """Mean time from each rising p0 edge after after to the next rising p90
+    edge, over the whole periods that follow."""
+    first = rising_edges(time, p0, level, after)
+    second = rising_edges(time, p90, level, after)
+    if first.size < 2 or second.size < 1:
+        raise BenchError("p0 and p90 hold too few edges for their spacing")
+    spacings = []
+    for edge in first:
+        later = second[second > edge]
+        if later.size and later[0] - edge < period:
+            spacings.append(later[0] - edge)
+    if not spacings:
+        raise BenchError("no p90 edge follows a p0 edge within one period")
+    return float(np.mean(spacings))
+
+
+def duty_error(waves, vdd, ui_ps):
+    """p0 to p90 less one UI at duty code 32, from model_clock.sp."""
+    t = m.trace(waves, "time")
+    spacing = quadrature_spacing(t, m.trace(waves, "v(p0)"), m.trace(waves, "v(p90)"),
+                                 vdd / 2, clock_settled_s(ui_ps), 4 * ui_ps * 1e-12)
+    return spacing / 1e-12 - ui_ps
+
+
+def duty_figures(values, vdd, ui_ps):
+    """Duty step near code 32 and the nominal detector's decision point from
+    model_duty.sp. Each NAND average falls vdd/(4 ui) a ps of its overlap, and
+    the branches' overlaps move apart by twice a ps of p0 to p90. At chop 0 the
+    detector asks to rise while p0 to p90 lies below one UI less split0/(2k);
+    chop 1 swaps the branches, so its point lies at one UI plus split1/(2k)."""
+    for name in ("duty_step_ps", "split0_mv", "split1_mv"):
+        if name not in values:
+            raise BenchError(f"model_duty: no value for {name}")
+    step = values["duty_step_ps"]
+    if not step > 0:
+        raise BenchError(f"model_duty: the duty step is {step:g} ps, not positive")
+    mv_per_ps = 2 * vdd * 1e3 / (4 * ui_ps)
+    points = (-values["split0_mv"] / mv_per_ps, values["split1_mv"] / mv_per_ps)
+    return {"duty_ps_per_code": step, "duty_detector_offset_ps": sum(points) / 2}
+
+
 def handoff_figure(waves, vdd, ui_ps):
     ps = 1e-12
     t = m.trace(waves, "time")
@@ -1005,6 +1047,8 @@ def measure(setup, mismatch=True):
                               CLOCK_RESET_PS + CLOCK_STOP_CYCLES * 4 * setup.ui_ps)
     clock = setup.raw("model_clock", lines=[others])
     figures.update(clock_figures(clock, setup.vdd, setup.ui_ps))
+    figures["duty_error_ps"] = duty_error(clock, setup.vdd, setup.ui_ps)
+    figures.update(duty_figures(setup.figures("model_duty"), setup.vdd, setup.ui_ps))
     if mismatch:
         deck = (ROOT / "bench" / "model_phase.sp").read_text()
         copies = check_mismatch_deck(deck, setup.netlist.read_text())
@@ -1053,7 +1097,8 @@ REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse_t0_p
             "pulse_victim_mv", "pulse_xtalk_a_mv", "pulse_xtalk_b_mv", "bus_zero_mv",
             "clock_delay_ps", "phase_error_ps", "phase_sigma_ps", "dly_coarse_ps", "dly_fine_ps",
             "slicer_offset_mv", "trim_levels_mv", "trim_step_mv", "trim_span_mv", "clk_q_ps",
-            "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms")
+            "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms", "duty_ps_per_code",
+            "duty_error_ps", "duty_detector_offset_ps")
 
 
 def figures_text(figures, comment, required=REQUIRED):
@@ -1072,7 +1117,7 @@ def figures_text(figures, comment, required=REQUIRED):
         values = np.atleast_1d(np.asarray(value, dtype=float))
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise BenchError(f"figure {name} is empty or not finite")
-        lines.append(f"{name:<22}" + " ".join(f"{v:.6g}" for v in values))
+        lines.append(f"{name:<21} " + " ".join(f"{v:.6g}" for v in values))
     return "\n".join(lines) + "\n"
 
 
@@ -1126,16 +1171,21 @@ def run_model(args):
 
 
 def read_codes(path):
-    """Codes file of one bit: coarse, fine, 17 trims and 5 taps."""
+    """Codes file of one bit: coarse, fine, 17 trims, 5 taps and, when the
+    file holds one, the duty code (None without it)."""
     figures = read_figures(path)
     for name, count in (("coarse", 1), ("fine", 1), ("trim", len(SLICERS)),
                         ("tap", len(TAP_LINES))):
         if len(figures.get(name, [])) != count:
             raise BenchError(f"{path}: {name} needs {count} values")
-    values = [v for name in ("coarse", "fine", "trim", "tap") for v in figures[name]]
+    if "duty" in figures and len(figures["duty"]) != 1:
+        raise BenchError(f"{path}: duty needs 1 value")
+    values = [v for name in ("coarse", "fine", "trim", "tap", "duty")
+              for v in figures.get(name, [])]
     if any(v != int(v) or not 0 <= v <= 63 for v in values):
         raise BenchError(f"{path}: codes must be whole numbers 0 to 63")
-    return {"coarse": int(figures["coarse"][0]), "fine": int(figures["fine"][0]),
+    duty = int(figures["duty"][0]) if "duty" in figures else None
+    return {"coarse": int(figures["coarse"][0]), "fine": int(figures["fine"][0]), "duty": duty,
             "trims": dict(zip(SLICERS, (int(v) for v in figures["trim"]))),
             "taps": dict(zip(("11", "10", "01", "00", "mon"), (int(v) for v in figures["tap"])))}
 
@@ -1143,8 +1193,9 @@ def read_codes(path):
 def write_codes(path, codes, bit=0):
     trims = " ".join(str(codes["trims"][s]) for s in SLICERS)
     taps = " ".join(str(codes["taps"][k]) for k in ("11", "10", "01", "00", "mon"))
+    duty = f"duty   {codes['duty']}\n" if codes.get("duty") is not None else ""
     Path(path).write_text(f"bit    {bit}\ncoarse {codes['coarse']}\nfine   {codes['fine']}\n"
-                          f"trim   {trims}\ntap    {taps}\n")
+                          f"{duty}trim   {trims}\ntap    {taps}\n")
 
 
 def train(figures_path, rundir, bit=0):
@@ -1188,15 +1239,18 @@ def model_eye(figures_path, rundir, codes, victim, neighbour_a=None, neighbour_b
 LANE_BIT = 8
 
 
-def lane_codes(header, netlist, folder, bit=LANE_BIT):
+def lane_codes(header, netlist, folder, bit=LANE_BIT, codes_file=None):
     """Measures the figures at the corner of the lane's header and cells,
-    trains on the model, and returns the codes of the lane's bit as lists."""
+    trains on the model, and returns the codes of the lane's bit as lists,
+    or those of codes_file in their place."""
     # the mismatch deck feeds the timing margin alone, which the lane does not read
     path, _, cpu = measure_corner(folder, command="for the lane bench", header=header,
                                   netlist=netlist, mismatch=False)
     rows, codes = train(path, path.parent, bit)
     rows.pop("timing_margin_ui", None)
-    return {"coarse": codes["coarse"], "fine": codes["fine"],
+    if codes_file is not None:
+        codes = read_codes(codes_file)
+    return {"coarse": codes["coarse"], "fine": codes["fine"], "duty": codes["duty"],
             "trims": [codes["trims"][name] for name in SLICERS],
             "taps": [codes["taps"][key] for key in ("11", "10", "01", "00", "mon")],
             "figures": path, "rows": rows, "bit": bit, "cpu": cpu}
@@ -1206,7 +1260,7 @@ def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None
     """The model's eye in volts at the codes lane_codes found, for the lane's
     sent bits and its neighbours' bits, with the model's stated deterministic
     jitter."""
-    codes = {"coarse": found["coarse"], "fine": found["fine"],
+    codes = {"coarse": found["coarse"], "fine": found["fine"], "duty": found.get("duty"),
              "trims": dict(zip(SLICERS, found["trims"])),
              "taps": dict(zip(("11", "10", "01", "00", "mon"), found["taps"]))}
     height = model_eye(found["figures"], folder, codes, bits, neighbours[0], neighbours[1],
@@ -1250,7 +1304,8 @@ def main(argv=None):
         if args.figures:
             Path(args.figures).write_text(path.read_text())
         for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "phase_sigma_ps",
-                     "handoff_ps", "clk_q_ps", "pulse_phase_spread_mv"):
+                     "handoff_ps", "clk_q_ps", "pulse_phase_spread_mv", "duty_ps_per_code",
+                     "duty_error_ps", "duty_detector_offset_ps"):
             print(f"{name} = {figures[name]:.6g}")
         print(f"pulse_peak_mv = {np.max(figures['pulse_victim_mv']):.6g}")
         for k, error in zip(PHASES, figures["phase_error_ps"]):

@@ -109,3 +109,45 @@ def test_route_helpers_refuse_bad_rows():
         hier.rc_path("x", ["a"], 10.0, 20.3)
     with pytest.raises(ValueError):
         hier.rc_path("x", ["a", "b", "a"], 10.0, 20.3)
+
+
+# duty corrector and detector in lane_top
+
+def instances(text):
+    """Instance name to (cell, {port: net}) from the cells' own port lists."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and (ROOT / "cells" / f"{fields[-1]}.sp").is_file():
+            ports = hier.cell_ports(fields[-1])
+            found[fields[0]] = (fields[-1], dict(zip(ports, fields[1:-1])))
+    return found
+
+
+def test_duty_corrector_sits_between_delay_line_and_divider():
+    placed = instances(hier.lane_top())
+    dly, dcc, div = placed["Xdly"][1], placed["Xdcc"][1], placed["Xdiv4"][1]
+    assert (dcc["ck8i"], dcc["ck8bi"]) == (dly["ck8"], dly["ck8b"])
+    assert (div["ck8"], div["ck8b"]) == (dcc["ck8"], dcc["ck8b"])
+    assert dly["ck8"] != div["ck8"] and dly["ck8b"] != div["ck8b"]
+    assert [dcc[f"duty{b}"] for b in range(6)] == [f"duty{b}" for b in range(6)]
+
+
+def test_duty_detector_reads_the_divider_phases():
+    placed = instances(hier.lane_top())
+    div, dcd = placed["Xdiv4"][1], placed["Xdcd"][1]
+    assert [dcd[k] for k in ("p0", "p90", "p180")] == [div[k] for k in ("p0", "p90", "p180")]
+    assert (dcd["chop"], dcd["strobe"], dcd["dec"]) == ("dcd_chop", "dcd_strobe", "dcd_dec")
+
+
+def test_duty_blocks_on_the_clock_rails():
+    placed = instances(hier.lane_top())
+    for name in ("Xdly", "Xdcc", "Xdcd", "Xdiv4"):
+        assert placed[name][1]["vss"] == "vss_ck"
+        assert placed[name][1]["vdd"] == placed["Xdly"][1]["vdd"]
+
+
+def test_duty_ports_of_lane_top():
+    ports = hier.lane_top_ports()
+    for name in [f"duty{b}" for b in range(6)] + ["dcd_chop", "dcd_strobe", "dcd_dec"]:
+        assert ports.count(name) == 1

@@ -297,16 +297,31 @@ def test_energy_known_answer():
 # codes from the model and the stand-in eye
 
 def test_codes_from_lists_order_and_range():
-    codes = lane.codes_from_lists(2, 17, list(range(17)), [36, 32, 24, 20, 28])
+    codes = lane.codes_from_lists(2, 17, list(range(17)), [36, 32, 24, 20, 28], duty=35)
     assert codes["trims"]["s11p0"] == 0 and codes["trims"]["s10p0"] == 1
     assert codes["trims"]["s00p270"] == 15 and codes["trims"]["mon"] == 16
     assert codes["taps"] == {"11": 36, "10": 32, "01": 24, "00": 20, "mon": 28}
-    assert (codes["coarse"], codes["fine"]) == (2, 17)
+    assert (codes["coarse"], codes["fine"], codes["duty"]) == (2, 17, 35)
     for bad in ((2, 17, list(range(16)), [1] * 5), (2, 17, [1] * 17, [1] * 4),
                 (4, 0, [1] * 17, [1] * 5), (0, 32, [1] * 17, [1] * 5),
                 (0, 0, [1] * 16 + [64], [1] * 5), (0, 0, [1] * 17, [1.5] * 5)):
         with pytest.raises(lane.LaneError):
-            lane.codes_from_lists(*bad)
+            lane.codes_from_lists(*bad, duty=32)
+
+
+@pytest.mark.parametrize("duty", [None, 64, -1, 31.5, True])
+def test_codes_from_lists_needs_a_duty_code(duty):
+    with pytest.raises(lane.LaneError):
+        lane.codes_from_lists(2, 17, [1] * 17, [1] * 5, duty=duty)
+
+
+def test_duty_bits_drive_the_corrector():
+    codes = lane.codes_from_lists(2, 17, [1] * 17, [1] * 5, duty=0b100110)
+    stimulus = lane.Stimulus.__new__(lane.Stimulus)
+    stimulus.codes = codes
+    levels = lane.Stimulus.code_levels(stimulus)
+    assert [levels[f"duty{b}"] for b in range(6)] == [0, 1, 1, 0, 0, 1]
+    assert levels["dcd_chop"] == 0 and levels["dcd_strobe"] == 0
 
 
 def test_pulse_eye_known_answer():
@@ -447,7 +462,7 @@ def test_agreement_names_and_scale():
 def test_saved_codes_round_trip(tmp_path, monkeypatch):
     # offsets of the stand-in's cursors become strings in lane.json
     monkeypatch.setattr(lane, "lane_ports", lambda: ["fine0", "coarse0"])
-    codes = lane.codes_from_lists(1, 16, [32] * 17, [33, 29, 20, 15, 24])
+    codes = lane.codes_from_lists(1, 16, [32] * 17, [33, 29, 20, 15, 24], duty=30)
     found = {"cursors": {-1: 0.004, 0: 0.2, 1: 0.06, 2: 0.02}, "v_low": 0.05, "t_star": 2e-9}
     record = {"codes": codes, "standin": found}
     path = tmp_path / "lane.json"
@@ -654,7 +669,7 @@ def test_shifted_figures_garbled_fail(tmp_path, text):
 
 def test_saved_model_codes_round_trip(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "lane_ports", lambda: ["fine0", "coarse0"])
-    codes = lane.codes_from_lists(2, 24, [32] * 17, [33, 29, 20, 15, 24])
+    codes = lane.codes_from_lists(2, 24, [32] * 17, [33, 29, 20, 15, 24], duty=34)
     figures = tmp_path / "corner.fig"
     figures.write_text(FIGURES)
     record = {"codes": codes, "source": "model", "model": {"figures": str(figures), "bit": 8}}

@@ -918,12 +918,20 @@ def test_garbled_figures_file_raises(tmp_path):
 
 
 def test_codes_round_trip_and_garbled(tmp_path):
-    codes = {"coarse": 2, "fine": 17,
+    codes = {"coarse": 2, "fine": 17, "duty": 37,
              "trims": {s: 20 + k for k, s in enumerate(model.SLICERS)},
              "taps": {"11": 40, "10": 30, "01": 20, "00": 10, "mon": 25}}
     path = tmp_path / "codes.txt"
     model.write_codes(path, codes, 3)
+    assert re.search(r"^duty\s+37$", path.read_text(), re.MULTILINE)
     assert model.read_codes(path) == codes
+    # a codes file of the logic without its duty line reads as no duty code
+    path.write_text(re.sub(r"^duty.*\n", "", path.read_text(), flags=re.MULTILINE))
+    assert model.read_codes(path)["duty"] is None
+    for bad in ("duty 64\n", "duty 3 4\n", "duty x\n", "duty 2.5\n"):
+        path.write_text(f"coarse 2\nfine 17\n{bad}trim " + "32 " * 17 + "\ntap 1 2 3 4 5\n")
+        with pytest.raises(model.BenchError):
+            model.read_codes(path)
     path.write_text("coarse 2\nfine 17\ntrim 1 2 3\ntap 1 2 3 4 5\n")
     with pytest.raises(model.BenchError, match="trim"):
         model.read_codes(path)
@@ -975,3 +983,65 @@ def test_missing_model_binary_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("BEDEYE_MODEL", str(tmp_path / "no_model"))
     with pytest.raises(model.BenchError, match="no link model"):
         model.model_binary()
+
+
+# duty loop figures
+
+def quadrature(spacing, t_end=3e-9, dt=0.25 * PS):
+    time = np.arange(0, t_end, dt)
+    p0 = square(time, 100 * PS, 4 * UI, 2 * UI)
+    p90 = square(time, 100 * PS + spacing, 4 * UI, 2 * UI)
+    return time, p0, p90
+
+
+def test_quadrature_spacing_known_answer():
+    time, p0, p90 = quadrature(58 * PS)
+    spacing = model.quadrature_spacing(time, p0, p90, VDD / 2, 0.5e-9, 4 * UI)
+    assert spacing == pytest.approx(58 * PS, abs=0.05 * PS)
+
+
+def test_quadrature_spacing_swapped_phases():
+    time, p0, p90 = quadrature(58 * PS)
+    spacing = model.quadrature_spacing(time, p90, p0, VDD / 2, 0.5e-9, 4 * UI)
+    assert spacing == pytest.approx(4 * UI - 58 * PS, abs=0.05 * PS)
+
+
+def test_quadrature_spacing_without_edges_fails():
+    time, p0, _ = quadrature(58 * PS)
+    with pytest.raises(model.BenchError):
+        model.quadrature_spacing(time, p0, np.zeros_like(time), VDD / 2, 0.5e-9, 4 * UI)
+
+
+def test_duty_error_from_clock_waves():
+    time, p0, p90 = quadrature(66 * PS, t_end=model.clock_settled_s(62.5) + 2e-9)
+    waves = {"time": time, "v(p0)": p0, "v(p90)": p90}
+    assert model.duty_error(waves, VDD, 62.5) == pytest.approx(3.5, abs=0.05)
+    with pytest.raises((model.BenchError, KeyError, ValueError)):
+        model.duty_error({"time": time, "v(p0)": p0}, VDD, 62.5)
+
+
+def test_duty_figures_known_answer():
+    # 5.6 mV a ps at 0.7 V: chop 0 point at +1 ps, chop 1 point at +3 ps
+    values = {"duty_step_ps": 1.1, "split0_mv": -5.6, "split1_mv": 16.8}
+    figures = model.duty_figures(values, VDD, 62.5)
+    assert figures["duty_ps_per_code"] == pytest.approx(1.1)
+    assert figures["duty_detector_offset_ps"] == pytest.approx(2.0)
+
+
+def test_duty_figures_both_orders_cancel():
+    # an offset that changes sign with chop leaves no residual
+    for split in (11.2, -11.2):
+        figures = model.duty_figures({"duty_step_ps": 1.0, "split0_mv": split,
+                                      "split1_mv": split}, VDD, 62.5)
+        assert figures["duty_detector_offset_ps"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("values", [
+    {"split0_mv": 0.0, "split1_mv": 0.0},
+    {"duty_step_ps": 1.0, "split0_mv": 0.0},
+    {"duty_step_ps": -1.0, "split0_mv": 0.0, "split1_mv": 0.0},
+    {"duty_step_ps": float("nan"), "split0_mv": 0.0, "split1_mv": 0.0},
+])
+def test_duty_figures_garbled_input_fails(values):
+    with pytest.raises(model.BenchError):
+        model.duty_figures(values, VDD, 62.5)
