@@ -63,7 +63,7 @@ generated:
 	$(PYTHON) bench/gen_model_phase.py
 	$(PYTHON) bench/gen_offset_bus.py
 	git diff --exit-code -- lane/rx_bit.sp lane/lane_top.sp channel/package.sp bench/model_phase.sp \
-	  bench/offset_bus.sp
+	  bench/model_phase_nominal.sp bench/offset_bus.sp
 
 # ---- block benches, one deck at one corner or all at three
 bench:

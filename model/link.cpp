@@ -47,7 +47,6 @@ Params Params::from(const Figures& f)
 
     p.clock_delay = f.number("clock_delay_ps") + f.number_or("clock_delay_extra_ps", 0.0);
     copy_to(p.phase_error, f.list("phase_error_ps", PHASES));
-    p.phase_sigma = f.number_or("phase_sigma_ps", 0.0);
 
     p.coarse = f.list_at_least("dly_coarse_ps", 1);
     copy_to(p.fine, f.list("dly_fine_ps", FINES));
@@ -102,6 +101,22 @@ Params Params::from(const Figures& f)
     p.vmon_tau_ns = f.number_or("vmon_tau_ns", 24.0);
     require(p.vref_tau_ns >= 0 && p.vmon_tau_ns >= 0, "line time constants must not be negative");
     return p;
+}
+
+// Figures that only the timing margin reads, so training runs without them.
+void Params::read_margin(const Figures& f)
+{
+    static const char* names[PHASES] = {"0", "90", "180", "270"};
+    for (int k = 0; k < PHASES; ++k) {
+        phase_sigma[k] = f.number(std::string("phase_sigma_p") + names[k] + "_ps");
+        offset_residual[k] = f.number(std::string("offset_residual_p") + names[k] + "_mv");
+        require(phase_sigma[k] >= 0, "phase sigmas must not be negative");
+    }
+    phase_loss = f.number("phase_loss_ps");
+    aperture = f.number("aperture_ps");
+    clock_jitter = f.number("clock_jitter_ps_rms");
+    require(phase_loss >= 0 && aperture >= 0 && clock_jitter >= 0,
+            "phase_loss_ps, aperture_ps and clock_jitter_ps_rms must not be negative");
 }
 
 double Params::delay(int coarse_code, int fine_code) const

@@ -28,7 +28,9 @@ struct Params {
     std::vector<double> victim, xtalk_a, xtalk_b;
     double bus_zero = 0, clock_delay = 0;
     std::array<double, PHASES> phase_error{};
-    double phase_sigma = 0;
+    // timing margin only, read by read_margin()
+    std::array<double, PHASES> phase_sigma{}, offset_residual{};
+    double phase_loss = 0, aperture = 0, clock_jitter = 0;
     std::vector<double> coarse;
     std::array<double, FINES> fine{};
     // fine law at each coarse code; entry 0 is fine, the rest default to it
@@ -43,6 +45,7 @@ struct Params {
     double vref_tau_ns = 0, vmon_tau_ns = 0;
 
     static Params from(const Figures& f);
+    void read_margin(const Figures& f);
     double delay(int coarse_code, int fine_code) const;
     double trim_shift(int code, double level) const;
 };

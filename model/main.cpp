@@ -363,11 +363,23 @@ void write_codes(const std::string& path, int bit, int coarse, int fine, const C
 }
 
 #ifdef BEDEYE_STAT_EYE
-// Worst timing margin over the sixteen bits from the statistical eye, with each bit's thresholds
-// taken as the slicer sees them: tap less the zero level and the mean residual offset of its phases.
-double timing_margin_ui(const Params& p, const Figures& f, int coarse, int fine,
-                        const std::array<Controls, BITS>& codes, const std::string& bathtub_out, bool verbose,
-                        int& worst_bit)
+// Terms of the worst bit and phase.
+struct Margin {
+    double ui = std::numeric_limits<double>::infinity();
+    int bit = -1, phase = -1;
+    double left_ps = 0, right_ps = 0;    // room before each 1e-12 edge from the phase's sampling point
+    double centre_ps = 0;                // sampling point less the 1e-12 eye's centre
+    double phase_error_ps = 0, mismatch_ps = 0, skew_ps = 0, aperture_ps = 0, jitter_ps_rms = 0;
+    double offset_mv = 0;
+};
+
+// Worst timing margin over the sixteen bits and four phases from the statistical eye. Each phase
+// is scored on its own: its thresholds as its slicers see them (tap less the zero level, the
+// slicer's own offset and trim, and the phase's residual offset), its static error against ideal
+// quadrature, and its share of the clock path's mismatch after the sweep's centring. The phase of
+// largest sigma takes the die's 3-sigma loss whole and the others in proportion to their sigma.
+Margin timing_margin(const Params& p, const Figures& f, int coarse, int fine,
+                     const std::array<Controls, BITS>& codes, const std::string& bathtub_out, bool verbose)
 {
     stat_eye::Channel ch;
     ch.ui_ps = p.ui;
@@ -379,45 +391,65 @@ double timing_margin_ui(const Params& p, const Figures& f, int coarse, int fine,
     stat_eye::Assumptions a;
     a.noise_mv_rms = p.noise;
     a.rj_ps_rms = p.rj;
+    a.clock_jitter_ps_rms = p.clock_jitter;
+    a.aperture_ps = p.aperture;
     a.dj_ui_pp = f.number_or("dj_ui_pp", 0.05);
     a.supply_mv_pp = p.supply_pp;
     a.ber = BER_TARGET;
 
     double skew_spread = *std::max_element(p.skew.begin(), p.skew.end()) -
                          *std::min_element(p.skew.begin(), p.skew.end());
-    std::vector<double> phases(p.phase_error.begin(), p.phase_error.end());
-    double worst = std::numeric_limits<double>::infinity();
+    double widest = *std::max_element(p.phase_sigma.begin(), p.phase_sigma.end());
+    Margin worst;
     for (int b = 0; b < BITS; ++b) {
         double tau = p.clock_delay + p.delay(coarse, fine) + p.skew[b];
         Kernel k = sample_pulse(p.victim, p.pulse_t0, p.pulse_dt, tau, p.ui);
         double sample_ps = tau + k.peak() * p.ui;
-        stat_eye::Thresholds th;
-        for (int cand = 0; cand < 4; ++cand) {
-            int d1 = cand < 2, d2 = cand % 2 == 0;
-            double level = p.tap[codes[b].tap[cand]];
-            double residual = 0;
-            for (int ph = 0; ph < PHASES; ++ph) {
+        double bit_worst = std::numeric_limits<double>::infinity();
+        for (int ph = 0; ph < PHASES; ++ph) {
+            stat_eye::Thresholds th;
+            for (int cand = 0; cand < 4; ++cand) {
+                int d1 = cand < 2, d2 = cand % 2 == 0;
                 int s = ph * 4 + cand;
-                residual += p.offset[b][s] + p.trim_shift(codes[b].trim[s], level);
+                double level = p.tap[codes[b].tap[cand]];
+                th.v[d1][d2] = level - p.bus_zero + p.offset[b][s] + p.trim_shift(codes[b].trim[s], level) +
+                               p.offset_residual[ph];
             }
-            th.v[d1][d2] = level - p.bus_zero + residual / PHASES;
-        }
-        auto r = stat_eye::margin(ch, th, a, sample_ps, phases, p.phase_sigma + skew_spread);
-        if (r.margin_ui < worst && !bathtub_out.empty()) {
-            std::ofstream out(bathtub_out);
-            out << "time_ps,ber\n";
-            for (const auto& [t, ber] : r.bathtub)
-                out << t << "," << ber << "\n";
-            out << "# bit " << b << ", edges " << r.left_ps - sample_ps << " and " << r.right_ps - sample_ps
-                << " ps, one-sided " << p.phase_sigma + skew_spread << " ps\n";
-            if (!out)
-                throw std::runtime_error("cannot write bathtub " + bathtub_out);
+            double mismatch = widest > 0 ? p.phase_loss * p.phase_sigma[ph] / widest : 0.0;
+            double error = p.phase_error[ph];
+            auto r = stat_eye::margin(ch, th, a, sample_ps, {error}, mismatch + skew_spread);
+            double point = sample_ps + error;
+            if (verbose)
+                std::fprintf(stderr, "bit %2d phase %3d margin %.6f UI\n", b, ph * 90, r.margin_ui);
+            bit_worst = std::min(bit_worst, r.margin_ui);
+            if (r.margin_ui >= worst.ui)
+                continue;
+            worst.ui = r.margin_ui;
+            worst.bit = b;
+            worst.phase = ph;
+            worst.left_ps = point - r.left_ps;
+            worst.right_ps = r.right_ps - point;
+            worst.centre_ps = point - (r.left_ps + r.right_ps) / 2.0;
+            worst.phase_error_ps = error;
+            worst.mismatch_ps = mismatch;
+            worst.skew_ps = skew_spread;
+            worst.aperture_ps = p.aperture / 2.0;
+            worst.jitter_ps_rms = std::hypot(p.rj, p.clock_jitter);
+            worst.offset_mv = p.offset_residual[ph];
+            if (!bathtub_out.empty()) {
+                std::ofstream out(bathtub_out);
+                out << "time_ps,ber\n";
+                for (const auto& [t, ber] : r.bathtub)
+                    out << t << "," << ber << "\n";
+                out << "# bit " << b << ", phase " << ph * 90 << ", edges " << r.left_ps - sample_ps << " and "
+                    << r.right_ps - sample_ps << " ps, one-sided " << mismatch + skew_spread + p.aperture / 2.0
+                    << " ps\n";
+                if (!out)
+                    throw std::runtime_error("cannot write bathtub " + bathtub_out);
+            }
         }
         if (verbose)
-            std::fprintf(stderr, "bit %2d margin %.6f UI\n", b, r.margin_ui);
-        if (r.margin_ui < worst)
-            worst_bit = b;
-        worst = std::min(worst, r.margin_ui);
+            std::fprintf(stderr, "bit %2d margin %.6f UI\n", b, bit_worst);
     }
     return worst;
 }
@@ -600,10 +632,21 @@ int train(const Options& o)
 #ifdef BEDEYE_STAT_EYE
         double margin_start = cpu_seconds();
         if (closed == 0 && o.margin) {
-            int margin_bit = -1;
-            print("timing_margin_ui",
-                  timing_margin_ui(p, f, run.coarse, run.fine, codes, o.bathtub_out, o.verbose, margin_bit));
-            print("timing_margin_bit", margin_bit);
+            Params q = p;
+            q.read_margin(f);
+            Margin w = timing_margin(q, f, run.coarse, run.fine, codes, o.bathtub_out, o.verbose);
+            print("timing_margin_ui", w.ui);
+            print("timing_margin_bit", w.bit);
+            print("timing_margin_phase", w.phase * 90);
+            print("timing_margin_left_ps", w.left_ps);
+            print("timing_margin_right_ps", w.right_ps);
+            print("timing_margin_centre_ps", w.centre_ps);
+            print("timing_margin_phase_error_ps", w.phase_error_ps);
+            print("timing_margin_mismatch_ps", w.mismatch_ps);
+            print("timing_margin_skew_ps", w.skew_ps);
+            print("timing_margin_aperture_ps", w.aperture_ps);
+            print("timing_margin_jitter_ps_rms", w.jitter_ps_rms);
+            print("timing_margin_offset_mv", w.offset_mv);
         }
         print("ber_target", BER_TARGET);
         print("dj_ui_pp", f.number_or("dj_ui_pp", 0.05));

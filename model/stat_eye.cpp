@@ -132,13 +132,16 @@ Result margin(const Channel& channel, const Thresholds& thresholds, const Assump
         throw std::invalid_argument("stat_eye: empty or malformed pulse response");
     if (assumed.ber <= 0.0 || assumed.ber >= 0.5)
         throw std::invalid_argument("stat_eye: target BER out of range");
+    if (!(assumed.rj_ps_rms >= 0.0) || !(assumed.clock_jitter_ps_rms >= 0.0) || !(assumed.aperture_ps >= 0.0))
+        throw std::invalid_argument("stat_eye: jitter or aperture negative or not a number");
     const double ui = channel.ui_ps;
+    const double rj = std::hypot(assumed.rj_ps_rms, assumed.clock_jitter_ps_rms);
     double widest = 0.0;
     for (double e : phase_offsets_ps) widest = std::max(widest, std::fabs(e));
 
     // BER against time without jitter, on a grid wide enough for the jitter
     const double dj_half = assumed.dj_ui_pp * ui / 2.0;
-    const double jitter = kJitterSpan * assumed.rj_ps_rms + dj_half;
+    const double jitter = kJitterSpan * rj + dj_half;
     const double reach = ui + widest;
     const double first = sample_ps - reach - jitter;
     const auto points = static_cast<size_t>(std::ceil(2.0 * (reach + jitter) / kStepPs)) + 1;
@@ -148,11 +151,10 @@ Result margin(const Channel& channel, const Thresholds& thresholds, const Assump
 
     // jitter: dual Dirac convolved with a Gaussian
     std::vector<double> offsets, weights;
-    if (assumed.rj_ps_rms > 0.0) {
+    if (rj > 0.0) {
         double sum = 0.0;
-        for (double j = -kJitterSpan * assumed.rj_ps_rms; j <= kJitterSpan * assumed.rj_ps_rms + 1e-9;
-             j += kStepPs) {
-            const double w = std::exp(-0.5 * j * j / (assumed.rj_ps_rms * assumed.rj_ps_rms));
+        for (double j = -kJitterSpan * rj; j <= kJitterSpan * rj + 1e-9; j += kStepPs) {
+            const double w = std::exp(-0.5 * j * j / (rj * rj));
             offsets.push_back(j);
             weights.push_back(w);
             sum += w;
@@ -202,7 +204,7 @@ Result margin(const Channel& channel, const Thresholds& thresholds, const Assump
         const double point = sample_ps + e;
         worst = std::min({worst, point - result.left_ps, result.right_ps - point});
     }
-    result.margin_ps = worst - one_sided_ps;
+    result.margin_ps = worst - one_sided_ps - assumed.aperture_ps / 2.0;
     result.margin_ui = result.margin_ps / ui;
     return result;
 }

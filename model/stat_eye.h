@@ -23,18 +23,23 @@ struct Thresholds {
     double v[2][2] = {{0.0, 0.0}, {0.0, 0.0}};
 };
 
+// The clock path's supply- and data-induced jitter is taken as Gaussian and adds to the random
+// jitter in quadrature. The slicer's aperture is bounded: the eye must stay open across it, so
+// half of it comes off each side.
 struct Assumptions {
-    double noise_mv_rms = 1.5;   // input-referred, Gaussian
-    double rj_ps_rms = 0.3;      // Gaussian
-    double dj_ui_pp = 0.05;      // dual Dirac
-    double supply_mv_pp = 0.0;   // dual Dirac on the bus
+    double noise_mv_rms = 1.5;         // input-referred, Gaussian
+    double rj_ps_rms = 0.3;            // Gaussian
+    double clock_jitter_ps_rms = 0.0;  // Gaussian, in quadrature with rj_ps_rms
+    double aperture_ps = 0.0;          // bounded, half off each side
+    double dj_ui_pp = 0.05;            // dual Dirac
+    double supply_mv_pp = 0.0;         // dual Dirac on the bus
     double ber = 1e-12;
 };
 
 struct Result {
     double left_ps = 0.0;        // eye edges at the target BER, on the pulse axis
     double right_ps = 0.0;
-    double margin_ps = 0.0;      // worse side over every phase, less the one-sided terms
+    double margin_ps = 0.0;      // worse side over every phase, less the one-sided terms and half the aperture
     double margin_ui = 0.0;
     bool open = false;
     std::vector<std::pair<double, double>> bathtub;   // (time after the sampling point in ps, BER)
@@ -47,8 +52,8 @@ double level(const std::vector<double>& pulse_mv, const Channel& channel, double
 double ber_at(const Channel& channel, const Thresholds& thresholds, const Assumptions& assumed, double t_ps);
 
 // Timing margin around sample_ps. phase_offsets_ps holds each phase's static error against ideal
-// quadrature (every phase shares the thresholds); one_sided_ps is taken whole off the worse side (tree
-// skew, centring, mismatch).
+// quadrature (every phase given shares the thresholds); one_sided_ps is taken whole off the worse side
+// (tree skew, centring, mismatch).
 Result margin(const Channel& channel, const Thresholds& thresholds, const Assumptions& assumed,
               double sample_ps, const std::vector<double>& phase_offsets_ps, double one_sided_ps);
 

@@ -11,14 +11,17 @@
 namespace {
 
 int failures = 0;
+int checks = 0;
 
 void expect_near(const char* what, double got, double want, double tolerance) {
+    ++checks;
     const bool ok = std::fabs(got - want) <= tolerance;
     std::printf("%-44s %10.4f  want %10.4f  %s\n", what, got, want, ok ? "ok" : "FAIL");
     if (!ok) ++failures;
 }
 
 void expect_true(const char* what, bool condition) {
+    ++checks;
     std::printf("%-44s %s\n", what, condition ? "ok" : "FAIL");
     if (!condition) ++failures;
 }
@@ -81,6 +84,23 @@ int main() {
     r = stat_eye::margin(channel, flat(50.0), quiet, centre, {-3.0, 2.0, 0.0}, 1.5);
     expect_near("phases -3/+2/0, one-sided 1.5 (ps)", r.margin_ps, 31.25 - q - 3.0 - 1.5, 0.3);
 
+    // clock-path jitter adds in quadrature: 0.6 and 0.8 ps rms close the eye as 1.0 ps alone
+    auto supply = quiet;
+    supply.rj_ps_rms = 0.6;
+    supply.clock_jitter_ps_rms = 0.8;
+    r = stat_eye::margin(channel, flat(50.0), supply, centre, {0.0}, 0.0);
+    expect_near("jitter 0.6 and 0.8 ps in quadrature (ps)", r.margin_ps, 31.25 - q, 0.3);
+    supply.clock_jitter_ps_rms = 2.0;
+    r = stat_eye::margin(channel, flat(50.0), supply, centre, {0.0}, 0.0);
+    expect_near("jitter 0.6 and 2.0 ps in quadrature (ps)", r.margin_ps, 31.25 - q * std::hypot(0.6, 2.0), 0.3);
+
+    // the aperture is bounded, half of it off each side
+    auto aperture = quiet;
+    aperture.aperture_ps = 4.0;
+    r = stat_eye::margin(channel, flat(50.0), aperture, centre, {0.0}, 1.5);
+    expect_near("aperture 4 ps, one-sided 1.5 (ps)", r.margin_ps, 31.25 - q - 2.0 - 1.5, 0.3);
+    expect_near("aperture leaves the edges alone (ps)", r.left_ps, q, 0.3);
+
     // a post-cursor the DFE cancels, against thresholds that ignore it or cancel it with the wrong sign
     const auto isi = square(100.0, 30.0);
     stat_eye::Thresholds dfe = flat(50.0);
@@ -113,6 +133,27 @@ int main() {
     }
     expect_true("an empty pulse response is refused", threw);
 
-    std::printf("%d passed, %d failed\n", 12 - failures, failures);
+    for (double bad : {-1.0, std::nan("")}) {
+        auto garbled = quiet;
+        garbled.aperture_ps = bad;
+        threw = false;
+        try {
+            stat_eye::margin(channel, flat(50.0), garbled, centre, {0.0}, 0.0);
+        } catch (const std::invalid_argument&) {
+            threw = true;
+        }
+        expect_true("a negative or garbled aperture is refused", threw);
+        garbled = quiet;
+        garbled.clock_jitter_ps_rms = bad;
+        threw = false;
+        try {
+            stat_eye::margin(channel, flat(50.0), garbled, centre, {0.0}, 0.0);
+        } catch (const std::invalid_argument&) {
+            threw = true;
+        }
+        expect_true("a negative or garbled clock jitter is refused", threw);
+    }
+
+    std::printf("%d passed, %d failed\n", checks - failures, failures);
     return failures == 0 ? EXIT_SUCCESS : EXIT_FAILURE;
 }

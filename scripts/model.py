@@ -674,15 +674,34 @@ def handoff_figure(waves, vdd, ui_ps):
                    HANDOFF_EXPECT, HANDOFF_TH_PS * ps, ui_ps * ps) / ps
 
 
-LEAF_PHASES = ("lp0", "lp90", "lp180", "lp270")
+# -----------------------------------------------------------------------------
+# clock path mismatch
+# -----------------------------------------------------------------------------
 
-# ngspice prints edge times to six digits, 10 fs at a few ns, and four edges
-# enter each shift
-PHASE_AGREE_PS = 0.03
+LEAF_PHASES = ("lp0", "lp90", "lp180", "lp270")
+DIVIDER_PHASES = ("p0", "p90", "p180", "p270")
+BITS = 16
+
+# Each seeded copy's last two periods must agree with copy 0's this closely,
+# copy 0's with the clock's within the drift, and the last edge read must lie
+# this far before the end of the run. A shift beyond the reach is refused.
 PHASE_SETTLED_PS = 0.1
-# A .meas crossing in the time step that straddles its td is misplaced by up
-# to 0.3 ps, so every edge must lie this far after its window start.
-PHASE_CLEAR_PS = 3.0
+PHASE_DRIFT_PS = 0.5
+PHASE_END_PS = 20.0
+PHASE_REACH_UI = 0.75
+PHASE_MIN_SEEDS = 8
+
+# Dies drawn from the seeds' spread, and the share of dies that may lose more
+# than phase_loss_ps (the one-sided 3-sigma point).
+PHASE_DIES = 20000
+PHASE_DRAW_SEED = 1
+PHASE_QUANTILE = 0.99865
+
+# duty code of the middle and its range
+DUTY_MIDDLE = 32
+DUTY_CODES = 64
+
+RAMP = re.compile(r"^R\w+\s+(\S+)\s+(g\w+)\s", re.MULTILINE | re.IGNORECASE)
 
 
 def wrap(x, period):
@@ -690,65 +709,271 @@ def wrap(x, period):
     return x - period * np.floor(x / period + 0.5)
 
 
-def phase_mismatch(edges, period):
-    """Phase errors of each copy of the clock path from its first edge of each
-    line after a common time, copy 0 being the copy without mismatch.
+def code_params(coarse, fine):
+    """The .param line that sets the phase decks' delay code pins."""
+    if not (0 <= coarse < 4 and 0 <= fine < 32):
+        raise BenchError(f"delay code ({coarse}, {fine}) is out of range")
+    bits = [f"dly_f{k}={(fine >> k) & 1}" for k in range(5)]
+    bits += [f"dly_c{k}={(coarse >> k) & 1}" for k in range(2)]
+    return ".param " + " ".join(bits)
 
-    Returns each copy's errors of lp90, lp180 and lp270 against ideal
-    quadrature from its own lp0, and phase_sigma_ps, the worst shift of one of
-    those errors from copy 0's over the seeded copies (a worst, not a sigma).
-    """
-    if period <= 0:
-        raise BenchError("the phase period is not positive")
-    if 0 not in edges or len(edges) < 2:
-        raise BenchError("phase mismatch needs copy 0 and seeded copies")
-    step = period / 4
-    errors = {}
-    for copy, lines in edges.items():
-        missing = [n for n in LEAF_PHASES if n not in lines]
+
+def dly_gate_levels(cells_text, coarse, fine):
+    """Settled level (0 or 1) of each of rx_dly's load gate ramps at a code.
+    A ramp's driver is a thermometer line t4_k (on for fine units k and
+    above), a fine latch f<n> or a coarse latch c<n>."""
+    bodies = subcircuits(cells_text)
+    if "rx_dly" not in bodies:
+        raise BenchError("the cells hold no rx_dly")
+    ramps = RAMP.findall("\n".join(bodies["rx_dly"]))
+    if not ramps:
+        raise BenchError("rx_dly has no load gate ramps")
+    levels = {}
+    for driver, gate in ramps:
+        if re.fullmatch(r"t4_\d+", driver):
+            levels[gate] = int((fine & 15) >= int(driver[3:]))
+        elif re.fullmatch(r"f[0-4]", driver):
+            levels[gate] = (fine >> int(driver[1])) & 1
+        elif re.fullmatch(r"c[01]", driver):
+            levels[gate] = (coarse >> int(driver[1])) & 1
+        else:
+            raise BenchError(f"rx_dly's ramp to {gate} starts at {driver}, which has no known level")
+    return levels
+
+
+def initial_conditions(values, copies, width=8):
+    """.ic lines that start each copy from copy 0's node voltages, given as
+    node (under x0) to volts."""
+    if not values:
+        raise BenchError("no node voltages to start from")
+    terms = [f"v(x{c}.{node})={volts:.6g}" for c in copies for node, volts in sorted(values.items())]
+    lines = []
+    for k in range(0, len(terms), width):
+        lines.append((".ic " if k == 0 else "+ ") + " ".join(terms[k:k + width]))
+    return lines
+
+
+LINE_NODES = re.compile(r"^v\(x0\.(xpkg\.[^#()]+|txc|rxc|xbuf\.x|xbuf\.y1)\)$", re.IGNORECASE)
+INDUCTOR_CURRENT = re.compile(r"^(?:i\(l\.x0\.xpkg\.l(\w+)\)|l\.x0\.xpkg\.l(\w+)#branch)$", re.IGNORECASE)
+
+
+def period_mean(time, value, period):
+    """Mean of a waveform over its last period."""
+    late = time >= time[-1] - period
+    if time[-1] - period < time[0] or np.count_nonzero(late) < 2:
+        raise BenchError("the run is shorter than one period")
+    return float(np.trapezoid(value[late], time[late]) / (time[late][-1] - time[late][0]))
+
+
+def line_state(waves, period):
+    """Mean voltages of copy 0's package line, pads and rx_ckbuf coupling nodes
+    over the nominal run's last period (node under x0 to volts), and the
+    .param lines of the line's mean inductor currents (il_ and each
+    inductor's name)."""
+    t = m.trace(waves, "time")
+    volts, currents = {}, []
+    for name in waves:
+        match = LINE_NODES.match(name)
+        if match:
+            volts[match.group(1)] = period_mean(t, m.trace(waves, name), period)
+        match = INDUCTOR_CURRENT.match(name)
+        if match:
+            label = (match.group(1) or match.group(2)).lower()
+            currents.append(f"il_{label}={period_mean(t, m.trace(waves, name), period):.6g}")
+    if not currents or not {"txc", "rxc", "xbuf.x"} <= set(volts):
+        raise BenchError("the nominal phase run saved no package line or rx_ckbuf node of copy 0")
+    params = [".param " + " ".join(currents[k:k + 6]) for k in range(0, len(currents), 6)]
+    return volts, params
+
+
+def last_edges(time, value, level, name):
+    """The last three rising edges of a line that lie clear of the run's end."""
+    edges = m.crossings(time, value, level, rising=True, after=float(time[0]))
+    edges = edges[edges <= time[-1] - PHASE_END_PS * 1e-12]
+    if edges.size < 3:
+        raise BenchError(f"{name} has fewer than three edges")
+    return edges[-3:]
+
+
+def copy_edges(waves, copies, vdd, period):
+    """Last edge of every leaf and divider phase of every copy. Every copy
+    settles from the same start with the same slow line charge, so each
+    seeded copy's last two periods must agree with copy 0's, and copy 0's
+    with the clock's within PHASE_DRIFT_PS."""
+    t = m.trace(waves, "time")
+    settled, drift = PHASE_SETTLED_PS * 1e-12, PHASE_DRIFT_PS * 1e-12
+    edges, periods = {}, {}
+    for c in copies:
+        edges[c] = {}
+        for name in LEAF_PHASES + DIVIDER_PHASES:
+            vector = f"v(x{c}.{name})"
+            if vector not in waves:
+                raise BenchError(f"the phase run saved no {vector}")
+            last = last_edges(t, m.trace(waves, vector), vdd / 2, f"copy {c}'s {name}")
+            edges[c][name] = float(last[-1])
+            periods[c, name] = np.diff(last)
+    if 0 not in edges:
+        raise BenchError("the phase run has no copy 0")
+    for (c, name), values in periods.items():
+        if np.any(np.abs(periods[0, name] - period) > drift):
+            raise BenchError(f"copy 0's {name} has not settled: its last periods are "
+                             + " and ".join(f"{v / 1e-12:.3f}" for v in periods[0, name]) + " ps")
+        if np.any(np.abs(values - periods[0, name]) > settled):
+            raise BenchError(f"copy {c}'s {name} has not settled: its last periods are "
+                             + " and ".join(f"{v / 1e-12:.3f}" for v in values) + " ps against "
+                             + " and ".join(f"{v / 1e-12:.3f}" for v in periods[0, name]) + " ps of copy 0")
+    return edges
+
+
+def duty_code(high_ps, ui_ps, law_ps, residual_ps=0.0):
+    """Duty code the loop keeps: the one whose p0 to p90 lies nearest to one
+    UI plus the detector's residual, from p0 to p90 at the middle code and
+    the change of p0 to p90 a code step."""
+    if not law_ps > 0:
+        raise BenchError("duty_ps_per_code must be positive")
+    code = DUTY_MIDDLE + int(np.round((ui_ps + residual_ps - high_ps) / law_ps))
+    return int(np.clip(code, 0, DUTY_CODES - 1))
+
+
+def phase_shifts(edges, ui_ps, law_ps=None, residual_ps=0.0):
+    """Each seeded copy's shift from copy 0 at the leaves and at the divider
+    outputs (ps, phases 0 to 270), with p90 and p270 moved by the duty code
+    each copy keeps when a duty law is given. Returns the shifts and each
+    copy's p0 to p90 and duty code."""
+    if 0 not in edges or len(edges) < PHASE_MIN_SEEDS + 1:
+        raise BenchError(f"phase mismatch needs copy 0 and {PHASE_MIN_SEEDS} seeded copies")
+    ui = ui_ps * 1e-12
+    period = 4 * ui
+    high, codes = {}, {}
+    for c, lines in edges.items():
+        missing = [n for n in LEAF_PHASES + DIVIDER_PHASES if n not in lines]
         if missing:
-            raise BenchError(f"copy {copy} has no edge for {', '.join(missing)}")
-        values = [float(lines[n]) for n in LEAF_PHASES]
+            raise BenchError(f"copy {c} has no edge for {', '.join(missing)}")
+        if not np.all(np.isfinite([lines[n] for n in LEAF_PHASES + DIVIDER_PHASES])):
+            raise BenchError(f"copy {c} has an edge that is not finite")
+        high[c] = (wrap(lines["p90"] - lines["p0"] - ui, period) + ui) / 1e-12
+        codes[c] = DUTY_MIDDLE if law_ps is None else duty_code(high[c], ui_ps, law_ps, residual_ps)
+    leaf, divider = {}, {}
+    for c in sorted(edges):
+        if c == 0:
+            continue
+        moved = 0.0 if law_ps is None else (codes[c] - codes[0]) * law_ps
+        duty = np.array([0.0, moved, 0.0, moved])
+        for names, out in ((LEAF_PHASES, leaf), (DIVIDER_PHASES, divider)):
+            # A divider may start one ck8 cycle later than copy 0's, which swaps p0
+            # with p180 and p90 with p270 without moving any sampling instant.
+            shift = np.array([wrap(edges[c][n] - edges[0][n], 2 * ui) for n in names]) / 1e-12
+            if np.any(np.abs(shift) > PHASE_REACH_UI * ui_ps):
+                raise BenchError(f"copy {c} moved a phase by more than {PHASE_REACH_UI:g} UI, "
+                                 "which the deck cannot tell from a divider started a cycle apart")
+            out[c] = shift + duty
+    return leaf, divider, high, codes
+
+
+def die_losses(leaf, divider, dies=PHASE_DIES, seed=PHASE_DRAW_SEED):
+    """Residual of every bit and phase after the sweep's centring, over drawn
+    dies. The path up to the divider outputs is shared by the sixteen bits;
+    the tree, rx_ckloc and the leaf route are drawn afresh for each bit, which
+    takes the tree's shared stages as the bit's own and so overstates the
+    spread between bits. Both parts are Gaussian with the seeds' covariance
+    about copy 0. The sweep centres one delay for the group on the error-free
+    run of all sixteen checkers, each of which counts its bit's four phases,
+    so the centre is the middle of the 64 shifts."""
+    seeds = sorted(leaf)
+    shared = np.array([divider[c] for c in seeds])
+    own = np.array([leaf[c] - divider[c] for c in seeds])
+    n = len(seeds)
+    rng = np.random.default_rng(seed)
+    common = rng.standard_normal((dies, n)) @ shared / np.sqrt(n)
+    each = np.einsum("dbs,sp->dbp", rng.standard_normal((dies, BITS, n)), own) / np.sqrt(n)
+    shifts = common[:, None, :] + each
+    centre = (shifts.max(axis=(1, 2)) + shifts.min(axis=(1, 2))) / 2
+    return shifts - centre[:, None, None]
+
+
+def phase_statistics(leaf, divider):
+    """phase_sigma_p*_ps, phase_loss_ps and phase_worst_seed_ps from the
+    seeded copies' shifts."""
+    residual = die_losses(leaf, divider)
+    out = {f"phase_sigma_p{k}_ps": float(np.std(residual[:, :, n]))
+           for n, k in enumerate(PHASES)}
+    worst = np.abs(residual).max(axis=(1, 2))
+    out["phase_loss_ps"] = float(np.quantile(worst, PHASE_QUANTILE))
+    out["phase_worst_seed_ps"] = float(max((v.max() - v.min()) / 2 for v in leaf.values()))
+    return out
+
+
+def phase_figures(edges, ui_ps, law_ps=None, residual_ps=0.0):
+    """The mismatch figures of the whole clock path from the copies' edges."""
+    leaf, divider, high, codes = phase_shifts(edges, ui_ps, law_ps, residual_ps)
+    out = phase_statistics(leaf, divider)
+    seeded = [high[c] for c in sorted(high) if c]
+    out["phase_p0_p90_spread_ps"] = float(max(seeded) - min(seeded))
+    out["phase_duty_codes"] = [codes[c] for c in sorted(codes)]
+    return out
+
+
+def phase_run(setup, coarse, fine, law_ps=None, residual_ps=0.0):
+    """Runs the nominal deck and the seeded deck at a delay code; returns the
+    mismatch figures."""
+    deck = (ROOT / "bench" / "model_phase.sp").read_text()
+    netlist = setup.netlist.read_text() + "".join(p.read_text() for p in setup.support)
+    copies = [0] + check_mismatch_deck(deck, netlist)
+    duty_deck = bool(re.search(r"^Xdcc\s", deck, re.MULTILINE))
+    if duty_deck and law_ps is None:
+        raise BenchError("the phase deck holds rx_dcc but the bench has no duty_ps_per_code")
+    if not duty_deck and law_ps is not None:
+        raise BenchError("duty_ps_per_code is given but the phase deck holds no rx_dcc")
+    params = code_params(coarse, fine)
+    gates = dly_gate_levels(setup.netlist.read_text(), coarse, fine)
+    period = 4 * setup.ui_ps * 1e-12
+
+    def gate_ic(copy_list):
+        terms = [f"v(x{c}.xdly.{g})={{{level}*vdd}}" for c in copy_list for g, level in sorted(gates.items())]
+        return [(".ic " if k == 0 else "+ ") + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
+
+    nominal = setup.raw("model_phase_nominal", lines=[params] + gate_ic([0]))
+    volts, currents = line_state(nominal, period)
+    waves = setup.raw("model_phase", lines=[params] + currents + gate_ic(copies)
+                      + initial_conditions(volts, copies))
+    edges = copy_edges(waves, copies, setup.vdd, period)
+    return phase_figures(edges, setup.ui_ps, law_ps, residual_ps)
+
+
+# -----------------------------------------------------------------------------
+# residual slicer offsets
+# -----------------------------------------------------------------------------
+
+OFFSET_TABLE = ROOT / "bench" / "offset_residuals.txt"
+
+
+def offset_residuals(corner, path=OFFSET_TABLE):
+    """Each phase's mean residual slicer offset at the corner (mV), from the
+    table that bench/gen_offset_residuals.py writes from offset bench runs."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; it is written by bench/gen_offset_residuals.py")
+    found = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 12:
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, 12 expected")
+        if fields[0] != corner:
+            continue
+        if found is not None:
+            raise BenchError(f"{path}: two lines for {corner}")
+        try:
+            values = [float(v) for v in fields[4:8]]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: an offset is not a number") from None
         if not np.all(np.isfinite(values)):
-            raise BenchError(f"copy {copy} has an edge that is not finite")
-        errors[copy] = [wrap(values[k] - values[0] - k * step, period) for k in (1, 2, 3)]
-    shifts = {c: max(abs(e - e0) for e, e0 in zip(errors[c], errors[0]))
-              for c in errors if c != 0}
-    return {"errors_ps": {c: [e / 1e-12 for e in v] for c, v in errors.items()},
-            "shift_ps": {c: v / 1e-12 for c, v in shifts.items()},
-            "phase_sigma_ps": max(shifts.values()) / 1e-12}
-
-
-def phase_figures(values, copies):
-    """phase_sigma_ps from the measures of model_phase.sp, worked out again
-    from the edge times and checked against the deck's own."""
-    needed = ["ck8_first", "ck8_second", "phase_sigma_ps", "tmeas_s"]
-    needed += [f"copy{c}_{n}" for c in [0] + list(copies) for n in LEAF_PHASES]
-    missing = [n for n in needed if n not in values]
-    if missing:
-        raise BenchError(f"model_phase printed no {', '.join(missing[:4])}")
-    period = 2 * (values["ck8_second"] - values["ck8_first"])
-    start = values["tmeas_s"]
-    clear = PHASE_CLEAR_PS * 1e-12
-    if values["ck8_first"] - start < clear:
-        raise BenchError("ck8's first edge lies too close after tmeas")
-    for copy in [0] + list(copies):
-        for name in LEAF_PHASES:
-            early = values.get(f"copy{copy}_{name}_early")
-            if early is None:
-                raise BenchError(f"model_phase printed no copy{copy}_{name}_early")
-            late = values[f"copy{copy}_{name}"]
-            if late - start < clear or early - (start - period) < clear:
-                raise BenchError(f"copy {copy}'s {name} edge lies within {PHASE_CLEAR_PS:g} ps "
-                                 "after the start of its window, where its crossing is misplaced")
-            if abs(late - early - period) > PHASE_SETTLED_PS * 1e-12:
-                raise BenchError(f"copy {copy}'s {name} has not settled by the measured cycle")
-    edges = {c: {n: values[f"copy{c}_{n}"] for n in LEAF_PHASES} for c in [0] + list(copies)}
-    result = phase_mismatch(edges, period)
-    if abs(result["phase_sigma_ps"] - values["phase_sigma_ps"]) > PHASE_AGREE_PS:
-        raise BenchError(f"model_phase gives phase_sigma_ps {values['phase_sigma_ps']:.4g}, "
-                         f"its edges give {result['phase_sigma_ps']:.4g}")
-    return result["phase_sigma_ps"]
+            raise BenchError(f"{path}:{number}: an offset is not finite")
+        found = {f"offset_residual_p{k}_mv": v for k, v in zip(PHASES, values)}
+    if found is None:
+        raise BenchError(f"{path} has no line for corner {corner}")
+    return found
 
 
 def tap_figures(waves, vdd):
@@ -1005,10 +1230,6 @@ def measure(setup, mismatch=True):
                               CLOCK_RESET_PS + CLOCK_STOP_CYCLES * 4 * setup.ui_ps)
     clock = setup.raw("model_clock", lines=[others])
     figures.update(clock_figures(clock, setup.vdd, setup.ui_ps))
-    if mismatch:
-        deck = (ROOT / "bench" / "model_phase.sp").read_text()
-        copies = check_mismatch_deck(deck, setup.netlist.read_text())
-        figures["phase_sigma_ps"] = phase_figures(setup.figures("model_phase"), copies)
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
     # the delay line runs on the clock rails, which sit below the board's supply
     figures["rx_supply_mv"] = 1e3 * die_supply(clock, clock_settled_s(setup.ui_ps))
@@ -1025,6 +1246,8 @@ def measure(setup, mismatch=True):
     figures.update(slicer_figures(setup.figures(slicer_deck())))
     figures["noise_mv_rms"] = NOISE_MV_RMS
     figures["rj_ps_rms"] = RJ_PS_RMS
+    if mismatch:
+        figures.update(offset_residuals(setup.corner))
     return figures
 
 
@@ -1036,12 +1259,26 @@ def measure_corner(rundir, corner="tt", overrides=None, command="scripts/model.p
     setup = Setup(corner, overrides or {}, rundir, header=header, netlist=netlist)
     figures = measure(setup, mismatch)
     comment = [f"Generated by scripts/model.py at {setup.corner} from the schematic.", command]
-    required = REQUIRED
+    path = setup.rundir / "corner.fig"
     if not mismatch:
         comment.append("Without the clock-path mismatch deck: no timing margin is read from it.")
-        required = tuple(name for name in REQUIRED if name != "phase_sigma_ps")
-    path = setup.rundir / "corner.fig"
-    path.write_text(figures_text(figures, comment, required))
+        path.write_text(figures_text(figures, comment, LANE_REQUIRED))
+        return path, figures, setup.cpu
+
+    # The mismatch decks run at the trained delay code, so the logic trains
+    # once on the other figures first.
+    path.write_text(figures_text(figures, comment + ["Before the clock-path mismatch decks."],
+                                 LANE_REQUIRED))
+    codes_path = setup.rundir / "codes_unmatched.txt"
+    run_model(["train", "--figures", path, "--no-search", "--no-data", "--no-margin",
+               "--codes-out", codes_path])
+    codes = read_codes(codes_path)
+    law = figures.get("duty_ps_per_code")
+    residual = 0.0
+    if law is not None:
+        comment.append("The duty loop takes each seed's detector residual as zero.")
+    figures.update(phase_run(setup, codes["coarse"], codes["fine"], law, residual))
+    path.write_text(figures_text(figures, comment, REQUIRED))
     return path, figures, setup.cpu
 
 
@@ -1049,11 +1286,14 @@ def measure_corner(rundir, corner="tt", overrides=None, command="scripts/model.p
 # figures file
 # -----------------------------------------------------------------------------
 
-REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse_t0_ps",
-            "pulse_victim_mv", "pulse_xtalk_a_mv", "pulse_xtalk_b_mv", "bus_zero_mv",
-            "clock_delay_ps", "phase_error_ps", "phase_sigma_ps", "dly_coarse_ps", "dly_fine_ps",
-            "slicer_offset_mv", "trim_levels_mv", "trim_step_mv", "trim_span_mv", "clk_q_ps",
-            "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms")
+LANE_REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse_t0_ps",
+                 "pulse_victim_mv", "pulse_xtalk_a_mv", "pulse_xtalk_b_mv", "bus_zero_mv",
+                 "clock_delay_ps", "phase_error_ps", "dly_coarse_ps", "dly_fine_ps",
+                 "slicer_offset_mv", "trim_levels_mv", "trim_step_mv", "trim_span_mv", "clk_q_ps",
+                 "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms")
+MARGIN_FIGURES = tuple(f"phase_sigma_p{k}_ps" for k in PHASES) + ("phase_loss_ps",) + tuple(
+    f"offset_residual_p{k}_mv" for k in PHASES)
+REQUIRED = LANE_REQUIRED + MARGIN_FIGURES
 
 
 def figures_text(figures, comment, required=REQUIRED):
@@ -1067,12 +1307,12 @@ def figures_text(figures, comment, required=REQUIRED):
         if name == "corner":
             if not re.match(r"^[a-z]\w*$", str(value)):
                 raise BenchError(f"corner {value!r} is not a word")
-            lines.append(f"{name:<22}{value}")
+            lines.append(f"{name:<21} {value}")
             continue
         values = np.atleast_1d(np.asarray(value, dtype=float))
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise BenchError(f"figure {name} is empty or not finite")
-        lines.append(f"{name:<22}" + " ".join(f"{v:.6g}" for v in values))
+        lines.append(f"{name:<21} " + " ".join(f"{v:.6g}" for v in values))
     return "\n".join(lines) + "\n"
 
 
@@ -1249,8 +1489,9 @@ def main(argv=None):
         path, figures, cpu = measure_corner(rundir, args.corner, overrides, command_line(argv))
         if args.figures:
             Path(args.figures).write_text(path.read_text())
-        for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "phase_sigma_ps",
-                     "handoff_ps", "clk_q_ps", "pulse_phase_spread_mv"):
+        for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "handoff_ps", "clk_q_ps",
+                     "pulse_phase_spread_mv", *MARGIN_FIGURES, "phase_worst_seed_ps",
+                     "phase_p0_p90_spread_ps"):
             print(f"{name} = {figures[name]:.6g}")
         print(f"pulse_peak_mv = {np.max(figures['pulse_victim_mv']):.6g}")
         for k, error in zip(PHASES, figures["phase_error_ps"]):

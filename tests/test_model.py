@@ -144,6 +144,19 @@ def margins(result):
     return per_bit
 
 
+# figures that only the timing margin reads
+MARGIN = {"phase_sigma_p0_ps": 1.0, "phase_sigma_p90_ps": 1.0, "phase_sigma_p180_ps": 1.0,
+          "phase_sigma_p270_ps": 1.0, "phase_loss_ps": 3.0, "offset_residual_p0_mv": 0.0,
+          "offset_residual_p90_mv": 0.0, "offset_residual_p180_mv": 0.0, "offset_residual_p270_mv": 0.0,
+          "aperture_ps": 2.0, "clock_jitter_ps_rms": 0.4}
+
+
+def margin_figures(path, **changes):
+    values = {**MARGIN, **changes}
+    path.write_text("".join(f"{name} {value}\n" for name, value in values.items() if value is not None))
+    return path
+
+
 @pytest.mark.parametrize("late, early", [(3, 12), (12, 3)])
 def test_timing_margin_is_the_worst_bit(tmp_path, late, early):
     # The bit sampled 6 ps late must set the margin, whichever of the two it is.
@@ -151,14 +164,69 @@ def test_timing_margin_is_the_worst_bit(tmp_path, late, early):
     skew[late], skew[early] = 6.0, 2.0
     overlay = tmp_path / "skew.fig"
     overlay.write_text("leaf_skew_ps " + " ".join(f"{v:g}" for v in skew) + "\n")
-    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures", overlay, "--seed", "1",
-              "--verbose")
+    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures", margin_figures(tmp_path / "m.fig"),
+              "--figures", overlay, "--seed", "1", "--verbose")
     assert r.returncode == 0, r.stderr
     per_bit = margins(r)
     assert figure(r, "timing_margin_bit") == late
     assert figure(r, "timing_margin_ui") == pytest.approx(per_bit[late], abs=1e-6)
     others = [v for b, v in per_bit.items() if b != late]
     assert per_bit[late] < min(others) - 0.01
+
+
+@pytest.mark.parametrize("wide, narrow", [("90", "270"), ("270", "90")])
+def test_timing_margin_is_the_worst_phase(tmp_path, wide, narrow):
+    # The phase of largest sigma takes the whole 9 ps loss and the others a third of it, so
+    # it sets the margin whichever it is, and every term is printed.
+    overlay = margin_figures(tmp_path / "m.fig", phase_loss_ps=9.0, **{f"phase_sigma_p{wide}_ps": 3.0})
+    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures", overlay, "--seed", "1")
+    assert r.returncode == 0, r.stderr
+    assert figure(r, "timing_margin_phase") == int(wide)
+    assert figure(r, "timing_margin_mismatch_ps") == pytest.approx(9.0)
+    assert figure(r, "timing_margin_aperture_ps") == pytest.approx(1.0)
+    assert figure(r, "timing_margin_jitter_ps_rms") == pytest.approx((0.3 ** 2 + 0.4 ** 2) ** 0.5, abs=1e-6)
+    room = min(figure(r, "timing_margin_left_ps"), figure(r, "timing_margin_right_ps"))
+    taken = sum(figure(r, f"timing_margin_{name}_ps") for name in ("mismatch", "skew", "aperture"))
+    assert figure(r, "timing_margin_ui") * 62.5 == pytest.approx(room - taken, abs=1e-3)
+    centre = (figure(r, "timing_margin_left_ps") - figure(r, "timing_margin_right_ps")) / 2
+    assert figure(r, "timing_margin_centre_ps") == pytest.approx(centre, abs=1e-3)
+
+
+def test_timing_margin_phase_offset_moves_its_threshold(tmp_path):
+    # 40 mV of residual offset on phase 180 alone narrows that phase's eye below the others'.
+    base = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures", margin_figures(tmp_path / "a.fig"),
+                 "--seed", "1")
+    moved = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures",
+                  margin_figures(tmp_path / "b.fig", offset_residual_p180_mv=40.0), "--seed", "1")
+    assert base.returncode == 0 and moved.returncode == 0, base.stderr + moved.stderr
+    assert figure(moved, "timing_margin_phase") == 180
+    assert figure(moved, "timing_margin_offset_mv") == pytest.approx(40.0)
+    assert figure(moved, "timing_margin_ui") < figure(base, "timing_margin_ui") - 0.01
+
+
+@pytest.mark.parametrize("name", sorted(MARGIN))
+def test_timing_margin_needs_its_figures(tmp_path, name):
+    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures",
+              margin_figures(tmp_path / "m.fig", **{name: None}), "--seed", "1")
+    assert r.returncode != 0
+    assert f"{name} is missing" in r.stderr
+    assert "timing_margin_ui" not in r.stdout
+
+
+def test_timing_margin_garbled_figure_fails(tmp_path):
+    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures",
+              margin_figures(tmp_path / "m.fig", clock_jitter_ps_rms="fast"), "--seed", "1")
+    assert r.returncode != 0
+    assert "not a number" in r.stderr
+    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures",
+              margin_figures(tmp_path / "m.fig", aperture_ps=-2.0), "--seed", "1")
+    assert r.returncode != 0
+    assert "timing_margin_ui" not in r.stdout
+
+
+def test_training_runs_without_the_margin_figures():
+    r = model("train", "--figures", CASES / "datasheet_tt.fig", "--seed", "1", "--no-search", "--no-margin")
+    assert r.returncode == 0, r.stderr
 
 
 # -----------------------------------------------------------------------------

@@ -704,162 +704,322 @@ def test_slicer_deck_window_matches_model():
 
 
 # =============================================================================
-# clock phase mismatch
+# clock path mismatch
 # =============================================================================
 PHASE_DECK = ROOT / "bench" / "model_phase.sp"
+NOMINAL_DECK = ROOT / "bench" / "model_phase_nominal.sp"
+PERIOD = 4 * UI
 
 
-def phase_edges(shifts, first=1300.0):
-    """First edges after the common time of every copy, in seconds; shifts maps
-    a copy to its extra delay of lp0..lp270 in ps. Copy 0 carries a systematic
-    error of +1 ps on lp90."""
+def copy_edges_of(leaf=None, divider=None, copies=9, last=3000 * PS):
+    """Last edges of every copy; leaf and divider map a copy to its shifts of
+    phases 0 to 270 in ps. Every copy's p0 to p90 is one UI unless shifted."""
     edges = {}
-    for copy in range(9):
-        extra = shifts.get(copy, [0.0] * 4)
-        times = [first + k * 62.5 + extra[k] + (1.0 if k == 1 else 0.0) for k in range(4)]
-        # every line's first edge after the common time lies within one period
-        times = [t if t >= first - 20 else t + 250.0 for t in times]
-        edges[copy] = dict(zip(model.LEAF_PHASES, np.array(times) * PS))
+    for c in range(copies):
+        edges[c] = {}
+        for names, shifts in ((model.LEAF_PHASES, leaf or {}), (model.DIVIDER_PHASES, divider or {})):
+            extra = shifts.get(c, [0.0] * 4)
+            for k, name in enumerate(names):
+                edges[c][name] = last - PERIOD + k * UI + extra[k] * PS
     return edges
 
 
-def phase_log(edges, sigma_ps, window=1.27e-9):
-    lines = ["ck8_first = 1.3e-09", "ck8_second = 1.425e-09", f"tmeas_s = {window:.6e}"]
-    for copy, lines_of_copy in edges.items():
-        lines += [f"copy{copy}_{name} = {time:.6e}" for name, time in lines_of_copy.items()]
-    lines += [f"copy{copy}_{name}_early = {time - 250 * PS:.6e}"
-              for copy, lines_of_copy in edges.items() for name, time in lines_of_copy.items()]
-    lines.append(f"phase_sigma_ps = {sigma_ps}")
-    return lines
-
-
-def test_phase_mismatch_known_errors():
-    # copy 3: lp180 3 ps late; copy 5: lp0 2 ps late, so the others lead by 2 ps
-    edges = phase_edges({3: [0, 0, 3.0, 0], 5: [2.0, 0, 0, 0]})
-    out = model.phase_mismatch(edges, 250 * PS)
-    assert out["errors_ps"][0] == pytest.approx([1.0, 0.0, 0.0], abs=1e-6)
-    assert out["errors_ps"][3] == pytest.approx([1.0, 3.0, 0.0], abs=1e-6)
-    assert out["errors_ps"][5] == pytest.approx([-1.0, -2.0, -2.0], abs=1e-6)
-    assert out["shift_ps"][3] == pytest.approx(3.0, abs=1e-6)
-    assert out["phase_sigma_ps"] == pytest.approx(3.0, abs=1e-6)
-
-
-def test_phase_mismatch_across_the_period():
-    # lp270 of copy 2 is early by 30 ps and its first edge falls before lp0's
-    edges = phase_edges({2: [0, 0, 0, -30.0]})
-    edges[2]["lp270"] = edges[2]["lp270"] - 250 * PS
-    out = model.phase_mismatch(edges, 250 * PS)
-    assert out["errors_ps"][2][2] == pytest.approx(-30.0, abs=1e-6)
-    assert out["phase_sigma_ps"] == pytest.approx(30.0, abs=1e-6)
-
-
-def test_phase_mismatch_missing_edge_or_copy_raises():
-    edges = phase_edges({})
-    del edges[4]["lp180"]
-    with pytest.raises(model.BenchError, match="lp180"):
-        model.phase_mismatch(edges, 250 * PS)
-    edges = phase_edges({})
-    del edges[0]
+def test_code_params_known_and_out_of_range():
+    assert model.code_params(2, 25) == (".param dly_f0=1 dly_f1=0 dly_f2=0 dly_f3=1 dly_f4=1 "
+                                        "dly_c0=0 dly_c1=1")
     with pytest.raises(model.BenchError):
-        model.phase_mismatch(edges, 250 * PS)
-    edges = phase_edges({})
-    edges[1]["lp0"] = float("nan")
+        model.code_params(4, 0)
     with pytest.raises(model.BenchError):
-        model.phase_mismatch(edges, 250 * PS)
-
-
-def test_phase_figures_from_deck_measures():
-    edges = phase_edges({7: [0, 0, 0, 4.0]})
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 4.0)))
-    assert model.phase_figures(values, range(1, 9)) == pytest.approx(4.0, abs=0.02)
-
-
-def test_phase_figures_disagreeing_deck_raises():
-    edges = phase_edges({7: [0, 0, 0, 4.0]})
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 2.5)))
-    with pytest.raises(model.BenchError, match="phase_sigma_ps"):
-        model.phase_figures(values, range(1, 9))
-
-
-def test_phase_figures_missing_copy_raises():
-    edges = phase_edges({})
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
-    del values["copy8_lp90"]
-    with pytest.raises(model.BenchError, match="copy8_lp90"):
-        model.phase_figures(values, range(1, 9))
-
-
-def test_phase_figures_unsettled_copy_raises():
-    edges = phase_edges({})
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
-    values["copy0_lp90_early"] += 1.5 * PS
-    with pytest.raises(model.BenchError, match="copy 0's lp90 has not settled"):
-        model.phase_figures(values, range(1, 9))
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
-    values["copy6_lp270_early"] -= 0.5 * PS
-    with pytest.raises(model.BenchError, match="copy 6's lp270 has not settled"):
-        model.phase_figures(values, range(1, 9))
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0)))
-    del values["copy3_lp0_early"]
-    with pytest.raises(model.BenchError, match="copy3_lp0_early"):
-        model.phase_figures(values, range(1, 9))
-
-
-def test_phase_figures_edge_close_after_its_window_raises():
-    # every copy's lp0 rises at 1300 ps, 1.5 ps after this window's start
-    edges = phase_edges({})
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0, window=1.2985e-9)))
-    with pytest.raises(model.BenchError, match="ck8's first edge"):
-        model.phase_figures(values, range(1, 9))
-    values["ck8_first"], values["ck8_second"] = 1.35e-9, 1.475e-9
-    with pytest.raises(model.BenchError, match="copy 0's lp0 edge lies within 3 ps"):
-        model.phase_figures(values, range(1, 9))
-    values = model.sr.parse_figures("\n".join(phase_log(edges, 0.0, window=1.2965e-9)))
-    values["ck8_first"], values["ck8_second"] = 1.35e-9, 1.475e-9
-    assert model.phase_figures(values, range(1, 9)) == pytest.approx(0.0, abs=0.02)
-    del values["tmeas_s"]
-    with pytest.raises(model.BenchError, match="tmeas_s"):
-        model.phase_figures(values, range(1, 9))
-
-
-def test_phase_deck_failed_edge_raises():
-    deck = PHASE_DECK.read_text()
-    names = model.MEAS.findall(deck)
-    log = "\n".join(f"{name} = 1e-9" for name in names)
-    assert len(model.checked_measures(deck, log)) == len(names)
-    garbled = log.replace("copy5_lp270 = 1e-9", "copy5_lp270 = failed")
-    with pytest.raises(model.BenchError, match="copy5_lp270"):
-        model.checked_measures(deck, garbled)
+        model.code_params(0, 32)
 
 
 def cells_text():
     return "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
 
 
-def test_phase_deck_matches_the_cells():
+def test_dly_gate_levels_known_codes():
+    levels = model.dly_gate_levels(cells_text(), 2, 25)
+    assert [levels[f"gt{k}"] for k in range(1, 16)] == [1] * 9 + [0] * 6
+    assert (levels["gf4"], levels["gc0"], levels["gc1"]) == (1, 0, 1)
+    levels = model.dly_gate_levels(cells_text(), 1, 6)
+    assert [levels[f"gt{k}"] for k in range(1, 16)] == [1] * 6 + [0] * 9
+    assert (levels["gf4"], levels["gc0"], levels["gc1"]) == (0, 1, 0)
+
+
+def test_dly_gate_of_unknown_driver_raises():
+    cells = re.sub(r"^(Rrc1\s+)c1(\s)", r"\1zz\2", cells_text(), flags=re.MULTILINE)
+    with pytest.raises(model.BenchError, match="gc1"):
+        model.dly_gate_levels(cells, 2, 25)
+    with pytest.raises(model.BenchError, match="rx_dly"):
+        model.dly_gate_levels("* no cells\n", 2, 25)
+
+
+def test_initial_conditions_copy_the_nominal_state():
+    lines = model.initial_conditions({"xbuf.x": 0.35, "ck8": 0.7}, [0, 2], width=3)
+    text = " ".join(lines)
+    assert lines[0].startswith(".ic ") and all(line.startswith("+ ") for line in lines[1:])
+    assert "v(x2.xbuf.x)=0.35" in text and "v(x0.ck8)=0.7" in text
+    assert text.count("v(") == 4
+    with pytest.raises(model.BenchError):
+        model.initial_conditions({}, [0, 1])
+
+
+def test_line_state_means_over_the_last_period():
+    t = np.linspace(0, 1000 * PS, 4001)
+    wave = 0.15 + 0.05 * np.sin(2 * np.pi * t / PERIOD)
+    waves = {"time": t, "v(x0.rxc)": wave, "v(x0.txc)": wave + 0.01, "v(x0.xbuf.x)": 0.3 + 0 * t,
+             "v(x0.xpkg.s3)": wave, "v(x0.ckb)": wave, "v(n.x0.xbuf.n1n#di)": wave,
+             "i(l.x0.xpkg.ls3)": 2e-3 + 1e-3 * np.sin(2 * np.pi * t / PERIOD),
+             "l.x0.xpkg.lbump_btx#branch": -1e-3 + 0 * t, "i(l.x3.xpkg.ls3)": 5e-3 + 0 * t}
+    volts, params = model.line_state(waves, PERIOD)
+    assert sorted(volts) == ["rxc", "txc", "xbuf.x", "xpkg.s3"]
+    assert volts["rxc"] == pytest.approx(0.15, abs=1e-5) and volts["txc"] == pytest.approx(0.16, abs=1e-5)
+    text = " ".join(params)
+    assert "il_s3=0.002" in text and "il_bump_btx=-0.001" in text and "0.005" not in text
+    with pytest.raises(model.BenchError):
+        model.line_state({"time": t, "v(x0.rxc)": wave}, PERIOD)
+    with pytest.raises(model.BenchError, match="shorter"):
+        model.line_state(waves, 2000 * PS)
+
+
+def leaf_waves(copies=3, drift=None, stop=3000 * PS):
+    """Every line of every copy a clean clock; drift maps (copy, line) to the
+    size in ps of a timing error that dies away over the run."""
+    t = np.arange(0, stop, 0.5 * PS)
+    waves = {"time": t}
+    for c in range(copies):
+        for k, name in enumerate(model.LEAF_PHASES + model.DIVIDER_PHASES):
+            error = (drift or {}).get((c, name), 0.0) * PS
+            stretch = t - error * (t / PERIOD) * 0.5 ** (t / PERIOD)
+            waves[f"v(x{c}.{name})"] = square(stretch, 100 * PS + (k % 4) * UI, PERIOD, 2 * UI)
+    return waves
+
+
+def test_copy_edges_settled_against_copy_zero():
+    edges = model.copy_edges(leaf_waves(), [0, 1, 2], VDD, PERIOD)
+    assert edges[2]["lp90"] == pytest.approx(2912.5 * PS, abs=0.05 * PS)
+    # a common drift of the line charge is allowed, a copy's own is not
+    model.copy_edges(leaf_waves(drift={(c, "p0"): 40.0 for c in range(3)}), [0, 1, 2], VDD, PERIOD)
+    with pytest.raises(model.BenchError, match="copy 1's lp180 has not settled"):
+        model.copy_edges(leaf_waves(drift={(1, "lp180"): 40.0}), [0, 1, 2], VDD, PERIOD)
+    with pytest.raises(model.BenchError, match="copy 0's p90 has not settled"):
+        model.copy_edges(leaf_waves(drift={(c, "p90"): 400.0 for c in range(3)}), [0, 1, 2], VDD, PERIOD)
+    with pytest.raises(model.BenchError, match="fewer than three"):
+        model.copy_edges(leaf_waves(stop=600 * PS), [0, 1, 2], VDD, PERIOD)
+    waves = leaf_waves()
+    del waves["v(x2.p270)"]
+    with pytest.raises(model.BenchError, match="x2.p270"):
+        model.copy_edges(waves, [0, 1, 2], VDD, PERIOD)
+
+
+def test_duty_code_known_answers():
+    assert model.duty_code(59.6, 62.5, 1.0) == 35
+    assert model.duty_code(65.4, 62.5, 1.0) == 29
+    assert model.duty_code(62.5, 62.5, 1.0, residual_ps=3.0) == 35
+    assert model.duty_code(62.5, 62.5, 2.0) == 32
+    assert model.duty_code(0.0, 62.5, 1.0) == 63
+    assert model.duty_code(200.0, 62.5, 1.0) == 0
+    with pytest.raises(model.BenchError):
+        model.duty_code(60.0, 62.5, 0.0)
+
+
+def test_phase_shifts_known_answers():
+    leaf = {3: [1.0, 0.0, 2.0, 0.0], 7: [0.0, -4.0, 0.0, 0.0]}
+    divider = {3: [1.0, 0.0, 0.0, 0.0], 7: [0.0, -3.0, 0.0, -3.0]}
+    edges = copy_edges_of(leaf, divider)
+    # lp270 of copy 5 read one whole period earlier, and copy 6's divider one ck8
+    # cycle later
+    edges[5]["lp270"] -= PERIOD
+    for name in model.LEAF_PHASES + model.DIVIDER_PHASES:
+        edges[6][name] += 2 * UI
+    shifts, shared, high, codes = model.phase_shifts(edges, 62.5)
+    assert shifts[3] == pytest.approx([1.0, 0.0, 2.0, 0.0], abs=1e-6)
+    assert shifts[5] == pytest.approx([0.0] * 4, abs=1e-6)
+    assert shifts[6] == pytest.approx([0.0] * 4, abs=1e-6)
+    assert shared[7] == pytest.approx([0.0, -3.0, 0.0, -3.0], abs=1e-6)
+    assert high[7] == pytest.approx(59.5, abs=1e-6) and high[0] == pytest.approx(62.5, abs=1e-6)
+    assert set(codes.values()) == {32}
+    # the duty loop moves copy 7's p90 and p270 back by three codes of 1 ps
+    shifts, shared, high, codes = model.phase_shifts(edges, 62.5, law_ps=1.0)
+    assert codes[7] == 35 and codes[0] == 32
+    assert shared[7] == pytest.approx([0.0, 0.0, 0.0, 0.0], abs=1e-6)
+    assert shifts[7] == pytest.approx([0.0, -1.0, 0.0, 3.0], abs=1e-6)
+
+
+def test_phase_shifts_garbled_or_few_copies_raise():
+    edges = copy_edges_of()
+    del edges[4]["p180"]
+    with pytest.raises(model.BenchError, match="p180"):
+        model.phase_shifts(edges, 62.5)
+    edges = copy_edges_of()
+    edges[2]["lp0"] = float("nan")
+    with pytest.raises(model.BenchError, match="not finite"):
+        model.phase_shifts(edges, 62.5)
+    with pytest.raises(model.BenchError, match="seeded copies"):
+        model.phase_shifts(copy_edges_of(copies=8), 62.5)
+    edges = copy_edges_of(leaf={6: [0.0, 50.0, 0.0, 0.0]})
+    with pytest.raises(model.BenchError, match="copy 6"):
+        model.phase_shifts(edges, 62.5)
+
+
+def alternating(phase, size, seeds=8):
+    """Shifts of +size and -size on one phase over the seeds."""
+    shifts = {}
+    for c in range(1, seeds + 1):
+        row = [0.0] * 4
+        row[phase] = size if c % 2 else -size
+        shifts[c] = np.array(row)
+    return shifts
+
+
+def test_phase_statistics_shared_quadrature_error():
+    # Every bit of a die carries the same p90 error x of 2 ps rms. Centring on the middle of the
+    # 64 shifts leaves x/2 on every phase, and 99.865 % of dies have |x| below 3.205 sigma.
+    shared = alternating(1, 2.0)
+    out = model.phase_statistics(shared, shared)
+    for k in model.PHASES:
+        assert out[f"phase_sigma_p{k}_ps"] == pytest.approx(1.0, rel=0.03)
+    assert out["phase_loss_ps"] == pytest.approx(3.205, rel=0.05)
+    assert out["phase_worst_seed_ps"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_phase_statistics_common_delay_is_centred_away():
+    delay = {c: np.array([v] * 4) for c, v in ((c, 3.0 if c % 2 else -3.0) for c in range(1, 9))}
+    out = model.phase_statistics(delay, delay)
+    assert out["phase_loss_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert out["phase_worst_seed_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase, other", [(1, 3), (3, 1)])
+def test_phase_statistics_bit_spread_scales_and_picks_its_phase(phase, other):
+    # the tree part alone, on one phase: the loss doubles with the spread, and that phase's
+    # sigma is the largest whichever it is
+    none = {c: np.zeros(4) for c in range(1, 9)}
+    one = model.phase_statistics(alternating(phase, 1.0), none)
+    two = model.phase_statistics(alternating(phase, 2.0), none)
+    assert two["phase_loss_ps"] == pytest.approx(2 * one["phase_loss_ps"], rel=1e-6)
+    name = f"phase_sigma_p{model.PHASES[phase]}_ps"
+    assert one[name] > one[f"phase_sigma_p{model.PHASES[other]}_ps"] + 0.1
+    assert one["phase_loss_ps"] > one["phase_worst_seed_ps"]
+
+
+def test_phase_figures_report_duty_spread_and_codes():
+    divider = {4: [0.0, -3.0, 0.0, 0.0], 8: [0.0, 2.0, 0.0, 0.0]}
+    out = model.phase_figures(copy_edges_of(divider, divider), 62.5, law_ps=1.0)
+    assert out["phase_p0_p90_spread_ps"] == pytest.approx(5.0, abs=1e-6)
+    assert out["phase_duty_codes"][4] == 35 and out["phase_duty_codes"][8] == 30
+    for name in model.MARGIN_FIGURES[:5]:
+        assert np.isfinite(out[name])
+
+
+def support_text():
+    return "".join(p.read_text() for p in model.sr.support_files())
+
+
+def test_phase_decks_match_the_cells():
     deck = PHASE_DECK.read_text()
-    assert model.check_mismatch_deck(deck, cells_text()) == list(range(1, 9))
+    assert model.check_mismatch_deck(deck, cells_text() + support_text()) == list(range(1, 9))
     sys.path.insert(0, str(ROOT / "bench"))
     import gen_model_phase
     assert gen_model_phase.deck_text() == deck, "run bench/gen_model_phase.py"
+    assert gen_model_phase.deck_text(nominal=True) == NOMINAL_DECK.read_text(), "run bench/gen_model_phase.py"
+    assert "alter" not in NOMINAL_DECK.read_text()
+
+
+def test_phase_deck_starts_every_inductor_from_a_parameter():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import gen_model_phase
+    deck = PHASE_DECK.read_text()
+    inductors = re.findall(r"^L\S+\s+\S+\s+\S+\s+\S+(.*)$", deck, re.MULTILINE)
+    assert inductors and all("ic={il_" in rest for rest in inductors)
+    names = gen_model_phase.inductor_params(deck.splitlines())
+    assert len(names) == len(inductors)
+    assert all(f"{name}=0" in NOMINAL_DECK.read_text() for name in names)
 
 
 def test_phase_deck_new_device_raises():
     cells = cells_text().replace(".ends rx_ckloc",
                                  "Nn_spare x lc2 vss vss nmos_slvt l=20n nfin=2\n.ends rx_ckloc")
     with pytest.raises(model.BenchError, match="xloc.nn_spare"):
-        model.check_mismatch_deck(PHASE_DECK.read_text(), cells)
+        model.check_mismatch_deck(PHASE_DECK.read_text(), cells + support_text())
+    tx = support_text().replace(".ends tx_clklane_tie",
+                                "Nmn9 th th vss vss nmos_lvt l=20n nfin=1\n.ends tx_clklane_tie")
+    with pytest.raises(model.BenchError, match="nmn9"):
+        model.check_mismatch_deck(PHASE_DECK.read_text(), cells_text() + tx)
 
 
 def test_phase_deck_few_copies_or_garbled_draw_raises():
     deck = PHASE_DECK.read_text()
     fewer = "\n".join(line for line in deck.splitlines() if not line.startswith("alter n.x8."))
     with pytest.raises(model.BenchError, match="7 seeded copies"):
-        model.check_mismatch_deck(fewer, cells_text())
+        model.check_mismatch_deck(fewer, cells_text() + support_text())
     first = next(line for line in deck.splitlines() if line.startswith("alter n.x3."))
     garbled = deck.replace(first, first.split("=")[0] + "=0.0x1")
     with pytest.raises(model.BenchError):
-        model.check_mismatch_deck(garbled, cells_text())
+        model.check_mismatch_deck(garbled, cells_text() + support_text())
+
+
+# =============================================================================
+# residual slicer offsets
+# =============================================================================
+sys.path.insert(0, str(ROOT / "bench"))
+import gen_offset_residuals as gor  # noqa: E402
+
+
+def offset_run(folder, corner="ss", offsets=None, extra=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f"* {corner}\n.include /x/7nm_SS.pm\n")
+    rows = ["# seed  slicer   tap  level_mv  code  end  offset_mv  low_mv  high_mv  after0_mv  after1_mv  differs"]
+    offsets = offsets or {"p0": [2.0, 4.0], "p90": [10.0, 12.0, 14.0], "p180": [-1.0, 1.0], "p270": [-6.0, -8.0]}
+    for phase, values in offsets.items():
+        for n, value in enumerate(values):
+            rows.append(f"{1101 + n:<7d} s11{phase:<5} 17    103.34    42    0  {value:9.2f}  0.00  0.00"
+                        "       0.00       0.00        1")
+    rows.append("1101    s01p0     17    103.34    63    1     -24.00    -inf   -24.00"
+                "     -24.00     -24.00        0")
+    (folder / "slicers.txt").write_text("\n".join(rows) + "\n" + extra)
+    return folder
+
+
+def test_offset_table_known_answer(tmp_path):
+    text = gor.table_text([offset_run(tmp_path / "offsetx-ss")])
+    line = [l for l in text.splitlines() if l.startswith("ss")][0].split()
+    assert line[1] == "offsetx-ss" and line[3] == "9"
+    assert [float(v) for v in line[4:8]] == [3.0, 12.0, 0.0, -7.0]
+    assert float(line[9]) == pytest.approx(2.0)
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    assert model.offset_residuals("ss", path) == {"offset_residual_p0_mv": 3.0, "offset_residual_p90_mv": 12.0,
+                                                  "offset_residual_p180_mv": 0.0,
+                                                  "offset_residual_p270_mv": -7.0}
+    with pytest.raises(model.BenchError, match="tt"):
+        model.offset_residuals("tt", path)
+
+
+def test_offset_table_garbled_or_missing_runs_fail(tmp_path):
+    with pytest.raises(gor.TableError, match="fields"):
+        gor.table_text([offset_run(tmp_path / "a", extra="1101 s11p0 17 oops\n")])
+    with pytest.raises(gor.TableError, match="missing"):
+        gor.table_text([tmp_path / "none"])
+    with pytest.raises(gor.TableError, match="two runs"):
+        gor.table_text([offset_run(tmp_path / "b"), offset_run(tmp_path / "c")])
+    with pytest.raises(gor.TableError, match="phase 180"):
+        gor.table_text([offset_run(tmp_path / "d", offsets={"p0": [1, 2], "p90": [1, 2], "p180": [1],
+                                                            "p270": [1, 2]})])
+    path = tmp_path / "table.txt"
+    path.write_text("ss offset4-ss 20 237 -2.04 10.70 ten -6.68 8.04 4.23 5.40 6.93\n")
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.offset_residuals("ss", path)
+    with pytest.raises(model.BenchError, match="missing"):
+        model.offset_residuals("ss", tmp_path / "none.txt")
+
+
+def test_committed_offset_table_names_its_runs():
+    text = model.OFFSET_TABLE.read_text()
+    for corner in ("tt", "ss", "ff"):
+        assert re.search(rf"^{corner}\s+offset\S*-{corner}\s", text, re.MULTILINE)
+        figures = model.offset_residuals(corner)
+        assert sorted(figures) == sorted(f"offset_residual_p{k}_mv" for k in model.PHASES)
 
 
 # =============================================================================
@@ -900,11 +1060,12 @@ def test_figures_missing_or_not_finite_raise():
 
 def test_figures_without_mismatch_only_when_asked():
     figures = full_figures()
-    del figures["phase_sigma_ps"]
-    with pytest.raises(model.BenchError, match="phase_sigma_ps"):
+    del figures["phase_loss_ps"]
+    with pytest.raises(model.BenchError, match="phase_loss_ps"):
         model.figures_text(figures, [])
-    lane = tuple(name for name in model.REQUIRED if name != "phase_sigma_ps")
-    assert "phase_sigma_ps" not in model.figures_text(figures, [], lane)
+    for name in model.MARGIN_FIGURES:
+        figures.pop(name, None)
+    assert "phase_loss_ps" not in model.figures_text(figures, [], model.LANE_REQUIRED)
 
 
 def test_garbled_figures_file_raises(tmp_path):
