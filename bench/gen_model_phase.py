@@ -54,8 +54,8 @@ CLOCK_SOURCES = (("0", "{vdd}", "per/8"), ("0", "{vdd}", "3*per/8"),
 DUTY_MIDDLE = (1, 0, 0, 0, 0, 0)
 
 # Saved per copy: the leaves for the phase figures, the divider outputs for the
-# duty figures.
-SAVED = ("lp0", "lp90", "lp180", "lp270", "p0", "p90", "p180", "p270")
+# duty figures, rx_ckbuf's output and ck8 to tell where a clock stops.
+SAVED = ("lp0", "lp90", "lp180", "lp270", "p0", "p90", "p180", "p270", "ckb", "ck8")
 
 
 def has_duty_cells():
@@ -221,11 +221,11 @@ def deck_text(nominal=False):
     ]
     if nominal:
         lines += [
-            "* The package line charges with time constants near 0.5 ns, so scripts/model.py",
-            "* runs this copy without mismatch first and starts every copy of",
-            "* model_phase.sp with the line's mean voltages and currents over its last",
-            "* period. rx_dly's load gates start at the levels of the code for the same",
-            "* reason (their ramps take about 1 ns).",
+            "* The package line and rx_dcc's ladder settle with time constants of 0.5 to",
+            "* 1 ns, so scripts/model.py runs this copy without mismatch first and starts",
+            "* every copy of model_phase.sp with their mean voltages and the line's mean",
+            "* currents over its last period. rx_dly's load gates start at the levels of",
+            "* the code for the same reason (their ramps take about 1 ns).",
         ]
     else:
         lines += [

@@ -29,7 +29,11 @@ CANDIDATES = ("11", "10", "01", "00")
 SLICERS = [f"s{c}p{k}" for k in PHASES for c in CANDIDATES] + ["mon"]
 TAP_LINES = ("c11", "c10", "c01", "c00", "cm")
 ROWS = ("handoff_ps", "threshold_error_mv", "threshold_error_spread_mv", "training_us",
-        "timing_margin_ui", "ber_target", "bits_switching", "rj_ps_rms", "dj_ui_pp", "noise_mv_rms")
+        "timing_margin_ui", "timing_margin_bit", "timing_margin_phase", "timing_margin_left_ps",
+        "timing_margin_right_ps", "timing_margin_centre_ps", "timing_margin_phase_error_ps",
+        "timing_margin_mismatch_ps", "timing_margin_skew_ps", "timing_margin_aperture_ps",
+        "timing_margin_jitter_ps_rms", "timing_margin_offset_mv", "ber_target", "bits_switching",
+        "rj_ps_rms", "dj_ui_pp", "noise_mv_rms")
 
 # model_pulse.sp timing, in ck4 cycles after the first ck4_0 edge; the deck's
 # parameters must match
@@ -753,7 +757,8 @@ def initial_conditions(values, copies, width=8):
     return lines
 
 
-LINE_NODES = re.compile(r"^v\(x0\.(xpkg\.[^#()]+|txc|rxc|xbuf\.x|xbuf\.y1)\)$", re.IGNORECASE)
+LINE_NODES = re.compile(r"^v\(x0\.(xpkg\.[^#()]+|txc|rxc|xbuf\.x|xbuf\.y1|xdcc\.l\d|xdcc\.nt)\)$",
+                        re.IGNORECASE)
 INDUCTOR_CURRENT = re.compile(r"^(?:i\(l\.x0\.xpkg\.l(\w+)\)|l\.x0\.xpkg\.l(\w+)#branch)$", re.IGNORECASE)
 
 
@@ -766,8 +771,8 @@ def period_mean(time, value, period):
 
 
 def line_state(waves, period):
-    """Mean voltages of copy 0's package line, pads and rx_ckbuf coupling nodes
-    over the nominal run's last period (node under x0 to volts), and the
+    """Mean voltages of copy 0's package line, pads, rx_ckbuf coupling nodes and
+    rx_dcc's ladder over the nominal run's last period (node under x0 to volts), and the
     .param lines of the line's mean inductor currents (il_ and each
     inductor's name)."""
     t = m.trace(waves, "time")
@@ -804,6 +809,16 @@ def copy_edges(waves, copies, vdd, period):
     settled, drift = PHASE_SETTLED_PS * 1e-12, PHASE_DRIFT_PS * 1e-12
     edges, periods = {}, {}
     for c in copies:
+        # a path that passes no clock is named at the first node that stops
+        for node in ("ckb", "ck8", "p0"):
+            vector = f"v(x{c}.{node})"
+            if vector not in waves:
+                raise BenchError(f"the phase run saved no {vector}")
+            late = m.crossings(t, m.trace(waves, vector), vdd / 2, rising=True,
+                               after=float(t[-1]) - 2 * period)
+            if late.size < 2:
+                raise BenchError(f"copy {c}'s clock path stops at {node}: {late.size} rising edges "
+                                 "in the run's last two periods")
         edges[c] = {}
         for name in LEAF_PHASES + DIVIDER_PHASES:
             vector = f"v(x{c}.{name})"
@@ -1269,8 +1284,8 @@ def measure_corner(rundir, corner="tt", overrides=None, command="scripts/model.p
     # once on the other figures first.
     path.write_text(figures_text(figures, comment + ["Before the clock-path mismatch decks."],
                                  LANE_REQUIRED))
-    codes_path = setup.rundir / "codes_unmatched.txt"
-    run_model(["train", "--figures", path, "--no-search", "--no-data", "--no-margin",
+    codes_path = setup.rundir / "codes_trained.txt"
+    run_model(["train", "--figures", path, "--no-search", "--no-margin",
                "--codes-out", codes_path])
     codes = read_codes(codes_path)
     law = figures.get("duty_ps_per_code")

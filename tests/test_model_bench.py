@@ -792,6 +792,8 @@ def leaf_waves(copies=3, drift=None, stop=3000 * PS):
             error = (drift or {}).get((c, name), 0.0) * PS
             stretch = t - error * (t / PERIOD) * 0.5 ** (t / PERIOD)
             waves[f"v(x{c}.{name})"] = square(stretch, 100 * PS + (k % 4) * UI, PERIOD, 2 * UI)
+        for name in ("ckb", "ck8"):
+            waves[f"v(x{c}.{name})"] = square(t, 80 * PS, 2 * UI, UI)
     return waves
 
 
@@ -809,6 +811,12 @@ def test_copy_edges_settled_against_copy_zero():
     waves = leaf_waves()
     del waves["v(x2.p270)"]
     with pytest.raises(model.BenchError, match="x2.p270"):
+        model.copy_edges(waves, [0, 1, 2], VDD, PERIOD)
+    # a copy whose delay line passes no clock is named at ck8
+    waves = leaf_waves()
+    t = waves["time"]
+    waves["v(x1.ck8)"] = np.where(t < 600 * PS, waves["v(x1.ck8)"], VDD)
+    with pytest.raises(model.BenchError, match="copy 1's clock path stops at ck8"):
         model.copy_edges(waves, [0, 1, 2], VDD, PERIOD)
 
 

@@ -40,8 +40,22 @@ with exit code 3. The figures below are the model's own and have stated defaults
 | vref_tau_ns | 12 | settling time constant of a threshold line (0.5 pF) |
 | vmon_tau_ns | 24 | settling time constant of vmon (1 pF), the slow corner's one-tap settling |
 | supply_mv_pp | 0 | bus noise from the ones driven across the group, peak to peak |
-| phase_sigma_ps | 0 | worst phase error from mismatch, taken off one side of the timing margin |
 | dj_ui_pp | 0.05 | deterministic jitter of the statistical eye beyond ISI and crosstalk |
+
+The timing margin also reads the figures below, which have no default. Training runs without them, and
+the margin stops the model when one is missing.
+
+| Figure | Meaning |
+|---|---|
+| phase_sigma_p0_ps .. phase_sigma_p270_ps | each phase's clock-path mismatch after the sweep's centring, one sigma |
+| phase_loss_ps | 3-sigma loss over dies of the worst of the sixteen bits and four phases after that centring |
+| offset_residual_p0_mv .. offset_residual_p270_mv | each phase's residual slicer offset after trim |
+| aperture_ps | slicer aperture, half of it taken off each side of the eye |
+| clock_jitter_ps_rms | clock-path jitter with the sixteen bits switching, added to rj_ps_rms in quadrature |
+
+Each phase of each bit is scored on its own eye: its thresholds carry its residual offset, its sampling
+point its entry of phase_error_ps, and its one-sided loss is phase_loss_ps scaled by its sigma against
+the largest of the four, so the phase of largest sigma takes the whole 3-sigma loss.
 
 ## 3 Use
 
@@ -73,8 +87,14 @@ The main figures of the train mode are listed below.
 | training_us | reset release to train_done, printed only when the logic finished |
 | threshold_error_mv | worst distance over bits and candidates between the trained tap and the centre of the search, median over the search windows |
 | threshold_error_spread_mv | highest less lowest of that worst distance over the search windows |
-| timing_margin_ui | worst statistical-eye margin over the sixteen bits at the trained codes |
-| timing_margin_bit | the bit that sets timing_margin_ui |
+| timing_margin_ui | worst statistical-eye margin over the sixteen bits and four phases at the trained codes |
+| timing_margin_bit, timing_margin_phase | the bit and phase (0, 90, 180, 270) that set timing_margin_ui |
+| timing_margin_left_ps, timing_margin_right_ps | room from that phase's sampling point to each edge of its 1e-12 eye |
+| timing_margin_centre_ps | that sampling point less the centre of its 1e-12 eye |
+| timing_margin_phase_error_ps | that phase's static error, from phase_error_ps |
+| timing_margin_mismatch_ps, timing_margin_skew_ps, timing_margin_aperture_ps | one-sided terms taken off the worse side |
+| timing_margin_jitter_ps_rms | random jitter of the eye, rj_ps_rms and clock_jitter_ps_rms together |
+| timing_margin_offset_mv | that phase's residual slicer offset |
 | post_training_errors | decisions that differ from the bits sent, over that record |
 | done_, fail_, timeout_ step | STATUS bits of each step (offset, sweep, adapt, resweep, readapt, retrim) |
 | adapt_fault_bits | bits that could not form their four thresholds |
