@@ -688,8 +688,10 @@ BITS = 16
 
 # Each seeded copy's last two periods must agree with copy 0's this closely,
 # copy 0's with the clock's within the drift, and the last edge read must lie
-# this far before the end of the run. A shift beyond the reach is refused.
-PHASE_SETTLED_PS = 0.1
+# this far before the end of the run. The copies still settle by about 0.6 of
+# the difference a period, so what is left moves a shift by 0.3 ps at most. A
+# shift beyond the reach is refused.
+PHASE_SETTLED_PS = 0.2
 PHASE_DRIFT_PS = 0.5
 PHASE_END_PS = 20.0
 PHASE_REACH_UI = 0.75

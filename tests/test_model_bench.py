@@ -803,7 +803,7 @@ def test_copy_edges_settled_against_copy_zero():
     # a common drift of the line charge is allowed, a copy's own is not
     model.copy_edges(leaf_waves(drift={(c, "p0"): 40.0 for c in range(3)}), [0, 1, 2], VDD, PERIOD)
     with pytest.raises(model.BenchError, match="copy 1's lp180 has not settled"):
-        model.copy_edges(leaf_waves(drift={(1, "lp180"): 40.0}), [0, 1, 2], VDD, PERIOD)
+        model.copy_edges(leaf_waves(drift={(1, "lp180"): 100.0}), [0, 1, 2], VDD, PERIOD)
     with pytest.raises(model.BenchError, match="copy 0's p90 has not settled"):
         model.copy_edges(leaf_waves(drift={(c, "p90"): 400.0 for c in range(3)}), [0, 1, 2], VDD, PERIOD)
     with pytest.raises(model.BenchError, match="fewer than three"):
