@@ -369,7 +369,7 @@ struct Margin {
     int bit = -1, phase = -1;
     double left_ps = 0, right_ps = 0;    // room before each 1e-12 edge from the phase's sampling point
     double centre_ps = 0;                // sampling point less the 1e-12 eye's centre
-    double phase_error_ps = 0, mismatch_ps = 0, skew_ps = 0, aperture_ps = 0, jitter_ps_rms = 0;
+    double phase_error_ps = 0, mismatch_ps = 0, skew_ps = 0, aperture_ps = 0, clock_jitter_ps = 0;
     double offset_mv = 0;
 };
 
@@ -434,7 +434,7 @@ Margin timing_margin(const Params& p, const Figures& f, int coarse, int fine,
             worst.mismatch_ps = mismatch;
             worst.skew_ps = skew_spread;
             worst.aperture_ps = p.aperture / 2.0;
-            worst.jitter_ps_rms = std::hypot(p.rj, p.clock_jitter);
+            worst.clock_jitter_ps = stat_eye::kClockCrest * p.clock_jitter;
             worst.offset_mv = p.offset_residual[ph];
             if (!bathtub_out.empty()) {
                 std::ofstream out(bathtub_out);
@@ -442,8 +442,8 @@ Margin timing_margin(const Params& p, const Figures& f, int coarse, int fine,
                 for (const auto& [t, ber] : r.bathtub)
                     out << t << "," << ber << "\n";
                 out << "# bit " << b << ", phase " << ph * 90 << ", edges " << r.left_ps - sample_ps << " and "
-                    << r.right_ps - sample_ps << " ps, one-sided " << mismatch + skew_spread + p.aperture / 2.0
-                    << " ps\n";
+                    << r.right_ps - sample_ps << " ps, one-sided "
+                    << mismatch + skew_spread + p.aperture / 2.0 + stat_eye::kClockCrest * p.clock_jitter << " ps\n";
                 if (!out)
                     throw std::runtime_error("cannot write bathtub " + bathtub_out);
             }
@@ -645,7 +645,7 @@ int train(const Options& o)
             print("timing_margin_mismatch_ps", w.mismatch_ps);
             print("timing_margin_skew_ps", w.skew_ps);
             print("timing_margin_aperture_ps", w.aperture_ps);
-            print("timing_margin_jitter_ps_rms", w.jitter_ps_rms);
+            print("timing_margin_clock_jitter_ps", w.clock_jitter_ps);
             print("timing_margin_offset_mv", w.offset_mv);
         }
         print("ber_target", BER_TARGET);

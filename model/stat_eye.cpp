@@ -135,7 +135,7 @@ Result margin(const Channel& channel, const Thresholds& thresholds, const Assump
     if (!(assumed.rj_ps_rms >= 0.0) || !(assumed.clock_jitter_ps_rms >= 0.0) || !(assumed.aperture_ps >= 0.0))
         throw std::invalid_argument("stat_eye: jitter or aperture negative or not a number");
     const double ui = channel.ui_ps;
-    const double rj = std::hypot(assumed.rj_ps_rms, assumed.clock_jitter_ps_rms);
+    const double rj = assumed.rj_ps_rms;
     double widest = 0.0;
     for (double e : phase_offsets_ps) widest = std::max(widest, std::fabs(e));
 
@@ -204,7 +204,7 @@ Result margin(const Channel& channel, const Thresholds& thresholds, const Assump
         const double point = sample_ps + e;
         worst = std::min({worst, point - result.left_ps, result.right_ps - point});
     }
-    result.margin_ps = worst - one_sided_ps - assumed.aperture_ps / 2.0;
+    result.margin_ps = worst - one_sided_ps - assumed.aperture_ps / 2.0 - kClockCrest * assumed.clock_jitter_ps_rms;
     result.margin_ui = result.margin_ps / ui;
     return result;
 }

@@ -23,13 +23,16 @@ struct Thresholds {
     double v[2][2] = {{0.0, 0.0}, {0.0, 0.0}};
 };
 
-// The clock path's supply- and data-induced jitter is taken as Gaussian and adds to the random
-// jitter in quadrature. The slicer's aperture is bounded: the eye must stay open across it, so
-// half of it comes off each side.
+// The clock path's supply- and data-induced jitter follows the data pattern, which repeats, so it
+// is bounded: it comes off each side at kClockCrest times its rms, near the largest of a Gaussian
+// spread over a few hundred pattern states. The slicer's aperture is bounded too: the eye must stay
+// open across it, so half of it comes off each side.
+constexpr double kClockCrest = 3.0;
+
 struct Assumptions {
     double noise_mv_rms = 1.5;         // input-referred, Gaussian
     double rj_ps_rms = 0.3;            // Gaussian
-    double clock_jitter_ps_rms = 0.0;  // Gaussian, in quadrature with rj_ps_rms
+    double clock_jitter_ps_rms = 0.0;  // bounded, kClockCrest times it off each side
     double aperture_ps = 0.0;          // bounded, half off each side
     double dj_ui_pp = 0.05;            // dual Dirac
     double supply_mv_pp = 0.0;         // dual Dirac on the bus
@@ -39,7 +42,7 @@ struct Assumptions {
 struct Result {
     double left_ps = 0.0;        // eye edges at the target BER, on the pulse axis
     double right_ps = 0.0;
-    double margin_ps = 0.0;      // worse side over every phase, less the one-sided terms and half the aperture
+    double margin_ps = 0.0;      // worse side over every phase, less the one-sided and bounded terms
     double margin_ui = 0.0;
     bool open = false;
     std::vector<std::pair<double, double>> bathtub;   // (time after the sampling point in ps, BER)

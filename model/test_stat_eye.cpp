@@ -84,15 +84,15 @@ int main() {
     r = stat_eye::margin(channel, flat(50.0), quiet, centre, {-3.0, 2.0, 0.0}, 1.5);
     expect_near("phases -3/+2/0, one-sided 1.5 (ps)", r.margin_ps, 31.25 - q - 3.0 - 1.5, 0.3);
 
-    // clock-path jitter adds in quadrature: 0.6 and 0.8 ps rms close the eye as 1.0 ps alone
+    // clock-path jitter is bounded at three times its rms, off each side, and leaves the edges alone
     auto supply = quiet;
-    supply.rj_ps_rms = 0.6;
     supply.clock_jitter_ps_rms = 0.8;
     r = stat_eye::margin(channel, flat(50.0), supply, centre, {0.0}, 0.0);
-    expect_near("jitter 0.6 and 0.8 ps in quadrature (ps)", r.margin_ps, 31.25 - q, 0.3);
+    expect_near("clock jitter 0.8 ps rms, margin (ps)", r.margin_ps, 31.25 - q - 2.4, 0.3);
+    expect_near("clock jitter leaves the edges alone (ps)", r.right_ps, 62.5 - q, 0.3);
     supply.clock_jitter_ps_rms = 2.0;
-    r = stat_eye::margin(channel, flat(50.0), supply, centre, {0.0}, 0.0);
-    expect_near("jitter 0.6 and 2.0 ps in quadrature (ps)", r.margin_ps, 31.25 - q * std::hypot(0.6, 2.0), 0.3);
+    r = stat_eye::margin(channel, flat(50.0), supply, centre + 5.0, {0.0}, 0.0);
+    expect_near("clock jitter 2 ps rms, 5 ps late (ps)", r.margin_ps, 31.25 - q - 5.0 - 6.0, 0.3);
 
     // the aperture is bounded, half of it off each side
     auto aperture = quiet;

@@ -184,9 +184,9 @@ def test_timing_margin_is_the_worst_phase(tmp_path, wide, narrow):
     assert figure(r, "timing_margin_phase") == int(wide)
     assert figure(r, "timing_margin_mismatch_ps") == pytest.approx(9.0)
     assert figure(r, "timing_margin_aperture_ps") == pytest.approx(1.0)
-    assert figure(r, "timing_margin_jitter_ps_rms") == pytest.approx((0.3 ** 2 + 0.4 ** 2) ** 0.5, abs=1e-6)
+    assert figure(r, "timing_margin_clock_jitter_ps") == pytest.approx(3 * 0.4, abs=1e-6)
     room = min(figure(r, "timing_margin_left_ps"), figure(r, "timing_margin_right_ps"))
-    taken = sum(figure(r, f"timing_margin_{name}_ps") for name in ("mismatch", "skew", "aperture"))
+    taken = sum(figure(r, f"timing_margin_{name}_ps") for name in ("mismatch", "skew", "aperture", "clock_jitter"))
     assert figure(r, "timing_margin_ui") * 62.5 == pytest.approx(room - taken, abs=1e-3)
     centre = (figure(r, "timing_margin_left_ps") - figure(r, "timing_margin_right_ps")) / 2
     assert figure(r, "timing_margin_centre_ps") == pytest.approx(centre, abs=1e-3)

@@ -51,7 +51,7 @@ the margin stops the model when one is missing.
 | phase_loss_ps | 3-sigma loss over dies of the worst of the sixteen bits and four phases after that centring |
 | offset_residual_p0_mv .. offset_residual_p270_mv | each phase's residual slicer offset after trim |
 | aperture_ps | slicer aperture, half of it taken off each side of the eye |
-| clock_jitter_ps_rms | clock-path jitter with the sixteen bits switching, added to rj_ps_rms in quadrature |
+| clock_jitter_ps_rms | clock-path jitter with the sixteen bits switching, bounded at three times this off each side |
 
 Each phase of each bit is scored on its own eye: its thresholds carry its residual offset, its sampling
 point its entry of phase_error_ps, and its one-sided loss is phase_loss_ps scaled by its sigma against
@@ -92,8 +92,8 @@ The main figures of the train mode are listed below.
 | timing_margin_left_ps, timing_margin_right_ps | room from that phase's sampling point to each edge of its 1e-12 eye |
 | timing_margin_centre_ps | that sampling point less the centre of its 1e-12 eye |
 | timing_margin_phase_error_ps | that phase's static error, from phase_error_ps |
-| timing_margin_mismatch_ps, timing_margin_skew_ps, timing_margin_aperture_ps | one-sided terms taken off the worse side |
-| timing_margin_jitter_ps_rms | random jitter of the eye, rj_ps_rms and clock_jitter_ps_rms together |
+| timing_margin_mismatch_ps, timing_margin_skew_ps | one-sided terms taken off the worse side |
+| timing_margin_aperture_ps, timing_margin_clock_jitter_ps | bounded terms taken off each side, half the aperture and three times clock_jitter_ps_rms |
 | timing_margin_offset_mv | that phase's residual slicer offset |
 | post_training_errors | decisions that differ from the bits sent, over that record |
 | done_, fail_, timeout_ step | STATUS bits of each step (offset, sweep, adapt, resweep, readapt, retrim) |
