@@ -79,7 +79,7 @@ def path_body():
 
 def detector_body():
     common = {"vdd": "vdd", "vss": "vss"}
-    return [hier.place("dcd", "rx_dcd", {"p0": "p0", "p90": "vdd", "p180": "p180",
+    return [hier.place("dcd", "rx_dcd", {"p0": "p0", "p90": "p90", "p180": "p180",
                                          "chop": "chop", "strobe": "vss", "dec": "dec",
                                          **common})]
 
@@ -132,9 +132,9 @@ def path_deck():
         ".param trst   = 250p",
         "* The phases are read over the last two 4 GHz cycles. By then the clock",
         "* buffer's coupling node and the corrector's ladder filter have settled from",
-        "* their preset start to well under 0.1 ps of p0 to p90.",
-        ".param tmeas  = 1.45n",
-        ".param tstop  = 2n",
+        "* their preset start: the nominal copy reads within 0.05 ps of a run twice as long.",
+        ".param tmeas  = 0.95n",
+        ".param tstop  = 1.5n",
         ".param chop   = 0",
         "* pad swing and mid level of the clock lane at the low end of its range",
         ".param swing  = 0.3",
@@ -217,29 +217,43 @@ def path_deck():
 # detector copies
 # -----------------------------------------------------------------------------
 
+# p0 to p90 of the two static points, less one UI
+DETECTOR_STEP_PS = 8.0
+
+
 def detector_deck():
     body = detector_body()
     devices = model.copy_devices(body, netlist_text())
-    lines = ["duty detector offsets over mismatch seeds"] + banner(
-        "duty_detector.sp", "detector offsets from operating points")
+    lines = ["duty detector decision points over mismatch seeds"] + banner(
+        "duty_detector.sp", "detector decision points, two static points")
     lines += [
         "* Each seed's detector appears twice, at chop 0 and at chop 1, with the same",
-        "* draws. With p90 held high each NAND passes one static input, so p0 sets one",
-        "* filter output and p180 the other. A first sweep finds, for each copy, the",
-        "* p180 level that puts its filter output at the running level (three quarters",
-        "* of the supply), and a series source holds it there. A second sweep of p0",
-        "* finds the filter difference fa - fb at which the preamplifier's outputs cross.",
-        ".param p180v = 0.29",
+        "* draws, on ideal quadrature of 50 % duty. Two runs hold p0 to p90 at one UI",
+        f"* less and one UI more {DETECTOR_STEP_PS:g} ps; each reads the filter difference",
+        "* fa - fb and the preamplifier's pa - pb, averaged over the last 4 GHz cycle.",
+        "* The decision point of a copy is where pa - pb crosses zero between the two.",
+        "* The filters start at the ideal averages of the run's overlaps, so they settle",
+        "* within the 2 ns run. ngspice's operating point of these copies met singular",
+        "* matrices at internal device nodes, so each run starts from preset levels.",
+        ".param ui    = {1n/gbps}",
+        ".param edge  = 12p",
+        ".param tck0  = 50p",
+        ".param shift = 0",
+        ".param tstop = 2n",
         "",
-        ".subckt duty_detector p0 p180 vdd vss chop=0",
+        ".subckt duty_detector p0s p90s p180s vdd vss chop=0",
         "Vchop    chop     vss      {chop*vdd}",
+        "Rp0      p0s      p0       100",
+        "Rp90     p90s     p90      100",
+        "Rp180    p180s    p180     100",
         *body,
         ".ends duty_detector",
         "",
         "Vdd      vdd      0   {vdd}",
         "Vss      vss      0   0",
-        "Vp0      p0       0   {p180v}",
-        "Vp180    p180     0   {p180v}",
+        "Vp0      p0       0   pulse(0 {vdd} {tck0} {edge} {edge} {2*ui-edge} {4*ui})",
+        "Vp90     p90      0   pulse(0 {vdd} {tck0+ui+shift} {edge} {edge} {2*ui-edge} {4*ui})",
+        "Vp180    p180     0   pulse(0 {vdd} {tck0+2*ui} {edge} {edge} {2*ui-edge} {4*ui})",
         "",
         "* copy 10*s + c is seed s at chop c; copies 0 and 1 have no mismatch",
     ]
@@ -248,28 +262,35 @@ def detector_deck():
         for chop in (0, 1):
             copy = 10 * seed + chop
             copies.append(copy)
-            lines.append(f"Voff{copy:<5} p180_{copy} p180 0")
-            lines.append(f"X{copy:<8} p0 p180_{copy} vdd vss duty_detector chop={chop}")
-    lines += ["", RULE, "* analysis", RULE,
-              "* The comparator is held in reset, where its hold latch has two states; the",
-              "* nodesets pick one so that the operating points converge.",
-              ".nodeset " + " ".join(f"v(x{c}.xdcd.q)={{vdd}} v(x{c}.xdcd.qb)=0" for c in copies),
-              ".option rshunt=1e9 itl1=400 reltol=1e-4", ""]
-    lines += alters(devices, [c for c in copies if c >= 10], lambda c: c // 10)[:-2]
-    lines += ["dc Vp180 0.1 0.5 2m", "let level = 0.75*v(vdd)[0]"]
+            lines.append(f"X{copy:<8} p0 p90 p180 vdd vss duty_detector chop={chop}")
+    # ideal averages of the NAND outputs: p0-p90 overlaps ui - shift, p90-p180 ui + shift
+    low_a = "{vdd*(1 - (ui - shift)/(4*ui))}"
+    low_b = "{vdd*(1 - (ui + shift)/(4*ui))}"
+    lines += ["", RULE, "* analysis", RULE]
     for c in copies:
-        held = "fb" if c % 10 == 0 else "fa"
-        lines += [f"meas dc s{c} when v(x{c}.xdcd.{held})=$&level",
-                  f"let o{c} = s{c} - v(p180)[0]",
-                  f"alter voff{c} dc = $&o{c}"]
-    lines += ["dc Vp0 0.1 0.5 1m"]
-    for c in copies:
-        balance = f"v(x{c}.xdcd.pa)=v(x{c}.xdcd.pb)"
-        lines += [f"meas dc a{c} find v(x{c}.xdcd.fa) when {balance}",
-                  f"meas dc b{c} find v(x{c}.xdcd.fb) when {balance}",
-                  f"let d{c} = 1e3*(a{c} - b{c})",
-                  f"echo copy{c}_offset_mv = $&d{c}"]
-    lines += [".endc", ".end"]
+        first, second = (low_a, low_b) if c % 10 == 0 else (low_b, low_a)
+        lines.append(f".ic v(x{c}.xdcd.fa1)={first} v(x{c}.xdcd.fa)={first} "
+                     f"v(x{c}.xdcd.fb1)={second} v(x{c}.xdcd.fb)={second}")
+    lines += [".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6", ""]
+    draws = alters(devices, [c for c in copies if c >= 10], lambda c: c // 10)[5:-2]
+    lines += [RULE, f"* device mismatch, delvtrand normal with sigma {SIGMA_V * 1e3:g} mV,"
+              " set again after each reset", RULE, ".control"]
+    for name, shift in (("lo", -DETECTOR_STEP_PS), ("hi", DETECTOR_STEP_PS)):
+        lines += [f"alterparam shift={shift:g}p", "reset", *draws, "tran 1p 2n 0 2p uic",
+                  "let t1 = 2e-9 - 4e-9/16", "let t2 = 2e-9"]
+        for c in copies:
+            x = f"x{c}.xdcd"
+            lines += [f"meas tran f{c} avg v({x}.fa) from=$&t1 to=$&t2",
+                      f"meas tran g{c} avg v({x}.fb) from=$&t1 to=$&t2",
+                      f"meas tran h{c} avg v({x}.pa) from=$&t1 to=$&t2",
+                      f"meas tran k{c} avg v({x}.pb) from=$&t1 to=$&t2",
+                      f"let d = 1e3*(f{c} - g{c})",
+                      f"echo copy{c}_{name}_split_mv = $&d",
+                      f"let d = 1e3*(h{c} - k{c})",
+                      f"echo copy{c}_{name}_pre_mv = $&d"]
+    lines += [f"echo detector_step_ps = {DETECTOR_STEP_PS:g}"]
+    # quit keeps batch mode from starting an analysis of its own after .endc
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

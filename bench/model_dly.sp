@@ -45,6 +45,8 @@ Xc1f31    src hi  hi  vss ck_c1f31 vdd vss line
 Xc2f31    src hi  vss hi  ck_c2f31 vdd vss line
 Xc3f31    src hi  hi  hi  ck_c3f31 vdd vss line
 
+* rx_dcc's ladder node of each line starts at its settled level for code 32.
+.ic v(xc0f0.xdcc.l5)={0.4879*vdd} v(xc0f31.xdcc.l5)={0.4879*vdd} v(xc1f0.xdcc.l5)={0.4879*vdd} v(xc2f0.xdcc.l5)={0.4879*vdd} v(xc3f0.xdcc.l5)={0.4879*vdd} v(xc1f31.xdcc.l5)={0.4879*vdd} v(xc2f31.xdcc.l5)={0.4879*vdd} v(xc3f31.xdcc.l5)={0.4879*vdd}
 .option method=gear
 .tran 1p {tstop} 0 2p
 

@@ -61,8 +61,10 @@ Nnbn1      nb       ub       nbm      vss  nmos_rvt  l=20n nfin=1  $ drives the 
 Nnbn2      nbm      vb       vss      vss  nmos_rvt  l=20n nfin=1  $ drives the 25k filter
 
 * ------------------------------------------------------------ averaging filters
-* Two poles of 0.5 ns each leave under 2 mV of the 4 GHz ripple and settle a full
-* swap of the branches to 1 ps of p0 to p90 within 4 ns, two words.
+* Two poles of 0.5 ns each leave about 2 mV of 4 GHz ripple, which the strobe
+* samples at a fixed phase and the chop swaps with the branches. They settle a
+* swap of +-30 mV, 5 ps of p0 to p90, to 0.5 mV within 3.5 ns, so a read waits
+* two words after a code or chop change and takes the third strobe.
 Rfa1       na       fa1      {25k*rscale}
 Cfa1       fa1      vss      {20f*cscale}
 Rfa2       fa1      fa       {25k*rscale}

@@ -2,9 +2,9 @@
 # -----------------------------------------------------------------------------
 # duty.py   duty loop bench over fixed mismatch seeds
 # -----------------------------------------------------------------------------
-"""Runs the nominal clock path's duty-code law, each seed's detector offsets
-and the seeded clock paths at code 32, picks each seed's code by the training
-logic's duty step, and runs the seeds again at their codes."""
+"""Runs the nominal clock path's duty-code law, each seed's detector decision
+points and the seeded clock paths at code 32, picks each seed's code by the
+training logic's duty step, and runs the seeds again at their codes."""
 
 import argparse
 import os
@@ -118,21 +118,27 @@ def carry_figures(figures, points):
             "carry_shortening_ps": max(settled_high - min(highs), settled_low - min(lows))}
 
 
-def detector_offsets(figures, vdd, ui_ps):
-    """Per copy (0 nominal, seeds), the detector's error in ps of p0 to p90 at
-    chop 0 and chop 1, from the offset fa - fb (mV) at which its preamplifier
-    balances. The branches' difference moves 2*vdd/(4 ui) a ps of p0 to p90."""
-    mv_per_ps = 2 * vdd * 1e3 / (4 * ui_ps)
+def detector_offsets(figures):
+    """Per copy (0 nominal, seeds), the detector's decision point less one UI,
+    in ps of p0 to p90, at chop 0 and chop 1: where the preamplifier's
+    difference crosses zero between the deck's two static points."""
+    step = figures.get("detector_step_ps")
+    if step is None or not step > 0:
+        raise DutyError("the detector deck gave no step of its static points")
     errors = {}
     for copy in (0,) + SEEDS:
         pair = []
         for chop in (0, 1):
-            name = f"copy{10 * copy + chop}_offset_mv"
-            if name not in figures:
-                raise DutyError(f"the detector deck gave no {name}")
-            pair.append(figures[name])
-        # chop 0 rises below q + Vos/(2k); chop 1 swaps the branches
-        errors[copy] = (pair[0] / mv_per_ps, -pair[1] / mv_per_ps)
+            names = [f"copy{10 * copy + chop}_{side}_pre_mv" for side in ("lo", "hi")]
+            missing = [n for n in names if n not in figures]
+            if missing:
+                raise DutyError(f"the detector deck gave no {missing[0]}")
+            low, high = (figures[n] for n in names)
+            if low * high > 0 or low == high:
+                raise DutyError(f"copy {10 * copy + chop}: the detector does not flip within"
+                                f" +-{step:g} ps ({low:g} and {high:g} mV)")
+            pair.append(-step + 2 * step * low / (low - high))
+        errors[copy] = tuple(pair)
     return errors
 
 
@@ -185,22 +191,24 @@ def check_decks(netlist):
     text = Path(netlist).read_text()
     try:
         model.check_mismatch_deck(PATH_DECK.read_text(), text, "duty_copy")
-        model.check_mismatch_deck(DETECTOR_DECK.read_text(), text, "duty_detector")
+        # the detector deck sets its draws again after each reset
+        head, *passes = DETECTOR_DECK.read_text().split("\nreset\n")
+        if not passes:
+            raise DutyError("the detector deck holds no pass")
+        for part in passes:
+            model.check_mismatch_deck(head + "\n" + part, text, "duty_detector")
     except model.BenchError as err:
         raise DutyError(f"{err} (run bench/gen_duty.py)") from None
 
 
 def bench(rundir, header, netlist):
     check_decks(netlist)
-    params = sr.read_params(header)
-    vdd = params["vdd"]
-    ui_ps = 1e3 / params.get("gbps", 16)
     cpu = {}
 
     law, cpu["law"] = run(LAW_DECK.read_text(), "law", rundir, header, netlist)
     points = law_points(law)
     offsets, cpu["detector"] = run(DETECTOR_DECK.read_text(), "detector", rundir, header, netlist)
-    errors = detector_offsets(offsets, vdd, ui_ps)
+    errors = detector_offsets(offsets)
     copies = (0,) + SEEDS
     start, cpu["path32"] = run(with_codes(PATH_DECK.read_text(), {}), "path32", rundir,
                                header, netlist)

@@ -527,6 +527,8 @@ def lane_deck(setup, stimulus, title, self_bias):
     lines.append("* they start at their settled levels so the sampling phase does not drift.")
     for node, level in delay_ramp_levels(stimulus.codes, delay_lines(lane_ports())).items():
         lines.append(f".ic v(xlane.xdly.{node})={level * setup.vdd:.6g}")
+    lines.append("* The duty corrector's ladder filter starts at its level for the duty code.")
+    lines.append(f".ic v(xlane.xdcc.l5)={dcc_ladder_volts(stimulus.codes['duty'], setup.vdd):.6g}")
     lines.append("* The forwarded-clock buffer self-biases through 40 kohm; its input and")
     lines.append("* first stage start at that cell's own operating point.")
     for node in ("x", "y1"):
@@ -535,6 +537,15 @@ def lane_deck(setup, stimulus, title, self_bias):
     lines.append(".save time " + " ".join(SAVED))
     lines.append(".end")
     return lines
+
+
+def dcc_ladder_volts(code, vdd):
+    """Settled level of rx_dcc's ladder node at a duty code, with ck8bi at a
+    mean of half the supply: its 20.35k ladder of inverted bits meets 50k to
+    the slicer node, which 20.2k ties to ck8bi."""
+    ladder, dac, shaper = 1 / 20.35e3, 1 / 50e3, 1 / 20.2e3
+    denominator = ladder + dac - dac ** 2 / (shaper + dac)
+    return vdd * (ladder * (63 - code) / 64 + shaper * dac / (shaper + dac) / 2) / denominator
 
 
 def ckbuf_self_bias(setup):

@@ -84,21 +84,43 @@ def test_law_at_outside_fails():
         duty.law_at(duty.law_points(LAW), 64)
 
 
+def detector_figures(points=None):
+    """Deck figures whose copies flip at the given points (ps), with a
+    preamplifier gain of -2 mV a ps."""
+    figures = {"detector_step_ps": 8.0}
+    for c in (0,) + duty.SEEDS:
+        for k in (0, 1):
+            point = (points or {}).get((c, k), 0.0)
+            figures[f"copy{10 * c + k}_lo_pre_mv"] = -2.0 * (-8.0 - point)
+            figures[f"copy{10 * c + k}_hi_pre_mv"] = -2.0 * (8.0 - point)
+    return figures
+
+
 def test_detector_offsets_known_answer():
-    # 5.6 mV a ps at 0.7 V and 16 Gb/s
-    figures = {f"copy{10 * c + k}_offset_mv": 0.0 for c in (0,) + duty.SEEDS for k in (0, 1)}
-    figures["copy30_offset_mv"] = 11.2
-    figures["copy31_offset_mv"] = 11.2
-    errors = duty.detector_offsets(figures, 0.7, 62.5)
-    assert errors[3] == pytest.approx((2.0, -2.0))
+    errors = duty.detector_offsets(detector_figures({(3, 0): 2.5, (3, 1): -1.5}))
+    assert errors[3] == pytest.approx((2.5, -1.5))
     assert errors[0] == pytest.approx((0.0, 0.0))
 
 
-def test_detector_offsets_missing_fail():
-    figures = {f"copy{10 * c + k}_offset_mv": 0.0 for c in (0,) + duty.SEEDS for k in (0, 1)}
-    del figures["copy81_offset_mv"]
+def test_detector_offsets_either_slope():
+    figures = detector_figures({(5, 1): 3.0})
+    for side in ("lo", "hi"):
+        figures[f"copy51_{side}_pre_mv"] *= -1
+    assert duty.detector_offsets(figures)[5][1] == pytest.approx(3.0)
+
+
+def test_detector_offsets_missing_or_no_flip_fail():
+    figures = detector_figures()
+    del figures["copy81_hi_pre_mv"]
     with pytest.raises(duty.DutyError):
-        duty.detector_offsets(figures, 0.7, 62.5)
+        duty.detector_offsets(figures)
+    figures = detector_figures({(2, 0): 9.0})
+    with pytest.raises(duty.DutyError):
+        duty.detector_offsets(figures)
+    figures = detector_figures()
+    del figures["detector_step_ps"]
+    with pytest.raises(duty.DutyError):
+        duty.detector_offsets(figures)
 
 
 def test_decision_follows_overlaps_and_offset():
@@ -140,3 +162,30 @@ def test_with_codes():
     assert ".param code0=30 code1=32 code2=35" in out
     with pytest.raises(duty.DutyError):
         duty.with_codes("title\n.end\n", {0: 30})
+
+
+# generated decks
+
+def test_decks_match_their_generator_and_the_cells(tmp_path):
+    sys.path.insert(0, str(ROOT / "bench"))
+    import gen_duty
+    import spicerun as sr
+    assert gen_duty.PATH_DECK.read_text() == gen_duty.path_deck()
+    assert gen_duty.DETECTOR_DECK.read_text() == gen_duty.detector_deck()
+    assert gen_duty.LAW_DECK.read_text() == gen_duty.law_deck()
+    netlist = tmp_path / "cells.sp"
+    sr.write_netlist(netlist)
+    duty.check_decks(netlist)
+
+
+def test_check_decks_refuses_a_missing_draw(tmp_path, monkeypatch):
+    import spicerun as sr
+    netlist = tmp_path / "cells.sp"
+    sr.write_netlist(netlist)
+    deck = tmp_path / "duty_path.sp"
+    text = duty.PATH_DECK.read_text()
+    deck.write_text(text.replace("alter n.x3.xdcc.nslp ", "* alter n.x3.xdcc.nslp ", 1))
+    assert deck.read_text() != text
+    monkeypatch.setattr(duty, "PATH_DECK", deck)
+    with pytest.raises(duty.DutyError):
+        duty.check_decks(netlist)

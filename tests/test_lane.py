@@ -694,3 +694,10 @@ def test_saved_model_codes_round_trip(tmp_path, monkeypatch):
     figures.unlink()
     with pytest.raises(lane.LaneError):
         lane.saved_codes(setup, path)
+
+
+def test_dcc_ladder_level_known_answer():
+    # code 32: 0.7752 of the ladder's 31/64 and 0.2247 of half the supply
+    assert lane.dcc_ladder_volts(32, 0.7) == pytest.approx(0.7 * 0.48789, rel=1e-3)
+    assert lane.dcc_ladder_volts(0, 0.7) > lane.dcc_ladder_volts(63, 0.7)
+    assert lane.dcc_ladder_volts(63, 0.7) == pytest.approx(0.7 * 0.22474 / 2, rel=1e-3)
