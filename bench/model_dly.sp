@@ -54,13 +54,13 @@ Xc3f31    src hi  hi  hi  ck_c3f31 vdd vss line
 * Timing
 * -----------------------------------------------------------------------------
 * The first edges out of the chain come up to 23 ps early and settle over the
-* next few periods. At ss the slowest line's edge after tset is only its fourth,
-* 0.2 ps short of its settled delay. scripts/model.py times each line on the saved
+* next few periods. rx_dcc adds about 60 ps to every line, which at 1.1 ns left
+* the slowest line's period 1.55 ps from settled at ss, so tset is 1.4 ns. scripts/model.py times each line on the saved
 * waveforms, by its first rising edge after tset and the one before, because a
 * .meas crossing in the time step that straddles its td is misplaced by up to
 * 0.3 ps and at ff two lines cross within 2 ps of tset.
 .param per   = {2*half}
-.param tset  = {1.1n*wire_scale}
+.param tset  = {1.4n*wire_scale}
 .param tstop = {tset + 1.2*per}
 .save time v(ck_c0f0) v(ck_c0f31) v(ck_c1f0) v(ck_c2f0) v(ck_c3f0) v(ck_c1f31) v(ck_c2f31)
 +     v(ck_c3f31)

@@ -811,7 +811,7 @@ DELAY_SETTLED_PS = 1.0
 # must match the deck's tset
 DELAY_LINES = {"c0f0": (0, 0), "c0f31": (0, 31), "c1f0": (1, 0), "c2f0": (2, 0),
                "c3f0": (3, 0), "c1f31": (1, 31), "c2f31": (2, 31), "c3f31": (3, 31)}
-DELAY_TSET_NS = 1.1
+DELAY_TSET_NS = 1.4
 
 
 def delay_table(waves, vdd, period, tset):
