@@ -1171,21 +1171,17 @@ def run_model(args):
 
 
 def read_codes(path):
-    """Codes file of one bit: coarse, fine, 17 trims, 5 taps and, when the
-    file holds one, the duty code (None without it)."""
+    """Codes file of one bit: coarse, fine, duty, 17 trims and 5 taps."""
     figures = read_figures(path)
-    for name, count in (("coarse", 1), ("fine", 1), ("trim", len(SLICERS)),
+    for name, count in (("coarse", 1), ("fine", 1), ("duty", 1), ("trim", len(SLICERS)),
                         ("tap", len(TAP_LINES))):
         if len(figures.get(name, [])) != count:
             raise BenchError(f"{path}: {name} needs {count} values")
-    if "duty" in figures and len(figures["duty"]) != 1:
-        raise BenchError(f"{path}: duty needs 1 value")
-    values = [v for name in ("coarse", "fine", "trim", "tap", "duty")
-              for v in figures.get(name, [])]
+    values = [v for name in ("coarse", "fine", "duty", "trim", "tap") for v in figures[name]]
     if any(v != int(v) or not 0 <= v <= 63 for v in values):
         raise BenchError(f"{path}: codes must be whole numbers 0 to 63")
-    duty = int(figures["duty"][0]) if "duty" in figures else None
-    return {"coarse": int(figures["coarse"][0]), "fine": int(figures["fine"][0]), "duty": duty,
+    return {"coarse": int(figures["coarse"][0]), "fine": int(figures["fine"][0]),
+            "duty": int(figures["duty"][0]),
             "trims": dict(zip(SLICERS, (int(v) for v in figures["trim"]))),
             "taps": dict(zip(("11", "10", "01", "00", "mon"), (int(v) for v in figures["tap"])))}
 
@@ -1193,9 +1189,11 @@ def read_codes(path):
 def write_codes(path, codes, bit=0):
     trims = " ".join(str(codes["trims"][s]) for s in SLICERS)
     taps = " ".join(str(codes["taps"][k]) for k in ("11", "10", "01", "00", "mon"))
-    duty = f"duty   {codes['duty']}\n" if codes.get("duty") is not None else ""
+    if not 0 <= codes["duty"] <= 63:
+        raise BenchError(f"duty code {codes['duty']} is not 0 to 63")
     Path(path).write_text(f"bit    {bit}\ncoarse {codes['coarse']}\nfine   {codes['fine']}\n"
-                          f"{duty}trim   {trims}\ntap    {taps}\n")
+                          f"duty   {codes['duty']}\n"
+                          f"trim   {trims}\ntap    {taps}\n")
 
 
 def train(figures_path, rundir, bit=0):
@@ -1260,7 +1258,7 @@ def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None
     """The model's eye in volts at the codes lane_codes found, for the lane's
     sent bits and its neighbours' bits, with the model's stated deterministic
     jitter."""
-    codes = {"coarse": found["coarse"], "fine": found["fine"], "duty": found.get("duty"),
+    codes = {"coarse": found["coarse"], "fine": found["fine"], "duty": found["duty"],
              "trims": dict(zip(SLICERS, found["trims"])),
              "taps": dict(zip(("11", "10", "01", "00", "mon"), found["taps"]))}
     height = model_eye(found["figures"], folder, codes, bits, neighbours[0], neighbours[1],
