@@ -50,10 +50,11 @@ def flip_code(rise, chop, start, low=LOW_CODE, high=HIGH_CODE):
 
 def pick_code(rise, start=START_CODE, low=LOW_CODE, high=HIGH_CODE):
     """The duty step: c0 where the chop-0 decision flips from start, c1 where
-    the chop-1 decision flips from c0, and the code nearest (c0 + c1)/2, half
-    rounded up. rise(chop, code) is (dec XOR chop). Returns (code, c0, c1,
-    status), status 1 when a search ran into a range end, with the code left
-    at that end."""
+    the chop-1 decision flips from c0, each flip taken midway between its last
+    two codes, and the code nearest the mean of the two, half rounded up, as
+    the logic keeps it in half codes. rise(chop, code) is (dec XOR chop).
+    Returns (code, c0, c1, status), status 1 when a search ran into a range
+    end, with the code left at that end."""
     c0 = flip_code(rise, 0, start, low, high)
     if c0 is None:
         end = high if rise(0, start) else low
@@ -62,7 +63,11 @@ def pick_code(rise, start=START_CODE, low=LOW_CODE, high=HIGH_CODE):
     if c1 is None:
         end = high if rise(1, c0) else low
         return end, c0, None, 1
-    return (c0 + c1 + 1) // 2, c0, c1, 0
+
+    def half_codes(chop, code, begin):
+        # a walk up flips between code - 1 and code, a walk down between code and code + 1
+        return 2 * code - 1 if rise(chop, begin) else 2 * code + 1
+    return (half_codes(0, c0, start) + half_codes(1, c1, c0) + 2) // 4, c0, c1, 0
 
 
 # -----------------------------------------------------------------------------

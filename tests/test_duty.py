@@ -31,11 +31,13 @@ def test_pick_code_cancels_the_offset_both_signs(offset):
     assert c0 != c1
 
 
-# Searching down, c0 and c1 are both the last code that asks to rise, so the
-# rule lands half a code low there.
-@pytest.mark.parametrize("balance, expected", [(20.6, 20), (20.4, 20), (45.4, 46), (31.5, 32)])
-def test_pick_code_both_directions(balance, expected):
-    assert duty.pick_code(detector(balance, 2.0))[0] == expected
+# Each flip lies midway between its last two codes, so searches up and down
+# land alike.
+@pytest.mark.parametrize("balance, offset, expected", [(20.6, 2.0, 21), (20.1, 1.3, 20),
+                                                       (45.6, 2.0, 46), (45.2, 1.3, 45),
+                                                       (31.5, 2.0, 32)])
+def test_pick_code_both_directions(balance, offset, expected):
+    assert duty.pick_code(detector(balance, offset))[0] == expected
 
 
 def test_pick_code_rounds_half_up():
