@@ -42,10 +42,10 @@ Rl5        n5       l5       {40k*rscale}
 * ------------------------------------------------------------ slicer input
 * slc sums the low-passed ck8bi, a near-triangle of about 0.35 V peak to peak, and
 * the ladder, so its level falls about 2.3 mV a code and ck8's high time grows
-* about 1.1 ps a code. The RC shape depends on R and C alone, which keeps the
-* range near +-35 ps at every corner. Cflt filters a code change over about
-* 0.65 ns, so bits that change up to 10 ps apart do not shorten a ck8 pulse by
-* a step. ck8i carries the same R and C as a dummy, so rx_dly sees equal loads.
+* about 1.1 ps a code, over about -37 to +40 ps of p0 to p90 at tt. Cflt filters
+* a code change over about 0.65 ns, so bits that change up to 10 ps apart do not
+* shorten a ck8 pulse by a step. ck8i carries the same R and C as a dummy, so
+* rx_dly sees equal loads.
 Cflt       l5       vss      {40f*cscale}
 Rdac       l5       slc      {50k*rscale}
 Rsh        ck8bi    slc      {20.2k*rscale}
