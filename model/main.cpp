@@ -69,6 +69,7 @@ struct Options {
     bool margin = true;
     bool after_done = false;
     int64_t first = -1, last = -1;
+    double eye_jitter_ps_pp = std::nan(""), eye_noise_mv_pp = 0;
     std::vector<std::pair<uint32_t, uint32_t>> writes;
     std::vector<uint32_t> reads;
     struct TimedWrite {
@@ -133,6 +134,10 @@ Options parse(int argc, char** argv)
             o.first = parse_uint(value(), a);
         else if (a == "--last")
             o.last = parse_uint(value(), a);
+        else if (a == "--eye-jitter-ps-pp")
+            o.eye_jitter_ps_pp = parse_double(value(), a);
+        else if (a == "--eye-noise-mv-pp")
+            o.eye_noise_mv_pp = parse_double(value(), a);
         else if (a == "--no-search")
             o.search = false;
         else if (a == "--no-data")
@@ -692,9 +697,15 @@ int eye(const Options& o)
     if (bits.has("neighbour_b"))
         s.bits[inner + 1] = to_bits("neighbour_b");
 
-    // The stated deterministic jitter enters as a dual Dirac: every bit is sampled at both of its
-    // ends, and the eye is the worse of the two.
-    double dj_ps = f.number_or("dj_ui_pp", 0.05) * p.ui;
+    // The deterministic jitter enters as a dual Dirac: every bit is sampled at both of its ends, and
+    // the eye is the worse of the two. A measured span (the lane's own edge spread) replaces the
+    // stated one, and a measured noise span closes the eye by its whole width.
+    bool measured = !std::isnan(o.eye_jitter_ps_pp);
+    if (measured && !(o.eye_jitter_ps_pp >= 0 && o.eye_jitter_ps_pp < p.ui))
+        throw UsageError("--eye-jitter-ps-pp must lie from 0 to one UI");
+    if (!(o.eye_noise_mv_pp >= 0 && o.eye_noise_mv_pp < 1000))
+        throw UsageError("--eye-noise-mv-pp must lie from 0 to 1000");
+    double dj_ps = measured ? o.eye_jitter_ps_pp : f.number_or("dj_ui_pp", 0.05) * p.ui;
     EvalOptions eo;
     eo.noisy = false;
     eo.outside_zero = true;
@@ -706,9 +717,10 @@ int eye(const Options& o)
         auto part = evaluate(p, s, inner, coarse, fine, eo);
         samples.insert(samples.end(), part.begin(), part.end());
     }
-    print("eye_height_mv", eye_height_mv(p, samples, tap));
+    print("eye_height_mv", eye_height_mv(p, samples, tap) - o.eye_noise_mv_pp);
     print("eye_samples", double(samples.size() / 2));
     print("eye_dj_ps_pp", dj_ps);
+    print("eye_noise_mv_pp", o.eye_noise_mv_pp);
     return 0;
 }
 

@@ -615,7 +615,7 @@ def transmit_deck(setup, victim, neighbour, pad_start, stop_s):
               "Xpkg txd agg_a agg_b rxd rx_agg_a rx_agg_b package",
               "Xterm rxd vdd_rx vss_term rx_term", ""]
     lines += setup.solver(stop_s)
-    lines.append(".save time v(txd) v(rxd) i(vam_bit) i(vrt_bit) i(vterm)")
+    lines.append(".save time v(txd) v(rxd) v(agg_a) i(vam_bit) i(vrt_bit) i(vterm)")
     lines.append(".end")
     return lines
 
@@ -630,6 +630,29 @@ def pad_launch(t, txd, n, setup):
     if rise.size == 0:
         raise LaneError("the isolated pulse never reached the transmit pad")
     return float(rise[0]) - n * setup.ui
+
+
+def neighbour_lag(t, pad, source_mid, ui):
+    """Time from the neighbour source's 50 % point to its transmit pad's, for
+    the rising edge of an isolated pulse; the pad's 50 % level is taken
+    between its level before the pulse and its peak within one UI."""
+    t = np.asarray(t, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    before = (t >= source_mid - 2 * ui) & (t <= source_mid - ui / 2)
+    within = (t >= source_mid - ui / 2) & (t <= source_mid + ui)
+    if before.sum() < 2 or within.sum() < 2:
+        raise LaneError("the neighbour pulse lies outside the transmit run")
+    low = float(np.median(pad[before]))
+    high = float(pad[within].max())
+    if high - low < 0.1:
+        raise LaneError(f"the neighbour pulse reaches only {1e3 * (high - low):.1f} mV at its pad")
+    rise = m.crossings(t, pad, (low + high) / 2, rising=True, after=source_mid - ui / 2)
+    if rise.size == 0 or rise[0] > source_mid + ui:
+        raise LaneError("the neighbour pad does not cross its 50 % level within one UI")
+    lag = float(rise[0]) - source_mid
+    if not -ui / 2 < lag < ui / 2:
+        raise LaneError(f"the neighbour pad lags its source by {lag * 1e12:.1f} ps")
+    return lag
 
 
 def pulse_at(t, v, start):
@@ -660,8 +683,12 @@ def transmit_run(setup, sent):
     offsets = np.arange(-2, 11)
     victim_cursors = m.sample(t, victim_response, t_peak + offsets * ui)
     moved = first_guess - pad_start
+    # The PRBS run starts each neighbour edge this much earlier, so that its
+    # 50 % point at the transmit pad meets the victim's, as two drivers on the
+    # same ck4 phases would.
+    lag = neighbour_lag(t, m.trace(waves, "v(agg_a)"), first_guess + n_neighbour * ui, ui)
     xtalk = pulse_at(t, rxd, first_guess + n_neighbour * ui)
-    aligned = t_peak + (n_neighbour - n_victim) * ui + moved
+    aligned = t_peak + (n_neighbour - n_victim) * ui + moved + lag
     xtalk_cursors = m.sample(t, xtalk, aligned + offsets * ui)
 
     # The crosstalk is kept as a waveform around the victim's sampling points,
@@ -688,6 +715,7 @@ def transmit_run(setup, sent):
         values[np.abs(values) < 1e-12] = 0.0
         tables[key] = list(zip(grid.tolist(), values.tolist()))
     return {"pad_start": pad_start, "flight": t_peak - (pad_start + n_victim * ui),
+            "neighbour_lag": lag,
             "victim": dict(zip(offsets.tolist(), victim_cursors.tolist())),
             "xtalk": dict(zip(offsets.tolist(), xtalk_cursors.tolist())),
             "xtalk_wave": xtalk_wave, "tables": tables}
@@ -718,7 +746,8 @@ def aggressor_sources(setup, sent, transmit):
         victim, lambda s: xtalk_at(transmit["xtalk_wave"], setup.ui, offsets, s),
         neighbour_shifts())
     data = agg.neighbour_data(list(sent) + [sent[-1]] * 8, sign)
-    delay_ps = max(transmit["pad_start"] * 1e12 - NEIGHBOUR_EDGE_PS / 2 + shift * 1e12, 0.0)
+    delay_ps = max((transmit["pad_start"] - transmit["neighbour_lag"] + shift) * 1e12
+                   - NEIGHBOUR_EDGE_PS / 2, 0.0)
     table = dict(transmit["tables"])
     table["neighbour"] = agg.pattern_pwl(data, setup.gbps, setup.vdd, NEIGHBOUR_EDGE_PS,
                                          delay_ps)
@@ -820,14 +849,14 @@ def model_codes(setup):
 def model_eye_at(setup, found, folder):
     """The model's eye at the codes found, for the lane's bits, with both
     neighbours' crosstalk moved as the lane moves them."""
-    def eye(sent, first, last, neighbours=(None, None), shift=0.0):
+    def eye(sent, first, last, neighbours=(None, None), shift=0.0, spread=None):
         import model
         moved = dict(found)
         if shift:
             moved["figures"] = Path(folder) / "corner_shifted.fig"
             shifted_figures(found["figures"], shift * 1e12, moved["figures"])
         return float(model.lane_eye(setup.header, setup.netlist, folder, moved, sent,
-                                    first, last, neighbours))
+                                    first, last, neighbours, spread))
     return eye
 
 
@@ -892,7 +921,8 @@ def standin_codes(setup):
 def standin_from(codes, found, setup):
     cursors = {int(k): float(v) for k, v in found["cursors"].items()}
 
-    def eye(sent, first, last, neighbours=(None, None), shift=0.0):
+    # the stand-in's linear eye takes neither the neighbours nor the spread
+    def eye(sent, first, last, neighbours=(None, None), shift=0.0, spread=None):
         return pulse_eye(cursors, found["v_low"], codes["taps"], setup.vdd, sent, first, last)
     # cursor offsets come back from lane.json as strings
     detail = {k: v for k, v in found.items() if k != "levels"}
@@ -1040,6 +1070,27 @@ def phase_margins(waves, setup, sent, grid, first, last):
     if np.unique(seen).size != seen.size:
         raise LaneError("two clock edges sample the same bit")
     return out
+
+
+def sampling_spread(waves, setup, grid, first, last):
+    """Worst peak-to-peak spread of the four phases' sampling edges over sent
+    bits first to last - 1, in ps, and of the four threshold lines against
+    vss_rx at those edges, in mV, which the model's comparison eye takes as
+    its jitter and noise. The lines follow vss_rx within about 1 mV, as the
+    terminated pad does, so their motion against the package reference is no
+    noise at the slicer."""
+    t = m.trace(waves, "time")
+    window = (float(grid(first)) - setup.ui / 2, float(grid(last)) - setup.ui / 2)
+    sampled, spans = [], []
+    for edges in clock_edges(waves, setup.vdd):
+        edges = edges[(edges >= window[0]) & (edges < window[1])]
+        spans.append(edge_spread(edges, 4 * setup.ui)[1])
+        sampled.append(edges)
+    sampled = np.concatenate(sampled)
+    ground = m.sample(t, m.trace(waves, "v(vss_rx)"), sampled)
+    noise = max(float(np.ptp(m.sample(t, m.trace(waves, f"v(xlane.xbit.v{c})"), sampled) - ground))
+                for c in CANDIDATES)
+    return max(spans) * 1e12, noise * 1e3
 
 
 def eye(waves, setup, sent, grid, first, last):
@@ -1268,7 +1319,9 @@ def analyse(setup, waves, cpu_lane, sent, codes, transmit, neighbours, aggressor
     if samples != CHECKED_BITS:
         raise LaneError(f"the eye holds {samples} samples, {CHECKED_BITS} expected")
     pj, power = energy(waves, setup, float(setup.launch(first)), float(setup.launch(last)))
-    model_height = codes.eye(sent, first, last, neighbour_bits(sent, table, sign), shift)
+    spread = sampling_spread(waves, setup, grid, first, last)
+    model_height = codes.eye(sent, first, last, neighbour_bits(sent, table, sign), shift,
+                             spread)
 
     by_phase = phase_eyes(waves, setup, sent, grid, first, last)
     tx_window = (transmit["pad_start"] + first * ui, transmit["pad_start"] + last * ui)
@@ -1323,6 +1376,8 @@ def analyse(setup, waves, cpu_lane, sent, codes, transmit, neighbours, aggressor
         "lp0_edge_rms_ps": lp0_rms * 1e12,
         "lp0_edge_pp_ps": lp0_pp * 1e12,
         **{f"eye_p{k}_mv": by_phase[k] * 1e3 for k in PHASES},
+        "edge_spread_pp_ps": spread[0],
+        "line_noise_pp_mv": spread[1],
         "eye_phase_spread_mv": (max(by_phase.values()) - min(by_phase.values())) * 1e3,
     }
     figures.update(agreement(codes.source, height, model_height))

@@ -667,6 +667,96 @@ def clock_figures(waves, vdd, ui_ps):
             "clock_flight_ps": flight / ps}
 
 
+# -----------------------------------------------------------------------------
+# clock jitter under worst-case switching
+# -----------------------------------------------------------------------------
+
+# model_jitter.sp holds these spans
+JITTER_RESET_PS = 200.0
+JITTER_START_CYCLES = 9
+JITTER_STOP_CYCLES = 25
+JITTER_DATA_EDGE_PS = 15.0
+JITTER_MIN_EDGES = 15
+# The switched loads of rx_dly slow its edges, and with them the supply and
+# crosstalk gain of the path, so the jitter is read at the top of coarse step
+# 2, where the training has placed every bit at every corner.
+JITTER_CODE = {"coarse": 2, "fine": 31}
+
+
+def jitter_sources(gbps, vdd, tck0_ps, quiet_neighbours=False):
+    """The lane bit's quarter-rate data (PRBS7) on q0 to q3 of its mux and the
+    complement on its neighbours' na0 to na3, every word changing half a UI
+    after its ck4_0 edge, as in model_pulse.sp."""
+    ui = 1e-9 / gbps
+    period = 4 * ui
+    stop = (JITTER_RESET_PS * 1e-12 + JITTER_STOP_CYCLES * period)
+    words = int(np.ceil(stop / period)) + 1
+    bits = np.asarray(m.prbs7(4 * words), dtype=int).reshape(words, 4)
+    ramp = 200e-12
+    edge = JITTER_DATA_EDGE_PS * 1e-12
+    lines = ["* lane bit data and its complement on the clock trace's neighbours"]
+    for k in range(4):
+        for name, stream in (("q", bits[:, k]), ("na", 1 - bits[:, k])):
+            if name == "na" and quiet_neighbours:
+                stream = np.zeros_like(stream)
+            points = [(0.0, 0.0), (ramp, vdd * stream[0])]
+            for n in range(1, words):
+                if stream[n] != stream[n - 1]:
+                    at = tck0_ps * 1e-12 + n * period + 0.5 * ui
+                    points += [(at, vdd * stream[n - 1]), (at + edge, vdd * stream[n])]
+            body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+            lines.append(f"V{name}{k} {name}s{k} 0 pwl({body})")
+            lines.append(f"R{name}{k} {name}s{k} {name}{k} 200")
+    return lines
+
+
+def jitter_code_lines(code=None):
+    """Binary delay code lines of model_jitter.sp, rising with the supply,
+    and the settled levels of rx_dly's load gates for the code."""
+    import lane
+    code = code or JITTER_CODE
+    lines = ["* delay code and its load gates"]
+    for net, level in lane.delay_code_levels(code, None).items():
+        lines.append(f"Vcode_{net} {net} 0 " + ("pwl(0 0 200p {vdd})" if level else "0"))
+    for node, level in lane.delay_ramp_levels(code).items():
+        lines.append(f".ic v(xdly.{node})={{{level}*vdd}}")
+    return lines
+
+
+def edge_jitter(edges, period):
+    """rms and peak-to-peak of edge times about their least-squares grid of
+    the given period, in seconds."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < JITTER_MIN_EDGES:
+        raise BenchError(f"{edges.size} edges are too few for a jitter figure")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError("the edge times are not finite and rising")
+    index = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        raise BenchError("an edge is missing or doubled against the clock period")
+    slope, offset = np.polyfit(index, edges, 1)
+    if abs(slope - period) > 0.02 * period:
+        raise BenchError(f"edges repeat every {slope / 1e-12:.2f} ps, not {period / 1e-12:.2f} ps")
+    residual = edges - (offset + slope * index)
+    return float(np.sqrt(np.mean(residual ** 2))), float(np.ptp(residual))
+
+
+def jitter_figures(waves, vdd, ui_ps):
+    """Leaf edge jitter of model_jitter.sp, rms and peak-to-peak in ps, the
+    worst of the four phases, and lp0's alone for the lane's figure."""
+    t = m.trace(waves, "time")
+    period = 4 * ui_ps * 1e-12
+    after = JITTER_RESET_PS * 1e-12 + JITTER_START_CYCLES * period
+    spread = {}
+    for name in LEAF_PHASES:
+        edges = m.crossings(t, m.trace(waves, f"v({name}_far)"), vdd / 2, rising=True, after=after)
+        edges = edges[edges < t[-1] - period / 4]
+        spread[name] = edge_jitter(edges, period)
+    return {"clock_jitter_ps_rms": max(v[0] for v in spread.values()) / 1e-12,
+            "clock_jitter_ps_pp": max(v[1] for v in spread.values()) / 1e-12,
+            "clock_jitter_lp0_ps_rms": spread["lp0"][0] / 1e-12}
+
+
 def handoff_figure(waves, vdd, ui_ps):
     ps = 1e-12
     t = m.trace(waves, "time")
@@ -977,10 +1067,83 @@ def slicer_deck():
     return "rx_slicer_bus" if (ROOT / "bench" / "rx_slicer_bus.sp").is_file() else "model_slicer"
 
 
+# -----------------------------------------------------------------------------
+# slicer aperture
+# -----------------------------------------------------------------------------
+
+# rigs of model_aperture.sp and the pulse centre of each after the source
+# clock's 50 % point
+APERTURE_RIGS = {"m06": -6.0, "m03": -3.0, "p00": 0.0, "p03": 3.0, "p06": 6.0, "p09": 9.0,
+                 "p12": 12.0, "p15": 15.0, "p18": 18.0, "p21": 21.0, "p24": 24.0, "p27": 27.0,
+                 "p30": 30.0, "p33": 33.0, "p36": 36.0}
+APERTURE_AMP_MV = 50.0
+APERTURE_AREA_PS = 4.0
+# The weights of a window that holds the whole aperture sum to one, because a
+# step held over every position moves the trip point by its own height.
+APERTURE_SUM_BAND = 0.15
+APERTURE_LEVELS = (0.1, 0.9)
+APERTURE_EDGE = 0.1
+
+
+def aperture(taus_ps, weights):
+    """10 to 90 % width and 50 % point of the cumulative sampling weight, in
+    ps; weights are per ps of pulse area at each pulse position."""
+    taus = np.asarray(taus_ps, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if taus.ndim != 1 or taus.shape != weights.shape or taus.size < 5:
+        raise BenchError("the aperture needs five or more positions with a weight each")
+    if not (np.all(np.isfinite(taus)) and np.all(np.isfinite(weights))):
+        raise BenchError("an aperture position or weight is not finite")
+    order = np.argsort(taus)
+    taus, weights = taus[order], weights[order]
+    steps = np.diff(taus)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-9 * np.ptp(taus):
+        raise BenchError("the aperture positions are not evenly spaced and distinct")
+    if max(abs(weights[0]), abs(weights[-1])) > APERTURE_EDGE * weights.max():
+        raise BenchError("the sampling weight reaches the edge of the pulse window")
+    total = float(np.sum(weights) * steps[0])
+    if abs(total - 1.0) > APERTURE_SUM_BAND:
+        raise BenchError(f"the sampling weights sum to {total:.3f}, not 1: the window "
+                         "misses part of the aperture or the search did not settle")
+    # cumulative weight at the cell edges, half a step either side of each position
+    edges = np.concatenate([[taus[0] - steps[0] / 2], taus + steps[0] / 2])
+    cumulative = np.concatenate([[0.0], np.cumsum(weights) * steps[0]]) / total
+    points = []
+    for level in APERTURE_LEVELS + (0.5,):
+        above = np.nonzero(cumulative >= level)[0]
+        if above.size == 0 or above[0] == 0 or np.any(cumulative[above[0]:] < level):
+            raise BenchError(f"the cumulative weight crosses {level:g} more than once")
+        k = above[0]
+        points.append(float(np.interp(level, cumulative[k - 1:k + 1], edges[k - 1:k + 1])))
+    return points[1] - points[0], points[2]
+
+
+def aperture_figures(waves, vdd, ui_ps):
+    """aperture_ps (10 to 90 % width of the slicer's sampling weight) and
+    aperture_centre_ps (its 50 % point after the clock pin's 50 % point) from
+    model_aperture.sp."""
+    t = m.trace(waves, "time")
+    base = float(m.trace(waves, "v(xnone.x)")[-1])
+    taus, weights = [], []
+    for name, tau in APERTURE_RIGS.items():
+        x = float(m.trace(waves, f"v(x{name}.x)")[-1])
+        taus.append(tau)
+        weights.append((base - x) * 1e3 / APERTURE_AMP_MV / APERTURE_AREA_PS)
+    width, centre = aperture(taus, weights)
+    # pulses sit at the source clock's 50 % points, n clock periods after half a period
+    period = 4 * ui_ps * 1e-12
+    pin = rising_edges(t, m.trace(waves, "v(xnone.clk)"), vdd / 2, 0.0)
+    source = period / 2 + period * np.rint((pin - period / 2) / period)
+    lag = float(np.median(pin - source)) / 1e-12
+    if not 0 <= lag < ui_ps:
+        raise BenchError(f"the slicer clock pin lags its source by {lag:.2f} ps")
+    return {"aperture_ps": width, "aperture_centre_ps": centre - lag}
+
+
 def measure(setup, mismatch=True):
     """Runs every block deck at the corner; returns the figures. Without
-    mismatch the clock path's mismatch deck is left out, which feeds the
-    timing margin alone."""
+    mismatch the clock path's mismatch and jitter decks are left out, which
+    feed the timing margin alone."""
     nodes = slicer_nodes(ROOT / "lane" / "rx_bit.sp")
     figures = {"corner": setup.corner, "gbps": setup.gbps, "vdd_mv": setup.vdd * 1e3,
                "wire_scale": setup.wire_scale, "pulse_dt_ps": PULSE_DT_PS, "pulse_t0_ps": 0.0}
@@ -1009,6 +1172,11 @@ def measure(setup, mismatch=True):
         deck = (ROOT / "bench" / "model_phase.sp").read_text()
         copies = check_mismatch_deck(deck, setup.netlist.read_text())
         figures["phase_sigma_ps"] = phase_figures(setup.figures("model_phase"), copies)
+        sources = jitter_sources(setup.gbps, setup.vdd, CLOCK_TCK0_PS) + jitter_code_lines()
+        sources.append(rx_others_source(setup.gbps, CLOCK_TCK0_PS, JITTER_RESET_PS
+                                        + JITTER_STOP_CYCLES * 4 * setup.ui_ps))
+        figures.update(jitter_figures(setup.raw("model_jitter", lines=sources), setup.vdd,
+                                      setup.ui_ps))
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
     # the delay line runs on the clock rails, which sit below the board's supply
     figures["rx_supply_mv"] = 1e3 * die_supply(clock, clock_settled_s(setup.ui_ps))
@@ -1023,6 +1191,7 @@ def measure(setup, mismatch=True):
     figures["dly_fine_ps"] = fine
     figures.update(fine_laws(table, len(coarse)))
     figures.update(slicer_figures(setup.figures(slicer_deck())))
+    figures.update(aperture_figures(setup.raw("model_aperture"), setup.vdd, setup.ui_ps))
     figures["noise_mv_rms"] = NOISE_MV_RMS
     figures["rj_ps_rms"] = RJ_PS_RMS
     return figures
@@ -1038,8 +1207,9 @@ def measure_corner(rundir, corner="tt", overrides=None, command="scripts/model.p
     comment = [f"Generated by scripts/model.py at {setup.corner} from the schematic.", command]
     required = REQUIRED
     if not mismatch:
-        comment.append("Without the clock-path mismatch deck: no timing margin is read from it.")
-        required = tuple(name for name in REQUIRED if name != "phase_sigma_ps")
+        comment.append("Without the clock-path mismatch and jitter decks: no timing margin is "
+                       "read from it.")
+        required = tuple(name for name in REQUIRED if name not in MARGIN_ONLY)
     path = setup.rundir / "corner.fig"
     path.write_text(figures_text(figures, comment, required))
     return path, figures, setup.cpu
@@ -1053,7 +1223,9 @@ REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse_t0_p
             "pulse_victim_mv", "pulse_xtalk_a_mv", "pulse_xtalk_b_mv", "bus_zero_mv",
             "clock_delay_ps", "phase_error_ps", "phase_sigma_ps", "dly_coarse_ps", "dly_fine_ps",
             "slicer_offset_mv", "trim_levels_mv", "trim_step_mv", "trim_span_mv", "clk_q_ps",
-            "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms")
+            "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms", "clock_jitter_ps_rms",
+            "clock_jitter_ps_pp", "aperture_ps")
+MARGIN_ONLY = ("phase_sigma_ps", "clock_jitter_ps_rms", "clock_jitter_ps_pp")
 
 
 def figures_text(figures, comment, required=REQUIRED):
@@ -1157,8 +1329,10 @@ def train(figures_path, rundir, bit=0):
 
 
 def model_eye(figures_path, rundir, codes, victim, neighbour_a=None, neighbour_b=None,
-              first=None, last=None, bit=0):
-    """Inner eye of the model in mV at the given codes and bits."""
+              first=None, last=None, bit=0, spread=None):
+    """Inner eye of the model in mV at the given codes and bits; spread, when
+    given, is the jitter (ps) and noise (mV) peak-to-peak that replace the
+    stated jitter."""
     rundir = Path(rundir)
     codes_path = rundir / "eye_codes.txt"
     bits_path = rundir / "eye_bits.txt"
@@ -1173,6 +1347,9 @@ def model_eye(figures_path, rundir, codes, victim, neighbour_a=None, neighbour_b
         args += ["--first", first]
     if last is not None:
         args += ["--last", last]
+    if spread is not None:
+        jitter_ps, noise_mv = spread
+        args += ["--eye-jitter-ps-pp", f"{jitter_ps:.6g}", "--eye-noise-mv-pp", f"{noise_mv:.6g}"]
     rows = run_model(args)
     if "eye_height_mv" not in rows:
         raise BenchError("the model printed no eye_height_mv")
@@ -1202,15 +1379,17 @@ def lane_codes(header, netlist, folder, bit=LANE_BIT):
             "figures": path, "rows": rows, "bit": bit, "cpu": cpu}
 
 
-def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None, None)):
+def lane_eye(header, netlist, folder, found, bits, first, last, neighbours=(None, None),
+             spread=None):
     """The model's eye in volts at the codes lane_codes found, for the lane's
-    sent bits and its neighbours' bits, with the model's stated deterministic
-    jitter."""
+    sent bits and its neighbours' bits, with the lane's measured jitter and
+    noise peak-to-peak when spread gives them, else the model's stated
+    deterministic jitter."""
     codes = {"coarse": found["coarse"], "fine": found["fine"],
              "trims": dict(zip(SLICERS, found["trims"])),
              "taps": dict(zip(("11", "10", "01", "00", "mon"), found["taps"]))}
     height = model_eye(found["figures"], folder, codes, bits, neighbours[0], neighbours[1],
-                       first, last, found["bit"])
+                       first, last, found["bit"], spread)
     return height * 1e-3
 
 
@@ -1250,7 +1429,9 @@ def main(argv=None):
         if args.figures:
             Path(args.figures).write_text(path.read_text())
         for name in ("bus_zero_mv", "clock_delay_ps", "clock_flight_ps", "phase_sigma_ps",
-                     "handoff_ps", "clk_q_ps", "pulse_phase_spread_mv"):
+                     "handoff_ps", "clk_q_ps", "pulse_phase_spread_mv", "clock_jitter_ps_rms",
+                     "clock_jitter_ps_pp", "clock_jitter_lp0_ps_rms", "aperture_ps",
+                     "aperture_centre_ps"):
             print(f"{name} = {figures[name]:.6g}")
         print(f"pulse_peak_mv = {np.max(figures['pulse_victim_mv']):.6g}")
         for k, error in zip(PHASES, figures["phase_error_ps"]):

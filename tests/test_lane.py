@@ -668,7 +668,7 @@ def test_saved_model_codes_round_trip(tmp_path, monkeypatch):
 
     class Model:
         @staticmethod
-        def lane_eye(header, netlist, folder, found, bits, first, last, neighbours):
+        def lane_eye(header, netlist, folder, found, bits, first, last, neighbours, spread=None):
             calls.append((Path(found["figures"]).name, found["bit"], found["fine"]))
             return 0.1
     monkeypatch.setitem(sys.modules, "model", Model)
