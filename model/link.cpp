@@ -152,6 +152,9 @@ void Params::read_margin(const Figures& f)
     clock_jitter = f.number("clock_jitter_ps_rms");
     require(phase_loss >= 0 && aperture >= 0 && clock_jitter >= 0,
             "phase_loss_ps, aperture_ps and clock_jitter_ps_rms must not be negative");
+    double lost = f.number("phase_lost_seeds");
+    require(lost >= 0 && lost == std::floor(lost), "phase_lost_seeds must be a whole number, not negative");
+    phase_lost = int(lost);
 }
 
 double Params::delay(int coarse_code, int fine_code) const

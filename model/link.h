@@ -32,6 +32,7 @@ struct Params {
     // timing margin only, read by read_margin()
     std::array<double, PHASES> phase_sigma{}, offset_residual{};
     double phase_loss = 0, aperture = 0, clock_jitter = 0;
+    int phase_lost = 0;    // seeded copies of the clock path that pass no clock
     std::vector<double> coarse;
     std::array<double, FINES> fine{};
     // fine law at each coarse code; entry 0 is fine, the rest default to it

@@ -720,7 +720,11 @@ int train(const Options& o)
             Params q = at_duty;
             q.read_margin(f);
             Margin w = timing_margin(q, f, run.coarse, run.fine, codes, o.bathtub_out, o.verbose);
-            print("timing_margin_ui", w.ui);
+            // A seed whose clock path passes no clock stands for dies with no eye at
+            // all, so the margin over dies is the closed eye's; the survivors' is kept.
+            print("timing_margin_ui", q.phase_lost > 0 ? -0.5 : w.ui);
+            print("timing_margin_survivors_ui", w.ui);
+            print("timing_margin_lost_seeds", q.phase_lost);
             print("timing_margin_bit", w.bit);
             print("timing_margin_phase", w.phase * 90);
             print("timing_margin_left_ps", w.left_ps);

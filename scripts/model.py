@@ -827,7 +827,8 @@ PHASE_SETTLED_PS = 0.2
 PHASE_DRIFT_PS = 0.5
 PHASE_END_PS = 20.0
 PHASE_REACH_UI = 0.75
-PHASE_MIN_SEEDS = 8
+# fewest seeded copies passing a clock that the statistics are formed on
+PHASE_STAT_SEEDS = 4
 
 # Dies drawn from the seeds' spread, and the share of dies that may lose more
 # than phase_loss_ps (the one-sided 3-sigma point).
@@ -934,16 +935,19 @@ def last_edges(time, value, level, name):
     return edges[-3:]
 
 
-def copy_edges(waves, copies, vdd, period):
+def copy_edges(waves, copies, vdd, period, lost=None):
     """Last edge of every leaf and divider phase of every copy. Every copy
     settles from the same start with the same slow line charge, so each
     seeded copy's last two periods must agree with copy 0's, and copy 0's
-    with the clock's within PHASE_DRIFT_PS."""
+    with the clock's within PHASE_DRIFT_PS. A seeded copy whose path passes
+    no clock goes into lost, with the node where it stops, when lost is a
+    list; otherwise, and always for copy 0, it stops the bench."""
     t = m.trace(waves, "time")
     settled, drift = PHASE_SETTLED_PS * 1e-12, PHASE_DRIFT_PS * 1e-12
     edges, periods = {}, {}
     for c in copies:
         # a path that passes no clock is named at the first node that stops
+        stopped = None
         for node in ("ckb", "ck8", "p0"):
             vector = f"v(x{c}.{node})"
             if vector not in waves:
@@ -951,8 +955,14 @@ def copy_edges(waves, copies, vdd, period):
             late = m.crossings(t, m.trace(waves, vector), vdd / 2, rising=True,
                                after=float(t[-1]) - 2 * period)
             if late.size < 2:
-                raise BenchError(f"copy {c}'s clock path stops at {node}: {late.size} rising edges "
-                                 "in the run's last two periods")
+                stopped = (f"copy {c}'s clock path stops at {node}: {late.size} rising edges "
+                           "in the run's last two periods")
+                break
+        if stopped:
+            if lost is None or c == 0:
+                raise BenchError(stopped)
+            lost.append((c, stopped))
+            continue
         edges[c] = {}
         for name in LEAF_PHASES + DIVIDER_PHASES:
             vector = f"v(x{c}.{name})"
@@ -989,8 +999,9 @@ def phase_shifts(edges, ui_ps, law_ps=None, residual_ps=0.0):
     outputs (ps, phases 0 to 270), with p90 and p270 moved by the duty code
     each copy keeps when a duty law is given. Returns the shifts and each
     copy's p0 to p90 and duty code."""
-    if 0 not in edges or len(edges) < PHASE_MIN_SEEDS + 1:
-        raise BenchError(f"phase mismatch needs copy 0 and {PHASE_MIN_SEEDS} seeded copies")
+    if 0 not in edges or len(edges) < PHASE_STAT_SEEDS + 1:
+        raise BenchError(f"phase mismatch needs copy 0 and {PHASE_STAT_SEEDS} seeded copies "
+                         "that pass a clock")
     ui = ui_ps * 1e-12
     period = 4 * ui
     high, codes = {}, {}
@@ -1085,8 +1096,13 @@ def phase_run(setup, coarse, fine, law_ps=None, residual_ps=0.0):
     volts, currents = line_state(nominal, period)
     waves = setup.raw("model_phase", lines=[params] + currents + gate_ic(copies)
                       + initial_conditions(volts, copies))
-    edges = copy_edges(waves, copies, setup.vdd, period)
-    return phase_figures(edges, setup.ui_ps, law_ps, residual_ps)
+    lost = []
+    edges = copy_edges(waves, copies, setup.vdd, period, lost=lost)
+    for _, why in lost:
+        print(f"phase deck: {why}", file=sys.stderr)
+    out = phase_figures(edges, setup.ui_ps, law_ps, residual_ps)
+    out["phase_lost_seeds"] = len(lost)
+    return out
 
 
 # -----------------------------------------------------------------------------
@@ -1524,7 +1540,8 @@ LANE_REQUIRED = ("corner", "gbps", "vdd_mv", "wire_scale", "pulse_dt_ps", "pulse
                  "handoff_ps", "tap_mv", "noise_mv_rms", "rj_ps_rms", "duty_ps_per_code",
                  "duty_error_ps", "duty_detector_offset_ps", "aperture_ps")
 MARGIN_FIGURES = tuple(f"phase_sigma_p{k}_ps" for k in PHASES) + ("phase_loss_ps",) + tuple(
-    f"offset_residual_p{k}_mv" for k in PHASES) + ("clock_jitter_ps_rms", "clock_jitter_ps_pp")
+    f"offset_residual_p{k}_mv" for k in PHASES) + ("phase_lost_seeds", "clock_jitter_ps_rms",
+                                                    "clock_jitter_ps_pp")
 REQUIRED = LANE_REQUIRED + MARGIN_FIGURES
 
 

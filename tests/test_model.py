@@ -182,7 +182,7 @@ def margins(result):
 MARGIN = {"phase_sigma_p0_ps": 1.0, "phase_sigma_p90_ps": 1.0, "phase_sigma_p180_ps": 1.0,
           "phase_sigma_p270_ps": 1.0, "phase_loss_ps": 3.0, "offset_residual_p0_mv": 0.0,
           "offset_residual_p90_mv": 0.0, "offset_residual_p180_mv": 0.0, "offset_residual_p270_mv": 0.0,
-          "aperture_ps": 2.0, "clock_jitter_ps_rms": 0.4}
+          "aperture_ps": 2.0, "clock_jitter_ps_rms": 0.4, "phase_lost_seeds": 0}
 
 
 def margin_figures(path, **changes):
@@ -245,6 +245,25 @@ def test_timing_margin_needs_its_figures(tmp_path, name):
     assert r.returncode != 0
     assert f"{name} is missing" in r.stderr
     assert "timing_margin_ui" not in r.stdout
+
+
+def test_timing_margin_closed_by_a_lost_seed(tmp_path):
+    # One seeded copy that passes no clock closes the margin over dies; the
+    # survivors' margin is still printed, equal to the margin without a loss.
+    base = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures", margin_figures(tmp_path / "a.fig"),
+                 "--seed", "1")
+    lost = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures",
+                 margin_figures(tmp_path / "b.fig", phase_lost_seeds=1), "--seed", "1")
+    assert base.returncode == 0 and lost.returncode == 0, base.stderr + lost.stderr
+    assert figure(base, "timing_margin_ui") > 0.05
+    assert figure(base, "timing_margin_survivors_ui") == figure(base, "timing_margin_ui")
+    assert figure(lost, "timing_margin_ui") == -0.5
+    assert figure(lost, "timing_margin_survivors_ui") == figure(base, "timing_margin_ui")
+    assert figure(lost, "timing_margin_lost_seeds") == 1
+    for bad in (-1, 1.5):
+        r = model("train", "--figures", CASES / "datasheet_tt.fig", "--figures",
+                  margin_figures(tmp_path / "c.fig", phase_lost_seeds=bad), "--seed", "1")
+        assert r.returncode != 0 and "timing_margin_ui" not in r.stdout
 
 
 def test_timing_margin_garbled_figure_fails(tmp_path):

@@ -818,6 +818,16 @@ def test_copy_edges_settled_against_copy_zero():
     waves["v(x1.ck8)"] = np.where(t < 600 * PS, waves["v(x1.ck8)"], VDD)
     with pytest.raises(model.BenchError, match="copy 1's clock path stops at ck8"):
         model.copy_edges(waves, [0, 1, 2], VDD, PERIOD)
+    # with a list, the stopped seeded copy is set aside and the others kept
+    lost = []
+    edges = model.copy_edges(waves, [0, 1, 2], VDD, PERIOD, lost=lost)
+    assert sorted(edges) == [0, 2] and [c for c, _ in lost] == [1]
+    assert "stops at ck8" in lost[0][1]
+    # copy 0 stopping always stops the bench
+    waves = leaf_waves()
+    waves["v(x0.ckb)"] = np.where(t < 600 * PS, waves["v(x0.ckb)"], 0.0)
+    with pytest.raises(model.BenchError, match="copy 0's clock path stops at ckb"):
+        model.copy_edges(waves, [0, 1, 2], VDD, PERIOD, lost=[])
 
 
 def test_duty_code_known_answers():
@@ -864,7 +874,8 @@ def test_phase_shifts_garbled_or_few_copies_raise():
     with pytest.raises(model.BenchError, match="not finite"):
         model.phase_shifts(edges, 62.5)
     with pytest.raises(model.BenchError, match="seeded copies"):
-        model.phase_shifts(copy_edges_of(copies=8), 62.5)
+        model.phase_shifts(copy_edges_of(copies=4), 62.5)
+    model.phase_shifts(copy_edges_of(copies=5), 62.5)
     edges = copy_edges_of(leaf={6: [0.0, 50.0, 0.0, 0.0]})
     with pytest.raises(model.BenchError, match="copy 6"):
         model.phase_shifts(edges, 62.5)
