@@ -12,17 +12,15 @@ model clock jitter bench
 .param rdata  = 200
 
 * Worst-case switching as the lane bench draws it. The fifteen other bits copy
-* the lane bit's transmit and termination current, and the clock trace's two
-* neighbours carry the complement of its data, launched nshift from its edges.
-* The copies are switched off by their parameters, and the neighbours by
-* holding their data.
-.param nshift      = -15p
+* the lane bit's transmit and termination current. The clock trace runs between
+* two ground shields in the package. The copies are switched off by their
+* parameters.
 .param copies_tx   = 15
 .param copies_term = 15
 
 * The dividers leave reset as the supplies reach vdd. The clock rails and the
 * delay line settle over the next 2 ns, so scripts/model.py reads the leaf
-* edges from nine cycles after trst. It adds the data and neighbour sources for
+* edges from nine cycles after trst. It adds the data sources for
 * this span, and the delay code with the settled levels of its load gates.
 .param tstop  = {trst + 25*per}
 
@@ -40,7 +38,6 @@ Xpdntx   vdd_tx   vss_tx   pdn_tx tramp=200p
 Xpdnck   vdd_ck   vss_ck   pdn_ck tramp=200p
 Xpdnrx   vdd_rx   vss_rx   pdn_rx tramp=200p
 Vss      vss      0   0
-Vnb      vdd_nb   0   pwl(0 0 200p {vdd})
 
 Vrst     rsts     0   pwl(0 0 {trst} 0 {trst+15p} {vdd})
 Rrst     rsts     rst_n   {rdata}
@@ -59,16 +56,6 @@ Rck180   ck4s_180 ck4_180 {rck}
 Vck270   ck4s_270 0   pulse(0 {vdd} {tck0+3*ui-edge/2}   {edge} {edge} {per/2-edge} {per})
 Rck270   ck4s_270 ck4_270 {rck}
 
-* neighbours, moved by nshift
-Vnck0    nck4s_0   0  pulse(0 {vdd} {tck0+nshift-edge/2}      {edge} {edge} {per/2-edge} {per})
-Rnck0    nck4s_0   nck4_0   {rck}
-Vnck90   nck4s_90  0  pulse(0 {vdd} {tck0+nshift+ui-edge/2}   {edge} {edge} {per/2-edge} {per})
-Rnck90   nck4s_90  nck4_90  {rck}
-Vnck180  nck4s_180 0  pulse(0 {vdd} {tck0+nshift+2*ui-edge/2} {edge} {edge} {per/2-edge} {per})
-Rnck180  nck4s_180 nck4_180 {rck}
-Vnck270  nck4s_270 0  pulse(0 {vdd} {tck0+nshift+3*ui-edge/2} {edge} {edge} {per/2-edge} {per})
-Rnck270  nck4s_270 nck4_270 {rck}
-
 * =============================================================================
 * transmitters
 * =============================================================================
@@ -81,12 +68,6 @@ Vrt_bit  vss_bit  vss_tx   0
 Xser     q0 q1 q2 q3 ck4_0 ck4_90 ck4_180 ck4_270 dout vdd_bit vss_bit tx_ser41
 Xdrv     dout txd vdd_bit vss_bit tx_drv
 
-* The neighbours run on a board supply, because their current is already among
-* the fifteen copies. Both carry the same data, so one mux feeds both drivers,
-* whose inputs are light.
-Xsern    na0 na1 na2 na3 nck4_0 nck4_90 nck4_180 nck4_270 doutn vdd_nb vss tx_ser41
-Xdrva    doutn txa vdd_nb vss tx_drv
-Xdrvb    doutn txb vdd_nb vss tx_drv
 
 * fifteen other bits
 Fcopy_s  vdd_tx   0        Vam_bit  {copies_tx}
@@ -104,9 +85,8 @@ Vterm    vss_term vss_rx  0
 Xtermd   rxd vdd_rx vss_term rx_term
 Fcopy_t  0        vss_rx   Vterm    {copies_term}
 
-Xpkgc    txc txa txb rxc rxa rxb package
-Rterma   rxa      0   {50*rscale}
-Rtermb   rxb      0   {50*rscale}
+* the clock trace's neighbours are shields, grounded at each die
+Xpkgc    txc vss_tx vss_tx rxc vss_ck vss_ck package
 
 * =============================================================================
 * receive clock path
@@ -137,6 +117,6 @@ Xlc2b    lc2b  lc2b_far  vss_rx bench_leaf cpin={5*demux_b}
 .ic v(xbuf.x)={vdd/2} v(xbuf.y1)={vdd/2}
 .option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6
 .tran 1p {tstop} 0 2p uic
-.save time v(txc) v(rxc) v(txd) v(txa) v(lp0_far) v(lp90_far) v(lp180_far) v(lp270_far)
+.save time v(txc) v(rxc) v(txd) v(lp0_far) v(lp90_far) v(lp180_far) v(lp270_far)
 +     v(vdd_ck) v(vss_ck) v(vdd_tx) v(vss_tx)
 .end

@@ -200,8 +200,7 @@ def rx_bit():
 def lane_top_ports():
     ports = ["ck4_0", "ck4_90", "ck4_180", "ck4_270", "txrst_n", "rxrst_n"]
     ports += [f"d{i}" for i in range(8)]
-    ports += ["agg_da", "agg_db", "agg_ca", "agg_cb"]
-    ports += ["rx_agg_da", "rx_agg_db", "rx_agg_ca", "rx_agg_cb"]
+    ports += ["agg_da", "agg_db", "rx_agg_da", "rx_agg_db"]
     ports += [f"fine{b}" for b in range(5)] + ["coarse0", "coarse1", "upd"]
     ports += [f"duty{b}" for b in range(6)] + ["dcd_chop", "dcd_strobe", "dcd_dec"]
     ports += [p for p in rx_bit_ports()[7:] if p not in SUPPLIES]
@@ -242,12 +241,13 @@ def lane_top():
     out.append(instance("txclk", "tx_clklane", nets, clk_ports))
     out.append("")
 
-    out.append("* package, data trace and clock trace with their neighbours")
+    out.append("* package, the data trace with its neighbours and the clock trace between two")
+    out.append("* shields, grounded at each die")
     pkg = ports_of(ROOT / "channel/package.sp", "package")
     out.append(instance("pkgd", "package", dict(zip(pkg, ["txd", "agg_da", "agg_db", "rxd",
                                                            "rx_agg_da", "rx_agg_db"])), pkg))
-    out.append(instance("pkgc", "package", dict(zip(pkg, ["txc", "agg_ca", "agg_cb", "rxc",
-                                                           "rx_agg_ca", "rx_agg_cb"])), pkg))
+    out.append(instance("pkgc", "package", dict(zip(pkg, ["txc", "vss_tx", "vss_tx", "rxc",
+                                                           "vss_ck", "vss_ck"])), pkg))
     out.append("")
 
     out.append("* receiver clock path, shared by the group, on the clock rails")

@@ -55,7 +55,7 @@ DATA_SOURCE_OHM   = 200.0
 DATA_EDGE_PS      = 15.0
 NEIGHBOUR_OHM     = 50.0
 NEIGHBOUR_EDGE_PS = 15.0
-SEEDED_NEIGHBOURS = (0x15, 0x2A, 0x33, 0x4C)
+SEEDED_NEIGHBOURS = (0x15, 0x2A)
 OTHER_BITS        = 15
 TABLE_STEP_PS     = 2.0
 XTALK_STEP_PS     = 0.5
@@ -378,8 +378,8 @@ class Stimulus:
         return out + [""]
 
     def neighbours(self):
-        out = ["* neighbours of the data and clock traces, 50 ohm drivers and loads"]
-        for net in ("agg_da", "agg_db", "agg_ca", "agg_cb"):
+        out = ["* neighbours of the data trace, 50 ohm drivers and loads"]
+        for net in ("agg_da", "agg_db"):
             if self.aggressors is None:
                 out.append(f"Vn{net} n_{net} 0 0")
             elif "seeded" in self.aggressors:
@@ -792,7 +792,7 @@ def seeded_sources(setup, sent, transmit):
     bits' transitions drawing an averaged charge on the TX die."""
     count = len(sent) + 8
     delay_ps = transmit["pad_start"] * 1e12
-    nets = ("agg_da", "agg_db", "agg_ca", "agg_cb")
+    nets = ("agg_da", "agg_db")
     neighbours = {net: agg.neighbour_pwl(setup.gbps, count, seed=seed, vdd=setup.vdd,
                                          delay_ps=delay_ps)
                   for net, seed in zip(nets, SEEDED_NEIGHBOURS)}

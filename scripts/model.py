@@ -729,10 +729,9 @@ JITTER_MIN_EDGES = 15
 JITTER_CODE = {"coarse": 2, "fine": 31}
 
 
-def jitter_sources(gbps, vdd, tck0_ps, quiet_neighbours=False):
-    """The lane bit's quarter-rate data (PRBS7) on q0 to q3 of its mux and the
-    complement on its neighbours' na0 to na3, every word changing half a UI
-    after its ck4_0 edge, as in model_pulse.sp."""
+def jitter_sources(gbps, vdd, tck0_ps):
+    """The lane bit's quarter-rate data (PRBS7) on q0 to q3 of its mux, every
+    word changing half a UI after its ck4_0 edge, as in model_pulse.sp."""
     ui = 1e-9 / gbps
     period = 4 * ui
     stop = (JITTER_RESET_PS * 1e-12 + JITTER_STOP_CYCLES * period)
@@ -740,19 +739,17 @@ def jitter_sources(gbps, vdd, tck0_ps, quiet_neighbours=False):
     bits = np.asarray(m.prbs7(4 * words), dtype=int).reshape(words, 4)
     ramp = 200e-12
     edge = JITTER_DATA_EDGE_PS * 1e-12
-    lines = ["* lane bit data and its complement on the clock trace's neighbours"]
+    lines = ["* lane bit data"]
     for k in range(4):
-        for name, stream in (("q", bits[:, k]), ("na", 1 - bits[:, k])):
-            if name == "na" and quiet_neighbours:
-                stream = np.zeros_like(stream)
-            points = [(0.0, 0.0), (ramp, vdd * stream[0])]
-            for n in range(1, words):
-                if stream[n] != stream[n - 1]:
-                    at = tck0_ps * 1e-12 + n * period + 0.5 * ui
-                    points += [(at, vdd * stream[n - 1]), (at + edge, vdd * stream[n])]
-            body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-            lines.append(f"V{name}{k} {name}s{k} 0 pwl({body})")
-            lines.append(f"R{name}{k} {name}s{k} {name}{k} 200")
+        stream = bits[:, k]
+        points = [(0.0, 0.0), (ramp, vdd * stream[0])]
+        for n in range(1, words):
+            if stream[n] != stream[n - 1]:
+                at = tck0_ps * 1e-12 + n * period + 0.5 * ui
+                points += [(at, vdd * stream[n - 1]), (at + edge, vdd * stream[n])]
+        body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        lines.append(f"Vq{k} qs{k} 0 pwl({body})")
+        lines.append(f"Rq{k} qs{k} q{k} 200")
     return lines
 
 

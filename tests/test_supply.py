@@ -205,23 +205,21 @@ def pwl_points(line):
     return values[0::2], values[1::2]
 
 
-def test_jitter_sources_complement_and_timing():
+def test_jitter_sources_data_and_timing():
     lines = model.jitter_sources(16, VDD, 100.0)
     sources = {line.split()[0]: line for line in lines if line.startswith("V")}
-    assert sorted(sources) == sorted([f"Vq{k}" for k in range(4)] + [f"Vna{k}" for k in range(4)])
+    assert sorted(sources) == [f"Vq{k}" for k in range(4)]
+    sent = []
     for k in range(4):
         tq, vq = pwl_points(sources[f"Vq{k}"])
-        tn, vn = pwl_points(sources[f"Vna{k}"])
-        probe = np.arange(0.3e-9, 8e-9, 50 * PS)
-        assert np.allclose(np.interp(probe, tq, vq) + np.interp(probe, tn, vn), VDD)
         # every change starts half a UI after a ck4_0 edge
         starts = tq[2::2]
         phase = np.mod(starts - 100 * PS - 0.5 * UI_PS * PS, PERIOD)
         assert np.all(np.minimum(phase, PERIOD - phase) < 1e-15)
-    quiet = model.jitter_sources(16, VDD, 100.0, quiet_neighbours=True)
-    for line in quiet:
-        if line.startswith("Vna"):
-            assert np.all(pwl_points(line)[1] == 0)
+        sent.append(np.interp(100 * PS + (np.arange(1, 20) + 0.9) * PERIOD, tq, vq) > VDD / 2)
+    # the four streams carry the PRBS7 in order, word by word
+    word_bits = np.array(sent).T.reshape(-1).astype(int)
+    assert list(word_bits) == list(np.asarray(model.m.prbs7(4 * 21), dtype=int)[4:4 + word_bits.size])
 
 
 # =============================================================================
