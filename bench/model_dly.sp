@@ -16,33 +16,33 @@ Vclk      src      0        pulse(0 {vdd} 50p {edge} {edge} {half-edge} {2*half}
 
 * rx_dly_loads is rx_dly as scripts/model.py derives it from the cells. The code
 * latches and the thermometer decoder hold one code through the run, so they are
-* left out, and each load gate's ramp resistor (gt1 to gt15, gf4, gc0, gc1) is
-* driven from the rail that the code settles it to. That takes 130 of the 292
+* left out, and each load gate's ramp resistor (gt1 to gt15, gf4, gc0 to gc2) is
+* driven from the rail that the code settles it to. That takes 138 of the 300
 * devices out of every line.
-.subckt line src fine coarse0 coarse1 ck8 vdd vss
+.subckt line src fine coarse1 coarse2 coarse3 ck8 vdd vss
 Rclk      src      clk      100
 Ndrp      m        clk      vdd      vdd  pmos_rvt l=20n nfin=3
 Ndrn      m        clk      vss      vss  nmos_rvt l=20n nfin=2
 Ndsp      ckb      m        vdd      vdd  pmos_rvt l=20n nfin=6
 Ndsn      ckb      m        vss      vss  nmos_rvt l=20n nfin=4
 Xd        ckb fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine
-+         fine coarse0 coarse1 ck8 ck8b vdd vss rx_dly_loads
++         fine coarse1 coarse2 coarse3 ck8 ck8b vdd vss rx_dly_loads
 Cck8      ck8      vss      3f
 Cck8b     ck8b     vss      3f
 .ends line
 
-* fine 0 or 31, then coarse0 coarse1
-Xc0f0     src vss vss vss ck_c0f0  vdd vss line
-Xc0f31    src hi  vss vss ck_c0f31 vdd vss line
-Xc1f0     src vss hi  vss ck_c1f0  vdd vss line
-Xc2f0     src vss vss hi  ck_c2f0  vdd vss line
-Xc3f0     src vss hi  hi  ck_c3f0  vdd vss line
+* fine 0 or 31, then the coarse thermometer gc0 to gc2
+Xc0f0     src vss vss vss vss ck_c0f0  vdd vss line
+Xc0f31    src hi  vss vss vss ck_c0f31 vdd vss line
+Xc1f0     src vss hi  vss vss ck_c1f0  vdd vss line
+Xc2f0     src vss hi  hi  vss ck_c2f0  vdd vss line
+Xc3f0     src vss hi  hi  hi  ck_c3f0  vdd vss line
 
 * The coarse loads share stages with the fine units, so the fine range is read at
-* every coarse code (at ss it is 78.8 ps at coarse 0 and 85.1 ps at coarse 2).
-Xc1f31    src hi  hi  vss ck_c1f31 vdd vss line
-Xc2f31    src hi  vss hi  ck_c2f31 vdd vss line
-Xc3f31    src hi  hi  hi  ck_c3f31 vdd vss line
+* every coarse code (at ss it is 90.9 ps at coarse 0 and 97.3 ps at coarse 2).
+Xc1f31    src hi  hi  vss vss ck_c1f31 vdd vss line
+Xc2f31    src hi  hi  hi  vss ck_c2f31 vdd vss line
+Xc3f31    src hi  hi  hi  hi  ck_c3f31 vdd vss line
 
 .option method=gear
 .tran 1p {tstop} 0 2p

@@ -34,7 +34,7 @@ Xc2f0     src vss vss vss vss vss vss hi  upd ck_c2f0  vdd vss line
 Xc3f0     src vss vss vss vss vss hi  hi  upd ck_c3f0  vdd vss line
 
 * The coarse loads share stages with the fine units, so the fine range is read at
-* every coarse code (at ss it is 78.8 ps at coarse 0 and 85.1 ps at coarse 2).
+* every coarse code (at ss it is 90.9 ps at coarse 0 and 97.3 ps at coarse 2).
 Xc1f31    src hi  hi  hi  hi  hi  hi  vss upd ck_c1f31 vdd vss line
 Xc2f31    src hi  hi  hi  hi  hi  vss hi  upd ck_c2f31 vdd vss line
 Xc3f31    src hi  hi  hi  hi  hi  hi  hi  upd ck_c3f31 vdd vss line

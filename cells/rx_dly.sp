@@ -142,6 +142,18 @@ Nd4_15pb    t4_15    t3n7     d4_15_m  vdd  pmos_rvt l=20n nfin=1  $ decode gate
 Nd4_15na    t4_15    f3_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
 Nd4_15nb    t4_15    t3n7     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
 
+* ------------------------------------------------------------ coarse thermometer
+* gc0, gc1 and gc2 each switch one coarse group, so a coarse step only adds or
+* removes loads and never swaps them.
+Nk1pa       tc1      c0_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
+Nk1pb       tc1      c1_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
+Nk1na       tc1      c0_n     k1_m     vss  nmos_rvt l=20n nfin=1  $ decode gate
+Nk1nb       k1_m     c1_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
+Nk3pa       k3_m     c0_n     vdd      vdd  pmos_rvt l=20n nfin=1  $ decode gate
+Nk3pb       tc3      c1_n     k3_m     vdd  pmos_rvt l=20n nfin=1  $ decode gate
+Nk3na       tc3      c0_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
+Nk3nb       tc3      c1_n     vss      vss  nmos_rvt l=20n nfin=1  $ decode gate
+
 * ------------------------------------------------------------ load gate ramps
 * Every load gate is driven through an RC of about 1 ns, so a code step moves the
 * delay by only a few ps per clock cycle.
@@ -177,10 +189,12 @@ Rrt15      t4_15    gt15     {200k*rscale}
 Crt15      gt15     vss      {5f*cscale}
 Rrf4       f4       gf4      {200k*rscale}
 Crf4       gf4      vss      {5f*cscale}
-Rrc0       c0       gc0      {200k*rscale}
+Rrc0       tc1      gc0      {200k*rscale}
 Crc0       gc0      vss      {5f*cscale}
 Rrc1       c1       gc1      {200k*rscale}
 Crc1       gc1      vss      {5f*cscale}
+Rrc2       tc3      gc2      {200k*rscale}
+Crc2       gc2      vss      {5f*cscale}
 
 * ------------------------------------------------------------ delay chain
 Ns1p        d1       ckb      vdd      vdd  pmos_rvt l=20n nfin=3  $ chain stage
@@ -266,147 +280,150 @@ Ns40n       d40      d39      vss      vss  nmos_rvt l=20n nfin=2  $ chain stage
 
 * ------------------------------------------------------------ switched loads
 * Each cap hangs from its stage and is grounded through an NMOS, so both edges see
-* the same load. Fine units alternate between stages of opposite polarity.
-Cf1        d1       sf1      {0.32f*cscale}
+* the same load. Fine units alternate between stages of opposite polarity. Each
+* coarse group takes every third stage, and the later groups are slightly smaller
+* because a loaded chain has slower edges, on which a unit adds more delay. That
+* keeps every coarse step at least 1.4 ps inside the fine range at ff.
+Cf1        d1       sf1      {0.36f*cscale}
 Nwf1        sf1      gt1      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf2        d2       sf2      {0.32f*cscale}
+Cf2        d2       sf2      {0.36f*cscale}
 Nwf2        sf2      gt2      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf3        d3       sf3      {0.32f*cscale}
+Cf3        d3       sf3      {0.36f*cscale}
 Nwf3        sf3      gt3      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf4        d4       sf4      {0.32f*cscale}
+Cf4        d4       sf4      {0.36f*cscale}
 Nwf4        sf4      gt4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf5        d5       sf5      {0.32f*cscale}
+Cf5        d5       sf5      {0.36f*cscale}
 Nwf5        sf5      gt5      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf6        d6       sf6      {0.32f*cscale}
+Cf6        d6       sf6      {0.36f*cscale}
 Nwf6        sf6      gt6      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf7        d7       sf7      {0.32f*cscale}
+Cf7        d7       sf7      {0.36f*cscale}
 Nwf7        sf7      gt7      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf8        d8       sf8      {0.32f*cscale}
+Cf8        d8       sf8      {0.36f*cscale}
 Nwf8        sf8      gt8      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf9        d9       sf9      {0.32f*cscale}
+Cf9        d9       sf9      {0.36f*cscale}
 Nwf9        sf9      gt9      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf10       d10      sf10     {0.32f*cscale}
+Cf10       d10      sf10     {0.36f*cscale}
 Nwf10       sf10     gt10     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf11       d11      sf11     {0.32f*cscale}
+Cf11       d11      sf11     {0.36f*cscale}
 Nwf11       sf11     gt11     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf12       d12      sf12     {0.32f*cscale}
+Cf12       d12      sf12     {0.36f*cscale}
 Nwf12       sf12     gt12     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf13       d13      sf13     {0.32f*cscale}
+Cf13       d13      sf13     {0.36f*cscale}
 Nwf13       sf13     gt13     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf14       d14      sf14     {0.32f*cscale}
+Cf14       d14      sf14     {0.36f*cscale}
 Nwf14       sf14     gt14     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf15       d15      sf15     {0.32f*cscale}
+Cf15       d15      sf15     {0.36f*cscale}
 Nwf15       sf15     gt15     vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch
-Cf16       d16      sf16     {0.32f*cscale}
+Cf16       d16      sf16     {0.36f*cscale}
 Nwf16       sf16     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf17       d17      sf17     {0.32f*cscale}
+Cf17       d17      sf17     {0.36f*cscale}
 Nwf17       sf17     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf18       d18      sf18     {0.32f*cscale}
+Cf18       d18      sf18     {0.36f*cscale}
 Nwf18       sf18     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf19       d19      sf19     {0.32f*cscale}
+Cf19       d19      sf19     {0.36f*cscale}
 Nwf19       sf19     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf20       d20      sf20     {0.32f*cscale}
+Cf20       d20      sf20     {0.36f*cscale}
 Nwf20       sf20     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf21       d21      sf21     {0.32f*cscale}
+Cf21       d21      sf21     {0.36f*cscale}
 Nwf21       sf21     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf22       d22      sf22     {0.32f*cscale}
+Cf22       d22      sf22     {0.36f*cscale}
 Nwf22       sf22     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf23       d23      sf23     {0.32f*cscale}
+Cf23       d23      sf23     {0.36f*cscale}
 Nwf23       sf23     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf24       d24      sf24     {0.32f*cscale}
+Cf24       d24      sf24     {0.36f*cscale}
 Nwf24       sf24     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf25       d25      sf25     {0.32f*cscale}
+Cf25       d25      sf25     {0.36f*cscale}
 Nwf25       sf25     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf26       d26      sf26     {0.32f*cscale}
+Cf26       d26      sf26     {0.36f*cscale}
 Nwf26       sf26     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf27       d27      sf27     {0.32f*cscale}
+Cf27       d27      sf27     {0.36f*cscale}
 Nwf27       sf27     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf28       d28      sf28     {0.32f*cscale}
+Cf28       d28      sf28     {0.36f*cscale}
 Nwf28       sf28     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf29       d29      sf29     {0.32f*cscale}
+Cf29       d29      sf29     {0.36f*cscale}
 Nwf29       sf29     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf30       d30      sf30     {0.32f*cscale}
+Cf30       d30      sf30     {0.36f*cscale}
 Nwf30       sf30     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cf31       d31      sf31     {0.32f*cscale}
+Cf31       d31      sf31     {0.36f*cscale}
 Nwf31       sf31     gf4      vss      vss  nmos_rvt l=20n nfin=1  $ fine unit switch, fine4 block
-Cc0_3      d3       sc0_3    {0.58f*cscale}
+Cc0_3      d3       sc0_3    {0.64f*cscale}
 Nwc0_3      sc0_3    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_6      d6       sc0_6    {0.58f*cscale}
+Cc0_6      d6       sc0_6    {0.64f*cscale}
 Nwc0_6      sc0_6    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_9      d9       sc0_9    {0.58f*cscale}
+Cc0_9      d9       sc0_9    {0.64f*cscale}
 Nwc0_9      sc0_9    gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_12     d12      sc0_12   {0.58f*cscale}
+Cc0_12     d12      sc0_12   {0.64f*cscale}
 Nwc0_12     sc0_12   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_15     d15      sc0_15   {0.58f*cscale}
+Cc0_15     d15      sc0_15   {0.64f*cscale}
 Nwc0_15     sc0_15   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_18     d18      sc0_18   {0.58f*cscale}
+Cc0_18     d18      sc0_18   {0.64f*cscale}
 Nwc0_18     sc0_18   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_21     d21      sc0_21   {0.58f*cscale}
+Cc0_21     d21      sc0_21   {0.64f*cscale}
 Nwc0_21     sc0_21   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_24     d24      sc0_24   {0.58f*cscale}
+Cc0_24     d24      sc0_24   {0.64f*cscale}
 Nwc0_24     sc0_24   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_27     d27      sc0_27   {0.58f*cscale}
+Cc0_27     d27      sc0_27   {0.64f*cscale}
 Nwc0_27     sc0_27   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_30     d30      sc0_30   {0.58f*cscale}
+Cc0_30     d30      sc0_30   {0.64f*cscale}
 Nwc0_30     sc0_30   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_33     d33      sc0_33   {0.58f*cscale}
+Cc0_33     d33      sc0_33   {0.64f*cscale}
 Nwc0_33     sc0_33   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_36     d36      sc0_36   {0.58f*cscale}
+Cc0_36     d36      sc0_36   {0.64f*cscale}
 Nwc0_36     sc0_36   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc0_39     d39      sc0_39   {0.58f*cscale}
+Cc0_39     d39      sc0_39   {0.64f*cscale}
 Nwc0_39     sc0_39   gc0      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_1      d1       sc1_1    {0.58f*cscale}
+Cc1_1      d1       sc1_1    {0.635f*cscale}
 Nwc1_1      sc1_1    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_2      d2       sc1_2    {0.58f*cscale}
-Nwc1_2      sc1_2    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_4      d4       sc1_4    {0.58f*cscale}
+Cc1_4      d4       sc1_4    {0.635f*cscale}
 Nwc1_4      sc1_4    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_5      d5       sc1_5    {0.58f*cscale}
-Nwc1_5      sc1_5    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_7      d7       sc1_7    {0.58f*cscale}
+Cc1_7      d7       sc1_7    {0.635f*cscale}
 Nwc1_7      sc1_7    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_8      d8       sc1_8    {0.58f*cscale}
-Nwc1_8      sc1_8    gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_10     d10      sc1_10   {0.58f*cscale}
+Cc1_10     d10      sc1_10   {0.635f*cscale}
 Nwc1_10     sc1_10   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_11     d11      sc1_11   {0.58f*cscale}
-Nwc1_11     sc1_11   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_13     d13      sc1_13   {0.58f*cscale}
+Cc1_13     d13      sc1_13   {0.635f*cscale}
 Nwc1_13     sc1_13   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_14     d14      sc1_14   {0.58f*cscale}
-Nwc1_14     sc1_14   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_16     d16      sc1_16   {0.58f*cscale}
+Cc1_16     d16      sc1_16   {0.635f*cscale}
 Nwc1_16     sc1_16   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_17     d17      sc1_17   {0.58f*cscale}
-Nwc1_17     sc1_17   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_19     d19      sc1_19   {0.58f*cscale}
+Cc1_19     d19      sc1_19   {0.635f*cscale}
 Nwc1_19     sc1_19   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_20     d20      sc1_20   {0.58f*cscale}
-Nwc1_20     sc1_20   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_22     d22      sc1_22   {0.58f*cscale}
+Cc1_22     d22      sc1_22   {0.635f*cscale}
 Nwc1_22     sc1_22   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_23     d23      sc1_23   {0.58f*cscale}
-Nwc1_23     sc1_23   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_25     d25      sc1_25   {0.58f*cscale}
+Cc1_25     d25      sc1_25   {0.635f*cscale}
 Nwc1_25     sc1_25   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_26     d26      sc1_26   {0.58f*cscale}
-Nwc1_26     sc1_26   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_28     d28      sc1_28   {0.58f*cscale}
+Cc1_28     d28      sc1_28   {0.635f*cscale}
 Nwc1_28     sc1_28   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_29     d29      sc1_29   {0.58f*cscale}
-Nwc1_29     sc1_29   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_31     d31      sc1_31   {0.58f*cscale}
+Cc1_31     d31      sc1_31   {0.635f*cscale}
 Nwc1_31     sc1_31   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_32     d32      sc1_32   {0.58f*cscale}
-Nwc1_32     sc1_32   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_34     d34      sc1_34   {0.58f*cscale}
+Cc1_34     d34      sc1_34   {0.635f*cscale}
 Nwc1_34     sc1_34   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_35     d35      sc1_35   {0.58f*cscale}
-Nwc1_35     sc1_35   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_37     d37      sc1_37   {0.58f*cscale}
+Cc1_37     d37      sc1_37   {0.635f*cscale}
 Nwc1_37     sc1_37   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
-Cc1_38     d38      sc1_38   {0.58f*cscale}
-Nwc1_38     sc1_38   gc1      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_2      d2       sc2_2    {0.63f*cscale}
+Nwc2_2      sc2_2    gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_5      d5       sc2_5    {0.63f*cscale}
+Nwc2_5      sc2_5    gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_8      d8       sc2_8    {0.63f*cscale}
+Nwc2_8      sc2_8    gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_11     d11      sc2_11   {0.63f*cscale}
+Nwc2_11     sc2_11   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_14     d14      sc2_14   {0.63f*cscale}
+Nwc2_14     sc2_14   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_17     d17      sc2_17   {0.63f*cscale}
+Nwc2_17     sc2_17   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_20     d20      sc2_20   {0.63f*cscale}
+Nwc2_20     sc2_20   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_23     d23      sc2_23   {0.63f*cscale}
+Nwc2_23     sc2_23   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_26     d26      sc2_26   {0.63f*cscale}
+Nwc2_26     sc2_26   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_29     d29      sc2_29   {0.63f*cscale}
+Nwc2_29     sc2_29   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_32     d32      sc2_32   {0.63f*cscale}
+Nwc2_32     sc2_32   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_35     d35      sc2_35   {0.63f*cscale}
+Nwc2_35     sc2_35   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
+Cc2_38     d38      sc2_38   {0.63f*cscale}
+Nwc2_38     sc2_38   gc2      vss      vss  nmos_rvt l=20n nfin=4  $ coarse unit switch
 
 * ------------------------------------------------------------ output splitter
 * The pass gate stands in for one inverter delay, and the cross-coupled pair pulls
@@ -446,6 +463,10 @@ Cw_c0         c0       vss {0.15f*wire_scale}
 Cw_c1_x       c1_x     vss {0.15f*wire_scale}
 Cw_c1_n       c1_n     vss {0.15f*wire_scale}
 Cw_c1         c1       vss {0.15f*wire_scale}
+Cw_k1_m       k1_m     vss {0.15f*wire_scale}
+Cw_tc1        tc1      vss {0.15f*wire_scale}
+Cw_k3_m       k3_m     vss {0.15f*wire_scale}
+Cw_tc3        tc3      vss {0.15f*wire_scale}
 Cw_d2a_m      d2a_m    vss {0.15f*wire_scale}
 Cw_d2b_m      d2b_m    vss {0.15f*wire_scale}
 Cw_t2_1       t2_1     vss {0.15f*wire_scale}
@@ -508,6 +529,7 @@ Cw_gt15       gt15     vss {0.15f*wire_scale}
 Cw_gf4        gf4      vss {0.15f*wire_scale}
 Cw_gc0        gc0      vss {0.15f*wire_scale}
 Cw_gc1        gc1      vss {0.15f*wire_scale}
+Cw_gc2        gc2      vss {0.15f*wire_scale}
 Cw_d1         d1       vss {0.15f*wire_scale}
 Cw_d2         d2       vss {0.15f*wire_scale}
 Cw_d3         d3       vss {0.15f*wire_scale}
@@ -593,31 +615,31 @@ Cw_sc0_33     sc0_33   vss {0.15f*wire_scale}
 Cw_sc0_36     sc0_36   vss {0.15f*wire_scale}
 Cw_sc0_39     sc0_39   vss {0.15f*wire_scale}
 Cw_sc1_1      sc1_1    vss {0.15f*wire_scale}
-Cw_sc1_2      sc1_2    vss {0.15f*wire_scale}
 Cw_sc1_4      sc1_4    vss {0.15f*wire_scale}
-Cw_sc1_5      sc1_5    vss {0.15f*wire_scale}
 Cw_sc1_7      sc1_7    vss {0.15f*wire_scale}
-Cw_sc1_8      sc1_8    vss {0.15f*wire_scale}
 Cw_sc1_10     sc1_10   vss {0.15f*wire_scale}
-Cw_sc1_11     sc1_11   vss {0.15f*wire_scale}
 Cw_sc1_13     sc1_13   vss {0.15f*wire_scale}
-Cw_sc1_14     sc1_14   vss {0.15f*wire_scale}
 Cw_sc1_16     sc1_16   vss {0.15f*wire_scale}
-Cw_sc1_17     sc1_17   vss {0.15f*wire_scale}
 Cw_sc1_19     sc1_19   vss {0.15f*wire_scale}
-Cw_sc1_20     sc1_20   vss {0.15f*wire_scale}
 Cw_sc1_22     sc1_22   vss {0.15f*wire_scale}
-Cw_sc1_23     sc1_23   vss {0.15f*wire_scale}
 Cw_sc1_25     sc1_25   vss {0.15f*wire_scale}
-Cw_sc1_26     sc1_26   vss {0.15f*wire_scale}
 Cw_sc1_28     sc1_28   vss {0.15f*wire_scale}
-Cw_sc1_29     sc1_29   vss {0.15f*wire_scale}
 Cw_sc1_31     sc1_31   vss {0.15f*wire_scale}
-Cw_sc1_32     sc1_32   vss {0.15f*wire_scale}
 Cw_sc1_34     sc1_34   vss {0.15f*wire_scale}
-Cw_sc1_35     sc1_35   vss {0.15f*wire_scale}
 Cw_sc1_37     sc1_37   vss {0.15f*wire_scale}
-Cw_sc1_38     sc1_38   vss {0.15f*wire_scale}
+Cw_sc2_2      sc2_2    vss {0.15f*wire_scale}
+Cw_sc2_5      sc2_5    vss {0.15f*wire_scale}
+Cw_sc2_8      sc2_8    vss {0.15f*wire_scale}
+Cw_sc2_11     sc2_11   vss {0.15f*wire_scale}
+Cw_sc2_14     sc2_14   vss {0.15f*wire_scale}
+Cw_sc2_17     sc2_17   vss {0.15f*wire_scale}
+Cw_sc2_20     sc2_20   vss {0.15f*wire_scale}
+Cw_sc2_23     sc2_23   vss {0.15f*wire_scale}
+Cw_sc2_26     sc2_26   vss {0.15f*wire_scale}
+Cw_sc2_29     sc2_29   vss {0.15f*wire_scale}
+Cw_sc2_32     sc2_32   vss {0.15f*wire_scale}
+Cw_sc2_35     sc2_35   vss {0.15f*wire_scale}
+Cw_sc2_38     sc2_38   vss {0.15f*wire_scale}
 Cw_ea         ea       vss {0.15f*wire_scale}
 Cw_eb         eb       vss {0.15f*wire_scale}
 Cw_ck8        ck8      vss {0.15f*wire_scale}

@@ -484,8 +484,8 @@ def delay_code_levels(codes, lines):
 def delay_ramp_levels(codes, lines=None):
     """Settled levels (0 or 1) of the load-gate ramps of rx_dly for a code.
     Binary lines: gt1..gt15 follow the thermometer of fine bits 0 to 3, gf4
-    fine bit 4, and gc0, gc1 the coarse bits. Thermometer lines: gf u and gc u
-    follow line u."""
+    fine bit 4, and gc0 to gc2 the thermometer of the coarse code (gc u high
+    when the code exceeds u). Thermometer lines: gf u and gc u follow line u."""
     if lines is not None:
         levels = {f"gf{u}": int(codes["fine"] > u) for u in range(lines[1])}
         levels.update({f"gc{u}": int(codes["coarse"] > u) for u in range(lines[0])})
@@ -493,8 +493,7 @@ def delay_ramp_levels(codes, lines=None):
     low = codes["fine"] & 15
     levels = {f"gt{k}": int(low >= k) for k in range(1, 16)}
     levels["gf4"] = (codes["fine"] >> 4) & 1
-    levels["gc0"] = codes["coarse"] & 1
-    levels["gc1"] = (codes["coarse"] >> 1) & 1
+    levels.update({f"gc{u}": int(codes["coarse"] > u) for u in range(3)})
     return levels
 
 

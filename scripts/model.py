@@ -800,10 +800,28 @@ def delay_table(waves, vdd, period, tset):
     return table
 
 
+def delay_ties(deck_text):
+    """Checks that every line of model_dly.sp ties its fine pin and its three
+    coarse thermometer pins (gc0 to gc2) to the levels of its code in
+    DELAY_LINES: fine high at fine 31, coarse pin k high above coarse k."""
+    lines = {}
+    for fields in (line.split() for line in re.sub(r"\n\+", " ", deck_text).splitlines()):
+        if len(fields) == 10 and fields[0].lower().startswith("xc") and fields[-1].lower() == "line":
+            lines[fields[6].lower()] = [f.lower() for f in fields[2:6]]
+    for name, (coarse, fine) in DELAY_LINES.items():
+        ties = lines.get(f"ck_{name}")
+        if ties is None:
+            raise BenchError(f"the delay table deck has no line ck_{name}")
+        expect = ["hi" if fine == 31 else "vss"] + ["hi" if coarse > k else "vss" for k in range(3)]
+        if ties != expect:
+            raise BenchError(f"the delay table deck ties ck_{name} to {' '.join(ties)}, "
+                             f"not to code ({coarse}, {fine})")
+
+
 # rx_dly for model_dly.sp
 DELAY_CODE_PINS = ("fine0", "fine1", "fine2", "fine3", "fine4", "coarse0", "coarse1", "upd")
 DELAY_CLOCK_PINS = ("ckb", "ck8", "ck8b")
-LOAD_GATES = tuple(f"gt{k}" for k in range(1, 16)) + ("gf4", "gc0", "gc1")
+LOAD_GATES = tuple(f"gt{k}" for k in range(1, 16)) + ("gf4", "gc0", "gc1", "gc2")
 SUPPLIES = ("vdd", "vss")
 
 
@@ -1012,6 +1030,7 @@ def measure(setup, mismatch=True):
     figures["tap_mv"] = tap_figures(setup.raw("model_taps"), setup.vdd)
     # the delay line runs on the clock rails, which sit below the board's supply
     figures["rx_supply_mv"] = 1e3 * die_supply(clock, clock_settled_s(setup.ui_ps))
+    delay_ties((ROOT / "bench" / "model_dly.sp").read_text())
     loads = setup.rundir / "rx_dly_loads.sp"
     loads.write_text(dly_loads(setup.netlist.read_text()))
     rx_vdd = figures["rx_supply_mv"] / 1e3

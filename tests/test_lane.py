@@ -91,10 +91,15 @@ def test_delay_code_nearest_either_order():
 def test_delay_ramp_levels():
     levels = lane.delay_ramp_levels({"fine": 0b10101, "coarse": 2})
     assert [levels[f"gt{k}"] for k in range(1, 16)] == [1] * 5 + [0] * 10
-    assert (levels["gf4"], levels["gc0"], levels["gc1"]) == (1, 0, 1)
+    assert (levels["gf4"], levels["gc0"], levels["gc1"], levels["gc2"]) == (1, 1, 1, 0)
     levels = lane.delay_ramp_levels({"fine": 15, "coarse": 1})
     assert sum(levels[f"gt{k}"] for k in range(1, 16)) == 15
-    assert (levels["gf4"], levels["gc0"], levels["gc1"]) == (0, 1, 0)
+    assert (levels["gf4"], levels["gc0"], levels["gc1"], levels["gc2"]) == (0, 1, 0, 0)
+    levels = lane.delay_ramp_levels({"fine": 16, "coarse": 3})
+    assert sum(levels[f"gt{k}"] for k in range(1, 16)) == 0
+    assert (levels["gf4"], levels["gc0"], levels["gc1"], levels["gc2"]) == (1, 1, 1, 1)
+    levels = lane.delay_ramp_levels({"fine": 0, "coarse": 0})
+    assert sum(levels.values()) == 0
 
 
 def test_dly_table_from_figures():

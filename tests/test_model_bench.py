@@ -520,12 +520,14 @@ def test_dly_loads_drops_the_code_path():
     text = model.dly_loads(delay_cell())
     header = [line for line in text.splitlines() if line.startswith(".subckt")][0].split()
     assert header[:3] == [".subckt", "rx_dly_loads", "ckb"]
-    assert header[3:21] == [f"code{k}" for k in range(18)]
-    assert header[21:] == ["ck8", "ck8b", "vdd", "vss"]
+    gates = len(model.LOAD_GATES)
+    assert gates == 19
+    assert header[3:3 + gates] == [f"code{k}" for k in range(gates)]
+    assert header[3 + gates:] == ["ck8", "ck8b", "vdd", "vss"]
     names = [line.split()[0] for line in text.splitlines() if line and line[0] in "NRC"]
     assert not [n for n in names if n.startswith(("Nl", "Nu", "Cw_"))]
-    assert len([n for n in names if n.startswith("Nw")]) == 18
-    assert len([n for n in names if n.startswith("Rr")]) == 18
+    assert len([n for n in names if n.startswith("Nw")]) == gates
+    assert len([n for n in names if n.startswith("Rr")]) == gates
     assert {"Ns1p", "Ns1n", "Nop", "Non", "Ncp", "Ncn"} <= set(names)
 
 
@@ -550,6 +552,26 @@ def test_dly_loads_garbled_cell_raises(extra, drop, message):
         model.dly_loads(delay_cell(extra, drop))
     with pytest.raises(model.BenchError, match="no rx_dly"):
         model.dly_loads(delay_cell().replace("rx_dly ", "rx_dlx "))
+
+
+def test_delay_ties_of_the_deck():
+    model.delay_ties((ROOT / "bench" / "model_dly.sp").read_text())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # coarse 2 tied as the binary code 2 of the code pins
+    ("Xc2f0     src vss hi  hi  vss ck_c2f0", "Xc2f0     src vss vss hi  vss ck_c2f0", "ck_c2f0"),
+    # fine and coarse columns swapped on one line
+    ("Xc1f31    src hi  hi  vss vss ck_c1f31", "Xc1f31    src vss hi  hi  vss ck_c1f31", "ck_c1f31"),
+    # the two-pin coarse line of the binary load gates
+    ("Xc3f0     src vss hi  hi  hi  ck_c3f0", "Xc3f0     src vss hi  hi  ck_c3f0", "no line ck_c3f0"),
+    ("Xc0f31    src hi  vss vss vss ck_c0f31 vdd vss line\n", "", "no line ck_c0f31"),
+])
+def test_delay_ties_garbled_deck_raises(old, new, message):
+    deck = (ROOT / "bench" / "model_dly.sp").read_text()
+    assert old in deck
+    with pytest.raises(model.BenchError, match=message):
+        model.delay_ties(deck.replace(old, new))
 
 
 def delay_waves(delays, period=125 * PS, stop=1300 * PS, early=None):
@@ -625,8 +647,10 @@ def test_model_dly_deck_matches_the_table():
     for name, (coarse, fine) in model.DELAY_LINES.items():
         assert f"v(ck_{name})" in saved
         fields = re.search(rf"^X{name}\s+(.*)$", deck, re.MULTILINE).group(1).split()
-        assert fields[0] == "src" and fields[4] == f"ck_{name}" and fields[-1] == "line"
-        assert (level[fields[1]] * 31, level[fields[2]] + 2 * level[fields[3]]) == (fine, coarse)
+        assert fields[0] == "src" and fields[5] == f"ck_{name}" and fields[-1] == "line"
+        thermometer = [level[field] for field in fields[2:5]]
+        assert thermometer == sorted(thermometer, reverse=True)
+        assert (level[fields[1]] * 31, sum(thermometer)) == (fine, coarse)
     assert deck.count("vss rx_dly_loads") == 1
     instance = deck.split("Xd ", 1)[1].split("\n", 1)[0].split()
     assert len(instance) == 1 + len(model.LOAD_GATES) + 4 + 1
