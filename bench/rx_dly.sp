@@ -32,11 +32,25 @@ Xd        ckb fine0 fine1 fine2 fine3 fine4 coarse0 coarse1 upd ck8 ck8b vdd vss
 Cck8      ck8      vss      3f
 Cck8b     ck8b     vss      3f
 
+* ------------------------------------------------------------ start state
+* The operating point at some codes went through gmin stepping with singular
+* matrices, so the chain is preset to the levels it settles to with ckb low.
+.nodeset v(xd.d1)={vdd} v(xd.d2)=0 v(xd.d3)={vdd} v(xd.d4)=0 v(xd.d5)={vdd} v(xd.d6)=0 v(xd.d7)={vdd} v(xd.d8)=0 v(xd.d9)={vdd} v(xd.d10)=0
+.nodeset v(xd.d11)={vdd} v(xd.d12)=0 v(xd.d13)={vdd} v(xd.d14)=0 v(xd.d15)={vdd} v(xd.d16)=0 v(xd.d17)={vdd} v(xd.d18)=0 v(xd.d19)={vdd} v(xd.d20)=0
+.nodeset v(xd.d21)={vdd} v(xd.d22)=0 v(xd.d23)={vdd} v(xd.d24)=0 v(xd.d25)={vdd} v(xd.d26)=0 v(xd.d27)={vdd} v(xd.d28)=0 v(xd.d29)={vdd} v(xd.d30)=0
+.nodeset v(xd.d31)={vdd} v(xd.d32)=0 v(xd.d33)={vdd} v(xd.d34)=0 v(xd.d35)={vdd} v(xd.d36)=0 v(xd.d37)={vdd} v(xd.d38)=0 v(xd.d39)={vdd} v(xd.d40)=0
+.nodeset v(xd.ea)={vdd} v(ck8)=0 v(xd.eb)=0 v(ck8b)={vdd}
+
 * ------------------------------------------------------------ code sweep
 * Codes are static parameters, so every code is a fresh run from its operating
 * point with upd high. One deck with all the lines in parallel ran too slowly.
+* The first pulses out of the loaded chain shrink at ss, and at some codes one
+* vanishes, so edges cannot be paired by count. Each code is timed on settled
+* edges after 1.2 ns instead, from ckb through every fourth stage to ck8. Four
+* stages take less than a clock period at every code, so each hop is its rising
+* edge time difference modulo the period, and the delay is their sum.
 .control
-save ckb ck8 vdd
+save ckb ck8 vdd xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
@@ -45,11 +59,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df00c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df00c0 = dly
 set df00c0 = "$&df00c0"
 destroy all
 alterparam b0=1
@@ -60,11 +84,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df01c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df01c0 = dly
 set df01c0 = "$&df01c0"
 destroy all
 alterparam b0=0
@@ -75,11 +109,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df02c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df02c0 = dly
 set df02c0 = "$&df02c0"
 destroy all
 alterparam b0=1
@@ -90,11 +134,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df03c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df03c0 = dly
 set df03c0 = "$&df03c0"
 destroy all
 alterparam b0=0
@@ -105,11 +159,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df04c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df04c0 = dly
 set df04c0 = "$&df04c0"
 destroy all
 alterparam b0=1
@@ -120,11 +184,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df05c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df05c0 = dly
 set df05c0 = "$&df05c0"
 destroy all
 alterparam b0=0
@@ -135,11 +209,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df06c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df06c0 = dly
 set df06c0 = "$&df06c0"
 destroy all
 alterparam b0=1
@@ -150,11 +234,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df07c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df07c0 = dly
 set df07c0 = "$&df07c0"
 destroy all
 alterparam b0=0
@@ -165,11 +259,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df08c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df08c0 = dly
 set df08c0 = "$&df08c0"
 destroy all
 alterparam b0=1
@@ -180,11 +284,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df09c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df09c0 = dly
 set df09c0 = "$&df09c0"
 destroy all
 alterparam b0=0
@@ -195,11 +309,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df10c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df10c0 = dly
 set df10c0 = "$&df10c0"
 destroy all
 alterparam b0=1
@@ -210,11 +334,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df11c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df11c0 = dly
 set df11c0 = "$&df11c0"
 destroy all
 alterparam b0=0
@@ -225,11 +359,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df12c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df12c0 = dly
 set df12c0 = "$&df12c0"
 destroy all
 alterparam b0=1
@@ -240,11 +384,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df13c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df13c0 = dly
 set df13c0 = "$&df13c0"
 destroy all
 alterparam b0=0
@@ -255,11 +409,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df14c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df14c0 = dly
 set df14c0 = "$&df14c0"
 destroy all
 alterparam b0=1
@@ -270,11 +434,21 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df15c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df15c0 = dly
 set df15c0 = "$&df15c0"
 destroy all
 alterparam b0=0
@@ -285,11 +459,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df16c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df16c0 = dly
 set df16c0 = "$&df16c0"
 destroy all
 alterparam b0=1
@@ -300,11 +484,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df17c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df17c0 = dly
 set df17c0 = "$&df17c0"
 destroy all
 alterparam b0=0
@@ -315,11 +509,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df18c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df18c0 = dly
 set df18c0 = "$&df18c0"
 destroy all
 alterparam b0=1
@@ -330,11 +534,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df19c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df19c0 = dly
 set df19c0 = "$&df19c0"
 destroy all
 alterparam b0=0
@@ -345,11 +559,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df20c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df20c0 = dly
 set df20c0 = "$&df20c0"
 destroy all
 alterparam b0=1
@@ -360,11 +584,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df21c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df21c0 = dly
 set df21c0 = "$&df21c0"
 destroy all
 alterparam b0=0
@@ -375,11 +609,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df22c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df22c0 = dly
 set df22c0 = "$&df22c0"
 destroy all
 alterparam b0=1
@@ -390,11 +634,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df23c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df23c0 = dly
 set df23c0 = "$&df23c0"
 destroy all
 alterparam b0=0
@@ -405,11 +659,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df24c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df24c0 = dly
 set df24c0 = "$&df24c0"
 destroy all
 alterparam b0=1
@@ -420,11 +684,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df25c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df25c0 = dly
 set df25c0 = "$&df25c0"
 destroy all
 alterparam b0=0
@@ -435,11 +709,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df26c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df26c0 = dly
 set df26c0 = "$&df26c0"
 destroy all
 alterparam b0=1
@@ -450,11 +734,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df27c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df27c0 = dly
 set df27c0 = "$&df27c0"
 destroy all
 alterparam b0=0
@@ -465,11 +759,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df28c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df28c0 = dly
 set df28c0 = "$&df28c0"
 destroy all
 alterparam b0=1
@@ -480,11 +784,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df29c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df29c0 = dly
 set df29c0 = "$&df29c0"
 destroy all
 alterparam b0=0
@@ -495,11 +809,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df30c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df30c0 = dly
 set df30c0 = "$&df30c0"
 destroy all
 alterparam b0=1
@@ -510,11 +834,21 @@ alterparam b4=1
 alterparam b5=0
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df31c0 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df31c0 = dly
 set df31c0 = "$&df31c0"
 destroy all
 alterparam b0=0
@@ -525,12 +859,47 @@ alterparam b4=0
 alterparam b5=1
 alterparam b6=0
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df00c1 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df00c1 = dly
 set df00c1 = "$&df00c1"
+destroy all
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=1
+alterparam b4=1
+alterparam b5=1
+alterparam b6=0
+reset
+tran 0.5p 1.4n
+let vh = 0.5*v(vdd)[0]
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df31c1 = dly
+set df31c1 = "$&df31c1"
 destroy all
 alterparam b0=0
 alterparam b1=0
@@ -540,12 +909,47 @@ alterparam b4=0
 alterparam b5=0
 alterparam b6=1
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df00c2 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df00c2 = dly
 set df00c2 = "$&df00c2"
+destroy all
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=1
+alterparam b4=1
+alterparam b5=0
+alterparam b6=1
+reset
+tran 0.5p 1.4n
+let vh = 0.5*v(vdd)[0]
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df31c2 = dly
+set df31c2 = "$&df31c2"
 destroy all
 alterparam b0=0
 alterparam b1=0
@@ -555,11 +959,21 @@ alterparam b4=0
 alterparam b5=1
 alterparam b6=1
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df00c3 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df00c3 = dly
 set df00c3 = "$&df00c3"
 destroy all
 alterparam b0=1
@@ -570,11 +984,21 @@ alterparam b4=1
 alterparam b5=1
 alterparam b6=1
 reset
-tran 0.5p 1.0n
+tran 0.5p 1.4n
 let vh = 0.5*v(vdd)[0]
-meas tran tck8_s when v(ck8)=$&vh rise=2
-meas tran tckb_s when v(ckb)=$&vh rise=2
-let df31c3 = tck8_s - tckb_s
+meas tran tper_s when v(ckb)=$&vh rise=1 td=1.1n
+meas tran tckb_s when v(ckb)=$&vh rise=2 td=1.1n
+let per = tckb_s - tper_s
+meas tran tckb_s when v(ckb)=$&vh rise=1 td=1.2n
+let tlast = tckb_s
+let dly = 0
+foreach node xd.d4 xd.d8 xd.d12 xd.d16 xd.d20 xd.d24 xd.d28 xd.d32 xd.d36 xd.d40 ck8
+  meas tran tnext_s when v($node)=$&vh rise=1 td=1.2n
+  let hop = tnext_s - tlast
+  let dly = dly + hop - per*floor(hop/per)
+  let tlast = tnext_s
+end
+let df31c3 = dly
 set df31c3 = "$&df31c3"
 destroy all
 
@@ -588,6 +1012,10 @@ let frange = 1e12*($df31c0 - $df00c0)
 let co1 = 1e12*($df00c1 - $df00c0)
 let co2 = 1e12*($df00c2 - $df00c1)
 let co3 = 1e12*($df00c3 - $df00c2)
+let frange1 = 1e12*($df31c1 - $df00c1)
+let frange2 = 1e12*($df31c2 - $df00c2)
+let frange3 = 1e12*($df31c3 - $df00c3)
+let inside = (co1 le frange)*(co2 le frange1)*(co3 le frange2)
 let range = 1e12*($df31c3 - $df00c0)
 let dmin = 1e12*$df00c0
 let dmid = 1e12*$df16c0
@@ -600,6 +1028,10 @@ echo fine_range_ps = $&frange
 echo coarse1_ps = $&co1
 echo coarse2_ps = $&co2
 echo coarse3_ps = $&co3
+echo fine_range_c1_ps = $&frange1
+echo fine_range_c2_ps = $&frange2
+echo fine_range_c3_ps = $&frange3
+echo coarse_inside_fine = $&inside
 echo range_ps = $&range
 echo delay_code0_ps = $&dmin
 echo delay_fine16_ps = $&dmid
@@ -671,8 +1103,12 @@ let x = 1e12*$df31c0
 echo code f31c0: delay $&x ps
 let x = 1e12*$df00c1
 echo code f00c1: delay $&x ps
+let x = 1e12*$df31c1
+echo code f31c1: delay $&x ps
 let x = 1e12*$df00c2
 echo code f00c2: delay $&x ps
+let x = 1e12*$df31c2
+echo code f31c2: delay $&x ps
 let x = 1e12*$df00c3
 echo code f00c3: delay $&x ps
 let x = 1e12*$df31c3
