@@ -348,4 +348,6 @@ def test_jitter_code_lines():
     assert low == {"fine1", "fine2", "coarse0"}
     ics = {line for line in lines if line.startswith(".ic")}
     assert ".ic v(xdly.gt9)={1*vdd}" in ics and ".ic v(xdly.gt10)={0*vdd}" in ics
-    assert ".ic v(xdly.gc1)={1*vdd}" in ics and ".ic v(xdly.gc0)={0*vdd}" in ics
+    # the coarse groups switch as a thermometer: coarse 2 holds gc0 and gc1 on
+    assert ".ic v(xdly.gc0)={1*vdd}" in ics and ".ic v(xdly.gc1)={1*vdd}" in ics
+    assert ".ic v(xdly.gc2)={0*vdd}" in ics
