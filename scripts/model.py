@@ -1659,12 +1659,13 @@ def write_codes(path, codes, bit=0):
                           f"trim   {trims}\ntap    {taps}\n")
 
 
-def train(figures_path, rundir, bit=0):
+def train(figures_path, rundir, bit=0, margin=True):
     """Trains the sixteen bits on the model; returns the rows and the codes of
-    one bit, in the form that scripts/lane.py uses."""
+    one bit, in the form that scripts/lane.py uses. Without margin the
+    statistical eye is left out, which needs the mismatch decks' figures."""
     codes_path = Path(rundir) / "codes.txt"
     rows = run_model(["train", "--figures", figures_path, "--codes-bit", bit,
-                      "--codes-out", codes_path])
+                      "--codes-out", codes_path] + ([] if margin else ["--no-margin"]))
     return rows, read_codes(codes_path)
 
 
@@ -1712,8 +1713,7 @@ def lane_codes(header, netlist, folder, bit=LANE_BIT, codes_file=None):
     # the mismatch deck feeds the timing margin alone, which the lane does not read
     path, _, cpu = measure_corner(folder, command="for the lane bench", header=header,
                                   netlist=netlist, mismatch=False)
-    rows, codes = train(path, path.parent, bit)
-    rows.pop("timing_margin_ui", None)
+    rows, codes = train(path, path.parent, bit, margin=False)
     if codes_file is not None:
         codes = read_codes(codes_file)
     return {"coarse": codes["coarse"], "fine": codes["fine"], "duty": codes["duty"],

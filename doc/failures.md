@@ -74,9 +74,11 @@ otherwise.
    4 GHz half period. After the drivers were enlarged the leaves reach full swing, but c2 arrives 24 ps after
    the four phases (rx_cktree bench, ss, wire_scale 2).
 
-10. **Code change on ck8 at ss (not fixed).** With a fine jump from 31 to 12, a 15 to 16 step with 30 ps of
-    skew between code bits and a coarse change, ck8 carries a 27.9 ps pulse at ss against the 40 ps limit,
-    although p0 and c2 stay clean (rx_dly_div2g bench, ss).
+10. **Code change on ck8 at ss (fixed by entry 36).** With a fine jump from 31 to 12, a 15 to 16 step with 30 ps of
+    skew between code bits and a coarse change, ck8 carried a 27.9 ps pulse at ss against the 40 ps limit,
+    although p0 and c2 stayed clean (rx_dly_div2g bench, ss). With the coarse groups switched as a
+    thermometer the shortest ck8 pulse is 42.9 ps, on the coarse 2 to 1 step, and p0 and c2 keep 108.3 and
+    218.5 ps (run div2g-v4-ss of the delay-line work, schematic).
 11. **Quadrature behind rx_ckbuf at ss (not fixed).** p0 to p90 is 64.3 ps at ss behind the buffer driven
     through the package, 0.3 to 0.8 ps outside 62.5 +-1.5 ps (rx_ckbuf bench, ss).
 
@@ -146,7 +148,9 @@ otherwise.
     the fine units, so the fine range depends on the coarse code: at ss and the die supply it is 78.8 ps at
     coarse 0 and 85.1 ps at coarse 2, 6 ps at the top of the range. The delay table now reads fine code 31 at
     every coarse code, and the model takes a linear fine law over each coarse code's own range, which
-    matches codes (2, 25) and (2, 31) of a settled deck within 0.2 ps. The cell keeps the interaction.
+    matches codes (2, 25) and (2, 31) of a settled deck within 0.2 ps. The cell keeps the interaction. At ff
+    the coarse 2 to 3 step (27.3 ps) exceeded the fine range at coarse 2 (26.4 ps), and the range was 104 ps
+    against 115; entry 36 fixes both.
 25. **Memory of rx_slicer at the top trim codes (not fixed).** At ss and code 63 the trip point moves by 2.5 to
     8.7 mV with the decisions before it, so the model bench's slicer deck forces a low decision before every
     decision of its halving search, which reproduces the history of the old slow ramp. The link model takes
@@ -243,6 +247,39 @@ otherwise.
     undecided. The hold switches are now 3 kohm and each trim line carries 2 fF. With the trapezoidal rule at
     3 ps and looser Newton tolerances the bench moved at most four codes by one against gear at a 1 ps step
     (one seed at each corner), and costs about 25 CPU s a seed against 34.
+
+36. **Coarse groups of rx_dly.** The two binary coarse bits swapped 13 loads for 26 on the 1 to 2 step, so
+    the coarse steps grew with the code and a coarse change swapped loads under a running clock. A small
+    static decoder now switches three groups of 13 units as a thermometer (gc0 on from coarse 1, gc1 from
+    coarse 2, gc2 at coarse 3), so a step only adds or removes loads, and each group is sized on its own
+    (0.64, 0.635 and 0.63 fF, fine units 0.36 fF). On the model bench's delay table the range is 209.9, 358.9
+    and 118.3 ps at tt, ss and ff, and every coarse step lies 1.48 ps or more inside the fine range at its
+    code (runs mb-tt, mb-ss and mb-ff of the delay-line work, schematic). The cell holds 300 devices (292
+    before). The heavier loads slow the edges, so ck8's high time at code (3, 31) at ss fell from 59.2 to
+    54.7 ps, and the line's supply gain at the top code rose from 1.81 to 1.98 ps/mV; both are left to the
+    duty corrector and the clock rails.
+37. **First pulses out of the loaded line at ss.** From the operating point the first ck8 pulses shrink by
+    about 50 ps and vanish at some codes, so the rx_dly bench read codes 0 to 9 and 10 to 31 a period apart.
+    It now times every code through every fourth stage on edges after 1.2 ns, holds the first clock pulse
+    three halves long, and presets the chain with .nodeset, which also clears the singular matrices that the
+    new decoder met at a few codes.
+
+38. **Carry of the duty corrector's ladder.** rx_dcc sums an R-2R ladder of the inverted code bits with the
+    low-passed ck8bi on the node that its slicer stage cuts. The code buffers' on-resistance (about 0.7 kohm)
+    in the 40 kohm legs left the 31 to 32 step 0.6 of a step short at ss. The buffers are now 12 and 9 fins,
+    the termination leg has a buffer of its own and the series arms are 20.35 kohm, which holds every step
+    within 0.2 of a step at tt, ss and ff (operating points).
+39. **AC-coupled duty corrector.** The first rx_dcc coupled ck8i onto its summing node, whose operating point
+    failed at codes 0, 16 and 32 with the slicer at mid-rail and which settled over about 1 ns, so the law
+    read non-monotonic (81.6 ps at code 31, 80.5 ps at code 33). The summing node is DC-coupled, and the
+    decks preset the ladder node for each code.
+40. **Operating points of the duty detector.** Singular matrices met rx_dcd's operating points even with
+    full nodesets and gmin stepping, and a NAND held at its threshold drifted from 0.35 to 0.04 V once its
+    filter loaded it. The duty bench takes each seed's decision points in chop 0 and chop 1 from two static
+    p0 to p90 points (one UI +-8 ps) in transient instead.
+41. **Flip codes of the duty step.** Taking the first code with the other decision as the flip lands half a
+    code low when the search runs downward. The logic and the duty bench both place each flip midway between
+    the last two codes and keep the code nearest the mean of the two flips.
 
 ## 4 Lane
 
@@ -372,13 +409,15 @@ otherwise.
 20. **Transistor count of the lane.** The count read a parameter written as `name = value` as a subcircuit
     name, so a lane run stopped after its PRBS run. The parser now joins such parameters, and pdn.sp writes
     `name=value`.
-21. **lp0 edge spread not from the clock rails (not fixed).** At ss the lp0 edges move by 2.2 ps rms (9.1 ps
-    p-p) under worst-case switching (0.80 and 0.43 ps rms at tt and ff), while the clock rails' 8-UI mean
-    moves by 0.3 mV and the clock's crossings at the receive pad by 0.65 ps rms. Over the 127 bits the
-    residuals correlate with the bit that the phase samples (+0.9 ps for a one, correlation 0.39) and with
-    the bit two later, which points at data-dependent loading of the lp routes by the slicers and latches.
-    This is a correlation over one run, not a controlled experiment. It exceeds the 3.1 ps of supply-induced
-    jitter in the timing budget, and the model does not count it yet.
+21. **lp0 edge spread not from the clock rails (cause found, fixed by entry 24).** At ss the lp0 edges moved
+    by 2.2 ps rms (9.1 ps p-p) under worst-case switching (0.80 and 0.43 ps rms at tt and ff), while the clock
+    rails' 8-UI mean moved by 0.3 mV. The residuals correlated with the bit that the phase samples, which
+    pointed at the slicers' loading of the lp routes. Switching each source on alone in a copy of the ss lane
+    deck with the bit's data path replaced by its lumped clock loads (22 lp0 edges, 1.91 ps rms with every
+    source on against 1.92 in the lane) showed otherwise: the clock trace's two neighbours alone gave 1.35 ps
+    rms (68 %), the other bits' transmit current on the TX rails under the clock lane 0.65 ps (28 %), the
+    receive side 0.13 ps and nothing switching 0.11 ps, and the parts add up (correlation 0.99). lp0 follows
+    the clock pad's crossing with a gain of 2.2. The slicers' loading adds nothing measurable.
 22. **Neighbour alignment at the window's edge.** The alignment that closes the victim's eye most lands at
     -15 ps, the edge of the ±15 ps window, at every corner, so the neighbours' worst case is set by the
     window, which covers the skew of ck4 delivery and trace length between the group's bits.
@@ -387,6 +426,21 @@ otherwise.
     seeded aggressors (eye 114.0 mV). The eye is open where the errors occur, so they arise after the
     slicers, in the 50 ps hand-off of the DFE mux or in the retimer, under the supply that the fifteen other
     receivers now draw with the lane bit's own data; not traced.
+
+24. **Clock trace between shields.** The clock trace now runs between two package traces grounded at each
+    die (vss_tx on the TX die, vss_ck on the RX die) in place of two data neighbours, so the clock's crossings
+    no longer carry the neighbours' crosstalk. On the model's jitter deck at ss (clock path from the pad to
+    one bit's leaves on the bump-map rails, the lane bit's transmitter with fifteen copies of its current,
+    read at code (2, 31)) the worst leaf phase moved from 2.60 to 1.22 ps rms and from 8.33 to 4.70 ps p-p
+    (runs of the jitter work and jit/ss of this pass, schematic). What is left is mostly the TX rails under
+    the clock lane, which stays on the data rails (section 3.1 of the datasheet).
+25. **Neighbour timing of the lane (like for like).** The lane's neighbour sources started at the victim's pad
+    crossing, while the model's neighbours are drivers on the same ck4 phases. Their 50 % points at the TX
+    pad lagged the source by 3.2, 2.8 and 2.3 ps at ss, tt and ff. The lane now measures that lag in its
+    transmit run and starts the neighbours that much earlier; the worst alignment is still the complement
+    15 ps early at every corner. The model's comparison eye takes the lane's worst sampling-phase spread
+    and its threshold lines' noise against vss_rx as a dual Dirac in place of the stated deterministic
+    jitter, which makes it about 5 % pessimistic at ss.
 
 ## 5 Logic and model
 
@@ -506,6 +560,35 @@ otherwise.
     unit of wire_scale over 1 now adds 1.15 ns again; the model bench then gave a timing margin of 0.137 UI
     and a hand-off of 50.4 ps at tt with doubled wires, and the same figures as CI at ff (runs mb5-tt-w2 and
     mb5-ff-w2). The deck is unchanged at single wires.
+
+24. **Duty step ahead of the offset step.** With the duty step run first (about 0.3 µs), corner_tt and
+    dfe_bypass_left_tt of the logic bench read 7.09 mV against 5: every code matched the old logic's except
+    bit 12's 011 edge, one tap lower, which left s10 1.5 taps from the search centre (seeds 2 and 3 read
+    4.73 mV). The later start moves how the noise falls on the adaptation, and the figure sits a tap from its
+    limit (entry 17). The duty step now runs beside the offset step, so the sweep starts when it did, and
+    corner_tt reads 4.73 mV again.
+25. **Threshold at an ff delay offset (listed miss).** With the clock path 7.8 ps later at ff, one adaptation
+    leaves bit 1's s11 threshold 1.5 taps (7.45 mV) below the search centre; seeds 2 and 3 read 4.97 mV, and
+    the old logic shows the same 7.45 mV with the path 62.5 ps later. It is the threshold figure's noise
+    sensitivity at ff, not the sweep. The case (delay_ff_eighth1) keeps its threshold expectation and stands
+    in the logic bench as a listed miss, counted apart from the failures.
+26. **One-edge centre at ff (design review R3-5).** With the clock path 46.9 ps later at ff, the old sweep set
+    its centre 0.233 UI off the clean run that it saw, with no status. The half width now comes from the delay
+    table at configuration (29 codes at ff), and a centre set from one edge sets one_edge in DELAY; the same
+    case reads 0.074 UI against a clean run cut by the table's end, with the flag set, and 0.005 UI with the
+    path 48 ps later.
+27. **Phase mismatch deck started from a running state.** A whole-deck operating point was singular, and a
+    uic start from a nominal run's node voltages corrupted latches and weak nodes, because the device models'
+    internal nodes cannot be given initial values (a tie node set to 0.04 V started at 0.21 V). Every copy
+    now starts from zero with the nominal copy's line, pad, rx_ckbuf coupling and rx_dcc ladder voltages and
+    line currents, and rx_dly's load gates at the code's levels; the 40-stage line still passes clean edges
+    only after about 1.5 ns.
+28. **Figure names run into their values.** The figures file writer gave a name of 22 characters
+    (offset_residual_p90_mv) no gap before its value, so the file could not be read back. A space now always
+    follows the name.
+29. **Clock jitter against the delay code.** At ss lp0 moves 0.97 ps rms at code (0, 0) and about 2.5 ps at
+    (2, 25), because the switched loads slow rx_dly's edges and raise its supply and crosstalk gain. The jitter
+    deck reads at code (2, 31), the top of coarse step 2.
 
 ## 6 Crossed corners
 
