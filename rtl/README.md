@@ -78,7 +78,8 @@ and the code nearest the mean of the two flips is kept, rounded up. The detector
 with chop cancels in that mean. After every code or chop change the step waits DUTY_CFG settle words and
 then follows the majority of DUTY_CFG strobes decisions, one strobe a word. The strobe rises 500 ps after
 a word edge and dec is sampled on the next word edge, 1.5 ns later. The 16 words and 7 strobes of reset
-are placeholders until the detector's settling time is characterised.
+leave a wide margin over the detector, whose filters settle a swapped input to 0.5 mV in about 3.5 ns (two
+words) on its bench.
 
 A flip that is not found before code 0 or 63 leaves the code at that end and sets DUTY range_end. The
 step's own time-out leaves the code where it stands and sets DUTY timeout. Either sets STATUS fail, and the
