@@ -1078,7 +1078,14 @@ def phase_margins(waves, setup, sent, grid, first, last):
     line = {c: m.trace(waves, f"v(xlane.xbit.v{c})") for c in CANDIDATES}
     for k, edges in zip(PHASES, clock_edges(waves, setup.vdd)):
         bus = m.trace(waves, bus_of_phase(k))
-        index = np.rint((edges - grid(0)) / setup.ui).astype(int)
+        if edges.size == 0:
+            raise LaneError(f"phase {k} has no clock edge")
+        # The last edge is settled, and every earlier one lies a whole number of
+        # cycles before it, so the phase's first edges after reset, which may come
+        # a quarter UI off while the clock path settles, keep their bits.
+        last_bit = int(np.rint((edges[-1] - grid(0)) / setup.ui))
+        cycles = np.rint((edges - edges[-1]) / (4 * setup.ui)).astype(int)
+        index = last_bit + 4 * cycles
         keep = (index >= max(first, 2)) & (index < last)
         if not keep.any():
             raise LaneError(f"phase {k} has no clock edge on bits {first} to {last - 1}")

@@ -263,6 +263,25 @@ def test_eye_known_answer_and_sample_count():
     assert samples == 127
 
 
+def test_eye_keeps_the_bit_of_an_early_edge_off_its_grid():
+    # Steady edges lie 0.14 UI after their grid points; lp0's first edge in the
+    # window comes 0.45 UI later still, as while the clock path settles, and
+    # must still sample its own bit.
+    sent = m.prbs7(200)
+    grid0 = 200e-12
+    waves = synthetic_eye(sent, grid0, 160)
+    t = waves["time"]
+    lp0 = waves["v(xlane.xbit.lp0)"]
+    rising = np.flatnonzero((lp0[1:] > 0.35) & (lp0[:-1] <= 0.35)) + 1
+    first = rising[t[rising] > grid0 + 11 * UI][0]
+    lp0[first:first + 28] = 0.0
+    setup = type("S", (), {"vdd": 0.7, "ui": UI})()
+    grid = lambda n: grid0 - 0.3 * UI + np.asarray(n) * UI
+    height, samples = lane.eye(waves, setup, sent, grid, 10, 137)
+    assert height == pytest.approx(ONE_MARGIN + ZERO_MARGIN, abs=1e-9)
+    assert samples == 127
+
+
 def test_eye_rejects_phase_without_edges():
     sent = m.prbs7(200)
     waves = synthetic_eye(sent, 200e-12, 160, dead_phase="180")

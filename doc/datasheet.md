@@ -22,7 +22,7 @@ resistance (M4 20.3 Ω/µm, M6 11.9 Ω/µm) and 0.18 fF/µm.
 
 ## 2 Blocks
 
-The eighteen leaf blocks are listed below with their ports, in order; vdd and vss follow on every block.
+The twenty leaf blocks are listed below with their ports, in order; vdd and vss follow on every block.
 Transistor counts are flattened.
 
 | Block | Ports | Function | Devices |
@@ -34,8 +34,10 @@ Transistor counts are flattened.
 | tx_drv | din pad | SST driver, 50 Ω ±10 % at tt, ss and ff | 8 |
 | rx_term | pad | 50 Ω × rscale to vss | 0 |
 | rx_ckbuf | ckpad ckb | AC-coupled self-biased clock buffer (shared) | 8 |
-| rx_dly | ckb fine0..fine4 coarse0 coarse1 upd ck8 ck8b | 5-bit fine and 2-bit coarse delay (shared) | 345 |
+| rx_dly | ckb fine0..fine4 coarse0 coarse1 upd ck8 ck8b | 5-bit fine delay and three coarse groups switched as a thermometer (shared) | 300 |
+| rx_dcc | ck8i ck8bi duty0..duty5 ck8 ck8b | duty-cycle corrector after rx_dly, 6-bit offset-binary code (shared) | 30 |
 | rx_div4p | ck8 ck8b rst_n p0 p90 p180 p270 | quadrature divide-by-two, both halves held in reset (shared) | 64 |
+| rx_dcd | p0 p90 p180 chop strobe dec | chopped quadrature detector for the duty step (shared) | 76 |
 | rx_div2g | p0 rst_n c2 c2b | 4 GHz to 2 GHz (shared) | 27 |
 | rx_cktree | p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b | matched tree to the farthest leaf (shared) | 144 |
 | rx_ckloc | t0..t270 tc2 tc2b lp0..lp270 lc2 lc2b | per-bit phase buffers, lc2 retimed on lp270 | 52 |
@@ -186,9 +188,15 @@ corner's supply and ground, as the data rails do.
 | pdn_rx | vdd_rx, vss_rx | 12 | 16 | 150 | 40 | 60 | 40 | 1.3 | 80 |
 | pdn_ck | vdd_ck, vss_ck | 3 | 3 | 150 | 40 | 250 | 250 | 0.5 | 100 |
 
-The receive clock path (the clock pad's rx_term, rx_ckbuf, rx_dly, rx_div4p, rx_div2g, rx_cktree and every
-rx_ckloc) runs on vdd_ck and vss_ck, so that neither the data path's current nor the terminations' return
-reaches it. On the TX die the clock lane's tx_ser41 and tx_drv stay on the data rails (table above).
+The receive clock path (the clock pad's rx_term, rx_ckbuf, rx_dly, rx_dcc, rx_div4p, rx_dcd, rx_div2g,
+rx_cktree and every rx_ckloc) runs on vdd_ck and vss_ck, so that neither the data path's current nor the
+terminations' return reaches it. On the TX die the clock lane's tx_ser41 and tx_drv stay on the data rails
+(table above).
+
+In the package the clock trace runs between two shield traces, each grounded to vss at the TX die and to
+vss_ck at the RX die, in place of the two data traces that a column pitch would put beside it. The clock
+column's bumps keep their places. Without the shields the clock trace's two neighbours moved the leaf edges
+more than anything else under worst-case switching (68 % of lp0's spread at ss, doc/failures.md 4.21).
 
 Under worst-case switching in the lane (section 4; runs lane-ss-3, lane-tt-2 and lane-ff-1 of this tree,
 schematic), the TX rails move together against the package by 197, 289 and 282 mV p-p at ss, tt and ff, and
@@ -276,7 +284,8 @@ The setup and hold at tx_ser41 are the tx_bit q times against the window in whic
 
 The package model is a 25 mm coupled three-line RLGC ladder of 50 sections with skin and dielectric
 branches, bump and via transitions placed to echo into h1 and h2, and 120 fF × cscale of pad and ESD at each
-end. Its figures below come from bench/channel.sp, driven by an ideal 0 to vdd source behind 50 Ω.
+end. The data trace's two neighbours are driven data traces; the clock trace's two neighbours are the
+grounded shields of section 3.1, in the same model with their ends tied to the dies' ground rails. Its figures below come from bench/channel.sp, driven by an ideal 0 to vdd source behind 50 Ω.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
