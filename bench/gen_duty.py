@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import hier                    # noqa: E402
 import lane                    # noqa: E402
 import model                   # noqa: E402
+import duty                    # noqa: E402
 
 PATH_DECK = ROOT / "bench" / "duty_path.sp"
 DETECTOR_DECK = ROOT / "bench" / "duty_detector.sp"
@@ -107,11 +108,6 @@ def alters(devices, copies, seed_of):
     return lines + [".endc", ".end"]
 
 
-def wrap(x, period="4*ui"):
-    """x wrapped into [0, period)."""
-    return f"({x} - {period}*floor(({x})/({period})))"
-
-
 def netlist_text():
     return "".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
 
@@ -133,8 +129,8 @@ def path_deck():
         "* The phases are read over the last two 4 GHz cycles. By then the clock",
         "* buffer's coupling node and the corrector's ladder filter have settled from",
         "* their preset start: the nominal copy reads within 0.05 ps of a run twice as long.",
-        ".param tmeas  = 0.95n",
-        ".param tstop  = 1.5n",
+        f".param tmeas  = {duty.PATH_TMEAS * 1e9:g}n",
+        f".param tstop  = {duty.PATH_TSTOP * 1e9:g}n",
         ".param chop   = 0",
         "* pad swing and mid level of the clock lane at the low end of its range",
         ".param swing  = 0.3",
@@ -180,21 +176,12 @@ def path_deck():
         lines.append(f"X{c}       clks upd rst_n hi vdd vss duty_copy code={{code{c}}} chop={{chop}}")
     lines.append("")
 
-    lines += [RULE, "* measures", RULE,
-              "* Per copy over two cycles after tmeas: p0 to p90 (q), and the p0-p90 and",
-              "* p90-p180 overlaps that the detector averages (ova, ovb). Each edge is",
-              "* counted from tmeas and each spacing is wrapped into one 4 GHz period."]
-    for c in copies:
-        for n in (1, 2):
-            for edge, node in (("r0", "p0"), ("r90", "p90"), ("r180", "p180")):
-                lines.append(f".meas tran c{c}_{edge}_{n} when v(x{c}.{node})={{vdd/2}} rise={n} "
-                             "td={tmeas}")
-            for edge, node in (("f0", "p0"), ("f90", "p90")):
-                lines.append(f".meas tran c{c}_{edge}_{n} when v(x{c}.{node})={{vdd/2}} fall={n} "
-                             "td={tmeas}")
-        for name, late, early in (("q", "r90", "r0"), ("ova", "f0", "r90"), ("ovb", "f90", "r180")):
-            terms = " + ".join(wrap(f"c{c}_{late}_{n} - c{c}_{early}_{n}") for n in (1, 2))
-            lines.append(f".meas tran copy{c}_{name}_ps param='0.5e12*({terms})'")
+    lines += [RULE, "* saved phases", RULE,
+              "* scripts/duty.py times p0, p90 and p180 of every copy over two cycles after",
+              "* tmeas: p0 to p90, and the p0-p90 and p90-p180 overlaps that the detector",
+              "* averages. A copy whose phases stop passes no clock at its code.",
+              ".save v(vdd) " + " ".join(f"v(x{c}.{node})" for c in copies
+                                         for node in ("p0", "p90", "p180"))]
     lines += [
         "",
         RULE,
@@ -271,7 +258,9 @@ def detector_deck():
         first, second = (low_a, low_b) if c % 10 == 0 else (low_b, low_a)
         lines.append(f".ic v(x{c}.xdcd.fa1)={first} v(x{c}.xdcd.fa)={first} "
                      f"v(x{c}.xdcd.fb1)={second} v(x{c}.xdcd.fb)={second}")
-    lines += [".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6", ""]
+    lines += [".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6",
+              ".save " + " ".join(f"v(x{c}.xdcd.{node})" for c in copies
+                                  for node in ("fa", "fb", "pa", "pb")), ""]
     draws = alters(devices, [c for c in copies if c >= 10], lambda c: c // 10)[5:-2]
     lines += [RULE, f"* device mismatch, delvtrand normal with sigma {SIGMA_V * 1e3:g} mV,"
               " set again after each reset", RULE, ".control"]
@@ -298,12 +287,10 @@ def detector_deck():
 # duty-code law of the nominal copy
 # -----------------------------------------------------------------------------
 
-# codes of the law, each run from its own settled start
-LAW_CODES = (0, 16, 31, 32, 33, 48, 63)
+LAW_CODES = duty.LAW_CODES
 # At the 31 to 32 step bit 5 rises this long after the lower bits fall, the order
 # that would shorten a ck8 high time.
 CARRY_SKEW_PS = 10
-CARRY_PULSES = 7
 
 
 def law_deck():
@@ -349,31 +336,18 @@ def law_deck():
         "* Every run starts with the slow nodes at their settled levels for the first code.",
         ".ic " + " ".join(preset("", "before")) + " v(pad)={padmid}",
         ".option method=gear klu reltol=3e-3 abstol=1e-10 vntol=3e-6",
+        ".save v(vdd) v(p0) v(p90) v(ck8)",
         "",
+        "* scripts/duty.py times p0 to p90 of each code and ck8's pulses after the step.",
         ".control",
-        "let vh = 0.35",
     ]
     for code in LAW_CODES:
         lines += [f"alterparam before={code}", f"alterparam code={code}", "reset",
-                  "tran 1p 1.5n 0 2p uic", "let vh = 0.5*v(vdd)[0]"]
-        for n in (1, 2):
-            lines += [f"meas tran r0_{n} when v(p0)=$&vh rise={n} td=0.95n",
-                      f"meas tran r90_{n} when v(p90)=$&vh rise={n} td=0.95n"]
-        lines += ["let q = 0.5e12*(" + " + ".join(wrap(f"r90_{n} - r0_{n}", "4e-9/16")
-                                                   for n in (1, 2)) + ")",
-                  f"echo law{code}_ps = $&q", "destroy all"]
-    lines += ["* ck8 high and low times after the 31 to 32 step, every bit changing",
+                  "tran 1p 1.5n 0 2p uic", f"write law{code}.raw v(vdd) v(p0) v(p90)",
+                  "destroy all"]
+    lines += ["* ck8 after the 31 to 32 step, every bit changing",
               "alterparam before=31", "alterparam code=32", "reset",
-              "tran 1p 2n 0 2p uic", "let vh = 0.5*v(vdd)[0]",
-              "let tk = 0.8e-9"]
-    for n in range(1, CARRY_PULSES + 2):
-        lines += [f"meas tran k{n}_r when v(ck8)=$&vh rise={n} td=$&tk",
-                  f"meas tran k{n}_f when v(ck8)=$&vh fall={n} td=$&tk"]
-    for n in range(1, CARRY_PULSES + 1):
-        lines += [f"let h = 1e12*{wrap(f'k{n}_f - k{n}_r', '2e-9/16')}",
-                  f"echo carry_high{n}_ps = $&h",
-                  f"let l = 1e12*{wrap(f'k{n + 1}_r - k{n}_f', '2e-9/16')}",
-                  f"echo carry_low{n}_ps = $&l"]
+              "tran 1p 2n 0 2p uic", "write carry.raw v(vdd) v(ck8)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
