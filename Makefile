@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS ?= tt ss ff
 BENCHES := $(filter-out model_% offset_%,$(basename $(notdir $(wildcard bench/*.sp))))
 
-.PHONY: setup lane test unit model rtl-lint reset cells logic-bench offset phase-eyes hier generated signoff bench benches plots crossed clean
+.PHONY: setup lane test unit model rtl-lint reset cells logic-bench offset phase-eyes hier generated signoff bench benches plots crossed clean clock-table
 
 # ---- setup and the main job
 setup:
@@ -91,3 +91,13 @@ plots:
 
 clean:
 	rm -rf build
+
+# ---- clock table: the clock path's mismatch, jitter and aperture decks at every
+# corner with single and doubled wires, outside CI (about 10 CPU minutes a corner,
+# the six run side by side)
+clock-table:
+	mkdir -p build/run
+	pids=""; for c in tt ss ff; do for w in 1 2; do \
+	  $(PYTHON) scripts/model.py --characterise --figures-only --rundir build/run/clock/$$c-w$$w \
+	    $$c wire_scale=$$w > build/run/clock-$$c-w$$w.log 2>&1 & pids="$$pids $$!"; done; done; \
+	status=0; for p in $$pids; do wait $$p || status=1; done; exit $$status

@@ -231,14 +231,15 @@ def deck_text(nominal=False):
         lines += [
             "* scripts/model.py adds the starting line charge and load gate levels, and",
             "* reads the edges of the last cycles from the saved waveforms. The 40-stage",
-            "* delay line passes clean edges only about 1.5 ns after the clock starts.",
+            "* delay line passes clean edges only about 1.5 ns after the clock starts, and",
+            "* at ss the copies settle within 0.5 ps a period only after about 3 ns.",
         ]
     lines += [
         ".param ui     = {1n/gbps}",
         ".param per    = {4*ui}",
         ".param edge   = 12p",
         ".param trst   = 150p",
-        f".param tstop  = {{{'2n*wire_scale + 4*per' if nominal else '1.5n*wire_scale + 5*per'}}}",
+        f".param tstop  = {{{'2n*wire_scale + 4*per' if nominal else '2.5n*wire_scale + 5*per'}}}",
         ".param rck    = 100",
         ".param rdata  = 200",
         "",

@@ -339,8 +339,9 @@ The cases found in the changed plan are listed in the following table.
 
 The review of the trained lane read its cells, benches, model, logic and tests, ran short decks, the model
 and the logic bench on copies of its own, and read the per-phase eyes of one CI run. Its findings are listed
-in the following table. Those that the clock-path work closes (the whole-path mismatch, the duty corrector,
-the clock path's jitter in the margin and the sweep's changes) keep their items in signoff/pending until then.
+in the following table with what the clock-path work did about them. The runs named below are schematic runs
+of this tree (clock table rows from `make clock-table`, model bench runs mb2-tt and mb2-ff, lane runs
+lane2-tt, lane2-ss and lane2-ff); the margin figures are the model's.
 
 .. list-table::
    :header-rows: 1
@@ -356,17 +357,25 @@ the clock path's jitter in the margin and the sweep's changes) keep their items 
      - The clock-path mismatch deck gives rx_ckbuf, rx_dly and the clock lane no mismatch; with 15 mV on
        rx_dly's devices ck8's high time spread from 33 to 85 ps over eight seeds at ss, and rx_div4p turns
        that one for one into p0 to p90.
-     - Open, for the clock-path work: mismatch over the whole path and a duty corrector after rx_dly.
-     - None yet; timing_margin and ck8-duty stay pending.
+     - Closed in its count, open in its design. The mismatch deck now holds the whole path (the clock lane's
+       serialiser and driver, a package stand-in, rx_term, rx_ckbuf, rx_dly at the trained code, rx_dcc,
+       rx_div4p with rx_dcd, rx_div2g, rx_cktree, rx_ckloc) with 15 mV on every device, and a duty corrector
+       (rx_dcc, 6 bits, about 1.05 ps a step) with a chopped detector after rx_div4p trims ck8. At tt and ff
+       every seed keeps its clock; at ss 6 of 8 seeds lose ck8 at duty code 32, so the margin over dies is
+       the closed eye's (doc/failures.md 3.42).
+     - Clock table rows tt, ss, ff; duty bench at three corners; timing_margin, duty_p0_p90_low and
+       duty_p0_p90_high stay pending.
    * - R3-2
      - A
      - The timing margin says sixteen bits switching, but the statistical eye carries no supply term while
        the lane's lp0 moves 2.0 ps rms at ss.
-     - The receive clock path now runs on rails of its own (vdd_ck, vss_ck) with their own bumps, grid and
-       decap. The lane still shows 2.2 ps rms on lp0 at ss, correlated with the data the slicers decide and
-       not with the rails; counting it in the margin is left to the clock-path work.
-     - Lane runs lane6-tt, -ss and -ff (schematic): clock rails' 8 UI mean within 1.0 mV, lp0 spread 0.80,
-       2.21 and 0.43 ps rms (doc/failures.md 4.21). clock-supply-jitter stays pending.
+     - Closed. The spread came from the clock trace's two neighbours (68 %) and the TX rails under the clock
+       lane (28 %), not from the slicers (doc/failures.md 4.21); the clock trace now runs between grounded
+       shields. A jitter deck (the clock path from the pad to one bit's leaves on the bump-map rails, the lane
+       bit's transmitter with fifteen copies of its current) measures it at the trained code, and the
+       statistical eye takes three times its rms off each side.
+     - Clock table: 1.15, 0.67 ps rms at tt and ff (lp0 0.70 and 0.67); lane runs lane2-tt and -ff: lp0
+       0.74 and 0.67 ps rms.
    * - R3-3
      - A
      - The lane's error and eye rows ran averaged aggressors; with worst-case switching the ss lane made 8
@@ -389,8 +398,11 @@ the clock path's jitter in the margin and the sweep's changes) keep their items 
      - A
      - At ff the sweep can see one eye edge and set the centre from a reset half width, 0.21 to 0.25 UI off,
        with no status.
-     - Open, for the clock-path work (range of 115 ps at ff, half width from the delay table, a status bit).
-     - rx-dly-coarse stays pending.
+     - Closed. rx_dly switches three coarse groups as a thermometer: 118.3 ps of range at ff with every
+       coarse step inside the fine range at its code; the half width comes from the delay table at
+       configuration, and DELAY one_edge flags a centre set from one edge.
+     - Model bench delay table at tt, ss, ff (runs of the delay-line work); logic bench cases
+       delay_ff_eighth1 to 8: each centres within 0.015 UI or sets the flag (eighth6).
    * - R3-6
      - A
      - The thresholds row moved by a tap with a few register reads after training.
@@ -400,13 +412,18 @@ the clock path's jitter in the margin and the sweep's changes) keep their items 
    * - R3-7
      - B
      - Every phase of the statistical eye carries the single-slicer offset.
-     - Open, for the clock-path work (each phase on its own residual from the offset bench).
-     - None yet.
+     - Closed. Each phase of the statistical eye carries its own mean residual from the offset bench
+       (bench/offset_residuals.txt, from runs offset4), its own phase error and sigma, and the slicer's
+       aperture (half off each side).
+     - Model bench runs mb2-tt and mb2-ff: the worst phase is p180 at tt (10.48 mV) and p270 at ff
+       (−6.11 mV).
    * - R3-8
      - B
      - The sweep rounds its centre up to a whole fine code and assumes one coarse step.
-     - Open, for the clock-path work (centre to half a code, each coarse step from the table).
-     - None yet.
+     - Closed. The sweep counts in half fine codes with each coarse step written from the delay table, and
+       the model prints the sampling point against the 1e-12 eye's centre.
+     - Model bench runs mb2-tt and mb2-ff: the worst bit's point lies 0.10 ps from its eye's centre at tt;
+       at ff −6.8 ps, where the phase's residual offset tilts its eye.
    * - R3-9
      - B
      - Logic cases passed with the time-out tied off; bypass after training left the thresholds apart; a
@@ -448,14 +465,16 @@ the clock path's jitter in the margin and the sweep's changes) keep their items 
    * - R3-14
      - C
      - The model-against-lane comparison was not like for like (neighbour timing, jitter and noise).
-     - In part: the lane's neighbours and the model's eye use the same sign and alignment. The rest is left
-       to the clock-path work.
-     - Lane runs lane6: model against lane 0.8, 0.5 and 3.2 %.
+     - Closed. The lane's neighbours start at the same driver timing as the model's (their measured lag at
+       the pad removed), and the model's comparison eye takes the lane's measured sampling-phase spread and
+       threshold-line noise in place of the stated deterministic jitter.
+     - Lane runs lane2-tt and -ff: model against lane 8.6 and 10.1 %, the model the more pessimistic.
    * - R3-15
      - C
      - With both neighbours' coupling doubled the tt margin falls from 0.222 to 0.112 UI.
-     - Open, for the clock-path and doubled-wire work (the datasheet states the sensitivity).
-     - None yet.
+     - Closed in the datasheet (section 9): the margin falls from 0.236 to 0.108 UI at tt with both
+       neighbours' coupling doubled and rises to 0.261 with it halved (model, earlier margin count).
+     - Model runs with the crosstalk pulses scaled (clock-path work, folder xtalk).
    * - R3-16
      - C
      - CI over its CPU budget, the logic over its planned size, stale open items, doc/attempts a quarter of
@@ -483,8 +502,11 @@ simulated. The cases are listed in the following table.
      - A
      - A duty detector on ck8 and ck8b with 15 mV per device has about 2 ps of offset and leaves the
        divider's quadrature error outside the loop.
-     - Open, for the clock-path work: a chopped detector after rx_div4p.
-     - None yet; ck8-duty stays pending.
+     - Closed in design: rx_dcd compares the averages of p0 AND p90 and of p90 AND p180 after rx_div4p,
+       chopped by swapping its branches ahead of every part with offset; the duty step keeps the code midway
+       between the two chop states' flips. Each seed's residual after chopping is at most 0.56 ps at tt.
+     - Duty bench: 61.14 to 64.48 ps at tt and 61.68 to 64.22 ps at ff over eight seeds; at ss three seeds
+       lose the clock at code 32. duty_p0_p90_low and duty_p0_p90_high stay pending.
    * - P2-2
      - A
      - A sign-magnitude trim scaled for ±93 mV at ff steps 6.6 to 8.1 mV next to zero at ss.
@@ -498,12 +520,16 @@ simulated. The cases are listed in the following table.
    * - P2-4
      - A
      - A whole-path mismatch deck of eight copies would cost about 65 CPU minutes a corner.
-     - Open, for the clock-path work (offsets from operating points, a settled start).
-     - None yet.
+     - In part. Neither the detector's nor the path's operating points converge (singular matrices, and
+       internal device nodes that ngspice cannot preset), so the deck starts from zero with the nominal
+       copy's line charge and runs 3.75 ns. It costs about 10 CPU minutes a corner, so it runs outside CI
+       with the jitter and aperture decks, and the model bench reads their figures from a table whose rows
+       hold a hash of every cell and deck they depend on.
+     - Clock table (make clock-table); the model bench in CI costs about 3 CPU minutes a corner.
    * - P2-5
      - A
      - A split vdd_ck that still returns through vss_rx moves the clock by about 15 ps between runs of zeros
        and ones at ss.
      - The clock path has its own return: vss_ck bumps, grid and decap, and the clock pad's termination
        returns on vss_ck.
-     - Lane runs lane6: the clock rails' 8 UI mean moves by 1.0, 0.29 and 0.22 mV at tt, ss and ff.
+     - Lane runs lane2-tt and -ff: the clock rails' 8 UI mean moves by 0.83 and 1.02 mV, within 2.2 mV.

@@ -2,6 +2,7 @@
 # test_model_bench.py   model bench measurements and figures file
 # -----------------------------------------------------------------------------
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -905,8 +906,8 @@ def test_phase_shifts_garbled_or_few_copies_raise():
     with pytest.raises(model.BenchError, match="not finite"):
         model.phase_shifts(edges, 62.5)
     with pytest.raises(model.BenchError, match="seeded copies"):
-        model.phase_shifts(copy_edges_of(copies=4), 62.5)
-    model.phase_shifts(copy_edges_of(copies=5), 62.5)
+        model.phase_shifts(copy_edges_of(copies=2), 62.5)
+    model.phase_shifts(copy_edges_of(copies=3), 62.5)
     edges = copy_edges_of(leaf={6: [0.0, 50.0, 0.0, 0.0]})
     with pytest.raises(model.BenchError, match="copy 6"):
         model.phase_shifts(edges, 62.5)
@@ -1261,3 +1262,104 @@ def test_duty_figures_both_orders_cancel():
 def test_duty_figures_garbled_input_fails(values):
     with pytest.raises(model.BenchError):
         model.duty_figures(values, VDD, 62.5)
+
+
+# =============================================================================
+# clock table
+# =============================================================================
+def clock_header(tmp_path, vdd=0.7, wire_scale=1.0):
+    path = tmp_path / f"header-{vdd}-{wire_scale}.spice"
+    path.write_text(f"* tt\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.option seed=1\n.temp 25\n"
+                    f".param vdd={vdd}\n.param rscale=1\n.param cscale=1\n"
+                    f".param wire_scale={wire_scale}\n.param gbps=16\n")
+    return path
+
+
+def clock_tree(tmp_path):
+    root = tmp_path / "tree"
+    for name in [f"cells/{c}.sp" for c in model.CLOCK_CELLS] + list(model.CLOCK_FILES):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"* {name}\n")
+    return root
+
+
+def clock_row(root):
+    figures = {name: 1.0 for name in model.CLOCK_FIGURES}
+    figures["phase_duty_codes"] = [32, 30, 35]
+    return {"code": [2, 12], "figures": figures, "hash": model.clock_hash(root), "run": "r"}
+
+
+def test_clock_key_tells_corners_apart(tmp_path):
+    tt = model.clock_key(clock_header(tmp_path))
+    assert tt == "7nm_TT.pm temp=25 vdd=0.7 rscale=1 cscale=1 wire_scale=1 gbps=16"
+    assert model.clock_key(clock_header(tmp_path, wire_scale=2.0)) != tt
+    assert model.clock_key(clock_header(tmp_path, vdd=0.665)) != tt
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".param vdd=0.7\n")
+    with pytest.raises(model.BenchError):
+        model.clock_key(bad)
+
+
+def test_clock_row_read_stale_missing_and_garbled(tmp_path):
+    root = clock_tree(tmp_path)
+    setup = type("S", (), {"header": clock_header(tmp_path)})()
+    table = tmp_path / "table.json"
+    key = model.clock_key(setup.header)
+    table.write_text(json.dumps({"rows": {key: clock_row(root)}}))
+    assert model.read_clock_row(setup, table, root)["code"] == [2, 12]
+    # a changed cell makes the row stale
+    (root / "cells/rx_dly.sp").write_text("* rx_dly changed\n")
+    with pytest.raises(model.BenchError, match="stale"):
+        model.read_clock_row(setup, table, root)
+    # a cell outside the clock path does not
+    (root / "cells/rx_dly.sp").write_text("* cells/rx_dly.sp\n")
+    (root / "cells/rx_vref.sp").write_text("* changed\n")
+    model.read_clock_row(setup, table, root)
+    # no row for another corner, a missing figure, a garbled value, a garbled file
+    other = type("S", (), {"header": clock_header(tmp_path, wire_scale=2.0)})()
+    with pytest.raises(model.BenchError, match="no row"):
+        model.read_clock_row(other, table, root)
+    row = clock_row(root)
+    del row["figures"]["aperture_ps"]
+    table.write_text(json.dumps({"rows": {key: row}}))
+    with pytest.raises(model.BenchError, match="aperture_ps"):
+        model.read_clock_row(setup, table, root)
+    row = clock_row(root)
+    row["figures"]["phase_loss_ps"] = "nan"
+    table.write_text(json.dumps({"rows": {key: row}}))
+    with pytest.raises(model.BenchError, match="phase_loss_ps"):
+        model.read_clock_row(setup, table, root)
+    table.write_text("{rows")
+    with pytest.raises(model.BenchError):
+        model.read_clock_row(setup, table, root)
+    with pytest.raises(model.BenchError):
+        model.read_clock_row(setup, tmp_path / "none.json", root)
+
+
+def test_clock_hash_needs_every_file(tmp_path):
+    root = clock_tree(tmp_path)
+    first = model.clock_hash(root)
+    (root / "bench/model_jitter.sp").write_text("* other\n")
+    assert model.clock_hash(root) != first
+    (root / "channel/pdn.sp").unlink()
+    with pytest.raises(model.BenchError, match="pdn.sp"):
+        model.clock_hash(root)
+
+
+def test_committed_clock_table_is_current():
+    table = model.load_clock_table()
+    assert table["rows"], "the clock table holds no rows"
+    current = model.clock_hash()
+    stale = [key for key, row in table["rows"].items() if row.get("hash") != current]
+    assert not stale, f"stale rows (run make clock-table): {stale}"
+
+
+def test_clock_row_written_and_read_back(tmp_path, monkeypatch):
+    setup = type("S", (), {"header": clock_header(tmp_path), "rundir": tmp_path / "run-tt"})()
+    table = tmp_path / "table.json"
+    row = clock_row(model.ROOT)
+    del row["hash"], row["run"]
+    written = model.write_clock_row(setup, row, "python3 scripts/model.py --characterise tt", table)
+    assert written["run"].startswith("run-tt") and written["hash"] == model.clock_hash()
+    again = model.read_clock_row(setup, table)
+    assert again["code"] == [2, 12] and again["figures"]["phase_duty_codes"] == [32, 30, 35]

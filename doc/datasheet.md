@@ -346,7 +346,12 @@ its eyes are not the lane's.
 The training logic is SystemVerilog in rtl/, top module bedeye_logic for sixteen bits, with one 32-bit word a
 bit at 500 MHz and 2 GHz gearboxes next to tx_ser84 and rx_demux. It trains from reset in six steps (offset,
 sweep, adapt, re-sweep, re-adapt, re-trim), each with a time-out and a status bit, and rtl/README.md gives its
-design, the adaptation and the sweep. On the block figures of this tree the whole training took 46.1, 68.7
+design, the adaptation and the sweep. The duty step runs beside the offset step and the sweep waits for it:
+from the code it holds, it walks rx_dcc's code one step a word with the detector's chop low until the
+detector's decision flips, then with chop high until that decision flips, and keeps the code nearest the
+mean of the two flips, which cancels the detector's own offset. The sweep counts its positions in half fine
+codes, with each coarse code's step and the half width that it assumes when it sees one edge written at
+configuration from the delay table, and it flags a centre set from one edge. On the block figures of this tree the whole training took 46.1, 68.7
 and 51.4 µs at tt, ss and ff (model bench, runs mb4), and at most 103 µs in any case of the logic bench (a
 sweep time-out of 2 µs), against 250 µs. The logic bench's 21 cases all pass, among them a step time-out with
 no data, a short sweep time-out, DFE bypass entered and left after training, a start written during training
@@ -389,10 +394,9 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
 | 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 17, −17 | signed taps |
 | 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
-| | | coarse_step | 13:8 | 12 | fine codes in one coarse unit |
-| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
+| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole; written at configuration from the delay table |
 | 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 52, 15 | µs, 0 turns the time-out off |
-| 0x024 | TIMEOUT1 | re-adapt, re-trim | 7:0, 15:8 | 39, 2 | µs |
+| 0x024 | TIMEOUT1 | re-adapt, re-trim, duty | 7:0, 15:8, 23:16 | 39, 2, 4 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
 | | | settle_base | 15:8 | 16 | words of every tap wait |
 | | | settle_slope | 23:16 | 9 | words for each bit of the tap jump |
@@ -404,8 +408,9 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | 0x034 | DELAY | coarse | 3:0 | 0 | read only |
 | | | fine | 12:8 | 16 | read only |
 | | | busy | 15 | 0 | sweep running |
-| | | centre | 27:16 | 0 | last centre, fine codes |
-| 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, fine codes |
+| | | centre | 27:16 | 0 | last centre, half fine codes |
+| | | one_edge | 28 | 0 | the last centre was set from one edge and the half width |
+| 0x038 | EDGES | left, right | 11:0, 27:16 | 0 | last edges, half fine codes |
 | 0x03C | SCAN_CFG | scan_words | 15:0 | 32 | words of a scan count |
 | 0x040 | BIT_SELECT | bit | 3:0 | 0 | bit shown by 0x044 to 0x06C |
 | 0x044 | TRIM0 | slicers 0 to 4 | 29:0 | 32 each | 6 bits a slicer, slicer k at 6(k − 0) |
@@ -425,6 +430,16 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | edge_ok_000 | 27 | 0 | usable edge of 000 |
 | 0x06C | ERRORS | error_words | 15:0 | 0 | words with a PRBS error, saturating |
 | 0x070 | EVENTS | restart | 0 | 0 | training was begun again by a start written while it ran; cleared by a start taken when idle or finished |
+| 0x074 | DUTY_CFG | settle | 7:0 | 16 | words after each duty code or chop change |
+| | | strobes | 11:8 | 7 | decisions a code, majority taken |
+| | | skip | 16 | 0 | leave the duty step out |
+| 0x078 | DUTY | code | 5:0 | 32 | duty code; a write sets it while the step is not running, one step a word |
+| | | done | 8 | 0 | read only, the duty step finished |
+| | | range_end | 9 | 0 | read only, no flip before code 0 or 63 |
+| | | timeout | 10 | 0 | read only, the duty step was stopped by its time-out |
+| 0x07C | DELAY_STEP0 | coarse steps 0 to 4 | 29:0 | 24 each | 6 bits a step, half fine codes from coarse code k to k + 1 at 6k; written at configuration from the delay table |
+| 0x080 | DELAY_STEP1 | coarse steps 5 to 9 | 29:0 | 24 each | |
+| 0x084 | DELAY_STEP2 | coarse steps 10 to 14 | 29:0 | 24 each | |
 
 ### 8.2 Status
 

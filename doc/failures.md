@@ -105,10 +105,12 @@ otherwise.
 16. **Write gates of the thermometer rx_dly.** With a single 60 ps upd pulse the top load gates never
     crossed mid-rail at ss, because the NMOS-only write passed a weak high. Transmission-gate writes and a
     shared upd inverter fixed it in that rework.
-17. **Duty of ck8 behind the clock lane (not fixed).** Driven by tx_clklane through the package, p0 to p90
-    is 63.6, 65.1 and 64.4 ps at tt, ss and ff and 68.8 ps at ss and 0 degrees C, against 62.5 +-1.5 ps
-    (rx_ckbuf bench with the clock lane). RC averages of ck8 and ck8b steering helper stacks removed only 0.6
-    of 5.8 ps of input duty error at tt and were taken out; an integrating correction loop is needed.
+17. **Duty of ck8 behind the clock lane (corrected on nominal devices, entry 42 for mismatch).** Driven by
+    tx_clklane through the package, p0 to p90 was 63.6, 65.1 and 64.4 ps at tt, ss and ff and 68.8 ps at ss
+    and 0 degrees C, against 62.5 +-1.5 ps (rx_ckbuf bench with the clock lane). RC averages of ck8 and ck8b
+    steering helper stacks removed only 0.6 of 5.8 ps of input duty error at tt and were taken out. The duty
+    corrector rx_dcc with the chopped detector rx_dcd and the logic's duty step now form the integrating
+    loop; the lane at ss trains to duty code 25 and makes no error (lane run of the duty work, schematic).
 18. **Divider reset.** rx_div4p forced only one half of its second latch in reset, so p90 toggled during
     reset. Both halves are now forced, with matching third devices in every stack; outputs hold within 2.6 mV
     in reset and the first pulse after release is at least 123 ps at ss, ff and the four crossings
@@ -280,6 +282,25 @@ otherwise.
 41. **Flip codes of the duty step.** Taking the first code with the other decision as the flip lands half a
     code low when the search runs downward. The logic and the duty bench both place each flip midway between
     the last two codes and keep the code nearest the mean of the two flips.
+
+42. **Clock lost under mismatch at ss (not fixed).** With 15 mV on every device of the whole clock path, 6 of
+    8 seeds at ss pass no clock at ck8 at delay code (2, 16) and duty code 32 (clock table row ss; 4 of 8 at
+    code (2, 25) with the earlier rx_dly), while every seed keeps its clock at tt and ff. rx_ckbuf's
+    self-bias leaves ckb 52 to 53 ps high in some seeds, the 40 loaded stages of rx_dly narrow ck8i further,
+    and rx_dcc at code 32 adds its own error at ss: the nominal ss path's p0 to p90 is 76.8 ps at code 32
+    (+14.3 ps) against +1.6 and +0.5 ps at tt and ff, because the threshold of rx_dcc's slicer stage against
+    its ladder moves with the corner. Codes from 49 up stop the nominal ss path's clock, so the corrector
+    reaches −39.6/+24.0 ps at ss against +-30. The duty step cannot help a die whose clock stops at the
+    reset code, because the logic runs on that clock. The fix needs a corrector whose middle code is
+    neutral at every corner (a ladder referenced to a replica of its slicer's threshold), and a delay line
+    that keeps its duty under mismatch (fewer, faster stages, or a pseudo-differential line with
+    cross-coupled stages), not tried in this pass.
+43. **Duty bench settling (not fixed).** The duty bench's path deck reads p0 to p90 between 0.95 and 1.45
+    ns, while the copies still drift: against a 3 ns run it reads 0.1 to 1.9 ps long (0.8 ps on the nominal
+    copy, 1.9 ps on seeds 6 and 7, tt), because rx_dcc's ladder node is preset for a 50 % mean of ck8bi and
+    settles with about 0.6 ns. The settled tt figures are 59.92 to 63.68 ps against the bench's 61.14 to
+    64.48 ps. The bench costs 4.6 to 6.2 CPU minutes a corner; a 3 ps step moved q by up to 1.25 ps and a 4
+    ps step stopped ngspice, so neither shortcut was taken.
 
 ## 4 Lane
 
