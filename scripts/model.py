@@ -35,8 +35,9 @@ ROWS = ("handoff_ps", "threshold_error_mv", "threshold_error_spread_mv", "traini
         "timing_margin_ui", "timing_margin_bit", "timing_margin_phase", "timing_margin_left_ps",
         "timing_margin_right_ps", "timing_margin_centre_ps", "timing_margin_phase_error_ps",
         "timing_margin_mismatch_ps", "timing_margin_skew_ps", "timing_margin_aperture_ps",
-        "timing_margin_clock_jitter_ps", "timing_margin_offset_mv", "ber_target", "bits_switching",
-        "rj_ps_rms", "dj_ui_pp", "noise_mv_rms")
+        "timing_margin_clock_jitter_ps", "timing_margin_offset_mv", "timing_margin_survivors_ui",
+        "timing_margin_lost_seeds", "duty_code", "duty_residual_ps", "sweep_one_edge",
+        "ber_target", "bits_switching", "rj_ps_rms", "dj_ui_pp", "noise_mv_rms")
 
 # model_pulse.sp timing, in ck4 cycles after the first ck4_0 edge; the deck's
 # parameters must match

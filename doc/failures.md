@@ -611,6 +611,36 @@ otherwise.
     (2, 25), because the switched loads slow rx_dly's edges and raise its supply and crosstalk gain. The jitter
     deck reads at code (2, 31), the top of coarse step 2.
 
+30. **Timing margin (not met, third attempt).** This attempt counts the margin whole and changes the clock
+    path to hold its phase: the mismatch deck covers the whole path, a duty corrector with a chopped
+    detector trims ck8, the clock trace runs between shields, the sweep centres to half a fine code from the
+    delay table's own steps, and rx_dly reaches 118.3 ps at ff. Each phase of every bit is now scored on its
+    own thresholds (with that phase's residual slicer offset from the offset bench), its own phase error and
+    its share of the 3-sigma mismatch loss over dies of sixteen bits and four phases after the sweep's
+    centring, with half the slicer's aperture and three times the clock path's jitter under worst-case
+    switching taken off each side. The margin is 0.090 UI at tt and −0.043 UI at ff (model bench runs mb2-tt
+    and mb2-ff, on the clock table's rows at codes (2, 9) and (2, 23)), and −0.5 UI at ss, where 6 of the 8
+    seeds lose their clock (entry 3.42); the two that keep it leave −0.026 UI (run mb2-ss). Term by term at
+    the worst bit and phase, in ps:
+
+    | Term | tt (bit 0, p180) | ss (bit 12, p270, survivors) | ff (bit 8, p270) |
+    |---|---|---|---|
+    | room to the 1e-12 edge, nearer side | 20.29 | 19.79 | 7.45 |
+    | of which the phase's residual offset | +10.48 mV | −6.68 mV | −6.11 mV, centre −6.8 ps |
+    | mismatch after centring, 3 sigma | 6.69 | 10.96 | 4.74 |
+    | aperture, half of it | 4.55 | 6.34 | 3.41 |
+    | clock jitter, 3 times rms | 3.44 | 4.12 | 2.00 |
+    | left | 5.61 | −1.63 | −2.71 |
+    | needed for 0.2 UI | 12.50 | 12.50 | 12.50 |
+
+    The statistical eye itself is open only about +-20 ps at 1e-12 with the stated noise, jitter and
+    crosstalk, and three terms of similar size take the rest. The largest to remove are the residual slicer
+    offsets (the trim's range ends, entry 26 and the offset_trimmed row: at ff the −6.1 mV on p270 alone
+    costs 0.15 UI), the clock path's mismatch (rx_dly's 40 loaded stages and rx_ckbuf, which at ss also stop
+    the clock) and the slicer's aperture of 9.1, 12.7 and 6.8 ps. The clock jitter, with the shields, is the
+    smallest. The row stays pending with 0.090 UI at tt as its best figure; attempts one and two are entries
+    10 and 15.
+
 ## 6 Crossed corners
 
 The block decks were run outside CI at slow and cold (ss, 0 degrees C), fast and hot at low supply (ff,
