@@ -5,7 +5,9 @@ an organic package. It is designed on the ASAP7 predictive 7 nm kit at 0.7 V ±5
 transmitter serialises eight 2 Gb/s streams into a 50 Ω SST driver. The receiver samples at quarter rate with
 a two-tap loop-unrolled DFE of sixteen candidate StrongARM slicers and one monitor slicer, whose
 pattern-conditioned histograms train the thresholds. The receive clock path, from rx_term of the clock pad
-to each bit's rx_ckloc, runs on rails of its own (vdd_ck, vss_ck). Every block is a hand-written SPICE
+to each bit's rx_ckloc, runs on rails of its own (vdd_ck, vss_ck), and a duty corrector after the delay line,
+trained from a chopped quadrature detector, holds p0 to p90 at one UI. The clock trace runs between grounded
+shields in the package. Every block is a hand-written SPICE
 subcircuit on the kit's devices, and the lane below is simulated whole, as transistors, in ngspice.
 
 ```
@@ -14,56 +16,59 @@ subcircuit on the kit's devices, and the lane below is simulated whole, as trans
  8 x 2 Gb/s -> tx_ser84 -> 4 x 4 Gb/s -> tx_ser41 -> tx_drv -> pad_esd = bump = 25 mm trace x3 = via = pad_esd -+
  clock lane: tx_ser41 (1010) -> tx_drv ====== same package model ==========================================+   |
                                                                                                             |   |
- rx_term - rx_ckbuf -> rx_dly -> rx_div4p -> p0 p90 p180 p270 -> rx_cktree -> rx_ckloc (per bit) <---------+   |
-                                          +-> rx_div2g -> c2 c2b                  |                              |
+ rx_term - rx_ckbuf -> rx_dly -> rx_dcc -> rx_div4p -> p0..p270 -> rx_cktree -> rx_ckloc (per bit) <-------+   |
+                                 duty code ^      +-> rx_dcd, rx_div2g -> c2 c2b       |                        |
                                                                                   v                              |
  rx_term - rx_calsw -> bus -> 4 phases x 4 rx_slicer + 1 monitor -> rx_dfemux x4 -> rx_retime -> rx_demux x5 -> word
    ^ pad <-------------------------------------------------------------------------------------------------------+
                  rx_vref: 64-tap string, thresholds v11 v10 v01 v00 and vmon
 
- training logic (rtl/, 16 bits) <-> C++ link model (model/): offsets, delay code, thresholds
+ training logic (rtl/, 16 bits) <-> C++ link model (model/): offsets, duty and delay codes, thresholds
 ```
 
 ## 1 Results
 
 The lane figures below come from the lane bench (scripts/lane.py) of this tree on the codes that the training
-logic found on the link model at each corner, one run a corner outside CI (runs lane6-tt, -ss and -ff,
-datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the supply
-model drawn from the bump map (datasheet, section 3.1). Every lane figure carries worst-case switching: the
-fifteen other bits switch together, each drawing the lane bit's own measured transmit current and returning
-its termination current through vss, and both neighbours of the data and clock traces carry the complement
-of the victim's data 15 ps ahead of it, the pattern and alignment that close its eye most. Each run compared
-127 bits with those sent, and a run this short proves no low error rate. The model figures come from the
-link model with the training logic in the loop, on block figures measured at each corner (runs mb4-tt, -ss
-and -ff, datasheet section 9); the timing margin is an estimate from its statistical eye with 1.5 mV rms of
-noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter.
+logic found on the link model at each corner, one run a corner outside CI (runs lane2-tt, lane3-ss and
+lane2-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
+supply model drawn from the bump map (datasheet, section 3.1). Every lane figure carries worst-case switching:
+the fifteen other bits switch together, each drawing the lane bit's own measured transmit current and
+returning its termination current through vss, and both neighbours of the data trace carry the complement of
+the victim's data 15 ps ahead of it, the pattern and alignment that close its eye most. Each run compared 127
+bits with those sent, and a run this short proves no low error rate. The model figures come from the link
+model with the training logic in the loop, on block figures measured at each corner (runs mb2-tt, -ss and
+-ff, datasheet section 9); the timing margin is an estimate from its statistical eye with 1.5 mV rms of
+noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter, each phase's residual slicer offset,
+the clock path's whole mismatch after centring, its jitter under worst-case switching and the slicer's
+aperture.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared, worst-case switching (transistors) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 151.3 | 135.5 | 160.1 |
-| model against lane on eye height, same codes and bits (%) | ≤ 20 | 0.8 | 0.5 | 3.2 |
-| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.252 | 0.238 | 0.272 |
-| training time, reset to trained (µs, model) | ≤ 250 | 46.1 | 68.7 | 51.4 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 137.9 | 110.3 | 145.8 |
+| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 8.6 | 3.0 | 10.1 |
+| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.252 | 0.236 | 0.273 |
+| training time, reset to trained (µs, model) | ≤ 250 | 67.2 | 45.1 | 50.4 |
 | adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.50 | 4.97 |
-| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.236 | 0.198 | 0.239 |
+| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.090 | −0.5 | −0.043 |
 | decision hand-off, settled (ps, transistors) | ≤ 62.5 | 39.0 | 50.4 | 31.4 |
 | worst slicer offset after trim, 340 slicers (mV, transistors) | ≤ 8 | 24 | 24 | 24 |
-| TX die rails against the package, p-p (mV, transistors) | | 289 | 197 | 282 |
-| CPU seconds a simulated bit, PRBS run | | 2.86 | 2.65 | 3.02 |
+| p0 to p90 after the duty step, eight mismatch seeds (ps, transistors) | 61.0 to 64.0 | 61.14 to 64.48 | 3 seeds lose the clock | 61.68 to 64.22 |
+| TX die rails against the package, p-p (mV, transistors) | | 305 | 210 | 314 |
+| CPU seconds a simulated bit, PRBS run | | 3.66 | 2.94 | 3.73 |
 
-The timing margin misses at ss, and it does not yet count the clock path's whole mismatch or the lane's
-lp edge spread (2.2 ps rms at ss). The slicer offsets after trim miss because the one-sided trim runs out for
-a sixth to a third of the slicers (24 mV is a bound), and the flow is not built. All of these stand in
-signoff/pending with their figures. The doubled wire loads and the 20 Gb/s rate are stretch rows, printed by
-the same run and gating nothing. In the CI run of 6df9e24 the lane at 20 Gb/s and tt made 2 errors of 127
-with an eye of 119.0 mV, and with doubled wires it made 7 errors at tt (eye 128.9 mV) and none at ff
-(141.6 mV), while ss stops at the hand-off deck (doc/failures.md 4.15 and 4.23).
+The timing margin, counted whole, misses at every corner: at tt and ff the residual slicer offsets, the
+clock path's mismatch and the slicer's aperture take most of a ±20 ps statistical eye, and at ss six of eight
+mismatch seeds lose their clock in rx_ckbuf, rx_dly and the duty corrector (doc/failures.md 3.42 and 5.30).
+The slicer offsets after trim miss because the one-sided trim runs out for a sixth to a third of the slicers
+(24 mV is a bound), the duty corrector's rows miss by up to 0.5 ps at tt and ff and lose seeds at ss, and the
+flow is not built. All of these stand in signoff/pending with their figures. The doubled wire loads and the
+20 Gb/s rate are stretch rows, printed by the same run and gating nothing.
 
 ## 2 Use
 
 The first command sets up the project and runs the main job, the transistor lane at the typical corner, which
-takes about 12 CPU minutes and prints its step and the progress of each transient. The second runs the
+takes about 16 CPU minutes and prints its step and the progress of each transient. The second runs the
 tests: the unit tests of the measurements, the package model, the logic and the link model, then `signoff run`
 on every configuration in signoff/.
 
@@ -81,7 +86,9 @@ block deck at tt, ss and ff, and `make crossed` runs them at the crossed corners
 at low supply, and passives against transistors both ways); both fail when a deck fails. `make lane
 CODES=standin` runs the lane on the first lane's derivation of the codes, `make offset` runs the
 fixed-seed slicer offset bench at a corner, and `make phase-eyes` reads the four phases' eyes of rx_bit on the
-same 127 patterns. `make model` builds the link model
+same 127 patterns. `make clock-table` reruns the clock path's mismatch, jitter and aperture decks at every
+corner (about 10 CPU minutes each, outside CI) and writes bench/clock_table.json, which the model bench reads
+and refuses once a cell or deck that it depends on has changed. `make model` builds the link model
 with the Verilated logic, `make logic-bench` runs the logic's closed-loop cases, `make reset` the Icarus reset
 test, `make rtl-lint` reads the logic in Verilator, Icarus and Yosys, `make cells` synthesises it for a cell
 count, and `make -C model benchmark` measures the model's speed.
@@ -94,20 +101,21 @@ Python packages are installed by `make setup` from requirements.txt.
 The lane bench (scripts/lane.py) runs at the corner that it is given, in this order:
 
 1. It finds the codes. By default (`--codes model`, as CI runs it) the model bench's decks measure the block
-   figures at the corner, and the training logic finds every code on the link model; the clock-path mismatch
-   deck is left out, because it feeds the timing margin alone, which the lane does not print. With
+   figures at the corner, and the training logic finds every code on the link model, the duty code among
+   them; the clock table is not read, because it feeds the timing margin alone, which the lane does not print. With
    `--codes standin` the codes come from the first lane's derivation instead: bench/rx_slicer_trim.sp gives
    the slicer's offset and trim step, bench/rx_dly_table.sp the delay steps, and a timing run of the whole
    lane with an isolated one and a run of ones gives the sampling point, the thresholds and the delay code.
 2. A transmit run of the lane's TX bit into the package sends the whole stream and then an isolated pulse of
    the victim and of one neighbour. It measures the pad launch time, the victim's and the neighbour's
    responses at the receive pad, and the bit's supply, return and termination currents.
-3. The PRBS7 run of the whole lane (2803 transistors, 182 UI) uses those codes under worst-case switching.
+3. The PRBS7 run of the whole lane (2917 transistors, 182 UI) uses those codes under worst-case switching.
    The fifteen other bits draw fifteen times the lane bit's measured transmit current on the TX die and
    return fifteen times its termination current through vss_rx, and their receivers and rx_ckloc copy the
-   lane bit's own currents on vdd_rx and vdd_ck. Both neighbours of the data and clock traces carry the
-   victim's data or its complement, whichever the transmit run's pulses show closes the eye more, at the
-   alignment within ±15 ps of the victim's edges that closes it most. The bits from the five demuxes are
+   lane bit's own currents on vdd_rx and vdd_ck. Both neighbours of the data trace carry the victim's data or
+   its complement, whichever the transmit run's pulses show closes the eye more, at the alignment within
+   ±15 ps of the victim's edges that closes it most, started at the same driver timing as the model's; the
+   clock trace's neighbours are grounded shields. The bits from the five demuxes are
    compared with those sent over 127 bits, and the eye at the slicer inputs is taken against the threshold
    that the DFE selects, over the same bits and for each phase alone. The run also prints the TX die's rails
    against the package, the clock rails' difference and the spread of the lp0 edges.
@@ -124,7 +132,7 @@ The 2 ps maximum step reads the eye 8.5 mV high at tt against a 1 ps step, with 
 
 | Folder | Contents |
 |---|---|
-| cells/ | the eighteen leaf blocks, one subcircuit a file |
+| cells/ | the twenty leaf blocks, one subcircuit a file |
 | lane/ | hierarchy files tx_bit, rx_bit and lane_top, and their generator |
 | channel/ | package model, supply model, neighbour and supply aggressor sources (not IP) |
 | bench/ | one ngspice deck a block, and the decks that the model and lane benches run |

@@ -206,43 +206,45 @@ after the receive clock path starts.
 
 ## 4 Lane
 
-The lane deck holds one data bit at the farthest tree leaf and the clock lane, both traces with two driven
-neighbours, and the bump-map supply of each die (section 3.1). It holds 2803 transistors. Every run carries
-worst-case switching: the fifteen other bits switch together, each drawing the lane bit's own measured
-transmit current on the TX die and returning its termination current through vss_rx, and their receivers and
-rx_ckloc copy the lane bit's own currents on vdd_rx and vdd_ck. Both neighbours of the data and clock traces
-carry the complement of the victim's data, 15 ps ahead of its edges, which the transmit run's pulses show
-closes the eye most within the ±15 ps window of skew between bits. The runs below come from the lane bench of
-this tree on the codes that the training logic found on the link model at the same corner
-(`scripts/lane.py CORNER --codes model`, runs lane6-tt, -ss and -ff), each sending PRBS7 for 182 UI and
-comparing 127 bits with those sent; a run this short proves no low error rate. Taps are string taps (tap k is
-(6+k)/148 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes, bits and
-neighbour alignment with its stated 0.05 UI of deterministic jitter.
+The lane deck holds one data bit at the farthest tree leaf and the clock lane, the data trace with two
+driven neighbours and the clock trace between two grounded shields, and the bump-map supply of each die
+(section 3.1). It holds 2917 transistors. Every run carries worst-case switching: the fifteen other bits
+switch together, each drawing the lane bit's own measured transmit current on the TX die and returning its
+termination current through vss_rx, and their receivers and rx_ckloc copy the lane bit's own currents on
+vdd_rx and vdd_ck. Both neighbours of the data trace carry the complement of the victim's data, 15 ps ahead
+of its edges, which the transmit run's pulses show closes the eye most within the ±15 ps window of skew
+between bits; they start at the driver timing of the model's neighbours. The runs below come from the lane
+bench of this tree on the codes that the training logic found on the link model at the same corner
+(`scripts/lane.py CORNER --codes model`, runs lane2-tt, lane3-ss and lane2-ff), each sending PRBS7 for 182 UI
+and comparing 127 bits with those sent; a run this short proves no low error rate. Taps are string taps
+(tap k is (6+k)/148 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes,
+bits and neighbour alignment, with the lane's measured spread of its sampling edges and threshold lines in
+place of the stated deterministic jitter.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors (127 compared) | 0 | 0 | 0 |
-| eye height, lane (mV) | 151.3 | 135.5 | 160.1 |
-| eye height, model at the same codes and bits (mV) | 152.5 | 134.9 | 165.2 |
-| model against lane on eye height (%) | 0.8 | 0.5 | 3.2 |
-| eye of p0 / p90 / p180 / p270 over its own bits (mV) | 163.5 / 153.7 / 152.7 / 161.7 | 143.0 / 139.8 / 149.1 / 136.6 | 164.3 / 167.0 / 173.2 / 160.1 |
-| energy (pJ/bit) | 0.252 | 0.238 | 0.272 |
-| TX rails against the package, vdd_tx / vss_tx p-p (mV) | 289 / 288 | 197 / 197 | 281 / 282 |
-| clock rails' difference, p-p / mean over 8 UI p-p (mV) | 6.3 / 1.00 | 4.9 / 0.29 | 7.4 / 0.22 |
-| lp0 edge spread, rms / p-p (ps) | 0.80 / 2.94 | 2.21 / 9.07 | 0.43 / 1.67 |
-| taps v11 / v10 / v01 / v00 | 36/31/23/19 | 32/28/22/18 | 37/31/24/20 |
-| delay code | 2, 12 | 2, 25 | 2, 18 |
-| CPU s a UI, PRBS run of 182 UI | 2.86 | 2.65 | 3.02 |
-| CPU minutes, whole run | 12.0 | 11.3 | 12.6 |
+| eye height, lane (mV) | 137.9 | 110.3 | 145.8 |
+| eye height, model at the same codes, bits and spread (mV) | 149.8 | 107.0 | 160.5 |
+| model against lane on eye height (%) | 8.6 | 3.0 | 10.1 |
+| eye of p0 / p90 / p180 / p270 over its own bits (mV) | 150.1 / 151.0 / 149.9 / 156.2 | 118.5 / 142.7 / 133.5 / 136.0 | 155.4 / 161.2 / 160.9 / 168.1 |
+| energy (pJ/bit) | 0.252 | 0.236 | 0.273 |
+| TX rails against the package, vdd_tx / vss_tx p-p (mV) | 305 / 301 | 210 / 207 | 314 / 311 |
+| clock rails' difference, p-p / mean over 8 UI p-p (mV) | 6.3 / 0.83 | 5.1 / 0.86 | 8.5 / 1.02 |
+| lp0 edge spread, rms / p-p (ps) | 0.74 / 2.86 | 3.31 / 16.7 | 0.67 / 2.62 |
+| delay code, duty code | 2, 9, 31 | 2, 16, 25 | 2, 23, 31 |
+| CPU s a UI, PRBS run of 182 UI | 3.66 | 2.94 | 3.73 |
+| CPU minutes, whole run | 17.0 | 12.5 | 17.1 |
 
-The CPU figures come from runs that shared the machine with five to eight other simulations. Each phase's own
-eye over 127 bits rests on about 32 samples of a different quarter of the PRBS7 pattern, so the four differ
-by 10.7 to 13.2 mV even where the circuit treats them alike; with the same 127 patterns at every phase the
-four agree more closely (section 7). The lp0 edges move by 2.2 ps rms at ss although the clock rails' mean
-moves by 0.3 mV, so the spread does not come from the rails (doc/failures.md 4.21).
+The CPU figures come from runs that shared the machine with up to seven other simulations. The clock rails'
+8-UI mean moves by at most 1.02 mV under worst-case switching, within the 2.2 mV that the plan allows. At ss
+the clock path is still settling when the compared bits begin: lp0's first edge in the window lies 0.26 UI
+from the grid that its later edges keep, which sets the ss lp0 spread and p0's eye; without the first eight
+compared bits the ss eye is 125.3 mV (doc/failures.md 4.26). The lane has no mismatch; the clock path's
+mismatch is the model's (section 9).
 
 The plots below fold each phase's slicer bus node over two UI around that phase's sampling edges in runs
-lane6-tt and lane6-ss, with the four thresholds (scripts/plot_eye.py).
+lane2-tt and lane3-ss, with the four thresholds (scripts/plot_eye.py).
 
 ![Eye at tt](plots/eye_tt.png)
 ![Eye at ss](plots/eye_ss.png)
@@ -327,18 +329,24 @@ its eyes are not the lane's.
 | leaf to leaf skew of p0 / of c2 (ps) | rx_cktree | 0.018 / 0.42 | 0.034 / 0.54 | 0.012 / 0.36 |
 | t0 to t90 spacing (ps) | rx_cktree | 62.50 | 62.50 | 62.50 |
 | leaf to lp delay, before lc2 was retimed (ps) | rx_ckloc | 13.6 | 17.3 | 11.6 |
-| coarse steps at the clock rails' supply, settled (ps) | model_dly (runs mb4) | 42.2 / 44.9 / 48.1 | 73.4 / 78.0 / 83.8 | 24.2 / 25.2 / 27.3 |
-| mean fine step at coarse 0 / 3 (ps) | model_dly (runs mb4) | 1.44 / 1.60 | 2.54 / 2.73 | 0.80 / 0.88 |
-| range, coarse and fine (ps) | model_dly (runs mb4) | 185 | 320 | 104 |
-| fine step min / max (ps), monotonic | rx_dly | 1.30 / 1.64, yes | not run | not run |
+| coarse steps at the clock rails' supply, settled (ps) | model_dly (runs mb of the delay-line work) | 48.3 / 49.9 / 53.1 | 82.2 / 87.2 / 92.9 | 27.5 / 28.5 / 30.0 |
+| fine range at coarse 0 / 1 / 2 / 3 (ps) | model_dly (same runs) | 51.9 / 54.6 / 57.2 / 58.6 | 90.9 / 95.4 / 97.3 / 96.7 | 29.0 / 30.2 / 31.7 / 32.2 |
+| mean fine step at coarse 0 / 3 (ps) | model_dly (same runs) | 1.67 / 1.89 | 2.93 / 3.12 | 0.94 / 1.04 |
+| range, coarse and fine (ps) | model_dly (same runs) | 209.9 | 358.9 | 118.3 |
+| fine step min / max (ps), monotonic, every coarse step inside the fine range | rx_dly (runs rxdly-v7) | 1.50 / 1.92, yes, yes | 2.67 / 3.24, yes, yes | 0.83 / 1.08, yes, yes |
+| duty step near code 32 (ps of p0 to p90) | model_duty (runs mb2) | 1.03 | 1.12 | 1.04 |
+| p0 to p90 less one UI at duty code 32, behind the clock lane (ps) | model_clock (runs mb2) | +1.9 | +14.3 | +0.5 |
+| corrector range about code 32, nominal path (ps) | duty bench (runs final of the duty-bench work) | −36.8 / +39.7 | −39.6 / +24.0, no clock above code 48 | −35.1 / +34.7 |
+| p0 to p90 after the duty step over eight mismatch seeds (ps) | duty bench (same runs) | 61.14 to 64.48 | 3 seeds lose the clock; the others 58.3 to 66.4 | 61.68 to 64.22 |
+| detector residual after chopping, worst seed (ps) | duty bench (run duty-tt2 of the duty work) | 0.56 | not run | not run |
 | p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.63 / 62.36 | 62.65 / 62.33 | 62.60 / 62.39 |
 | output swing in reset (mV), first phase pulse after release (ps) | rx_clock_reset | 3.0, 124.5 | 2.8, 123.5 | 3.3, 124.2 |
 | lc2 after lp180 at the leaf loads (ps), setup / hold at the demux (ps) | rx_clock_demux | 92.1, 58.8 / 189.0 | 100.9, 55.0 / 190.8 | 87.3, 61.7 / 187.1 |
 | ck8 to p0 delay (ps), duty of p0 (%) | rx_div4p | 16.0, 50.0 | 19.7, 50.3 | 13.7, 49.8 |
 | p0 to c2 delay (ps), duty of c2 (%), c2 to c2b skew (ps) | rx_div2g | 25.0, 50.5, 2.5 | 32.7, 50.8, 4.0 | 20.2, 50.3, 1.7 |
-| p0 to p90 over the codes run (ps) | rx_dly_div4p | not run | 59.7 to 62.3 | 62.3 to 62.9 |
+| p0 to p90 over the codes run, duty code 32 (ps) | rx_dly_div4p | not run | 55.1 to 62.4 | not run |
 | p0 to p90 behind the clock lane, package and rx_ckbuf (ps), ck8 duty (%) | rx_ckbuf, with the thermometer rx_dly that was not taken | 63.64, 50.9 | 65.12, 52.5 | 64.43, 51.8 |
-| shortest pulse on ck8 / p0 / c2 after code jumps (ps) | rx_dly_div2g | not run | 27.9 / 101 / 222 | not run |
+| shortest pulse on ck8 / p0 / c2 after code jumps (ps) | rx_dly_div2g | not run | 42.9 / 108.3 / 218.5 | not run |
 | eye of p0 / p90 / p180 / p270 on the same 127 patterns (mV), spread | phase_eyes (runs phases) | 171.4 / 170.7 / 174.9 / 170.0, 4.9 | 156.4 / 154.6 / 157.6 / 154.8, 3.0 | 184.1 / 182.5 / 188.6 / 181.1, 7.5 |
 
 ## 8 Training logic
@@ -351,13 +359,17 @@ from the code it holds, it walks rx_dcc's code one step a word with the detector
 detector's decision flips, then with chop high until that decision flips, and keeps the code nearest the
 mean of the two flips, which cancels the detector's own offset. The sweep counts its positions in half fine
 codes, with each coarse code's step and the half width that it assumes when it sees one edge written at
-configuration from the delay table, and it flags a centre set from one edge. On the block figures of this tree the whole training took 46.1, 68.7
-and 51.4 µs at tt, ss and ff (model bench, runs mb4), and at most 103 µs in any case of the logic bench (a
-sweep time-out of 2 µs), against 250 µs. The logic bench's 21 cases all pass, among them a step time-out with
-no data, a short sweep time-out, DFE bypass entered and left after training, a start written during training
-and two cases where calibration cannot succeed, which check that the rest of training runs to its end.
-Synthesis with Yosys and the kit's RVT libraries at the slow corner gives 53,468 cells and 8,142 flip-flops,
-against the plan's 20,000 cells (`make cells`).
+configuration from the delay table, and it flags a centre set from one edge. On the block figures of this tree the whole training took 67.2, 45.1 and 50.4 µs at tt, ss and ff (model
+bench, runs mb2), and at most 116 µs in any case of the logic bench, against 250 µs. The logic bench runs 32
+cases: among them a step time-out with no data, a short sweep time-out, DFE bypass entered and left after
+training, a start written during training, two cases where calibration cannot succeed, which check that the
+rest of training runs to its end, a duty error of 21 ps at ss with 2 ps of detector offset (code within 0.16
+of a step of the ideal), a duty error beyond the range (range_end set, training completes), and eight cases
+at ff with the clock path's fixed delay stepped across one UI, each centred within 0.015 UI or flagged from
+one edge. 31 pass; delay_ff_eighth1 misses its threshold expectation (7.45 mV) and stands as a listed miss
+(doc/failures.md 5.25). The logic bench's corner figures keep the delay tables of runs mb4 with duty figures
+assumed by model/synth_figures.py, as their files say. Synthesis with Yosys and the kit's RVT libraries at
+the slow corner gives 54,598 cells and 8,330 flip-flops, against the plan's 20,000 cells (`make cells`).
 
 The whole logic, its register port included, runs on the received word clock. When that clock stops,
 training and the registers hold and no time-out fires, and there is no status bit for it. A training with a
@@ -465,68 +477,85 @@ STATUS holds the bits below. In each 6-bit step field, bit 0 is the offset step 
 The link model (model/) is C++ around the Verilated training logic for all sixteen bits. It runs bit by bit:
 the logic's tx_d bits enter each bit's history, the bus voltage at each phase's sampling instant is the sum of
 the victim's pulse response and both neighbours' crosstalk, and seventeen slicers a bit decide with their
-offsets, trim law and thresholds taken from the string taps, through the loop-unrolled selection. Its figures
-come from block decks that the model bench (scripts/model.py) runs at the corner: the pulse and crosstalk
-responses at the slicer bus through tx_ser41, tx_drv, the package and a copy of rx_bit in which one candidate
-slicer a phase is simulated and controlled sources repeat its pin currents and decision for the other three
-(model_pulse), the clock path's delay and phase errors behind the clock lane on the clock rails' bump and
-grid supply with the other fifteen leaves' current, read at the far end of each leaf route (model_clock), the
-clock path's mismatch over eight fixed seeds (model_phase), the hand-off with the next phases and the retimer
-as load (model_handoff), the string taps (model_taps), the delay table at the clock rails' mean supply with
-the fine range at every coarse code (model_dly), and the slicer's offset, trim law and clk to q from halving
-searches (model_slicer). model_dly runs rx_dly's delay stages and load gates with the code latches and
-decoder left out and each load gate's ramp driven from the rail that its code settles to, and times its lines
-from the saved waveforms; bench/rx_dly.sp covers the whole cell.
+offsets, trim law and thresholds taken from the string taps, through the loop-unrolled selection. The duty
+detector is its equation: p0 to p90 is one UI plus the measured duty error plus the code's steps from 32,
+compared with p90 to p180 plus the detector's offset, which changes sign with chop, and p90 and p270 move
+with the trained duty code. Its figures come from block decks that the model bench (scripts/model.py) runs at
+the corner: the pulse and crosstalk responses at the slicer bus through tx_ser41, tx_drv, the package and a
+copy of rx_bit in which one candidate slicer a phase is simulated and controlled sources repeat its pin
+currents and decision for the other three (model_pulse), the clock path's delay, phase errors and duty error
+behind the clock lane on the clock rails' bump and grid supply with the other fifteen leaves' current, read
+at the far end of each leaf route (model_clock), the duty corrector's step and the detector's decision point
+(model_duty), the hand-off with the next phases and the retimer as load (model_handoff), the string taps
+(model_taps), the delay table at the clock rails' mean supply with the fine range at every coarse code
+(model_dly), and the slicer's offset, trim law and clk to q from halving searches (model_slicer).
+
+Three decks that feed the timing margin alone cost about 10 CPU minutes a corner, so they run outside CI
+(`make clock-table`) at the delay code that training finds, and bench/clock_table.json keeps their figures
+with a hash of every cell and deck that they read; the model bench refuses a row whose files have changed.
+They are the whole clock path's mismatch over eight fixed seeds (model_phase: the clock lane's serialiser and
+driver, a lumped package line, rx_term, rx_ckbuf, rx_dly, rx_dcc, rx_div4p with rx_dcd, rx_div2g, rx_cktree
+and rx_ckloc, 15 mV on every device, each seed's duty code from the duty step's rule), the clock path's
+jitter with the sixteen bits switching worst-case on the bump-map rails (model_jitter), and the slicer's
+aperture, the 10 to 90 % width of its sampled weight of a 4 ps pulse swept across the clock edge
+(model_aperture).
 
 The model states the noise and jitter below, because ngspice's devices are silent in transient. They enter
-the bit-by-bit run and the statistical eye alike.
+the bit-by-bit run and the statistical eye alike, except the last four, which only the statistical eye takes.
 
 | Parameter | Value | Source |
 |---|---|---|
 | input-referred noise | 1.5 mV rms, Gaussian | stated |
 | random jitter, RX clock path and TX | 0.3 ps rms, Gaussian | stated |
-| deterministic jitter beyond ISI and crosstalk | 0.05 UI p-p, dual Dirac, also in the eye for the lane comparison | stated, the supply-induced share of the timing budget |
-| supply-induced clock jitter beyond that | not modelled | lane at ss under worst-case switching: lp0 moves 2.2 ps rms, not from the clock rails (doc/failures.md 4.21) |
-| phase mismatch of dividers, tree and rx_ckloc | worst over eight seeds, taken whole off one side | model_phase deck, 15 mV per device |
-| quadrature error of each phase | measured, per phase | model_clock deck |
+| deterministic jitter beyond ISI and crosstalk | 0.05 UI p-p, dual Dirac | stated |
+| quadrature error of each phase | measured, per phase, at the trained duty code | model_clock, model_duty |
+| residual slicer offset of each phase | mean over 20 seeds: +0.2 to +10.5 mV on p0 to p180, −5.0 to −6.7 mV on p270 | offset bench runs offset4 (bench/offset_residuals.txt) |
+| clock path mismatch after the sweep's centring | 3-sigma over dies of sixteen bits and four phases, shared by phase in proportion to its sigma, off each side | model_phase |
+| clock jitter under worst-case switching | three times the worst leaf phase's rms, off each side | model_jitter |
+| slicer aperture | half of it off each side | model_aperture |
 | supply noise on the bus | not modelled | |
-| leaf-to-leaf skew | 0 | rx_cktree bench: under 0.04 ps |
-| threshold and vmon settling | 12 ns and 24 ns first order | rx_vref bench |
 | bits switching | 16, both neighbours of every bit | |
 
 The thresholds row compares the adapted thresholds of every bit with an exhaustive search that sweeps each
 threshold over the 64 taps (continued past the string's ends in its own steps) with 2^15 bits a tap and keeps
 the centre of the error-free range, and takes the worst. The search runs on 127 windows of the post-training
-record, 4 UI apart with the same noise draws, and the row is their median, so it does not move with the
-record's start or with register reads after training; the spread of the windows is printed beside it. The timing margin is read on the worse side of each
-bit's statistical eye at an estimated BER of 1e-12, with every phase's error and the one-sided mismatch, and
-the worst bit is taken. It is an estimate, with the noise and jitter above. The figures below come from the
-model bench of this tree at each corner (runs mb4-tt, mb4-ss and mb4-ff, `python3 scripts/model.py CORNER`,
-schematic block decks, model).
+record, 4 UI apart with the same noise draws, and the row is their median; the spread of the windows is
+printed beside it. The timing margin is read on the nearer side of each phase's own statistical eye of each
+bit at an estimated BER of 1e-12, less the terms above, and the worst is taken. When a seed of the mismatch
+deck passes no clock, the margin over dies is that of a closed eye (−0.5 UI), and the survivors' figure is
+printed beside it. The figures below come from the model bench of this tree at each corner (runs mb2-tt,
+mb2-ss and mb2-ff, `python3 scripts/model.py CORNER`, schematic block decks and the clock table's rows,
+model).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training, reset to trained (µs) | 46.1 | 68.7 | 51.4 | 250 |
+| training, reset to trained (µs) | 67.2 | 45.1 | 50.4 | 250 |
 | threshold error against the exhaustive search, median of 127 windows (mV) | 4.73 | 4.50 | 4.97 | 5 |
-| spread of the threshold error over the windows (mV) | 0.0002 | 4.49 | 0.0001 | |
-| timing margin at 1e-12, worse side (UI) | 0.236 | 0.198 | 0.239 | 0.2 |
-| clock-path mismatch, worst of eight seeds (ps) | 4.14 | 5.70 | 2.98 | |
+| timing margin at 1e-12 (UI) | 0.090 | −0.5 (survivors −0.026) | −0.043 | 0.2 |
+| worst bit, phase | 0, p180 | 12, p270 | 8, p270 | |
+| room to the 1e-12 edge, nearer side (ps) | 20.29 | 19.79 | 7.45 | |
+| sampling point against the 1e-12 eye's centre (ps) | 0.10 | −1.13 | −6.82 | |
+| mismatch after centring, 3 sigma (ps) | 6.69 | 10.96 | 4.74 | |
+| phase sigma p0 / p90 / p180 / p270 (ps) | 1.49 / 1.45 / 1.93 / 1.93 | 1.82 / 2.40 / 2.97 / 3.49 | 1.00 / 1.12 / 1.37 / 1.38 | |
+| worst single seed, half its leaf spread (ps) | 3.06 | 5.35 | 2.12 | |
+| mismatch seeds that pass no clock | 0 of 8 | 6 of 8 | 0 of 8 | |
+| clock jitter, worst leaf rms / p-p (ps) | 1.15 / 3.41 | 1.37 / 5.45 | 0.67 / 2.42 | |
+| slicer aperture (ps) | 9.10 | 12.69 | 6.82 | |
 | hand-off, settled to 10 % (ps) | 39.0 | 50.4 | 31.4 | 62.5 |
-| clock delay at code (0, 0), launch to far leaf, within one 4 UI period after the pulse's flight (ps) | 337.9 | 114.2 | 372.2 | |
-| clock rails' mean supply under the other leaves' load (mV) | 691.7 | 657.1 | 725.2 | |
-| delay code (coarse, fine) | 2, 12 | 2, 25 | 2, 18 | |
-| errors after training, 539,520 bits | 0 | 0 | 0 | |
+| delay code (coarse, fine), duty code | 2, 9, 31 | 2, 16, 25 | 2, 23, 31 | |
 
 A tap is 4.73, 4.49 and 4.97 mV at tt, ss and ff, and the logic places every threshold within one tap of the
-exhaustive search's centre, so the row is met at every corner. The timing margin misses at ss, by 0.002 UI.
-It takes the clock path's mismatch whole off one side, but the mismatch deck gives rx_ckbuf, rx_dly and the
-clock lane none, and the statistical eye carries no term for the lp edge spread that the lane shows under
-worst-case switching (section 4), so the figure is not yet the whole margin.
+exhaustive search's centre, so the row is met at every corner. The timing margin misses at every corner
+(doc/failures.md 5.30 gives the terms and what is left). With both neighbours' coupling scaled by 0.5, 1 and
+2 (crosstalk pulses scaled, exact for the linear channel), the margin of the earlier count moved from 0.261
+to 0.236 and 0.108 UI at tt and from 0.219 to 0.198 and 0.183 UI at ss, and the eye width at tt from 52.4 to
+50.9 and 44.7 ps (model, figures of runs mb4); a doubled coupling costs about 0.13 UI at tt.
 
 A short bit-by-bit run proves no low error rate, and the 1e-12 figure is the statistical eye's estimate.
 The training trace at ss (below) shows the delay sweep, adaptation, the re-sweep and the re-trim, and the
-bathtub is that of the worst of the sixteen bits at ss. Both come from the model bench's ss figures of this
-tree (run mb4-ss, model, `bedeye_model train --trace --bathtub`, drawn by model/plot_training.py and
+bathtub is that of the worst bit and phase at ss, before the terms taken off each side (the survivors'
+one-sided loss, 21.4 ps, is noted in its file). Both come from the model bench's ss figures of this tree
+(run mb2-ss, model, `bedeye_model train --trace --bathtub`, drawn by model/plot_training.py and
 model/plot_bathtub.py). The model simulates 6.4 Mbit/s across sixteen bits
 with the logic in the loop (`make -C model benchmark`, tt figures).
 
@@ -536,7 +565,7 @@ with the logic in the loop (`make -C model benchmark`, tt figures).
 ## 10 Energy
 
 The lane bench splits each die supply into the bit's own parts and the parts shared by the group of sixteen,
-and divides the shared power by sixteen. At tt under worst-case switching (run lane6-tt) the transmit bit, its own divider included, drew
+and divides the shared power by sixteen. At tt under worst-case switching (run lane6-tt of the tree before the duty corrector; run lane2-tt of this tree gives the same 0.252 pJ/bit) the transmit bit, its own divider included, drew
 2.80 mW (0.175 pJ/bit), the receive bit 0.47 mW on vdd_rx and its rx_ckloc 0.39 mW on vdd_ck (0.054 pJ/bit
 together), and the shared transmit and receive parts 2.96 and 2.96 mW (0.023 pJ/bit after division),
 0.252 pJ/bit in all against 0.9. The rx_cktree cell holds the
@@ -576,12 +605,14 @@ would take about 65 minutes of wall time.
 ## 12 Open items
 
 Every row, block, bench and fault not yet met or built stands in signoff/pending with its figure, and CI
-prints the list. The binding rows among them are the timing margin at ss (0.198 UI, section 9), the slicer
-offsets after trim (a 24 mV bound, section 7 and doc/failures.md 3.26) and the six rows of the logic's
-OpenROAD flow, which is not built, with its layout fault. The other items are the slicer's trim range, the
-delay line's coarse step and range at ff and ck8's duty, the driver at the two passive crossings and the
-other blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count and the clock path's
-jitter that the timing margin does not count. The stretch rows are printed by the same CI run and gate
+prints the list. The binding rows among them are the timing margin (0.090, −0.5 and −0.043 UI at tt, ss and
+ff, section 9 and doc/failures.md 5.30), the slicer offsets after trim (a 24 mV bound, section 7 and
+doc/failures.md 3.26), the duty corrector's block rows (p0 to p90 up to 64.48 ps at tt and ff, and seeds
+that lose the clock at ss) and the six rows of the logic's OpenROAD flow, which is not built, with its layout
+fault. The other items are the corrector's range at ss, the detector's offsets read from transient points
+rather than operating points, the slicer's trim range, the driver at the two passive crossings and the other
+blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count, the logic bench's one
+listed miss, and the clock table's missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
 nothing: at 20 Gb/s and tt the lane made 2 errors of 127 with an eye of 119.0 mV, and with doubled wires it
 made 7 errors at tt (eye 128.9 mV) and none at ff (141.6 mV), while ss stops at the hand-off deck (doc/failures.md
 4.15 and 4.23).

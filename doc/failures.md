@@ -463,6 +463,15 @@ otherwise.
     and its threshold lines' noise against vss_rx as a dual Dirac in place of the stated deterministic
     jitter, which makes it about 5 % pessimistic at ss.
 
+26. **Clock still settling in the compared bits at ss.** With rx_dcc and the heavier rx_dly, the receive clock
+    path at ss takes longer to settle after reset: lp0's first edge in the compared window (bit 9) lies 0.26
+    UI from the grid that its later edges keep, so the eye's bit assignment by rounding put it on its
+    neighbour's bit and the eye held 126 samples (run lane2-ss, stopped). Each phase's edges now take their
+    bits from the settled last edge and whole cycles before it. The same edge sets the ss lp0 spread (3.31 ps
+    rms, 16.7 ps p-p) and p0's eye (118.5 mV against 133 to 143 mV on the other phases); without the first
+    eight compared bits the eye is 125.3 mV (run lane3-ss). Releasing the receive reset earlier would move
+    the settling out of the window, not tried in this pass.
+
 ## 5 Logic and model
 
 1. **Word domain never reset.** The word clock is stopped in reset and rst_n started low with no edge, so
