@@ -63,7 +63,11 @@ mismatch seeds lose their clock in rx_ckbuf, rx_dly and the duty corrector (doc/
 The slicer offsets after trim miss because the one-sided trim runs out for a sixth to a third of the slicers
 (24 mV is a bound), the duty corrector's rows miss by up to 0.5 ps at tt and ff and lose seeds at ss, and the
 flow is not built. All of these stand in signoff/pending with their figures. The doubled wire loads and the
-20 Gb/s rate are stretch rows, printed by the same run and gating nothing.
+20 Gb/s rate are stretch rows, printed by the same run and gating nothing. In the CI run of 72153ab the lane at 20 Gb/s and tt
+made 4 errors of 127 (eye 62.1 mV), and with doubled wires it made 18 errors at tt (eye 134.7 mV) and none at
+ff (129.1 mV), while ss stops at the hand-off deck (doc/failures.md 4.15 and 4.23). That CI run, in a fresh
+clone, ended SIGNOFF OPEN with every failing item on the pending list, caught its three faults and used 178.1
+CPU minutes.
 
 ## 2 Use
 

@@ -577,30 +577,27 @@ tree's share of a bit at 0.047 pJ/bit against the plan's 0.08.
 ## 11 CPU time
 
 The CPU time of each bench and fault run is given below against the plan's CI budget, from one CI run on the
-8-core machine (`bash .ci/run` in a fresh clone of commit 6df9e24, CI=true and an empty HOME; 27.4 minutes of
-wall time, the spec check 1,234 s and the faults 303 s). The whole run, timed from outside, used 123.6 CPU
-minutes. The lane, model and offset figures are the benches' own CPU sums, which count every run they start,
-and the block rows are the decks' own figures; the rest is estimated from single runs.
+8-core machine (`bash .ci/run` in a fresh clone of commit 72153ab, CI=true and an empty HOME; 36.8 minutes of
+wall time, the spec check 1,536 s and the faults 362 s). The whole run, timed from outside, used 178.1 CPU
+minutes. The lane, model, offset and duty figures are the benches' own CPU sums, which count every run they
+start, and the block rows are the decks' own figures; the rest is the remainder of the outside figure.
 
-| Bench | Runs | CPU minutes a run | Total | Plan's total |
-|---|---|---|---|---|
-| lane: model decks without the mismatch deck, training, transmit run, 182 UI | 7 (ss at doubled wires stops at the hand-off deck) | 9.9 to 12.5 | 68.8 | 77 |
-| model: block decks, training, search, statistical eye | 6 (tt and ss at doubled wires stop early) | 2.6 to 3.2 | about 14 | 24 |
-| offset: 20 seeds of 17 slicers | 3 | 8.3 to 9.3 | 26.3 | 36 |
-| block rows (tx_drv, rx_dfemux ring, rx_clock_reset) | 9 | 0.03 to 0.9 | 2.9 | 18 |
-| logic (21 cases) and reset | 2 | about 1 and 0.2 | about 1.2 | 3 |
-| flow | 0 | not built | 0 | 15 |
-| faults: model row (3 corners of the model bench), driver (3 corners of tx_drv), logic (two builds, 3 cases) | 7 | | about 9.5 | 26 |
-| model build and unit tests | 1 | about 3 | about 3 | |
-| total | | | about 126 | 199 |
+| Bench | Runs | CPU minutes a run | Total |
+|---|---|---|---|
+| lane: model decks without the clock table, training, transmit run, 182 UI | 7 (ss at doubled wires stops at the hand-off deck) | 13.3 to 15.8 | 89.2 |
+| model: block decks, training, search, statistical eye on the clock table | 6 (ss at doubled wires stops early) | 2.9 to 3.9 | 17.2 |
+| offset: 20 seeds of 17 slicers | 3 | 10.2 to 11.1 | 31.7 |
+| duty: law, detector and eight seeds at their codes | 3 | 5.8 to 6.0 | 17.8 |
+| block rows (tx_drv, rx_dfemux ring, rx_clock_reset) | 9 | 0.03 to 1.1 | 3.5 |
+| faults: model row (3 corners of the model bench) | 3 | 2.8 to 3.2 | 9.1 |
+| logic (32 cases), reset, driver and logic faults, builds and unit tests | | | 9.6 |
+| total | | | 178.1 |
 
-The model fault's three model bench runs took 7.5 CPU minutes (150.7, 144.5 and 157.1 s) and caught the
-thresholds row at every corner (24.5, 23.3 and 25.7 mV against 5). The PRBS run takes 2.35 to 3.00 CPU s a
-UI, over the plan's 2.5 at tt and ff (signoff/pending, lane-cpu). The CPU figures of sections 4 and 9 come
-from runs outside CI on a machine shared with other simulations. After this CI run the phase mismatch deck's
-measured cycle at doubled wires was moved back to where the leaf edges settle (doc/failures.md 5.23), so
-the model runs at doubled wires no longer stop early and add about 4 CPU minutes. On 2 cores the same CI
-would take about 65 minutes of wall time.
+The clock table's decks (the whole path's mismatch, the jitter and the aperture) cost 10.0 to 10.8 CPU minutes
+a corner and run outside CI (`make clock-table`, section 9); CI checks that the table matches the cells and
+decks it was made from. The model fault's three runs caught the thresholds row at every corner (25.7, 23.3
+and 24.5 mV against 5). The PRBS run takes 2.9 to 3.7 CPU s a UI, over the plan's 2.5 (signoff/pending,
+lane-cpu). On 2 cores the same CI would take about 90 minutes of wall time.
 
 ## 12 Open items
 
@@ -613,6 +610,7 @@ fault. The other items are the corrector's range at ss, the detector's offsets r
 rather than operating points, the slicer's trim range, the driver at the two passive crossings and the other
 blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count, the logic bench's one
 listed miss, and the clock table's missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
-nothing: at 20 Gb/s and tt the lane made 2 errors of 127 with an eye of 119.0 mV, and with doubled wires it
-made 7 errors at tt (eye 128.9 mV) and none at ff (141.6 mV), while ss stops at the hand-off deck (doc/failures.md
-4.15 and 4.23).
+nothing. In the CI run of 72153ab the lane at 20 Gb/s and tt made 4 errors of 127 with an eye of 62.1 mV; with
+doubled wires the lane made 18 errors at tt (eye 134.7 mV) and none at ff (129.1 mV), the model gave a timing
+margin of −0.5 UI at tt (a mismatch seed loses its clock) and −0.034 UI at ff with hand-offs of 50.4 and
+41.8 ps, and ss stops at the hand-off deck (doc/failures.md 4.15 and 4.23).

@@ -393,6 +393,9 @@ otherwise.
     lane with doubled wires made 7 errors of 127 at tt with an eye of 128.9 mV and none at ff (141.6 mV),
     and ss still stops at the hand-off deck. The tt errors come with the eye open at the slicer inputs, so
     they arise in the decision path after the slicers; they are not traced yet.
+    In the CI run of 72153ab the lane with doubled wires made 18 errors at tt (eye 134.7 mV) and none at ff
+    (129.1 mV), and ss still stops at the hand-off deck.
+
 16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
     and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
     about 10 mV below the board while the fifteen other receivers draw their 40.5 mA through the bumps and
@@ -447,6 +450,8 @@ otherwise.
     seeded aggressors (eye 114.0 mV). The eye is open where the errors occur, so they arise after the
     slicers, in the 50 ps hand-off of the DFE mux or in the retimer, under the supply that the fifteen other
     receivers now draw with the lane bit's own data; not traced.
+    In the CI run of 72153ab, with the duty corrector and the longer delay line, it made 4 errors with an eye
+    of 62.1 mV; at 20 Gb/s the clock path's added delay and the corrector's law were not characterised.
 
 24. **Clock trace between shields.** The clock trace now runs between two package traces grounded at each
     die (vss_tx on the TX die, vss_ck on the RX die) in place of two data neighbours, so the clock's crossings
