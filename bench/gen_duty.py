@@ -39,6 +39,17 @@ LADDER_B = G_SHAPER * G_DAC / (G_SHAPER + G_DAC) / _DENOM
 
 RULE = "* " + "=" * 77
 
+# supplies, update strobe and reset of the path and law decks, and the pad clock
+SOURCES = [
+    "Vdd      vdd      0   {vdd}",
+    "Vss      vss      0   0",
+    "Rhi      vdd      hi  1",
+    "Vupd     upd      0   pwl(0 {vdd} 100p {vdd} 115p 0)",
+    "Vrst     rsts     0   pwl(0 0 {trst} 0 {trst+15p} {vdd})",
+    "Rrst     rsts     rst_n 200",
+]
+CLOCK_SOURCE = "Vclk     clks     0   pulse({2*padmid-swing} {2*padmid+swing} 50p {edge} {edge} {ui-edge} {2*ui})"
+
 
 def banner(name, text):
     return ["* " + "-" * 77, f"* {name:<18}{text}", "* " + "-" * 77,
@@ -160,15 +171,9 @@ def path_deck():
         RULE,
         "* supplies, update strobe, reset and the clock at the pad",
         RULE,
-        "Vdd      vdd      0   {vdd}",
-        "Vss      vss      0   0",
-        "Rhi      vdd      hi  1",
-        "Vupd     upd      0   pwl(0 {vdd} 100p {vdd} 115p 0)",
-        "Vrst     rsts     0   pwl(0 0 {trst} 0 {trst+15p} {vdd})",
-        "Rrst     rsts     rst_n 200",
+        *SOURCES,
         "* The 50 ohm source and the pad's termination halve the source's levels.",
-        "Vclk     clks     0   pulse({2*padmid-swing} {2*padmid+swing} 50p {edge} {edge}"
-        " {ui-edge} {2*ui})",
+        CLOCK_SOURCE,
         "",
         "* copy 0 has no mismatch, copies 1 to 8 carry the seeded draws",
     ]
@@ -311,14 +316,8 @@ def law_deck():
         ".param tstep  = 0.9n",
         f".param skew   = {CARRY_SKEW_PS}p",
         "",
-        "Vdd      vdd      0   {vdd}",
-        "Vss      vss      0   0",
-        "Rhi      vdd      hi  1",
-        "Vupd     upd      0   pwl(0 {vdd} 100p {vdd} 115p 0)",
-        "Vrst     rsts     0   pwl(0 0 {trst} 0 {trst+15p} {vdd})",
-        "Rrst     rsts     rst_n 200",
-        "Vclk     clks     0   pulse({2*padmid-swing} {2*padmid+swing} 50p {edge} {edge}"
-        " {ui-edge} {2*ui})",
+        *SOURCES,
+        CLOCK_SOURCE,
         "Rsrc     clks     pad      50",
         "Vchop    chop     vss      {chop*vdd}",
     ]

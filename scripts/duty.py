@@ -415,14 +415,7 @@ def main(argv=None):
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build/run/duty" / tag).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = rundir / "header.spice"
-        netlist = rundir / "cells.spice"
-        sr.write_header(header, args.corner, overrides)
-        sr.write_netlist(netlist)
+    header, netlist = sr.corner_files(rundir, args.corner, overrides)
     try:
         figures, cpu, details = bench(rundir, header, netlist)
     except (DutyError, sr.SimError, subprocess.TimeoutExpired) as err:

@@ -727,10 +727,6 @@ JITTER_START_CYCLES = 9
 JITTER_STOP_CYCLES = 25
 JITTER_DATA_EDGE_PS = 15.0
 JITTER_MIN_EDGES = 15
-# The switched loads of rx_dly slow its edges, and with them the supply and
-# crosstalk gain of the path, so the jitter is read at the top of coarse step
-# 2, where the training has placed every bit at every corner.
-JITTER_CODE = {"coarse": 2, "fine": 31}
 
 
 def jitter_sources(gbps, vdd, tck0_ps):
@@ -757,11 +753,12 @@ def jitter_sources(gbps, vdd, tck0_ps):
     return lines
 
 
-def jitter_code_lines(code=None):
+def jitter_code_lines(code):
     """Binary delay code lines of model_jitter.sp, rising with the supply,
-    and the settled levels of rx_dly's load gates for the code."""
+    and the settled levels of rx_dly's load gates for the code. The switched
+    loads slow rx_dly's edges and raise the path's supply and crosstalk gain,
+    so the deck runs at the code that training finds."""
     import lane
-    code = code or JITTER_CODE
     lines = ["* delay code and its load gates"]
     for net, level in lane.delay_code_levels(code, None).items():
         lines.append(f"Vcode_{net} {net} 0 " + ("pwl(0 0 200p {vdd})" if level else "0"))

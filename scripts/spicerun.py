@@ -172,6 +172,18 @@ def run_deck(deck, rundir, header, netlist, extra=(), expect=()):
     return figures
 
 
+def corner_files(rundir, corner, overrides):
+    """The corner header and cell netlist: signoff's when it sets them, else
+    written into rundir for the corner and overrides."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    header = rundir / "header.spice"
+    netlist = rundir / "cells.spice"
+    write_header(header, corner, overrides)
+    write_netlist(netlist)
+    return header, netlist
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a bench deck at a corner")
     parser.add_argument("deck")
@@ -186,14 +198,7 @@ def main(argv=None):
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / deck.stem / tag).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
 
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = rundir / "header.spice"
-        netlist = rundir / "cells.spice"
-        write_header(header, args.corner, overrides)
-        write_netlist(netlist)
+    header, netlist = corner_files(rundir, args.corner, overrides)
     try:
         figures = run_deck(deck, rundir, header, netlist, support_files())
     except (SimError, subprocess.TimeoutExpired) as err:

@@ -623,7 +623,7 @@ otherwise.
     follows the name.
 29. **Clock jitter against the delay code.** At ss lp0 moves 0.97 ps rms at code (0, 0) and about 2.5 ps at
     (2, 25), because the switched loads slow rx_dly's edges and raise its supply and crosstalk gain. The jitter
-    deck reads at code (2, 31), the top of coarse step 2.
+    deck first read at a fixed code (2, 31); it now runs at the delay code that training finds.
 
 30. **Timing margin (not met, third attempt).** This attempt counts the margin whole and changes the clock
     path to hold its phase: the mismatch deck covers the whole path, a duty corrector with a chopped
