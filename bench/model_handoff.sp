@@ -53,9 +53,21 @@ Vpsel    psel  0  pwl(0 0 {th+per+tsl-tedge} 0 {th+per+tsl} {vdd} {th+2*per+tsl-
 +                 {th+2*per+tsl} 0 {th+3*per+tsl-tedge} 0 {th+3*per+tsl} {vdd}
 +                 {th+4*per+tsl-tedge} {vdd} {th+4*per+tsl} 0)
 Xprev    vdd vdd 0 0 0 0 vdd psel 0 dm1p dm1pb vdd vdd 0 rx_dfemux
-Rrtp     dm1p  dm1  {462*wire_scale}
-Crtpa    dm1p  0    {0.9f*wire_scale}
-Crtpb    dm1   0    {0.9f*wire_scale}
+
+* d270 on M4, west 25 um past the p90 mux's dm2 and 12.5 um on to dm1 of the
+* mux under test, and 25 um into the retimer
+Rpt0     dm1p  pt1  {253.75*wire_scale}
+Cpt0     pt1   0    {2.25f*wire_scale}
+Rpt1     pt1   pt90 {253.75*wire_scale}
+Cpt1     pt90  0    {2.25f*wire_scale}
+Rpt2     pt90  pt2  {126.9*wire_scale}
+Cpt2     pt2   0    {1.125f*wire_scale}
+Rpt3     pt2   dm1  {126.9*wire_scale}
+Cpt3     dm1   0    {1.125f*wire_scale}
+Rpr0     dm1p  pr1  {253.75*wire_scale}
+Cpr0     pr1   0    {2.25f*wire_scale}
+Rpr1     pr1   prt  {253.75*wire_scale}
+Cpr1     prt   0    {2.25f*wire_scale}
 Vdm2     dm2i  0  pwl(0 0 {th+3*per-2*ui-tedge} 0 {th+3*per-2*ui} {vdd})
 Xdm2     dm2i  dm2  vdd 0 bench_inv nfin=3
 
@@ -64,13 +76,23 @@ Xdm2     dm2i  dm2  vdd 0 bench_inv nfin=3
 * =============================================================================
 Xdut     h11 h10 h01 h00 dm1 dm2 0 0 0 dh dhb lp0 vdut 0 rx_dfemux
 
-* 10 um route to the next two muxes and the retimer
-Rrth     dh    dhw  {462*wire_scale}
-Crtha    dh    0    {0.9f*wire_scale}
-Crthb    dhw   0    {0.9f*wire_scale}
-Xnx1     0 vdd vdd 0 dhw 0 0 0 0 nx1 nx1b lp90  vdd 0 rx_dfemux
-Xnx2     0 vdd vdd 0 0 dhw 0 0 0 nx2 nx2b lp180 vdd 0 rx_dfemux
-Xrt      dhw 0 0 0 0 lp0 lp90 lp180 lp270 r0 r1 r2 r3 rm vdd 0 rx_retime
+* d0 on M4, east 12.5 um to the p90 mux's dm1 and 12.5 um on to the p180
+* mux's dm2, and 25 um into the retimer
+Rht0     dh    ht1  {126.9*wire_scale}
+Cht0     ht1   0    {1.125f*wire_scale}
+Rht1     ht1   ht90 {126.9*wire_scale}
+Cht1     ht90  0    {1.125f*wire_scale}
+Rht2     ht90  ht2  {126.9*wire_scale}
+Cht2     ht2   0    {1.125f*wire_scale}
+Rht3     ht2   ht180 {126.9*wire_scale}
+Cht3     ht180 0    {1.125f*wire_scale}
+Rhr0     dh    hr1  {253.75*wire_scale}
+Chr0     hr1   0    {2.25f*wire_scale}
+Rhr1     hr1   hrt  {253.75*wire_scale}
+Chr1     hrt   0    {2.25f*wire_scale}
+Xnx1     0 vdd vdd 0 ht90 pt90 0 0 0 nx1 nx1b lp90  vdd 0 rx_dfemux
+Xnx2     0 vdd vdd 0 0 ht180 0 0 0 nx2 nx2b lp180 vdd 0 rx_dfemux
+Xrt      hrt 0 0 prt 0 lp0 lp90 lp180 lp270 r0 r1 r2 r3 rm vdd 0 rx_retime
 
 * =============================================================================
 * analysis

@@ -89,25 +89,62 @@ Vs3_00 s3_00i 0 pwl(0 {vdd} {t0+7*ui+tsl-tedge} {vdd} {t0+7*ui+tsl} 0 {t0+15*ui+
 Xs3_00 s3_00i s3_00 vdd 0 bench_inv
 
 * muxes, dm1 from the phase before and dm2 from two before
-Xm0 s0_11 s0_10 s0_01 s0_00 d3w d2w 0 0 0 d0 db0 lp0 vmux 0 rx_dfemux
-Xm1 s1_11 s1_10 s1_01 s1_00 d0w d3w 0 0 0 d1 db1 lp90 vmux 0 rx_dfemux
-Xm2 s2_11 s2_10 s2_01 s2_00 d1w d0w 0 0 0 d2 db2 lp180 vmux 0 rx_dfemux
-Xm3 s3_11 s3_10 s3_01 s3_00 d2w d1w 0 0 0 d3 db3 lp270 vmux 0 rx_dfemux
+Xm0 s0_11 s0_10 s0_01 s0_00 d3_m1 d2_m2 0 0 0 d0 db0 lp0 vmux 0 rx_dfemux
+Xm1 s1_11 s1_10 s1_01 s1_00 d0_m1 d3_m2 0 0 0 d1 db1 lp90 vmux 0 rx_dfemux
+Xm2 s2_11 s2_10 s2_01 s2_00 d1_m1 d0_m2 0 0 0 d2 db2 lp180 vmux 0 rx_dfemux
+Xm3 s3_11 s3_10 s3_01 s3_00 d2_m1 d1_m2 0 0 0 d3 db3 lp270 vmux 0 rx_dfemux
 
-* 10 um route to the next muxes and the retimer
-Rrt0 d0 d0w {462*wire_scale}
-Crt0a d0 0 {0.9f*wire_scale}
-Crt0b d0w 0 {0.9f*wire_scale}
-Rrt1 d1 d1w {462*wire_scale}
-Crt1a d1 0 {0.9f*wire_scale}
-Crt1b d1w 0 {0.9f*wire_scale}
-Rrt2 d2 d2w {462*wire_scale}
-Crt2a d2 0 {0.9f*wire_scale}
-Crt2b d2w 0 {0.9f*wire_scale}
-Rrt3 d3 d3w {462*wire_scale}
-Crt3a d3 0 {0.9f*wire_scale}
-Crt3b d3w 0 {0.9f*wire_scale}
-Xrt d0w d1w d2w d3w 0 lp0 lp90 lp180 lp270 r0 r1 r2 r3 rm vdd 0 rx_retime
+* decision routes as in rx_bit: 12.5 um of M4 a phase along the mux row, 25 um
+* down into the retimer
+Rd0em10 d0 d0em1_1 {126.9*wire_scale}
+Cd0em10 d0em1_1 0 {1.125f*wire_scale}
+Rd0em11 d0em1_1 d0_m1 {126.9*wire_scale}
+Cd0em11 d0_m1 0 {1.125f*wire_scale}
+Rd0em20 d0_m1 d0em2_1 {126.9*wire_scale}
+Cd0em20 d0em2_1 0 {1.125f*wire_scale}
+Rd0em21 d0em2_1 d0_m2 {126.9*wire_scale}
+Cd0em21 d0_m2 0 {1.125f*wire_scale}
+Rd0rt0 d0 d0rt_1 {253.8*wire_scale}
+Cd0rt0 d0rt_1 0 {2.25f*wire_scale}
+Rd0rt1 d0rt_1 d0_rt {253.8*wire_scale}
+Cd0rt1 d0_rt 0 {2.25f*wire_scale}
+Rd1em10 d1 d1em1_1 {126.9*wire_scale}
+Cd1em10 d1em1_1 0 {1.125f*wire_scale}
+Rd1em11 d1em1_1 d1_m1 {126.9*wire_scale}
+Cd1em11 d1_m1 0 {1.125f*wire_scale}
+Rd1em20 d1_m1 d1em2_1 {126.9*wire_scale}
+Cd1em20 d1em2_1 0 {1.125f*wire_scale}
+Rd1em21 d1em2_1 d1_m2 {126.9*wire_scale}
+Cd1em21 d1_m2 0 {1.125f*wire_scale}
+Rd1rt0 d1 d1rt_1 {253.8*wire_scale}
+Cd1rt0 d1rt_1 0 {2.25f*wire_scale}
+Rd1rt1 d1rt_1 d1_rt {253.8*wire_scale}
+Cd1rt1 d1_rt 0 {2.25f*wire_scale}
+Rd2em10 d2 d2em1_1 {126.9*wire_scale}
+Cd2em10 d2em1_1 0 {1.125f*wire_scale}
+Rd2em11 d2em1_1 d2_m1 {126.9*wire_scale}
+Cd2em11 d2_m1 0 {1.125f*wire_scale}
+Rd2wm20 d2 d2wm2_1 {253.8*wire_scale}
+Cd2wm20 d2wm2_1 0 {2.25f*wire_scale}
+Rd2wm21 d2wm2_1 d2_m2 {253.8*wire_scale}
+Cd2wm21 d2_m2 0 {2.25f*wire_scale}
+Rd2rt0 d2 d2rt_1 {253.8*wire_scale}
+Cd2rt0 d2rt_1 0 {2.25f*wire_scale}
+Rd2rt1 d2rt_1 d2_rt {253.8*wire_scale}
+Cd2rt1 d2_rt 0 {2.25f*wire_scale}
+Rd3wm20 d3 d3wm2_1 {253.8*wire_scale}
+Cd3wm20 d3wm2_1 0 {2.25f*wire_scale}
+Rd3wm21 d3wm2_1 d3_m2 {253.8*wire_scale}
+Cd3wm21 d3_m2 0 {2.25f*wire_scale}
+Rd3wm10 d3_m2 d3wm1_1 {126.9*wire_scale}
+Cd3wm10 d3wm1_1 0 {1.125f*wire_scale}
+Rd3wm11 d3wm1_1 d3_m1 {126.9*wire_scale}
+Cd3wm11 d3_m1 0 {1.125f*wire_scale}
+Rd3rt0 d3 d3rt_1 {253.8*wire_scale}
+Cd3rt0 d3rt_1 0 {2.25f*wire_scale}
+Rd3rt1 d3rt_1 d3_rt {253.8*wire_scale}
+Cd3rt1 d3_rt 0 {2.25f*wire_scale}
+Xrt d0_rt d1_rt d2_rt d3_rt 0 lp0 lp90 lp180 lp270 r0 r1 r2 r3 rm vdd 0 rx_retime
 
 * -----------------------------------------------------------------------------
 * Hand-off, force and decision delay
@@ -131,9 +168,21 @@ Xh00  vdd   h00 vdd 0 bench_inv nfin=2
 * dm1 comes from a forced mux, the same output stage as the phase before
 Vpsel  psel  0 pwl(0 {0} {th+1*4*ui+30p-tedge} {0} {th+1*4*ui+30p} {vdd} {th+2*4*ui+30p-tedge} {vdd} {th+2*4*ui+30p} {0} {th+3*4*ui+30p-tedge} {0} {th+3*4*ui+30p} {vdd} {th+4*4*ui+30p-tedge} {vdd} {th+4*4*ui+30p} {0} {th+9*4*ui+30p-tedge} {0} {th+9*4*ui+30p} {vdd})
 Xprev  vdd vdd 0 0 0 0 vdd psel 0 dm1p dm1pb vdd vdd 0 rx_dfemux
-Rrtp   dm1p dm1 {462*wire_scale}
-Crtpa  dm1p 0 {0.9f*wire_scale}
-Crtpb  dm1  0 {0.9f*wire_scale}
+* d270's route, west 25 um past the p90 mux's dm2 and 12.5 um on to this dm1,
+* and 25 um into the retimer
+Rpt0   dm1p pt1  {253.75*wire_scale}
+Cpt0   pt1  0    {2.25f*wire_scale}
+Rpt1   pt1  pt90 {253.75*wire_scale}
+Cpt1   pt90 0    {2.25f*wire_scale}
+Rpt2   pt90 pt2  {126.9*wire_scale}
+Cpt2   pt2  0    {1.125f*wire_scale}
+Rpt3   pt2  dm1  {126.9*wire_scale}
+Cpt3   dm1  0    {1.125f*wire_scale}
+Rpr0   dm1p pr1  {253.75*wire_scale}
+Cpr0   pr1  0    {2.25f*wire_scale}
+Rpr1   pr1  prt  {253.75*wire_scale}
+Cpr1   prt  0    {2.25f*wire_scale}
+Xprt   prt  vdd 0 bench_rtload
 Vdm2   dm2i  0 pwl(0 {0} {th+3*4*ui-2*ui-tedge} {0} {th+3*4*ui-2*ui} {vdd} {th+9*4*ui-2*ui-tedge} {vdd} {th+9*4*ui-2*ui} {0})
 Xdm2   dm2i dm2 vdd 0 bench_inv nfin=3
 * force and selects are static levels, so they move while the latch is closed
@@ -143,13 +192,23 @@ Vsel0  sel0  0 pwl(0 {0} {th+5*4*ui-2*ui-tedge} {0} {th+5*4*ui-2*ui} {vdd} {th+6
 
 Xdut  h11 h10 h01 h00 dm1 dm2 force sel1 sel0 dh dhb ckh vdut 0 rx_dfemux
 
-* load: next phase mux on dm1, the one after on dm2, the retimer
-Rrth  dh dhw {462*wire_scale}
-Crtha dh  0 {0.9f*wire_scale}
-Crthb dhw 0 {0.9f*wire_scale}
-Xnx1  0 vdd vdd 0 dhw 0 0 0 0 nx1 nx1b ckl vdd 0 rx_dfemux
-Xnx2  0 vdd vdd 0 0 dhw 0 0 0 nx2 nx2b ckl vdd 0 rx_dfemux
-Xnrt  dhw vdd 0 bench_rtload
+* load: d0's route, east 12.5 um to the next phase's dm1 and 12.5 um on to the
+* dm2 of the one after, and 25 um into the retimer
+Rht0  dh    ht1   {126.9*wire_scale}
+Cht0  ht1   0     {1.125f*wire_scale}
+Rht1  ht1   ht90  {126.9*wire_scale}
+Cht1  ht90  0     {1.125f*wire_scale}
+Rht2  ht90  ht2   {126.9*wire_scale}
+Cht2  ht2   0     {1.125f*wire_scale}
+Rht3  ht2   ht180 {126.9*wire_scale}
+Cht3  ht180 0     {1.125f*wire_scale}
+Rhr0  dh    hr1   {253.75*wire_scale}
+Chr0  hr1   0     {2.25f*wire_scale}
+Rhr1  hr1   hrt   {253.75*wire_scale}
+Chr1  hrt   0     {2.25f*wire_scale}
+Xnx1  0 vdd vdd 0 ht90 pt90 0 0 0 nx1 nx1b ckl vdd 0 rx_dfemux
+Xnx2  0 vdd vdd 0 0 ht180 0 0 0 nx2 nx2b ckl vdd 0 rx_dfemux
+Xnrt  hrt vdd 0 bench_rtload
 
 .tran 0.5p {max(th+4*ui*11,t0+44*ui)} uic
 

@@ -29,6 +29,11 @@ PROBES = (("txbit", "tx"), ("txsh", "tx"), ("rxbit", "rx"), ("rxck", "ck"), ("rx
 BUS_ROW = ("bus_1", "bus_2", "bus", "bus_3", "bus_end")
 BUS_OF_PHASE = {"0": "bus_1", "90": "bus_2", "180": "bus_3", "270": "bus_end"}
 
+# DFE decisions on M4: one rx_dfemux beside each phase group at the group pitch,
+# and a drop of up to 25 um from each into rx_retime
+MUX_PITCH_UM = 12.5
+RETIME_DROP_UM = 25.0
+
 
 def ports_of(path, name):
     text = Path(path).read_text()
@@ -94,6 +99,34 @@ def centre_fed(row, length_um, ohm_per_um):
     half = length_um / 2
     lines = rc_path(f"{row[middle]}w", west, half, ohm_per_um)
     return lines + rc_path(f"{row[middle]}e", east, half, ohm_per_um)
+
+
+def decision_routes(phases=PHASES, pitch_um=MUX_PITCH_UM, drop_um=RETIME_DROP_UM):
+    """Routes of each decision d<k> from its mux to dm1 of the next phase, dm2
+    of the one after and rx_retime, two RC sections a run. Returns the element
+    lines and, per phase, the nets that its mux reads as dm1 and dm2 and that
+    the retimer reads as its decision."""
+    count = len(phases)
+    if count < 3 or len(set(phases)) != count:
+        raise ValueError("the decision ring needs three or more distinct phases")
+    lines, dm1, dm2, retime = [], {}, {}, {}
+    for i, k in enumerate(phases):
+        taps = {(i + 1) % count: ("m1", dm1, phases[(i + 1) % count]),
+                (i + 2) % count: ("m2", dm2, phases[(i + 2) % count])}
+        for side, ahead in (("e", lambda j: j > i), ("w", lambda j: j < i)):
+            node, where = f"d{k}", i
+            for j in sorted((j for j in taps if ahead(j)), key=lambda j: abs(j - i)):
+                label, table, reader = taps[j]
+                tap = f"d{k}_{label}"
+                route, _ = rc_line(f"d{k}{side}{label}", node, tap,
+                                   pitch_um * abs(j - where), M4_OHM_PER_UM, 2)
+                lines += route
+                table[reader] = tap
+                node, where = tap, j
+        route, _ = rc_line(f"d{k}rt", f"d{k}", f"d{k}_rt", drop_um, M4_OHM_PER_UM, 2)
+        lines += route
+        retime[k] = f"d{k}_rt"
+    return lines, dm1, dm2, retime
 
 
 # -----------------------------------------------------------------------------
@@ -168,20 +201,25 @@ def rx_bit():
     out.append("")
 
     out.append("* loop-unrolled selection, d(k-1) and d(k-2) steer phase k")
-    for i, k in enumerate(PHASES):
-        prev1 = PHASES[(i - 1) % 4]
-        prev2 = PHASES[(i - 2) % 4]
+    routes, dm1, dm2, retime = decision_routes()
+    for k in PHASES:
         nets = {f"s{c}": f"s{c}_{k}" for c in CANDIDATES}
-        nets.update({"dm1": f"d{prev1}", "dm2": f"d{prev2}", "force": "force",
+        nets.update({"dm1": dm1[k], "dm2": dm2[k], "force": "force",
                      "sel1": "sel1", "sel0": "sel0", "d": f"d{k}", "db": f"db{k}",
                      "ck": f"lp{k}", "vdd": "vdd", "vss": "vss"})
         out.append(place(f"mux{k}", "rx_dfemux", nets))
     out.append("")
 
+    out.append("* decision routes along the mux row and down into the retimer")
+    out += routes
+    lines, _ = rc_line("mrt", "m", "m_rt", RETIME_DROP_UM, M4_OHM_PER_UM, 2)
+    out += lines
+    out.append("")
+
     out.append("* retimer and demultiplexers")
-    nets = {"d0": "d0", "d1": "d90", "d2": "d180", "d3": "d270", "m": "m",
-            "r0": "r0", "r1": "r1", "r2": "r2", "r3": "r3", "rm": "rm",
-            "vdd": "vdd", "vss": "vss"}
+    nets = {f"d{i}": retime[k] for i, k in enumerate(PHASES)}
+    nets.update({"m": "m_rt", "r0": "r0", "r1": "r1", "r2": "r2", "r3": "r3", "rm": "rm",
+                 "vdd": "vdd", "vss": "vss"})
     nets.update({f"lp{k}": f"lp{k}" for k in PHASES})
     out.append(place("retime", "rx_retime", nets))
     for stream in ("0", "1", "2", "3", "m"):

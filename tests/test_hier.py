@@ -111,6 +111,52 @@ def test_route_helpers_refuse_bad_rows():
         hier.rc_path("x", ["a", "b", "a"], 10.0, 20.3)
 
 
+# DFE decision routes of rx_bit
+
+M4_OHM = 20.3
+WIRE_FF = 0.18
+
+
+def decision_caps(text, k):
+    """Wire capacitance of every section on decision d<k>'s routes."""
+    return sum(c for name, _, _, c in elements(text, "C") if name.startswith(f"Cd{k}"))
+
+
+def test_decision_routes_follow_the_mux_row():
+    text = hier.rx_bit()
+    # muxes at 12.5 um pitch in phase order, so d270 runs back over three
+    # positions to p0 and d180 back over two to the p0 mux's dm2
+    for k, m1_um, m2_um in (("0", 12.5, 25), ("90", 12.5, 25), ("180", 12.5, 25),
+                            ("270", 37.5, 25)):
+        ohms = ohms_from(text, f"d{k}")
+        assert ohms[f"d{k}_m1"] == pytest.approx(M4_OHM * m1_um, rel=1e-3)
+        assert ohms[f"d{k}_m2"] == pytest.approx(M4_OHM * m2_um, rel=1e-3)
+        assert ohms[f"d{k}_rt"] == pytest.approx(M4_OHM * 25, rel=1e-3)
+    # total wire on each decision: 50 um, or 62.5 um where the two taps lie on
+    # opposite sides (d180) or the trunk passes the dm2 tap (d270)
+    for k, length in (("0", 50), ("90", 50), ("180", 62.5), ("270", 62.5)):
+        assert decision_caps(text, k) == pytest.approx(WIRE_FF * length, rel=1e-3)
+
+
+def test_decision_taps_reach_the_right_inputs():
+    placed = instances(hier.rx_bit())
+    for i, k in enumerate(hier.PHASES):
+        mux = placed[f"Xmux{k}"][1]
+        assert mux["d"] == f"d{k}"
+        assert mux["dm1"] == f"d{hier.PHASES[(i - 1) % 4]}_m1"
+        assert mux["dm2"] == f"d{hier.PHASES[(i - 2) % 4]}_m2"
+        assert placed["Xretime"][1][f"d{i}"] == f"d{k}_rt"
+    assert placed["Xretime"][1]["m"] == "m_rt"
+    assert placed["Xmon"][1]["q"] == "m"
+
+
+def test_decision_routes_refuse_bad_rings():
+    with pytest.raises(ValueError):
+        hier.decision_routes(("0", "90"))
+    with pytest.raises(ValueError):
+        hier.decision_routes(("0", "90", "0", "270"))
+
+
 # duty corrector and detector in lane_top
 
 def instances(text):
