@@ -244,7 +244,7 @@ def deck_text(nominal=False):
         ".param rdata  = 200",
         "",
         "* clock pin loads of the bit's blocks, as in model_clock.sp",
-        ".param slicer=0.45f mux=0.65f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f",
+        ".param slicer=0.45f mux=0.4f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f",
         "",
         *standin,
         rule,

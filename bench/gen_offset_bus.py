@@ -18,7 +18,7 @@ RULE = "* " + "-" * 77
 SECTION = "* " + "=" * 77
 
 # pin loads on the leaf clock lines besides the slicers, as in model_phase.sp
-CLOCK_PINS = {"0": "0.65f+1.0f", "90": "0.65f+0.5f", "180": "0.65f+1.0f", "270": "0.65f+0.5f"}
+CLOCK_PINS = {"0": "0.4f+1.0f", "90": "0.4f+0.5f", "180": "0.4f+1.0f", "270": "0.4f+0.5f"}
 CLOCK_EDGE_PS = 12.0
 
 
@@ -92,10 +92,12 @@ def rig():
         lines.append(row(f"X{name}", o.BUS_OF[phase],
                          f"{o.REF_OF[name]} lp{phase} {trims} q_{name} qb_{name} vdd vss rx_slicer"))
     lines.append("")
-    lines.append("* each output drives one mux or retimer input")
+    lines.append("* each candidate output drives one mux input, and the monitor's q runs 25 um")
+    lines.append("* to a retimer input")
     for name in o.SLICERS:
-        lines += [row(f"Cq_{name}", f"q_{name}", "vss", "{0.5f+0.15f*wire_scale}"),
-                  row(f"Cqb_{name}", f"qb_{name}", "vss", "{0.5f+0.15f*wire_scale}")]
+        load = "{0.5f+4.5f*wire_scale}" if name == "mon" else "{1.3f+0.15f*wire_scale}"
+        lines += [row(f"Cq_{name}", f"q_{name}", "vss", load),
+                  row(f"Cqb_{name}", f"qb_{name}", "vss", "{1.3f+0.15f*wire_scale}")]
     return lines
 
 

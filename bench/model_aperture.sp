@@ -47,8 +47,8 @@ Rref   refs   ref  {5k*rscale}
 Cref   ref    vss  {0.5p*cscale}
 Rclk   ckdrv  clk  {200*rscale}
 Xdut   in ref clk vss vss vss vss vss vdd q qb vdd vss rx_slicer
-Cq     q      vss  {0.5f+0.15f*wire_scale}
-Cqb    qb     vss  {0.5f+0.15f*wire_scale}
+Cq     q      vss  {1.3f+0.15f*wire_scale}
+Cqb    qb     vss  {1.3f+0.15f*wire_scale}
 Cx     x      vss  {cx}
 Rx     x      vss  1e15
 Bx     vss    x    i={-cx*s0/(twin+wedge) * pow(0.5, floor((time-tfirst-tclk)/(2*tclk)))

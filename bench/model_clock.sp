@@ -17,7 +17,7 @@ model clock path bench
 * edge at tt (rx_ckloc bench). Each leaf route copies rx_bit's own (two M4
 * sections of 507.5 ohm and 4.5 fF) with every pin at its far end, where the
 * slicers sample.
-.param slicer=0.45f mux=0.65f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
+.param slicer=0.45f mux=0.4f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
 
 .subckt bench_leaf a far vss cpin=1f
 R1       a    m    {507.5*wire_scale}

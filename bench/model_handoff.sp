@@ -11,7 +11,7 @@ model hand-off bench
 * scripts/model.py finds the four hand-offs from th
 .param th    = 250p
 .param rck   = {100*rscale}
-.param tstop = {th + 5*per}
+.param tstop = {th + 6*per}
 
 .subckt bench_inv a y vdd vss nfin=1
 Nbp      y  a  vdd vdd pmos_rvt l=20n nfin={nfin}
@@ -40,9 +40,10 @@ Rlp270   lp270s  lp270  {rck}
 * candidates and previous decisions
 * =============================================================================
 * Candidates s11 = 0, s10 = 1, s01 = 1 and s00 = 0, through inverters as strong
-* as a slicer output. dm1 toggles tsl into each of cycles 1 to 4 from a forced
-* mux held open, the same output stage as the phase before. dm2 falls before
-* cycle 3, so the four hand-offs are s01 to s11, s11 to s01, s00 to s10 and s10
+* as a slicer output. dm1 toggles tsl into cycles 1, 2, 4 and 5 from a forced
+* mux held open, the same output stage as the phase before. dm2 falls as cycle
+* 2 closes, and the mux takes it when cycle 3 opens, so that cycle carries no
+* dm1 edge. The four hand-offs are s01 to s11, s11 to s01, s00 to s10 and s10
 * to s00.
 Xh11     vdd   h11 vdd 0 bench_inv nfin=2
 Xh10     0     h10 vdd 0 bench_inv nfin=2
@@ -50,8 +51,8 @@ Xh01     0     h01 vdd 0 bench_inv nfin=2
 Xh00     vdd   h00 vdd 0 bench_inv nfin=2
 
 Vpsel    psel  0  pwl(0 0 {th+per+tsl-tedge} 0 {th+per+tsl} {vdd} {th+2*per+tsl-tedge} {vdd}
-+                 {th+2*per+tsl} 0 {th+3*per+tsl-tedge} 0 {th+3*per+tsl} {vdd}
-+                 {th+4*per+tsl-tedge} {vdd} {th+4*per+tsl} 0)
++                 {th+2*per+tsl} 0 {th+4*per+tsl-tedge} 0 {th+4*per+tsl} {vdd}
++                 {th+5*per+tsl-tedge} {vdd} {th+5*per+tsl} 0)
 Xprev    vdd vdd 0 0 0 0 vdd psel 0 dm1p dm1pb vdd vdd 0 rx_dfemux
 
 * d270 on M4, west 25 um past the p90 mux's dm2 and 12.5 um on to dm1 of the

@@ -103,7 +103,7 @@ Xtree    p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b vdd_ck vss_ck rx_cktr
 Xloc     t0 t90 t180 t270 tc2 tc2b lp0 lp90 lp180 lp270 lc2 lc2b vdd_loc vss_ck rx_ckloc
 
 * pin loads as in model_clock.sp
-.param slicer=0.45f mux=0.65f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
+.param slicer=0.45f mux=0.4f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
 Xlp0     lp0   lp0_far   vss_rx bench_leaf cpin={5*slicer + mux + retime_a}
 Xlp90    lp90  lp90_far  vss_rx bench_leaf cpin={4*slicer + mux + retime_b}
 Xlp180   lp180 lp180_far vss_rx bench_leaf cpin={4*slicer + mux + retime_a}

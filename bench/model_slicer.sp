@@ -48,8 +48,8 @@ Rref   refs   ref  {5k*rscale}
 Cref   ref    vss  {0.5p*cscale}
 Rclk   ckdrv  clk  {200*rscale}
 Xdut   in ref clk t0 t1 t2 t3 t4 t5 q qb vdd vss rx_slicer
-Cq     q      vss  {0.5f+0.15f*wire_scale}
-Cqb    qb     vss  {0.5f+0.15f*wire_scale}
+Cq     q      vss  {1.3f+0.15f*wire_scale}
+Cqb    qb     vss  {1.3f+0.15f*wire_scale}
 
 * Rx only gives x a path for the operating point.
 Cx     x      vss  {cx}
@@ -71,8 +71,8 @@ Rref   refs   ref  {5k*rscale}
 Cref   ref    vss  {0.5p*cscale}
 Rclk   ckdrv  clk  {200*rscale}
 Xdut   in ref clk t0 t1 t2 t3 t4 t5 q qb vdd vss rx_slicer
-Cq     q      vss  {0.5f+0.15f*wire_scale}
-Cqb    qb     vss  {0.5f+0.15f*wire_scale}
+Cq     q      vss  {1.3f+0.15f*wire_scale}
+Cqb    qb     vss  {1.3f+0.15f*wire_scale}
 .ends rigtoggle
 
 * =============================================================================

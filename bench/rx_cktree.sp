@@ -11,7 +11,7 @@ rx_cktree bench
 
 * Clock pin loads of rx_slicer, rx_dfemux, rx_retime and rx_demux, taken as the charge
 * each pin draws on a rising edge at tt and rounded up. They do not scale with cscale.
-.param slicer=0.45f mux=0.65f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
+.param slicer=0.45f mux=0.4f retime_a=1.0f retime_b=0.5f demux_a=0.35f demux_b=0.45f
 
 .subckt bench_m4 a b vss
 R1      a  m   {20.3*12.5*wire_scale}

@@ -157,16 +157,18 @@ Rckh  ckhs  ckh {100*rscale}
 Vckl  ckls  0 pulse(0 {vdd} {th-tck/2} {tck} {tck} {2*ui-tck} {4*ui})
 Rckl  ckls  ckl {100*rscale}
 
-* candidates s11 = 0 until cycle 10, s10 = 1, s01 = 1, s00 = 0, through inverters
+* candidates s11 = 0 until cycle 11, s10 = 1, s01 = 1, s00 = 0, through inverters
 * as strong as a slicer output
-Vh11  h11i  0 pwl(0 {vdd} {th+10*4*ui+tsl-tedge} {vdd} {th+10*4*ui+tsl} 0)
+Vh11  h11i  0 pwl(0 {vdd} {th+11*4*ui+tsl-tedge} {vdd} {th+11*4*ui+tsl} 0)
 Xh11  h11i  h11 vdd 0 bench_inv nfin=2
 Xh10  0     h10 vdd 0 bench_inv nfin=2
 Xh01  0     h01 vdd 0 bench_inv nfin=2
 Xh00  vdd   h00 vdd 0 bench_inv nfin=2
 
-* dm1 comes from a forced mux, the same output stage as the phase before
-Vpsel  psel  0 pwl(0 {0} {th+1*4*ui+30p-tedge} {0} {th+1*4*ui+30p} {vdd} {th+2*4*ui+30p-tedge} {vdd} {th+2*4*ui+30p} {0} {th+3*4*ui+30p-tedge} {0} {th+3*4*ui+30p} {vdd} {th+4*4*ui+30p-tedge} {vdd} {th+4*4*ui+30p} {0} {th+9*4*ui+30p-tedge} {0} {th+9*4*ui+30p} {vdd})
+* dm1 comes from a forced mux, the same output stage as the phase before. It
+* toggles in cycles 1, 2, 4 and 5; dm2 falls as cycle 2 closes, and the mux
+* takes it when cycle 3 opens, which carries no dm1 edge.
+Vpsel  psel  0 pwl(0 {0} {th+1*4*ui+30p-tedge} {0} {th+1*4*ui+30p} {vdd} {th+2*4*ui+30p-tedge} {vdd} {th+2*4*ui+30p} {0} {th+4*4*ui+30p-tedge} {0} {th+4*4*ui+30p} {vdd} {th+5*4*ui+30p-tedge} {vdd} {th+5*4*ui+30p} {0} {th+10*4*ui+30p-tedge} {0} {th+10*4*ui+30p} {vdd})
 Xprev  vdd vdd 0 0 0 0 vdd psel 0 dm1p dm1pb vdd vdd 0 rx_dfemux
 * d270's route, west 25 um past the p90 mux's dm2 and 12.5 um on to this dm1,
 * and 25 um into the retimer
@@ -183,12 +185,12 @@ Cpr0   pr1  0    {2.25f*wire_scale}
 Rpr1   pr1  prt  {253.75*wire_scale}
 Cpr1   prt  0    {2.25f*wire_scale}
 Xprt   prt  vdd 0 bench_rtload
-Vdm2   dm2i  0 pwl(0 {0} {th+3*4*ui-2*ui-tedge} {0} {th+3*4*ui-2*ui} {vdd} {th+9*4*ui-2*ui-tedge} {vdd} {th+9*4*ui-2*ui} {0})
+Vdm2   dm2i  0 pwl(0 {0} {th+3*4*ui-2*ui-tedge} {0} {th+3*4*ui-2*ui} {vdd} {th+10*4*ui-2*ui-tedge} {vdd} {th+10*4*ui-2*ui} {0})
 Xdm2   dm2i dm2 vdd 0 bench_inv nfin=3
 * force and selects are static levels, so they move while the latch is closed
-Vforce force 0 pwl(0 {0} {th+5*4*ui-2*ui-tedge} {0} {th+5*4*ui-2*ui} {vdd} {th+9*4*ui-2*ui-tedge} {vdd} {th+9*4*ui-2*ui} {0})
-Vsel1  sel1  0 pwl(0 {0} {th+5*4*ui-2*ui-tedge} {0} {th+5*4*ui-2*ui} {vdd} {th+7*4*ui-2*ui-tedge} {vdd} {th+7*4*ui-2*ui} {0})
-Vsel0  sel0  0 pwl(0 {0} {th+5*4*ui-2*ui-tedge} {0} {th+5*4*ui-2*ui} {vdd} {th+6*4*ui-2*ui-tedge} {vdd} {th+6*4*ui-2*ui} {0} {th+7*4*ui-2*ui-tedge} {0} {th+7*4*ui-2*ui} {vdd} {th+8*4*ui-2*ui-tedge} {vdd} {th+8*4*ui-2*ui} {0})
+Vforce force 0 pwl(0 {0} {th+6*4*ui-2*ui-tedge} {0} {th+6*4*ui-2*ui} {vdd} {th+10*4*ui-2*ui-tedge} {vdd} {th+10*4*ui-2*ui} {0})
+Vsel1  sel1  0 pwl(0 {0} {th+6*4*ui-2*ui-tedge} {0} {th+6*4*ui-2*ui} {vdd} {th+8*4*ui-2*ui-tedge} {vdd} {th+8*4*ui-2*ui} {0})
+Vsel0  sel0  0 pwl(0 {0} {th+6*4*ui-2*ui-tedge} {0} {th+6*4*ui-2*ui} {vdd} {th+7*4*ui-2*ui-tedge} {vdd} {th+7*4*ui-2*ui} {0} {th+8*4*ui-2*ui-tedge} {0} {th+8*4*ui-2*ui} {vdd} {th+9*4*ui-2*ui-tedge} {vdd} {th+9*4*ui-2*ui} {0})
 
 Xdut  h11 h10 h01 h00 dm1 dm2 force sel1 sel0 dh dhb ckh vdut 0 rx_dfemux
 
@@ -210,7 +212,7 @@ Xnx1  0 vdd vdd 0 ht90 pt90 0 0 0 nx1 nx1b ckl vdd 0 rx_dfemux
 Xnx2  0 vdd vdd 0 0 ht180 0 0 0 nx2 nx2b ckl vdd 0 rx_dfemux
 Xnrt  hrt vdd 0 bench_rtload
 
-.tran 0.5p {max(th+4*ui*11,t0+44*ui)} uic
+.tran 0.5p {max(th+4*ui*12,t0+44*ui)} uic
 
 * -----------------------------------------------------------------------------
 * Hand-off
@@ -218,28 +220,28 @@ Xnrt  hrt vdd 0 bench_rtload
 
 .meas tran ho_a trig v(dm1) val='vdd/2' cross=1 td='th+1*4*ui' targ v(dh) val='vdd/2' fall=1 td='th+1*4*ui+40p'
 .meas tran ho_b trig v(dm1) val='vdd/2' cross=1 td='th+2*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+2*4*ui+40p'
-.meas tran ho_c trig v(dm1) val='vdd/2' cross=1 td='th+3*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+3*4*ui+40p'
-.meas tran ho_d trig v(dm1) val='vdd/2' cross=1 td='th+4*4*ui' targ v(dh) val='vdd/2' fall=1 td='th+4*4*ui+40p'
+.meas tran ho_c trig v(dm1) val='vdd/2' cross=1 td='th+4*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+4*4*ui+40p'
+.meas tran ho_d trig v(dm1) val='vdd/2' cross=1 td='th+5*4*ui' targ v(dh) val='vdd/2' fall=1 td='th+5*4*ui+40p'
 .meas tran handoff_ps param='1e12*max(max(ho_a,ho_b),max(ho_c,ho_d))'
 
 * settled within 10 % of the rail
 .meas tran hs_a trig v(dm1) val='vdd/2' cross=1 td='th+1*4*ui' targ v(dh) val='0.1*vdd' fall=1 td='th+1*4*ui+40p'
 .meas tran hs_b trig v(dm1) val='vdd/2' cross=1 td='th+2*4*ui' targ v(dh) val='0.9*vdd' rise=1 td='th+2*4*ui+40p'
-.meas tran hs_c trig v(dm1) val='vdd/2' cross=1 td='th+3*4*ui' targ v(dh) val='0.9*vdd' rise=1 td='th+3*4*ui+40p'
-.meas tran hs_d trig v(dm1) val='vdd/2' cross=1 td='th+4*4*ui' targ v(dh) val='0.1*vdd' fall=1 td='th+4*4*ui+40p'
+.meas tran hs_c trig v(dm1) val='vdd/2' cross=1 td='th+4*4*ui' targ v(dh) val='0.9*vdd' rise=1 td='th+4*4*ui+40p'
+.meas tran hs_d trig v(dm1) val='vdd/2' cross=1 td='th+5*4*ui' targ v(dh) val='0.1*vdd' fall=1 td='th+5*4*ui+40p'
 .meas tran handoff_settle_ps param='1e12*max(max(hs_a,hs_b),max(hs_c,hs_d))'
 
 * -----------------------------------------------------------------------------
 * Force and decision delay
 * -----------------------------------------------------------------------------
 
-.meas tran fv5 find v(dh) at='th+5*4*ui+1.5*ui'
 .meas tran fv6 find v(dh) at='th+6*4*ui+1.5*ui'
 .meas tran fv7 find v(dh) at='th+7*4*ui+1.5*ui'
 .meas tran fv8 find v(dh) at='th+8*4*ui+1.5*ui'
-.meas tran force_errors param='(fv5>vdd/2)+(fv6<vdd/2)+(fv7<vdd/2)+(fv8>vdd/2)'
+.meas tran fv9 find v(dh) at='th+9*4*ui+1.5*ui'
+.meas tran force_errors param='(fv6>vdd/2)+(fv7<vdd/2)+(fv8<vdd/2)+(fv9>vdd/2)'
 * s to d with the latch open, and ck to d when the latch opens on new data
-.meas tran sd trig v(h11) val='vdd/2' rise=1 td='th+10*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+10*4*ui'
+.meas tran sd trig v(h11) val='vdd/2' rise=1 td='th+11*4*ui' targ v(dh) val='vdd/2' rise=1 td='th+11*4*ui'
 .meas tran sd_ps param='sd*1e12'
 .meas tran ckd trig v(ckh) val='vdd/2' rise=1 td='th+3*4*ui-ui' targ v(dh) val='vdd/2' cross=1 td='th+3*4*ui-ui'
 .meas tran ckd_ps param='ckd*1e12'
@@ -297,8 +299,15 @@ Xnrt  hrt vdd 0 bench_rtload
 
 .meas tran imux avg i(Vmux) from='t0+4*ui' to='t0+40*ui'
 .meas tran energy_fj_per_bit param='-imux*vdd*ui*1e15'
-* clock charge in cycle 7, where d does not move at the opening edge
-.meas tran qck integ i(Vckh) from='th+4*ui*7-ui' to='th+4*ui*7+ui'
+* charge into a candidate input, s11 selected and the latch open, for the slicer
+* decks' q load
+Vpin  pin  0 pwl(0 0 200p 0 220p {vdd})
+Xpin  pin 0 0 0 vdd vdd 0 0 0 dpin dpinb vdd vdd 0 rx_dfemux
+.meas tran qpin integ i(Vpin) from=190p to=350p
+.meas tran s_pin_ff param='-qpin/vdd*1e15'
+
+* clock charge in cycle 8, where d does not move at the opening edge
+.meas tran qck integ i(Vckh) from='th+4*ui*8-ui' to='th+4*ui*8+ui'
 .meas tran ck_pin_ff param='-qck/vdd*1e15'
 
 .end

@@ -26,7 +26,7 @@ Vclk   ckdrv  0  pulse(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {tclk/2-tedge} {
 * Rigs: source impedances and next-stage load
 * -----------------------------------------------------------------------------
 * in ramps from cm + start to cm + stop over the run, slowly enough that each decision
-* sees a fixed difference. q and qb each drive one rx_dfemux input (0.5 fF) over 0.15 fF
+* sees a fixed difference. q and qb each drive one rx_dfemux input (1.3 fF) over 0.15 fF
 * of wire.
 .subckt rigramp ckdrv t0 t1 t2 t3 t4 t5 q in ref clk vdd vss cm=0.2 start=-10m stop=10m
 Vin    ins    vss  pwl(0 {cm+start} {tstop} {cm+stop})
@@ -36,8 +36,8 @@ Rref   refs   ref  {5k*rscale}
 Cref   ref    vss  {0.5p*cscale}
 Rclk   ckdrv  clk  {200*rscale}
 Xdut   in ref clk t0 t1 t2 t3 t4 t5 q qb vdd vss rx_slicer
-Cq     q      vss  {0.5f+0.15f*wire_scale}
-Cqb    qb     vss  {0.5f+0.15f*wire_scale}
+Cq     q      vss  {1.3f+0.15f*wire_scale}
+Cqb    qb     vss  {1.3f+0.15f*wire_scale}
 .ends rigramp
 
 * in steps between cm - od and cm + od on alternate cycles, changing while clk is low
@@ -49,8 +49,8 @@ Rref   refs   ref  {5k*rscale}
 Cref   ref    vss  {0.5p*cscale}
 Rclk   ckdrv  clk  {200*rscale}
 Xdut   in ref clk t0 t1 t2 t3 t4 t5 q qb vdd vss rx_slicer
-Cq     q      vss  {0.5f+0.15f*wire_scale}
-Cqb    qb     vss  {0.5f+0.15f*wire_scale}
+Cq     q      vss  {1.3f+0.15f*wire_scale}
+Cqb    qb     vss  {1.3f+0.15f*wire_scale}
 .ends rigtoggle
 
 * -----------------------------------------------------------------------------

@@ -33,8 +33,8 @@ Rref   refs   ref  {5k*rscale}
 Cref   ref    vss  {0.5p*cscale}
 Rclk   ckdrv  clk  {200*rscale}
 Xdut   in ref clk t0 t1 t2 t3 t4 t5 q qb vdd vss rx_slicer
-Cq     q      vss  {0.5f+0.15f*wire_scale}
-Cqb    qb     vss  {0.5f+0.15f*wire_scale}
+Cq     q      vss  {1.3f+0.15f*wire_scale}
+Cqb    qb     vss  {1.3f+0.15f*wire_scale}
 .ends rig
 
 * codes 31, 32 and 33, trim0 first

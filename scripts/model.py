@@ -60,7 +60,7 @@ def clock_settled_s(ui_ps):
 
 # model_handoff.sp timing and the decision each hand-off must leave
 HANDOFF_TH_PS = 250.0
-HANDOFF_EXPECT = {1: 0, 2: 1, 3: 1, 4: 0}
+HANDOFF_EXPECT = {1: 0, 2: 1, 4: 1, 5: 0}
 HANDOFF_BAND = 0.1
 
 # Stated, not simulated: ngspice devices are silent in transient. The random

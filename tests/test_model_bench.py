@@ -380,15 +380,15 @@ def test_with_lines_after_title():
 def handoff_waves(settle_rise=20, settle_fall=30, wrong=False):
     """dm1 toggles 30 ps into each open half cycle; d ramps from 10 ps after dm1
     over the given time to the expected decision."""
-    time = np.arange(0, 1600, 0.25) * PS
+    time = np.arange(0, 1900, 0.25) * PS
     th = model.HANDOFF_TH_PS * PS
     dm1 = np.zeros_like(time)
     dh = np.zeros_like(time)
     level = 0.0
-    for cycle, expect in model.HANDOFF_EXPECT.items():
+    for index, (cycle, expect) in enumerate(model.HANDOFF_EXPECT.items()):
         start = th + 4 * cycle * UI
         t_dm1 = start + 30 * PS
-        dm1 = np.where(time >= t_dm1, VDD * (cycle % 2), dm1)
+        dm1 = np.where(time >= t_dm1, VDD * ((index + 1) % 2), dm1)
         target = (1 - expect if wrong else expect) * VDD
         span = (settle_rise if target > level else settle_fall) * PS
         ramp = np.clip((time - t_dm1 - 10 * PS) / span, 0, 1)
@@ -411,10 +411,10 @@ def test_handoff_from_first_dm1_crossing():
     # dm1 moves 30 ps into each open half cycle and crosses back from 36 to 44 ps. d settles
     # 37 ps after the first crossing, which is the figure; from the last one it would read 23 ps.
     time, dm1, dh, th = handoff_waves(20, 30)
-    for cycle in model.HANDOFF_EXPECT:
+    for index, cycle in enumerate(model.HANDOFF_EXPECT):
         start = th + 4 * cycle * UI
         glitch = (time >= start + 36 * PS) & (time < start + 44 * PS)
-        dm1 = np.where(glitch, VDD * (1 - cycle % 2), dm1)
+        dm1 = np.where(glitch, VDD * (index % 2), dm1)
     assert rising(time, dm1, th).size > len(model.HANDOFF_EXPECT)
     assert model.handoff(time, dm1, dh, VDD, model.HANDOFF_EXPECT, th, UI) == \
         pytest.approx(37 * PS, abs=0.3 * PS)
