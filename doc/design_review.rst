@@ -120,10 +120,11 @@ The cases of the second review, found by reading the plan, are listed in the fol
      - rx_dfemux had no clock, so the four muxes formed an unclocked ring. A decision changed three UI
        after it was made, when the previous phase decided its next bit, while the retimer and the next
        muxes still used it.
-     - rx_dfemux has a phase clock ck and a latch, transparent for the 2 UI while ck is high; the hand-off
-       figure includes the latch. The retimer takes each decision 3 UI after its sampling edge.
-     - rx_dfemux bench: ring_errors 0 over 36 bits at tt, ss and ff; hand-off 29.6, 40.2 and 23.3 ps (50 %),
-       40.9, 55.2 and 33.0 ps settled. Lane at tt: 0 errors in 128 bits.
+     - rx_dfemux has a phase clock ck and latches its selects, transparent for the 2 UI while ck is high; the
+       hand-off figure includes the latch. The retimer takes each decision 3 UI after its sampling edge.
+     - rx_dfemux bench on the floorplan's routes: ring_errors 0 over 36 bits at tt, ss and ff; hand-off 25.8,
+       34.7 and 20.5 ps (50 %), 37.4, 50.0 and 30.3 ps settled. Lane runs lane4-tt, -ss and -ff: 0 errors in
+       127 bits.
    * - R2-2
      - A
      - At ff the fine sweep can lie wholly inside the eye, so no edge is seen and the stored half-width
@@ -482,6 +483,11 @@ lane2-tt, lane2-ss and lane2-ff); the margin figures are the model's.
      - CPU table from the final CI run (datasheet, section 11), open items from signoff/pending, attempts kept
        as failure notes naming the commits that held their patches. The logic's size is left to the flow work.
      - Datasheet sections 11 and 12; logic-cells stays pending.
+   * - R3-17
+     - A
+     - Floorplan decision routes (up to 62.5 µm) push the hand-off past one UI.
+     - Latched selects before a static mux and 20-fin driver; rx_bit and the decks carry the routes.
+     - model_handoff (mb6): 35.5, 46.2, 28.7 ps.
 
 6 Review of the second changed plan
 -----------------------------------

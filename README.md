@@ -29,14 +29,14 @@ subcircuit on the kit's devices, and the lane below is simulated whole, as trans
 ## 1 Results
 
 The lane figures below come from the lane bench (scripts/lane.py) of this tree on the codes that the training
-logic found on the link model at each corner, one run a corner outside CI (runs lane2-tt, lane3-ss and
-lane2-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
+logic found on the link model at each corner, one run a corner outside CI (runs lane4-tt, lane4-ss and
+lane4-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
 supply model drawn from the bump map (datasheet, section 3.1). Every lane figure carries worst-case switching:
 the fifteen other bits switch together, each drawing the lane bit's own measured transmit current and
 returning its termination current through vss, and both neighbours of the data trace carry the complement of
 the victim's data 15 ps ahead of it, the pattern and alignment that close its eye most. Each run compared 127
 bits with those sent, and a run this short proves no low error rate. The model figures come from the link
-model with the training logic in the loop, on block figures measured at each corner (runs mb2-tt, -ss and
+model with the training logic in the loop, on block figures measured at each corner (runs mb6-tt, -ss and
 -ff, datasheet section 9); the timing margin is an estimate from its statistical eye with 1.5 mV rms of
 noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter, each phase's residual slicer offset,
 the clock path's whole mismatch after centring, its jitter under worst-case switching and the slicer's
@@ -45,17 +45,17 @@ aperture.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared, worst-case switching (transistors) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 137.9 | 110.3 | 145.8 |
-| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 8.6 | 3.0 | 10.1 |
-| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.252 | 0.236 | 0.273 |
-| training time, reset to trained (µs, model) | ≤ 250 | 67.2 | 45.1 | 50.4 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 137.7 | 110.0 | 152.0 |
+| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 8.8 | 3.5 | 5.9 |
+| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.255 | 0.239 | 0.276 |
+| training time, reset to trained (µs, model) | ≤ 250 | 67.4 | 45.1 | 72.8 |
 | adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.50 | 4.97 |
-| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.090 | −0.5 | −0.043 |
-| decision hand-off, settled (ps, transistors) | ≤ 62.5 | 39.0 | 50.4 | 31.4 |
+| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.033 | −0.5 | −0.030 |
+| decision hand-off on the floorplan's routes, settled (ps, transistors) | ≤ 62.5 | 35.5 | 46.2 | 28.7 |
 | worst slicer offset after trim, 340 slicers (mV, transistors) | ≤ 8 | 24 | 24 | 24 |
 | p0 to p90 after the duty step, eight mismatch seeds (ps, transistors) | 61.0 to 64.0 | 61.14 to 64.48 | 3 seeds lose the clock | 61.68 to 64.22 |
 | TX die rails against the package, p-p (mV, transistors) | | 305 | 210 | 314 |
-| CPU seconds a simulated bit, PRBS run | | 3.66 | 2.94 | 3.73 |
+| CPU seconds a simulated bit, PRBS run | | 2.59 | 2.38 | 2.58 |
 
 The timing margin, counted whole, misses at every corner: at tt and ff the residual slicer offsets, the
 clock path's mismatch and the slicer's aperture take most of a ±20 ps statistical eye, and at ss six of eight
@@ -63,16 +63,15 @@ mismatch seeds lose their clock in rx_ckbuf, rx_dly and the duty corrector (doc/
 The slicer offsets after trim miss because the one-sided trim runs out for a sixth to a third of the slicers
 (24 mV is a bound), the duty corrector's rows miss by up to 0.5 ps at tt and ff and lose seeds at ss, and the
 flow is not built. All of these stand in signoff/pending with their figures. The doubled wire loads and the
-20 Gb/s rate are stretch rows, printed by the same run and gating nothing. In the CI run of 72153ab the lane at 20 Gb/s and tt
-made 4 errors of 127 (eye 62.1 mV), and with doubled wires it made 18 errors at tt (eye 134.7 mV) and none at
-ff (129.1 mV), while ss stops at the hand-off deck (doc/failures.md 4.15 and 4.23). That CI run, in a fresh
-clone, ended SIGNOFF OPEN with every failing item on the pending list, caught its three faults and used 178.1
-CPU minutes.
+20 Gb/s rate are stretch rows, printed by the same run and gating nothing. In the CI run of 72153ab the lane
+at 20 Gb/s and tt made 4 errors of 127 (eye 62.1 mV). With doubled wires the lane of this tree made 18 errors
+at tt (eye 135.0 mV) and none at ff (129.2 mV), with hand-offs of 46.4 and 40.9 ps, while ss stops at the
+hand-off deck (runs lane4-tt-w2, lane4-ff-w2, mb6-tt-w2 and mb6-ff-w2; doc/failures.md 3.44, 4.15 and 4.23).
 
 ## 2 Use
 
 The first command sets up the project and runs the main job, the transistor lane at the typical corner, which
-takes about 16 CPU minutes and prints its step and the progress of each transient. The second runs the
+takes about 11 CPU minutes and prints its step and the progress of each transient. The second runs the
 tests: the unit tests of the measurements, the package model, the logic and the link model, then `signoff run`
 on every configuration in signoff/.
 
@@ -113,7 +112,7 @@ The lane bench (scripts/lane.py) runs at the corner that it is given, in this or
 2. A transmit run of the lane's TX bit into the package sends the whole stream and then an isolated pulse of
    the victim and of one neighbour. It measures the pad launch time, the victim's and the neighbour's
    responses at the receive pad, and the bit's supply, return and termination currents.
-3. The PRBS7 run of the whole lane (2917 transistors, 182 UI) uses those codes under worst-case switching.
+3. The PRBS7 run of the whole lane (2957 transistors, 182 UI) uses those codes under worst-case switching.
    The fifteen other bits draw fifteen times the lane bit's measured transmit current on the TX die and
    return fifteen times its termination current through vss_rx, and their receivers and rx_ckloc copy the
    lane bit's own currents on vdd_rx and vdd_ck. Both neighbours of the data trace carry the victim's data or

@@ -301,6 +301,28 @@ otherwise.
     settles with about 0.6 ns. The settled tt figures are 59.92 to 63.68 ps against the bench's 61.14 to
     64.48 ps. The bench costs 4.6 to 6.2 CPU minutes a corner; a 3 ps step moved q by up to 1.25 ps and a 4
     ps step stopped ngspice, so neither shortcut was taken.
+44. **Decision routes of the DFE mux.** The floorplan routes each decision along the mux row and down into
+    rx_retime, 50 µm of M4 on d0 and d90 and 62.5 µm on d180 and d270 (d270 runs back 37.5 µm to the p0
+    mux), while rx_bit and the hand-off decks carried a 10 µm route or 0.15 fF. With the routes in the
+    hand-off deck, d settled 64 to 74 ps after dm1 at tt and had not settled when the latch closed at ss
+    (0.65 V held against 0), and ff read 50.8 ps. The mux's output inverter (6 fins) was sized for about 2 fF,
+    and its latch was a clocked stack three devices high behind a 6-fin header and footer. Upsizing that
+    stack and the output (to 8 and 24 fins, header and footer 16) left ss short of its decision, because the
+    three-high stack still took 20 ps and more clock load was needed. rx_dfemux now latches its two selects
+    (a pass gate on dm1 opened by ck and not force, one on dm2 closed by ck itself, each with a keeper), so
+    the mux behind them is a static stack two high of 8 fins into a 20-fin driver. The candidates need no
+    latch because each slicer holds its decision until its phase opens again. With the routes in rx_bit,
+    the hand-off deck and the ring deck, the hand-off settles in 35.5, 46.2 and 28.7 ps at tt, ss and ff
+    (model_handoff). Both hand-off decks now give dm2's change a cycle of its own: the latched select takes
+    it when the next cycle opens, so a dm1 edge in that cycle started from a half-moved output. A candidate
+    input now draws 1.3 fF and the clock pin 0.4 fF at tt (ring deck), against the 0.5 and 0.65 fF that the
+    slicer and clock decks had assumed; they carry the new values, and the clock table was made again.
+    With doubled wires at ss the deck still stops (0.34 V held against 0), because dm1 reaches the mux 82 ps
+    into its 125 ps window behind the doubled route. The lane keeps its rows (runs lane4-tt, -ss and -ff: no
+    error, eyes of 137.7, 110.0 and 152.0 mV, 0.255 pJ/bit at tt), but the timing margin at tt fell from 0.090
+    to 0.033 UI (runs mb6). The bus pulse that the model bench takes through rx_bit moved by up to 0.7 mV in
+    the slicers' kickback at the sampling edges, which alone takes the margin to 0.049 UI with the same delay
+    code, and the lighter clock pins move the clock by 0.2 ps. The row was missed before and stays pending.
 
 ## 4 Lane
 
@@ -394,7 +416,10 @@ otherwise.
     and ss still stops at the hand-off deck. The tt errors come with the eye open at the slicer inputs, so
     they arise in the decision path after the slicers; they are not traced yet.
     In the CI run of 72153ab the lane with doubled wires made 18 errors at tt (eye 134.7 mV) and none at ff
-    (129.1 mV), and ss still stops at the hand-off deck.
+    (129.1 mV), and ss still stops at the hand-off deck. With the DFE mux of entry 3.44 and the decision
+    routes carried, the lane with doubled wires made the same 18 errors at tt (eye 135.0 mV) and none at ff
+    (129.2 mV), with hand-offs of 46.4 and 40.9 ps (runs lane4-tt-w2, -ff-w2, mb6-tt-w2 and -ff-w2), and ss
+    still stops at the hand-off deck, now on dm1's late arrival behind the doubled route.
 
 16. **Timing reference of the model.** The model's clock deck ran the receive clock path on an ideal supply
     and read lp from the tree leaf plus a leaf delay taken with ideal leaf edges. In the lane the RX die sits
