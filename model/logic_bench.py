@@ -13,6 +13,12 @@ which is met when either of its two holds. `listed_miss REASON` marks a case
 whose expectations are known to miss: it is run and printed as LISTED with its
 reason, and counted apart from the failures; a listed case whose model exits
 non-zero is still a failure.
+
+A case runs at noise seed 1 unless it holds `seeds FIRST LAST`: it then runs
+at every seed of that range, each run is judged on every expectation, and a
+miss names its seed. The bench prints threshold_error_worst_mv, the worst
+threshold error over every run of the cases that hold seeds, and leaves it out
+when one of those runs printed none.
 """
 
 import argparse
@@ -20,7 +26,6 @@ import operator
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,7 +45,7 @@ class CaseError(ValueError):
 
 def read_case(path):
     case = {"name": path.stem, "figures": None, "set": [], "apb": [], "apb_at": [], "options": [], "max_us": 300.0,
-            "calibration_failure": False, "expect": [], "note": "", "listed": ""}
+            "calibration_failure": False, "expect": [], "note": "", "listed": "", "seeds": [1], "seeded": False}
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split("#", 1)[0].split()
         if not line:
@@ -68,6 +73,12 @@ def read_case(path):
             case["apb_at"].append((float(values[0]), int(values[1], 0), int(values[2], 0)))
         elif key == "option":
             case["options"].extend(values)
+        elif key == "seeds":
+            if len(values) != 2 or not all(v.isdigit() for v in values) \
+                    or not 1 <= int(values[0]) <= int(values[1]):
+                raise CaseError(f"{where}: seeds takes a first and a last seed, 1 <= FIRST <= LAST")
+            case["seeds"] = list(range(int(values[0]), int(values[1]) + 1))
+            case["seeded"] = True
         elif key == "max_us":
             case["max_us"] = float(values[0])
         elif key == "listed_miss":
@@ -127,10 +138,10 @@ def judge(case, figures, returncode):
 # running
 # -----------------------------------------------------------------------------
 
-def run_case(model, case, work):
-    folder = work / case["name"]
+def run_seed(model, case, seed, folder):
+    """One model run of a case at one noise seed: its figures and exit code."""
     folder.mkdir(parents=True, exist_ok=True)
-    command = [str(model), "train", "--figures", str(case["figures"]), "--seed", "1",
+    command = [str(model), "train", "--figures", str(case["figures"]), "--seed", str(seed),
                "--max-us", f"{case['max_us']:g}", "--trace", str(folder / "trace.csv"), "--no-margin"]
     if case["set"]:
         overlay = folder / "overrides.fig"
@@ -141,12 +152,46 @@ def run_case(model, case, work):
     for us, address, value in case["apb_at"]:
         command += ["--apb-write-at", f"{us:g}:{address:#x}={value:#x}"]
     command += case["options"]
-    start = time.process_time()
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "stdout").write_text(result.stdout)
     (folder / "stderr").write_text(result.stderr)
-    figures = parse_output(result.stdout)
-    return case, judge(case, figures, result.returncode), figures
+    return parse_output(result.stdout), result.returncode
+
+
+def seed_folder(work, case, seed):
+    return work / case["name"] / (f"seed{seed}" if case["seeded"] else "")
+
+
+def gather(case, runs):
+    """A case's misses and figures from its runs, (seed, figures, exit code)
+    each. A seeded case's misses name their seed, its cpu_s is the sum over
+    its runs and is left out when one of them crashed, and its
+    threshold_error_mv is the worst of its runs, left out when one printed
+    none."""
+    if not case["seeded"]:
+        _, figures, returncode = runs[0]
+        return case, judge(case, figures, returncode), figures
+    misses, cpu, errors = [], [], []
+    for seed, figures, returncode in runs:
+        misses += [f"seed {seed}: {m}" for m in judge(case, figures, returncode)]
+        ran = figures if returncode == 0 else {}
+        cpu.append(ran.get("cpu_s"))
+        errors.append(ran.get("threshold_error_mv"))
+    combined = {}
+    if None not in cpu:
+        combined["cpu_s"] = sum(cpu)
+    if None not in errors:
+        combined["threshold_error_mv"] = max(errors)
+    return case, misses, combined
+
+
+def worst_threshold(results):
+    """Worst threshold error over the seeded cases, or None when none ran or
+    one of them has no threshold error."""
+    seeded = [figures for case, _, figures in results if case["seeded"]]
+    if not seeded or any("threshold_error_mv" not in f for f in seeded):
+        return None
+    return max(f["threshold_error_mv"] for f in seeded)
 
 
 def tally(results):
@@ -157,7 +202,7 @@ def tally(results):
     for case, misses, figures in results:
         # Case lines carry no "name = number", so that only the figures below are read.
         cpu = figures.get("cpu_s", float("nan"))
-        crashed = "cpu_s" not in figures or any(m.startswith("model exited") for m in misses)
+        crashed = "cpu_s" not in figures or any("model exited" in m for m in misses)
         if misses and case["listed"] and not crashed:
             listed += 1
             lines.append(f"LISTED {case['name']:22s} {cpu:6.1f} CPU s  " + "; ".join(misses)
@@ -199,8 +244,10 @@ def main(argv=None):
         return 1
 
     args.work.mkdir(parents=True, exist_ok=True)
+    tasks = [(case, seed) for case in cases for seed in case["seeds"]]
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-        results = list(pool.map(lambda c: run_case(args.model, c, args.work), cases))
+        done = list(pool.map(lambda t: run_seed(args.model, t[0], t[1], seed_folder(args.work, *t)), tasks))
+    results = [gather(case, [(seed, *run) for (c, seed), run in zip(tasks, done) if c is case]) for case in cases]
 
     lines, failures, listed, flagged = tally(results)
     for line in lines:
@@ -209,6 +256,12 @@ def main(argv=None):
     print(f"listed_misses = {listed}")
     print(f"cases = {len(cases)}")
     print(f"calibration_failures_flagged = {flagged}")
+    worst = worst_threshold(results)
+    if worst is not None:
+        print(f"threshold_error_worst_mv = {worst:g}")
+    elif any(case["seeded"] for case in cases):
+        print("logic bench: a seeded run printed no threshold error", file=sys.stderr)
+    print(f"seeded_runs = {sum(len(case['seeds']) for case in cases if case['seeded'])}")
     if args.strict and failures:
         print(f"logic bench: {failures} of {len(cases)} cases missed", file=sys.stderr)
         return 1

@@ -409,6 +409,51 @@ def test_listed_miss_counted_apart():
     assert (failures, listed) == (0, 0)
 
 
+def test_seeds_read_as_a_range(tmp_path):
+    case = lb.read_case(write_case(tmp_path, "figures base.fig\nseeds 3 6\nexpect a <= 5\n"))
+    assert case["seeds"] == [3, 4, 5, 6] and case["seeded"]
+    plain = lb.read_case(write_case(tmp_path, "figures base.fig\nexpect a <= 5\n"))
+    assert plain["seeds"] == [1] and not plain["seeded"]
+    for text in ("seeds 3\n", "seeds 6 3\n", "seeds 0 3\n", "seeds 1 x\n", "seeds -1 3\n"):
+        with pytest.raises(lb.CaseError):
+            lb.read_case(write_case(tmp_path, "figures base.fig\nexpect a <= 5\n" + text))
+
+
+def test_seeded_case_takes_the_worst_run():
+    case = {"name": "s", "seeded": True, "listed": "", "calibration_failure": False,
+            "expect": [(("threshold_error_mv", "<=", 5.0),)]}
+    low, high = {"threshold_error_mv": 4.7, "cpu_s": 1.0}, {"threshold_error_mv": 7.1, "cpu_s": 2.0}
+    for runs in ([(1, low, 0), (2, high, 0)], [(1, high, 0), (2, low, 0)]):
+        _, misses, figures = lb.gather(case, runs)
+        assert figures == {"threshold_error_mv": 7.1, "cpu_s": 3.0}
+        assert len(misses) == 1 and misses[0].startswith(f"seed {runs[[r[1] for r in runs].index(high)][0]}: ")
+    other = {"name": "t", "seeded": True, "listed": "", "calibration_failure": False, "expect": case["expect"]}
+    results = [lb.gather(case, [(1, low, 0)]), lb.gather(other, [(1, high, 0)])]
+    assert lb.worst_threshold(results) == 7.1
+    assert lb.worst_threshold(results[::-1]) == 7.1
+    # an unseeded case does not count, and no seeded case gives no figure
+    plain = dict(case, seeded=False)
+    assert lb.worst_threshold([lb.gather(plain, [(1, high, 0)]), results[0]]) == 4.7
+    assert lb.worst_threshold([lb.gather(plain, [(1, high, 0)])]) is None
+
+
+def test_seeded_case_with_a_silent_or_crashed_run_has_no_worst():
+    case = {"name": "s", "seeded": True, "listed": "", "calibration_failure": False,
+            "expect": [(("threshold_error_mv", "<=", 5.0),)]}
+    good = {"threshold_error_mv": 4.7, "cpu_s": 1.0}
+    for bad, code in (({"cpu_s": 1.0}, 0), ({"threshold_error_mv": 1.0, "cpu_s": 1.0}, 3)):
+        result = lb.gather(case, [(1, good, 0), (2, bad, code)])
+        assert "threshold_error_mv" not in result[2]
+        assert lb.worst_threshold([result]) is None
+        assert any(m.startswith("seed 2: ") for m in result[1])
+    crashed = lb.gather(case, [(1, good, 0), (2, {"threshold_error_mv": 1.0, "cpu_s": 1.0}, 3)])
+    _, failures, listed, _ = lb.tally([crashed])
+    assert (failures, listed) == (1, 0)
+    listed_crash = lb.gather(dict(case, listed="known"), [(1, good, 0), (2, {}, 3)])
+    _, failures, listed, _ = lb.tally([listed_crash])
+    assert (failures, listed) == (1, 0)
+
+
 def test_output_parsing():
     out = lb.parse_output("a = 1.5\nnoise\nb = nan\nc = x\nbit 0 s11 = 3\n")
     assert out["a"] == 1.5 and "c" not in out

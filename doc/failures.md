@@ -680,6 +680,14 @@ otherwise.
     smallest. The row stays pending with 0.090 UI at tt as its best figure; attempts one and two are entries
     10 and 15.
 
+31. **Thresholds over noise seeds (not met).** The logic bench ran each case at noise seed 1 alone, where
+    every corner read exactly one tap, with no margin. The seed cases (seeds_tt, seeds_ss and seeds_ff, seeds
+    1 to 30 on the corner cases' figures) read 7.09 mV at tt seeds 2 and 17 and 6.74 mV at ss seeds 2, 14 and
+    18, 1.5 taps off, and every other run one tap (4.73, 4.50 and 4.97 mV). Each edge comes from 127 words
+    of p0 monitor samples and is placed on whole taps with at most a half-tap inward move, so its error
+    against the search's edge is spread over a whole tap (0.3 taps rms in run seeds-diag, this logic with its edges printed), and a
+    threshold between two such edges reaches 1.5 taps when both fall the same way.
+
 ## 6 Crossed corners
 
 The block decks were run outside CI at slow and cold (ss, 0 degrees C), fast and hot at low supply (ff,
