@@ -488,6 +488,11 @@ lane2-tt, lane2-ss and lane2-ff); the margin figures are the model's.
      - Floorplan decision routes (up to 62.5 µm) push the hand-off past one UI.
      - Latched selects before a static mux and 20-fin driver; rx_bit and the decks carry the routes.
      - model_handoff (mb6): 35.5, 46.2, 28.7 ps.
+   * - R3-18
+     - A
+     - Thresholds 1.5 taps off at 2 or 3 of 30 seeds at tt and ss.
+     - Edges placed within their tap by the count past it; passes averaged; ties to even.
+     - Seed cases, seeds 1 to 30: within one tap.
 
 6 Review of the second changed plan
 -----------------------------------

@@ -25,16 +25,18 @@ module bedeye_adapt_unit
   input  logic                      pattern_ones,
   input  logic [NBITS*EDGE_W-1:0]   edge_search,
   input  logic [NBITS*LEVELS_W-1:0] levels,
-  input  logic [NBITS*24-1:0]       thresholds,
+  input  logic [NBITS*48-1:0]       thresholds,
   input  logic [3:0]                bit_select,
+  input  logic                      first_pass,
 
   // writes to the lanes
   output logic [NBITS-1:0]          level_write,
-  output logic [6:0]                level_value,
+  output logic [LEVEL_W-1:0]        level_value,
   output logic                      level_valid,
   output logic [NBITS-1:0]          state_write,
   output logic [29:0]               state_value,
   output logic [29:0]               tap_value,
+  output logic [47:0]               fine_value,
   output logic                      converged_value,
   output logic                      fault_value,
 
@@ -58,15 +60,16 @@ module bedeye_adapt_unit
   logic [3:0]          bit_index;
   logic [EDGE_W-1:0]   edge_in;
   logic [LEVELS_W-1:0] levels_in;
-  logic [23:0]         thresholds_in;
+  logic [47:0]         thresholds_in;
   logic [EDGE_W-1:0]   edge_held;
   logic [LEVELS_W-1:0] levels_held;
-  logic [23:0]         thresholds_held;
+  logic [47:0]         thresholds_held;
+  logic                first_held;
 
   assign index         = busy ? bit_index : bit_select;
   assign edge_in       = edge_search[index*EDGE_W +: EDGE_W];
   assign levels_in     = levels[index*LEVELS_W +: LEVELS_W];
-  assign thresholds_in = thresholds[index*24 +: 24];
+  assign thresholds_in = thresholds[index*48 +: 48];
   assign last_bit      = (32'(bit_index) == NBITS - 1);
 
   // ===========================================================================
@@ -75,22 +78,28 @@ module bedeye_adapt_unit
   // A ones pattern reads all ones up to its edge code, a zeros pattern reads
   // some ones up to the code below its edge. Both codes of the crossing must
   // be real taps, so an edge against a clamped end of the string is not used.
-  logic signed [8:0] center;
-  logic              before_seen;
-  logic              beyond_seen;
-  logic              sparse;
-  logic [6:0]        tail;
-  logic [4:0]        edge_result;
-  logic signed [9:0] edge_tap;
-  logic              lump;
-  logic              bounded;
-  logic [6:0]        level;
-  logic              level_ok;
+  logic signed [8:0]  center;
+  logic               before_seen;
+  logic               beyond_seen;
+  logic               sparse;
+  logic [6:0]         tail;
+  logic [4:0]         edge_result;
+  logic signed [9:0]  edge_tap;
+  logic [3:0]         frac;
+  logic               bounded;
+  logic [LEVEL_W-1:0] level;
+  logic               level_ok;
 
-  // A count holds eight samples of each PRBS7 position. When a whole position
-  // lies just past the edge tap (lump), the far longer run of the exhaustive
-  // search often reaches the edge tap itself, so the edge is taken half a tap
-  // inward. A whole tap moves too many edges that the search does not move.
+  // The edge tap is the last at which no sample of the pattern lies past the
+  // reference, so the extreme sample lies within the next tap, and tail
+  // counts the samples past that next tap. A count holds eight samples of
+  // each PRBS7 position, and the noise spreads the samples of the worst
+  // positions over about a tap. A single sample past the next tap puts the
+  // extreme next to that tap, and each further sample moves it an eighth of
+  // a tap back, until a whole position and one more sample, nine, put it on
+  // the edge tap itself. The edge is thus placed within its tap, frac eighths
+  // past the edge tap and away from the eye, where the tap alone would leave
+  // up to a whole tap of error at each edge of a threshold.
   //
   // A search that saw only one outcome bounds the edge by the last tap it
   // tried (bounded), which is the end of the string when its window was
@@ -98,16 +107,18 @@ module bedeye_adapt_unit
   always_comb begin
     {center, before_seen, beyond_seen, sparse, tail, edge_result} = edge_held;
     edge_tap = 10'(center) + 10'(edge_result) - 10'sd16 + (pattern_ones ? 10'sd0 : 10'sd1);
-    lump     = tail >= 7'(EDGE_LUMP);
     level_ok = before_seen && beyond_seen && !sparse
             && (pattern_ones ? (edge_tap >= 10'sd0 && edge_tap <= 10'sd62)
                              : (edge_tap >= 10'sd1 && edge_tap <= 10'sd63));
     bounded  = !sparse && (pattern_ones ? (before_seen && !beyond_seen) : (!before_seen && beyond_seen));
+    if (!level_ok || tail > 7'(EDGE_STEPS)) frac = 4'd0;
+    else if (tail == 7'd0)                  frac = 4'(EDGE_STEPS);
+    else                                    frac = 4'(7'(EDGE_STEPS) + 7'd1 - tail);
 
-    if (level_ok)                level = {lump, edge_tap[5:0]};
-    else if (edge_tap < 10'sd0)  level = {bounded, 6'd0};
-    else if (edge_tap > 10'sd63) level = {bounded, 6'd63};
-    else                         level = {bounded, edge_tap[5:0]};
+    if (level_ok)                level = {frac, 1'b0, edge_tap[5:0]};
+    else if (edge_tap < 10'sd0)  level = {4'd0, bounded, 6'd0};
+    else if (edge_tap > 10'sd63) level = {4'd0, bounded, 6'd63};
+    else                         level = {4'd0, bounded, edge_tap[5:0]};
   end
 
   // ===========================================================================
@@ -117,22 +128,22 @@ module bedeye_adapt_unit
   // d2 d1 1 and the highest zero of d2 d1 0, as the exhaustive search centres
   // its clean range. A candidate with only one usable edge is placed half an
   // eye from it, with the mean eye height of v11 and v10, but no nearer it
-  // than midway to a bound found for its other edge. Edges are kept in half
-  // taps and thresholds in eighths.
+  // than midway to a bound found for its other edge. Edges are kept in
+  // eighths of a tap and thresholds in sixteenths.
   logic [5:0]               edge_level [PATTERN_COUNT];
-  logic signed [7:0]        edge_half [PATTERN_COUNT];
+  logic signed [11:0]       edge8 [PATTERN_COUNT];
   logic [PATTERN_COUNT-1:0] ok;
   logic [PATTERN_COUNT-1:0] aux;
-  logic [5:0]               old_tap [4];
-  logic signed [8:0]        height [4];
+  logic signed [11:0]       old16 [4];
+  logic signed [11:0]       height [4];
   logic [3:0]               height_ok;
-  logic signed [9:0]        height_sum;
+  logic signed [12:0]       height_sum;
   logic                     height_known;
-  logic signed [11:0]       eighth [4];
+  logic signed [11:0]       fine [4];
   logic signed [11:0]       limit;
   logic [3:0]               formed;
-  logic [3:0]               single;
-  logic signed [11:0]       bypass_eighth;
+  logic signed [11:0]       bypass16;
+  logic signed [11:0]       vmid16;
   logic signed [9:0]        vmid_new;
   logic signed [9:0]        h1_new;
   logic signed [9:0]        h2_new;
@@ -143,78 +154,80 @@ module bedeye_adapt_unit
   always_comb begin
     ok  = levels_held[PATTERN_COUNT*6 +: PATTERN_COUNT];
     aux = levels_held[PATTERN_COUNT*7 +: PATTERN_COUNT];
+    // a ones edge lies above its tap and a zeros edge below
     for (int p = 0; p < PATTERN_COUNT; p++) begin
       edge_level[p] = levels_held[p*6 +: 6];
-      edge_half[p]  = 8'(edge_level[p]) * 8'sd2;
-      if (ok[p] && aux[p]) edge_half[p] = (p % 2 == 0) ? edge_half[p] - 8'sd1 : edge_half[p] + 8'sd1;
+      edge8[p]      = 12'(edge_level[p]) * 12'sd8;
+      if (p % 2 == 0) edge8[p] = edge8[p] + 12'(levels_held[PATTERN_COUNT*8 + p*4 +: 4]);
+      else            edge8[p] = edge8[p] - 12'(levels_held[PATTERN_COUNT*8 + p*4 +: 4]);
     end
-    for (int c = 0; c < 4; c++) old_tap[c] = thresholds_held[c*6 +: 6];
+    for (int c = 0; c < 4; c++) old16[c] = thresholds_held[c*12 +: 12];
 
     for (int c = 0; c < 4; c++) begin
-      height[c]    = 9'(edge_half[2*c]) - 9'(edge_half[2*c + 1]);
+      height[c]    = edge8[2*c] - edge8[2*c + 1];
       height_ok[c] = ok[2*c] && ok[2*c + 1];
     end
 
-    // sum of two eye heights in half taps, so half an eye is an eighth of it
-    // in taps, and the sum itself in eighths
+    // sum of two eye heights in eighths, so that half their mean is half
+    // the sum in sixteenths
     height_known = 1'b1;
-    if (height_ok[0] && height_ok[1])  height_sum = 10'(height[0]) + 10'(height[1]);
-    else if (height_ok[0])             height_sum = 10'(height[0]) * 10'sd2;
-    else if (height_ok[1])             height_sum = 10'(height[1]) * 10'sd2;
-    else if (height_ok[2])             height_sum = 10'(height[2]) * 10'sd2;
+    if (height_ok[0] && height_ok[1])  height_sum = 13'(height[0]) + 13'(height[1]);
+    else if (height_ok[0])             height_sum = 13'(height[0]) * 13'sd2;
+    else if (height_ok[1])             height_sum = 13'(height[1]) * 13'sd2;
+    else if (height_ok[2])             height_sum = 13'(height[2]) * 13'sd2;
     else begin
-      height_sum   = 10'(height[3]) * 10'sd2;
+      height_sum   = 13'(height[3]) * 13'sd2;
       height_known = height_ok[3];
     end
 
+    // the sum of two edges in eighths is their midpoint in sixteenths
     formed = '0;
-    single = '0;
     for (int c = 0; c < 4; c++) begin
-      eighth[c] = 12'(old_tap[c]) * 12'sd8;
-      limit     = (12'(edge_level[2*c]) + 12'(edge_level[2*c + 1])) * 12'sd4;
+      fine[c] = old16[c];
+      limit   = edge8[2*c] + edge8[2*c + 1];
       if (height_ok[c]) begin
-        eighth[c] = (12'(edge_half[2*c]) + 12'(edge_half[2*c + 1])) * 12'sd2;
+        fine[c]   = limit;
         formed[c] = 1'b1;
       end else if (ok[2*c] && height_known) begin
-        eighth[c] = 12'(edge_half[2*c]) * 12'sd4 - 12'(height_sum);
-        single[c] = 1'b1;
-        if (aux[2*c + 1] && limit <= eighth[c]) begin
-          eighth[c] = limit;
-          single[c] = 1'b0;
-        end
+        fine[c] = edge8[2*c] * 12'sd2 - 12'(height_sum >>> 1);
+        if (aux[2*c + 1] && limit <= fine[c]) fine[c] = limit;
         formed[c] = 1'b1;
       end else if (ok[2*c + 1] && height_known) begin
-        eighth[c] = 12'(edge_half[2*c + 1]) * 12'sd4 + 12'(height_sum);
-        single[c] = 1'b1;
-        if (aux[2*c] && limit >= eighth[c]) begin
-          eighth[c] = limit;
-          single[c] = 1'b0;
-        end
+        fine[c] = edge8[2*c + 1] * 12'sd2 + 12'(height_sum >>> 1);
+        if (aux[2*c] && limit >= fine[c]) fine[c] = limit;
         formed[c] = 1'b1;
       end
+    end
+
+    // A pass after the first of its step places each threshold midway
+    // between its own value and the one that the pass before stored, so the
+    // noise of the counts and of the monitor trims, drawn anew in each pass,
+    // partly averages out. A threshold that moved more than two taps, as
+    // from an edge near the end of its window, stands alone and the pass is
+    // repeated; a step ends only on a pass that was so averaged.
+    converged = !first_held;
+    for (int c = 0; c < 4; c++) begin
+      change = fine[c] - old16[c];
+      if (change > 12'sd32 || change < -12'sd32) converged = 1'b0;
+      else if (!first_held)                      fine[c] = 12'((13'(fine[c]) + 13'(old16[c]) + 13'sd1) >>> 1);
     end
 
     // Without the DFE the best single threshold splits the lowest one (001)
     // from the highest zero (110)
-    if (ok[6] && ok[1]) bypass_eighth = (12'(edge_half[6]) + 12'(edge_half[1])) * 12'sd2;
-    else                bypass_eighth = (eighth[1] + eighth[2]) >>> 1;
+    if (ok[6] && ok[1]) bypass16 = edge8[6] + edge8[1];
+    else                bypass16 = 12'((13'(fine[1]) + 13'(fine[2])) >>> 1);
+    vmid16 = dfe_bypass ? bypass16 : 12'((13'(fine[1]) + 13'(fine[2])) >>> 1);
 
-    vmid_new = 10'(dfe_bypass ? bypass_eighth : (eighth[1] + eighth[2]) >>> 1);
-    h1_new   = 10'((eighth[0] - eighth[2]) >>> 1);
-    h2_new   = 10'((eighth[0] - eighth[1]) >>> 1);
+    // readback in eighths
+    vmid_new = 10'(vmid16 >>> 1);
+    h1_new   = 10'((fine[0] - fine[2]) >>> 2);
+    h2_new   = 10'((fine[0] - fine[1]) >>> 2);
 
-    // Edges are absolute, so a pass is repeated only when a threshold moved
-    // far enough to have left an edge near the end of its window
-    converged = 1'b1;
     if (dfe_bypass) begin
-      change    = bypass_eighth - 12'(old_tap[0]) * 12'sd8;
-      converged = (change <= 12'sd16) && (change >= -12'sd16);
+      change    = bypass16 - old16[0];
+      converged = (change <= 12'sd32) && (change >= -12'sd32);
       fault     = !(ok[6] && ok[1]) && !(formed[1] && formed[2]);
     end else begin
-      for (int c = 0; c < 4; c++) begin
-        change = eighth[c] - 12'(old_tap[c]) * 12'sd8;
-        if (change > 12'sd16 || change < -12'sd16) converged = 1'b0;
-      end
       fault     = !(&formed);
       converged = converged && !fault;
     end
@@ -226,20 +239,17 @@ module bedeye_adapt_unit
   logic signed [9:0]  result_vmid;
   logic signed [9:0]  result_h1;
   logic signed [9:0]  result_h2;
-  logic signed [11:0] result_eighth [4];
-  logic [3:0]         result_single;
+  logic signed [11:0] result16 [4];
+  logic signed [11:0] result_vmid16;
   logic               result_converged;
   logic               result_fault;
   logic [29:0]        taps;
 
-  // A threshold between two edges is rounded half down and one placed from a
-  // single edge half up. The ones edges found on p0 over 127 words lie
-  // further out than the zeros edges, against the exhaustive search, while a
-  // single edge with the mean eye height of other candidates tends to land
-  // low.
-  function automatic logic [5:0] round_eighth(input logic signed [11:0] value, input logic half_up);
+  // Thresholds are rounded to the nearest tap and a tie to the even tap, so
+  // that ties lean neither way.
+  function automatic logic [5:0] round_fine(input logic signed [11:0] value);
     logic signed [11:0] rounded;
-    rounded = (value + (half_up ? 12'sd4 : 12'sd3)) >>> 3;
+    rounded = (value + 12'sd7 + 12'(value[4])) >>> 4;
     if (rounded < 0)             return 6'd0;
     else if (rounded > 12'sd63)  return 6'd63;
     else                         return rounded[5:0];
@@ -247,9 +257,8 @@ module bedeye_adapt_unit
 
   always_comb begin
     for (int c = 0; c < 4; c++)
-      taps[c*6 +: 6] = dfe_bypass ? round_eighth(12'(result_vmid), 1'b0)
-                                  : round_eighth(result_eighth[c], result_single[c]);
-    taps[24 +: 6] = round_eighth(12'(result_vmid), 1'b0);
+      taps[c*6 +: 6] = round_fine(dfe_bypass ? result_vmid16 : result16[c]);
+    taps[24 +: 6] = round_fine(result_vmid16);
   end
 
   // ===========================================================================
@@ -264,9 +273,10 @@ module bedeye_adapt_unit
       edge_held        <= '0;
       levels_held      <= '0;
       thresholds_held  <= '0;
+      first_held       <= 1'b0;
       result_vmid      <= '0;
-      for (int c = 0; c < 4; c++) result_eighth[c] <= '0;
-      result_single    <= '0;
+      result_vmid16    <= '0;
+      for (int c = 0; c < 4; c++) result16[c] <= '0;
       result_h1        <= '0;
       result_h2        <= '0;
       result_converged <= 1'b0;
@@ -277,6 +287,7 @@ module bedeye_adapt_unit
       state_write      <= '0;
       state_value      <= '0;
       tap_value        <= '0;
+      fine_value       <= '0;
       converged_value  <= 1'b0;
       fault_value      <= 1'b0;
     end else begin
@@ -291,17 +302,18 @@ module bedeye_adapt_unit
             result_vmid      <= 10'(preset_vmid) * 10'(FRACTION);
             result_h1        <= 10'(signed'(preset_h1)) * 10'(FRACTION);
             result_h2        <= 10'(signed'(preset_h2)) * 10'(FRACTION);
+            result_vmid16    <= 12'(preset_vmid) * 12'sd16;
             for (int c = 0; c < 4; c++)
-              result_eighth[c] <= 12'sd8 * (12'(preset_vmid) + (c[1] ? -12'(signed'(preset_h1)) : 12'(signed'(preset_h1)))
-                                                             + (c[0] ? -12'(signed'(preset_h2)) : 12'(signed'(preset_h2))));
-            result_single    <= '0;
+              result16[c] <= 12'sd16 * (12'(preset_vmid) + (c[1] ? -12'(signed'(preset_h1)) : 12'(signed'(preset_h1)))
+                                                         + (c[0] ? -12'(signed'(preset_h2)) : 12'(signed'(preset_h2))));
             result_converged <= 1'b0;
             result_fault     <= 1'b0;
             state_now        <= THRESHOLDS;
           end else if (start_level || start_update) begin
             if (start_level) job <= JOB_LEVEL;
             else             job <= JOB_UPDATE;
-            busy      <= 1'b1;
+            first_held <= first_pass;
+            busy       <= 1'b1;
             bit_index <= '0;
             state_now <= CAPTURE;
           end
@@ -323,8 +335,8 @@ module bedeye_adapt_unit
             result_vmid      <= vmid_new;
             result_h1        <= h1_new;
             result_h2        <= h2_new;
-            for (int c = 0; c < 4; c++) result_eighth[c] <= eighth[c];
-            result_single    <= single;
+            result_vmid16    <= vmid16;
+            for (int c = 0; c < 4; c++) result16[c] <= fine[c];
             result_converged <= converged;
             result_fault     <= fault;
             state_now        <= THRESHOLDS;
@@ -333,6 +345,8 @@ module bedeye_adapt_unit
         THRESHOLDS: begin
           state_value     <= {result_h2, result_h1, result_vmid};
           tap_value       <= taps;
+          for (int c = 0; c < 4; c++)
+            fine_value[c*12 +: 12] <= dfe_bypass ? result_vmid16 : result16[c];
           converged_value <= result_converged;
           fault_value     <= result_fault;
           if (job == JOB_PRESET) state_write <= '1;

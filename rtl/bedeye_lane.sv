@@ -38,11 +38,12 @@ module bedeye_lane
 
   // results of the shared adaptation unit
   input  logic               level_write,
-  input  logic [6:0]         level_value,
+  input  logic [LEVEL_W-1:0] level_value,
   input  logic               level_valid,
   input  logic               state_write,
   input  logic [29:0]        state_value,
   input  logic [29:0]        tap_value,
+  input  logic [47:0]        fine_value,
   input  logic               converged_value,
   input  logic               fault_value,
 
@@ -56,7 +57,7 @@ module bedeye_lane
   output logic [EDGE_W-1:0]  edge_search,
   output logic [LEVELS_W-1:0] levels,
   output logic [29:0]        state,
-  output logic [23:0]        thresholds,
+  output logic [47:0]        thresholds,
 
   // analog controls
   output logic [SLICERS*6-1:0] trim,
@@ -75,8 +76,11 @@ module bedeye_lane
   // Thresholds c11 c10 c01 c00 and the vmid tap are written by the shared
   // unit; vmon follows the sequencer's choice of source. DFE bypass drives
   // the four threshold lines from the stored vmid tap and leaves the stored
-  // thresholds in place, so clearing it restores them.
+  // thresholds in place, so clearing it restores them. The four thresholds
+  // are also kept in sixteenths of a tap, as the shared unit formed them
+  // before rounding, for its next pass.
   logic [5:0]        stored_tap [5];
+  logic [47:0]       stored_fine;
   logic [1:0]        pattern_cand;
   logic signed [8:0] center;
   logic [4:0]        edge_code;
@@ -100,11 +104,14 @@ module bedeye_lane
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int t = 0; t < 5; t++) stored_tap[t] <= 6'd36;
+      stored_fine <= {4{12'd576}};
       vmon      <= 6'd36;
       vmon_jump <= '0;
     end else begin
-      if (state_write)
+      if (state_write) begin
         for (int t = 0; t < 5; t++) stored_tap[t] <= tap_value[t*6 +: 6];
+        stored_fine <= fine_value;
+      end
       vmon      <= vmon_next;
       vmon_jump <= (vmon_next > vmon) ? vmon_next - vmon : vmon - vmon_next;
     end
@@ -116,7 +123,7 @@ module bedeye_lane
   always_comb begin
     for (int t = 0; t < 4; t++) begin
       tap[t*6 +: 6]        = tap_override ? override_tap : stored_tap[t];
-      thresholds[t*6 +: 6] = stored_tap[t];
+      thresholds[t*12 +: 12] = stored_fine[t*12 +: 12];
     end
     tap[24 +: 6] = (tap_mode == TAP_CAL) ? cal_tap : vmon;
   end
@@ -250,7 +257,9 @@ module bedeye_lane
   // Successive approximation for the highest code at which a ones pattern
   // still reads all ones, or a zeros pattern still reads some ones. Either
   // way the next code up is the inner edge of the histogram, which is where
-  // the exhaustive search puts the end of the clean range.
+  // the exhaustive search puts the end of the clean range. tail keeps the
+  // count of samples past the reference at the last code decided beyond the
+  // edge, which in a successive approximation is always the code next to it.
   logic [4:0] edge_result;
   logic [4:0] edge_result_next;
   logic       before_edge;
@@ -299,31 +308,39 @@ module bedeye_lane
   // ===========================================================================
   // Levels and adapted state
   // ===========================================================================
+  // Each pattern keeps its edge tap as measured, whether the edge is usable,
+  // the bound flag of an unusable edge, and how far the edge lies past its
+  // tap, away from the eye, in eighths of a tap. Only the first two are read
+  // back.
   logic [PATTERN_COUNT*6-1:0] level_store;
   logic [PATTERN_COUNT-1:0]   level_ok;
   logic [PATTERN_COUNT-1:0]   level_aux;
+  logic [PATTERN_COUNT*4-1:0] level_frac;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      level_store <= '0;
-      level_ok    <= '0;
-      level_aux   <= '0;
-      level_flag  <= 1'b0;
-      converged   <= 1'b0;
-      adapt_fault <= 1'b0;
-      state       <= '0;
+      level_store  <= '0;
+      level_ok     <= '0;
+      level_aux    <= '0;
+      level_frac   <= '0;
+      level_flag   <= 1'b0;
+      converged    <= 1'b0;
+      adapt_fault  <= 1'b0;
+      state        <= '0;
     end else begin
       if (preset_load) begin
-        level_store <= '0;
-        level_ok    <= '0;
-        level_aux   <= '0;
-        level_flag  <= 1'b0;
-        converged   <= 1'b0;
-        adapt_fault <= 1'b0;
+        level_store  <= '0;
+        level_ok     <= '0;
+        level_aux    <= '0;
+        level_frac   <= '0;
+        level_flag   <= 1'b0;
+        converged    <= 1'b0;
+        adapt_fault  <= 1'b0;
       end else if (level_write) begin
-        level_store[pattern*6 +: 6] <= level_value[5:0];
-        level_ok[pattern]           <= level_valid;
-        level_aux[pattern]          <= level_value[6];
+        level_store[pattern*6 +: 6]  <= level_value[5:0];
+        level_ok[pattern]            <= level_valid;
+        level_aux[pattern]           <= level_value[6];
+        level_frac[pattern*4 +: 4] <= level_value[10:7];
         if (!level_valid) level_flag <= 1'b1;
       end
       if (state_write) begin
@@ -333,6 +350,6 @@ module bedeye_lane
       end
     end
 
-  assign levels = {level_aux, level_ok, level_store};
+  assign levels = {level_frac, level_aux, level_ok, level_store};
 
 endmodule

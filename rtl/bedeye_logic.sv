@@ -277,15 +277,16 @@ module bedeye_logic
   logic [NBITS*EDGE_W-1:0]   edge_search;
   logic [NBITS*LEVELS_W-1:0] levels;
   logic [NBITS*30-1:0]       adapted;
-  logic [NBITS*24-1:0]       thresholds;
+  logic [NBITS*48-1:0]       thresholds;
   logic [2:0]                pattern_bits;
   logic [7:0]                pedestal;
   logic [NBITS-1:0]          level_write;
-  logic [6:0]                level_value;
+  logic [LEVEL_W-1:0]        level_value;
   logic                      level_valid;
   logic [NBITS-1:0]          state_write;
   logic [29:0]               state_value;
   logic [29:0]               tap_value;
+  logic [47:0]               fine_value;
   logic                      converged_value;
   logic                      fault_value;
   logic [3:0]                index;
@@ -303,11 +304,11 @@ module bedeye_logic
       .sar_begin, .sar_decide, .sar_bit, .sar_data, .sar_mon, .round_first, .round_second,
       .edge_begin, .edge_decide, .edge_bit, .count_clear, .count_en,
       .level_write(level_write[b]), .level_value, .level_valid,
-      .state_write(state_write[b]), .state_value, .tap_value, .converged_value, .fault_value,
+      .state_write(state_write[b]), .state_value, .tap_value, .fine_value, .converged_value, .fault_value,
       .vmon_jump(vmon_jump[b*6 +: 6]), .sar_flag(sar_flag[b]), .level_flag(level_flag[b]),
       .converged(converged[b]), .adapt_fault(adapt_fault[b]), .trim_fail(trim_fail[b*17 +: 17]),
       .edge_search(edge_search[b*EDGE_W +: EDGE_W]), .levels(levels[b*LEVELS_W +: LEVELS_W]),
-      .state(adapted[b*30 +: 30]), .thresholds(thresholds[b*24 +: 24]),
+      .state(adapted[b*30 +: 30]), .thresholds(thresholds[b*48 +: 48]),
       .trim(trim[b*102 +: 102]), .tap(tap[b*30 +: 30])
     );
 
@@ -326,7 +327,8 @@ module bedeye_logic
     .start_preset, .start_level, .start_update, .busy(adapt_busy),
     .dfe_bypass, .preset_vmid, .preset_h1, .preset_h2,
     .pattern_ones(pattern_bits[0]), .edge_search, .levels, .thresholds, .bit_select,
-    .level_write, .level_value, .level_valid, .state_write, .state_value, .tap_value,
+    .first_pass(passes == 3'd0),
+    .level_write, .level_value, .level_valid, .state_write, .state_value, .tap_value, .fine_value,
     .converged_value, .fault_value, .index
   );
 

@@ -25,7 +25,8 @@ package bedeye_pkg;
 
   // ---- lane state seen by the shared adaptation unit
   localparam int EDGE_W   = 9 + 3 + 7 + 5;
-  localparam int LEVELS_W = PATTERN_COUNT * 8;
+  localparam int LEVEL_W  = 4 + 1 + 6;
+  localparam int LEVELS_W = PATTERN_COUNT * 12;
 
   // ---- training steps
   localparam logic [2:0] STEP_NONE    = 3'd0;
@@ -40,7 +41,7 @@ package bedeye_pkg;
   // ---- monitor counts
   localparam int COUNT_WORDS  = 127;
   localparam int MIN_MATCHED  = 32;
-  localparam int EDGE_LUMP    = 8;
+  localparam int EDGE_STEPS   = 8;
   localparam int ADAPT_PASSES = 4;
   localparam int SWEEP_ROUNDS = 3;
 

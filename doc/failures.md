@@ -627,11 +627,11 @@ otherwise.
     4.73 mV). The later start moves how the noise falls on the adaptation, and the figure sits a tap from its
     limit (entry 17). The duty step now runs beside the offset step, so the sweep starts when it did, and
     corner_tt reads 4.73 mV again.
-25. **Threshold at an ff delay offset (listed miss).** With the clock path 7.8 ps later at ff, one adaptation
+25. **Threshold at an ff delay offset (met since entry 31).** With the clock path 7.8 ps later at ff, one adaptation
     leaves bit 1's s11 threshold 1.5 taps (7.45 mV) below the search centre; seeds 2 and 3 read 4.97 mV, and
     the old logic shows the same 7.45 mV with the path 62.5 ps later. It is the threshold figure's noise
-    sensitivity at ff, not the sweep. The case (delay_ff_eighth1) keeps its threshold expectation and stands
-    in the logic bench as a listed miss, counted apart from the failures.
+    sensitivity at ff, not the sweep. The case (delay_ff_eighth1) kept its threshold expectation and stood in
+    the logic bench as a listed miss until the edges were placed within their taps (entry 31); it now passes.
 26. **One-edge centre at ff (design review R3-5).** With the clock path 46.9 ps later at ff, the old sweep set
     its centre 0.233 UI off the clean run that it saw, with no status. The half width now comes from the delay
     table at configuration (29 codes at ff), and a centre set from one edge sets one_edge in DELAY; the same
@@ -680,13 +680,32 @@ otherwise.
     smallest. The row stays pending with 0.090 UI at tt as its best figure; attempts one and two are entries
     10 and 15.
 
-31. **Thresholds over noise seeds (not met).** The logic bench ran each case at noise seed 1 alone, where
-    every corner read exactly one tap, with no margin. The seed cases (seeds_tt, seeds_ss and seeds_ff, seeds
-    1 to 30 on the corner cases' figures) read 7.09 mV at tt seeds 2 and 17 and 6.74 mV at ss seeds 2, 14 and
-    18, 1.5 taps off, and every other run one tap (4.73, 4.50 and 4.97 mV). Each edge comes from 127 words
-    of p0 monitor samples and is placed on whole taps with at most a half-tap inward move, so its error
-    against the search's edge is spread over a whole tap (0.3 taps rms in run seeds-diag, this logic with its edges printed), and a
-    threshold between two such edges reaches 1.5 taps when both fall the same way.
+31. **Thresholds over noise seeds.** The logic bench ran each case at noise seed 1 alone, where every
+    corner read exactly one tap, with no margin. Over seeds 1 to 30 on the corner cases' figures (the seed
+    cases seeds_tt, seeds_ss and seeds_ff) the logic read 7.09 mV at tt seeds 2 and 17 and 6.74 mV at ss seeds
+    2, 14 and 18, 1.5 taps off, and one tap at every other seed, and it missed in 9 of 300 trainings at
+    seeds 1 to 100 (runs seeds1). Each edge was the whole tap at which a histogram of
+    127 words of p0 samples ran out, with at most a half-tap move, so its error against the search's edge was
+    spread over a whole tap, and a threshold between two edges reached 1.5 taps when both fell the same way.
+    Two other forms came first. Edges placed by a second count two taps out, for the slope of the tail, with
+    each pass's thresholds averaged with the pass before and ties rounded up, missed in 7 of 300 trainings at
+    seeds 1 to 100 (runs seeds5), mostly v00 at ff, where the slope placed the ones edge of 001 further out
+    than the zeros edge of 000, against the search, and the tie went up; the second count also added 2.5 µs a pass, which left the re-adapt step 0.3 µs
+    inside its 39 µs time-out. A build before it lost the edge's move on an output port one field too narrow
+    (the model's Verilator build runs without lint warnings; `make rtl-lint` shows them), so its runs read
+    whole-tap edges. The logic now places each edge within its tap by the count past the next
+    tap (rtl/README.md, section 3), keeps thresholds in sixteenths, averages each pass after the first with the
+    pass before and rounds ties to the even tap. The rules were chosen by replaying the edges of run
+    seeds-diag at seeds 1 to 300; run as logic, they leave every threshold within one tap at seeds 1 to 300
+    at tt, ss and ff (runs seeds6). At seeds 301 to 500, which no choice used, one training of 600 missed
+    (runs seeds6x): at tt seed 309 the v01 of bit 4 came to 23.5 taps, a tie, and went to the even tap, 1.5
+    taps from the search's 22.5 (p0 alone centres it at 23.0). The
+    worst threshold is still one tap off at every seed of the seed cases at ss and ff, and half a tap at tt
+    at 11 of 30. Every adaptation step
+    now takes two passes at least, so a training with three rounds of re-sweep and re-adaptation takes up to
+    167 µs (116 µs before). On the datasheet's cursors, which the seed cases do not hold and whose zeros of
+    000 lie at the string's lower end, seed 14 at tt still reads 7.09 mV, against three misses in seeds 1 to
+    30 before (runs seeds6 and seeds1).
 
 ## 6 Crossed corners
 

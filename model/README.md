@@ -166,5 +166,8 @@ figure overrides, register writes, timed register writes, model options and its 
 `expect_either` line holds two expectations and is met when either holds, as for a sweep that must centre
 within 0.05 UI or flag a centre set from one edge. A case whose
 model exits non-zero is one miss and its expectations are not judged, so the text of an unmet expectation
-(`NAME is VALUE, wants OP NUMBER`) comes only from a model that ran to its end. `make -C model benchmark` prints
+(`NAME is VALUE, wants OP NUMBER`) comes only from a model that ran to its end. A case with `seeds FIRST
+LAST` runs at each noise seed of that range, a miss naming its seed, and the bench prints
+threshold_error_worst_mv, the worst threshold error over every run of such cases, which signoff holds to
+5 mV (thresholds_seeds); the other cases run at seed 1. `make -C model benchmark` prints
 the simulated throughput with the logic in the loop, and `model/plot_training.py` draws a training trace.

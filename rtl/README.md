@@ -42,15 +42,16 @@ sets a done, a fail and a time-out bit in STATUS. The steps and the times measur
 | duty | beside step 1: duty code walked one step at a time, with chop 0 and then chop 1, until each decision flips, then set between the two flips | 4 | 0.3 / 0.2 / 0.2 |
 | 1 offset | cal = 1, every tap on the calibration tap, force on each candidate in turn; 6-step search of all 17 trims, rounded to the nearest code | 2 | 1.2 / 1.2 / 1.2 |
 | 2 sweep | coarse scan at fine 16, fine scan at the chosen coarse code, edges walked into the next coarse codes and refined | 15 | 5.0 / 5.5 / 7.7 |
-| 3 adapt | inner edges of eight conditioned histograms, then new thresholds; at most 4 passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.5 / 33.6 |
+| 3 adapt | inner edges of eight conditioned histograms, then new thresholds, from the second pass on averaged with the pass before; two to four passes of about 16.8 µs, so three fit the time-out | 52 | 33.5 / 33.5 / 33.6 |
 | 4 re-sweep | fine scan at the current coarse code with the adapted thresholds | 15 | 4.6 / 5.1 / 7.3 |
 | 5 re-adapt | step 3 again when the re-sweep moved the phase; at most three rounds of steps 4 and 5, two passes a round | 39 | – / – / – |
-| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.2 / 1.1 / 1.2 |
+| 6 re-trim | each candidate trimmed with vmon on its own threshold tap | 2 | 1.2 / 1.2 / 1.2 |
 
 The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those of
 steps 4 and 5 are summed over their rounds. They are read from the step field of STATUS, polled every 0.1 µs,
-and the duty step's from its strobe count, at 26 words a decision. The whole training took 45.8, 46.7 and 51.3
-µs at tt, ss and ff, and at most 116 µs in any case of the logic bench, against the specification's 250 µs.
+and the duty step's from its strobe count, at 26 words a decision. The whole training took 45.7, 46.9 and 51.3
+µs at tt, ss and ff, and at most 167 µs in any case of the logic bench (seeds_ff at seed 17, three rounds of
+steps 4 and 5), against the specification's 250 µs.
 The time-outs add up to 235 µs for three rounds, with the duty step's 4 µs in place of the 2 µs of the offset
 step that it runs beside.
 
@@ -95,12 +96,13 @@ v(d1,d2) plus the pedestal plus (code − 16), saturated at 0 and 63. Ones patte
 (+17 taps) and zeros patterns the zeros pedestal (−17 taps). Only monitor samples whose three decisions match
 P are counted, over exactly 127 words, which is eight samples of each PRBS7 position. A five-step search finds
 the highest code at which a ones pattern still reads all ones, or a zeros pattern still reads some ones. The
-inner edge is that code for a ones pattern and the next code for a zeros pattern, so both are the taps that
-bound the clean range of the candidate. When eight or more samples, a whole PRBS7 position, lie just past
-the edge, the edge is taken half a tap inward, because the far longer run of the exhaustive search and its
-four phases often reach the edge tap itself. A whole tap would move too many edges that the search leaves in
-place. An edge is not used when the search never saw both outcomes, when fewer than 32 samples matched, or
-when the crossing lies against a clamped end of the string.
+edge tap is that code for a ones pattern and the next code for a zeros pattern, the last tap of the clean
+range with no sample of the pattern past it, so the extreme sample lies within the next tap out. The search's
+last count beyond the edge is always at that next tap, and the samples it finds past the reference there
+place the edge within the tap: one sample puts the extreme next to that tap, and each further sample moves
+it an eighth of a tap back, until nine, a whole PRBS7 position and one more sample, put it on the edge tap.
+The edge is kept in eighths of a tap. An edge is not used when the search never saw both outcomes, when fewer
+than 32 samples matched, or when the crossing lies against a clamped end of the string.
 
 Eight patterns are measured in each pass, in the order below.
 
@@ -119,14 +121,22 @@ Each candidate is the mean of its two edges. A candidate with only one usable ed
 height from it, with the mean eye height of v11 and v10, which happens when the zeros of 000 or 100 fall
 below tap 0 or the ones of 111 rise above tap 63. A search that saw only one outcome bounds its edge by the
 last tap it tried, and such a candidate is then placed no nearer its usable edge than midway between that
-edge and the bound. Edges are kept in half taps and thresholds in eighths, and the thresholds are rounded to taps
-on the way out, half down between two edges and half up from a single edge. On the link model these roundings
-leave the fewest thresholds more than a tap from the exhaustive search, because the ones edges found on p0
-lie further out than the zeros edges, while a single edge with the eye height of other candidates lands low.
-vmid = (v10 + v01)/2, h1 = (v11 − v01)/2 and h2 = (v11 − v10)/2 are kept for readback. Because each edge is
-an absolute measurement, a pass is repeated only while some threshold moves by more than two taps, which
-happens when the preset left an edge near the end of its window. A bit whose thresholds cannot all be formed
-fails adaptation, and a bit with an unused edge raises its level flag.
+edge and the bound. Thresholds are kept in sixteenths of a tap. From the second pass of a step on, each
+threshold is placed midway between the value that this pass finds and the one that the pass before stored,
+because the noise of the counts and of the monitor trims is drawn anew in each pass; a threshold that moved
+more than two taps, as when the preset left an edge near the end of its window, stands alone, and the pass
+is repeated. A step ends on the first pass so averaged, so it takes two passes at least and four at most.
+The thresholds are rounded to the nearest tap on the way out, and a tie to the even tap. vmid = (v10 +
+v01)/2, h1 = (v11 − v01)/2 and h2 = (v11 − v10)/2 are kept in eighths for readback. A bit whose thresholds
+cannot all be formed fails adaptation, and a bit with an unused edge raises its level flag.
+
+On the link model with the corner cases' figures, every threshold lands within one tap of the exhaustive
+search at every noise seed from 1 to 300 at tt, ss and ff, the logic bench's seed cases holding seeds 1 to
+30. These rules were chosen by replaying at seeds 1 to 300 the edges that an earlier form of the logic
+measured; at seeds 301 to 500, which no choice used, one training of 600 (tt, seed 309) left v01 of one bit
+1.5 taps off, on a tie between two taps. The edges come from p0 alone, while the search takes all four phases
+with their own trims, and an exhaustive search of p0 alone places single thresholds up to 0.42 taps from the
+four-phase one, so the worst threshold is still one tap off at most seeds at ss and ff.
 
 With CTRL dfe_bypass set, each lane drives its four threshold lines from its vmid tap and keeps its stored
 thresholds, so the bit takes effect at once and clearing it drives the stored thresholds again. Set after a
