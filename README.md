@@ -29,14 +29,14 @@ subcircuit on the kit's devices, and the lane below is simulated whole, as trans
 ## 1 Results
 
 The lane figures below come from the lane bench (scripts/lane.py) of this tree on the codes that the training
-logic found on the link model at each corner, one run a corner outside CI (runs lane4-tt, lane4-ss and
-lane4-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
+logic found on the link model at each corner, one run a corner outside CI (runs lane7-tt, lane7-ss and
+lane7-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
 supply model drawn from the bump map (datasheet, section 3.1). Every lane figure carries worst-case switching:
 the fifteen other bits switch together, each drawing the lane bit's own measured transmit current and
 returning its termination current through vss, and both neighbours of the data trace carry the complement of
 the victim's data 15 ps ahead of it, the pattern and alignment that close its eye most. Each run compared 127
 bits with those sent, and a run this short proves no low error rate. The model figures come from the link
-model with the training logic in the loop, on block figures measured at each corner (runs mb6-tt, -ss and
+model with the training logic in the loop, on block figures measured at each corner (runs mb7-tt, -ss and
 -ff, datasheet section 9); the timing margin is an estimate from its statistical eye with 1.5 mV rms of
 noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter, each phase's residual slicer offset,
 the clock path's whole mismatch after centring, its jitter under worst-case switching and the slicer's
@@ -45,17 +45,17 @@ aperture.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared, worst-case switching (transistors) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 137.7 | 110.0 | 152.0 |
-| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 8.8 | 3.5 | 5.9 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 137.7 | 110.1 | 147.1 |
+| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 8.8 | 3.5 | 7.9 |
 | energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.255 | 0.239 | 0.276 |
-| training time, reset to trained (µs, model) | ≤ 250 | 67.4 | 45.1 | 72.8 |
-| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.50 | 4.97 |
+| training time, reset to trained (µs, model) | ≤ 250 | 84.0 | 45.1 | 89.5 |
+| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.49 | 4.97 |
 | timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.033 | −0.5 | −0.030 |
 | decision hand-off on the floorplan's routes, settled (ps, transistors) | ≤ 62.5 | 35.5 | 46.2 | 28.7 |
 | worst slicer offset after trim, 340 slicers (mV, transistors) | ≤ 8 | 24 | 24 | 24 |
 | p0 to p90 after the duty step, eight mismatch seeds (ps, transistors) | 61.0 to 64.0 | 61.14 to 64.48 | 3 seeds lose the clock | 61.68 to 64.22 |
 | TX die rails against the package, p-p (mV, transistors) | | 305 | 210 | 314 |
-| CPU seconds a simulated bit, PRBS run | | 2.59 | 2.38 | 2.58 |
+| CPU seconds a simulated bit, PRBS run | | 2.91 | 2.49 | 2.94 |
 
 The timing margin, counted whole, misses at every corner: at tt and ff the residual slicer offsets, the clock
 path's mismatch and the slicer's aperture take most of a ±20 ps statistical eye, and at ss six of eight

@@ -219,7 +219,7 @@ vdd_rx and vdd_ck. Both neighbours of the data trace carry the complement of the
 of its edges, which the transmit run's pulses show closes the eye most within the ±15 ps window of skew
 between bits; they start at the driver timing of the model's neighbours. The runs below come from the lane
 bench of this tree on the codes that the training logic found on the link model at the same corner
-(`scripts/lane.py CORNER --codes model`, runs lane4-tt, lane4-ss and lane4-ff), each sending PRBS7 for 182 UI
+(`scripts/lane.py CORNER --codes model`, runs lane7-tt, lane7-ss and lane7-ff), each sending PRBS7 for 182 UI
 and comparing 127 bits with those sent; a run this short proves no low error rate. Taps are string taps
 (tap k is (6+k)/148 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes,
 bits and neighbour alignment, with the lane's measured spread of its sampling edges and threshold lines in
@@ -228,19 +228,21 @@ place of the stated deterministic jitter.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors (127 compared) | 0 | 0 | 0 |
-| eye height, lane (mV) | 137.7 | 110.0 | 152.0 |
-| eye height, model at the same codes, bits and spread (mV) | 149.9 | 106.2 | 161.0 |
-| model against lane on eye height (%) | 8.8 | 3.5 | 5.9 |
-| eye of p0 / p90 / p180 / p270 over its own bits (mV) | 150.1 / 150.9 / 149.7 / 156.0 | 118.3 / 142.7 / 133.4 / 136.0 | 160.6 / 161.4 / 162.1 / 169.5 |
+| eye height, lane (mV) | 137.7 | 110.1 | 147.1 |
+| eye height, model at the same codes, bits and spread (mV) | 149.9 | 106.2 | 158.8 |
+| model against lane on eye height (%) | 8.8 | 3.5 | 7.9 |
+| eye of p0 / p90 / p180 / p270 over its own bits (mV) | 150.1 / 150.9 / 149.7 / 156.0 | 118.3 / 142.7 / 133.4 / 136.0 | 155.7 / 161.0 / 162.1 / 169.4 |
 | energy (pJ/bit) | 0.255 | 0.239 | 0.276 |
 | TX rails against the package, vdd_tx / vss_tx p-p (mV) | 305 / 301 | 210 / 207 | 314 / 311 |
 | clock rails' difference, p-p / mean over 8 UI p-p (mV) | 6.3 / 0.83 | 5.1 / 0.86 | 8.2 / 1.04 |
 | lp0 edge spread, rms / p-p (ps) | 0.74 / 2.86 | 3.31 / 16.7 | 0.88 / 3.41 |
 | delay code, duty code | 2, 9, 31 | 2, 16, 25 | 2, 24, 31 |
-| CPU s a UI, PRBS run of 182 UI | 2.59 | 2.38 | 2.58 |
-| CPU minutes, whole run | 11.2 | 10.1 | 11.1 |
+| CPU s a UI, PRBS run of 182 UI | 2.91 | 2.49 | 2.94 |
+| CPU minutes, whole run | 12.2 | 10.7 | 12.1 |
 
-The CPU figures come from runs that shared the machine with up to eight other simulations. The clock rails'
+The CPU figures come from runs that shared the machine with up to eight other simulations. At tt and ss
+every lane figure equals that of runs lane4, before the adaptation of doc/failures.md 5.31; at ff the trained
+thresholds moved and the eye fell from 152.0 to 147.1 mV. The clock rails'
 8-UI mean moves by at most 1.04 mV under worst-case switching, within the 2.2 mV that the plan allows. At ss
 the clock path is still settling when the compared bits begin: lp0's first edge in the window lies 0.26 UI
 from the grid that its later edges keep, which sets the ss lp0 spread and p0's eye; without the first eight
@@ -285,6 +287,16 @@ reset tree.
 
 The setup and hold at tx_ser41 are the tx_bit q times against the window in which tx_ser41 takes a q change
 (−6 to 177 ps after ck4_0 at ss, −6 to 180 ps at ff, bisected to 2 ps on the tx_ser41 deck).
+
+tx_ser84 takes d0 to d3 while ck2 is low and sends them while ck2 is high, and takes d4 to d7 while ck2 is
+high and sends them while ck2 is low, so a word leaves in order, d0 first, only when it changes while ck2 is
+low. The word logic therefore changes d0 to d7 while ck2 is low: its tx_clk2g is ck2b, and it launches tx_d
+on the rising edge of ck2b, at the start of ck2's low half. A word that changed while ck2 is high would
+leave with d4 to d7 ahead of d0 to d3, and the PRBS checker at the far end would see errors in every word.
+The tx_bit and tx_ser84 decks change the word 62.5 ps (one UI) before the ck4_0 edge that raises ck2, that
+is 187.5 ps into ck2's 250 ps low half, with 15 ps edges. No deck of this tree launches the word at the
+start of the low half as the logic does; there the hold of d4 to d7 against the ck2 fall that closes their
+latch is the logic's clock-to-output delay and route.
 
 ## 6 Package
 
@@ -365,17 +377,39 @@ from the code it holds, it walks rx_dcc's code one step a word with the detector
 detector's decision flips, then with chop high until that decision flips, and keeps the code nearest the
 mean of the two flips, which cancels the detector's own offset. The sweep counts its positions in half fine
 codes, with each coarse code's step and the half width that it assumes when it sees one edge written at
-configuration from the delay table, and it flags a centre set from one edge. On the block figures of this tree the whole training took 67.4, 45.1 and 72.8 µs at tt, ss and ff (model
-bench, runs mb6), and at most 116 µs in any case of the logic bench, against 250 µs. The logic bench runs 32
+configuration from the delay table, and it flags a centre set from one edge. On the block figures of this tree the whole training took 84.0, 45.1 and 89.5 µs at tt, ss and ff (model
+bench, runs mb7; at tt and ff a round of re-sweep and re-adaptation followed, which now takes two passes), and at most 167 µs in any case of the logic bench, against 250 µs. The logic bench runs 35
 cases: among them a step time-out with no data, a short sweep time-out, DFE bypass entered and left after
 training, a start written during training, two cases where calibration cannot succeed, which check that the
 rest of training runs to its end, a duty error of 21 ps at ss with 2 ps of detector offset (code within 0.16
 of a step of the ideal), a duty error beyond the range (range_end set, training completes), and eight cases
 at ff with the clock path's fixed delay stepped across one UI, each centred within 0.015 UI or flagged from
-one edge. 31 pass; delay_ff_eighth1 misses its threshold expectation (7.45 mV) and stands as a listed miss
-(doc/failures.md 5.25). The logic bench's corner figures keep the delay tables of runs mb4 with duty figures
+one edge, and three seed cases, which train on the corner cases' figures at tt, ss and ff at each noise seed
+from 1 to 30 and give the worst threshold error of the 90 trainings to the thresholds_seeds row. All 35 pass
+(4.97 mV worst over the seeds). The logic bench's corner figures keep the delay tables of runs mb4 with duty figures
 assumed by model/synth_figures.py, as their files say. Synthesis with Yosys and the kit's RVT libraries at
-the slow corner gives 54,598 cells and 8,330 flip-flops, against the plan's 20,000 cells (`make cells`).
+the slow corner gives 62,060 cells and 9,770 flip-flops, against the plan's 20,000 cells (`make cells`).
+
+Each bit's five rx_demux give e0 to e3, o0 to o3, em and om, and the logic takes them as rx_d[7:0] and
+rx_m[1:0] of that bit, word bit i being UI i, oldest first, as below.
+
+| Logic input | rx_d[0] | rx_d[1] | rx_d[2] | rx_d[3] | rx_d[4] | rx_d[5] | rx_d[6] | rx_d[7] | rx_m[0] | rx_m[1] |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rx_demux output | o0 | o1 | o2 | o3 | e0 | e1 | e2 | e3 | om | em |
+
+rx_demux presents both outputs while lc2 is high: e holds its retimed stream as taken at that rising edge of
+lc2, and o as taken at the falling edge before it, four UI earlier, so o holds the earlier UIs. The order
+follows from the cell and is the same after every reset. The lane bench, which compares the received bits
+in both orders, found this one, with no error, at tt, ss and ff (runs lane7); the other order scrambles every
+word.
+
+Training does not track temperature. The codes hold at the die temperature at which they were found, so the
+host trains again after that temperature moves: in the transistor lane at ff with worst-case switching, the
+codes that the logic found at 0 °C gave no error and a 147.1 mV eye at 0 °C (run lane7-ff) and, with the die
+at 100 °C, 23 bit errors of 127 and an eye of 15.7 mV at the slicer input (run lane7-ff-t100). The receive
+clock path is several hundred ps long and nothing in the data path matches it, so its delay, and with it the
+sampling point, moves with temperature; the errors at 100 °C were not traced further. Training runs only after
+reset or on a start.
 
 The whole logic, its register port included, runs on the received word clock. When that clock stops,
 training and the registers hold and no time-out fires, and there is no status bit for it. A training with a
@@ -411,8 +445,8 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | h1 | 14:8 | 7 | preset h1, signed taps |
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
 | 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 17, −17 | signed taps |
-| 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
-| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole; written at configuration from the delay table |
+| 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code; the host writes 3, rx_dly's highest, before training (section 4 of rtl/README.md) |
+| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole; the host writes 0.375 UI over the mean fine step of coarse code 0, rounded, before training |
 | 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 52, 15 | µs, 0 turns the time-out off |
 | 0x024 | TIMEOUT1 | re-adapt, re-trim, duty | 7:0, 15:8, 23:16 | 39, 2, 4 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
@@ -455,7 +489,7 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | done | 8 | 0 | read only, the duty step finished |
 | | | range_end | 9 | 0 | read only, no flip before code 0 or 63 |
 | | | timeout | 10 | 0 | read only, the duty step was stopped by its time-out |
-| 0x07C | DELAY_STEP0 | coarse steps 0 to 4 | 29:0 | 24 each | 6 bits a step, half fine codes from coarse code k to k + 1 at 6k; written at configuration from the delay table |
+| 0x07C | DELAY_STEP0 | coarse steps 0 to 4 | 29:0 | 24 each | 6 bits a step, half fine codes from coarse code k to k + 1 at 6k; the host writes steps 0 to 2 from rx_dly's table before training |
 | 0x080 | DELAY_STEP1 | coarse steps 5 to 9 | 29:0 | 24 each | |
 | 0x084 | DELAY_STEP2 | coarse steps 10 to 14 | 29:0 | 24 each | |
 
@@ -529,19 +563,19 @@ record, 4 UI apart with the same noise draws, and the row is their median; the s
 printed beside it. The timing margin is read on the nearer side of each phase's own statistical eye of each
 bit at an estimated BER of 1e-12, less the terms above, and the worst is taken. When a seed of the mismatch
 deck passes no clock, the margin over dies is that of a closed eye (−0.5 UI), and the survivors' figure is
-printed beside it. The figures below come from the model bench of this tree at each corner (runs mb6-tt,
-mb6-ss and mb6-ff, `python3 scripts/model.py CORNER`, schematic block decks and the clock table's rows,
+printed beside it. The figures below come from the model bench of this tree at each corner (runs mb7-tt,
+mb7-ss and mb7-ff, `python3 scripts/model.py CORNER`, schematic block decks and the clock table's rows,
 model).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training, reset to trained (µs) | 67.4 | 45.1 | 72.8 | 250 |
-| threshold error against the exhaustive search, median of 127 windows (mV) | 4.73 | 4.50 | 4.97 | 5 |
+| training, reset to trained (µs) | 84.0 | 45.1 | 89.5 | 250 |
+| threshold error against the exhaustive search, median of 127 windows (mV) | 4.73 | 4.49 | 4.97 | 5 |
 | timing margin at 1e-12 (UI) | 0.033 | −0.5 (survivors −0.031) | −0.030 | 0.2 |
-| worst bit, phase | 4, p270 | 6, p270 | 4, p270 | |
+| worst bit, phase | 8, p270 | 13, p270 | 9, p270 | |
 | room to the 1e-12 edge, nearer side (ps) | 16.83 | 19.60 | 8.48 | |
-| sampling point against the 1e-12 eye's centre (ps) | −1.92 | −1.27 | −5.90 | |
-| mismatch after centring, 3 sigma (ps) | 6.69 | 10.98 | 4.44 | |
+| sampling point against the 1e-12 eye's centre (ps) | −1.96 | −1.27 | −6.23 | |
+| mismatch after centring, 3 sigma (ps) | 6.67 | 10.98 | 4.33 | |
 | phase sigma p0 / p90 / p180 / p270 (ps) | 1.49 / 1.45 / 1.93 / 1.93 | 1.82 / 2.40 / 2.98 / 3.50 | 0.95 / 1.07 / 1.32 / 1.28 | |
 | worst single seed, half its leaf spread (ps) | 3.06 | 5.36 | 1.88 | |
 | mismatch seeds that pass no clock | 0 of 8 | 6 of 8 | 0 of 8 | |
@@ -550,8 +584,12 @@ model).
 | hand-off, settled to 10 % (ps) | 35.5 | 46.2 | 28.7 | 62.5 |
 | delay code (coarse, fine), duty code | 2, 9, 31 | 2, 16, 25 | 2, 24, 31 | |
 
-A tap is 4.73, 4.49 and 4.97 mV at tt, ss and ff, and the logic places every threshold within one tap of the
-exhaustive search's centre, so the row is met at every corner. The timing margin misses at every corner
+A tap is 4.73, 4.49 and 4.97 mV at tt, ss and ff. At each noise seed from 1 to 30 on the logic bench's corner
+figures the logic places every threshold within one tap of the exhaustive search's centre (the seed cases:
+the worst is one tap at ss and ff at every seed, and half a tap at tt at 11 seeds of 30), so the row is met
+at every corner, with no margin at ss and ff. The edges come from p0 alone and the search takes all four
+phases, and over seeds 1 to 500 one training of 1,500 (tt, seed 309) left a threshold 1.5 taps off
+(doc/failures.md 5.31). The timing margin misses at every corner
 (doc/failures.md 5.30 gives the terms and what is left); at tt it fell from 0.090 UI with the slicer loads of
 the DFE mux (doc/failures.md 3.44). With both neighbours' coupling scaled by 0.5, 1 and
 2 (crosstalk pulses scaled, exact for the linear channel), the margin of the earlier count moved from 0.261
@@ -562,7 +600,7 @@ A short bit-by-bit run proves no low error rate, and the 1e-12 figure is the sta
 The training trace at ss (below) shows the delay sweep, adaptation, the re-sweep and the re-trim, and the
 bathtub is that of the worst bit and phase at ss, before the terms taken off each side (the survivors'
 one-sided loss, 21.5 ps, is noted in its file). Both come from the model bench's ss figures of this tree
-(run mb6-ss, model, `bedeye_model train --trace --bathtub`, drawn by model/plot_training.py and
+(run mb7-ss, model, `bedeye_model train --trace --bathtub`, drawn by model/plot_training.py and
 model/plot_bathtub.py). The model simulates 6.4 Mbit/s across sixteen bits
 with the logic in the loop (`make -C model benchmark`, tt figures).
 
@@ -615,8 +653,8 @@ doc/failures.md 3.26), the duty corrector's block rows (p0 to p90 up to 64.48 ps
 that lose the clock at ss) and the six rows of the logic's OpenROAD flow, which is not built, with its layout
 fault. The other items are the corrector's range at ss, the detector's offsets read from transient points
 rather than operating points, the slicer's trim range, the driver at the two passive crossings and the other
-blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count, the logic bench's one
-listed miss, and the clock table's missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
+blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count and the clock table's
+missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
 nothing. In the CI run of fc2cecb the lane at 20 Gb/s and tt made 4 errors of 127 with an eye of 65.6 mV. With
 doubled wires the lane of this tree made 18 errors at tt (eye 135.0 mV) and none at ff (129.2 mV), the model
 gave a timing margin of −0.5 UI at tt (a mismatch seed loses its clock) and −0.019 UI at ff with hand-offs of

@@ -8,9 +8,11 @@ in compile order in files.f, one module a file, with the shared constants in bed
 
 Each side divides its 2 GHz clock by four into a 500 MHz word clock, and each reset is released by a two-stage
 synchroniser in the 2 GHz domain and then in the word domain. The receive gearbox collects four 2 GHz cycles
-of eight decisions and two monitor decisions a bit into one 32-bit word and eight monitor samples. The
-transmit gearbox sends one PRBS7 word a bit (x^7 + x^6 + 1, a seed of its own for each bit) as four groups of
-eight UIs. Word bit i is UI i, oldest first.
+of eight decisions and two monitor decisions a bit into one 32-bit word and eight monitor samples; rx_d[3:0]
+of a bit are o0 to o3 of its rx_demux, rx_d[7:4] are e0 to e3, and rx_m[1:0] are em and om, om in bit 0
+(datasheet section 8). The transmit gearbox sends one PRBS7 word a bit (x^7 + x^6 + 1, a seed of its own for
+each bit) as four groups of eight UIs; tx_clk2g is ck2b of the transmit dividers, so tx_d changes while ck2 is
+low (datasheet section 5). Word bit i is UI i, oldest first.
 
 Every bit has its own lane (bedeye_lane): seventeen trim registers with their successive-approximation
 search, the threshold and vmon taps, the conditioned monitor counters and one edge search. One shared unit
@@ -50,10 +52,17 @@ sets a done, a fail and a time-out bit in STATUS. The steps and the times measur
 The times come from the link model's corner cases at tt, ss and ff, with the logic of this tree, and those of
 steps 4 and 5 are summed over their rounds. They are read from the step field of STATUS, polled every 0.1 µs,
 and the duty step's from its strobe count, at 26 words a decision. The whole training took 45.7, 46.9 and 51.3
-µs at tt, ss and ff, and at most 167 µs in any case of the logic bench (seeds_ff at seed 17, three rounds of
+µs at tt, ss and ff, and at most 167 µs in any case of the logic bench (seeds_ff at seed 3, three rounds of
 steps 4 and 5), against the specification's 250 µs.
 The time-outs add up to 235 µs for three rounds, with the duty step's 4 µs in place of the 2 µs of the offset
 step that it runs beside.
+
+Training does not track temperature. The codes hold at the die temperature at which they were found, so the
+host trains again after that temperature moves: in the transistor lane at ff with worst-case switching, the
+codes that the logic found at 0 °C gave no error and a 147.1 mV eye at 0 °C (lane run lane7-ff, datasheet section 8) and, with the die
+at 100 °C, 23 bit errors of 127 and an eye of 15.7 mV at the slicer input (run lane7-ff-t100). The receive
+clock path is several hundred ps long and nothing in the data path matches it, so its delay, and with it the
+sampling point, moves with temperature; the errors at 100 °C were not traced further.
 
 Training needs the received clock, because every block of the receive side, the register port included,
 runs on its word clock. When that clock stops, every receive flop holds, and so do the trims, taps, cal,
@@ -160,6 +169,23 @@ changes from code to code, keeps every position in its place. The sweep adds or 
 time it moves the coarse code, so the steps are written at configuration, before training. A step must lie
 between 2 and 63 half codes.
 
+The reset values of the delay table do not suit rx_dly: coarse_max resets to 12, while rx_dly has two coarse
+bits (codes 0 to 3), so a sweep on it drives coarse codes that the line aliases, and the half width (12 fine
+codes) and the steps (24 half codes) are not those of its table. After reset the logic trains by itself on
+these values (CTRL auto_start). The host therefore writes, from rx_dly's table of delays at each coarse and
+fine code (the model_dly deck, datasheet section 7):
+
+- DELAY_CFG coarse_max = 3;
+- DELAY_STEP0 steps 0 to 2: step k = 2 (D(k+1, 0) − D(k, 0)) / s(k), rounded, in half codes, where D(c, f) is
+  the delay at coarse code c and fine code f and s(k) = (D(k, 31) − D(k, 0)) / 31 is code k's mean fine step;
+- DELAY_CFG half_width = 0.375 UI / s(0), rounded, in fine codes;
+
+and then writes CTRL start, which begins training again from its first step with that table. The link model
+writes these values in the first words after reset, before the training that started by itself reaches its
+sweep; on the block figures of this tree it writes half widths of 14, 8 and 25 fine codes
+and steps of 58, 57 and 57, 56, 57 and 58, and 59, 59 and 58 half codes at tt, ss and ff (runs mb7), and
+half widths of 9 to 29 and steps of 58 to 63 on the logic bench's corner figures.
+
 The sweep moves coarse or fine by one unit at a time and strobes dly_upd one word after the thermometer lines
 change, so every code change reaches rx_dly as a single unit step. A simulation assertion checks this. Each
 code is first scanned with a short count (SCAN_CFG, 32 words) that stops at the first error in any bit. The
@@ -205,8 +231,8 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | h1 | 14:8 | 7 | preset h1, signed taps |
 | | | h2 | 22:16 | 2 | preset h2, signed taps |
 | 0x018 | PEDESTAL | ones, zeros | 7:0, 15:8 | 17, −17 | signed taps |
-| 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code |
-| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole |
+| 0x01C | DELAY_CFG | coarse_max | 3:0 | 12 | highest coarse code; the host writes 3, rx_dly's highest, before training (section 4) |
+| | | half_width | 21:16 | 12 | half the error-free run, fine codes, until a run is seen whole; the host writes 0.375 UI over the mean fine step of coarse code 0, rounded, before training |
 | 0x020 | TIMEOUT0 | offset, sweep, adapt, re-sweep | 7:0 to 31:24 | 2, 15, 52, 15 | µs, 0 turns the time-out off |
 | 0x024 | TIMEOUT1 | re-adapt, re-trim, duty | 7:0, 15:8, 23:16 | 39, 2, 4 | µs |
 | 0x028 | WAITS | cal_wait | 7:0 | 8 | words between trim steps and after mode changes |
@@ -249,7 +275,7 @@ the bit in BIT_SELECT, except in the cycles in which the shared adaptation unit 
 | | | done | 8 | 0 | read only, the duty step finished |
 | | | range_end | 9 | 0 | read only, no flip before code 0 or 63 |
 | | | timeout | 10 | 0 | read only, the duty step was stopped by its time-out |
-| 0x07C | DELAY_STEP0 | coarse steps 0 to 4 | 29:0 | 24 each | 6 bits a step, half fine codes from coarse code k to k + 1 at 6k |
+| 0x07C | DELAY_STEP0 | coarse steps 0 to 4 | 29:0 | 24 each | 6 bits a step, half fine codes from coarse code k to k + 1 at 6k; the host writes steps 0 to 2 from rx_dly's table before training |
 | 0x080 | DELAY_STEP1 | coarse steps 5 to 9 | 29:0 | 24 each | |
 | 0x084 | DELAY_STEP2 | coarse steps 10 to 14 | 29:0 | 24 each | |
 
