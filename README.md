@@ -63,12 +63,12 @@ mismatch seeds lose their clock in rx_ckbuf, rx_dly and the duty corrector (doc/
 The slicer offsets after trim miss because the one-sided trim runs out for a sixth to a third of the slicers
 (24 mV is a bound), the duty corrector's rows miss by up to 0.5 ps at tt and ff and lose seeds at ss, and the
 flow is not built. All of these stand in signoff/pending with their figures. The doubled wire loads and the
-20 Gb/s rate are stretch rows, printed by the same run and gating nothing. In the CI run of fc2cecb the lane at
-20 Gb/s and tt made 4 errors of 127 (eye 65.6 mV). With doubled wires the lane of this tree made 18 errors at
-tt (eye 135.0 mV) and none at ff (129.2 mV), with hand-offs of 46.4 and 40.9 ps, while ss stops at the
-hand-off deck (runs lane4-tt-w2, lane4-ff-w2, mb6-tt-w2 and mb6-ff-w2; doc/failures.md 3.44, 4.15 and 4.23).
-That CI run, in a fresh clone, ended SIGNOFF OPEN with every failing item on the pending list, caught its
-three faults and used 146.9 CPU minutes; its lane, model and hand-off figures equal those above.
+20 Gb/s rate are stretch rows, printed by the same run and gating nothing. In the CI run of 2d1cd78 the lane at
+20 Gb/s and tt made 4 errors of 127 (eye 61.6 mV). With doubled wires the lane made 18 errors at tt (eye
+130.7 mV) and none at ff (134.4 mV), with hand-offs of 46.4 and 40.9 ps, while ss stops at the hand-off deck
+(the same CI run; doc/failures.md 3.44, 4.15 and 4.23). That CI run, in a fresh clone, ended SIGNOFF OPEN with
+every failing item on the pending list, caught its three faults and used 145.5 CPU minutes; its lane, model
+and hand-off figures equal those above.
 
 ## 2 Use
 

@@ -622,26 +622,26 @@ tree's share of a bit at 0.047 pJ/bit against the plan's 0.08.
 ## 11 CPU time
 
 The CPU time of each bench and fault run is given below against the plan's CI budget, from one CI run on the
-8-core machine (`bash .ci/run` in a fresh clone of commit fc2cecb, CI=true and an empty HOME; 30.4 minutes of
-wall time, the spec check 1,300 s and the faults 283 s). The whole run, timed from outside, used 146.9 CPU
+8-core machine (`bash .ci/run` in a fresh clone of commit 2d1cd78, CI=true and an empty HOME; 28.0 minutes of
+wall time, the spec check 1,163 s and the faults 275 s). The whole run, timed from outside, used 145.5 CPU
 minutes. The lane, model, offset and duty figures are the benches' own CPU sums, which count every run they
 start, and the block rows are the decks' own figures; the rest is the remainder of the outside figure.
 
 | Bench | Runs | CPU minutes a run | Total |
 |---|---|---|---|
-| lane: model decks without the clock table, training, transmit run, 182 UI | 7 (ss at doubled wires stops at the hand-off deck) | 10.4 to 13.2 | 73.4 |
-| model: block decks, training, search, statistical eye on the clock table | 6 (ss at doubled wires stops early) | 2.6 to 3.3 | 14.7 |
-| offset: 20 seeds of 17 slicers | 3 | 8.2 to 9.0 | 25.6 |
-| duty: law, detector and eight seeds at their codes | 3 | 4.7 to 4.9 | 14.4 |
-| block rows (tx_drv, rx_dfemux ring, rx_clock_reset) | 9 | 0.02 to 1.2 | 3.8 |
-| faults: model row (3 corners of the model bench) | 3 | 2.3 to 2.5 | 7.2 |
-| logic (32 cases), reset, driver and logic faults, builds and unit tests | | | 7.8 |
-| total | | | 146.9 |
+| lane: model decks without the clock table, training, transmit run, 182 UI | 6 (ss at doubled wires stops at the hand-off deck, in the remainder) | 10.3 to 12.0 | 68.1 |
+| model: block decks, training, search, statistical eye on the clock table | 5 (ss at doubled wires stops early, in the remainder) | 2.2 to 2.8 | 12.6 |
+| offset: 20 seeds of 17 slicers | 3 | 6.6 to 7.5 | 21.1 |
+| duty: law, detector and eight seeds at their codes | 3 | 4.2 to 4.5 | 13.1 |
+| block rows (tx_drv, rx_dfemux ring, rx_clock_reset) | 9 | 0.02 to 1.1 | 3.5 |
+| faults: model row (3 corners of the model bench) | 3 | 2.2 to 2.4 | 7.0 |
+| logic (35 cases, 90 of them seeded trainings), reset, driver and logic faults, builds, unit tests, the stopped ss runs | | | 20.1 |
+| total | | | 145.5 |
 
 The clock table's decks (the whole path's mismatch, the jitter and the aperture) cost 7.6 to 12.4 CPU minutes
 a corner and run outside CI (`make clock-table`, section 9); CI checks that the table matches the cells and
-decks it was made from. The model fault's three runs caught the thresholds row at every corner (24.5, 23.3
-and 25.7 mV against 5 at tt, ss and ff). The PRBS run takes 2.4 to 2.9 CPU s a UI in that CI run, over the
+decks it was made from. The model fault's three runs caught the thresholds row at every corner (22.3, 23.3
+and 23.4 mV against 5 at tt, ss and ff). The PRBS run takes 2.4 to 2.9 CPU s a UI in that CI run, over the
 plan's 2.5 (signoff/pending, lane-cpu). On 2 cores the same CI would take about 90 minutes of wall time.
 
 ## 12 Open items
@@ -655,9 +655,9 @@ fault. The other items are the corrector's range at ss, the detector's offsets r
 rather than operating points, the slicer's trim range, the driver at the two passive crossings and the other
 blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count and the clock table's
 missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
-nothing. In the CI run of fc2cecb the lane at 20 Gb/s and tt made 4 errors of 127 with an eye of 65.6 mV. With
-doubled wires the lane of this tree made 18 errors at tt (eye 135.0 mV) and none at ff (129.2 mV), the model
-gave a timing margin of −0.5 UI at tt (a mismatch seed loses its clock) and −0.019 UI at ff with hand-offs of
-46.4 and 40.9 ps (runs lane4-tt-w2, lane4-ff-w2, mb6-tt-w2 and mb6-ff-w2), and ss stops at the hand-off deck,
+nothing. In the CI run of 2d1cd78 the lane at 20 Gb/s and tt made 4 errors of 127 with an eye of 61.6 mV. With
+doubled wires the lane made 18 errors at tt (eye 130.7 mV) and none at ff (134.4 mV), the model gave a timing
+margin of −0.5 UI at tt (a mismatch seed loses its clock) and −0.019 UI at ff with hand-offs of 46.4 and
+40.9 ps (the same CI run), and ss stops at the hand-off deck,
 where dm1 reaches the mux 82 ps into its 125 ps window behind the doubled route (doc/failures.md 3.44, 4.15
 and 4.23).

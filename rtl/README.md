@@ -145,7 +145,7 @@ search at every noise seed from 1 to 300 at tt, ss and ff, the logic bench's see
 measured; at seeds 301 to 500, which no choice used, one training of 600 (tt, seed 309) left v01 of one bit
 1.5 taps off, on a tie between two taps. The edges come from p0 alone, while the search takes all four phases
 with their own trims, and an exhaustive search of p0 alone places single thresholds up to 0.42 taps from the
-four-phase one, so the worst threshold is still one tap off at most seeds at ss and ff.
+four-phase one (run seeds-diag), so the worst threshold is still one tap off at most seeds at ss and ff.
 
 With CTRL dfe_bypass set, each lane drives its four threshold lines from its vmid tap and keeps its stored
 thresholds, so the bit takes effect at once and clearing it drives the stored thresholds again. Set after a
