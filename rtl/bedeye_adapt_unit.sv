@@ -142,6 +142,7 @@ module bedeye_adapt_unit
   logic signed [11:0]       fine [4];
   logic signed [11:0]       limit;
   logic [3:0]               formed;
+  logic signed [11:0]       mid16;
   logic signed [11:0]       bypass16;
   logic signed [11:0]       vmid16;
   logic signed [9:0]        vmid_new;
@@ -214,9 +215,10 @@ module bedeye_adapt_unit
 
     // Without the DFE the best single threshold splits the lowest one (001)
     // from the highest zero (110)
+    mid16 = 12'((13'(fine[1]) + 13'(fine[2])) >>> 1);
     if (ok[6] && ok[1]) bypass16 = edge8[6] + edge8[1];
-    else                bypass16 = 12'((13'(fine[1]) + 13'(fine[2])) >>> 1);
-    vmid16 = dfe_bypass ? bypass16 : 12'((13'(fine[1]) + 13'(fine[2])) >>> 1);
+    else                bypass16 = mid16;
+    vmid16 = dfe_bypass ? bypass16 : mid16;
 
     // readback in eighths
     vmid_new = 10'(vmid16 >>> 1);

@@ -120,11 +120,11 @@ module bedeye_lane
   assign tap_override = (tap_mode == TAP_CAL) || dfe_bypass;
   assign override_tap = (tap_mode == TAP_CAL) ? cal_tap : stored_tap[4];
 
+  assign thresholds = stored_fine;
+
   always_comb begin
-    for (int t = 0; t < 4; t++) begin
-      tap[t*6 +: 6]        = tap_override ? override_tap : stored_tap[t];
-      thresholds[t*12 +: 12] = stored_fine[t*12 +: 12];
-    end
+    for (int t = 0; t < 4; t++)
+      tap[t*6 +: 6] = tap_override ? override_tap : stored_tap[t];
     tap[24 +: 6] = (tap_mode == TAP_CAL) ? cal_tap : vmon;
   end
 
@@ -340,7 +340,7 @@ module bedeye_lane
         level_store[pattern*6 +: 6]  <= level_value[5:0];
         level_ok[pattern]            <= level_valid;
         level_aux[pattern]           <= level_value[6];
-        level_frac[pattern*4 +: 4] <= level_value[10:7];
+        level_frac[pattern*4 +: 4]   <= level_value[10:7];
         if (!level_valid) level_flag <= 1'b1;
       end
       if (state_write) begin
