@@ -6,7 +6,7 @@ CORNER  ?= tt
 CORNERS ?= tt ss ff
 BENCHES := $(filter-out model_% offset_%,$(basename $(notdir $(wildcard bench/*.sp))))
 
-.PHONY: setup lane test unit model rtl-lint reset cells logic-bench offset phase-eyes hier generated signoff bench benches plots crossed clean clock-table
+.PHONY: setup lane test unit model rtl-lint reset cells logic-bench offset phase-eyes hier generated signoff bench benches plots crossed clean clock-table case-figures
 
 # ---- setup and the main job
 setup:
@@ -101,3 +101,9 @@ clock-table:
 	  $(PYTHON) scripts/model.py --characterise --figures-only --rundir build/run/clock/$$c-w$$w \
 	    $$c wire_scale=$$w > build/run/clock-$$c-w$$w.log 2>&1 & pids="$$pids $$!"; done; done; \
 	status=0; for p in $$pids; do wait $$p || status=1; done; exit $$status
+
+# ---- the logic bench's measured figures: the model bench's figures file at each
+# corner, outside CI (about 3 CPU minutes a corner, the three side by side), after
+# make clock-table when the clock path has changed
+case-figures:
+	$(PYTHON) scripts/case_figures.py $(CORNERS)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
 import model  # noqa: E402
+import case_figures  # noqa: E402
 import lane  # noqa: E402
 
 PS = 1e-12
@@ -1363,3 +1364,62 @@ def test_clock_row_written_and_read_back(tmp_path, monkeypatch):
     assert written["run"].startswith("run-tt") and written["hash"] == model.clock_hash()
     again = model.read_clock_row(setup, table)
     assert again["code"] == [2, 12] and again["figures"]["phase_duty_codes"] == [32, 30, 35]
+
+
+# =============================================================================
+# the logic bench's measured figures
+# =============================================================================
+
+def figures_tree(tmp_path):
+    root = tmp_path / "tree"
+    for name in ("cells/rx_dcd.sp", "bench/model_clock.sp", "bench/clock_table.json",
+                 "channel/package.sp", "lane/rx_bit.sp"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"* {name}\n")
+    return root
+
+
+def test_source_hash_follows_every_source(tmp_path):
+    root = figures_tree(tmp_path)
+    first = case_figures.source_hash(root)
+    assert case_figures.source_hash(root) == first
+    (root / "bench/run.sp").write_text("* not a model deck\n")
+    assert case_figures.source_hash(root) == first
+    for name in ("cells/rx_dcd.sp", "bench/clock_table.json", "lane/rx_bit.sp"):
+        (root / name).write_text("* changed\n")
+        changed = case_figures.source_hash(root)
+        assert changed != first
+        first = changed
+    (root / "cells/rx_new.sp").write_text("* new cell\n")
+    assert case_figures.source_hash(root) != first
+
+
+def test_source_hash_fails_on_an_empty_tree(tmp_path):
+    with pytest.raises(case_figures.FiguresError, match="exists"):
+        case_figures.source_hash(tmp_path)
+
+
+def test_recorded_hash_read_missing_and_garbled(tmp_path):
+    digest = "0123456789abcdef" * 4
+    good = tmp_path / "good.fig"
+    good.write_text("\n".join(case_figures.header("ss", "run-ss", digest) + ["corner ss", ""]))
+    assert case_figures.recorded_hash(good) == digest
+    bare = tmp_path / "bare.fig"
+    bare.write_text("# Generated\ncorner ss\n" + case_figures.HASH_KEY + digest + "\n")
+    with pytest.raises(case_figures.FiguresError, match="no source hash"):
+        case_figures.recorded_hash(bare)
+    garbled = tmp_path / "garbled.fig"
+    garbled.write_text(case_figures.HASH_KEY + digest[:-1] + "g\ncorner ss\n")
+    with pytest.raises(case_figures.FiguresError, match="garbled"):
+        case_figures.recorded_hash(garbled)
+
+
+@pytest.mark.parametrize("corner", case_figures.CORNERS)
+def test_committed_measured_figures_are_current(corner):
+    path = case_figures.case_path(corner)
+    assert path.is_file(), f"{path.name} is missing (run make case-figures)"
+    assert case_figures.recorded_hash(path) == case_figures.source_hash(), \
+        f"{path.name} was measured on other sources (run make case-figures)"
+    corners = [line.split()[1] for line in path.read_text().splitlines()
+               if line.startswith("corner ")]
+    assert corners == [corner]

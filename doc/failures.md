@@ -707,6 +707,18 @@ otherwise.
     000 lie at the string's lower end, seed 14 at tt still reads 7.09 mV, against three misses in seeds 1 to
     30 before (runs seeds6 and seeds1).
 
+32. **Thresholds on the measured figures.** The seed cases trained on the corner figures, whose phase and
+    duty errors model/synth_figures.py assumed (a spread of 1 to 2 ps), and the model bench trains at seed 1
+    alone, where ss and ff read exactly one tap. On the figures that the model bench measures (the seed cases
+    seeds_measured_tt, _ss and _ff, seeds 1 to 30, runs mb8), the logic left a threshold 1.5 taps off at 6
+    seeds of 30 at ss (6.74 mV) and 9 at ff (7.45 mV), and at none at tt. The model bench measures phase
+    errors at duty code 32 of +9.09, −0.08 and +5.30 ps (p90, p180, p270) at ss and +2.29, −0.42 and
+    −0.10 ps at ff. The duty step moves p90 and p270 together, so p270 stays 3.8 ps ahead of p90 at ss and
+    2.4 ps at ff. The monitor samples p0 alone, while the exhaustive search takes the clean range that all
+    four phases share, and with this spread the shared centre moves far enough from p0's that a rounded
+    threshold reaches 1.5 taps. With p270's phase error set to p90's in the same files, no seed of 60
+    misses at tt, ss or ff; with p270 1 ps ahead of p90 none misses either, and with 2 ps one of 60 at ff.
+
 ## 6 Crossed corners
 
 The block decks were run outside CI at slow and cold (ss, 0 degrees C), fast and hot at low supply (ff,
