@@ -93,7 +93,7 @@ clean:
 	rm -rf build
 
 # ---- clock table: the clock path's mismatch, jitter and aperture decks at every
-# corner with single and doubled wires, outside CI (about 10 CPU minutes a corner,
+# corner with single and doubled wires, outside CI (12 to 18 CPU minutes a corner,
 # the six run side by side)
 clock-table:
 	mkdir -p build/run

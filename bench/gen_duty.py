@@ -84,15 +84,15 @@ def path_body():
                                         **phases, **common}),
         hier.place("div2", "rx_div2g", {"p0": "p0", "rst_n": "rst_n", "c2": "c2", "c2b": "c2b",
                                         **common}),
-        hier.place("dcd", "rx_dcd", {"p0": "p0", "p90": "p90", "p180": "p180", "chop": "chop",
-                                     "strobe": "vss", "dec": "dec", **common}),
+        hier.place("dcd", "rx_dcd", {**phases, "chop": "chop", "strobe": "vss", "dec": "dec",
+                                     **common}),
     ]
 
 
 def detector_body():
     common = {"vdd": "vdd", "vss": "vss"}
-    return [hier.place("dcd", "rx_dcd", {"p0": "p0", "p90": "p90", "p180": "p180",
-                                         "chop": "chop", "strobe": "vss", "dec": "dec",
+    phases = {f"p{k}": f"p{k}" for k in PHASES}
+    return [hier.place("dcd", "rx_dcd", {**phases, "chop": "chop", "strobe": "vss", "dec": "dec",
                                          **common})]
 
 
@@ -233,11 +233,12 @@ def detector_deck():
         ".param shift = 0",
         ".param tstop = 2n",
         "",
-        ".subckt duty_detector p0s p90s p180s vdd vss chop=0",
+        ".subckt duty_detector p0s p90s p180s p270s vdd vss chop=0",
         "Vchop    chop     vss      {chop*vdd}",
         "Rp0      p0s      p0       100",
         "Rp90     p90s     p90      100",
         "Rp180    p180s    p180     100",
+        "Rp270    p270s    p270     100",
         *body,
         ".ends duty_detector",
         "",
@@ -246,6 +247,7 @@ def detector_deck():
         "Vp0      p0       0   pulse(0 {vdd} {tck0} {edge} {edge} {2*ui-edge} {4*ui})",
         "Vp90     p90      0   pulse(0 {vdd} {tck0+ui+shift} {edge} {edge} {2*ui-edge} {4*ui})",
         "Vp180    p180     0   pulse(0 {vdd} {tck0+2*ui} {edge} {edge} {2*ui-edge} {4*ui})",
+        "Vp270    p270     0   pulse(0 {vdd} {tck0+3*ui+shift} {edge} {edge} {2*ui-edge} {4*ui})",
         "",
         "* copy 10*s + c is seed s at chop c; copies 0 and 1 have no mismatch",
     ]
@@ -254,7 +256,7 @@ def detector_deck():
         for chop in (0, 1):
             copy = 10 * seed + chop
             copies.append(copy)
-            lines.append(f"X{copy:<8} p0 p90 p180 vdd vss duty_detector chop={chop}")
+            lines.append(f"X{copy:<8} p0 p90 p180 p270 vdd vss duty_detector chop={chop}")
     # ideal averages of the NAND outputs: p0-p90 overlaps ui - shift, p90-p180 ui + shift
     low_a = "{vdd*(1 - (ui - shift)/(4*ui))}"
     low_b = "{vdd*(1 - (ui + shift)/(4*ui))}"

@@ -186,9 +186,8 @@ def copy_body(duty):
                                        **common}),
     ]
     if duty:
-        body.append(hier.place("dcd", "rx_dcd", {"p0": "p0", "p90": "p90", "p180": "p180",
-                                                 "chop": "vss", "strobe": "vss", "dec": "dec",
-                                                 **common}))
+        body.append(hier.place("dcd", "rx_dcd", {**phases, "chop": "vss", "strobe": "vss",
+                                                 "dec": "dec", **common}))
     return body
 
 
@@ -232,14 +231,16 @@ def deck_text(nominal=False):
             "* scripts/model.py adds the starting line charge and load gate levels, and",
             "* reads the edges of the last cycles from the saved waveforms. The 40-stage",
             "* delay line passes clean edges only about 1.5 ns after the clock starts, and",
-            "* at ss the copies settle within 0.5 ps a period only after about 3 ns.",
+            "* at ss the copies settle within 0.5 ps a period only after about 3 ns; a copy",
+            "* that keeps its clock at ss only just, at the middle duty code, comes within",
+            "* 0.2 ps of copy 0's period about 1 ns later still.",
         ]
     lines += [
         ".param ui     = {1n/gbps}",
         ".param per    = {4*ui}",
         ".param edge   = 12p",
         ".param trst   = 150p",
-        f".param tstop  = {{{'2n*wire_scale + 4*per' if nominal else '2.5n*wire_scale + 5*per'}}}",
+        f".param tstop  = {{{'2n*wire_scale + 4*per' if nominal else '2.5n*wire_scale + 10*per'}}}",
         ".param rck    = 100",
         ".param rdata  = 200",
         "",

@@ -81,7 +81,7 @@ Xbuf     rxc ckb vdd_ck vss_ck rx_ckbuf
 Xdly     ckb vss vss vss vss vss vss vss upd ck8i ck8bi vdd_ck vss_ck rx_dly
 Xdcc     ck8i ck8bi vss vss vss vss vss duty5 ck8 ck8b vdd_ck vss_ck rx_dcc
 Xdiv4    ck8 ck8b rst_n p0 p90 p180 p270 vdd_ck vss_ck rx_div4p
-Xdcd     p0 p90 p180 vss vss dcd_dec vdd_ck vss_ck rx_dcd
+Xdcd     p0 p90 p180 p270 vss vss dcd_dec vdd_ck vss_ck rx_dcd
 Xdiv2    p0 rst_n c2 c2b vdd_ck vss_ck rx_div2g
 Xtree    p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b vdd_ck vss_ck rx_cktree
 Xloc     t0 t90 t180 t270 tc2 tc2b lp0 lp90 lp180 lp270 lc2 lc2b vdd_loc vss_ck rx_ckloc

@@ -3,7 +3,10 @@ model delay table bench
 * model_dly.sp   delay of eight codes on settled load gates
 * -----------------------------------------------------------------------------
 
-.option rshunt=1e9 itl1=400
+* The load gates' plates float behind their off switches, so the lines'
+* operating point needs gmin stepping at every corner; noopiter goes to it at
+* once, where a first direct attempt can meet a singular matrix.
+.option rshunt=1e9 itl1=400 noopiter
 .param edge=15p half={0.5/(gbps/2)*1n}
 
 * -----------------------------------------------------------------------------

@@ -54,17 +54,19 @@ Xhi      cks ckbs rst_n vdd vss dcc_copy code=34
 * =============================================================================
 * detector at chop 0 and chop 1 on ideal quadrature
 * =============================================================================
-* p0, p90 and p180 are one UI apart with 50 % duty, so each NAND average against
+* The four phases are one UI apart with 50 % duty, so each NAND average against
 * the other gives the detector's own decision point.
 Vp0      s0       0   pulse(0 {vdd} {tck0} {edge} {edge} {2*ui-edge} {4*ui})
 Vp90     s90      0   pulse(0 {vdd} {tck0+ui} {edge} {edge} {2*ui-edge} {4*ui})
 Vp180    s180     0   pulse(0 {vdd} {tck0+2*ui} {edge} {edge} {2*ui-edge} {4*ui})
+Vp270    s270     0   pulse(0 {vdd} {tck0+3*ui} {edge} {edge} {2*ui-edge} {4*ui})
 Rp0      s0       p0      {rck}
 Rp90     s90      p90     {rck}
 Rp180    s180     p180    {rck}
+Rp270    s270     p270    {rck}
 Vch1     chop1    0   {vdd}
-Xdcd0    p0 p90 p180 vss vss dec0 vdd vss rx_dcd
-Xdcd1    p0 p90 p180 chop1 vss dec1 vdd vss rx_dcd
+Xdcd0    p0 p90 p180 p270 vss vss dec0 vdd vss rx_dcd
+Xdcd1    p0 p90 p180 p270 chop1 vss dec1 vdd vss rx_dcd
 
 * =============================================================================
 * measures

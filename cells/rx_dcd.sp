@@ -2,13 +2,13 @@
 * rx_dcd.sp   chopped quadrature detector for the duty loop
 * -----------------------------------------------------------------------------
 
-.subckt rx_dcd p0 p90 p180 chop strobe dec vdd vss
+.subckt rx_dcd p0 p90 p180 p270 chop strobe dec vdd vss
 
 * ------------------------------------------------------------ chop drivers
-Nchip      chopb    chop     vdd      vdd  pmos_rvt  l=20n nfin=1  $ static, drives 12 gates
-Nchin      chopb    chop     vss      vss  nmos_rvt  l=20n nfin=1  $ static, drives 12 gates
-Nchtp      chopt    chopb    vdd      vdd  pmos_rvt  l=20n nfin=1  $ static, drives 12 gates
-Nchtn      chopt    chopb    vss      vss  nmos_rvt  l=20n nfin=1  $ static, drives 12 gates
+Nchip      chopb    chop     vdd      vdd  pmos_rvt  l=20n nfin=1  $ static, drives 16 gates
+Nchin      chopb    chop     vss      vss  nmos_rvt  l=20n nfin=1  $ static, drives 16 gates
+Nchtp      chopt    chopb    vdd      vdd  pmos_rvt  l=20n nfin=1  $ static, drives 16 gates
+Nchtn      chopt    chopb    vss      vss  nmos_rvt  l=20n nfin=1  $ static, drives 16 gates
 
 * ------------------------------------------------------------ input swap
 * Branch a takes p0 and p90 at chop 0 and p90 and p180 at chop 1, branch b the
@@ -125,6 +125,24 @@ Ndnn       decn     q        vss      vss  nmos_rvt  l=20n nfin=1  $ output buff
 Ndop       dec      decn     vdd      vdd  pmos_rvt  l=20n nfin=2  $ drives the logic's input
 Ndon       dec      decn     vss      vss  nmos_rvt  l=20n nfin=2  $ drives the logic's input
 
+* ------------------------------------------------------------ p270 load dummies
+* The detector compares p0, p90 and p180 only, but p270 leaves rx_div4p's latch B
+* beside p90, and any load that p90 carries alone puts the two apart, which the
+* duty step cannot remove. p270 therefore takes p90's load: four gates, two of
+* them on in either chop state, each pair into a node with a NAND input load.
+Nd27a      dm27a    chopt    p270     vss  nmos_rvt  l=20n nfin=1  $ load dummy, as Naup9
+Nd27ap     dm27a    chopb    p270     vdd  pmos_rvt  l=20n nfin=1  $ load dummy, as Naup9p
+Nd27b      dm27a    chopb    p270     vss  nmos_rvt  l=20n nfin=1  $ load dummy, as Navp9
+Nd27bp     dm27a    chopt    p270     vdd  pmos_rvt  l=20n nfin=1  $ load dummy, as Navp9p
+Nd27c      dm27b    chopb    p270     vss  nmos_rvt  l=20n nfin=1  $ load dummy, as Nbup9
+Nd27cp     dm27b    chopt    p270     vdd  pmos_rvt  l=20n nfin=1  $ load dummy, as Nbup9p
+Nd27d      dm27b    chopt    p270     vss  nmos_rvt  l=20n nfin=1  $ load dummy, as Nbvp9
+Nd27dp     dm27b    chopb    p270     vdd  pmos_rvt  l=20n nfin=1  $ load dummy, as Nbvp9p
+Nd27gap    dm27ao   dm27a    vdd      vdd  pmos_rvt  l=20n nfin=1  $ NAND input load
+Nd27gan    dm27ao   dm27a    vss      vss  nmos_rvt  l=20n nfin=1  $ NAND input load
+Nd27gbp    dm27bo   dm27b    vdd      vdd  pmos_rvt  l=20n nfin=1  $ NAND input load
+Nd27gbn    dm27bo   dm27b    vss      vss  nmos_rvt  l=20n nfin=1  $ NAND input load
+
 * ------------------------------------------------------------ wire loads
 Cw_ua       ua       vss {0.15f*wire_scale}
 Cw_va       va       vss {0.15f*wire_scale}
@@ -132,6 +150,8 @@ Cw_ub       ub       vss {0.15f*wire_scale}
 Cw_vb       vb       vss {0.15f*wire_scale}
 Cw_dm0      dm0      vss {0.15f*wire_scale}
 Cw_dm18     dm18     vss {0.15f*wire_scale}
+Cw_dm27a    dm27a    vss {0.15f*wire_scale}
+Cw_dm27b    dm27b    vss {0.15f*wire_scale}
 Cw_na       na       vss {0.15f*wire_scale}
 Cw_nb       nb       vss {0.15f*wire_scale}
 Cw_pa       pa       vss {0.15f*wire_scale}

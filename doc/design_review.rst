@@ -493,6 +493,11 @@ lane2-tt, lane2-ss and lane2-ff); the margin figures are the model's.
      - Thresholds 1.5 taps off at 2 or 3 of 30 seeds at tt and ss.
      - Edges placed within their tap by the count past it; passes averaged; ties to even.
      - Seed cases, seeds 1 to 30: within one tap.
+   * - R3-19
+     - A
+     - On the model bench's own figures, thresholds 1.5 taps off at 6 and 9 of 30 seeds at ss and ff.
+     - rx_dcd loads p270 as it loads p90.
+     - Seed cases on measured figures: within one tap.
 
 6 Review of the second changed plan
 -----------------------------------
@@ -533,7 +538,7 @@ simulated. The cases are listed in the following table.
      - A whole-path mismatch deck of eight copies would cost about 65 CPU minutes a corner.
      - In part. Neither the detector's nor the path's operating points converge (singular matrices, and
        internal device nodes that ngspice cannot preset), so the deck starts from zero with the nominal
-       copy's line charge and runs 3.75 ns. It costs about 10 CPU minutes a corner, so it runs outside CI
+       copy's line charge and runs 5 ns. It costs 12 to 18 CPU minutes a corner, so it runs outside CI
        with the jitter and aperture decks, and the model bench reads their figures from a table whose rows
        hold a hash of every cell and deck they depend on.
      - Clock table (make clock-table); the model bench in CI costs about 3 CPU minutes a corner.

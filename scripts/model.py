@@ -1555,7 +1555,7 @@ def measure_corner(rundir, corner="tt", overrides=None, command="scripts/model.p
 # clock table
 # -----------------------------------------------------------------------------
 
-# The clock path's mismatch, jitter and aperture decks cost about 10 CPU
+# The clock path's mismatch, jitter and aperture decks cost 12 to 18 CPU
 # minutes a corner, so they run outside CI (make clock-table) and the model
 # bench reads their figures here. Each row holds a hash of every file its
 # decks read, and a row whose files have changed stops the bench.

@@ -29,14 +29,14 @@ subcircuit on the kit's devices, and the lane below is simulated whole, as trans
 ## 1 Results
 
 The lane figures below come from the lane bench (scripts/lane.py) of this tree on the codes that the training
-logic found on the link model at each corner, one run a corner outside CI (runs lane7-tt, lane7-ss and
-lane7-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
+logic found on the link model at each corner, one run a corner outside CI (runs lane9-tt, lane9-ss and
+lane9-ff, datasheet section 4), from the schematic: kit devices, ideal R and C, estimated wire loads, and the
 supply model drawn from the bump map (datasheet, section 3.1). Every lane figure carries worst-case switching:
 the fifteen other bits switch together, each drawing the lane bit's own measured transmit current and
 returning its termination current through vss, and both neighbours of the data trace carry the complement of
 the victim's data 15 ps ahead of it, the pattern and alignment that close its eye most. Each run compared 127
 bits with those sent, and a run this short proves no low error rate. The model figures come from the link
-model with the training logic in the loop, on block figures measured at each corner (runs mb7-tt, -ss and
+model with the training logic in the loop, on block figures measured at each corner (runs mb9-tt, -ss and
 -ff, datasheet section 9); the timing margin is an estimate from its statistical eye with 1.5 mV rms of
 noise, 0.3 ps rms of random jitter and 0.05 UI of deterministic jitter, each phase's residual slicer offset,
 the clock path's whole mismatch after centring, its jitter under worst-case switching and the slicer's
@@ -45,20 +45,25 @@ aperture.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared, worst-case switching (transistors) | 0 | 0 | 0 | 0 |
-| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 137.7 | 110.1 | 147.1 |
-| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 8.8 | 3.5 | 7.9 |
-| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.255 | 0.239 | 0.276 |
-| training time, reset to trained (µs, model) | ≤ 250 | 84.0 | 45.1 | 89.5 |
-| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.49 | 4.97 |
-| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.033 | −0.5 | −0.030 |
+| eye height at the slicer input, against the selected threshold (mV, transistors) | ≥ 40 | 141.6 | 131.8 | 146.8 |
+| model against lane on eye height, same codes, bits and measured spread (%) | ≤ 20 | 7.7 | 0.2 | 7.3 |
+| energy, shared parts over sixteen bits (pJ/bit, transistors) | ≤ 0.9 at tt | 0.255 | 0.240 | 0.276 |
+| training time, reset to trained (µs, model) | ≤ 250 | 45.9 | 86.1 | 89.4 |
+| adapted thresholds against the exhaustive search (mV, model) | ≤ 5 | 4.73 | 4.49 | 2.48 |
+| timing margin at an estimated 1e-12, sixteen bits switching (UI, model) | ≥ 0.2 | 0.080 | −0.5 | −0.019 |
 | decision hand-off on the floorplan's routes, settled (ps, transistors) | ≤ 62.5 | 35.5 | 46.2 | 28.7 |
 | worst slicer offset after trim, 340 slicers (mV, transistors) | ≤ 8 | 24 | 24 | 24 |
-| p0 to p90 after the duty step, eight mismatch seeds (ps, transistors) | 61.0 to 64.0 | 61.14 to 64.48 | 3 seeds lose the clock | 61.68 to 64.22 |
+| p0 to p90 after the duty step, eight mismatch seeds (ps, transistors) | 61.0 to 64.0 | 61.15 to 64.49 | 3 seeds lose the clock | 61.70 to 64.24 |
 | TX die rails against the package, p-p (mV, transistors) | | 305 | 210 | 314 |
-| CPU seconds a simulated bit, PRBS run | | 2.91 | 2.49 | 2.94 |
+| CPU seconds a simulated bit, PRBS run | | 3.05 | 2.71 | 3.05 |
+
+The thresholds row is the model bench's training at noise seed 1. On the same measured figures the logic
+bench's seed cases train at seeds 1 to 30 and read 4.73, 4.50 and 4.97 mV at worst at tt, ss and ff (one
+tap), and over seeds 1 to 300 no threshold lies more than one tap from the exhaustive search's centre (runs
+seeds9, model; datasheet section 9).
 
 The timing margin, counted whole, misses at every corner: at tt and ff the residual slicer offsets, the clock
-path's mismatch and the slicer's aperture take most of a ±20 ps statistical eye, and at ss six of eight
+path's mismatch and the slicer's aperture take most of a ±20 ps statistical eye, and at ss four of eight
 mismatch seeds lose their clock in rx_ckbuf, rx_dly and the duty corrector (doc/failures.md 3.42 and 5.30).
 The slicer offsets after trim miss because the one-sided trim runs out for a sixth to a third of the slicers
 (24 mV is a bound), the duty corrector's rows miss by up to 0.5 ps at tt and ff and lose seeds at ss, and the
@@ -67,8 +72,8 @@ flow is not built. All of these stand in signoff/pending with their figures. The
 20 Gb/s and tt made 4 errors of 127 (eye 61.6 mV). With doubled wires the lane made 18 errors at tt (eye
 130.7 mV) and none at ff (134.4 mV), with hand-offs of 46.4 and 40.9 ps, while ss stops at the hand-off deck
 (the same CI run; doc/failures.md 3.44, 4.15 and 4.23). That CI run, in a fresh clone, ended SIGNOFF OPEN with
-every failing item on the pending list, caught its three faults and used 145.5 CPU minutes; its lane, model
-and hand-off figures equal those above.
+every failing item on the pending list, caught its three faults and used 145.5 CPU minutes; it ran before
+rx_dcd took p270's load (doc/failures.md 5.32), which moved the clock-path figures.
 
 ## 2 Use
 
@@ -92,7 +97,7 @@ at low supply, and passives against transistors both ways); both fail when a dec
 CODES=standin` runs the lane on the first lane's derivation of the codes, `make offset` runs the
 fixed-seed slicer offset bench at a corner, and `make phase-eyes` reads the four phases' eyes of rx_bit on the
 same 127 patterns. `make clock-table` reruns the clock path's mismatch, jitter and aperture decks at every
-corner (about 10 CPU minutes each, outside CI) and writes bench/clock_table.json, which the model bench reads
+corner (12 to 18 CPU minutes each, outside CI) and writes bench/clock_table.json, which the model bench reads
 and refuses once a cell or deck that it depends on has changed. `make model` builds the link model
 with the Verilated logic, `make logic-bench` runs the logic's closed-loop cases, `make reset` the Icarus reset
 test, `make rtl-lint` reads the logic in Verilator, Icarus and Yosys, `make cells` synthesises it for a cell

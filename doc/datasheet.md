@@ -37,7 +37,7 @@ Transistor counts are flattened.
 | rx_dly | ckb fine0..fine4 coarse0 coarse1 upd ck8 ck8b | 5-bit fine delay and three coarse groups switched as a thermometer (shared) | 300 |
 | rx_dcc | ck8i ck8bi duty0..duty5 ck8 ck8b | duty-cycle corrector after rx_dly, 6-bit offset-binary code (shared) | 30 |
 | rx_div4p | ck8 ck8b rst_n p0 p90 p180 p270 | quadrature divide-by-two, both halves held in reset (shared) | 64 |
-| rx_dcd | p0 p90 p180 chop strobe dec | chopped quadrature detector for the duty step (shared) | 76 |
+| rx_dcd | p0 p90 p180 p270 chop strobe dec | chopped quadrature detector for the duty step, equal loads on the four phases (shared) | 88 |
 | rx_div2g | p0 rst_n c2 c2b | 4 GHz to 2 GHz (shared) | 27 |
 | rx_cktree | p0 p90 p180 p270 c2 c2b t0 t90 t180 t270 tc2 tc2b | matched tree to the farthest leaf (shared) | 144 |
 | rx_ckloc | t0..t270 tc2 tc2b lp0..lp270 lc2 lc2b | per-bit phase buffers, lc2 retimed on lp270 | 52 |
@@ -212,14 +212,14 @@ after the receive clock path starts.
 
 The lane deck holds one data bit at the farthest tree leaf and the clock lane, the data trace with two
 driven neighbours and the clock trace between two grounded shields, and the bump-map supply of each die
-(section 3.1). It holds 2957 transistors. Every run carries worst-case switching: the fifteen other bits
+(section 3.1). It holds 2969 transistors. Every run carries worst-case switching: the fifteen other bits
 switch together, each drawing the lane bit's own measured transmit current on the TX die and returning its
 termination current through vss_rx, and their receivers and rx_ckloc copy the lane bit's own currents on
 vdd_rx and vdd_ck. Both neighbours of the data trace carry the complement of the victim's data, 15 ps ahead
 of its edges, which the transmit run's pulses show closes the eye most within the ±15 ps window of skew
 between bits; they start at the driver timing of the model's neighbours. The runs below come from the lane
 bench of this tree on the codes that the training logic found on the link model at the same corner
-(`scripts/lane.py CORNER --codes model`, runs lane7-tt, lane7-ss and lane7-ff), each sending PRBS7 for 182 UI
+(`scripts/lane.py CORNER --codes model`, runs lane9-tt, lane9-ss and lane9-ff), each sending PRBS7 for 182 UI
 and comparing 127 bits with those sent; a run this short proves no low error rate. Taps are string taps
 (tap k is (6+k)/148 of vdd), and the delay code is coarse, fine. The model's eye is taken at the same codes,
 bits and neighbour alignment, with the lane's measured spread of its sampling edges and threshold lines in
@@ -228,29 +228,24 @@ place of the stated deterministic jitter.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors (127 compared) | 0 | 0 | 0 |
-| eye height, lane (mV) | 137.7 | 110.1 | 147.1 |
-| eye height, model at the same codes, bits and spread (mV) | 149.9 | 106.2 | 158.8 |
-| model against lane on eye height (%) | 8.8 | 3.5 | 7.9 |
-| eye of p0 / p90 / p180 / p270 over its own bits (mV) | 150.1 / 150.9 / 149.7 / 156.0 | 118.3 / 142.7 / 133.4 / 136.0 | 155.7 / 161.0 / 162.1 / 169.4 |
-| energy (pJ/bit) | 0.255 | 0.239 | 0.276 |
-| TX rails against the package, vdd_tx / vss_tx p-p (mV) | 305 / 301 | 210 / 207 | 314 / 311 |
-| clock rails' difference, p-p / mean over 8 UI p-p (mV) | 6.3 / 0.83 | 5.1 / 0.86 | 8.2 / 1.04 |
-| lp0 edge spread, rms / p-p (ps) | 0.74 / 2.86 | 3.31 / 16.7 | 0.88 / 3.41 |
-| delay code, duty code | 2, 9, 31 | 2, 16, 25 | 2, 24, 31 |
-| CPU s a UI, PRBS run of 182 UI | 2.91 | 2.49 | 2.94 |
-| CPU minutes, whole run | 12.2 | 10.7 | 12.1 |
+| eye height, lane (mV) | 141.6 | 131.8 | 146.8 |
+| eye height, model at the same codes, bits and spread (mV) | 152.5 | 132.1 | 157.6 |
+| model against lane on eye height (%) | 7.7 | 0.2 | 7.3 |
+| eye of p0 / p90 / p180 / p270 over its own bits (mV) | 150.4 / 150.1 / 151.4 / 157.2 | 139.4 / 136.2 / 145.6 / 134.4 | 154.7 / 160.8 / 160.7 / 170.2 |
+| energy (pJ/bit) | 0.255 | 0.240 | 0.276 |
+| TX rails against the package, vdd_tx / vss_tx p-p (mV) | 305 / 301 | 210 / 208 | 314 / 311 |
+| clock rails' difference, p-p / mean over 8 UI p-p (mV) | 6.3 / 0.80 | 4.6 / 0.29 | 8.6 / 1.03 |
+| lp0 edge spread, rms / p-p (ps) | 0.86 / 3.15 | 1.62 / 6.75 | 0.68 / 2.62 |
+| delay code, duty code | 2, 8, 31 | 1, 25, 25 | 2, 23, 31 |
+| CPU s a UI, PRBS run of 182 UI | 3.05 | 2.71 | 3.05 |
+| CPU minutes, whole run | 12.4 | 11.3 | 12.5 |
 
-The CPU figures come from runs that shared the machine with up to eight other simulations. At tt and ss
-every lane figure equals that of runs lane4, before the adaptation of doc/failures.md 5.31; at ff the trained
-thresholds moved and the eye fell from 152.0 to 147.1 mV. The clock rails'
-8-UI mean moves by at most 1.04 mV under worst-case switching, within the 2.2 mV that the plan allows. At ss
-the clock path is still settling when the compared bits begin: lp0's first edge in the window lies 0.26 UI
-from the grid that its later edges keep, which sets the ss lp0 spread and p0's eye; without the first eight
-compared bits the ss eye is 125.3 mV (doc/failures.md 4.26). The lane has no mismatch; the clock path's
-mismatch is the model's (section 9).
+The CPU figures come from runs that shared the machine with up to seven other simulations. The clock rails'
+8-UI mean moves by at most 1.03 mV under worst-case switching, within the 2.2 mV that the plan allows. The
+lane has no mismatch; the clock path's mismatch is the model's (section 9).
 
 The plots below fold each phase's slicer bus node over two UI around that phase's sampling edges in runs
-lane4-tt and lane4-ss, with the four thresholds (scripts/plot_eye.py).
+lane9-tt and lane9-ss, with the four thresholds (scripts/plot_eye.py).
 
 ![Eye at tt](plots/eye_tt.png)
 ![Eye at ss](plots/eye_ss.png)
@@ -352,10 +347,10 @@ its eyes are not the lane's.
 | mean fine step at coarse 0 / 3 (ps) | model_dly (same runs) | 1.67 / 1.89 | 2.93 / 3.12 | 0.94 / 1.04 |
 | range, coarse and fine (ps) | model_dly (same runs) | 209.9 | 358.9 | 118.3 |
 | fine step min / max (ps), monotonic, every coarse step inside the fine range | rx_dly (runs rxdly-v7) | 1.50 / 1.92, yes, yes | 2.67 / 3.24, yes, yes | 0.83 / 1.08, yes, yes |
-| duty step near code 32 (ps of p0 to p90) | model_duty (runs mb6) | 1.03 | 1.12 | 1.04 |
-| p0 to p90 less one UI at duty code 32, behind the clock lane (ps) | model_clock (runs mb6) | +1.7 | +8.5 | +1.9 |
-| corrector range about code 32, nominal path (ps) | duty bench (runs final of the duty-bench work) | −36.8 / +39.7 | −39.6 / +24.0, no clock above code 48 | −35.1 / +34.7 |
-| p0 to p90 after the duty step over eight mismatch seeds (ps) | duty bench (same runs) | 61.14 to 64.48 | 3 seeds lose the clock; the others 58.3 to 66.4 | 61.68 to 64.22 |
+| duty step near code 32 (ps of p0 to p90) | model_duty (runs mb9) | 1.03 | 1.12 | 1.04 |
+| p0 to p90 less one UI at duty code 32, behind the clock lane (ps) | model_clock (runs mb9) | +1.7 | +8.5 | +1.9 |
+| corrector range about code 32, nominal path (ps) | duty bench (runs duty9) | −36.6 / +39.2 | −39.6 / +24.0, no clock above code 48 | −35.1 / +34.2 |
+| p0 to p90 after the duty step over eight mismatch seeds (ps) | duty bench (same runs) | 61.15 to 64.49 | 3 seeds lose the clock; the others 58.3 to 66.4 | 61.70 to 64.24 |
 | detector residual after chopping, worst seed (ps) | duty bench (run duty-tt2 of the duty work) | 0.56 | not run | not run |
 | p0 to p90 / p90 to p180, from ideal ck8 (ps) | rx_div4p | 62.63 / 62.36 | 62.65 / 62.33 | 62.60 / 62.39 |
 | output swing in reset (mV), first phase pulse after release (ps) | rx_clock_reset | 3.0, 124.5 | 2.8, 123.5 | 3.3, 124.2 |
@@ -377,17 +372,20 @@ from the code it holds, it walks rx_dcc's code one step a word with the detector
 detector's decision flips, then with chop high until that decision flips, and keeps the code nearest the
 mean of the two flips, which cancels the detector's own offset. The sweep counts its positions in half fine
 codes, with each coarse code's step and the half width that it assumes when it sees one edge written at
-configuration from the delay table, and it flags a centre set from one edge. On the block figures of this tree the whole training took 84.0, 45.1 and 89.5 µs at tt, ss and ff (model
-bench, runs mb7; at tt and ff a round of re-sweep and re-adaptation followed, which now takes two passes), and at most 167 µs in any case of the logic bench, against 250 µs. The logic bench runs 35
-cases: among them a step time-out with no data, a short sweep time-out, DFE bypass entered and left after
+configuration from the delay table, and it flags a centre set from one edge. On the block figures of this
+tree the whole training took 45.9, 86.1 and 89.4 µs at tt, ss and ff (model bench, runs mb9; at ss and ff
+a round of re-sweep and re-adaptation followed, which takes two passes), and at most 167 µs in any case of
+the logic bench, against 250 µs. The logic bench runs 38 cases: among them a step time-out with no data, a short sweep time-out, DFE bypass entered and left after
 training, a start written during training, two cases where calibration cannot succeed, which check that the
 rest of training runs to its end, a duty error of 21 ps at ss with 2 ps of detector offset (code within 0.16
 of a step of the ideal), a duty error beyond the range (range_end set, training completes), and eight cases
 at ff with the clock path's fixed delay stepped across one UI, each centred within 0.015 UI or flagged from
-one edge, and three seed cases, which train on the corner cases' figures at tt, ss and ff at each noise seed
-from 1 to 30 and give the worst threshold error of the 90 trainings to the thresholds_seeds row. All 35 pass
-(4.97 mV worst over the seeds). The logic bench's corner figures keep the delay tables of runs mb4 with duty figures
-assumed by model/synth_figures.py, as their files say. Synthesis with Yosys and the kit's RVT libraries at
+one edge, and six seed cases, which train at each noise seed from 1 to 30 at tt, ss and ff, three on the
+corner cases' figures and three on the figures that the model bench measures from the schematic of this tree
+(tests/cases/logic/measured_*.fig, written by scripts/case_figures.py), and give the worst threshold error of
+the 180 trainings to the thresholds_seeds row. All 38 pass (4.97 mV worst over the seeds). The logic bench's
+corner figures keep the delay tables of runs mb4 with duty figures assumed by model/synth_figures.py, as
+their files say. Synthesis with Yosys and the kit's RVT libraries at
 the slow corner gives 62,060 cells and 9,770 flip-flops, against the plan's 20,000 cells (`make cells`).
 
 Each bit's five rx_demux give e0 to e3, o0 to o3, em and om, and the logic takes them as rx_d[7:0] and
@@ -400,13 +398,13 @@ rx_m[1:0] of that bit, word bit i being UI i, oldest first, as below.
 rx_demux presents both outputs while lc2 is high: e holds its retimed stream as taken at that rising edge of
 lc2, and o as taken at the falling edge before it, four UI earlier, so o holds the earlier UIs. The order
 follows from the cell and is the same after every reset. The lane bench, which compares the received bits
-in both orders, found this one, with no error, at tt, ss and ff (runs lane7); the other order scrambles every
+in both orders, found this one, with no error, at tt, ss and ff (runs lane9); the other order scrambles every
 word.
 
 Training does not track temperature. The codes hold at the die temperature at which they were found, so the
 host trains again after that temperature moves: in the transistor lane at ff with worst-case switching, the
-codes that the logic found at 0 °C gave no error and a 147.1 mV eye at 0 °C (run lane7-ff) and, with the die
-at 100 °C, 23 bit errors of 127 and an eye of 15.7 mV at the slicer input (run lane7-ff-t100). The receive
+codes that the logic found at 0 °C gave no error and a 146.8 mV eye at 0 °C (run lane9-ff) and, with the die
+at 100 °C, 28 bit errors of 127 and an eye of 25.4 mV at the slicer input (run lane9-ff-t100). The receive
 clock path is several hundred ps long and nothing in the data path matches it, so its delay, and with it the
 sampling point, moves with temperature; the errors at 100 °C were not traced further. Training runs only after
 reset or on a start.
@@ -530,7 +528,7 @@ at the far end of each leaf route (model_clock), the duty corrector's step and t
 (model_taps), the delay table at the clock rails' mean supply with the fine range at every coarse code
 (model_dly), and the slicer's offset, trim law and clk to q from halving searches (model_slicer).
 
-Three decks that feed the timing margin alone cost about 10 CPU minutes a corner, so they run outside CI
+Three decks that feed the timing margin alone cost 12 to 18 CPU minutes a corner, so they run outside CI
 (`make clock-table`) at the delay code that training finds, and bench/clock_table.json keeps their figures
 with a hash of every cell and deck that they read; the model bench refuses a row whose files have changed.
 They are the whole clock path's mismatch over eight fixed seeds (model_phase: the clock lane's serialiser and
@@ -563,32 +561,36 @@ record, 4 UI apart with the same noise draws, and the row is their median; the s
 printed beside it. The timing margin is read on the nearer side of each phase's own statistical eye of each
 bit at an estimated BER of 1e-12, less the terms above, and the worst is taken. When a seed of the mismatch
 deck passes no clock, the margin over dies is that of a closed eye (−0.5 UI), and the survivors' figure is
-printed beside it. The figures below come from the model bench of this tree at each corner (runs mb7-tt,
-mb7-ss and mb7-ff, `python3 scripts/model.py CORNER`, schematic block decks and the clock table's rows,
+printed beside it. The figures below come from the model bench of this tree at each corner (runs mb9-tt,
+mb9-ss and mb9-ff, `python3 scripts/model.py CORNER`, schematic block decks and the clock table's rows,
 model).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| training, reset to trained (µs) | 84.0 | 45.1 | 89.5 | 250 |
-| threshold error against the exhaustive search, median of 127 windows (mV) | 4.73 | 4.49 | 4.97 | 5 |
-| timing margin at 1e-12 (UI) | 0.033 | −0.5 (survivors −0.031) | −0.030 | 0.2 |
-| worst bit, phase | 8, p270 | 13, p270 | 9, p270 | |
-| room to the 1e-12 edge, nearer side (ps) | 16.83 | 19.60 | 8.48 | |
-| sampling point against the 1e-12 eye's centre (ps) | −1.96 | −1.27 | −6.23 | |
-| mismatch after centring, 3 sigma (ps) | 6.67 | 10.98 | 4.33 | |
-| phase sigma p0 / p90 / p180 / p270 (ps) | 1.49 / 1.45 / 1.93 / 1.93 | 1.82 / 2.40 / 2.98 / 3.50 | 0.95 / 1.07 / 1.32 / 1.28 | |
-| worst single seed, half its leaf spread (ps) | 3.06 | 5.36 | 1.88 | |
-| mismatch seeds that pass no clock | 0 of 8 | 6 of 8 | 0 of 8 | |
-| clock jitter, worst leaf rms / p-p (ps) | 1.16 / 3.45 | 1.37 / 5.45 | 0.88 / 3.19 | |
+| training, reset to trained (µs) | 45.9 | 86.1 | 89.4 | 250 |
+| threshold error against the exhaustive search, median of 127 windows (mV) | 4.73 | 4.49 | 2.48 | 5 |
+| timing margin at 1e-12 (UI) | 0.080 | −0.5 (survivors −0.086) | −0.019 | 0.2 |
+| worst bit, phase | 0, p180 | 4, p270 | 1, p270 | |
+| room to the 1e-12 edge, nearer side (ps) | 19.39 | 18.33 | 9.00 | |
+| sampling point against the 1e-12 eye's centre (ps) | −1.48 | +2.49 | −5.45 | |
+| mismatch after centring, 3 sigma (ps) | 6.46 | 13.06 | 4.77 | |
+| phase sigma p0 / p90 / p180 / p270 (ps) | 1.46 / 1.51 / 1.89 / 1.86 | 1.71 / 2.08 / 3.25 / 4.20 | 1.00 / 1.12 / 1.37 / 1.38 | |
+| phase error p90 / p180 / p270 at duty code 32 (ps) | +1.19 / −0.78 / +1.40 | +9.10 / −0.08 / +7.64 | +2.29 / −0.45 / +1.29 | |
+| worst single seed, half its leaf spread (ps) | 2.89 | 6.23 | 2.18 | |
+| mismatch seeds that pass no clock | 0 of 8 | 4 of 8 | 0 of 8 | |
+| clock jitter, worst leaf rms / p-p (ps) | 1.11 / 3.48 | 1.40 / 5.44 | 0.67 / 2.41 | |
 | slicer aperture (ps) | 9.18 | 12.88 | 6.81 | |
 | hand-off, settled to 10 % (ps) | 35.5 | 46.2 | 28.7 | 62.5 |
-| delay code (coarse, fine), duty code | 2, 9, 31 | 2, 16, 25 | 2, 24, 31 | |
+| delay code (coarse, fine), duty code | 2, 8, 31 | 1, 25, 25 | 2, 23, 31 | |
 
-A tap is 4.73, 4.49 and 4.97 mV at tt, ss and ff. At each noise seed from 1 to 30 on the logic bench's corner
-figures the logic places every threshold within one tap of the exhaustive search's centre (the seed cases:
-the worst is one tap at ss and ff at every seed, and half a tap at tt at 11 seeds of 30), so the row is met
-at every corner, with no margin at ss and ff. The edges come from p0 alone and the search takes all four
-phases, and over seeds 1 to 500 one training of 1,500 (tt, seed 309) left a threshold 1.5 taps off
+A tap is 4.73, 4.49 and 4.97 mV at tt, ss and ff. At each noise seed from 1 to 300, both on the figures
+that the model bench measures at each corner and on the logic bench's corner figures, the logic places every
+threshold within one tap of the exhaustive search's centre, so the row is met at every corner (the seed
+cases hold seeds 1 to 30 of each). On the measured figures the worst threshold is one tap off, the most that
+the row allows, at 78, 97 and 87 of the first 100 seeds at tt, ss and ff, and half a tap off at the others
+(runs seeds9, model). The edges come from p0 alone and the search takes all four phases, so the row relies
+on rx_dcd's equal loads, which keep p90 and p270 within 1.5 ps of each other (doc/failures.md 5.32); on the
+corner figures, over seeds 301 to 500, one training of 600 (tt, seed 309) left a threshold 1.5 taps off
 (doc/failures.md 5.31). The timing margin misses at every corner
 (doc/failures.md 5.30 gives the terms and what is left); at tt it fell from 0.090 UI with the slicer loads of
 the DFE mux (doc/failures.md 3.44). With both neighbours' coupling scaled by 0.5, 1 and
@@ -599,8 +601,8 @@ to 0.236 and 0.108 UI at tt and from 0.219 to 0.198 and 0.183 UI at ss, and the 
 A short bit-by-bit run proves no low error rate, and the 1e-12 figure is the statistical eye's estimate.
 The training trace at ss (below) shows the delay sweep, adaptation, the re-sweep and the re-trim, and the
 bathtub is that of the worst bit and phase at ss, before the terms taken off each side (the survivors'
-one-sided loss, 21.5 ps, is noted in its file). Both come from the model bench's ss figures of this tree
-(run mb7-ss, model, `bedeye_model train --trace --bathtub`, drawn by model/plot_training.py and
+one-sided loss, 23.7 ps, is noted in its file). Both come from the model bench's ss figures of this tree
+(run mb9-ss, model, `bedeye_model train --trace --bathtub`, drawn by model/plot_training.py and
 model/plot_bathtub.py). The model simulates 6.4 Mbit/s across sixteen bits
 with the logic in the loop (`make -C model benchmark`, tt figures).
 
@@ -610,7 +612,7 @@ with the logic in the loop (`make -C model benchmark`, tt figures).
 ## 10 Energy
 
 The lane bench splits each die supply into the bit's own parts and the parts shared by the group of sixteen,
-and divides the shared power by sixteen. At tt under worst-case switching (run lane6-tt of the tree before the duty corrector; run lane4-tt of this tree gives 0.255 pJ/bit, the decision routes and their drivers included) the transmit bit, its own divider included, drew
+and divides the shared power by sixteen. At tt under worst-case switching (run lane6-tt of the tree before the duty corrector; run lane9-tt of this tree gives 0.255 pJ/bit, the decision routes and their drivers included) the transmit bit, its own divider included, drew
 2.80 mW (0.175 pJ/bit), the receive bit 0.47 mW on vdd_rx and its rx_ckloc 0.39 mW on vdd_ck (0.054 pJ/bit
 together), and the shared transmit and receive parts 2.96 and 2.96 mW (0.023 pJ/bit after division),
 0.252 pJ/bit in all against 0.9. The rx_cktree cell holds the
@@ -638,7 +640,7 @@ start, and the block rows are the decks' own figures; the rest is the remainder 
 | logic (35 cases, 90 of them seeded trainings), reset, driver and logic faults, builds, unit tests, the stopped ss runs | | | 20.1 |
 | total | | | 145.5 |
 
-The clock table's decks (the whole path's mismatch, the jitter and the aperture) cost 7.6 to 12.4 CPU minutes
+The clock table's decks (the whole path's mismatch, the jitter and the aperture) cost 11.7 to 17.9 CPU minutes
 a corner and run outside CI (`make clock-table`, section 9); CI checks that the table matches the cells and
 decks it was made from. The model fault's three runs caught the thresholds row at every corner (22.3, 23.3
 and 23.4 mV against 5 at tt, ss and ff). The PRBS run takes 2.4 to 2.9 CPU s a UI in that CI run, over the
@@ -647,15 +649,15 @@ plan's 2.5 (signoff/pending, lane-cpu). On 2 cores the same CI would take about 
 ## 12 Open items
 
 Every row, block, bench and fault not yet met or built stands in signoff/pending with its figure, and CI
-prints the list. The binding rows among them are the timing margin (0.033, −0.5 and −0.030 UI at tt, ss and
+prints the list. The binding rows among them are the timing margin (0.080, −0.5 and −0.019 UI at tt, ss and
 ff, section 9 and doc/failures.md 5.30), the slicer offsets after trim (a 24 mV bound, section 7 and
-doc/failures.md 3.26), the duty corrector's block rows (p0 to p90 up to 64.48 ps at tt and ff, and seeds
+doc/failures.md 3.26), the duty corrector's block rows (p0 to p90 up to 64.49 ps at tt and ff, and seeds
 that lose the clock at ss) and the six rows of the logic's OpenROAD flow, which is not built, with its layout
 fault. The other items are the corrector's range at ss, the detector's offsets read from transient points
 rather than operating points, the slicer's trim range, the driver at the two passive crossings and the other
 blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count and the clock table's
 missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
-nothing. In the CI run of 2d1cd78 the lane at 20 Gb/s and tt made 4 errors of 127 with an eye of 61.6 mV. With
+nothing. In the CI run of 2d1cd78, before rx_dcd took p270's load, the lane at 20 Gb/s and tt made 4 errors of 127 with an eye of 61.6 mV. With
 doubled wires the lane made 18 errors at tt (eye 130.7 mV) and none at ff (134.4 mV), the model gave a timing
 margin of −0.5 UI at tt (a mismatch seed loses its clock) and −0.019 UI at ff with hand-offs of 46.4 and
 40.9 ps (the same CI run), and ss stops at the hand-off deck,

@@ -711,13 +711,31 @@ otherwise.
     duty errors model/synth_figures.py assumed (a spread of 1 to 2 ps), and the model bench trains at seed 1
     alone, where ss and ff read exactly one tap. On the figures that the model bench measures (the seed cases
     seeds_measured_tt, _ss and _ff, seeds 1 to 30, runs mb8), the logic left a threshold 1.5 taps off at 6
-    seeds of 30 at ss (6.74 mV) and 9 at ff (7.45 mV), and at none at tt. The model bench measures phase
+    seeds of 30 at ss (6.74 mV) and 9 at ff (7.45 mV), and at none at tt. The model bench measured phase
     errors at duty code 32 of +9.09, −0.08 and +5.30 ps (p90, p180, p270) at ss and +2.29, −0.42 and
-    −0.10 ps at ff. The duty step moves p90 and p270 together, so p270 stays 3.8 ps ahead of p90 at ss and
-    2.4 ps at ff. The monitor samples p0 alone, while the exhaustive search takes the clean range that all
-    four phases share, and with this spread the shared centre moves far enough from p0's that a rounded
-    threshold reaches 1.5 taps. With p270's phase error set to p90's in the same files, no seed of 60
-    misses at tt, ss or ff; with p270 1 ps ahead of p90 none misses either, and with 2 ps one of 60 at ff.
+    −0.10 ps at ff. The duty step moves p90 and p270 together, so p270 stayed 3.8 ps ahead of p90 at ss,
+    2.4 ps at ff and 1.3 ps at tt. The monitor samples p0 alone, while the exhaustive search takes the clean
+    range that all four phases share, and with this spread the shared centre moved far enough from p0's that
+    a rounded threshold reached 1.5 taps. With p270's phase error set to p90's in the same files no seed of
+    60 missed at any corner; with p270 1 ps ahead of p90 none missed either, and with 2 ps one of 60 at ff.
+    The cause was rx_dcd: p90 drove four of its swap gates and p270, which leaves rx_div4p's latch B beside
+    p90, drove nothing. p270 now drives four dummy gates into two NAND input loads, as p90 does, and p270
+    sits 0.21 ps behind p90 at tt and 1.46 and 1.00 ps ahead at ss and ff (runs mb9, clock table of this
+    tree). The clock-path figures moved with it: the timing margin reads 0.080 UI at tt and −0.019 UI at ff
+    (0.033 and −0.030 before), at ss the training's delay code moved and 4 of 8 mismatch seeds lose their
+    clock (6 before, entry 34), and the duty bench moved by at most 0.02 ps (runs duty9). On the new
+    figures every threshold lies within one tap of the search at every seed from 1 to 300 at tt, ss and ff
+    (900 trainings, at most 164 µs, runs seeds9 outside the logic bench; seeds 61 to 300 took no part in choosing
+    the fix), and the seed cases pass. The adaptation is unchanged.
+33. **Delay table operating point.** After the change of entry 32 the model bench's delay table deck
+    (model_dly) stopped at tt with doubled wires on a singular matrix in its operating point, with the die
+    supply 3 µV from the run before. The load gates' plates float behind their off switches, and the
+    operating point had needed gmin stepping at that corner before as well. The deck now goes to gmin
+    stepping at once (noopiter); the lines' edges match the earlier run's within 5 fs.
+34. **A copy that keeps its clock only just.** With entry 32's loads the model bench trains to delay code
+    (1, 25) at ss in place of (2, 16), and there 4 of the 8 mismatch seeds keep their clock at duty code 32,
+    against 2 before. Seed 5's lp90 period was still 0.4 ps from copy 0's when the phase mismatch deck ended
+    at 3.75 ns, which stops the clock table's row. The seeded deck now runs five periods longer.
 
 ## 6 Crossed corners
 

@@ -169,5 +169,9 @@ model exits non-zero is one miss and its expectations are not judged, so the tex
 (`NAME is VALUE, wants OP NUMBER`) comes only from a model that ran to its end. A case with `seeds FIRST
 LAST` runs at each noise seed of that range, a miss naming its seed, and the bench prints
 threshold_error_worst_mv, the worst threshold error over every run of such cases, which signoff holds to
-5 mV (thresholds_seeds); the other cases run at seed 1. `make -C model benchmark` prints
+5 mV (thresholds_seeds); the other cases run at seed 1. The seed cases train at seeds 1 to 30 on each
+corner's case figures and on the figures that the model bench measures from the schematic
+(measured_tt.fig, measured_ss.fig and measured_ff.fig, written by scripts/case_figures.py with `make
+case-figures` behind a hash of the cells, model decks, clock table, channel and lane netlists, which
+tests/test_model_bench.py compares with the tree). `make -C model benchmark` prints
 the simulated throughput with the logic in the loop, and `model/plot_training.py` draws a training trace.

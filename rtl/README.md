@@ -59,8 +59,8 @@ step that it runs beside.
 
 Training does not track temperature. The codes hold at the die temperature at which they were found, so the
 host trains again after that temperature moves: in the transistor lane at ff with worst-case switching, the
-codes that the logic found at 0 °C gave no error and a 147.1 mV eye at 0 °C (lane run lane7-ff, datasheet section 8) and, with the die
-at 100 °C, 23 bit errors of 127 and an eye of 15.7 mV at the slicer input (run lane7-ff-t100). The receive
+codes that the logic found at 0 °C gave no error and a 146.8 mV eye at 0 °C (lane run lane9-ff, datasheet section 8) and, with the die
+at 100 °C, 28 bit errors of 127 and an eye of 25.4 mV at the slicer input (run lane9-ff-t100). The receive
 clock path is several hundred ps long and nothing in the data path matches it, so its delay, and with it the
 sampling point, moves with temperature; the errors at 100 °C were not traced further.
 
@@ -139,13 +139,18 @@ The thresholds are rounded to the nearest tap on the way out, and a tie to the e
 v01)/2, h1 = (v11 − v01)/2 and h2 = (v11 − v10)/2 are kept in eighths for readback. A bit whose thresholds
 cannot all be formed fails adaptation, and a bit with an unused edge raises its level flag.
 
-On the link model with the corner cases' figures, every threshold lands within one tap of the exhaustive
-search at every noise seed from 1 to 300 at tt, ss and ff, the logic bench's seed cases holding seeds 1 to
-30. These rules were chosen by replaying at seeds 1 to 300 the edges that an earlier form of the logic
-measured; at seeds 301 to 500, which no choice used, one training of 600 (tt, seed 309) left v01 of one bit
-1.5 taps off, on a tie between two taps. The edges come from p0 alone, while the search takes all four phases
-with their own trims, and an exhaustive search of p0 alone places single thresholds up to 0.42 taps from the
-four-phase one (run seeds-diag), so the worst threshold is still one tap off at most seeds at ss and ff.
+On the link model every threshold lands within one tap of the exhaustive search at every noise seed from 1
+to 300 at tt, ss and ff, both on the logic bench's corner figures and on the figures that the model bench
+measures from the schematic (tests/cases/logic/measured_*.fig); the logic bench's seed cases hold seeds 1 to
+30 of each. These rules were chosen by replaying at seeds 1 to 300 the edges that an earlier form of the
+logic measured on the corner figures; at seeds 301 to 500 there, which no choice used, one training of 600
+(tt, seed 309) left v01 of one bit 1.5 taps off, on a tie between two taps. The edges come from p0 alone,
+while the search takes all four phases with their own trims, so the thresholds rely on the four sampling
+instants lying close together after the duty step: the duty step sets p90 and p270 together, and rx_dcd
+loads p270 as it loads p90, which leaves them 0.21, 1.46 and 1.00 ps apart at tt, ss and ff (model bench
+runs mb9). On ff figures with p270 set 2 ps ahead of p90, one training of 60 left a threshold 1.5 taps off.
+Even so, an exhaustive search of p0 alone places single thresholds up to 0.42 taps from the four-phase one
+(run seeds-diag), and the worst threshold is one tap off at most seeds at ss and ff.
 
 With CTRL dfe_bypass set, each lane drives its four threshold lines from its vmid tap and keeps its stored
 thresholds, so the bit takes effect at once and clearing it drives the stored thresholds again. Set after a
@@ -183,7 +188,7 @@ fine code (the model_dly deck, datasheet section 7):
 and then writes CTRL start, which begins training again from its first step with that table. The link model
 writes these values in the first words after reset, before the training that started by itself reaches its
 sweep; on the block figures of this tree it writes half widths of 14, 8 and 25 fine codes
-and steps of 58, 57 and 57, 56, 57 and 58, and 59, 59 and 58 half codes at tt, ss and ff (runs mb7), and
+and steps of 58, 57 and 57, 56, 57 and 58, and 59, 59 and 58 half codes at tt, ss and ff (runs mb9), and
 half widths of 9 to 29 and steps of 58 to 63 on the logic bench's corner figures.
 
 The sweep moves coarse or fine by one unit at a time and strobes dly_upd one word after the thermometer lines
