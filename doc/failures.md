@@ -736,6 +736,10 @@ otherwise.
     (1, 25) at ss in place of (2, 16), and there 4 of the 8 mismatch seeds keep their clock at duty code 32,
     against 2 before. Seed 5's lp90 period was still 0.4 ps from copy 0's when the phase mismatch deck ended
     at 3.75 ns, which stops the clock table's row. The seeded deck now runs five periods longer.
+35. **Logic bench run at every corner.** The thresholds_seeds row named no corner, so signoff ran the logic
+    bench, which takes none, once at each of tt, ss and ff. With the seed cases on the measured figures a run
+    costs 11 to 12 CPU minutes, and the CI run of c1e6ba9 used 213.4 CPU minutes against the budget of 200.
+    The row now stands at tt, as the logic bench's other rows do.
 
 ## 6 Crossed corners
 
