@@ -624,36 +624,34 @@ tree's share of a bit at 0.047 pJ/bit against the plan's 0.08.
 ## 11 CPU time
 
 The CPU time of each bench and fault run is given below against the plan's CI budget, from one CI run on the
-8-core machine (`bash .ci/run` in a fresh clone of commit c1e6ba9, CI=true and an empty HOME; 37.5 minutes of
-wall time, the spec check 1,657 s and the faults 282 s). The whole run, timed from outside, used 213.4 CPU
+8-core machine (`bash .ci/run` in a fresh clone of commit e64852a, CI=true and an empty HOME; 27.5 minutes of
+wall time, the spec check 1,138 s and the faults 269 s). The whole run, timed from outside, used 135.7 CPU
 minutes. The lane, model, offset, duty and logic figures are the benches' own CPU sums, which count every run
 they start, and the block rows are the decks' own figures; the rest is the remainder of the outside figure.
 
 | Bench | Runs | CPU minutes a run | Total |
 |---|---|---|---|
-| lane: model decks without the clock table, training, transmit run, 182 UI | 6 (ss at doubled wires stops at the hand-off deck, in the remainder) | 12.8 to 16.1 | 89.8 |
-| model: block decks, training, search, statistical eye on the clock table | 5 (ss at doubled wires stops early, in the remainder) | 3.1 to 4.0 | 17.8 |
-| offset: 20 seeds of 17 slicers | 3 | 10.4 to 11.5 | 32.4 |
-| duty: law, detector and eight seeds at their codes | 3 | 5.8 to 6.3 | 18.3 |
-| block rows (tx_drv, rx_dfemux ring, rx_clock_reset) | 9 | 0.02 to 1.7 | 5.2 |
-| faults: model row (3 corners of the model bench) | 3 | 2.2 to 2.4 | 7.1 |
-| logic bench: 38 cases, 180 of them seeded trainings | 3 (one a corner) | 11.1 to 12.4 | 34.9 |
-| reset, driver and logic faults, builds, unit tests, the stopped ss runs | | | 7.9 |
-| total | | | 213.4 |
+| lane: model decks without the clock table, training, transmit run, 182 UI | 6 (ss at doubled wires stops at the hand-off deck, in the remainder) | 9.7 to 11.8 | 65.5 |
+| model: block decks, training, search, statistical eye on the clock table | 5 (ss at doubled wires stops early, in the remainder) | 2.2 to 2.7 | 12.1 |
+| offset: 20 seeds of 17 slicers | 3 | 6.6 to 7.2 | 20.5 |
+| duty: law, detector and eight seeds at their codes | 3 | 4.3 to 4.6 | 13.3 |
+| block rows (tx_drv, rx_dfemux ring, rx_clock_reset) | 9 | 0.02 to 0.95 | 3.0 |
+| faults: model row (3 corners of the model bench) | 3 | 2.2 to 2.3 | 6.8 |
+| logic bench: 38 cases, 180 of them seeded trainings | 1 | 8.4 | 8.4 |
+| reset, driver and logic faults, builds, unit tests, the stopped ss runs | | | 6.1 |
+| total | | | 135.7 |
 
-That run was over the budget of 200 CPU minutes. Its thresholds_seeds row named no corner, so signoff ran
-the logic bench, which has none, at tt, ss and ff; the row now stands at tt alone, as the logic bench's other
-rows do, which leaves one logic run and about 191 CPU minutes by the figures above. The same benches took 20
-to 55 % more CPU a run than in the CI run of 2d1cd78 on a machine of the same kind: the offset bench, which
-nothing here has changed since, took 10.4 to 11.5 CPU minutes a run against 6.6 to 7.5, so the budget's
-margin moves with the machine's load.
+The same benches took 30 to 60 % more CPU a run in the CI run of c1e6ba9 on a machine of the same kind, which
+with the logic bench run at all three corners (doc/failures.md 5.35) came to 213.4 CPU minutes: the offset
+bench, unchanged between the two runs, took 10.4 to 11.5 CPU minutes a run there, so the budget's margin moves
+with the machine's load.
 
 The clock table's decks (the whole path's mismatch, the jitter and the aperture) cost 11.7 to 17.9 CPU minutes
 a corner and run outside CI (`make clock-table`, section 9); CI checks that the table matches the cells and
 decks it was made from. The model fault's three runs caught the thresholds row at every corner (22.3, 23.3
-and 23.4 mV against 5 at tt, ss and ff). The PRBS run takes 3.0 to 3.7 CPU s a UI in that CI run, over the
-plan's 2.5 (signoff/pending, lane-cpu). On 2 cores, at these CPU figures, the same CI would take about 100
-minutes of wall time or more.
+and 23.4 mV against 5 at tt, ss and ff). The PRBS run takes 2.3 to 2.8 CPU s a UI in that CI run, over the
+plan's 2.5 at four of its six runs (signoff/pending, lane-cpu). On 2 cores the same CI would take about 85
+minutes of wall time.
 
 ## 12 Open items
 
@@ -666,7 +664,7 @@ fault. The other items are the corrector's range at ss, the detector's offsets r
 rather than operating points, the slicer's trim range, the driver at the two passive crossings and the other
 blocks that miss at the crossed corners, the lane's CPU a UI, the logic's cell count and the clock table's
 missing row at ss with doubled wires. The stretch rows are printed by the same CI run and gate
-nothing. In the CI run of c1e6ba9 the lane at 20 Gb/s and tt made 3 errors of 127 with an eye of 61.8 mV.
+nothing. In the CI run of e64852a the lane at 20 Gb/s and tt made 3 errors of 127 with an eye of 61.8 mV.
 With doubled wires the lane made 9 errors at tt (eye 136.9 mV) and none at ff (133.6 mV), the model gave a
 timing margin of −0.5 UI at tt (a mismatch seed loses its clock) and +0.005 UI at ff with hand-offs of 46.4
 and 40.9 ps (the same CI run), and ss stops at the hand-off deck, where dm1 reaches the mux 82 ps into its

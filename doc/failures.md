@@ -739,7 +739,8 @@ otherwise.
 35. **Logic bench run at every corner.** The thresholds_seeds row named no corner, so signoff ran the logic
     bench, which takes none, once at each of tt, ss and ff. With the seed cases on the measured figures a run
     costs 11 to 12 CPU minutes, and the CI run of c1e6ba9 used 213.4 CPU minutes against the budget of 200.
-    The row now stands at tt, as the logic bench's other rows do.
+    The row now stands at tt, as the logic bench's other rows do; the CI run of e64852a used 135.7 CPU
+    minutes.
 
 ## 6 Crossed corners
 
