@@ -26,6 +26,7 @@ SEEDS = tuple(range(1, 9))
 SIGMA_V = 0.015
 PHASES = ("0", "90", "180", "270")
 CODE_BITS = 6
+PHASE_NETS = {f"p{k}": f"p{k}" for k in PHASES}
 
 # trained delay code of the path copies
 DELAY_CODE = {"fine": 16, "coarse": 2}
@@ -71,7 +72,6 @@ def path_body():
     common = {"vdd": "vdd", "vss": "vss"}
     levels = lane.delay_code_levels(DELAY_CODE, delay_lines())
     codes = {port: ("hi" if level else "vss") for port, level in levels.items()}
-    phases = {f"p{k}": f"p{k}" for k in PHASES}
     return [
         hier.place("term", "rx_term", {"pad": "pad", **common}),
         hier.place("buf", "rx_ckbuf", {"ckpad": "pad", "ckb": "ckb", **common}),
@@ -81,18 +81,17 @@ def path_body():
                                      **{f"duty{b}": f"duty{b}" for b in range(CODE_BITS)},
                                      "ck8": "ck8", "ck8b": "ck8b", **common}),
         hier.place("div4", "rx_div4p", {"ck8": "ck8", "ck8b": "ck8b", "rst_n": "rst_n",
-                                        **phases, **common}),
+                                        **PHASE_NETS, **common}),
         hier.place("div2", "rx_div2g", {"p0": "p0", "rst_n": "rst_n", "c2": "c2", "c2b": "c2b",
                                         **common}),
-        hier.place("dcd", "rx_dcd", {**phases, "chop": "chop", "strobe": "vss", "dec": "dec",
+        hier.place("dcd", "rx_dcd", {**PHASE_NETS, "chop": "chop", "strobe": "vss", "dec": "dec",
                                      **common}),
     ]
 
 
 def detector_body():
     common = {"vdd": "vdd", "vss": "vss"}
-    phases = {f"p{k}": f"p{k}" for k in PHASES}
-    return [hier.place("dcd", "rx_dcd", {**phases, "chop": "chop", "strobe": "vss", "dec": "dec",
+    return [hier.place("dcd", "rx_dcd", {**PHASE_NETS, "chop": "chop", "strobe": "vss", "dec": "dec",
                                          **common})]
 
 

@@ -303,7 +303,7 @@ def lane_top():
     nets = {"ck8": "ck8", "ck8b": "ck8b", "rst_n": "rxrst_n", "vdd": "vdd_rxsh", "vss": "vss_ck"}
     nets.update({f"p{k}": f"p{k}" for k in PHASES})
     out.append(place("div4", "rx_div4p", nets))
-    out.append(place("dcd", "rx_dcd", {"p0": "p0", "p90": "p90", "p180": "p180", "p270": "p270",
+    out.append(place("dcd", "rx_dcd", {**{f"p{k}": f"p{k}" for k in PHASES},
                                        "chop": "dcd_chop", "strobe": "dcd_strobe",
                                        "dec": "dcd_dec", "vdd": "vdd_rxsh", "vss": "vss_ck"}))
     out.append(place("div2", "rx_div2g", {"p0": "p0", "rst_n": "rxrst_n", "c2": "c2",
